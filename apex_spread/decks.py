@@ -1,0 +1,129 @@
+from dataclasses import dataclass, field
+from pathlib import Path
+from string import Template
+
+from .models import MISMATCH_PARAMETER, ModelInclude
+from .netlists import Subckt
+from .runner import Deck
+from .worker import PROTOCOL
+
+TEMPLATES = Path(__file__).resolve().parent.parent / "decks"
+START = 20e-12        # input holds its first level this long
+STEP = 1e-12
+MAX_STEP = 5e-12      # measured error of delay and slew below 0.2 ps against a 0.05 ps step
+SETTLE = 0.5e-9
+SETTLE_PER_LOAD = 3e-9  # at the grid's largest load, per unit of load over that load
+
+
+@dataclass(frozen=True)
+class Point:
+    name: str
+    pin: str                      # switching input
+    input_edge: str               # rise or fall
+    levels: tuple[tuple[str, int], ...]  # the other inputs
+    slew: float                   # 20 to 80 % input transition, s
+    load: float                   # on the measured output, F
+    window: float                 # transient stop, s
+    output: str | None = None     # None for a pin capacitance point
+    output_edge: str | None = None
+
+    @property
+    def ramp(self) -> float:
+        return self.slew / 0.6
+
+    def measures(self, vdd: float) -> list[str]:
+        if self.output is None:
+            return [f"* measure {self.name}_charge charge i(v_{self.pin.lower()})"]
+        source, target = f"v({self.pin.lower()})", f"v({self.output.lower()})"
+        half = 0.5 * vdd
+        return [f"* measure {self.name}_delay delay {source} {self.input_edge} {half:.6g} "
+                f"{target} {self.output_edge} {half:.6g}",
+                f"* measure {self.name}_slew slew {target} {self.output_edge} {0.2 * vdd:.6g} {0.8 * vdd:.6g}"]
+
+
+def window(slew: float, load: float, largest_load: float) -> float:
+    return START + slew / 0.6 + SETTLE + SETTLE_PER_LOAD * load / largest_load
+
+
+def _template(name: str) -> Template:
+    return Template((TEMPLATES / name).read_text())
+
+
+def _pwl(start_level: float, end_level: float, start: float, ramp: float) -> str:
+    return f"[ 0 {start_level:.6g} {start:.6e} {start_level:.6g} {start + ramp:.6e} {end_level:.6g} ]"
+
+
+def subckt_with_mismatch(subckt: Subckt, mismatch: dict[str, float]) -> str:
+    unknown = set(mismatch) - {device.name for device in subckt.devices}
+    if unknown:
+        raise ValueError(f"mismatch for devices not in {subckt.name}: {', '.join(sorted(unknown))}")
+    lines = subckt.text.strip().splitlines()
+    device_ends = {}
+    current = None
+    for index, line in enumerate(lines):
+        if line[:1] in "Xx":
+            current = line.split()[0]
+            device_ends[current] = index
+        elif line.startswith("+") and current:
+            device_ends[current] = index
+        else:
+            current = None
+    for name, index in device_ends.items():
+        lines[index] += f" {MISMATCH_PARAMETER}={mismatch.get(name, 0.0):.12g}"
+    return "\n".join(lines)
+
+
+@dataclass
+class CellDeck:
+    cell: str
+    purpose: str
+    subckt: Subckt
+    netlist_name: str
+    netlist_sha256: str
+    include: ModelInclude
+    ngspice: str
+    inputs: list[str]
+    outputs: list[str]
+    vdd: float
+    temperature: float
+    points: list[Point] = field(default_factory=list)
+    process: dict[str, float] = field(default_factory=dict)
+    mismatch: dict[str, float] = field(default_factory=dict)
+    vector: str = "nominal"
+
+    def render(self) -> Deck:
+        if not self.points:
+            raise ValueError(f"deck for {self.cell} has no points")
+        point_template = _template("point.sp")
+        blocks = []
+        for point in self.points:
+            alters = []
+            for pin in self.inputs:
+                if pin == point.pin:
+                    first = 0.0 if point.input_edge == "rise" else self.vdd
+                    alters.append(f"alter @v_{pin.lower()}[pwl] = "
+                                  + _pwl(first, self.vdd - first, START, point.ramp))
+                else:
+                    level = self.vdd * dict(point.levels)[pin]
+                    alters.append(f"alter @v_{pin.lower()}[pwl] = " + _pwl(level, level, START, 1e-9))
+            for output in self.outputs:
+                load = point.load if output == point.output or point.output is None else 0.0
+                alters.append(f"alter @c_{output.lower()}[capacitance] = {load:.6e}")
+            blocks.append(point_template.substitute(
+                name=point.name, alters="\n".join(alters), step=f"{STEP:.3e}", stop=f"{point.window:.6e}",
+                max_step=f"{MAX_STEP:.3e}", measures="\n".join(point.measures(self.vdd))).strip())
+
+        saved = [f"v({pin.lower()})" for pin in self.inputs + self.outputs] \
+            + [f"i(v_{pin.lower()})" for pin in self.inputs]
+        text = _template("cell.sp").substitute(
+            cell=self.cell, purpose=self.purpose, protocol=PROTOCOL, ngspice=self.ngspice,
+            model_sha256=self.include.sha256, model_name=self.include.path.name,
+            netlist_sha256=self.netlist_sha256, netlist_name=self.netlist_name, vector=self.vector,
+            parameters="\n".join(self.include.parameter_lines(self.process)),
+            model_path=str(self.include.path), subckt=subckt_with_mismatch(self.subckt, self.mismatch),
+            temp=f"{self.temperature:g}", vdd=f"{self.vdd:g}",
+            sources="\n".join(f"V_{pin} {pin} 0 PWL(0 0 1n 0 2n 0)" for pin in self.inputs),
+            ports=" ".join(self.subckt.ports),
+            loads="\n".join(f"C_{output} {output} 0 1f" for output in self.outputs),
+            saved=" ".join(saved), points="\n".join(blocks))
+        return Deck(text=text, label=f"{self.cell} {self.purpose} {self.vector}")

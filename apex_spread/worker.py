@@ -1,0 +1,181 @@
+import json
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .ngspice import Ngspice, NgspiceError
+
+MAX_DOUBLINGS = 3
+PROTOCOL = "apex-spread worker 1"  # rendered into every deck, so a protocol change invalidates the cache
+
+TRAN = re.compile(r"^tran\s+(\S+)\s+(\S+)(.*)$")
+
+
+class DeckError(Exception):
+    pass
+
+
+def split_deck(text: str) -> tuple[list[str], list[str], list[list[str]]]:
+    """Circuit lines, control preamble and one block of control lines per point."""
+    lines = text.splitlines()
+    try:
+        start = next(index for index, line in enumerate(lines) if line.strip().lower() == ".control")
+        end = next(index for index, line in enumerate(lines) if line.strip().lower() == ".endc")
+    except StopIteration:
+        raise DeckError("deck has no .control ... .endc block") from None
+    circuit = lines[:start] + [".end"]
+    preamble: list[str] = []
+    blocks: list[list[str]] = []
+    for line in lines[start + 1:end]:
+        stripped = line.strip()
+        if not stripped:
+            continue
+        if stripped.startswith("* point "):
+            blocks.append([stripped])
+        elif stripped.startswith("* measure "):
+            if blocks:
+                blocks[-1].append(stripped)
+        elif stripped.startswith("*"):
+            continue
+        elif blocks:
+            blocks[-1].append(stripped)
+        else:
+            preamble.append(stripped)
+    return circuit, preamble, blocks
+
+
+def spice_number(text: str) -> float:
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    if text[-1].lower() in scale:
+        return float(text[:-1]) * scale[text[-1].lower()]
+    return float(text)
+
+
+def resident_kb() -> int:
+    with open("/proc/self/statm") as handle:
+        pages = int(handle.read().split()[1])
+    return pages * os.sysconf("SC_PAGE_SIZE") // 1024
+
+
+def crossing(time: np.ndarray, wave: np.ndarray, level: float, edge: str, after: float = 0.0) -> float | None:
+    """Time of the first crossing of level in the direction of edge at or after a given time."""
+    above = wave >= level
+    if edge == "rise":
+        hits = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        hits = np.flatnonzero(above[:-1] & ~above[1:])
+    hits = hits[time[hits + 1] >= after]
+    if hits.size == 0:
+        return None
+    index = hits[0]
+    t0, t1, v0, v1 = time[index], time[index + 1], wave[index], wave[index + 1]
+    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+
+
+def measure(spice: Ngspice, directive: list[str]) -> float | None:
+    name, kind = directive[0], directive[1]
+    time = spice.array("time")
+    if kind == "delay":
+        source, source_edge, source_level, target, target_edge, target_level = directive[2:8]
+        start = crossing(time, spice.array(source), float(source_level), source_edge)
+        if start is None:
+            raise DeckError(f"{name}: the input {source} never crosses {source_level}")
+        end = crossing(time, spice.array(target), float(target_level), target_edge, start)
+        return None if end is None else end - start
+    if kind == "slew":
+        target, edge, low, high = directive[2], directive[3], float(directive[4]), float(directive[5])
+        wave = spice.array(target)
+        near, far = (low, high) if edge == "rise" else (high, low)
+        far_time = crossing(time, wave, far, edge)
+        if far_time is None:
+            return None
+        near_time = crossing(time, wave, near, edge)
+        if near_time is None or near_time > far_time:
+            raise DeckError(f"{name}: {target} reaches {far} before it leaves {near}")
+        return far_time - near_time
+    if kind == "charge":
+        current = spice.array(directive[2])
+        return float(np.trapezoid(current, time))
+    raise DeckError(f"unknown measure kind {kind!r} in: {' '.join(directive)}")
+
+
+def run_point(spice: Ngspice, block: list[str]) -> tuple[dict[str, float], int]:
+    name = block[0].split()[2]
+    commands = [line for line in block[1:] if not line.startswith("*")]
+    directives = [line.split()[2:] for line in block[1:] if line.startswith("* measure ")]
+    tran_line = next((line for line in commands if TRAN.match(line)), None)
+    if tran_line is None:
+        raise DeckError(f"point {name} has no tran line")
+    if not directives:
+        raise DeckError(f"point {name} has no measure line")
+    step, stop, rest = TRAN.match(tran_line).groups()
+    stop_time = spice_number(stop)
+
+    for doubling in range(MAX_DOUBLINGS + 1):
+        for line in commands:
+            if line is tran_line:
+                spice.command(f"tran {step} {stop_time:.6e}{rest}")
+            elif line != "destroy all":
+                spice.command(line)
+        values = {directive[0]: measure(spice, directive) for directive in directives}
+        spice.command("destroy all")
+        spice.output.clear()
+        missing = [key for key, value in values.items() if value is None]
+        if not missing:
+            return values, doubling
+        stop_time *= 2
+    raise DeckError(f"point {name}: no crossing for {', '.join(missing)} "
+                    f"after {MAX_DOUBLINGS} window doublings (window {stop_time / 2:.3e} s)")
+
+
+def run_deck(text: str) -> dict:
+    circuit, preamble, blocks = split_deck(text)
+    spice = Ngspice()
+    for setting in ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"):
+        spice.command(setting)
+    version = spice.version()
+    spice.circuit(circuit)
+    for line in preamble:
+        spice.command(line)
+
+    values: dict[str, float] = {}
+    doublings: dict[str, int] = {}
+    resident: list[int] = []
+    for block in blocks:
+        point_values, count = run_point(spice, block)
+        values.update(point_values)
+        if count:
+            doublings[block[0].split()[2]] = count
+        resident.append(resident_kb())
+    return {"status": "ok", "ngspice": version, "values": values, "doublings": doublings,
+            "points": len(blocks), "resident_kb": resident}
+
+
+def write_json(path: Path, data: dict):
+    temporary = path.with_name(path.name + f".tmp{os.getpid()}")
+    temporary.write_text(json.dumps(data, indent=1, sort_keys=True))
+    os.replace(temporary, path)
+
+
+def main(argv: list[str]) -> int:
+    if argv[:1] == ["--version"]:
+        print(Ngspice().version())
+        return 0
+    if len(argv) != 2:
+        print("usage: python -m apex_spread.worker DECK RESULT", file=sys.stderr)
+        return 2
+    deck, result = Path(argv[0]), Path(argv[1])
+    try:
+        data = run_deck(deck.read_text())
+    except (DeckError, NgspiceError, OSError) as error:
+        print(f"deck failed: {error}", file=sys.stderr)
+        return 1
+    write_json(result, data)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,5 @@
+* point ${name}
+${alters}
+tran ${step} ${stop} 0 ${max_step}
+${measures}
+destroy all

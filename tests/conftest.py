@@ -1,0 +1,49 @@
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+from apex_spread import kit as kitmodule
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+@pytest.fixture(scope="session")
+def kit():
+    if "PDK_ROOT" not in os.environ:
+        pytest.fail("PDK_ROOT is not set; the tests need the sky130A kit")
+    return kitmodule.open_kit("sky130A")
+
+
+@pytest.fixture(scope="session")
+def subset(kit, tmp_path_factory):
+    # the project's own build/kit cache saves the 10 s parse where it already exists
+    cache = ROOT / "build" / "kit"
+    if not any(cache.glob("liberty-*.json")):
+        cache = tmp_path_factory.mktemp("kit")
+    return kitmodule.liberty_subset(kit, "tt", cache)
+
+
+@pytest.fixture
+def fake_kit(tmp_path, kit):
+    """A copy of the kit's folder layout with links to its files, for damaging one of them."""
+    root = tmp_path / "pdk" / "sky130A"
+    for folder in ("libs.ref/sky130_fd_sc_hd/lib", "libs.ref/sky130_fd_sc_hd/lef",
+                   "libs.ref/sky130_fd_sc_hd/spice", "libs.tech/combined/continuous"):
+        (root / folder).mkdir(parents=True)
+    for path in [kit.liberty("tt"), kit.lef, kit.spice, *sorted((kit.combined / "continuous").glob("*.spice"))]:
+        target = root / path.relative_to(kit.root)
+        target.symlink_to(path)
+    return kitmodule.Kit("sky130A", root)
+
+
+def replace_file(path: Path, text: str):
+    path.unlink()
+    path.write_text(text)
+
+
+def copy_file(path: Path):
+    source = path.resolve()
+    path.unlink()
+    shutil.copy(source, path)
