@@ -42,16 +42,24 @@ signoff: liberty
 	signoff run signoff/apex_spread.toml
 
 # SIX-CELL KIT MEDIAN, both netlists
+SIX := build/six
 kit-median: $(VENV)/installed
-	$(MAKE) liberty CELLS_FILE=study/cells_six.txt BUILD=build/six NETLIST=magic
-	$(MAKE) liberty CELLS_FILE=study/cells_six.txt BUILD=build/six NETLIST=kit
+	$(MAKE) liberty CELLS_FILE=study/cells_six.txt BUILD=$(SIX) NETLIST=magic
+	$(MAKE) liberty CELLS_FILE=study/cells_six.txt BUILD=$(SIX) NETLIST=kit
+	signoff run signoff/apex_spread.toml --only reference -D build=$(SIX) > $(SIX)/signoff_magic.txt
+	tail -n 1 $(SIX)/signoff_magic.txt | grep -q '^SIGNOFF PARTIAL'
+	$(PY) -m apex_spread.reference build/signoff/apex_spread/models/reference.$(CORNER).csv > $(SIX)/median_magic.md
+	signoff run signoff/apex_spread.toml --only reference -D build=$(SIX)/netlist-kit -D netlist=kit \
+	    > $(SIX)/signoff_kit.txt
+	tail -n 1 $(SIX)/signoff_kit.txt | grep -q '^SIGNOFF PARTIAL'
+	$(PY) -m apex_spread.reference build/signoff/apex_spread/models/reference.$(CORNER).csv > $(SIX)/median_kit.md
 	mkdir -p reports
-	signoff run signoff/apex_spread.toml --only reference -D build=build/six | tail -n 3
-	$(PY) -m apex_spread.reference build/signoff/apex_spread/models/reference.$(CORNER).csv > build/six/median_magic.md
-	signoff run signoff/apex_spread.toml --only reference -D build=build/six/netlist-kit | tail -n 3
-	$(PY) -m apex_spread.reference build/signoff/apex_spread/models/reference.$(CORNER).csv > build/six/median_kit.md
-	{ echo "Magic netlists, layout device geometry, no wiring:"; echo; cat build/six/median_magic.md; \
-	  echo; echo "Kit SPICE netlists:"; echo; cat build/six/median_kit.md; } > reports/kit_median.md
+	{ echo "# Kit median of the six study cells at tt"; echo; \
+	  echo "Made by make kit-median on $$(date -u +%F) at commit $$(git rev-parse --short HEAD)."; \
+	  echo "Errors of the nominal tables against the kit's own tt tables, per value that signoff's"; \
+	  echo "reference check compares (reference.tt.csv), as a median of |own - kit| / kit."; echo; \
+	  echo "## Magic netlists, layout device geometry, no wiring"; echo; cat $(SIX)/median_magic.md; echo; \
+	  echo "## Kit SPICE netlists"; echo; cat $(SIX)/median_kit.md; } > reports/kit_median.md
 	cat reports/kit_median.md
 
 clean:

@@ -9,7 +9,7 @@ import numpy as np
 from .ngspice import Ngspice, NgspiceError
 
 MAX_DOUBLINGS = 3
-PROTOCOL = "apex-spread worker 1"  # rendered into every deck, so a protocol change invalidates the cache
+PROTOCOL = "apex-spread worker 2"  # rendered into every deck, so a protocol change invalidates the cache
 
 TRAN = re.compile(r"^tran\s+(\S+)\s+(\S+)(.*)$")
 
@@ -83,7 +83,8 @@ def measure(spice: Ngspice, directive: list[str]) -> float | None:
         start = crossing(time, spice.array(source), float(source_level), source_edge)
         if start is None:
             raise DeckError(f"{name}: the input {source} never crosses {source_level}")
-        end = crossing(time, spice.array(target), float(target_level), target_edge, start)
+        # search from the start, because a slow ramp can switch the output before its own midpoint
+        end = crossing(time, spice.array(target), float(target_level), target_edge)
         return None if end is None else end - start
     if kind == "slew":
         target, edge, low, high = directive[2], directive[3], float(directive[4]), float(directive[5])

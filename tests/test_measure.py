@@ -63,3 +63,10 @@ def test_garbled_directive_fails():
 def test_deck_without_control_block_fails():
     with pytest.raises(worker.DeckError):
         worker.split_deck("* title\nR1 a 0 1\n.end\n")
+
+
+def test_output_switching_before_the_input_midpoint_gives_a_negative_delay():
+    # slow ramp crossing 0.9 V at t = 3.5, output falling through 0.9 V at t = 2.5
+    waves = Waves(time=TIME, v_a=[0.0, 0.0, 0.3, 0.6, 1.2, 1.8], v_y=FALLING_OUTPUT)
+    value = worker.measure(waves, ["d", "delay", "v(a)", "rise", "0.9", "v(y)", "fall", "0.9"])
+    assert value == pytest.approx(-1.0)

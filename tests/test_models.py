@@ -48,6 +48,7 @@ def test_include_names_the_statistics(include):
 
 def test_zero_parameters_reproduce_the_kit_tt_section(kit, include, setup, tmp_path):
     own = one_arc_deck(setup, include)
+    assert f"* sha256 {include.sha256} " in own.text
     lines = [line for line in own.text.splitlines() if not line.startswith(".param stat_")]
     text = "\n".join(lines).replace(f".include {include.path}", f".lib {kit.combined / 'sky130.lib.spice'} tt")
     kit_deck = Deck(text=re.sub(r" mismatch_z=0\b", "", text), label="kit tt section")

@@ -1,0 +1,42 @@
+import pytest
+
+from apex_spread import arcs, liberty, nominal
+from apex_spread.netlists import Subckt
+
+AXIS_1 = [1e-11, 2e-11]
+AXIS_2 = [1e-15, 4e-15]
+
+
+def two_state_setup():
+    group = arcs.TimingGroup("Y", "A", "negative_unate", ((("B", 0),), (("B", 1),)))
+    setup = nominal.CellSetup("cell", ["A", "B"], ["Y"], {"Y": "!(A&B)"},
+                              [nominal.GroupSetup(group, AXIS_1, AXIS_2)],
+                              Subckt("cell", (), (), ""), None, 0.0)
+    return setup
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_slowest_state_takes_its_own_transition(order):
+    measured = nominal.Measured(two_state_setup())
+    slow, fast = order
+    for edge in nominal.EDGES:
+        for state, delay, transition in ((slow, 30e-12, 5e-12), (fast, 20e-12, 9e-12)):
+            measured.arcs[(0, state, edge)] = {(x, y): (delay + x, transition) for x in AXIS_1 for y in AXIS_2}
+    tables = measured.tables_on(0, AXIS_1, AXIS_2)
+    assert tables["state_rise"] == [[slow, slow], [slow, slow]]
+    assert tables["cell_fall"][1][0] == pytest.approx(30e-12 + 2e-11)
+    # the transition is the slow state's, although the other state's is larger
+    assert tables["rise_transition"][0][1] == pytest.approx(5e-12)
+
+
+@pytest.mark.parametrize("loads", [([1e-15, 2e-15], [1e-15, 9e-15]), ([1e-15, 9e-15], [1e-15, 2e-15])])
+def test_max_capacitance_is_the_largest_load_of_either_group(loads):
+    groups = []
+    for related, index_2 in zip("AB", loads):
+        group = {"output": "Y", "related_pin": related, "timing_sense": "negative_unate",
+                 "timing_type": "combinational", "index_1": AXIS_1, "index_2": index_2}
+        group.update({table: [[1e-11, 1e-11], [1e-11, 1e-11]] for table in liberty.TABLES})
+        groups.append(group)
+    data = {"cell": "cell", "area": 1.0, "groups": groups,
+            "pins": {"Y": {"direction": "output", "function": "!(A&B)"}}}
+    assert "max_capacitance : 0.0090000000;" in liberty.cell(data, None)
