@@ -1,6 +1,6 @@
 # Kit median of the six study cells at tt
 
-Made by make kit-median on 2026-12-20 at commit a215818.
+Made by make kit-median on 2026-12-20 at commit 12c2fac.
 Errors of the nominal tables against the kit's own tt tables, per value that signoff's
 reference check compares (reference.tt.csv), as a median of |own - kit| / kit.
 
