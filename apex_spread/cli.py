@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import kit as kitmodule
+from . import kit as kitmodule, liberty, nominal
 from .arcs import ArcError
 from .kit import KitError
 from .netlists import NetlistError
@@ -28,16 +28,16 @@ def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="apex-spread")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    nominal = commands.add_parser("nominal", help="NLDM tables and pin capacitance")
-    nominal.add_argument("cells", type=Path)
-    common(nominal)
-    nominal.add_argument("-j", "--jobs", type=int, default=None)
-    nominal.add_argument("--dry-run", action="store_true")
+    nominal_parser = commands.add_parser("nominal", help="NLDM tables and pin capacitance")
+    nominal_parser.add_argument("cells", type=Path)
+    common(nominal_parser)
+    nominal_parser.add_argument("-j", "--jobs", type=int, default=None)
+    nominal_parser.add_argument("--dry-run", action="store_true")
 
-    liberty = commands.add_parser("liberty", help="write one Liberty cell file per cell and the header")
-    liberty.add_argument("cells", type=Path, nargs="?", default=Path("cells.txt"))
-    liberty.add_argument("--method", choices=("nominal",), default="nominal")
-    common(liberty)
+    liberty_parser = commands.add_parser("liberty", help="write one Liberty cell file per cell and the header")
+    liberty_parser.add_argument("cells", type=Path, nargs="?", default=Path("cells.txt"))
+    liberty_parser.add_argument("--method", choices=("nominal",), default="nominal")
+    common(liberty_parser)
 
     arguments = parser.parse_args(argv)
     try:
@@ -45,13 +45,12 @@ def main(argv: list[str] | None = None) -> int:
         subset = kitmodule.liberty_subset(kit, arguments.corner, Path(arguments.build) / "kit")
         cells = read_cells(arguments.cells, set(subset["cells"]))
         if arguments.command == "nominal":
-            from . import nominal as command
-            return command.run(cells, arguments.corner, arguments.netlist, kit, subset, build_root(arguments),
+            return nominal.run(cells, arguments.corner, arguments.netlist, kit, subset, build_root(arguments),
                                arguments.jobs, arguments.dry_run)
-        from . import liberty as command
-        return command.run(cells, arguments.corner, arguments.method, arguments.netlist, kit, subset,
+        return liberty.run(cells, arguments.corner, arguments.method, arguments.netlist, kit, subset,
                            build_root(arguments))
-    except (KitError, NetlistError, ResultsError, CacheError, ArcError, TableError) as error:
+    except (KitError, NetlistError, ResultsError, CacheError, ArcError, TableError,
+            nominal.NominalError) as error:
         print(f"apex-spread: {error}", file=sys.stderr)
         return 2
 

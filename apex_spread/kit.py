@@ -8,7 +8,7 @@ from pathlib import Path
 LIBRARY = "sky130_fd_sc_hd"
 KITS = ("sky130A",)
 CORNERS = {"tt": "tt_025C_1v80"}
-SUBSET_VERSION = 1
+SUBSET_VERSION = 2
 
 HEADER_ATTRIBUTES = (
     "technology", "delay_model", "time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit",
@@ -98,9 +98,7 @@ def _plain(value):
 
 
 def _numbers(group, name: str) -> list[float]:
-    values = group.get_array(name)
-    return [float(item) for item in values.flatten()] if values.ndim == 1 or values.shape[0] == 1 \
-        else values.tolist()
+    return [float(item) for item in group.get_array(name).flatten()]
 
 
 def _extract(liberty_text: str, source: Path) -> dict:
@@ -125,14 +123,12 @@ def _extract(liberty_text: str, source: Path) -> dict:
     conditions = {}
     for group in library.get_groups("operating_conditions"):
         conditions[_plain(group.args[0])] = {attribute.name: _value(attribute) for attribute in group.attributes}
-    templates = {}
-    for group in library.get_groups("lu_table_template"):
-        templates[_plain(group.args[0])] = {attribute.name: _value(attribute) for attribute in group.attributes}
     waveforms = []
     for group in library.get_groups("normalized_driver_waveform"):
+        name = [attribute for attribute in group.attributes if attribute.name == "driver_waveform_name"]
         waveforms.append({
             "template": _plain(group.args[0]),
-            "attributes": {attribute.name: _value(attribute) for attribute in group.attributes},
+            "name": _value(name[0]) if name else None,
             "index_1": _numbers(group, "index_1"),
             "index_2": _numbers(group, "index_2"),
             "values": group.get_array("values").tolist(),
@@ -159,7 +155,7 @@ def _extract(liberty_text: str, source: Path) -> dict:
         cells[_plain(cell.args[0])] = {"pins": pins}
 
     return {"header": header, "voltage_map": voltage_map, "operating_conditions": conditions,
-            "lu_table_templates": templates, "driver_waveforms": waveforms, "cells": cells}
+            "driver_waveforms": waveforms, "cells": cells}
 
 
 def liberty_subset(kit: Kit, corner: str, cache: Path) -> dict:

@@ -74,7 +74,7 @@ def header(subset: dict, library: str, method: str, corner: str, templates: list
                   "  }"]
 
     for waveform in subset["driver_waveforms"]:
-        name = waveform["attributes"].get("driver_waveform_name")
+        name = waveform["name"]
         lines += [f"  lu_table_template ({_quoted(waveform['template'])}) {{",
                   '    variable_1 : "input_net_transition";',
                   '    variable_2 : "normalized_voltage";',
@@ -164,7 +164,7 @@ def run(cells: list[str], corner: str, method: str, flavour: str, kit: Kit, subs
     include = models.generate(kit, corner, build.resolve() / "models")
     folder = build / "lib" / corner / method
     waveforms = subset["driver_waveforms"]
-    waveform = waveforms[0]["attributes"].get("driver_waveform_name") if waveforms else None
+    waveform = waveforms[0]["name"] if waveforms else None
 
     results = []
     for name in cells:

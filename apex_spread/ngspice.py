@@ -29,8 +29,6 @@ SEND_CHAR = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes
 SEND_STAT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
 CONTROLLED_EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool,
                                    ctypes.c_int, ctypes.c_void_p)
-SEND_DATA = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_int, ctypes.c_void_p)
-SEND_INIT_DATA = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_void_p)
 BG_RUNNING = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
 
 
@@ -58,10 +56,9 @@ class Ngspice:
 
         # keep the callbacks referenced for the life of the library
         self._callbacks = (SEND_CHAR(self._send_char), SEND_STAT(self._send_stat),
-                           CONTROLLED_EXIT(self._controlled_exit), SEND_DATA(0), SEND_INIT_DATA(0),
-                           BG_RUNNING(self._background))
+                           CONTROLLED_EXIT(self._controlled_exit), BG_RUNNING(self._background))
         status = self.lib.ngSpice_Init(self._callbacks[0], self._callbacks[1], self._callbacks[2],
-                                       None, None, self._callbacks[5], None)
+                                       None, None, self._callbacks[3], None)
         if status != 0:
             raise NgspiceError(f"ngSpice_Init returned {status}")
 

@@ -277,6 +277,7 @@ def run(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, bui
 
     failed = []
     measured = {}
+    digests = {setup.cell: [deck.sha256] for setup, deck in zip(setups, first_decks)}
     second = []
     for setup, plan, deck in zip(setups, plans, first_decks):
         if deck.sha256 not in outcome.results:
@@ -291,8 +292,9 @@ def run(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, bui
             known.append(set(data.arcs[(index, 0, "rise")]))
         refinement = second_round(setup, axes, known)
         if refinement.points:
-            second.append((setup, refinement, _cell_deck(setup, refinement, "nominal refinement", include,
-                                                         ngspice, corner)))
+            deck = _cell_deck(setup, refinement, "nominal refinement", include, ngspice, corner)
+            second.append((setup, refinement, deck))
+            digests[setup.cell].append(deck.sha256)
     if second:
         refined_outcome = runner.run([deck for _, _, deck in second])
         outcome.failures += refined_outcome.failures
@@ -309,7 +311,7 @@ def run(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, bui
             path = results_path(build, corner, "nominal", setup.cell)
             write_results(path, summarise(setup, data, corner, flavour,
                                           input_digests(kit, corner, include, setup.netlist_path),
-                                          ngspice, [deck.sha256 for deck in first_decks]))
+                                          ngspice, digests[setup.cell]))
             out.write(f"{setup.cell}: {path}\n")
     if outcome.failures:
         sys.stderr.write(outcome.report() + "\n")
