@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design by reviewers who had only the specification and the plan, and a second
-review of the plan added four cases. The table keeps each failing case with its fix and what covers it, and
+review of the plan added four cases. A third review, by one reviewer who had the specification, the plan and
+the method note, judged the changes that the nominal flow and the second review's rules made, partly with
+its own ngspice runs on the kit netlists. The table keeps each failing case with its fix and what covers it, and
 adds the faults found while the nominal flow was built. A part that is not built yet says so, and its case
 stands in ``signoff/pending`` until it is.
 
@@ -87,8 +89,7 @@ stands in ``signoff/pending`` until it is.
    * - A cubic response D = D0 + 4x + x³ ps passes the linear rule (R = 0 at both steps) with a sigma error of
        3.2 ps.
      - serious
-     - A class on the central differences at ε = 0.1 and 1 comes first (method note, linearity classes).
-       Not built yet.
+     - A class on the odd part, C(1) − S, comes first (method note, linearity classes). Not built yet.
      - pending: ``study:miss:review2-cubic-classed-linear``
    * - The CI sample of intervals (0,0) and (5,5) fills no Liberty sigma table, so CI never writes or reads a
        fresh LVF table.
@@ -102,7 +103,8 @@ stands in ``signoff/pending`` until it is.
      - pending: ``study:miss:review2-noisy-point-linear``
    * - A departing parameter with zero slope (D = D0 + x² + 0.5x⁴ ps) is dropped by the 1 % share of S².
      - serious
-     - The share is taken on S² + 2R(1)². Not built yet.
+     - The share is taken on S² + 2R(1)², and a pair whose own sigma shift reaches 0.15 ps flags the point
+       whatever its share. Not built yet.
      - pending: ``study:miss:review2-flat-slope-departs``
    * - ngspice's ``meas`` passes its result through a printed number of 7 digits (1.542286e-09 s for
        1.5422856e-09 s).
@@ -134,3 +136,49 @@ stands in ``signoff/pending`` until it is.
      - moderate
      - The script checks the layout, catches errors and exits with status 1, and Magic runs with stdin closed.
      - ``tests/test_netlists.py``
+   * - The floor from ±10 % maximum-step decks reads near zero where the 5 ps limit does not bind, so a
+       sub-femtosecond step pattern classes a pair as departing (clkbuf_8 A to X at 10 ps and 909 fF, about
+       one point in seven of a 28-point probe).
+     - serious
+     - The floor also takes the spread of R(ε)/ε² at ε = 0.08, 0.1 and 0.12, and a departure counts only when
+       it can move the sigma by 0.15 ps. Not built yet.
+     - pending: ``study:miss:review3-floor-near-zero``
+   * - C(0.1) carries 0.1 ps of noise (a2111oi_1 A1 to Y at 282 ps and 7.9 fF), so a rule on C(1) − C(0.1)
+       with a 0.05 ps tolerance passes D = D0 + 4x + 0.3x³ ps with a 0.88 ps sigma error.
+     - moderate
+     - The odd part is judged on C(1) − S, and a pair whose odd floor exceeds the tolerance is unresolved.
+       Not built yet.
+     - pending: ``study:miss:review3-odd-part-noise``
+   * - Tolerances per pair do not bound the point: 30 pairs just inside every rule (S = 4 ps, R(1) = 0.78 ps,
+       D3 = 0.05 ps) leave a 1.55 ps error unflagged.
+     - moderate
+     - The hidden variance of the passing pairs is summed per point and held to a 0.15 ps sigma shift. Not
+       built yet.
+     - pending: ``study:miss:review3-per-point-sum``
+   * - A pure quartic (D4 = 0.674 ps beside 10 ps) carries 0.9 % of the S² + 2R(1)² sum and is not flagged.
+     - minor
+     - A departing or unresolved pair whose own sigma shift reaches 0.15 ps flags the point. Not built yet.
+     - pending: ``study:miss:review3-quartic-share``
+   * - Refinement adds both centres of a missed interval, although every miss measured lay along the slew
+       axis. The grids grow to 117 to 156 points against 63 to 99 for a per-axis rule, and the sigma runs
+       will cost about 2.4 times more over the full study.
+     - moderate
+     - Open. The nominal cost is small (3,600 transients for the two library cells) and signoff's checks
+       pass. The rule is to be settled, with a measured budget, when the sigma runs are built.
+     - pending: ``study:miss:review3-refinement-both-axes``
+   * - A CI sigma table on the kit indices {0, 1, 5, 6} is not the shipped table where refinement added
+       values inside intervals 0 and 5 (28.97 ps against 29.08 ps at an unseen point of a2111oi_1 A1 to Y).
+     - minor
+     - The CI sample adds the refined axis values inside the sampled intervals. Not built yet.
+     - pending: ``study:miss:review3-ci-table-unrefined``
+   * - The 16-point CI sample with refinement needs about 34,000 transients against the plan's 19,100, about
+       41 minutes on 2 cores at the plan's 0.1 s a transient.
+     - minor
+     - The budget is to be measured again when the sample is built. Measured cost here is 0.065 s a
+       transient. The built nominal stage is held by its test.
+     - pending: ``study:miss:review3-ci-budget``
+   * - The method note claimed 0.2 ps for the 5 ps step from one arc, while other cells reach 0.34 ps in delay
+       and 0.58 ps in transition.
+     - minor
+     - The note gives both figures. Both lie inside signoff's 2 ps.
+     - signoff ``arcs`` in CI

@@ -48,8 +48,9 @@ Pin capacitance   charge delivered by the input source over the window / 1.8 V, 
 
 The maximum step is 5 ps everywhere. A step of slew/20 was tried first and gave 101 ps against 119 ps
 at 1.5 ns and 0.5 fF on a2111oi_1, because the output edge is far faster than the input ramp there. Against
-a 0.05 ps step the 5 ps step was measured within 0.2 ps in delay and transition at the four corners of that
-arc.
+a 0.05 ps step the 5 ps step was within 0.2 ps in delay and transition at the four corners of that arc. A
+review run over the kit netlists of all six cells, whose decks are not committed, found it within 0.34 ps in delay (clkbuf_8) and 0.58 ps
+in transition (xor3_1), both at 10 ps and 0.5 fF, which is inside signoff's 2 ps.
 
 Crossings are found by the worker from the saved vectors, read as doubles through libngspice's vector
 interface, with linear interpolation between time points. ngspice's own ``meas`` passes its result through a
@@ -79,37 +80,66 @@ Rules for the parts not built yet
 ---------------------------------
 
 The statistical parts (``mc``, ``sens``, ``check-linear``, the reference Monte Carlo and the sigma gate)
-follow the plan, with these rules added after a second review. Each rule names the case that showed it.
+follow the plan, with the rules below added after a second and a third review. Each rule names the case that
+showed it.
 
 Linearity classes
 ~~~~~~~~~~~~~~~~~
 
-A (point, parameter) pair is judged on the even residual R(ε) = (D(ε) + D(−ε))/2 − D0 at ε = 0.1 and 1,
-on the central differences C(ε) = (D(ε) − D(−ε))/(2ε), and on the noise floor F measured per point. The pair
-takes the first class whose rule holds:
+Each (point, parameter) pair is run at ±ε for ε = 0.08, 0.1, 0.12 and 1, beside the ±0.5 of ``sens``. It is
+judged on these quantities:
 
-1. **departs (odd part)** when ``|C(1) − C(0.1)|`` exceeds three times its measured noise plus 0.05 ps. A
-   cubic term D3 moves C by 0.99·D3 between the two steps and the sigma by about 2.75·D3, so 0.05 ps keeps
-   an undetected cubic term below a tenth of the 1.5 ps bound.
-   Case: D = D0 + 4x + x³ ps has R = 0 at both steps, but C(0.1) = 4.01 ps and C(1) = 5 ps. Its true sigma is
-   7.4 ps against a sensitivity sigma of 4.25 ps.
-2. **linear** when ``|R(1)| ≤ 3F`` and also ``sqrt(S² + 2(3F)²) − |S| < 0.15 ps``, so that a quadratic part
+* S = C(0.5), the sensitivity, where C(ε) = (D(ε) − D(−ε))/(2ε) is the central difference.
+* R(ε) = (D(ε) + D(−ε))/2 − D0, the even residual.
+* F, the even floor. It is the larger of two spreads expressed at ε = 0.1: that of R(0.1) over decks whose
+  maximum step differs by ±10 %, and 0.01 times that of R(ε)/ε² over the three small steps. The first alone
+  reads near zero wherever the step limit does not bind, although the step pattern still moves R by a
+  fraction of a femtosecond.
+* G, the odd floor, the spread of C(1) − S over the decks of ±10 % maximum step.
+* The sigma shift of a pair, sqrt(S² + 2R(1)²) − ``|S|``.
+
+The pair takes the first class whose rule holds:
+
+1. **departs (odd part)** when ``|C(1) − S| − 3G > 0.05 ps``. A cubic term D3 moves C(1) − S by 0.75·D3
+   and the sigma by about 2.75·D3, so 0.05 ps keeps one undetected cubic term below a tenth of the 1.5 ps
+   bound. When 3G alone exceeds 0.05 ps the pair is **unresolved**. The odd part is judged on C(1) − S and
+   not on C(1) − C(0.1), because C(0.1) divides the simulator's noise by 0.2 (0.1 ps of noise was measured on
+   a2111oi_1 A1 to Y at 282 ps and 7.9 fF).
+   Case: D = D0 + 4x + x³ ps has R = 0 at both steps, but C(1) − S = 0.75 ps. Its true sigma is 7.4 ps
+   against a sensitivity sigma of 4.25 ps.
+2. **linear** when ``|R(1)| ≤ 3F`` and ``sqrt(S² + 2(3F)²) − |S| < 0.15 ps``, so that a quadratic part
    hidden below the floor cannot move the sigma by a tenth of the bound.
    Case: 30 parameters with S = 1 ps, R(1) = 0.6 ps and F = 0.2 ps pass a floor-only rule, yet the sigma is
    7.2 ps against 5.5 ps.
-3. **departs** when ``|R(0.1) − R(1)/100| > 3F``.
+3. **departs** when ``|R(0.1) − R(1)/100| > 3F`` and the sigma shift of the pair is at least 0.15 ps. A
+   departure that cannot move the sigma falls through to the later classes.
+   Case: on clkbuf_8 A to X at 10 ps and 909 fF each output nfet has S = 6.04 ps, R(1) = 0.7 fs and a
+   departure of 0.045 fs against a floor of 0.006 fs, which is the step pattern and not the delay.
 4. **quadratic** when ``|R(1)|/100 ≥ 3F``.
-5. **negligible** when ``sqrt(S² + 2R(1)²) − |S| < 0.15 ps``.
+5. **negligible** when the sigma shift of the pair is below 0.15 ps.
 6. **unresolved** for every other pair. An unresolved pair is never a pass.
 
-A point is flagged when any parameter whose share of S² + 2R(1)², against the sum of that quantity over all
-parameters, is at least 1 % departs or is unresolved. The share is not taken on S² alone.
-Case: D = D0 + x² + 0.5x⁴ ps has S = 0 and departs correctly, but carries 0 % of S². With other parameters
-giving 10 ps its true sigma is 11.7 ps.
+A point is flagged when one of these holds:
+
+* A departing or unresolved pair carries at least 1 % of the point's sum of S² + 2R(1)², or its own sigma
+  shift is at least 0.15 ps. The share is not taken on S² alone.
+  Case: D = D0 + x² + 0.5x⁴ ps has S = 0 and departs, but carries 0 % of S². With other parameters giving
+  10 ps its true sigma is 11.7 ps. A pure quartic with D4 = 0.674 ps carries 0.9 % of the sum, so it is
+  caught only by its own shift.
+* The passing pairs together may hide a sigma shift of 0.15 ps or more, counting 2R(1)² for each pair's even
+  part and the change of S that a cubic term of (C(1) − S)/0.75 would bring.
+  Case: 30 parameters with S = 4 ps, R(1) = 0.78 ps and D3 = 0.05 ps each pass every pair rule, yet the
+  sigma is 23.5 ps against 21.9 ps.
 
 CI sample
 ~~~~~~~~~
 
-The sampled arcs run at all 16 points of the kit indices {0, 1, 5, 6} × {0, 1, 5, 6} and at the unseen
-points of intervals (0,0) and (5,5), so that CI writes a sigma table with those indices and gives that
-merged library to signoff. Eight points around two intervals fill no Liberty table.
+The sampled arcs run at all 16 points of the kit indices {0, 1, 5, 6} × {0, 1, 5, 6}, at every refined
+axis value that nominal added inside intervals 0 and 5 of either axis, and at the unseen points of intervals
+(0,0) and (5,5). CI then writes a sigma table whose values over those intervals are those of the shipped
+table, and gives that merged library to signoff. Eight points around two intervals fill no Liberty table, and
+a table on the kit indices alone differs from the refined one (28.97 ps against 29.08 ps at the unseen point
+of interval (5,5) of a2111oi_1 A1 to Y).
+
+The larger sample breaks the plan's CI budget table (about 34,000 transients against 19,100), so the
+budget must be measured again when the sample is built. The nominal stage alone is held by a test.
