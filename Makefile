@@ -43,16 +43,19 @@ signoff: liberty
 
 # SIX-CELL KIT MEDIAN, both netlists
 SIX := build/six
+
+# signoff's reference check on one build, then the median per cell: $(1) netlist, $(2) build folder
+define median
+	signoff run signoff/apex_spread.toml --only reference -D build=$(2) -D netlist=$(1) > $(SIX)/signoff_$(1).txt
+	tail -n 1 $(SIX)/signoff_$(1).txt | grep -q '^SIGNOFF PARTIAL'
+	$(PY) -m apex_spread.reference build/signoff/apex_spread/models/reference.$(CORNER).csv > $(SIX)/median_$(1).md
+endef
+
 kit-median: $(VENV)/installed
 	$(MAKE) liberty CELLS_FILE=study/cells_six.txt BUILD=$(SIX) NETLIST=magic
 	$(MAKE) liberty CELLS_FILE=study/cells_six.txt BUILD=$(SIX) NETLIST=kit
-	signoff run signoff/apex_spread.toml --only reference -D build=$(SIX) > $(SIX)/signoff_magic.txt
-	tail -n 1 $(SIX)/signoff_magic.txt | grep -q '^SIGNOFF PARTIAL'
-	$(PY) -m apex_spread.reference build/signoff/apex_spread/models/reference.$(CORNER).csv > $(SIX)/median_magic.md
-	signoff run signoff/apex_spread.toml --only reference -D build=$(SIX)/netlist-kit -D netlist=kit \
-	    > $(SIX)/signoff_kit.txt
-	tail -n 1 $(SIX)/signoff_kit.txt | grep -q '^SIGNOFF PARTIAL'
-	$(PY) -m apex_spread.reference build/signoff/apex_spread/models/reference.$(CORNER).csv > $(SIX)/median_kit.md
+	$(call median,magic,$(SIX))
+	$(call median,kit,$(SIX)/netlist-kit)
 	mkdir -p reports
 	{ echo "# Kit median of the six study cells at tt"; echo; \
 	  echo "Made by make kit-median on $$(date -u +%F) at commit $$(git rev-parse --short HEAD)."; \

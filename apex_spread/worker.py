@@ -60,14 +60,13 @@ def resident_kb() -> int:
     return pages * os.sysconf("SC_PAGE_SIZE") // 1024
 
 
-def crossing(time: np.ndarray, wave: np.ndarray, level: float, edge: str, after: float = 0.0) -> float | None:
-    """Time of the first crossing of level in the direction of edge at or after a given time."""
+def crossing(time: np.ndarray, wave: np.ndarray, level: float, edge: str) -> float | None:
+    """Time of the first crossing of level in the direction of edge."""
     above = wave >= level
     if edge == "rise":
         hits = np.flatnonzero(~above[:-1] & above[1:])
     else:
         hits = np.flatnonzero(above[:-1] & ~above[1:])
-    hits = hits[time[hits + 1] >= after]
     if hits.size == 0:
         return None
     index = hits[0]

@@ -1,3 +1,4 @@
+import json
 import os
 import shutil
 from pathlib import Path
@@ -23,6 +24,15 @@ def subset(kit, tmp_path_factory):
     if not any(cache.glob("liberty-*.json")):
         cache = tmp_path_factory.mktemp("kit")
     return kitmodule.liberty_subset(kit, "tt", cache)
+
+
+@pytest.fixture
+def seeded_build(tmp_path, subset):
+    """A build folder whose kit cache already holds the Liberty subset, so a command skips the parse."""
+    build = tmp_path / "build"
+    (build / "kit").mkdir(parents=True)
+    (build / "kit" / f"liberty-{subset['sha256']}.json").write_text(json.dumps(subset))
+    return build
 
 
 @pytest.fixture

@@ -1,5 +1,4 @@
 import re
-import shutil
 
 from apex_spread import cli, decks, models, nominal
 from apex_spread.runner import Runner
@@ -10,16 +9,12 @@ CI_NOMINAL_BUDGET = 7800   # transients of the nominal stage in the plan's CI bu
 REPEATS = 20
 
 
-def test_dry_run_of_ci_stays_in_budget(tmp_path, subset, capsys):
-    (tmp_path / "kit").mkdir()
-    cached = ROOT / "build" / "kit" / f"liberty-{subset['sha256']}.json"
-    if cached.exists():
-        shutil.copy(cached, tmp_path / "kit")
-    assert cli.main(["nominal", str(ROOT / "cells.txt"), "--dry-run", "--build", str(tmp_path)]) == 0
+def test_dry_run_of_ci_stays_in_budget(seeded_build, capsys):
+    assert cli.main(["nominal", str(ROOT / "cells.txt"), "--dry-run", "--build", str(seeded_build)]) == 0
     printed = capsys.readouterr().out
     total = int(re.search(r"at most (\d+) transients in all", printed).group(1))
     assert 0 < total <= CI_NOMINAL_BUDGET, printed
-    assert not (tmp_path / "cache").exists()
+    assert not (seeded_build / "cache").exists()
 
 
 def test_memory_flat_over_repeats_of_the_largest_deck(kit, subset, tmp_path):

@@ -1,13 +1,10 @@
 from apex_spread import cli
 
 
-def test_unknown_cell_stops_the_command(tmp_path, subset, capsys):
+def test_unknown_cell_stops_the_command(tmp_path, seeded_build, capsys):
     cells = tmp_path / "cells.txt"
     cells.write_text("sky130_fd_sc_hd__nocell_1\n")
-    build = tmp_path / "build"
-    (build / "kit").mkdir(parents=True)
-    (build / "kit" / f"liberty-{subset['sha256']}.json").write_text(__import__("json").dumps(subset))
-    assert cli.main(["nominal", str(cells), "--build", str(build), "--dry-run"]) == 2
+    assert cli.main(["nominal", str(cells), "--build", str(seeded_build), "--dry-run"]) == 2
     assert "sky130_fd_sc_hd__nocell_1 is not a cell of the kit's library" in capsys.readouterr().err
 
 
