@@ -48,7 +48,7 @@ SIX := build/six
 define median
 	signoff run signoff/apex_spread.toml --only reference -D build=$(2) -D netlist=$(1) > $(SIX)/signoff_$(1).txt
 	tail -n 1 $(SIX)/signoff_$(1).txt | grep -q '^SIGNOFF PARTIAL'
-	$(PY) -m apex_spread.reference build/signoff/apex_spread/models/reference.$(CORNER).csv > $(SIX)/median_$(1).md
+	$(PY) -m apex_spread.kit_median build/signoff/apex_spread/models/reference.$(CORNER).csv > $(SIX)/median_$(1).md
 endef
 
 kit-median: $(VENV)/installed

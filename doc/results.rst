@@ -1,8 +1,9 @@
 Results
 =======
 
-Every figure below names the run that made it. The runs were made on one 8-core machine of the project's
-kind with ngspice-45, Magic 8.3.629 and sky130A as installed in ``/opt/pdk``.
+Every figure below names the run that made it, or says that none is recorded. The runs of the library, the
+kit median and the cost were made on one 8-core machine of the project's kind with ngspice-45, Magic 8.3.629
+and sky130A as installed in ``/opt/pdk``.
 
 Library at tt
 -------------
@@ -58,3 +59,15 @@ The six-cell nominal run on the Magic netlists simulated 12,800 transients (9,39
 rest in the refinement decks) in 6 min 33 s with four workers, while the kit-netlist run used the other four
 cores. It used 13 min 53 s of processor time, about 0.065 s a transient with the 5 ps maximum step. One deck
 holds one cell, so the largest cell (fa_1, 3,246 first-round transients) sets the wall time.
+
+Maximum step
+------------
+
+The transients run with a maximum step of 5 ps. A step of slew/20 was tried first and gave 101 ps against
+119 ps on a2111oi_1 at 1.5 ns and 0.5 fF, because the output edge there is far faster than the input ramp.
+Against a 0.05 ps step, the 5 ps step was within 0.2 ps in delay and transition at the four corners of the
+same arc. No run or deck is recorded for these figures.
+
+A run made for the design review over the kit netlists of all six cells found the 5 ps step within 0.34 ps in
+delay (clkbuf_8) and 0.58 ps in transition (xor3_1), both at 10 ps and 0.5 fF. Its decks are not committed.
+Both figures lie inside signoff's 2 ps.
