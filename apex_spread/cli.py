@@ -1,4 +1,6 @@
 import argparse
+import os
+import signal
 import sys
 from pathlib import Path
 
@@ -7,8 +9,34 @@ from .arcs import ArcError
 from .kit import KitError
 from .netlists import NetlistError
 from .results import ResultsError, read_cells
-from .runner import CacheError
+from .runner import SIGNALS, CacheError, Interrupted
+from .store import StoreError
 from .tables import TableError
+
+ERRORS = (KitError, NetlistError, ResultsError, CacheError, ArcError, TableError, StoreError,
+          nominal.NominalError)
+
+
+class Help(argparse.HelpFormatter):
+    def _get_help_string(self, action):
+        if action.default in (None, False, argparse.SUPPRESS) or "%(default)" in action.help:
+            return action.help
+        return f"{action.help} (default: %(default)s)"
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message: str):
+        self.exit(2, f"{self.prog}: {message}\n")
+
+
+def jobs(text: str) -> int:
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"must be a whole number of workers, not {text!r}") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"must be at least 1, not {value}")
+    return value
 
 
 def build_root(arguments) -> Path:
@@ -17,42 +45,88 @@ def build_root(arguments) -> Path:
 
 
 def common(parser: argparse.ArgumentParser):
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--corner", default="tt", choices=sorted(kitmodule.CORNERS),
+                        help="process corner of the kit Liberty and the models")
     parser.add_argument("--netlist", choices=("magic", "kit"), default="magic",
-                        help="characterise the Magic extraction (default) or the kit's SPICE netlist")
-    parser.add_argument("--kit", default=None, help="process kit under PDK_ROOT (default: $PDK or sky130A)")
-    parser.add_argument("--build", default="build")
+                        help="characterise the Magic extraction or the kit's SPICE netlist (written under "
+                             "BUILD/netlist-kit)")
+    parser.add_argument("--kit", default=os.environ.get("PDK", "sky130A"),
+                        help=f"process kit under $PDK_ROOT, known: {', '.join(kitmodule.KITS)} (default: $PDK, "
+                             f"else sky130A, here %(default)s)")
+    parser.add_argument("--build", default="build", help="build folder")
+
+
+def simulation(parser: argparse.ArgumentParser):
+    parser.add_argument("-j", "--jobs", type=jobs, default=os.cpu_count() or 1,
+                        help="worker processes, one ngspice deck each (default: the number of cores, "
+                             "here %(default)s)")
+    parser.add_argument("--dry-run", action="store_true",
+                        help="print the decks and transients that would run, and write nothing")
+
+
+def parser() -> Parser:
+    top = Parser(prog="apex-spread", description="LVF characterisation of sky130_fd_sc_hd cells in ngspice")
+    commands = top.add_subparsers(dest="command", required=True)
+    formatter = Help
+
+    nominal_parser = commands.add_parser("nominal", help="NLDM tables and pin capacitance",
+                                         formatter_class=formatter)
+    nominal_parser.add_argument("cells", type=Path, help="cell list, one full cell name a line")
+    common(nominal_parser)
+    simulation(nominal_parser)
+
+    liberty_parser = commands.add_parser("liberty", formatter_class=formatter,
+                                         help="one Liberty cell file per cell, the header and samples")
+    liberty_parser.add_argument("cells", type=Path, nargs="?", default=Path("cells.txt"),
+                                help="cell list, one full cell name a line")
+    liberty_parser.add_argument("--method", choices=("nominal",), default="nominal",
+                                help="which results give the tables")
+    common(liberty_parser)
+    return top
+
+
+def raise_interrupted(signal_number, frame):
+    for number in SIGNALS:
+        signal.signal(number, signal.SIG_IGN)
+    raise Interrupted(signal_number)
+
+
+def guarded(action) -> int:
+    """Runs a command and turns its errors and stop signals into one line and an exit status."""
+    previous = {number: signal.signal(number, raise_interrupted) for number in SIGNALS}
+    try:
+        return action()
+    except ERRORS as error:
+        print(f"apex-spread: {error}", file=sys.stderr)
+        return 2
+    except OSError as error:
+        where = f" {error.filename}" if error.filename else ""
+        print(f"apex-spread: cannot use{where}: {error.strerror or error}", file=sys.stderr)
+        return 2
+    except Interrupted as stop:
+        print(f"apex-spread: {stop}", file=sys.stderr)
+        return stop.exit_status
+    finally:
+        for number, handler in previous.items():
+            if signal.getsignal(number) is raise_interrupted:
+                signal.signal(number, handler)
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="apex-spread")
-    commands = parser.add_subparsers(dest="command", required=True)
+    arguments = parser().parse_args(argv)
+    return guarded(lambda: dispatch(arguments))
 
-    nominal_parser = commands.add_parser("nominal", help="NLDM tables and pin capacitance")
-    nominal_parser.add_argument("cells", type=Path)
-    common(nominal_parser)
-    nominal_parser.add_argument("-j", "--jobs", type=int, default=None)
-    nominal_parser.add_argument("--dry-run", action="store_true")
 
-    liberty_parser = commands.add_parser("liberty", help="write one Liberty cell file per cell and the header")
-    liberty_parser.add_argument("cells", type=Path, nargs="?", default=Path("cells.txt"))
-    liberty_parser.add_argument("--method", choices=("nominal",), default="nominal")
-    common(liberty_parser)
-
-    arguments = parser.parse_args(argv)
-    try:
-        kit = kitmodule.open_kit(arguments.kit)
-        subset = kitmodule.liberty_subset(kit, arguments.corner, Path(arguments.build) / "kit")
-        cells = read_cells(arguments.cells, set(subset["cells"]))
-        if arguments.command == "nominal":
-            return nominal.run(cells, arguments.corner, arguments.netlist, kit, subset, build_root(arguments),
-                               arguments.jobs, arguments.dry_run)
-        return liberty.run(cells, arguments.corner, arguments.method, arguments.netlist, kit, subset,
-                           build_root(arguments))
-    except (KitError, NetlistError, ResultsError, CacheError, ArcError, TableError,
-            nominal.NominalError) as error:
-        print(f"apex-spread: {error}", file=sys.stderr)
-        return 2
+def dispatch(arguments) -> int:
+    dry_run = getattr(arguments, "dry_run", False)
+    kit = kitmodule.open_kit(arguments.kit)
+    subset = kitmodule.liberty_subset(kit, arguments.corner, Path(arguments.build) / "kit", write=not dry_run)
+    cells = read_cells(arguments.cells, set(subset["cells"]))
+    if arguments.command == "nominal":
+        return nominal.run(cells, arguments.corner, arguments.netlist, kit, subset, build_root(arguments),
+                           arguments.jobs, dry_run)
+    return liberty.run(cells, arguments.corner, arguments.method, arguments.netlist, kit, subset,
+                       build_root(arguments))
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ from string import Template
 
 from .models import MISMATCH_PARAMETER, ModelInclude
 from .netlists import Subckt
-from .runner import Deck
+from .runner import Deck, relative_to_run
 from .worker import PROTOCOL
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "decks"
@@ -30,6 +30,13 @@ class Point:
     @property
     def ramp(self) -> float:
         return self.slew / 0.6
+
+    @property
+    def description(self) -> str:
+        state = " ".join(f"{pin}={level}" for pin, level in self.levels) or "no side inputs"
+        what = f"{self.output} {self.output_edge}" if self.output else "input charge"
+        return (f"{self.pin} {self.input_edge} to {what}, {state}, slew {self.slew * 1e12:.4g} ps, "
+                f"load {self.load * 1e15:.4g} fF")
 
     def measures(self, vdd: float) -> list[str]:
         if self.output is None:
@@ -86,6 +93,7 @@ class CellDeck:
     outputs: list[str]
     vdd: float
     temperature: float
+    build: Path                   # the runner's build folder, which decks name their include from
     points: list[Point] = field(default_factory=list)
     process: dict[str, float] = field(default_factory=dict)
     mismatch: dict[str, float] = field(default_factory=dict)
@@ -110,7 +118,8 @@ class CellDeck:
                 load = point.load if output == point.output or point.output is None else 0.0
                 alters.append(f"alter @c_{output.lower()}[capacitance] = {load:.6e}")
             blocks.append(point_template.substitute(
-                name=point.name, alters="\n".join(alters), step=f"{STEP:.3e}", stop=f"{point.window:.6e}",
+                name=point.name, description=point.description, alters="\n".join(alters), step=f"{STEP:.3e}",
+                stop=f"{point.window:.6e}",
                 max_step=f"{MAX_STEP:.3e}", measures="\n".join(point.measures(self.vdd))).strip())
 
         saved = [f"v({pin.lower()})" for pin in self.inputs + self.outputs] \
@@ -120,10 +129,12 @@ class CellDeck:
             model_sha256=self.include.sha256, model_name=self.include.path.name,
             netlist_sha256=self.netlist_sha256, netlist_name=self.netlist_name, vector=self.vector,
             parameters="\n".join(self.include.parameter_lines(self.process)),
-            model_path=str(self.include.path), subckt=subckt_with_mismatch(self.subckt, self.mismatch),
+            model_path=relative_to_run(self.build, self.include.path),
+            subckt=subckt_with_mismatch(self.subckt, self.mismatch),
             temp=f"{self.temperature:g}", vdd=f"{self.vdd:g}",
             sources="\n".join(f"V_{pin} {pin} 0 PWL(0 0 1n 0 2n 0)" for pin in self.inputs),
             ports=" ".join(self.subckt.ports),
             loads="\n".join(f"C_{output} {output} 0 1f" for output in self.outputs),
             saved=" ".join(saved), points="\n".join(blocks))
-        return Deck(text=text, label=f"{self.cell} {self.purpose} {self.vector}")
+        return Deck(text=text, label=f"{self.cell} {self.purpose} {self.vector}",
+                    transients=len(self.points))

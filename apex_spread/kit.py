@@ -1,14 +1,16 @@
 import hashlib
-import json
 import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from .store import StoreError, read_sealed, write_sealed
+
 LIBRARY = "sky130_fd_sc_hd"
 KITS = ("sky130A",)
 CORNERS = {"tt": "tt_025C_1v80"}
-SUBSET_VERSION = 2
+SUBSET_VERSION = 3
+SUBSET_FORMAT = "apex-spread kit subset 3"
 
 HEADER_ATTRIBUTES = (
     "technology", "delay_model", "time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit",
@@ -158,24 +160,24 @@ def _extract(liberty_text: str, source: Path) -> dict:
             "driver_waveforms": waveforms, "cells": cells}
 
 
-def liberty_subset(kit: Kit, corner: str, cache: Path) -> dict:
+def liberty_subset(kit: Kit, corner: str, cache: Path, write: bool = True) -> dict:
     """Header, grids and functions of the kit's Liberty, cached by the file's sha256."""
     source = require(kit.liberty(corner), "kit Liberty")
     digest = sha256_file(source)
-    cached = cache / f"liberty-{digest}.json"
+    cached = cache / f"liberty-{digest}-{SUBSET_VERSION}.json"
     if cached.is_file():
         try:
-            data = json.loads(cached.read_text())
-        except json.JSONDecodeError as error:
-            raise KitError(f"kit subset cache {cached} is garbled ({error}); delete it") from error
-        if data.get("version") == SUBSET_VERSION and data.get("sha256") == digest:
-            return data
+            data = read_sealed(cached, "kit subset cache", SUBSET_FORMAT,
+                               "delete it, and the next command parses the kit Liberty again")
+        except StoreError as error:
+            raise KitError(str(error)) from None
+        if data.get("sha256") != digest:
+            raise KitError(f"kit subset cache {cached} was made from another kit Liberty; delete it")
+        return data
     data = _extract(source.read_text(), source)
     data.update({"version": SUBSET_VERSION, "sha256": digest, "source": str(source), "corner": corner})
-    cache.mkdir(parents=True, exist_ok=True)
-    temporary = cached.with_name(cached.name + f".tmp{os.getpid()}")
-    temporary.write_text(json.dumps(data, indent=1))
-    os.replace(temporary, cached)
+    if write:
+        write_sealed(cached, SUBSET_FORMAT, data)
     return data
 
 

@@ -1,10 +1,10 @@
-import os
 import sys
 from pathlib import Path
 
-from . import models
-from .kit import Kit, sha256_file
+from . import models, nominal
+from .kit import Kit
 from .results import ResultsError, read_results, results_path
+from .store import write_text
 
 TIME = 1e9          # s to ns
 CAPACITANCE = 1e12  # F to pF
@@ -151,17 +151,10 @@ def cell(data: dict, waveform: str | None) -> str:
 
 
 # COMMAND
-def write(path: Path, text: str):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(path.name + f".tmp{os.getpid()}")
-    temporary.write_text(text)
-    os.replace(temporary, path)
-
-
 def run(cells: list[str], corner: str, method: str, flavour: str, kit: Kit, subset: dict, build: Path,
         out=None) -> int:
     out = out or sys.stdout
-    include = models.generate(kit, corner, build.resolve() / "models")
+    include = models.generate(kit, corner, build.resolve() / "models", write=False)
     folder = build / "lib" / corner / method
     waveforms = subset["driver_waveforms"]
     waveform = waveforms[0]["name"] if waveforms else None
@@ -171,19 +164,18 @@ def run(cells: list[str], corner: str, method: str, flavour: str, kit: Kit, subs
         netlist = build / "netlists" / flavour / f"{name}.sp"
         if not netlist.is_file():
             raise ResultsError(f"netlist {netlist} is missing; run apex-spread nominal first")
-        expected = {"kit_liberty": sha256_file(kit.liberty(corner)), "kit_lef": sha256_file(kit.lef),
-                    "model_include": include.sha256, "netlist": sha256_file(netlist)}
+        expected = nominal.input_digests(kit, corner, include, netlist)
         results.append(read_results(results_path(build, corner, "nominal", name), "nominal", expected))
 
     library = f"apex_spread_{corner}_{method}"
-    write(folder / "header.lib", header(subset, library, method, corner, templates_of(results)))
-    write(folder / "footer.lib", "}\n")
+    write_text(folder / "header.lib", header(subset, library, method, corner, templates_of(results)))
+    write_text(folder / "footer.lib", "}\n")
     for data in results:
         text = cell(data, waveform)
         path = folder / "cells" / f"{data['cell']}.lib"
-        write(path, text)
-        write(folder / "samples" / f"{data['cell']}.lib",
-              header(subset, library, method, corner, templates_of([data])) + text + "}\n")
+        write_text(path, text)
+        write_text(folder / "samples" / f"{data['cell']}.lib",
+                   header(subset, library, method, corner, templates_of([data])) + text + "}\n")
         out.write(f"{data['cell']}: {path}\n")
     return 0
 

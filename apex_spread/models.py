@@ -1,10 +1,10 @@
 import hashlib
-import os
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from .kit import Kit, KitError, require, sha256_file
+from .store import write_text
 
 MISMATCH_PARAMETER = "mismatch_z"
 SWITCHES = ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"
@@ -88,7 +88,7 @@ def _mismatch_lines(lines: list[str], include: ModelInclude) -> list[str]:
     return result
 
 
-def generate(kit: Kit, corner: str, folder: Path) -> ModelInclude:
+def generate(kit: Kit, corner: str, folder: Path, write: bool = True) -> ModelInclude:
     """The kit's continuous models with every AGAUSS term turned into a deck parameter."""
     sources = source_files(kit, corner)
     include = ModelInclude(path=Path(), sha256="", sources={str(path): sha256_file(path) for path in sources})
@@ -109,10 +109,7 @@ def generate(kit: Kit, corner: str, folder: Path) -> ModelInclude:
 
     text = "\n".join(body) + "\n"
     include.sha256 = hashlib.sha256(text.encode()).hexdigest()
-    folder.mkdir(parents=True, exist_ok=True)
     include.path = folder / f"sky130_continuous_{corner}.spice"
-    if not include.path.is_file() or sha256_file(include.path) != include.sha256:
-        temporary = include.path.with_name(include.path.name + f".tmp{os.getpid()}")
-        temporary.write_text(text)
-        os.replace(temporary, include.path)
+    if write and (not include.path.is_file() or sha256_file(include.path) != include.sha256):
+        write_text(include.path, text)
     return include

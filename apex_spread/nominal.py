@@ -1,5 +1,6 @@
 import subprocess
 import sys
+import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -227,11 +228,13 @@ def _values(outcome, deck: Deck, cell: str) -> dict[str, float]:
     return result["values"]
 
 
-def _cell_deck(setup: CellSetup, plan: Plan, purpose: str, include, ngspice: str, corner: str) -> Deck:
+def _cell_deck(setup: CellSetup, plan: Plan, purpose: str, include, ngspice: str, corner: str,
+               build: Path) -> Deck:
     return decks.CellDeck(cell=setup.cell, purpose=purpose, subckt=setup.subckt,
                           netlist_name=setup.netlist_path.name, netlist_sha256=sha256_file(setup.netlist_path),
                           include=include, ngspice=ngspice, inputs=setup.inputs, outputs=setup.outputs,
-                          vdd=VDD[corner], temperature=TEMPERATURE[corner], points=plan.points).render()
+                          vdd=VDD[corner], temperature=TEMPERATURE[corner], build=build,
+                          points=plan.points).render()
 
 
 def ngspice_version() -> str:
@@ -251,11 +254,13 @@ def run(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, bui
         jobs: int | None, dry_run: bool, out=None) -> int:
     out = out or sys.stdout
     if corner not in VDD:
-        raise KitError(f"corner {corner!r} is not characterised")
-    include = models.generate(kit, corner, build.resolve() / "models")
-    setups = [setup_cell(cell, subset, kit, flavour, build) for cell in cells]
+        raise KitError(f"corner {corner!r} is not characterised (known: {', '.join(VDD)})")
 
     if dry_run:
+        # the netlists go to a scratch folder, so that a dry run writes nothing under the build folder
+        models.generate(kit, corner, build.resolve() / "models", write=False)
+        with tempfile.TemporaryDirectory(prefix="apex-dry-run-") as scratch:
+            setups = [setup_cell(cell, subset, kit, flavour, Path(scratch)) for cell in cells]
         total = bound = 0
         for setup in setups:
             plan = first_round(setup)
@@ -268,12 +273,15 @@ def run(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, bui
                   f"decks of {bound} transients, at most {total + bound} transients in all\n")
         return 0
 
+    include = models.generate(kit, corner, build.resolve() / "models")
+    setups = [setup_cell(cell, subset, kit, flavour, build) for cell in cells]
     ngspice = ngspice_version()
     runner = Runner(build, jobs)
     plans = [first_round(setup) for setup in setups]
-    first_decks = [_cell_deck(setup, plan, "nominal", include, ngspice, corner)
+    first_decks = [_cell_deck(setup, plan, "nominal", include, ngspice, corner, build)
                    for setup, plan in zip(setups, plans)]
-    outcome = runner.run(first_decks)
+    outcome = runner.run(first_decks, "nominal round 1")
+    out.write(outcome.summary() + "\n")
 
     failed = []
     measured = {}
@@ -292,11 +300,12 @@ def run(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, bui
             known.append(set(data.arcs[(index, 0, "rise")]))
         refinement = second_round(setup, axes, known)
         if refinement.points:
-            deck = _cell_deck(setup, refinement, "nominal refinement", include, ngspice, corner)
+            deck = _cell_deck(setup, refinement, "nominal refinement", include, ngspice, corner, build)
             second.append((setup, refinement, deck))
             digests[setup.cell].append(deck.sha256)
     if second:
-        refined_outcome = runner.run([deck for _, _, deck in second])
+        refined_outcome = runner.run([deck for _, _, deck in second], "nominal round 2 (refinement)")
+        out.write(refined_outcome.summary() + "\n")
         outcome.failures += refined_outcome.failures
         for setup, refinement, deck in second:
             if deck.sha256 not in refined_outcome.results:

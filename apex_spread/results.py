@@ -1,10 +1,10 @@
-import json
-import os
 from pathlib import Path
 
 from . import __version__
+from .store import Shape, StoreError, read_sealed, write_sealed
 
-FORMAT = "apex-spread results 1"
+FORMAT = "apex-spread results 2"
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
 class ResultsError(Exception):
@@ -12,10 +12,19 @@ class ResultsError(Exception):
 
 
 def read_cells(path: Path, known: set[str]) -> list[str]:
-    if not path.is_file():
-        raise ResultsError(f"cell list {path} is missing")
+    try:
+        text = path.read_bytes().decode("utf-8")
+    except FileNotFoundError:
+        raise ResultsError(f"cell list {path} is missing") from None
+    except IsADirectoryError:
+        raise ResultsError(f"cell list {path} is a folder, not a file") from None
+    except UnicodeDecodeError as error:
+        raise ResultsError(f"cell list {path} is not UTF-8 text (byte 0x{error.object[error.start]:02x} at "
+                           f"offset {error.start})") from None
+    except OSError as error:
+        raise ResultsError(f"cell list {path} cannot be read ({error.strerror})") from None
     cells = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    for number, line in enumerate(text.splitlines(), 1):
         name = line.split("#", 1)[0].strip()
         if not name:
             continue
@@ -36,26 +45,71 @@ def results_path(build: Path, corner: str, kind: str, cell: str) -> Path:
 
 
 def write_results(path: Path, data: dict):
-    data = dict(data, format=FORMAT, package=__version__)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(path.name + f".tmp{os.getpid()}")
-    temporary.write_text(json.dumps(data, indent=1, sort_keys=True))
-    os.replace(temporary, path)
+    try:
+        write_sealed(path, FORMAT, dict(data, package=__version__))
+    except StoreError as error:
+        raise ResultsError(str(error)) from None
 
 
 def read_results(path: Path, kind: str, provenance: dict[str, str]) -> dict:
-    """Reads one results file and checks that it was made from the given inputs."""
-    if not path.is_file():
-        raise ResultsError(f"results file {path} is missing; run apex-spread {kind} first")
+    """Reads one results file, checks its seal and its shape, and that it was made from the given inputs."""
+    rebuild = f"rerun apex-spread {kind} to rebuild it"
     try:
-        data = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise ResultsError(f"results file {path} is garbled ({error})") from None
-    if not isinstance(data, dict) or data.get("format") != FORMAT or data.get("kind") != kind:
-        raise ResultsError(f"results file {path} is not a {kind} results file of this format")
-    recorded = data.get("provenance", {}).get("inputs", {})
+        data = read_sealed(path, "results file", FORMAT, rebuild)
+    except StoreError as error:
+        raise ResultsError(str(error)) from None
+
+    def refuse(problem: str) -> ResultsError:
+        return ResultsError(f"results file {path} {problem}; {rebuild}")
+
+    shape = Shape(refuse)
+    if shape.get(data, "kind", str, "") != kind:
+        raise refuse(f"holds {data['kind']} results, not {kind}")
+    recorded = shape.get(shape.get(data, "provenance", dict, ""), "inputs", dict, "provenance.")
     stale = [name for name, digest in provenance.items() if recorded.get(name) != digest]
     if stale:
         raise ResultsError(f"results file {path} is stale: {', '.join(sorted(stale))} changed since it "
                            f"was written; rerun apex-spread {kind}")
+    if kind == "nominal":
+        check_nominal(data, shape)
     return data
+
+
+def check_nominal(data: dict, shape: Shape):
+    shape.get(data, "cell", str, "")
+    if shape.get(data, "area", float, "") <= 0:
+        raise shape.refuse(f"holds area {data['area']!r}, which must be positive")
+    pins = shape.get(data, "pins", dict, "")
+    for pin, entry in pins.items():
+        where = f"pins.{pin}."
+        direction = shape.get(entry, "direction", str, where)
+        if direction == "input":
+            for key in ("rise_capacitance", "fall_capacitance"):
+                if shape.get(entry, key, float, where) <= 0:
+                    raise shape.refuse(f"holds {entry[key]!r} at {where}{key}, which must be positive")
+        elif direction == "output":
+            shape.get(entry, "function", str, where)
+        else:
+            raise shape.refuse(f"holds direction {direction!r} at {where}direction")
+
+    groups = shape.get(data, "groups", list, "")
+    if not groups:
+        raise shape.refuse("holds no timing groups")
+    for index, group in enumerate(groups):
+        where = f"groups[{index}]."
+        shape.check(group, dict, where.rstrip("."))
+        for key in ("output", "related_pin", "timing_sense", "timing_type"):
+            shape.get(group, key, str, where)
+        if group["output"] not in pins:
+            raise shape.refuse(f"names output {group['output']!r} at {where}output, which is not a pin")
+        axis_1 = shape.row(shape.get(group, "index_1", list, where), f"{where}index_1")
+        axis_2 = shape.row(shape.get(group, "index_2", list, where), f"{where}index_2")
+        for name, axis in (("index_1", axis_1), ("index_2", axis_2)):
+            if len(axis) < 2 or any(b <= a for a, b in zip(axis, axis[1:])):
+                raise shape.refuse(f"holds {where}{name}, which is not a rising axis of two or more values")
+        for table in TABLES:
+            rows = shape.get(group, table, list, where)
+            if len(rows) != len(axis_1):
+                raise shape.refuse(f"holds {len(rows)} rows at {where}{table}, where {len(axis_1)} belong")
+            for row_index, row in enumerate(rows):
+                shape.row(row, f"{where}{table}[{row_index}]", len(axis_2))

@@ -1,24 +1,53 @@
 import hashlib
 import json
 import os
+import shutil
+import signal
 import subprocess
 import sys
 import threading
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
 from pathlib import Path
 
-MAX_ATTEMPTS = 2  # a deck that fails twice is not resubmitted
+from .store import Shape, StoreError, read_sealed, write_sealed
+
+MAX_ATTEMPTS = 2        # a deck that fails twice is not resubmitted
+CACHE_FORMAT = "apex-spread deck result 1"
+POLL = 0.2              # s between checks for a stop signal while decks run
+SIGNALS = (signal.SIGINT, signal.SIGTERM)
 
 
 class CacheError(Exception):
     pass
 
 
+class Interrupted(BaseException):
+    """A run stopped by SIGINT or SIGTERM. A BaseException, so that no handler of errors swallows it."""
+
+    def __init__(self, signal_number: int, finished: int | None = None, total: int = 0, simulated: int = 0,
+                 cached: int = 0):
+        super().__init__(signal_number)
+        self.signal_number = signal_number
+        self.finished, self.total, self.simulated, self.cached = finished, total, simulated, cached
+
+    @property
+    def exit_status(self) -> int:
+        return 128 + self.signal_number
+
+    def __str__(self) -> str:
+        name = signal.Signals(self.signal_number).name
+        if self.finished is None:
+            return f"stopped by {name}; every finished deck is in the cache, and a rerun resumes from it"
+        return (f"stopped by {name} after {self.finished} of {self.total} decks had finished "
+                f"({self.simulated} simulated, {self.cached} from the cache); a rerun resumes from the cache")
+
+
 @dataclass
 class Deck:
     text: str
     label: str
+    transients: int = 0
 
     @property
     def sha256(self) -> str:
@@ -34,6 +63,7 @@ class Failure:
 
 @dataclass
 class Outcome:
+    title: str = "decks"
     results: dict[str, dict] = field(default_factory=dict)   # deck sha256: worker result
     failures: list[Failure] = field(default_factory=list)
     simulated: int = 0
@@ -44,23 +74,54 @@ class Outcome:
                  f"{failure.attempts} attempt(s): {failure.message}" for failure in self.failures]
         return "\n".join(lines)
 
+    def summary(self) -> str:
+        total = self.cached + self.simulated + len(self.failures)
+        decks = "deck" if total == 1 else "decks"
+        return (f"{self.title}: {total} {decks}, {self.cached} from the cache, {self.simulated} simulated, "
+                f"{len(self.failures)} failed")
+
+
+# CACHE
+def check_result(payload: dict, refuse) -> dict:
+    shape = Shape(refuse)
+    if shape.get(payload, "status", str, "") != "ok":
+        raise refuse(f"has status {payload['status']!r}, not 'ok'")
+    shape.get(payload, "ngspice", str, "")
+    shape.get(payload, "points", int, "")
+    shape.get(payload, "doublings", dict, "")
+    values = shape.get(payload, "values", dict, "")
+    if not values:
+        raise refuse("holds no values")
+    for name, value in values.items():
+        shape.check(value, float, f"values.{name}")
+    return payload
+
 
 def read_cache(path: Path, sha256: str) -> dict | None:
     if not path.exists():
         return None
+    rebuild = "inspect it, then delete it to rerun its deck"
     try:
-        data = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise CacheError(f"cache entry {path} is garbled ({error}); delete it to rerun the deck") from None
-    if not isinstance(data, dict) or data.get("status") != "ok" or data.get("deck_sha256") != sha256 \
-            or not isinstance(data.get("values"), dict):
-        raise CacheError(f"cache entry {path} does not belong to deck {sha256}; delete it to rerun the deck")
-    return data
+        payload = read_sealed(path, "cache entry", CACHE_FORMAT, rebuild)
+    except StoreError as error:
+        raise CacheError(str(error)) from None
+
+    def refuse(problem: str) -> CacheError:
+        return CacheError(f"cache entry {path} {problem}; {rebuild}")
+
+    if payload.get("deck_sha256") != sha256:
+        raise refuse(f"does not belong to deck {sha256}")
+    return check_result(payload, refuse)
+
+
+def relative_to_run(build: Path, path: Path) -> str:
+    """A path as a deck names it, relative to the run folder that the runner makes for each deck."""
+    return os.path.relpath(Path(path).resolve(), build.resolve() / "run" / "deck")
 
 
 class Progress:
-    def __init__(self, total: int, stream=sys.stderr):
-        self.total, self.done, self.stream = total, 0, stream
+    def __init__(self, total: int, title: str, stream=sys.stderr):
+        self.total, self.done, self.title, self.stream = total, 0, title, stream
         self.lock = threading.Lock()
         self.enabled = total > 0 and stream is not None
 
@@ -70,10 +131,64 @@ class Progress:
             if self.enabled:
                 width = 30
                 filled = width * self.done // self.total
-                self.stream.write(f"\r[{'#' * filled}{'.' * (width - filled)}] {self.done}/{self.total} decks")
+                self.stream.write(f"\r{self.title} [{'#' * filled}{'.' * (width - filled)}] "
+                                  f"{self.done}/{self.total} decks")
                 if self.done == self.total:
                     self.stream.write("\n")
                 self.stream.flush()
+
+    def close(self):
+        with self.lock:
+            if self.enabled and 0 < self.done < self.total:
+                self.stream.write("\n")
+                self.stream.flush()
+
+
+# STOP SIGNALS
+class Stop:
+    """Live worker processes and the first stop signal that arrived while they ran."""
+
+    def __init__(self):
+        self.signal_number: int | None = None
+        self.closed = False
+        self.lock = threading.Lock()
+        self.processes: dict[int, subprocess.Popen] = {}
+        self.previous = {}
+
+    def handle(self, signal_number, frame):
+        # a second signal changes nothing: the first one is already being served
+        if self.signal_number is None:
+            self.signal_number = signal_number
+
+    def install(self):
+        if threading.current_thread() is threading.main_thread():
+            self.previous = {number: signal.signal(number, self.handle) for number in SIGNALS}
+
+    def restore(self):
+        # after a stop signal the process is on its way out, and a further signal must not break that path
+        for number, handler in self.previous.items():
+            signal.signal(number, handler if self.signal_number is None else signal.SIG_IGN)
+
+    def start(self, command: list[str], **options) -> subprocess.Popen | None:
+        with self.lock:
+            if self.closed or self.signal_number is not None:
+                return None
+            process = subprocess.Popen(command, start_new_session=True, **options)
+            self.processes[process.pid] = process
+            return process
+
+    def finish(self, process: subprocess.Popen):
+        with self.lock:
+            self.processes.pop(process.pid, None)
+
+    def kill_all(self):
+        with self.lock:
+            self.closed = True
+            for process in self.processes.values():
+                try:
+                    os.kill(process.pid, signal.SIGKILL)
+                except ProcessLookupError:
+                    pass
 
 
 class Runner:
@@ -85,63 +200,91 @@ class Runner:
         self.worker = worker or [sys.executable, "-m", "apex_spread.worker"]
         self.progress_stream = progress_stream
 
-    def _attempt(self, deck: Deck, attempt: int) -> tuple[dict | None, str]:
+    def _attempt(self, deck: Deck, attempt: int, stop: Stop) -> tuple[dict | None, str]:
         folder = self.runs / f"{deck.sha256[:16]}-{attempt}"
-        folder.mkdir(parents=True, exist_ok=True)
+        if folder.exists():
+            shutil.rmtree(folder)
+        folder.mkdir(parents=True)
         deck_path = folder / "deck.sp"
         deck_path.write_text(deck.text)
         result_path = folder / "result.json"
-        result_path.unlink(missing_ok=True)
-        environment = dict(os.environ, OMP_NUM_THREADS="1")
+        environment = dict(os.environ, OMP_NUM_THREADS="1", APEX_RUNNER_PID=str(os.getpid()))
         package_root = str(Path(__file__).resolve().parent.parent)
         environment["PYTHONPATH"] = os.pathsep.join(filter(None, [package_root, environment.get("PYTHONPATH")]))
         with open(folder / "output.txt", "w") as output:
-            process = subprocess.run([*self.worker, str(deck_path), str(result_path)], cwd=folder,
-                                     stdout=output, stderr=subprocess.STDOUT, env=environment)
+            process = stop.start([*self.worker, str(deck_path), str(result_path)], cwd=folder, stdout=output,
+                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment)
+            if process is None:
+                shutil.rmtree(folder)
+                return None, "not started"
+            returncode = process.wait()
+            stop.finish(process)
+        if returncode == -signal.SIGKILL and stop.closed:
+            shutil.rmtree(folder, ignore_errors=True)
+            return None, "stopped"
         log = (folder / "output.txt").read_text(errors="replace").strip().splitlines()
-        if process.returncode != 0 or not result_path.is_file():
+        if returncode != 0 or not result_path.is_file():
             tail = " | ".join(log[-3:]) or "no output"
-            return None, f"worker exit status {process.returncode}: {tail}"
+            return None, f"worker exit status {returncode}: {tail}"
         try:
             data = json.loads(result_path.read_text())
-        except json.JSONDecodeError as error:
-            return None, f"worker wrote a garbled result ({error})"
+            if not isinstance(data, dict):
+                raise ValueError("not an object")
+            check_result(data, lambda problem: CacheError(problem))
+        except (ValueError, CacheError) as error:
+            return None, f"worker wrote a bad result ({str(error).splitlines()[0]})"
         return data, ""
 
-    def _run_one(self, deck: Deck, outcome: Outcome, progress: Progress):
+    def _run_one(self, deck: Deck, outcome: Outcome, progress: Progress, stop: Stop):
         entry = self.cache / f"{deck.sha256}.json"
-        cached = read_cache(entry, deck.sha256)
-        if cached is not None:
-            outcome.results[deck.sha256] = cached
-            outcome.cached += 1
-            progress.step()
-            return
         message = ""
         for attempt in range(1, MAX_ATTEMPTS + 1):
-            data, message = self._attempt(deck, attempt)
+            data, message = self._attempt(deck, attempt, stop)
             if data is not None:
                 data["deck_sha256"] = deck.sha256
-                temporary = entry.with_name(entry.name + f".tmp{threading.get_ident()}")
-                temporary.write_text(json.dumps(data, indent=1, sort_keys=True))
-                os.replace(temporary, entry)
+                write_sealed(entry, CACHE_FORMAT, data)
                 outcome.results[deck.sha256] = data
                 outcome.simulated += 1
                 progress.step()
                 return
+            if stop.closed or stop.signal_number is not None:
+                return
         outcome.failures.append(Failure(deck, MAX_ATTEMPTS, message))
         progress.step()
 
-    def run(self, decks: list[Deck]) -> Outcome:
+    def run(self, decks: list[Deck], title: str = "decks") -> Outcome:
         self.cache.mkdir(parents=True, exist_ok=True)
         unique = list({deck.sha256: deck for deck in decks}.values())
-        outcome = Outcome()
+        transients = sum(deck.transients for deck in unique)
+        outcome = Outcome(title)
+        progress = Progress(len(unique), f"{title}, {transients:,} transients" if transients else title,
+                            self.progress_stream)
 
-        # garbled cache entries stop the run before any deck starts
-        for deck in unique:
-            read_cache(self.cache / f"{deck.sha256}.json", deck.sha256)
+        # damaged cache entries stop the run before any deck starts
+        found = {deck.sha256: read_cache(self.cache / f"{deck.sha256}.json", deck.sha256) for deck in unique}
+        pending = [deck for deck in unique if found[deck.sha256] is None]
+        for sha256, cached in found.items():
+            if cached is not None:
+                outcome.results[sha256] = cached
+                outcome.cached += 1
+                progress.step()
 
-        progress = Progress(len(unique), self.progress_stream)
-        with ThreadPoolExecutor(max_workers=self.jobs) as pool:
-            for future in [pool.submit(self._run_one, deck, outcome, progress) for deck in unique]:
-                future.result()
+        stop = Stop()
+        stop.install()
+        pool = ThreadPoolExecutor(max_workers=self.jobs)
+        try:
+            futures = {pool.submit(self._run_one, deck, outcome, progress, stop) for deck in pending}
+            while futures and stop.signal_number is None:
+                done, futures = wait(futures, timeout=POLL, return_when=FIRST_COMPLETED)
+                for future in done:
+                    future.result()
+        finally:
+            stop.kill_all()
+            # workers already killed, so the threads still running end at once
+            pool.shutdown(wait=True, cancel_futures=True)
+            stop.restore()
+            progress.close()
+        if stop.signal_number is not None:
+            raise Interrupted(stop.signal_number, outcome.simulated + outcome.cached + len(outcome.failures),
+                              len(unique), outcome.simulated, outcome.cached)
         return outcome

@@ -1,6 +1,9 @@
+import ctypes
 import json
+import math
 import os
 import re
+import signal
 import sys
 from pathlib import Path
 
@@ -9,7 +12,8 @@ import numpy as np
 from .ngspice import Ngspice, NgspiceError
 
 MAX_DOUBLINGS = 3
-PROTOCOL = "apex-spread worker 2"  # rendered into every deck, so a protocol change invalidates the cache
+PR_SET_PDEATHSIG = 1
+PROTOCOL = "apex-spread worker 3"  # rendered into every deck, so a protocol change invalidates the cache
 
 TRAN = re.compile(r"^tran\s+(\S+)\s+(\S+)(.*)$")
 
@@ -103,7 +107,7 @@ def measure(spice: Ngspice, directive: list[str]) -> float | None:
 
 
 def run_point(spice: Ngspice, block: list[str]) -> tuple[dict[str, float], int]:
-    name = block[0].split()[2]
+    name = block[0].split(maxsplit=2)[2]
     commands = [line for line in block[1:] if not line.startswith("*")]
     directives = [line.split()[2:] for line in block[1:] if line.startswith("* measure ")]
     tran_line = next((line for line in commands if TRAN.match(line)), None)
@@ -120,11 +124,17 @@ def run_point(spice: Ngspice, block: list[str]) -> tuple[dict[str, float], int]:
                 spice.command(f"tran {step} {stop_time:.6e}{rest}")
             elif line != "destroy all":
                 spice.command(line)
-        values = {directive[0]: measure(spice, directive) for directive in directives}
+        try:
+            values = {directive[0]: measure(spice, directive) for directive in directives}
+        except DeckError as error:
+            raise DeckError(f"point {name}: {error}") from None
         spice.command("destroy all")
         spice.output.clear()
         missing = [key for key, value in values.items() if value is None]
         if not missing:
+            bad = [key for key, value in values.items() if not math.isfinite(value)]
+            if bad:
+                raise DeckError(f"point {name}: {', '.join(bad)} is not a finite number")
             return values, doubling
         stop_time *= 2
     raise DeckError(f"point {name}: no crossing for {', '.join(missing)} "
@@ -156,8 +166,19 @@ def run_deck(text: str) -> dict:
 
 def write_json(path: Path, data: dict):
     temporary = path.with_name(path.name + f".tmp{os.getpid()}")
-    temporary.write_text(json.dumps(data, indent=1, sort_keys=True))
+    temporary.write_text(json.dumps(data, indent=1, sort_keys=True, allow_nan=False))
     os.replace(temporary, path)
+
+
+def die_with_runner():
+    # A runner killed by SIGKILL cannot end its workers, so each worker asks the kernel to end it then.
+    runner = os.environ.get("APEX_RUNNER_PID")
+    if not runner:
+        return
+    libc = ctypes.CDLL(None, use_errno=True)
+    libc.prctl(PR_SET_PDEATHSIG, signal.SIGKILL)
+    if os.getppid() != int(runner):
+        sys.exit(1)
 
 
 def main(argv: list[str]) -> int:
@@ -168,6 +189,7 @@ def main(argv: list[str]) -> int:
         print("usage: python -m apex_spread.worker DECK RESULT", file=sys.stderr)
         return 2
     deck, result = Path(argv[0]), Path(argv[1])
+    die_with_runner()
     try:
         data = run_deck(deck.read_text())
     except (DeckError, NgspiceError, OSError) as error:

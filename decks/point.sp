@@ -1,4 +1,4 @@
-* point ${name}
+* point ${name} ${description}
 ${alters}
 tran ${step} ${stop} 0 ${max_step}
 ${measures}

@@ -46,11 +46,9 @@ Pin capacitance   charge delivered by the input source over the window / 1.8 V, 
                   at the pin's first state, the fourth slew of the kit grid and its smallest load
 ================  ==============================================================================
 
-The maximum step is 5 ps everywhere. A step of slew/20 was tried first and gave 101 ps against 119 ps
-at 1.5 ns and 0.5 fF on a2111oi_1, because the output edge is far faster than the input ramp there. Against
-a 0.05 ps step the 5 ps step was within 0.2 ps in delay and transition at the four corners of that arc. A
-review run over the kit netlists of all six cells, whose decks are not committed, found it within 0.34 ps in delay (clkbuf_8) and 0.58 ps
-in transition (xor3_1), both at 10 ps and 0.5 fF, which is inside signoff's 2 ps.
+The maximum step is 5 ps at every point. A step that follows the input slew is too coarse where the output
+edge is far faster than the input ramp, so a fixed step is used. The step studies are given in the results
+note (Maximum step).
 
 Crossings are found by the worker from the saved vectors, read as doubles through libngspice's vector
 interface, with linear interpolation between time points. ngspice's own ``meas`` passes its result through a
@@ -76,12 +74,59 @@ The unseen points lie at one third of the intervals (0,0), (2,2), (5,5), (0,5) a
 are never grid points or centres, so no refinement can place one on the grid. Nominal simulates every state
 there and records the slowest, which is the state that the statistical runs will measure.
 
+Decks, runs and the cache
+-------------------------
+
+One deck holds one cell and every point of one round. Its text alone determines the run: it carries the
+worker protocol, the ngspice version, the sha256 of the model include and of the netlist, the parameter
+values and, on each point's title line, the pin, edges, side state, slew and load, which every failure message
+repeats. The deck names the model include by a path relative to its run folder (``build/run/HASH-ATTEMPT``)
+and holds the netlist inline, so the sha256 of the text, which keys the cache, depends on content only.
+
+A worker is a short-lived process in its own session, one a deck. It ends itself when the runner dies, through
+the kernel's parent-death signal. On SIGINT or SIGTERM the runner kills every live worker by its pid, deletes
+their run folders, keeps every cache entry already written and exits with 128 plus the signal number. A second
+signal changes nothing.
+
+Cache entries, results files and the kit subset are JSON files that hold their payload beside the sha256 of
+its canonical form. No number that is not finite can be written, and the reader refuses a file whose digest,
+format, keys or values do not hold. A deck that failed twice is reported and never given a value.
+
 Rules for the parts not built yet
 ---------------------------------
 
-The statistical parts (``mc``, ``sens``, ``check-linear``, the reference Monte Carlo and the sigma gate)
-follow the plan, with the rules below added after a second and a third review. Each rule names the case that
-showed it.
+The statistical parts (``mc``, ``sens``, ``check-linear``, the reference Monte Carlo and the sigma gate) are
+not built yet. This section gives the rules that each of them must follow. The rules of the linearity classes
+and of the CI sample were added after a second and a third review, and each names the case that showed it.
+
+Statistical parameters
+~~~~~~~~~~~~~~~~~~~~~~
+
+Each process term (``stat_<name>``) is drawn once per sample and shared by every device, because it stands for
+a die-to-die shift. Each mismatch term (``mismatch_z``) is drawn per device instance. The kit's native Monte
+Carlo cannot serve for the process part, because ngspice evaluates a ``.param`` that holds ``AGAUSS`` again
+at every use, so every device would take its own process draw. Every statistical deck measures, at each
+point, only the state that nominal recorded there.
+
+Monte Carlo
+~~~~~~~~~~~
+
+``mc`` runs 200 samples with seed 7 unless told otherwise. Sample k draws each parameter from numpy's PCG64
+seeded with ``SeedSequence(seed, spawn_key=(k, id))``, where id is the CRC32 of the parameter's full name
+(with cell and device for a mismatch term). A sample's process values are therefore the same in every cell,
+and no value depends on which other cells are listed. One deck holds one cell at one sample. The sigma at a
+point is the sample standard deviation with ddof = 1, reported with the mean shift from nominal and the
+skewness. Before any deck runs, the sample mean and standard deviation of every drawn parameter must lie
+inside their 99.99 % sampling intervals, which stops a collapsed or repeated stream. ``mc`` refuses seed 1007,
+which belongs to the reference.
+
+Sensitivity
+~~~~~~~~~~~
+
+``sens`` runs two decks for each statistical parameter of a cell (every process term and one mismatch term per
+device), at ±h·σ with h = 0.5. The sensitivity is S = (D(h) − D(−h))/(2h) in seconds per sigma, and the
+sensitivity sigma is the square root of the sum of S² over the parameters. The kit's parameters are
+independent, so the sum is exact for a linear response.
 
 Linearity classes
 ~~~~~~~~~~~~~~~~~
@@ -131,6 +176,26 @@ A point is flagged when one of these holds:
   Case: 30 parameters with S = 4 ps, R(1) = 0.78 ps and D3 = 0.05 ps each pass every pair rule, yet the
   sigma is 23.5 ps against 21.9 ps.
 
+Reference Monte Carlo and sigma gate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The reference is a 200-sample Monte Carlo with seed 1007, run directly at the unseen points in the state that
+nominal recorded there. A plain 200-sample sigma has a standard error of σ/sqrt(2·199), 1.3 ps at 26 ps, so an
+exact sensitivity sigma would miss 1.5 ps by chance at a quarter of the heaviest points. The reference
+therefore also evaluates the linear prediction L = Σ S·z on its own draws z (in sigmas) and estimates the
+variance as s²(D) − s²(L) + Σ S². This estimate is unbiased for any sensitivities, and it is the one that is
+gated. The plain sample sigma is reported beside it with its expected rate of false misses, and the two must
+agree within four standard errors of the plain estimate, which fails a collapsed sampler.
+
+The sigma that a table gives at an unseen point is its bilinear interpolation, the rule that OpenSTA applies.
+It must lie within 1.5 ps of the reference at every unseen point, for delay and transition sigma alike. A table whose grid
+holds the coordinate of an unseen point is refused. An arc whose sigma misses is left out of the sigma tables
+of the written library and is listed by name in ``signoff/pending`` with its error and the run that judged
+it. The list is an input to the gate and is never filled from the run being judged, because a fault in the
+writer would otherwise only empty the library. The gate fails when an unlisted arc misses, when a listed arc no
+longer misses, and when the error of a listed arc grows by more than two standard errors. In CI it judges the
+arcs of the sample and prints every other row as not rerun, with the run that judged it.
+
 CI sample
 ~~~~~~~~~
 
@@ -141,5 +206,7 @@ table, and gives that merged library to signoff. Eight points around two interva
 a table on the kit indices alone differs from the refined one (28.97 ps against 29.08 ps at the unseen point
 of interval (5,5) of a2111oi_1 A1 to Y).
 
-The larger sample breaks the plan's CI budget table (about 34,000 transients against 19,100), so the
-budget must be measured again when the sample is built. The nominal stage alone is held by a test.
+CI must end within 60 minutes on 2 cores, and a transient costs about 0.065 s of one core. The statistical
+sample was budgeted at 19,100 transients, while the refined 16-point sample needs about 34,000, so its cost
+must be measured again when the sample is built. A test holds the dry-run transient count of the nominal
+stage within its budget of 7,800.

@@ -1,4 +1,3 @@
-import json
 import os
 import shutil
 from pathlib import Path
@@ -6,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from apex_spread import kit as kitmodule
+from apex_spread.store import write_sealed
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -21,7 +21,7 @@ def kit():
 def subset(kit, tmp_path_factory):
     # the project's own build/kit cache saves the 10 s parse where it already exists
     cache = ROOT / "build" / "kit"
-    if not any(cache.glob("liberty-*.json")):
+    if not any(cache.glob(f"liberty-*-{kitmodule.SUBSET_VERSION}.json")):
         cache = tmp_path_factory.mktemp("kit")
     return kitmodule.liberty_subset(kit, "tt", cache)
 
@@ -30,8 +30,8 @@ def subset(kit, tmp_path_factory):
 def seeded_build(tmp_path, subset):
     """A build folder whose kit cache already holds the Liberty subset, so a command skips the parse."""
     build = tmp_path / "build"
-    (build / "kit").mkdir(parents=True)
-    (build / "kit" / f"liberty-{subset['sha256']}.json").write_text(json.dumps(subset))
+    write_sealed(build / "kit" / f"liberty-{subset['sha256']}-{kitmodule.SUBSET_VERSION}.json",
+                 kitmodule.SUBSET_FORMAT, subset)
     return build
 
 

@@ -3,6 +3,7 @@ import pytest
 from apex_spread import kit as kitmodule
 from apex_spread.kit import KitError
 from apex_spread.results import ResultsError, read_cells
+from apex_spread.store import write_sealed
 
 from conftest import replace_file
 
@@ -56,9 +57,18 @@ def test_garbled_kit_liberty_fails(fake_kit, tmp_path):
 def test_garbled_subset_cache_fails(kit, subset, tmp_path):
     cache = tmp_path / "cache"
     cache.mkdir()
-    (cache / f"liberty-{subset['sha256']}.json").write_text("{\"header\": ")
+    entry = cache / f"liberty-{subset['sha256']}-{kitmodule.SUBSET_VERSION}.json"
+    entry.write_text("{\"header\": ")
     with pytest.raises(KitError, match="garbled"):
         kitmodule.liberty_subset(kit, "tt", cache)
+
+
+def test_edited_subset_cache_fails(kit, subset, tmp_path):
+    entry = tmp_path / f"liberty-{subset['sha256']}-{kitmodule.SUBSET_VERSION}.json"
+    write_sealed(entry, kitmodule.SUBSET_FORMAT, subset)
+    entry.write_text(entry.read_text().replace('"1ns"', '"1ps"', 1))
+    with pytest.raises(KitError, match="does not match its own sha256"):
+        kitmodule.liberty_subset(kit, "tt", tmp_path)
 
 
 def test_unknown_corner_fails(kit):

@@ -86,6 +86,6 @@ def test_missing_and_garbled_results_fail(kit, subset, built):
     path.unlink()
     with pytest.raises(ResultsError, match="missing"):
         liberty.run([CELL], "tt", "nominal", "magic", kit, subset, build)
-    path.write_text(json.dumps({"kind": "mc", "format": "apex-spread results 1"}))
-    with pytest.raises(ResultsError, match="not a nominal results file"):
+    write_results(path, dict(results(), kind="mc", provenance={"inputs": {}}))
+    with pytest.raises(ResultsError, match="holds mc results, not nominal"):
         read_results(path, "nominal", {})

@@ -5,7 +5,8 @@ from string import Template
 
 import pytest
 
-from apex_spread.runner import MAX_ATTEMPTS, CacheError, Deck, Runner
+from apex_spread.runner import CACHE_FORMAT, MAX_ATTEMPTS, CacheError, Deck, Runner
+from apex_spread.store import write_sealed
 
 CASES = Path(__file__).parent / "cases"
 TAU = 1e-9
@@ -81,7 +82,8 @@ def test_corrupt_cache_entry_fails(tmp_path):
 def test_cache_entry_of_another_deck_fails(tmp_path):
     deck = rc_deck(6e-9)
     (tmp_path / "cache").mkdir()
-    (tmp_path / "cache" / f"{deck.sha256}.json").write_text(
-        '{"status": "ok", "deck_sha256": "0000", "values": {}}')
+    write_sealed(tmp_path / "cache" / f"{deck.sha256}.json", CACHE_FORMAT,
+                 {"status": "ok", "deck_sha256": "0000", "values": {"p0_delay": 1e-9}, "ngspice": "ngspice-45",
+                  "points": 1, "doublings": {}})
     with pytest.raises(CacheError, match="does not belong"):
         Runner(tmp_path, jobs=1, progress_stream=None).run([deck])

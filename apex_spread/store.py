@@ -1,0 +1,105 @@
+import hashlib
+import json
+import math
+import os
+from pathlib import Path
+
+KEYS = {"format", "sha256", "payload"}
+
+
+class StoreError(Exception):
+    pass
+
+
+def canonical(payload) -> bytes:
+    # allow_nan=False makes a NaN or an infinity fail the write instead of reaching a file
+    return json.dumps(payload, sort_keys=True, separators=(",", ":"), allow_nan=False).encode()
+
+
+def digest(payload) -> str:
+    return hashlib.sha256(canonical(payload)).hexdigest()
+
+
+def write_text(path: Path, text: str):
+    """Writes through a temporary file, so that no reader and no interruption leaves half a file."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(f".{path.name}.tmp{os.getpid()}")
+    try:
+        temporary.write_text(text)
+        os.replace(temporary, path)
+    except BaseException:
+        temporary.unlink(missing_ok=True)
+        raise
+
+
+def write_sealed(path: Path, form: str, payload: dict):
+    try:
+        # the file keeps the payload's own key order, which the kit subset needs, and the digest sorts
+        text = json.dumps({"format": form, "sha256": digest(payload), "payload": payload}, indent=1,
+                          allow_nan=False)
+    except ValueError as error:
+        raise StoreError(f"{path} was not written: {error}") from None
+    write_text(path, text + "\n")
+
+
+def _finite(text: str) -> float:
+    value = float(text)
+    if not math.isfinite(value):
+        raise ValueError(f"non-finite number {text}")
+    return value
+
+
+def _constant(text: str):
+    raise ValueError(f"non-finite number {text}")
+
+
+def read_sealed(path: Path, what: str, form: str, rebuild: str) -> dict:
+    """The payload of a sealed file, refused with one line when the file is damaged, edited or foreign."""
+    def refuse(problem: str) -> StoreError:
+        return StoreError(f"{what} {path} {problem}; {rebuild}")
+
+    try:
+        raw = path.read_bytes()
+    except FileNotFoundError:
+        raise refuse("is missing") from None
+    try:
+        data = json.loads(raw.decode("utf-8"), parse_float=_finite, parse_constant=_constant)
+    except UnicodeDecodeError:
+        raise refuse("is not UTF-8 text") from None
+    except ValueError as error:
+        raise refuse(f"is garbled ({str(error).splitlines()[0]})") from None
+    if not isinstance(data, dict) or set(data) != KEYS or not isinstance(data["payload"], dict):
+        raise refuse(f"is not a sealed file (it must hold exactly the keys {', '.join(sorted(KEYS))})")
+    if data["format"] != form:
+        raise refuse(f"has format {data['format']!r}, not {form!r}")
+    if data["sha256"] != digest(data["payload"]):
+        raise refuse("does not match its own sha256, so it was edited or damaged after it was written")
+    return data["payload"]
+
+
+# SHAPE CHECKS
+class Shape:
+    """Walks a payload and names the first key that is missing or of the wrong kind."""
+
+    def __init__(self, refuse):
+        self.refuse = refuse
+
+    def get(self, mapping: dict, key: str, kind, where: str):
+        if not isinstance(mapping, dict) or key not in mapping:
+            raise self.refuse(f"lacks key {where}{key}")
+        return self.check(mapping[key], kind, f"{where}{key}")
+
+    def check(self, value, kind, where: str):
+        if kind is float:
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise self.refuse(f"holds {value!r} at {where}, where a finite number belongs")
+            return float(value)
+        if not isinstance(value, kind):
+            raise self.refuse(f"holds {type(value).__name__} at {where}, where a {kind.__name__} belongs")
+        return value
+
+    def row(self, values, where: str, length: int | None = None) -> list[float]:
+        self.check(values, list, where)
+        if length is not None and len(values) != length:
+            raise self.refuse(f"holds {len(values)} values at {where}, where {length} belong")
+        return [self.check(value, float, f"{where}[{index}]") for index, value in enumerate(values)]

@@ -1,0 +1,150 @@
+import json
+import os
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from apex_spread import cli
+from apex_spread.results import results_path
+from apex_spread.store import write_sealed
+
+from conftest import ROOT
+
+CELL = "sky130_fd_sc_hd__inv_1"
+
+
+@pytest.fixture(scope="module")
+def tree(tmp_path_factory, subset):
+    """A build of inv_1 by the nominal command, copied by each test that changes it."""
+    top = tmp_path_factory.mktemp("tree")
+    (top / "cells.txt").write_text(f"{CELL}\n")
+    kit_cache = top / "build" / "kit"
+    write_sealed(kit_cache / f"liberty-{subset['sha256']}-{subset['version']}.json", "apex-spread kit subset 3",
+                 subset)
+    assert cli.main(["nominal", str(top / "cells.txt"), "--build", str(top / "build"), "-j", "2"]) == 0
+    return top
+
+
+def copy(tree, destination):
+    shutil.copytree(tree, destination, symlinks=True)
+    return destination
+
+
+def nominal(top, capsys) -> tuple[int, str, str]:
+    status = cli.main(["nominal", str(top / "cells.txt"), "--build", str(top / "build"), "-j", "2"])
+    printed = capsys.readouterr()
+    return status, printed.out, printed.err
+
+
+def liberty(top, capsys) -> tuple[int, str, str]:
+    status = cli.main(["liberty", str(top / "cells.txt"), "--build", str(top / "build")])
+    printed = capsys.readouterr()
+    return status, printed.out, printed.err
+
+
+# MOVED TREE
+def test_moved_tree_simulates_nothing(tree, tmp_path, capsys):
+    moved = tmp_path / "elsewhere" / "deeper"
+    moved.parent.mkdir()
+    shutil.move(copy(tree, tmp_path / "first"), moved)
+    status, out, err = nominal(moved, capsys)
+    assert status == 0, err
+    assert "nominal round 1: 1 deck, 1 from the cache, 0 simulated, 0 failed" in out
+    assert "nominal round 2 (refinement): 1 deck, 1 from the cache, 0 simulated, 0 failed" in out
+    assert liberty(moved, capsys)[0] == 0
+
+
+# DAMAGED CACHE ENTRIES
+def tenfold(payload):
+    name = sorted(payload["values"])[0]
+    payload["values"][name] *= 10
+    return payload, False, "does not match its own sha256"
+
+
+def not_a_number(payload):
+    payload["values"][sorted(payload["values"])[0]] = float("nan")
+    return payload, False, "non-finite number NaN"
+
+
+def without_values(payload):
+    del payload["values"]
+    return payload, True, "lacks key values"
+
+
+def damage(path, change):
+    entry = json.loads(path.read_text())
+    payload, reseal, problem = change(entry["payload"])
+    if reseal:
+        write_sealed(path, entry["format"], payload)
+    else:
+        path.write_text(json.dumps(dict(entry, payload=payload), indent=1))
+    return problem
+
+
+@pytest.mark.parametrize("change", [tenfold, not_a_number, without_values])
+def test_damaged_cache_entry_stops_the_run_by_name(tree, tmp_path, capsys, change):
+    top = copy(tree, tmp_path / "top")
+    entry = sorted((top / "build" / "cache").iterdir())[0]
+    problem = damage(entry, change)
+    before = entry.read_bytes(), sorted((top / "build" / "run").iterdir())
+    status, out, err = nominal(top, capsys)
+    assert status == 2
+    assert err.splitlines() == [err.strip()] and err.startswith(f"apex-spread: cache entry {entry} ")
+    assert problem in err and "delete it to rerun its deck" in err
+    assert (entry.read_bytes(), sorted((top / "build" / "run").iterdir())) == before
+
+
+# DAMAGED RESULTS
+def short_row(payload):
+    row = payload["groups"][0]["cell_rise"][0]
+    row.pop()
+    return payload, True, f"holds {len(row)} values at groups[0].cell_rise[0], where {len(row) + 1} belong"
+
+
+def table_not_a_number(payload):
+    payload["groups"][0]["cell_rise"][1][2] = float("nan")
+    return payload, False, "non-finite number NaN"
+
+
+def table_tenfold(payload):
+    payload["groups"][0]["cell_rise"][1][2] *= 10
+    return payload, False, "does not match its own sha256"
+
+
+def without_groups(payload):
+    del payload["groups"]
+    return payload, True, "lacks key groups"
+
+
+@pytest.mark.parametrize("change", [table_tenfold, table_not_a_number, without_groups, short_row])
+def test_damaged_results_file_stops_liberty_by_name(tree, tmp_path, capsys, change):
+    top = copy(tree, tmp_path / "top")
+    path = results_path(top / "build", "tt", "nominal", CELL)
+    problem = damage(path, change)
+    status, out, err = liberty(top, capsys)
+    assert status == 2
+    assert err.splitlines() == [err.strip()] and err.startswith(f"apex-spread: results file {path} ")
+    assert problem in err and err.strip().endswith("rerun apex-spread nominal to rebuild it")
+    assert not (top / "build" / "lib").exists()
+
+
+# READ-ONLY BUILD
+def test_read_only_build_folder_ends_in_one_line(tree, tmp_path):
+    top = tmp_path / "top"
+    (top / "build").mkdir(parents=True)
+    shutil.copytree(tree / "build" / "kit", top / "build" / "kit")
+    (top / "build").chmod(0o555)
+    command = [sys.executable, "-m", "apex_spread", "nominal", str(tree / "cells.txt"), "--build",
+               str(top / "build")]
+    if os.geteuid() == 0:
+        # root writes through permission bits, so the run drops that capability
+        command = ["setpriv", "--bounding-set=-dac_override,-dac_read_search",
+                   "--inh-caps=-dac_override,-dac_read_search", *command]
+    try:
+        run = subprocess.run(command, capture_output=True, text=True, cwd=ROOT, timeout=120)
+    finally:
+        (top / "build").chmod(0o755)
+    assert run.returncode == 2
+    assert run.stderr.splitlines() == [f"apex-spread: cannot use {top / 'build' / 'models'}: Permission denied"]

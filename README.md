@@ -16,8 +16,10 @@ make          # virtual environment, nominal characterisation and the merged lib
 make test     # virtual environment and the tests
 ```
 
-Both create `.venv` when it is missing and install numpy, liberty-parser and pytest into it.
-`make signoff` runs the sign-off on the library just built.
+Both create `.venv` when it is missing and install numpy, liberty-parser and pytest into it. The command
+itself is `.venv/bin/apex-spread`, or `apex-spread` after `. .venv/bin/activate`. `make signoff` runs the
+sign-off on the library just built. On a machine of the CI kind (2 cores), `make` on a fresh clone took
+MAKE_TIME (run of MAKE_RUN).
 
 The machine must provide:
 
@@ -27,6 +29,9 @@ The machine must provide:
 | Magic | extracting the cell netlists from the kit layout |
 | sky130A in `$PDK_ROOT` (default `/opt/pdk`) | Liberty header, grids, functions, LEF, layouts and models |
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
+
+libngspice is found by the system's library search. `APEX_NGSPICE_LIB` names another copy of the library
+(for example `/usr/local/lib/libngspice.so`), and the workers load that one.
 
 ## Commands
 
@@ -38,12 +43,35 @@ The machine must provide:
 | `make samples` | the committed samples in `liberty/tt/nominal/` |
 | `make kit-median` | the six-cell kit median of both netlists, `reports/kit_median.md` |
 
-Common options are `-j N` (workers, default the number of cores), `--dry-run` (prints the decks and
-transients a command would run), `--netlist kit` (the kit's SPICE netlists instead of the Magic extraction,
-written under `build/netlist-kit/`) and `--build DIR`.
+Every command takes these options (`apex-spread COMMAND --help` gives each default):
+
+| Option | Meaning |
+| --- | --- |
+| `--corner` | process corner; `tt` is the only one known |
+| `--netlist` | `magic` (the Magic extraction) or `kit` (the kit's SPICE netlists, under `build/netlist-kit/`) |
+| `--kit` | process kit under `$PDK_ROOT`; `sky130A` is the only one known |
+| `--build` | build folder, `build` by default |
+
+The commands that run decks (`nominal` today) also take `-j N`, the number of worker processes (the number
+of cores by default), and `--dry-run`, which prints the decks and transients that would run and writes
+nothing. `liberty` runs no deck and takes neither.
 
 `cells.txt` lists one cell a line. A study cell that is not in the library yet stays in it as a comment with
 its reason.
+
+## Runs, the cache and interruption
+
+Each deck is cached in `build/cache/` by the sha256 of its text, and the deck names its model include by a
+path relative to its run folder, so a build folder can be moved without a rerun. A progress bar per round
+gives the round, its transients and the decks done, and each round ends with a line giving the decks taken
+from the cache and those simulated.
+
+Ctrl-C (SIGINT) or SIGTERM ends every worker within a few seconds and exits with 130 or 143. Every finished
+deck stays in the cache and no partial file is left, so the same command resumes where the run stopped.
+
+Every cache entry, results file and kit subset carries the sha256 of its own content. A file that was edited,
+damaged or holds a value that is not a finite number stops the command with one line that names the file
+and says how to rebuild it. Nothing is rerun over such a file, so that it can be inspected first.
 
 ## Sign-off
 
