@@ -9,7 +9,7 @@ from .arcs import ArcError
 from .kit import KitError
 from .netlists import NetlistError
 from .results import ResultsError, read_cells
-from .runner import SIGNALS, CacheError, Interrupted
+from .runner import SIGNALS, TALLY, CacheError, Interrupted
 from .store import StoreError
 from .tables import TableError
 
@@ -93,7 +93,9 @@ def raise_interrupted(signal_number, frame):
 
 def guarded(action) -> int:
     """Runs a command and turns its errors and stop signals into one line and an exit status."""
-    previous = {number: signal.signal(number, raise_interrupted) for number in SIGNALS}
+    TALLY.reset()
+    previous = {number: signal.signal(number, raise_interrupted) for number in SIGNALS
+                if signal.getsignal(number) is not signal.SIG_IGN}
     try:
         return action()
     except ERRORS as error:

@@ -4,7 +4,7 @@ from string import Template
 
 from .models import MISMATCH_PARAMETER, ModelInclude
 from .netlists import Subckt
-from .runner import Deck, relative_to_run
+from .runner import Deck
 from .worker import PROTOCOL
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "decks"
@@ -93,7 +93,6 @@ class CellDeck:
     outputs: list[str]
     vdd: float
     temperature: float
-    build: Path                   # the runner's build folder, which decks name their include from
     points: list[Point] = field(default_factory=list)
     process: dict[str, float] = field(default_factory=dict)
     mismatch: dict[str, float] = field(default_factory=dict)
@@ -129,7 +128,6 @@ class CellDeck:
             model_sha256=self.include.sha256, model_name=self.include.path.name,
             netlist_sha256=self.netlist_sha256, netlist_name=self.netlist_name, vector=self.vector,
             parameters="\n".join(self.include.parameter_lines(self.process)),
-            model_path=relative_to_run(self.build, self.include.path),
             subckt=subckt_with_mismatch(self.subckt, self.mismatch),
             temp=f"{self.temperature:g}", vdd=f"{self.vdd:g}",
             sources="\n".join(f"V_{pin} {pin} 0 PWL(0 0 1n 0 2n 0)" for pin in self.inputs),
@@ -137,4 +135,4 @@ class CellDeck:
             loads="\n".join(f"C_{output} {output} 0 1f" for output in self.outputs),
             saved=" ".join(saved), points="\n".join(blocks))
         return Deck(text=text, label=f"{self.cell} {self.purpose} {self.vector}",
-                    transients=len(self.points))
+                    transients=len(self.points), files={self.include.path.name: self.include.path})

@@ -4,7 +4,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from .store import StoreError, read_sealed, write_sealed
+from .store import Shape, StoreError, read_sealed, write_sealed
 
 LIBRARY = "sky130_fd_sc_hd"
 KITS = ("sky130A",)
@@ -166,19 +166,34 @@ def liberty_subset(kit: Kit, corner: str, cache: Path, write: bool = True) -> di
     digest = sha256_file(source)
     cached = cache / f"liberty-{digest}-{SUBSET_VERSION}.json"
     if cached.is_file():
+        rebuild = "delete it, and the next command parses the kit Liberty again"
         try:
-            data = read_sealed(cached, "kit subset cache", SUBSET_FORMAT,
-                               "delete it, and the next command parses the kit Liberty again")
+            data = read_sealed(cached, "kit subset cache", SUBSET_FORMAT, rebuild)
         except StoreError as error:
             raise KitError(str(error)) from None
-        if data.get("sha256") != digest:
-            raise KitError(f"kit subset cache {cached} was made from another kit Liberty; delete it")
+        check_subset(data, lambda problem: KitError(f"kit subset cache {cached} {problem}; {rebuild}"))
+        if data["sha256"] != digest:
+            raise KitError(f"kit subset cache {cached} was made from another kit Liberty; {rebuild}")
         return data
     data = _extract(source.read_text(), source)
     data.update({"version": SUBSET_VERSION, "sha256": digest, "source": str(source), "corner": corner})
     if write:
         write_sealed(cached, SUBSET_FORMAT, data)
     return data
+
+
+def check_subset(data: dict, refuse):
+    shape = Shape(refuse)
+    shape.get(data, "sha256", str, "")
+    header = shape.get(data, "header", dict, "")
+    for name in REQUIRED_ATTRIBUTES:
+        shape.get(header, name, object, "header.")
+    shape.get(data, "voltage_map", list, "")
+    shape.get(data, "operating_conditions", dict, "")
+    shape.get(data, "driver_waveforms", list, "")
+    for name, cell in shape.get(data, "cells", dict, "").items():
+        for pin, entry in shape.get(cell, "pins", dict, f"cells.{name}.").items():
+            shape.get(entry, "direction", str, f"cells.{name}.pins.{pin}.")
 
 
 # LEF AREA

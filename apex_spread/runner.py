@@ -5,6 +5,7 @@ import shutil
 import signal
 import subprocess
 import sys
+import tempfile
 import threading
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
@@ -22,14 +23,27 @@ class CacheError(Exception):
     pass
 
 
+@dataclass
+class Tally:
+    """Decks finished by every run of this process since the command began."""
+    simulated: int = 0
+    cached: int = 0
+    failed: int = 0
+
+    def reset(self):
+        self.simulated = self.cached = self.failed = 0
+
+
+TALLY = Tally()
+
+
 class Interrupted(BaseException):
     """A run stopped by SIGINT or SIGTERM. A BaseException, so that no handler of errors swallows it."""
 
-    def __init__(self, signal_number: int, finished: int | None = None, total: int = 0, simulated: int = 0,
-                 cached: int = 0):
+    def __init__(self, signal_number: int):
         super().__init__(signal_number)
         self.signal_number = signal_number
-        self.finished, self.total, self.simulated, self.cached = finished, total, simulated, cached
+        self.tally = Tally(TALLY.simulated, TALLY.cached, TALLY.failed)
 
     @property
     def exit_status(self) -> int:
@@ -37,10 +51,11 @@ class Interrupted(BaseException):
 
     def __str__(self) -> str:
         name = signal.Signals(self.signal_number).name
-        if self.finished is None:
-            return f"stopped by {name}; every finished deck is in the cache, and a rerun resumes from it"
-        return (f"stopped by {name} after {self.finished} of {self.total} decks had finished "
-                f"({self.simulated} simulated, {self.cached} from the cache); a rerun resumes from the cache")
+        tally = self.tally
+        finished = tally.simulated + tally.cached + tally.failed
+        return (f"stopped by {name} after {finished} deck{'' if finished == 1 else 's'} had finished "
+                f"({tally.simulated} simulated, {tally.cached} from the cache, {tally.failed} failed); "
+                f"a rerun resumes from the cache")
 
 
 @dataclass
@@ -48,6 +63,11 @@ class Deck:
     text: str
     label: str
     transients: int = 0
+    files: dict[str, Path] = field(default_factory=dict)   # linked into the run folder under these names
+
+    @property
+    def value_names(self) -> set[str]:
+        return {line.split()[2] for line in self.text.splitlines() if line.startswith("* measure ")}
 
     @property
     def sha256(self) -> str:
@@ -82,7 +102,7 @@ class Outcome:
 
 
 # CACHE
-def check_result(payload: dict, refuse) -> dict:
+def check_result(payload: dict, deck: Deck, refuse) -> dict:
     shape = Shape(refuse)
     if shape.get(payload, "status", str, "") != "ok":
         raise refuse(f"has status {payload['status']!r}, not 'ok'")
@@ -90,14 +110,15 @@ def check_result(payload: dict, refuse) -> dict:
     shape.get(payload, "points", int, "")
     shape.get(payload, "doublings", dict, "")
     values = shape.get(payload, "values", dict, "")
-    if not values:
-        raise refuse("holds no values")
+    missing = sorted(deck.value_names - set(values))
+    if missing:
+        raise refuse(f"lacks the value {missing[0]}" + (f" and {len(missing) - 1} more" if len(missing) > 1 else ""))
     for name, value in values.items():
         shape.check(value, float, f"values.{name}")
     return payload
 
 
-def read_cache(path: Path, sha256: str) -> dict | None:
+def read_cache(path: Path, deck: Deck) -> dict | None:
     if not path.exists():
         return None
     rebuild = "inspect it, then delete it to rerun its deck"
@@ -109,14 +130,20 @@ def read_cache(path: Path, sha256: str) -> dict | None:
     def refuse(problem: str) -> CacheError:
         return CacheError(f"cache entry {path} {problem}; {rebuild}")
 
-    if payload.get("deck_sha256") != sha256:
-        raise refuse(f"does not belong to deck {sha256}")
-    return check_result(payload, refuse)
+    if payload.get("deck_sha256") != deck.sha256:
+        raise refuse(f"does not belong to deck {deck.sha256}")
+    return check_result(payload, deck, refuse)
 
 
-def relative_to_run(build: Path, path: Path) -> str:
-    """A path as a deck names it, relative to the run folder that the runner makes for each deck."""
-    return os.path.relpath(Path(path).resolve(), build.resolve() / "run" / "deck")
+def probe(folder: Path):
+    """Fails with the folder's name before any deck runs, rather than after the first deck is lost."""
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        handle, name = tempfile.mkstemp(prefix=".probe", dir=folder)
+        os.close(handle)
+        os.unlink(name)
+    except OSError as error:
+        raise OSError(error.errno, error.strerror, str(folder)) from None
 
 
 class Progress:
@@ -161,8 +188,10 @@ class Stop:
             self.signal_number = signal_number
 
     def install(self):
+        # a signal that the parent set to be ignored stays ignored, as in a background job of a script
         if threading.current_thread() is threading.main_thread():
-            self.previous = {number: signal.signal(number, self.handle) for number in SIGNALS}
+            self.previous = {number: signal.signal(number, self.handle) for number in SIGNALS
+                             if signal.getsignal(number) is not signal.SIG_IGN}
 
     def restore(self):
         # after a stop signal the process is on its way out, and a further signal must not break that path
@@ -199,12 +228,15 @@ class Runner:
         self.jobs = jobs or os.cpu_count() or 1
         self.worker = worker or [sys.executable, "-m", "apex_spread.worker"]
         self.progress_stream = progress_stream
+        self.lock = threading.Lock()
 
     def _attempt(self, deck: Deck, attempt: int, stop: Stop) -> tuple[dict | None, str]:
-        folder = self.runs / f"{deck.sha256[:16]}-{attempt}"
-        if folder.exists():
-            shutil.rmtree(folder)
-        folder.mkdir(parents=True)
+        # a folder of its own, because another run may work on the same deck in the same build folder
+        folder = Path(tempfile.mkdtemp(prefix=f"{deck.sha256[:16]}-{attempt}-", dir=self.runs))
+        for name, source in deck.files.items():
+            if not Path(source).is_file():
+                return None, f"input file {source} is missing"
+            (folder / name).symlink_to(Path(source).resolve())
         deck_path = folder / "deck.sp"
         deck_path.write_text(deck.text)
         result_path = folder / "result.json"
@@ -225,14 +257,14 @@ class Runner:
         log = (folder / "output.txt").read_text(errors="replace").strip().splitlines()
         if returncode != 0 or not result_path.is_file():
             tail = " | ".join(log[-3:]) or "no output"
-            return None, f"worker exit status {returncode}: {tail}"
+            return None, f"worker exit status {returncode} in {folder}: {tail}"
         try:
             data = json.loads(result_path.read_text())
             if not isinstance(data, dict):
                 raise ValueError("not an object")
-            check_result(data, lambda problem: CacheError(problem))
+            check_result(data, deck, lambda problem: CacheError(problem))
         except (ValueError, CacheError) as error:
-            return None, f"worker wrote a bad result ({str(error).splitlines()[0]})"
+            return None, f"worker wrote a bad result in {folder} ({str(error).splitlines()[0]})"
         return data, ""
 
     def _run_one(self, deck: Deck, outcome: Outcome, progress: Progress, stop: Stop):
@@ -243,17 +275,22 @@ class Runner:
             if data is not None:
                 data["deck_sha256"] = deck.sha256
                 write_sealed(entry, CACHE_FORMAT, data)
-                outcome.results[deck.sha256] = data
-                outcome.simulated += 1
+                with self.lock:
+                    outcome.results[deck.sha256] = data
+                    outcome.simulated += 1
+                    TALLY.simulated += 1
                 progress.step()
                 return
             if stop.closed or stop.signal_number is not None:
                 return
-        outcome.failures.append(Failure(deck, MAX_ATTEMPTS, message))
+        with self.lock:
+            outcome.failures.append(Failure(deck, MAX_ATTEMPTS, message))
+            TALLY.failed += 1
         progress.step()
 
     def run(self, decks: list[Deck], title: str = "decks") -> Outcome:
-        self.cache.mkdir(parents=True, exist_ok=True)
+        probe(self.cache)
+        probe(self.runs)
         unique = list({deck.sha256: deck for deck in decks}.values())
         transients = sum(deck.transients for deck in unique)
         outcome = Outcome(title)
@@ -261,12 +298,13 @@ class Runner:
                             self.progress_stream)
 
         # damaged cache entries stop the run before any deck starts
-        found = {deck.sha256: read_cache(self.cache / f"{deck.sha256}.json", deck.sha256) for deck in unique}
+        found = {deck.sha256: read_cache(self.cache / f"{deck.sha256}.json", deck) for deck in unique}
         pending = [deck for deck in unique if found[deck.sha256] is None]
         for sha256, cached in found.items():
             if cached is not None:
                 outcome.results[sha256] = cached
                 outcome.cached += 1
+                TALLY.cached += 1
                 progress.step()
 
         stop = Stop()
@@ -285,6 +323,5 @@ class Runner:
             stop.restore()
             progress.close()
         if stop.signal_number is not None:
-            raise Interrupted(stop.signal_number, outcome.simulated + outcome.cached + len(outcome.failures),
-                              len(unique), outcome.simulated, outcome.cached)
+            raise Interrupted(stop.signal_number)
         return outcome

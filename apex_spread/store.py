@@ -20,6 +20,11 @@ def digest(payload) -> str:
     return hashlib.sha256(canonical(payload)).hexdigest()
 
 
+def sealed_digest(payload) -> str:
+    # taken on the payload as a reader will parse it, so that integer keys become the strings it sees
+    return digest(json.loads(canonical(payload)))
+
+
 def write_text(path: Path, text: str):
     """Writes through a temporary file, so that no reader and no interruption leaves half a file."""
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -35,9 +40,9 @@ def write_text(path: Path, text: str):
 def write_sealed(path: Path, form: str, payload: dict):
     try:
         # the file keeps the payload's own key order, which the kit subset needs, and the digest sorts
-        text = json.dumps({"format": form, "sha256": digest(payload), "payload": payload}, indent=1,
+        text = json.dumps({"format": form, "sha256": sealed_digest(payload), "payload": payload}, indent=1,
                           allow_nan=False)
-    except ValueError as error:
+    except (TypeError, ValueError) as error:
         raise StoreError(f"{path} was not written: {error}") from None
     write_text(path, text + "\n")
 

@@ -13,6 +13,7 @@ from .ngspice import Ngspice, NgspiceError
 
 MAX_DOUBLINGS = 3
 PR_SET_PDEATHSIG = 1
+OUTPUT_TAIL = 20   # lines of ngspice output kept with a failure
 PROTOCOL = "apex-spread worker 3"  # rendered into every deck, so a protocol change invalidates the cache
 
 TRAN = re.compile(r"^tran\s+(\S+)\s+(\S+)(.*)$")
@@ -144,6 +145,15 @@ def run_point(spice: Ngspice, block: list[str]) -> tuple[dict[str, float], int]:
 def run_deck(text: str) -> dict:
     circuit, preamble, blocks = split_deck(text)
     spice = Ngspice()
+    try:
+        return run_blocks(spice, circuit, preamble, blocks)
+    except (DeckError, NgspiceError):
+        # ngspice's own lines say why a load or a command failed, so they go beside the error
+        print("\n".join(line.rstrip() for line in spice.output[-OUTPUT_TAIL:]), file=sys.stderr)
+        raise
+
+
+def run_blocks(spice: Ngspice, circuit: list[str], preamble: list[str], blocks: list[list[str]]) -> dict:
     for setting in ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"):
         spice.command(setting)
     version = spice.version()

@@ -6,7 +6,7 @@
 * parameters ${vector}
 
 ${parameters}
-.include ${model_path}
+.include ${model_name}
 
 ${subckt}
 

@@ -4,9 +4,11 @@ Design review
 The plan was reviewed before design by reviewers who had only the specification and the plan, and a second
 review of the plan added four cases. A third review, by one reviewer who had the specification, the plan and
 the method note, judged the changes that the nominal flow and the second review's rules made, partly with
-its own ngspice runs on the kit netlists. The table keeps each failing case with its fix and what covers it, and
-adds the faults found while the nominal flow was built. A part that is not built yet says so, and its case
-stands in ``signoff/pending`` until it is.
+its own ngspice runs on the kit netlists. A fourth review, by one fresh reviewer who had the specification, the
+plan and the change, judged the repair of the runner (sealed files, stop signals, path-free decks) with its own
+runs in a scratch folder. The table keeps each failing case with its fix and what covers it, and adds the faults
+found while the nominal flow and the runner repair were built. A part that is not built yet says so, and its
+case stands in ``signoff/pending`` until it is.
 
 .. list-table::
    :header-rows: 1
@@ -182,3 +184,77 @@ stands in ``signoff/pending`` until it is.
      - minor
      - The note gives both figures. Both lie inside signoff's 2 ps.
      - signoff ``arcs`` in CI
+   * - A cache entry whose value was multiplied by ten, or set to NaN, was used with exit 0, and the NaN
+       reached ``cell_rise``. A results file edited by hand was used the same way.
+     - serious
+     - Cache entries, results files and the kit subset hold their payload beside its sha256. The reader refuses
+       a wrong digest, a missing key or value and any number that is not finite, in one line that names the
+       file and how to rebuild it, and reruns nothing over it. The worker fails a deck with a value that is
+       not finite.
+     - ``tests/test_build_tree.py`` (damaged cache and results), ``tests/test_store.py``
+   * - SIGINT waited about 100 s for the running decks, a second SIGINT changed nothing, and SIGTERM left a
+       worker running with no parent.
+     - serious
+     - Workers run in their own session and are killed by pid on SIGINT or SIGTERM. Their run folders are
+       deleted, finished cache entries stay, and the command exits with 130 or 143 and one line. A worker
+       whose runner dies is ended by the kernel's parent-death signal.
+     - ``tests/test_interrupt.py::test_stop_signal_ends_every_worker_and_keeps_the_cache``
+   * - A build folder moved to another path reran every deck (175 s), because the deck named its include by
+       an absolute path.
+     - moderate
+     - The include is linked into each run folder and named by its file name, with its sha256 in the deck.
+     - ``tests/test_build_tree.py::test_moved_tree_simulates_nothing``
+   * - A non-UTF-8 cells file, ``-j -1``, a read-only build folder and a cache or results file with a key
+       missing ended in a traceback, and ``-j 0`` was accepted.
+     - minor
+     - Each ends with exit 2 and one line.
+     - ``tests/test_cli.py``, ``tests/test_build_tree.py::test_read_only_build_folder_ends_in_one_line``
+   * - ``--dry-run`` wrote the kit subset, the model include and the netlists into the build folder.
+     - minor
+     - A dry run writes nothing, and extracts netlists into a scratch folder that it removes.
+     - ``tests/test_cli.py::test_dry_run_writes_nothing``
+   * - Two runs of one deck in one build folder shared its run folder, so a stop in one run deleted the other
+       run's folder and killed its decks (fourth review).
+     - serious
+     - Each attempt makes a run folder of its own, and the runner deletes only its own folders.
+     - ``tests/test_interrupt.py::test_stopping_one_run_leaves_another_run_of_the_same_deck_alone``
+   * - The generated include named the kit files by the path as typed, so the same kit through another
+       ``PDK_ROOT`` reran every deck and ``liberty`` refused the results as stale (fourth review).
+     - serious
+     - The include names each kit file by its path inside the kit.
+     - ``tests/test_build_tree.py::test_kit_through_another_path_simulates_nothing``
+   * - A build whose ``run`` folder is a link to another disk failed every deck, and the failure did not say
+       why (fourth review).
+     - minor
+     - The include is linked into the run folder, and the worker prints ngspice's last lines with a failure.
+     - ``tests/test_build_tree.py::test_run_and_model_folders_elsewhere_still_run``
+   * - A resealed cache entry without one value, or a kit subset without its header, ended in a traceback
+       (fourth review).
+     - minor
+     - A result must hold every value that the deck's measure lines name, and the kit subset is checked for
+       every key that the commands read.
+     - ``tests/test_build_tree.py`` (``without_one_value``), ``tests/test_kit.py``
+   * - The stop line counted the decks of the current round only (fourth review).
+     - minor
+     - The count covers every round of the command.
+     - ``tests/test_interrupt.py::test_stop_signal_ends_every_worker_and_keeps_the_cache``
+   * - The seal was taken on the object in memory, so a payload with integer keys was refused when read back,
+       and a value that JSON cannot hold ended in a traceback (fourth review).
+     - minor
+     - The digest is taken on the payload as a reader parses it, and such a value is refused in one line.
+     - ``tests/test_store.py``
+   * - A SIGINT that the parent had set to be ignored, as in a background job of a script, still stopped the
+       run (fourth review).
+     - minor
+     - A signal that is ignored on entry stays ignored.
+     - ``tests/test_interrupt.py::test_interrupt_ignored_by_the_parent_stays_ignored``
+   * - An unwritable cache folder was found only after a deck had run, and the message named a hidden
+       temporary file (fourth review).
+     - minor
+     - The runner writes and removes a probe file in the cache and run folders before any deck starts.
+     - ``tests/test_build_tree.py::test_unwritable_cache_stops_before_any_deck``
+   * - A kit subset read back from the cache had its keys sorted, so the order of the operating conditions in
+       the written header depended on whether the subset came from the cache.
+     - minor
+     - The sealed file keeps the payload's own order, and only the digest sorts the keys.
+     - ``tests/test_store.py::test_key_order_of_the_payload_survives``, signoff ``rebuilt``

@@ -56,6 +56,31 @@ def test_moved_tree_simulates_nothing(tree, tmp_path, capsys):
     assert liberty(moved, capsys)[0] == 0
 
 
+def test_kit_through_another_path_simulates_nothing(tree, tmp_path, capsys, monkeypatch):
+    top = copy(tree, tmp_path / "top")
+    (tmp_path / "pdk").symlink_to(os.environ["PDK_ROOT"])
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    status, out, err = nominal(top, capsys)
+    assert status == 0, err
+    assert out.count(" 1 from the cache, 0 simulated, 0 failed") == 2
+    assert liberty(top, capsys)[0] == 0
+
+
+def test_run_and_model_folders_elsewhere_still_run(tree, tmp_path, capsys):
+    top = copy(tree, tmp_path / "top")
+    for name in ("run", "models"):
+        (tmp_path / "elsewhere" / name).mkdir(parents=True)
+        shutil.rmtree(top / "build" / name)
+        (top / "build" / name).symlink_to(tmp_path / "elsewhere" / name)
+    entries = sorted((top / "build" / "cache").iterdir())
+    entries[0].unlink()
+    status, out, err = nominal(top, capsys)
+    assert status == 0, err
+    assert "1 deck, 0 from the cache, 1 simulated, 0 failed" in out
+    assert "1 deck, 1 from the cache, 0 simulated, 0 failed" in out
+    assert sorted((top / "build" / "cache").iterdir()) == entries
+
+
 # DAMAGED CACHE ENTRIES
 def tenfold(payload):
     name = sorted(payload["values"])[0]
@@ -73,6 +98,12 @@ def without_values(payload):
     return payload, True, "lacks key values"
 
 
+def without_one_value(payload):
+    name = sorted(payload["values"])[0]
+    del payload["values"][name]
+    return payload, True, f"lacks the value {name}"
+
+
 def damage(path, change):
     entry = json.loads(path.read_text())
     payload, reseal, problem = change(entry["payload"])
@@ -83,7 +114,7 @@ def damage(path, change):
     return problem
 
 
-@pytest.mark.parametrize("change", [tenfold, not_a_number, without_values])
+@pytest.mark.parametrize("change", [tenfold, not_a_number, without_values, without_one_value])
 def test_damaged_cache_entry_stops_the_run_by_name(tree, tmp_path, capsys, change):
     top = copy(tree, tmp_path / "top")
     entry = sorted((top / "build" / "cache").iterdir())[0]
@@ -148,3 +179,23 @@ def test_read_only_build_folder_ends_in_one_line(tree, tmp_path):
         (top / "build").chmod(0o755)
     assert run.returncode == 2
     assert run.stderr.splitlines() == [f"apex-spread: cannot use {top / 'build' / 'models'}: Permission denied"]
+
+
+def test_unwritable_cache_stops_before_any_deck(tree, tmp_path):
+    top = copy(tree, tmp_path / "top")
+    cache = top / "build" / "cache"
+    for entry in cache.iterdir():
+        entry.unlink()
+    shutil.rmtree(top / "build" / "run")
+    cache.chmod(0o555)
+    command = [sys.executable, "-m", "apex_spread", "nominal", str(top / "cells.txt"), "--build", str(top / "build")]
+    if os.geteuid() == 0:
+        command = ["setpriv", "--bounding-set=-dac_override,-dac_read_search",
+                   "--inh-caps=-dac_override,-dac_read_search", *command]
+    try:
+        run = subprocess.run(command, capture_output=True, text=True, cwd=ROOT, timeout=120)
+    finally:
+        cache.chmod(0o755)
+    assert run.returncode == 2
+    assert run.stderr.splitlines() == [f"apex-spread: cannot use {cache}: Permission denied"]
+    assert not (top / "build" / "run").exists()

@@ -15,7 +15,7 @@ def test_pin_capacitance_by_hand(kit, tmp_path):
                           window=1e-9) for edge in nominal.EDGES]
     deck = decks.CellDeck(cell="capcell", purpose="capacitance check", subckt=CELL, netlist_name="capcell",
                           netlist_sha256="0", include=include, ngspice="ngspice", inputs=["A"], outputs=["Y"],
-                          vdd=1.8, temperature=25.0, build=tmp_path, points=points).render()
+                          vdd=1.8, temperature=25.0, points=points).render()
     outcome = Runner(tmp_path, jobs=1, progress_stream=None).run([deck])
     assert not outcome.failures, outcome.report()
     values = outcome.results[deck.sha256]["values"]

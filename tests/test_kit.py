@@ -71,6 +71,13 @@ def test_edited_subset_cache_fails(kit, subset, tmp_path):
         kitmodule.liberty_subset(kit, "tt", tmp_path)
 
 
+def test_subset_cache_without_its_header_fails(kit, subset, tmp_path):
+    entry = tmp_path / f"liberty-{subset['sha256']}-{kitmodule.SUBSET_VERSION}.json"
+    write_sealed(entry, kitmodule.SUBSET_FORMAT, {key: value for key, value in subset.items() if key != "header"})
+    with pytest.raises(KitError, match=f"kit subset cache {entry} lacks key header; delete it"):
+        kitmodule.liberty_subset(kit, "tt", tmp_path)
+
+
 def test_unknown_corner_fails(kit):
     with pytest.raises(KitError, match="corner"):
         kit.liberty("nocorner")

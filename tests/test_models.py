@@ -18,7 +18,7 @@ def setup(kit, subset, tmp_path_factory):
     return nominal.setup_cell(CELL, subset, kit, "magic", tmp_path_factory.mktemp("build"))
 
 
-def one_arc_deck(setup, include, build, process=None, mismatch=None) -> Deck:
+def one_arc_deck(setup, include, process=None, mismatch=None) -> Deck:
     # A1 falling to Y rising at 282 ps and 7.9 fF
     group = setup.groups[0]
     point = decks.Point(name="p0", pin="A1", input_edge="fall", levels=group.group.states[0], slew=282e-12,
@@ -26,7 +26,7 @@ def one_arc_deck(setup, include, build, process=None, mismatch=None) -> Deck:
                         output_edge="rise")
     return decks.CellDeck(cell=CELL, purpose="model check", subckt=setup.subckt, netlist_name="a2111oi_1.sp",
                           netlist_sha256="0", include=include, ngspice="ngspice", inputs=setup.inputs,
-                          outputs=setup.outputs, vdd=1.8, temperature=25.0, build=build, points=[point],
+                          outputs=setup.outputs, vdd=1.8, temperature=25.0, points=[point],
                           process=process or {}, mismatch=mismatch or {}).render()
 
 
@@ -47,8 +47,9 @@ def test_include_names_the_statistics(include):
 
 
 def test_zero_parameters_reproduce_the_kit_tt_section(kit, include, setup, tmp_path):
-    own = one_arc_deck(setup, include, tmp_path)
+    own = one_arc_deck(setup, include)
     assert f"* sha256 {include.sha256} " in own.text
+    assert re.findall(r"^\.include .*$", own.text, re.M) == [f".include {include.path.name}"]
     lines = [line for line in own.text.splitlines() if not line.startswith(".param stat_")]
     text = re.sub(r"^\.include .*$", f".lib {kit.combined / 'sky130.lib.spice'} tt", "\n".join(lines), flags=re.M)
     kit_deck = Deck(text=re.sub(r" mismatch_z=0\b", "", text), label="kit tt section")
@@ -56,13 +57,13 @@ def test_zero_parameters_reproduce_the_kit_tt_section(kit, include, setup, tmp_p
 
 
 def test_parameters_reach_the_devices(include, setup, tmp_path):
-    base = delay(tmp_path, one_arc_deck(setup, include, tmp_path))
-    shifted = delay(tmp_path, one_arc_deck(setup, include, tmp_path, process={"stat_sw_polycd": 1.0}))
+    base = delay(tmp_path, one_arc_deck(setup, include))
+    shifted = delay(tmp_path, one_arc_deck(setup, include, process={"stat_sw_polycd": 1.0}))
     # a longer channel on every device slows the arc
     assert shifted > base + 0.1e-12
     pull_up = next(device.name for device in setup.subckt.devices
                    if device.model.endswith("pfet_01v8_hvt") and "A1" in device.nodes[1:2])
-    mismatched = delay(tmp_path, one_arc_deck(setup, include, tmp_path, mismatch={pull_up: 3.0}))
+    mismatched = delay(tmp_path, one_arc_deck(setup, include, mismatch={pull_up: 3.0}))
     assert mismatched != pytest.approx(base, abs=0.1e-12)
 
 

@@ -51,7 +51,7 @@ def test_failing_deck_is_not_resubmitted_after_two_attempts(tmp_path):
     quitting = rc_deck(6e-9, tail="quit")
     outcome = Runner(tmp_path, jobs=1, progress_stream=None).run([quitting])
     assert outcome.failures[0].attempts == MAX_ATTEMPTS == 2
-    attempts = sorted(path.name for path in (tmp_path / "run").iterdir())
+    attempts = sorted(path.name.rsplit("-", 1)[0] for path in (tmp_path / "run").iterdir())
     assert attempts == [f"{quitting.sha256[:16]}-1", f"{quitting.sha256[:16]}-2"]
 
 

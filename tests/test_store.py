@@ -73,3 +73,16 @@ def test_key_order_of_the_payload_survives(tmp_path):
     payload = {"process": 1.0, "voltage": 1.8, "temperature": 25.0}
     write_sealed(path, FORM, payload)
     assert list(read(path)) == ["process", "voltage", "temperature"]
+
+
+def test_integer_keys_read_back_as_the_reader_sees_them(tmp_path):
+    path = tmp_path / "entry.json"
+    write_sealed(path, FORM, {"points": {1: 1.0, 2: 2.0, 10: 3.0}})
+    assert read(path) == {"points": {"1": 1.0, "2": 2.0, "10": 3.0}}
+
+
+def test_value_json_cannot_hold_is_refused_in_one_line(tmp_path):
+    path = tmp_path / "entry.json"
+    with pytest.raises(StoreError, match="was not written"):
+        write_sealed(path, FORM, {"values": {"p0_delay": {1.0}}})
+    assert not list(tmp_path.iterdir())

@@ -8,15 +8,15 @@ from apex_spread.runner import Deck, Runner
 DECKS = Path(__file__).parent / "decks"
 
 
-def run(build: Path, slow: int) -> int:
-    quick = Template((DECKS / "rc.sp").read_text()).substitute(window="6e-9", tail="")
+def run(build: Path, slow: int, window: str) -> int:
+    quick = Deck(Template((DECKS / "rc.sp").read_text()).substitute(window="6e-9", tail=""), "rc", 1)
     ladder = Template((DECKS / "slow_ladder.sp").read_text())
-    decks = [Deck(quick, "rc", 1)] + [Deck(ladder.substitute(variant=index), f"ladder {index}", 1)
-                                      for index in range(slow)]
-    outcome = Runner(build, jobs=len(decks), progress_stream=None).run(decks, "interruption check")
-    print(outcome.summary())
+    ladders = [Deck(ladder.substitute(variant=index, window=window), f"ladder {index}", 1) for index in range(slow)]
+    runner = Runner(build, jobs=1 + slow, progress_stream=None)
+    print(runner.run([quick], "first round").summary(), flush=True)
+    print(runner.run([quick, *ladders], "second round").summary(), flush=True)
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(guarded(lambda: run(Path(sys.argv[1]), int(sys.argv[2]))))
+    sys.exit(guarded(lambda: run(Path(sys.argv[1]), int(sys.argv[2]), sys.argv[3])))

@@ -1,4 +1,4 @@
-* rc ladder of 300 sections, slow on purpose: about 70 s of one core
+* rc ladder of 300 sections, slow on purpose: about 7 s of one core for each 10 ns of window
 * variant ${variant}
 .subckt seg a b
 R1 a b 10
@@ -36,7 +36,7 @@ X3 Y Z hundred
 .control
 save v(a) v(z)
 * point p0 slow ladder
-tran 0.1p 100n 0 0.1p
+tran 0.1p ${window} 0 0.1p
 * measure p0_delay delay v(a) rise 0.9 v(z) rise 0.9
 destroy all
 .endc

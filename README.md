@@ -18,8 +18,8 @@ make test     # virtual environment and the tests
 
 Both create `.venv` when it is missing and install numpy, liberty-parser and pytest into it. The command
 itself is `.venv/bin/apex-spread`, or `apex-spread` after `. .venv/bin/activate`. `make signoff` runs the
-sign-off on the library just built. On a machine of the CI kind (2 cores), `make` on a fresh clone took
-MAKE_TIME (run of MAKE_RUN).
+sign-off on the library just built. On 2 cores, as in CI, and with an empty HOME, `make` on a fresh clone
+took 189 s with the virtual environment included (commit 7ee9074, 2026-12-20).
 
 The machine must provide:
 
@@ -29,6 +29,7 @@ The machine must provide:
 | Magic | extracting the cell netlists from the kit layout |
 | sky130A in `$PDK_ROOT` (default `/opt/pdk`) | Liberty header, grids, functions, LEF, layouts and models |
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
+| `setpriv` (util-linux) | tests of read-only folders, which drop root's right to write through them |
 
 libngspice is found by the system's library search. `APEX_NGSPICE_LIB` names another copy of the library
 (for example `/usr/local/lib/libngspice.so`), and the workers load that one.
