@@ -4,7 +4,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from .store import Shape, StoreError, read_sealed, write_sealed
+from .store import Shape, read_sealed, refusal, write_sealed
 
 LIBRARY = "sky130_fd_sc_hd"
 KITS = ("sky130A",)
@@ -166,14 +166,12 @@ def liberty_subset(kit: Kit, corner: str, cache: Path, write: bool = True) -> di
     digest = sha256_file(source)
     cached = cache / f"liberty-{digest}-{SUBSET_VERSION}.json"
     if cached.is_file():
-        rebuild = "delete it, and the next command parses the kit Liberty again"
-        try:
-            data = read_sealed(cached, "kit subset cache", SUBSET_FORMAT, rebuild)
-        except StoreError as error:
-            raise KitError(str(error)) from None
-        check_subset(data, lambda problem: KitError(f"kit subset cache {cached} {problem}; {rebuild}"))
+        refuse = refusal("kit subset cache", cached, "delete it, and the next command parses the kit Liberty again",
+                         KitError)
+        data = read_sealed(cached, SUBSET_FORMAT, refuse)
+        check_subset(data, refuse)
         if data["sha256"] != digest:
-            raise KitError(f"kit subset cache {cached} was made from another kit Liberty; {rebuild}")
+            raise refuse("was made from another kit Liberty")
         return data
     data = _extract(source.read_text(), source)
     data.update({"version": SUBSET_VERSION, "sha256": digest, "source": str(source), "corner": corner})

@@ -1,7 +1,7 @@
 from pathlib import Path
 
 from . import __version__
-from .store import Shape, StoreError, read_sealed, write_sealed
+from .store import Shape, StoreError, read_sealed, refusal, write_sealed
 
 FORMAT = "apex-spread results 2"
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -53,15 +53,8 @@ def write_results(path: Path, data: dict):
 
 def read_results(path: Path, kind: str, provenance: dict[str, str]) -> dict:
     """Reads one results file, checks its seal and its shape, and that it was made from the given inputs."""
-    rebuild = f"rerun apex-spread {kind} to rebuild it"
-    try:
-        data = read_sealed(path, "results file", FORMAT, rebuild)
-    except StoreError as error:
-        raise ResultsError(str(error)) from None
-
-    def refuse(problem: str) -> ResultsError:
-        return ResultsError(f"results file {path} {problem}; {rebuild}")
-
+    refuse = refusal("results file", path, f"rerun apex-spread {kind} to rebuild it", ResultsError)
+    data = read_sealed(path, FORMAT, refuse)
     shape = Shape(refuse)
     if shape.get(data, "kind", str, "") != kind:
         raise refuse(f"holds {data['kind']} results, not {kind}")

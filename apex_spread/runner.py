@@ -11,7 +11,7 @@ from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .store import Shape, StoreError, read_sealed, write_sealed
+from .store import Shape, read_sealed, refusal, write_sealed
 
 MAX_ATTEMPTS = 2        # a deck that fails twice is not resubmitted
 CACHE_FORMAT = "apex-spread deck result 1"
@@ -121,15 +121,8 @@ def check_result(payload: dict, deck: Deck, refuse) -> dict:
 def read_cache(path: Path, deck: Deck) -> dict | None:
     if not path.exists():
         return None
-    rebuild = "inspect it, then delete it to rerun its deck"
-    try:
-        payload = read_sealed(path, "cache entry", CACHE_FORMAT, rebuild)
-    except StoreError as error:
-        raise CacheError(str(error)) from None
-
-    def refuse(problem: str) -> CacheError:
-        return CacheError(f"cache entry {path} {problem}; {rebuild}")
-
+    refuse = refusal("cache entry", path, "inspect it, then delete it to rerun its deck", CacheError)
+    payload = read_sealed(path, CACHE_FORMAT, refuse)
     if payload.get("deck_sha256") != deck.sha256:
         raise refuse(f"does not belong to deck {deck.sha256}")
     return check_result(payload, deck, refuse)

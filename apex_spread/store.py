@@ -58,11 +58,13 @@ def _constant(text: str):
     raise ValueError(f"non-finite number {text}")
 
 
-def read_sealed(path: Path, what: str, form: str, rebuild: str) -> dict:
-    """The payload of a sealed file, refused with one line when the file is damaged, edited or foreign."""
-    def refuse(problem: str) -> StoreError:
-        return StoreError(f"{what} {path} {problem}; {rebuild}")
+def refusal(what: str, path: Path, rebuild: str, error=StoreError):
+    """The one-line error for a file: what it is, its path, the problem and how to rebuild it."""
+    return lambda problem: error(f"{what} {path} {problem}; {rebuild}")
 
+
+def read_sealed(path: Path, form: str, refuse) -> dict:
+    """The payload of a sealed file, refused with one line when the file is damaged, edited or foreign."""
     try:
         raw = path.read_bytes()
     except FileNotFoundError:

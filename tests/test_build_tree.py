@@ -161,20 +161,24 @@ def test_damaged_results_file_stops_liberty_by_name(tree, tmp_path, capsys, chan
     assert not (top / "build" / "lib").exists()
 
 
-# READ-ONLY BUILD
+# READ-ONLY FOLDERS
+def unprivileged(arguments: list[str]) -> subprocess.CompletedProcess:
+    command = [sys.executable, "-m", "apex_spread", *arguments]
+    if os.geteuid() == 0:
+        # root writes through permission bits, so the run drops that capability
+        command = ["setpriv", "--bounding-set=-dac_override,-dac_read_search",
+                   "--inh-caps=-dac_override,-dac_read_search", *command]
+    return subprocess.run(command, capture_output=True, text=True, cwd=ROOT, timeout=120)
+
+
+
 def test_read_only_build_folder_ends_in_one_line(tree, tmp_path):
     top = tmp_path / "top"
     (top / "build").mkdir(parents=True)
     shutil.copytree(tree / "build" / "kit", top / "build" / "kit")
     (top / "build").chmod(0o555)
-    command = [sys.executable, "-m", "apex_spread", "nominal", str(tree / "cells.txt"), "--build",
-               str(top / "build")]
-    if os.geteuid() == 0:
-        # root writes through permission bits, so the run drops that capability
-        command = ["setpriv", "--bounding-set=-dac_override,-dac_read_search",
-                   "--inh-caps=-dac_override,-dac_read_search", *command]
     try:
-        run = subprocess.run(command, capture_output=True, text=True, cwd=ROOT, timeout=120)
+        run = unprivileged(["nominal", str(tree / "cells.txt"), "--build", str(top / "build")])
     finally:
         (top / "build").chmod(0o755)
     assert run.returncode == 2
@@ -188,12 +192,8 @@ def test_unwritable_cache_stops_before_any_deck(tree, tmp_path):
         entry.unlink()
     shutil.rmtree(top / "build" / "run")
     cache.chmod(0o555)
-    command = [sys.executable, "-m", "apex_spread", "nominal", str(top / "cells.txt"), "--build", str(top / "build")]
-    if os.geteuid() == 0:
-        command = ["setpriv", "--bounding-set=-dac_override,-dac_read_search",
-                   "--inh-caps=-dac_override,-dac_read_search", *command]
     try:
-        run = subprocess.run(command, capture_output=True, text=True, cwd=ROOT, timeout=120)
+        run = unprivileged(["nominal", str(top / "cells.txt"), "--build", str(top / "build")])
     finally:
         cache.chmod(0o755)
     assert run.returncode == 2

@@ -3,14 +3,14 @@ import math
 
 import pytest
 
-from apex_spread.store import StoreError, read_sealed, write_sealed
+from apex_spread.store import StoreError, read_sealed, refusal, write_sealed
 
 FORM = "apex-spread test 1"
 PAYLOAD = {"values": {"p0_delay": 1.25e-10, "p0_slew": 3.5e-11}, "points": 1}
 
 
 def read(path):
-    return read_sealed(path, "test file", FORM, "rerun the test to rebuild it")
+    return read_sealed(path, FORM, refusal("test file", path, "rerun the test to rebuild it"))
 
 
 def edit(path, old: str, new: str):
