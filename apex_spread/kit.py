@@ -166,8 +166,8 @@ def liberty_subset(kit: Kit, corner: str, cache: Path, write: bool = True) -> di
     digest = sha256_file(source)
     cached = cache / f"liberty-{digest}-{SUBSET_VERSION}.json"
     if cached.is_file():
-        refuse = refusal("kit subset cache", cached, "delete it, and the next command parses the kit Liberty again",
-                         KitError)
+        rebuild = "delete it, and the next command parses the kit Liberty again"
+        refuse = refusal("kit subset cache", cached, rebuild, KitError)
         data = read_sealed(cached, SUBSET_FORMAT, refuse)
         check_subset(data, refuse)
         if data["sha256"] != digest:

@@ -112,7 +112,8 @@ def check_result(payload: dict, deck: Deck, refuse) -> dict:
     values = shape.get(payload, "values", dict, "")
     missing = sorted(deck.value_names - set(values))
     if missing:
-        raise refuse(f"lacks the value {missing[0]}" + (f" and {len(missing) - 1} more" if len(missing) > 1 else ""))
+        more = f" and {len(missing) - 1} more" if len(missing) > 1 else ""
+        raise refuse(f"lacks the value {missing[0]}{more}")
     for name, value in values.items():
         shape.check(value, float, f"values.{name}")
     return payload
