@@ -118,8 +118,8 @@ class CellDeck:
                 alters.append(f"alter @c_{output.lower()}[capacitance] = {load:.6e}")
             blocks.append(point_template.substitute(
                 name=point.name, description=point.description, alters="\n".join(alters), step=f"{STEP:.3e}",
-                stop=f"{point.window:.6e}",
-                max_step=f"{MAX_STEP:.3e}", measures="\n".join(point.measures(self.vdd))).strip())
+                stop=f"{point.window:.6e}", max_step=f"{MAX_STEP:.3e}",
+                measures="\n".join(point.measures(self.vdd))).strip())
 
         saved = [f"v({pin.lower()})" for pin in self.inputs + self.outputs] \
             + [f"i(v_{pin.lower()})" for pin in self.inputs]

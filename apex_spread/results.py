@@ -1,7 +1,7 @@
 from pathlib import Path
 
 from . import __version__
-from .store import Shape, StoreError, read_sealed, refusal, write_sealed
+from .store import Shape, read_sealed, refusal, write_sealed
 
 FORMAT = "apex-spread results 2"
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -45,10 +45,7 @@ def results_path(build: Path, corner: str, kind: str, cell: str) -> Path:
 
 
 def write_results(path: Path, data: dict):
-    try:
-        write_sealed(path, FORMAT, dict(data, package=__version__))
-    except StoreError as error:
-        raise ResultsError(str(error)) from None
+    write_sealed(path, FORMAT, dict(data, package=__version__))
 
 
 def read_results(path: Path, kind: str, provenance: dict[str, str]) -> dict:

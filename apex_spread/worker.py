@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from .ngspice import Ngspice, NgspiceError
+from .store import write_text
 
 MAX_DOUBLINGS = 3
 PR_SET_PDEATHSIG = 1
@@ -174,12 +175,6 @@ def run_blocks(spice: Ngspice, circuit: list[str], preamble: list[str], blocks: 
             "points": len(blocks), "resident_kb": resident}
 
 
-def write_json(path: Path, data: dict):
-    temporary = path.with_name(path.name + f".tmp{os.getpid()}")
-    temporary.write_text(json.dumps(data, indent=1, sort_keys=True, allow_nan=False))
-    os.replace(temporary, path)
-
-
 def die_with_runner():
     # A runner killed by SIGKILL cannot end its workers, so each worker asks the kernel to end it then.
     runner = os.environ.get("APEX_RUNNER_PID")
@@ -205,7 +200,7 @@ def main(argv: list[str]) -> int:
     except (DeckError, NgspiceError, OSError) as error:
         print(f"deck failed: {error}", file=sys.stderr)
         return 1
-    write_json(result, data)
+    write_text(result, json.dumps(data, indent=1, sort_keys=True, allow_nan=False))
     return 0
 
 
