@@ -4,7 +4,7 @@ import signal
 import sys
 from pathlib import Path
 
-from . import kit as kitmodule, liberty, nominal
+from . import kit as kitmodule, liberty, nominal, second_pass
 from .arcs import ArcError
 from .kit import KitError
 from .netlists import NetlistError
@@ -75,6 +75,14 @@ def parser() -> Parser:
     common(nominal_parser)
     simulation(nominal_parser)
 
+    second = commands.add_parser("second-pass", formatter_class=formatter,
+                                 help="rerun every table and unseen point of the nominal results in its chosen "
+                                      "state, stopped at a time taken from nominal's far crossing, and compare "
+                                      "each value with the first pass")
+    second.add_argument("cells", type=Path, help="cell list, one full cell name a line")
+    common(second)
+    simulation(second)
+
     liberty_parser = commands.add_parser("liberty", formatter_class=formatter,
                                          help="one Liberty cell file per cell, the header and samples")
     liberty_parser.add_argument("cells", type=Path, nargs="?", default=Path("cells.txt"),
@@ -127,6 +135,9 @@ def dispatch(arguments) -> int:
     if arguments.command == "nominal":
         return nominal.run(cells, arguments.corner, arguments.netlist, kit, subset, build_root(arguments),
                            arguments.jobs, dry_run)
+    if arguments.command == "second-pass":
+        return second_pass.run(cells, arguments.corner, arguments.netlist, kit, subset, build_root(arguments),
+                               arguments.jobs, dry_run)
     return liberty.run(cells, arguments.corner, arguments.method, arguments.netlist, kit, subset,
                        build_root(arguments))
 

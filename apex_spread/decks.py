@@ -13,6 +13,10 @@ STEP = 1e-12
 MAX_STEP = 5e-12      # measured error of delay and slew below 0.2 ps against a 0.05 ps step
 SETTLE = 0.5e-9
 SETTLE_PER_LOAD = 3e-9  # at the grid's largest load, per unit of load over that load
+# ngspice's first time step is min(stop / 100, step) / 10, so a stop time of at least 100 steps keeps it
+STOP_FLOOR = 100 * STEP
+STOP_MARGIN = 1.0     # a rendered point runs to its nominal far crossing plus this share of the time to it
+STOP_TAIL = 20e-12
 
 
 @dataclass(frozen=True)
@@ -38,6 +42,10 @@ class Point:
         return (f"{self.pin} {self.input_edge} to {what}, {state}, slew {self.slew * 1e12:.4g} ps, "
                 f"load {self.load * 1e15:.4g} fF")
 
+    def far(self, vdd: float) -> float:
+        """The output's far threshold: the last level that its transition crosses."""
+        return (0.8 if self.output_edge == "rise" else 0.2) * vdd
+
     def measures(self, vdd: float) -> list[str]:
         if self.output is None:
             return [f"* measure {self.name}_charge charge i(v_{self.pin.lower()})"]
@@ -45,11 +53,36 @@ class Point:
         half = 0.5 * vdd
         return [f"* measure {self.name}_delay delay {source} {self.input_edge} {half:.6g} "
                 f"{target} {self.output_edge} {half:.6g}",
-                f"* measure {self.name}_slew slew {target} {self.output_edge} {0.2 * vdd:.6g} {0.8 * vdd:.6g}"]
+                f"* measure {self.name}_slew slew {target} {self.output_edge} {0.2 * vdd:.6g} {0.8 * vdd:.6g}",
+                f"* measure {self.name}_end cross {target} {self.output_edge} {self.far(vdd):.6g}"]
+
+    def stop_when(self, vdd: float) -> str:
+        """ngspice's stop condition: the output past its far threshold while the input is past its midpoint.
+
+        Every measured crossing is a first crossing and comes before both, so the transient ends at the first
+        time point after them with every measured value equal to a run to the stop time. A pin capacitance
+        point integrates the input current over the whole window and has no condition."""
+        if self.output is None:
+            return ""
+        above = {"rise": ">", "fall": "<"}
+        return (f"stop when v({self.output.lower()}) {above[self.output_edge]} {self.far(vdd):.6g} "
+                f"when v({self.pin.lower()}) {above[self.input_edge]} {0.5 * vdd:.6g}")
 
 
 def window(slew: float, load: float, largest_load: float) -> float:
+    """Stop time of a point that nothing has simulated yet."""
     return START + slew / 0.6 + SETTLE + SETTLE_PER_LOAD * load / largest_load
+
+
+def window_from_nominal(end: float) -> float:
+    """Stop time of a point rendered from a nominal result whose far crossing at that point came at end.
+
+    It depends on the nominal result alone, so that decks differenced against each other share it. The
+    margin doubles the time from the input's start to the far crossing, and the worker's doubling takes
+    over for a sample slower than that."""
+    if not end > START:
+        raise ValueError(f"a far crossing at {end!r} s comes before the input starts at {START:g} s")
+    return max(STOP_FLOOR, end + STOP_MARGIN * (end - START) + STOP_TAIL)
 
 
 def _template(name: str) -> Template:
@@ -117,7 +150,8 @@ class CellDeck:
                 load = point.load if output == point.output or point.output is None else 0.0
                 alters.append(f"alter @c_{output.lower()}[capacitance] = {load:.6e}")
             blocks.append(point_template.substitute(
-                name=point.name, description=point.description, alters="\n".join(alters), step=f"{STEP:.3e}",
+                name=point.name, description=point.description, alters="\n".join(alters),
+                stop_when=point.stop_when(self.vdd), step=f"{STEP:.3e}",
                 stop=f"{point.window:.6e}", max_step=f"{MAX_STEP:.3e}",
                 measures="\n".join(point.measures(self.vdd))).strip())
 

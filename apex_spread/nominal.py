@@ -156,13 +156,13 @@ def second_round_bound(setup: CellSetup) -> int:
 
 # REDUCTION
 class Measured:
-    """Delay and slew per (group, state, edge) at every coordinate simulated so far."""
+    """Delay, slew and far crossing per (group, state, edge) at every coordinate simulated so far."""
 
     def __init__(self, setup: CellSetup):
         self.setup = setup
-        self.arcs: dict[tuple[int, int, str], dict[tuple, tuple[float, float]]] = {}
-        self.centres: dict[tuple[int, int, str], dict[tuple[int, int], tuple[float, float]]] = {}
-        self.unseen: dict[tuple[int, int, str], dict[tuple[int, int], tuple[float, float]]] = {}
+        self.arcs: dict[tuple[int, int, str], dict[tuple, tuple[float, float, float]]] = {}
+        self.centres: dict[tuple[int, int, str], dict[tuple[int, int], tuple[float, float, float]]] = {}
+        self.unseen: dict[tuple[int, int, str], dict[tuple[int, int], tuple[float, float, float]]] = {}
         self.charges: dict[tuple[str, str], float] = {}
 
     def take(self, plan: Plan, values: dict[str, float]):
@@ -170,7 +170,7 @@ class Measured:
             if key.kind == "capacitance":
                 self.charges[(key.coordinate[0], key.edge)] = values[f"{name}_charge"]
                 continue
-            pair = (values[f"{name}_delay"], values[f"{name}_slew"])
+            pair = (values[f"{name}_delay"], values[f"{name}_slew"], values[f"{name}_end"])
             arc = (key.group, key.state, key.edge)
             if key.kind == "grid":
                 self.arcs.setdefault(arc, {})[key.coordinate] = pair
@@ -184,11 +184,12 @@ class Measured:
             else:
                 self.unseen.setdefault(arc, {})[key.coordinate] = pair
 
-    def slowest(self, group: int, edge: str, source: dict, coordinate) -> tuple[int, float, float]:
+    def slowest(self, group: int, edge: str, source: dict, coordinate) -> tuple[int, float, float, float]:
+        """State, delay, transition and far crossing of the slowest state."""
         states = range(len(self.setup.groups[group].group.states))
         pairs = [source[(group, state, edge)][coordinate] for state in states]
         state = tables.slowest([pair[0] for pair in pairs])
-        return state, pairs[state][0], pairs[state][1]
+        return (state, *pairs[state])
 
     def tables_on(self, group: int, axis_1: list[float], axis_2: list[float]) -> dict:
         result = {}
@@ -197,6 +198,7 @@ class Measured:
             result[f"cell_{edge}"] = [[entry[1] for entry in row] for row in chosen]
             result[f"{edge}_transition"] = [[entry[2] for entry in row] for row in chosen]
             result[f"state_{edge}"] = [[entry[0] for entry in row] for row in chosen]
+            result[f"end_{edge}"] = [[entry[3] for entry in row] for row in chosen]
         return result
 
     def misses(self, group: int) -> list[tuple[int, int]]:
@@ -352,10 +354,11 @@ def summarise(setup: CellSetup, data: Measured, corner: str, flavour: str, input
         for interval, x, y in tables.unseen_points(group.index_1, group.index_2):
             point = {"interval": list(interval), "slew": x, "load": y}
             for edge in EDGES:
-                state, delay, transition = data.slowest(index, edge, data.unseen, interval)
+                state, delay, transition, end = data.slowest(index, edge, data.unseen, interval)
                 delays = [data.unseen[(index, state_index, edge)][interval][0]
                           for state_index in range(len(group.group.states))]
-                point[edge] = {"state": state, "delay": delay, "transition": transition, "delays": delays}
+                point[edge] = {"state": state, "delay": delay, "transition": transition, "end": end,
+                               "delays": delays}
             unseen.append(point)
         entry["unseen"] = unseen
         groups.append(entry)

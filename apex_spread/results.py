@@ -3,8 +3,10 @@ from pathlib import Path
 from . import __version__
 from .store import Shape, read_sealed, refusal, write_sealed
 
-FORMAT = "apex-spread results 2"
+FORMAT = "apex-spread results 3"
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+# beside the Liberty tables: the state nominal chose and the time of its far crossing, for decks rendered later
+CHOICES = ("state_rise", "state_fall", "end_rise", "end_fall")
 
 
 class ResultsError(Exception):
@@ -97,9 +99,19 @@ def check_nominal(data: dict, shape: Shape):
         for name, axis in (("index_1", axis_1), ("index_2", axis_2)):
             if len(axis) < 2 or any(b <= a for a, b in zip(axis, axis[1:])):
                 raise shape.refuse(f"holds {where}{name}, which is not a rising axis of two or more values")
-        for table in TABLES:
+        for table in TABLES + CHOICES:
             rows = shape.get(group, table, list, where)
             if len(rows) != len(axis_1):
                 raise shape.refuse(f"holds {len(rows)} rows at {where}{table}, where {len(axis_1)} belong")
             for row_index, row in enumerate(rows):
                 shape.row(row, f"{where}{table}[{row_index}]", len(axis_2))
+        count = len(shape.get(group, "states", list, where))
+        chosen = [state for edge in ("rise", "fall") for row in group[f"state_{edge}"] for state in row]
+        for index_point, point in enumerate(shape.get(group, "unseen", list, where)):
+            for edge in ("rise", "fall"):
+                entry = shape.get(point, edge, dict, f"{where}unseen[{index_point}].")
+                for key in ("delay", "transition", "end"):
+                    shape.get(entry, key, float, f"{where}unseen[{index_point}].{edge}.")
+                chosen.append(shape.get(entry, "state", int, f"{where}unseen[{index_point}].{edge}."))
+        if any(not isinstance(state, int) or isinstance(state, bool) or not 0 <= state < count for state in chosen):
+            raise shape.refuse(f"names a side state at {where} that is not one of its {count} states")

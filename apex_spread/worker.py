@@ -5,6 +5,7 @@ import os
 import re
 import signal
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -15,7 +16,7 @@ from .store import write_text
 MAX_DOUBLINGS = 3
 PR_SET_PDEATHSIG = 1
 OUTPUT_TAIL = 20   # lines of ngspice output kept with a failure
-PROTOCOL = "apex-spread worker 3"  # rendered into every deck, so a protocol change invalidates the cache
+PROTOCOL = "apex-spread worker 4"  # rendered into every deck, so a protocol change invalidates the cache
 
 TRAN = re.compile(r"^tran\s+(\S+)\s+(\S+)(.*)$")
 
@@ -91,6 +92,10 @@ def measure(spice: Ngspice, directive: list[str]) -> float | None:
         # search from the start, because a slow ramp can switch the output before its own midpoint
         end = crossing(time, spice.array(target), float(target_level), target_edge)
         return None if end is None else end - start
+    if kind == "cross":
+        # the time of the first crossing, from which decks rendered from this result take their stop time
+        target, edge, level = directive[2], directive[3], float(directive[4])
+        return crossing(time, spice.array(target), level, edge)
     if kind == "slew":
         target, edge, low, high = directive[2], directive[3], float(directive[4]), float(directive[5])
         wave = spice.array(target)
@@ -108,36 +113,39 @@ def measure(spice: Ngspice, directive: list[str]) -> float | None:
     raise DeckError(f"unknown measure kind {kind!r} in: {' '.join(directive)}")
 
 
-def run_point(spice: Ngspice, block: list[str]) -> tuple[dict[str, float], int]:
+def run_point(spice: Ngspice, block: list[str]) -> tuple[dict[str, float], int, int]:
+    """Values, window doublings and time points of one point. The lines up to the tran line set the point up
+    and run it; the lines after it clear the vectors and stop conditions once the point is measured."""
     name = block[0].split(maxsplit=2)[2]
     commands = [line for line in block[1:] if not line.startswith("*")]
     directives = [line.split()[2:] for line in block[1:] if line.startswith("* measure ")]
-    tran_line = next((line for line in commands if TRAN.match(line)), None)
-    if tran_line is None:
+    tran_index = next((index for index, line in enumerate(commands) if TRAN.match(line)), None)
+    if tran_index is None:
         raise DeckError(f"point {name} has no tran line")
     if not directives:
         raise DeckError(f"point {name} has no measure line")
-    step, stop, rest = TRAN.match(tran_line).groups()
+    setup, cleanup = commands[:tran_index], commands[tran_index + 1:]
+    step, stop, rest = TRAN.match(commands[tran_index]).groups()
     stop_time = spice_number(stop)
 
     for doubling in range(MAX_DOUBLINGS + 1):
-        for line in commands:
-            if line is tran_line:
-                spice.command(f"tran {step} {stop_time:.6e}{rest}")
-            elif line != "destroy all":
-                spice.command(line)
+        for line in setup:
+            spice.command(line)
+        spice.command(f"tran {step} {stop_time:.6e}{rest}")
         try:
             values = {directive[0]: measure(spice, directive) for directive in directives}
         except DeckError as error:
             raise DeckError(f"point {name}: {error}") from None
-        spice.command("destroy all")
+        time_points = len(spice.array("time"))
+        for line in cleanup:
+            spice.command(line)
         spice.output.clear()
         missing = [key for key, value in values.items() if value is None]
         if not missing:
             bad = [key for key, value in values.items() if not math.isfinite(value)]
             if bad:
                 raise DeckError(f"point {name}: {', '.join(bad)} is not a finite number")
-            return values, doubling
+            return values, doubling, time_points
         stop_time *= 2
     raise DeckError(f"point {name}: no crossing for {', '.join(missing)} "
                     f"after {MAX_DOUBLINGS} window doublings (window {stop_time / 2:.3e} s)")
@@ -164,15 +172,21 @@ def run_blocks(spice: Ngspice, circuit: list[str], preamble: list[str], blocks: 
 
     values: dict[str, float] = {}
     doublings: dict[str, int] = {}
+    time_points: dict[str, int] = {}
+    seconds: dict[str, float] = {}    # processor time of each point, for the cost studies
     resident: list[int] = []
     for block in blocks:
-        point_values, count = run_point(spice, block)
+        name = block[0].split()[2]
+        start = time.process_time()
+        point_values, count, time_points[name] = run_point(spice, block)
+        seconds[name] = time.process_time() - start
         values.update(point_values)
         if count:
-            doublings[block[0].split()[2]] = count
+            doublings[name] = count
         resident.append(resident_kb())
     return {"status": "ok", "ngspice": version, "values": values, "doublings": doublings,
-            "points": len(blocks), "resident_kb": resident}
+            "points": len(blocks), "time_points": time_points, "cpu_seconds": seconds,
+            "resident_kb": resident}
 
 
 def die_with_runner():

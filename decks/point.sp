@@ -1,5 +1,7 @@
 * point ${name} ${description}
 ${alters}
+${stop_when}
 tran ${step} ${stop} 0 ${max_step}
 ${measures}
 destroy all
+delete all

@@ -17,6 +17,12 @@ def results(cell=CELL):
              "index_1": INDEX_1, "index_2": INDEX_2}
     for number, table in enumerate(liberty.TABLES):
         group[table] = [[(number + 1) * 1e-11 + i * 1e-12 + j * 1e-13 for j in range(2)] for i in range(3)]
+    group["states"] = [{}]
+    group.update({f"state_{edge}": [[0, 0]] * 3 for edge in ("rise", "fall")})
+    group.update({f"end_{edge}": [[1e-10, 2e-10]] * 3 for edge in ("rise", "fall")})
+    group["unseen"] = [{"interval": [0, 0], "slew": 1.5e-11, "load": 2e-15,
+                        **{edge: {"state": 0, "delay": 2e-11, "transition": 1e-11, "end": 9e-11}
+                           for edge in ("rise", "fall")}}]
     return {"kind": "nominal", "cell": cell, "area": 13.7632, "groups": [group],
             "pins": {"A": {"direction": "input", "rise_capacitance": 2e-15, "fall_capacitance": 4e-15},
                      "X": {"direction": "output", "function": "(A)"}}}
@@ -89,3 +95,11 @@ def test_missing_and_garbled_results_fail(kit, subset, built):
     write_results(path, dict(results(), kind="mc", provenance={"inputs": {}}))
     with pytest.raises(ResultsError, match="holds mc results, not nominal"):
         read_results(path, "nominal", {})
+    # a side state that the group does not have, and a far crossing that is not a number
+    for damage, message in ((lambda group: group["state_fall"].__setitem__(1, [0, 1]), "not one of its 1 states"),
+                            (lambda group: group["unseen"][0]["rise"].__setitem__("end", "x"), "unseen")):
+        data = results()
+        damage(data["groups"][0])
+        write_results(path, dict(data, provenance={"inputs": {}}))
+        with pytest.raises(ResultsError, match=message):
+            read_results(path, "nominal", {})
