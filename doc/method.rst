@@ -40,7 +40,10 @@ Load              ideal capacitor on the measured output, other outputs unloaded
 Delay             input 50 % to output 50 %
 Transition        output 20 % to 80 % (rise) or 80 % to 20 % (fall)
 Transient         ``tran 1p T 0 5p`` with ``.temp 25``
-Window T          20 ps + slew / 0.6 + 0.5 ns + 3 ns × load / largest load of the grid
+Window T          20 ps + slew / 0.6 + 0.5 ns + 3 ns × load / largest load of the grid, in nominal;
+                  taken from nominal's far crossing in decks rendered from a nominal result
+Early end         ngspice ``stop when`` the output is past its far threshold and the input past its
+                  midpoint
 Window extension  doubled while the output's far threshold is not crossed, at most three times
 Pin capacitance   charge delivered by the input source over the window / 1.8 V, rise and fall apart,
                   at the pin's first state, the fourth slew of the kit grid and its smallest load
@@ -49,6 +52,11 @@ Pin capacitance   charge delivered by the input source over the window / 1.8 V, 
 The maximum step is 5 ps at every point. A step that follows the input slew is too coarse where the output
 edge is far faster than the input ramp, so a fixed step is used. The step studies are given in the results
 note (Maximum step).
+
+Every measured crossing is the first one of its level and direction, and each comes before the stop
+condition holds, so a transient that ends at the first time point after it gives every value bit for bit as
+the run to T would. The six-cell study found half of all time points after the far threshold. A pin
+capacitance point integrates the input current over the whole window and runs to T.
 
 Crossings are found by the worker from the saved vectors, read as doubles through libngspice's vector
 interface, with linear interpolation between time points. ngspice's own ``meas`` passes its result through a
@@ -87,6 +95,26 @@ A worker is a short-lived process in its own session, one a deck. It ends itself
 the kernel's parent-death signal. On SIGINT or SIGTERM the runner kills every live worker by its pid, deletes
 their run folders, keeps every cache entry already written and exits with 128 plus the signal number. A second
 signal changes nothing.
+
+Decks rendered from a nominal result
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The statistical decks and nominal's second pass (``apex-spread second-pass``) measure every table point and
+unseen point of a group in the side state that nominal recorded there. Nominal also records that state's far
+crossing t_far, the time at which the output passes its far threshold, and the point's stop time is
+
+    T = max(100 ps, t_far + (t_far − 20 ps) + 20 ps)
+
+from the nominal result alone. Decks that are differenced against each other (±h, ±ε and nominal) therefore
+share every stop time and the maximum step, so their time grids differ only where the circuit does. The margin
+doubles the time from the input's start to the far crossing, which no sample within a few sigma reaches, and
+the stop condition ends each sample at its own crossing, so the margin costs nothing. A slower sample falls
+back on the doubling of the window. ngspice's first time step is min(T / 100, 1 ps) / 10, so the floor of
+100 ps keeps it at 0.1 ps, as in nominal's first pass.
+
+The second pass runs these points at the nominal parameters and compares each delay, transition and far
+crossing with the first pass, which ran to the window of the table above. It fails when any value differs by
+more than 0.01 ps.
 
 Cache entries, results files and the kit subset are JSON files that hold their payload beside the sha256 of
 its canonical form. No number that is not finite can be written, and the reader refuses a file whose digest,
