@@ -13,7 +13,7 @@ LIB := $(ROOT)/lib/$(CORNER)/$(METHOD)
 MERGED := $(ROOT)/lib/$(CORNER)/apex_spread_$(CORNER)_$(METHOD).lib
 OPTIONS := --corner $(CORNER) --build $(BUILD) --netlist $(NETLIST)
 
-.PHONY: all nominal liberty samples test signoff kit-median clean
+.PHONY: all nominal second-pass liberty samples test signoff kit-median clean
 
 all: liberty
 
@@ -24,6 +24,10 @@ $(VENV)/installed: pyproject.toml
 
 nominal: $(VENV)/installed
 	$(PY) -m apex_spread nominal $(CELLS_FILE) $(OPTIONS) -j $(JOBS)
+
+# every table and unseen point again, stopped at a time taken from the first pass
+second-pass: nominal
+	$(PY) -m apex_spread second-pass $(CELLS_FILE) $(OPTIONS) -j $(JOBS)
 
 # MERGE
 liberty: nominal

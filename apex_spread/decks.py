@@ -74,15 +74,16 @@ def window(slew: float, load: float, largest_load: float) -> float:
     return START + slew / 0.6 + SETTLE + SETTLE_PER_LOAD * load / largest_load
 
 
-def window_from_nominal(end: float) -> float:
+def window_from_nominal(end: float, slew: float) -> float:
     """Stop time of a point rendered from a nominal result whose far crossing at that point came at end.
 
     It depends on the nominal result alone, so that decks differenced against each other share it. The
     margin doubles the time from the input's start to the far crossing, and the worker's doubling takes
-    over for a sample slower than that."""
+    over for a sample slower than that. The input's ramp always ends inside the window, because the delay
+    needs its midpoint."""
     if not end > START:
         raise ValueError(f"a far crossing at {end!r} s comes before the input starts at {START:g} s")
-    return max(STOP_FLOOR, end + STOP_MARGIN * (end - START) + STOP_TAIL)
+    return max(STOP_FLOOR, START + slew / 0.6, end + STOP_MARGIN * (end - START) + STOP_TAIL)
 
 
 def _template(name: str) -> Template:

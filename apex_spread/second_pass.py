@@ -38,10 +38,14 @@ def plan_from_nominal(setup: CellSetup, result: dict) -> tuple[Plan, dict[str, d
 
     def add(key: PointKey, slew: float, load: float, values: dict[str, float]):
         group = setup.groups[key.group]
+        try:
+            stop = decks.window_from_nominal(values["end"], slew)
+        except ValueError as error:
+            raise NominalError(f"{setup.cell}: group {key.group} {key.edge} at slew {slew:.4g} s, load "
+                               f"{load:.4g} F: {error}; rerun apex-spread nominal") from None
         plan.add(key, pin=group.group.related_pin, input_edge=group.input_edge(key.edge),
-                 levels=group.group.states[key.state], slew=slew, load=load,
-                 window=decks.window_from_nominal(values["end"]), output=group.group.output,
-                 output_edge=key.edge)
+                 levels=group.group.states[key.state], slew=slew, load=load, window=stop,
+                 output=group.group.output, output_edge=key.edge)
         expected[plan.points[-1].name] = values
 
     for index, entry in enumerate(result["groups"]):
@@ -65,8 +69,11 @@ def differences(plan: Plan, expected: dict[str, dict[str, float]], values: dict[
     rows = []
     for point in plan.points:
         key = plan.keys[point.name]
-        measured = {"delay": values[f"{point.name}_delay"], "transition": values[f"{point.name}_slew"],
-                    "end": values[f"{point.name}_end"]}
+        names = {"delay": f"{point.name}_delay", "transition": f"{point.name}_slew", "end": f"{point.name}_end"}
+        missing = [name for name in names.values() if name not in values]
+        if missing:
+            raise NominalError(f"{plan.setup.cell}: the second pass has no value {missing[0]}")
+        measured = {quantity: values[name] for quantity, name in names.items()}
         rows.append({"point": point.name, "kind": key.kind, "group": key.group, "state": key.state,
                      "edge": key.edge, "slew": point.slew, "load": point.load, "stop": point.window,
                      **{quantity: measured[quantity] - expected[point.name][quantity] for quantity in QUANTITIES}})
@@ -124,17 +131,19 @@ def run(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, bui
         rows = differences(plan, expected, data["values"])
         missed = misses(rows)
         summary = {quantity: worst(rows, quantity) for quantity in QUANTITIES}
+        identical = sum(all(row[quantity] == 0.0 for quantity in QUANTITIES) for row in rows)
         path = results_path(build, corner, "second-pass", setup.cell)
         write_results(path, {
             "kind": "second-pass", "cell": setup.cell, "corner": corner, "limit": LIMIT, "rows": rows,
-            "worst": summary, "misses": len(missed), "doublings": data["doublings"],
+            "worst": summary, "misses": len(missed), "identical": identical, "doublings": data["doublings"],
             "time_points": sum(data["time_points"].values()),
             "provenance": {"inputs": result["provenance"]["inputs"], "nominal_decks": result["provenance"]["decks"],
                            "decks": [deck.sha256], "ngspice": ngspice}})
         text = ", ".join(f"{quantity} {abs(summary[quantity][quantity]) * 1e12:.4f} ps"
                          for quantity in QUANTITIES)
-        out.write(f"{setup.cell}: {len(rows)} points, largest difference from the first pass: {text}; "
-                  f"{len(missed)} past {LIMIT * 1e12:g} ps, {len(data['doublings'])} doubled windows; {path}\n")
+        out.write(f"{setup.cell}: {len(rows)} points, {identical} equal to the first pass in every value, "
+                  f"largest difference {text}; {len(missed)} past {LIMIT * 1e12:g} ps, "
+                  f"{len(data['doublings'])} doubled windows; {path}\n")
         for row in missed:
             out.write(f"  miss: {row['point']} group {row['group']} {row['edge']} slew {row['slew'] * 1e12:.4g} ps "
                       f"load {row['load'] * 1e15:.4g} fF: "

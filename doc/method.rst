@@ -103,13 +103,14 @@ The statistical decks and nominal's second pass (``apex-spread second-pass``) me
 unseen point of a group in the side state that nominal recorded there. Nominal also records that state's far
 crossing t_far, the time at which the output passes its far threshold, and the point's stop time is
 
-    T = max(100 ps, t_far + (t_far − 20 ps) + 20 ps)
+    T = max(100 ps, 20 ps + slew / 0.6, t_far + (t_far − 20 ps) + 20 ps)
 
 from the nominal result alone. Decks that are differenced against each other (±h, ±ε and nominal) therefore
 share every stop time and the maximum step, so their time grids differ only where the circuit does. The margin
 doubles the time from the input's start to the far crossing, which no sample within a few sigma reaches, and
 the stop condition ends each sample at its own crossing, so the margin costs nothing. A slower sample falls
-back on the doubling of the window. ngspice's first time step is min(T / 100, 1 ps) / 10, so the floor of
+back on the doubling of the window. The input ramp always ends inside T, because a missing input midpoint
+is a broken stimulus and fails the deck at once, whereas a missing output crossing doubles the window. ngspice's first time step is min(T / 100, 1 ps) / 10, so the floor of
 100 ps keeps it at 0.1 ps, as in nominal's first pass.
 
 The second pass runs these points at the nominal parameters and compares each delay, transition and far

@@ -4,10 +4,11 @@ from pathlib import Path
 
 import pytest
 
-from apex_spread import kit as kitmodule
+from apex_spread import cli, kit as kitmodule
 from apex_spread.store import write_sealed
 
 ROOT = Path(__file__).resolve().parent.parent
+INVERTER = "sky130_fd_sc_hd__inv_1"
 
 
 @pytest.fixture(scope="session")
@@ -24,6 +25,18 @@ def subset(kit, tmp_path_factory):
     if not any(cache.glob(f"liberty-*-{kitmodule.SUBSET_VERSION}.json")):
         cache = tmp_path_factory.mktemp("kit")
     return kitmodule.liberty_subset(kit, "tt", cache)
+
+
+@pytest.fixture(scope="session")
+def inv_tree(tmp_path_factory, subset):
+    """A build of inv_1 by the nominal command, copied by each test that changes it."""
+    top = tmp_path_factory.mktemp("tree")
+    (top / "cells.txt").write_text(f"{INVERTER}\n")
+    kit_cache = top / "build" / "kit"
+    write_sealed(kit_cache / f"liberty-{subset['sha256']}-{subset['version']}.json", kitmodule.SUBSET_FORMAT,
+                 subset)
+    assert cli.main(["nominal", str(top / "cells.txt"), "--build", str(top / "build"), "-j", "2"]) == 0
+    return top
 
 
 @pytest.fixture
@@ -46,6 +59,11 @@ def fake_kit(tmp_path, kit):
         target = root / path.relative_to(kit.root)
         target.symlink_to(path)
     return kitmodule.Kit("sky130A", root)
+
+
+def copy_tree(tree: Path, destination: Path) -> Path:
+    shutil.copytree(tree, destination, symlinks=True)
+    return destination
 
 
 def replace_file(path: Path, text: str):

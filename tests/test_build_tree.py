@@ -10,26 +10,16 @@ from apex_spread import cli
 from apex_spread.results import results_path
 from apex_spread.store import write_sealed
 
-from conftest import ROOT
-
-CELL = "sky130_fd_sc_hd__inv_1"
+from conftest import INVERTER as CELL, ROOT, copy_tree
 
 
-@pytest.fixture(scope="module")
-def tree(tmp_path_factory, subset):
-    """A build of inv_1 by the nominal command, copied by each test that changes it."""
-    top = tmp_path_factory.mktemp("tree")
-    (top / "cells.txt").write_text(f"{CELL}\n")
-    kit_cache = top / "build" / "kit"
-    write_sealed(kit_cache / f"liberty-{subset['sha256']}-{subset['version']}.json", "apex-spread kit subset 3",
-                 subset)
-    assert cli.main(["nominal", str(top / "cells.txt"), "--build", str(top / "build"), "-j", "2"]) == 0
-    return top
+@pytest.fixture
+def tree(inv_tree):
+    return inv_tree
 
 
 def copy(tree, destination):
-    shutil.copytree(tree, destination, symlinks=True)
-    return destination
+    return copy_tree(tree, destination)
 
 
 def nominal(top, capsys) -> tuple[int, str, str]:
