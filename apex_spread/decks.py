@@ -136,6 +136,8 @@ class CellDeck:
         if not self.points:
             raise ValueError(f"deck for {self.cell} has no points")
         point_template = _template("point.sp")
+        saved = [f"v({pin.lower()})" for pin in self.inputs + self.outputs] \
+            + [f"i(v_{pin.lower()})" for pin in self.inputs]
         blocks = []
         for point in self.points:
             alters = []
@@ -152,12 +154,10 @@ class CellDeck:
                 alters.append(f"alter @c_{output.lower()}[capacitance] = {load:.6e}")
             blocks.append(point_template.substitute(
                 name=point.name, description=point.description, alters="\n".join(alters),
-                stop_when=point.stop_when(self.vdd), step=f"{STEP:.3e}",
+                stop_when=point.stop_when(self.vdd), saved=" ".join(saved), step=f"{STEP:.3e}",
                 stop=f"{point.window:.6e}", max_step=f"{MAX_STEP:.3e}",
                 measures="\n".join(point.measures(self.vdd))).strip())
 
-        saved = [f"v({pin.lower()})" for pin in self.inputs + self.outputs] \
-            + [f"i(v_{pin.lower()})" for pin in self.inputs]
         text = _template("cell.sp").substitute(
             cell=self.cell, purpose=self.purpose, protocol=PROTOCOL, ngspice=self.ngspice,
             model_sha256=self.include.sha256, model_name=self.include.path.name,

@@ -5,3 +5,4 @@ tran ${step} ${stop} 0 ${max_step}
 ${measures}
 destroy all
 delete all
+save ${saved}

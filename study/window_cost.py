@@ -22,6 +22,7 @@ IDENTITIES = (("A", "A0"), ("B", "B0"), ("B", "B1"))
 TIME_VALUES = ("_delay", "_slew", "_end")
 SAMPLE_TRANSIENTS = 5574    # Monte Carlo transients of one sample over the refined grids of the six cells
 SAMPLES = 200
+SIX_CELLS = ROOT / "study" / "cells_six.txt"
 CORES = 8
 STOP_LINE = "stop when "
 
@@ -253,6 +254,10 @@ def hours(seconds_per_transient: float) -> float:
 
 
 # REPORT
+def short(cell: str) -> str:
+    return cell.removeprefix("sky130_fd_sc_hd__")
+
+
 def _cost(values: list[float]) -> str:
     mean, low, high = spread(values)
     return f"{mean * 1e3:.1f} | {low * 1e3:.1f} to {high * 1e3:.1f}"
@@ -335,9 +340,9 @@ def report(records: dict, longer: dict, ngspice: str, command: str, repeats: int
                           for cell, count in longer.items())
     lines += ["", f"The nominal-derived stop time lies past the first-pass stop time at {stretched}, and there "
               f"B0 runs further than B1. B ends at the stop condition whichever stop time it carries.",
-              "", "B/A0 compares different points as well as different stop times. A holds every side state, the "
-              "centre points and the pin capacitance points of the kit grid, while B holds the chosen state of "
-              "every point of the refined grid and of the unseen points. B/B1 is the change for the same points.",
+              "", "B/A0 compares different points as well as different stop times. A holds every side state at the "
+              "kit grid, its centres and the unseen points, and the pin capacitance points, while B holds only "
+              "the chosen state at the refined grid and the unseen points. B/B1 is the change for the same points.",
               ""]
 
     # IDENTITY
@@ -377,13 +382,16 @@ def report(records: dict, longer: dict, ngspice: str, command: str, repeats: int
     before, after = spread(pooled(records, "A0"))[0], spread(pooled(records, "B"))[0]
     per_cell = ", ".join(f"{cell} {hours(spread(per_transient(records['A0'][cell]))[0]):.2f} h before and "
                          f"{hours(spread(per_transient(records['B'][cell]))[0]):.2f} h after" for cell in cells)
+    measured = [short(cell) for cell in cells]
+    six = [line.split("#", 1)[0].strip() for line in SIX_CELLS.read_text().splitlines()]
+    others = [short(cell) for cell in six if cell and cell not in cells]
     lines += ["", f"At B's cost against A0's, Monte Carlo alone drops from {hours(before):.2f} h to "
               f"{hours(after):.2f} h on 8 cores. Taken from one cell at a time, the figures are {per_cell}.", "",
-              "The per-transient cost of clkbuf_8 and a2111oi_1 stands in for all six cells. It was not measured "
-              "on mux2i_2, fa_1, xor3_1 or nor4b_4, nor on a Monte Carlo deck, which adds process and mismatch "
-              "parameters to the same points. The estimate also assumes that 8 workers cost the same per "
-              f"transient as the {jobs} measured here, and it leaves out the start and circuit load of each deck.",
-              ""]
+              f"The per-transient cost of {' and '.join(measured)} stands in for all six cells. It was not "
+              f"measured on {', '.join(others) or 'any other cell'}, nor on a Monte Carlo deck, which adds process "
+              f"and mismatch parameters to the same points. The estimate also assumes that 8 workers cost the "
+              f"same per transient as the {jobs} measured here, and it leaves out the start and circuit load of "
+              f"each deck.", ""]
     return "\n".join(lines)
 
 

@@ -6,6 +6,7 @@ import pytest
 
 from apex_spread import cli, decks, models, nominal, second_pass, worker
 from apex_spread.results import read_results, results_path
+from apex_spread.ngspice import Ngspice
 from apex_spread.runner import Deck, Runner
 
 from conftest import INVERTER, copy_tree
@@ -52,6 +53,19 @@ def test_stop_condition_keeps_every_value_and_ends_only_its_own_point(tmp_path):
     assert early["time_points"]["p0"] < late["time_points"]["p0"] / 2
     # the condition was deleted with its point, so the next point runs to its stop time
     assert early["time_points"]["p1"] == late["time_points"]["p1"]
+
+
+def test_stop_condition_goes_with_its_point_and_the_save_list_stays(tmp_path):
+    # ngspice's delete all also drops the save list, after which every node and current would be kept
+    circuit, preamble, blocks = worker.split_deck(rc_stop("stop when v(y) > 1.44 when v(a) > 0.9").text)
+    spice = Ngspice()
+    spice.circuit(circuit)
+    for line in preamble:
+        spice.command(line)
+    worker.run_point(spice, blocks[0])
+    spice.command("status")
+    listed = [line.split(None, 2)[-1] for line in spice.output if line.startswith("stdout ")]
+    assert [line for line in listed if line.startswith(("save", "stop"))] == ["save a", "save y"]
 
 
 # POINTS FROM A NOMINAL RESULT

@@ -13,11 +13,13 @@ tran 1p 6n 0 5p
 * measure p0_end cross v(y) rise 1.44
 destroy all
 delete all
+save v(a) v(y)
 * point p1
 tran 1p 6n 0 5p
 * measure p1_delay delay v(a) rise 0.9 v(y) rise 0.9
 * measure p1_end cross v(y) rise 1.44
 destroy all
 delete all
+save v(a) v(y)
 .endc
 .end

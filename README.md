@@ -39,8 +39,10 @@ libngspice is found by the system's library search. `APEX_NGSPICE_LIB` names ano
 | Command | Writes |
 | --- | --- |
 | `apex-spread nominal cells.txt --corner tt` | `build/results/tt/nominal/CELL.json` |
+| `apex-spread second-pass cells.txt` | `build/results/tt/second-pass/CELL.json`, every value against the first pass |
 | `apex-spread liberty --method nominal` | `build/lib/tt/nominal/cells/CELL.lib`, header and one-cell samples |
 | `make liberty` | also the merged `build/lib/tt/apex_spread_tt_nominal.lib` |
+| `make second-pass` | the second pass over the cells of `cells.txt`, which CI runs after `make` |
 | `make samples` | the committed samples in `liberty/tt/nominal/` |
 | `make kit-median` | the six-cell kit median of both netlists, `reports/kit_median.md` |
 
@@ -53,7 +55,7 @@ Every command takes these options (`apex-spread COMMAND --help` gives each defau
 | `--kit` | process kit under `$PDK_ROOT`; `sky130A` is the only one known |
 | `--build` | build folder, `build` by default |
 
-The commands that run decks (`nominal` today) also take `-j N`, the number of worker processes (the number
+The commands that run decks (`nominal` and `second-pass`) also take `-j N`, the number of worker processes (the number
 of cores by default), and `--dry-run`, which prints the decks and transients that would run and writes
 nothing. `liberty` runs no deck and takes neither.
 
@@ -61,6 +63,12 @@ nothing. `liberty` runs no deck and takes neither.
 its reason.
 
 ## Runs, the cache and interruption
+
+Every timing point ends at ngspice's `stop when` condition, at the first time point after the output has
+passed its far threshold and the input its midpoint, with the same values as a run to the whole window.
+`second-pass` renders every table and unseen point of the nominal results in its chosen side state, with a
+stop time taken from nominal's own far crossing there, as the statistical decks will, and fails when any
+value differs from the first pass by more than 0.01 ps.
 
 Each deck is cached in `build/cache/` by the sha256 of its text, and the deck names its model include by a
 path relative to its run folder, so a build folder can be moved without a rerun. A progress bar per round
