@@ -53,6 +53,8 @@ def test_stop_condition_keeps_every_value_and_ends_only_its_own_point(tmp_path):
     assert early["time_points"]["p0"] < late["time_points"]["p0"] / 2
     # the condition was deleted with its point, so the next point runs to its stop time
     assert early["time_points"]["p1"] == late["time_points"]["p1"]
+    # 6 ns at a 5 ps maximum step is at least 1,200 steps, and the RC's smooth edge adds few
+    assert 1200 <= late["time_points"]["p1"] < 1300
 
 
 def test_stop_condition_goes_with_its_point_and_the_save_list_stays(tmp_path):
