@@ -370,4 +370,4 @@ def summarise(setup: CellSetup, data: Measured, corner: str, flavour: str, input
                            "options": {"corner": corner, "netlist": flavour,
                                        "temperature": TEMPERATURE[corner], "vdd": VDD[corner],
                                        "refine_limit": tables.REFINE_LIMIT,
-                                       "max_step": decks.MAX_STEP}}}
+                                       "max_step": decks.MAX_STEP, "protocol": decks.PROTOCOL}}}

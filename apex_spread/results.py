@@ -1,6 +1,7 @@
 from pathlib import Path
 
 from . import __version__
+from .decks import START
 from .store import Shape, read_sealed, refusal, write_sealed
 
 FORMAT = "apex-spread results 3"
@@ -105,6 +106,11 @@ def check_nominal(data: dict, shape: Shape):
                 raise shape.refuse(f"holds {len(rows)} rows at {where}{table}, where {len(axis_1)} belong")
             for row_index, row in enumerate(rows):
                 shape.row(row, f"{where}{table}[{row_index}]", len(axis_2))
+        for edge in ("rise", "fall"):
+            for i, slew in enumerate(axis_1):
+                for j in range(len(axis_2)):
+                    check_end(shape, group[f"end_{edge}"][i][j], slew, group[f"cell_{edge}"][i][j],
+                              f"{where}end_{edge}[{i}][{j}]")
         count = len(shape.get(group, "states", list, where))
         chosen = [state for edge in ("rise", "fall") for row in group[f"state_{edge}"] for state in row]
         for index_point, point in enumerate(shape.get(group, "unseen", list, where)):
@@ -113,5 +119,15 @@ def check_nominal(data: dict, shape: Shape):
                 for key in ("delay", "transition", "end"):
                     shape.get(entry, key, float, f"{where}unseen[{index_point}].{edge}.")
                 chosen.append(shape.get(entry, "state", int, f"{where}unseen[{index_point}].{edge}."))
+                check_end(shape, entry["end"], shape.get(point, "slew", float, f"{where}unseen[{index_point}]."),
+                          entry["delay"], f"{where}unseen[{index_point}].{edge}.end")
         if any(not isinstance(state, int) or isinstance(state, bool) or not 0 <= state < count for state in chosen):
             raise shape.refuse(f"names a side state at {where} that is not one of its {count} states")
+
+
+def check_end(shape: Shape, end: float, slew: float, delay: float, where: str):
+    """The output passes its far threshold after its midpoint, which comes delay after the input's."""
+    midpoint = START + slew / 1.2 + delay
+    if not end > midpoint:
+        raise shape.refuse(f"holds a far crossing of {end!r} s at {where}, before the output's midpoint at "
+                           f"{midpoint:.6g} s")

@@ -27,6 +27,20 @@ def _check_group(setup: CellSetup, index: int, entry: dict):
                            f"{entry['output']}) does not match the cell's arcs; rerun apex-spread nominal")
 
 
+def check_rules(cell: str, result: dict, ngspice: str | None):
+    """A nominal result chooses states and stop times for later decks only under the deck rules of today."""
+    recorded = result["provenance"]
+    options = recorded.get("options", {})
+    now = {"worker protocol": (options.get("protocol"), decks.PROTOCOL),
+           "maximum step": (options.get("max_step"), decks.MAX_STEP)}
+    if ngspice is not None:
+        now["ngspice"] = (recorded.get("ngspice"), ngspice)
+    changed = [f"{name} {then!r} against {current!r}" for name, (then, current) in now.items() if then != current]
+    if changed:
+        raise NominalError(f"{cell}: the nominal result was made under other deck rules ({'; '.join(changed)}); "
+                           f"rerun apex-spread nominal")
+
+
 def plan_from_nominal(setup: CellSetup, result: dict) -> tuple[Plan, dict[str, dict[str, float]]]:
     """Every table and unseen point of a nominal result in its chosen state, with its stop time, and the
     nominal values of each point by quantity."""
@@ -110,6 +124,7 @@ def run(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, bui
         if sha256_file(setup.netlist_path) != result["provenance"]["inputs"]["netlist"]:
             raise NominalError(f"{cell}: the netlist extracted now differs from the nominal result's; rerun "
                                f"apex-spread nominal")
+        check_rules(cell, result, None)
         plan, expected = plan_from_nominal(setup, result)
         work.append((setup, result, plan, expected))
     if dry_run:
@@ -118,6 +133,8 @@ def run(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, bui
         return 0
 
     ngspice = ngspice_version()
+    for setup, result, _, _ in work:
+        check_rules(setup.cell, result, ngspice)
     rendered = [_cell_deck(setup, plan, "nominal second pass", include, ngspice, corner)
                 for setup, _, plan, _ in work]
     outcome = Runner(build, jobs).run(rendered, "nominal second pass")

@@ -114,8 +114,10 @@ def measure(spice: Ngspice, directive: list[str]) -> float | None:
 
 
 def run_point(spice: Ngspice, block: list[str]) -> tuple[dict[str, float], int, int]:
-    """Values, window doublings and time points of one point. The lines up to the tran line set the point up
-    and run it; the lines after it clear the vectors and stop conditions once the point is measured."""
+    """Values, window doublings and time points (over every attempt) of one point.
+
+    The lines up to the tran line set the point up and run it. The lines after it run once the point is
+    measured, and clear its vectors and stop condition."""
     name = block[0].split(maxsplit=2)[2]
     commands = [line for line in block[1:] if not line.startswith("*")]
     directives = [line.split()[2:] for line in block[1:] if line.startswith("* measure ")]
@@ -128,6 +130,7 @@ def run_point(spice: Ngspice, block: list[str]) -> tuple[dict[str, float], int, 
     step, stop, rest = TRAN.match(commands[tran_index]).groups()
     stop_time = spice_number(stop)
 
+    time_points = 0
     for doubling in range(MAX_DOUBLINGS + 1):
         for line in setup:
             spice.command(line)
@@ -136,7 +139,7 @@ def run_point(spice: Ngspice, block: list[str]) -> tuple[dict[str, float], int, 
             values = {directive[0]: measure(spice, directive) for directive in directives}
         except DeckError as error:
             raise DeckError(f"point {name}: {error}") from None
-        time_points = len(spice.array("time"))
+        time_points += len(spice.array("time"))
         for line in cleanup:
             spice.command(line)
         spice.output.clear()

@@ -1,12 +1,15 @@
 import argparse
+import hashlib
 import math
 import os
 import shutil
 import statistics
+import subprocess
 import sys
 import time
 from pathlib import Path
 
+import apex_spread
 from apex_spread import decks, kit as kitmodule, models
 from apex_spread.nominal import _cell_deck, first_round, input_digests, ngspice_version, setup_cell
 from apex_spread.results import read_cells, read_results, results_path
@@ -176,6 +179,26 @@ def cell_variants(build: Path, folder: Path, cells_file: Path) -> tuple[dict, di
     return variants, longer, ngspice
 
 
+# SOURCE
+def source_digest() -> str:
+    """One digest over the package and the deck templates that the workers use."""
+    package = Path(apex_spread.__file__).resolve().parent
+    if package.parent != ROOT:
+        raise StudyError(f"apex_spread is imported from {package}, not from {ROOT}; set PYTHONPATH={ROOT}")
+    digest = hashlib.sha256()
+    for path in sorted([*package.glob("*.py"), *(ROOT / "decks").glob("*.sp")]):
+        digest.update(path.relative_to(ROOT).as_posix().encode() + b"\0" + path.read_bytes())
+    return digest.hexdigest()
+
+
+def commit() -> str:
+    def git(*arguments: str) -> str:
+        return subprocess.run(["git", "-C", str(ROOT), *arguments], capture_output=True, text=True,
+                              check=True).stdout.strip()
+    changed = git("status", "--porcelain", "--", "apex_spread", "decks")
+    return git("rev-parse", "--short", "HEAD") + (" with local changes to apex_spread or decks" if changed else "")
+
+
 # RUN
 def run(variants: dict, folder: Path, repeats: int, jobs: int) -> dict:
     """Per variant and cell, one entry per repeat: transients, time points, processor seconds and values."""
@@ -268,8 +291,8 @@ def _ratio(values: list[float]) -> str:
     return f"{mean:.3f} ({low:.3f} to {high:.3f})"
 
 
-def report(records: dict, longer: dict, ngspice: str, command: str, repeats: int, jobs: int, wall: float,
-           loads: tuple) -> str:
+def report(records: dict, longer: dict, ngspice: str, command: str, source: str, repeats: int, jobs: int,
+           wall: float, loads: tuple) -> str:
     cells = list(records["A"])
     versions = {entry["ngspice"] for variant in records.values() for entries in variant.values()
                 for entry in entries}
@@ -291,6 +314,7 @@ def report(records: dict, longer: dict, ngspice: str, command: str, repeats: int
              f"answers. The A and B decks were checked to be byte for byte the decks recorded in the nominal and "
              f"second-pass results of build/.", "",
              f"* Command: `{command}`",
+             f"* Source: commit {source}",
              f"* ngspice: {ngspice} (libngspice, one worker process a deck)",
              f"* Repeats: {repeats}, wall time {wall / 60:.1f} min",
              f"* Load average of the machine (1 min): {loads[0]:.2f} at the start, {loads[1]:.2f} at the end", "",
@@ -410,12 +434,15 @@ def main(argv: list[str] | None = None) -> int:
     command = " ".join([".venv/bin/python study/window_cost.py", *(argv if argv is not None else sys.argv[1:])])
     start = time.monotonic()
     loads = [os.getloadavg()[0]]
+    digest, source = source_digest(), commit()
     variants, longer, ngspice = cell_variants(arguments.build, folder, arguments.cells)
     records = run(variants, folder, arguments.repeats, arguments.jobs)
     loads.append(os.getloadavg()[0])
     wall = time.monotonic() - start
+    if source_digest() != digest:
+        raise StudyError("apex_spread or the deck templates changed during the run; run the study again")
 
-    text = report(records, longer, ngspice, command.strip(), arguments.repeats, arguments.jobs, wall, tuple(loads))
+    text = report(records, longer, ngspice, command.strip(), source, arguments.repeats, arguments.jobs, wall, tuple(loads))
     arguments.report.parent.mkdir(parents=True, exist_ok=True)
     arguments.report.write_text(text)
     print(text)

@@ -97,7 +97,10 @@ def test_missing_and_garbled_results_fail(kit, subset, built):
         read_results(path, "nominal", {})
     # a side state that the group does not have, and a far crossing that is not a number
     for damage, message in ((lambda group: group["state_fall"].__setitem__(1, [0, 1]), "not one of its 1 states"),
-                            (lambda group: group["unseen"][0]["rise"].__setitem__("end", "x"), "unseen")):
+                            (lambda group: group["unseen"][0]["rise"].__setitem__("end", "x"), "unseen"),
+                            (lambda group: group["end_fall"].__setitem__(2, [5e-12, 2e-10]),
+                             "far crossing of 5e-12 s at groups.0..end_fall.2..0."),
+                            (lambda group: group["unseen"][0]["fall"].__setitem__("end", 4e-11), "unseen")):
         data = results()
         damage(data["groups"][0])
         write_results(path, dict(data, provenance={"inputs": {}}))

@@ -5,7 +5,8 @@ from string import Template
 import pytest
 
 from apex_spread import cli, decks, models, nominal, second_pass, worker
-from apex_spread.results import read_results, results_path
+from apex_spread.results import check_end, read_results, results_path
+from apex_spread.store import Shape
 from apex_spread.ngspice import Ngspice
 from apex_spread.runner import Deck, Runner
 
@@ -29,6 +30,17 @@ def test_stop_time_has_a_floor_and_doubles_the_time_to_the_far_crossing():
 
 
 # FAR CROSSING
+@pytest.mark.parametrize("end, passes", [(100.001e-12, True), (99.999e-12, False), (5e-12, False)])
+def test_far_crossing_before_the_output_midpoint_is_refused(end, passes):
+    # the input's midpoint comes at 20 ps + 60 ps / 1.2, and the output's 30 ps later, at 100 ps
+    shape = Shape(ValueError)
+    if passes:
+        check_end(shape, end, 60e-12, 30e-12, "end_rise[0][0]")
+    else:
+        with pytest.raises(ValueError, match="before the output's midpoint"):
+            check_end(shape, end, 60e-12, 30e-12, "end_rise[0][0]")
+
+
 def test_far_crossing_by_hand_both_edges():
     falling = Waves(time=TIME, v_y=[1.8, 1.8, 1.8, 0.0, 0.0, 0.0])
     assert worker.measure(falling, ["e", "cross", "v(y)", "fall", "0.36"]) == pytest.approx(2.8)
@@ -137,6 +149,24 @@ def test_sample_slower_than_its_stop_time_crosses_through_the_doubling(inverter,
     assert data["doublings"] == {point.name: doublings}
     assert data["values"][f"{point.name}_delay"] == pytest.approx(values["delay"], abs=second_pass.LIMIT)
     assert data["values"][f"{point.name}_slew"] == pytest.approx(values["transition"], abs=second_pass.LIMIT)
+
+
+@pytest.mark.parametrize("change, message", [
+    (("options", "protocol", "apex-spread worker 3"), "worker protocol 'apex-spread worker 3'"),
+    (("options", "max_step", 1e-12), "maximum step 1e-12"),
+    (("ngspice", None, "ngspice-44"), "ngspice 'ngspice-44'"),
+    (("options", None, {}), "worker protocol None")])
+def test_nominal_result_under_other_deck_rules_is_refused(inverter, change, message):
+    _, result, _ = inverter
+    provenance = result["provenance"]
+    second_pass.check_rules(INVERTER, result, provenance["ngspice"])
+    where, key, value = change
+    if key is None:
+        provenance[where] = value
+    else:
+        provenance[where][key] = value
+    with pytest.raises(nominal.NominalError, match=message):
+        second_pass.check_rules(INVERTER, result, "ngspice-44" if where != "ngspice" else "ngspice-45")
 
 
 def test_nominal_result_of_other_arcs_or_early_crossing_is_refused(inverter):
