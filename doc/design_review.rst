@@ -6,7 +6,9 @@ review of the plan added four cases. A third review, by one reviewer who had the
 the method note, judged the changes that the nominal flow and the second review's rules made, partly with
 its own ngspice runs on the kit netlists. A fourth review, by one fresh reviewer who had the specification, the
 plan and the change, judged the repair of the runner (sealed files, stop signals, path-free decks) with its own
-runs in a scratch folder. The table keeps each failing case with its fix and what covers it, and adds the faults
+runs in a scratch folder. A fifth review, by one fresh reviewer who had the specification, the method note and
+the change, judged the early end of each transient and the stop time taken from nominal, with its own
+ngspice runs on the study cells in a scratch folder. The table keeps each failing case with its fix and what covers it, and adds the faults
 found while the nominal flow and the runner repair were built. A part that is not built yet says so, and its
 case stands in ``signoff/pending`` until it is.
 
@@ -258,3 +260,50 @@ case stands in ``signoff/pending`` until it is.
      - minor
      - The sealed file keeps the payload's own order, and only the digest sorts the keys.
      - ``tests/test_store.py::test_key_order_of_the_payload_survives``, signoff ``rebuilt``
+   * - ngspice's ``delete all``, which removes a point's stop condition, also removes the save list, so from
+       the second point of a deck every node and current was kept (77 vectors on clkbuf_8 against 8) and the
+       a2111oi_1 second-pass deck grew by 20.7 MB (fifth review, found here as well).
+     - minor
+     - Each point issues its save list again after the stop condition is deleted. Values were not affected.
+     - ``tests/test_window.py::test_stop_condition_goes_with_its_point_and_the_save_list_stays``
+   * - A stop time taken from nominal could end before the input's midpoint, where the worker fails the deck
+       at once instead of doubling: a2111oi_1 D1 to Y at 1.5 ns and 0.5 fF with a nominal far crossing of
+       300 ps gives T = 600 ps (fifth review, found here as well by the fallback test). A correct nominal
+       result never gets there, because its far crossing came at least 23 ps after the input's midpoint in
+       every cell that the reviewer ran.
+     - minor
+     - T is at least the end of the input ramp. A missing input midpoint stays a failure of the stimulus.
+     - ``tests/test_window.py::test_stop_time_has_a_floor_and_doubles_the_time_to_the_far_crossing``,
+       ``test_sample_slower_than_its_stop_time_crosses_through_the_doubling``
+   * - A sealed nominal result with a far crossing of 5 ps ended ``second-pass`` in a traceback, and a
+       swapped end table would have been read (fifth review).
+     - minor
+     - The reader refuses a far crossing that does not come after the output's midpoint (20 ps + slew / 1.2 +
+       delay), in the tables and at the unseen points.
+     - ``tests/test_window.py::test_far_crossing_before_the_output_midpoint_is_refused``,
+       ``tests/test_liberty.py::test_missing_and_garbled_results_fail``
+   * - A nominal result made under other deck rules (ngspice version, maximum step, worker protocol) would
+       still choose the states and stop times of later decks (fifth review).
+     - minor
+     - Nominal records its protocol, and a result is refused for rendering when any of the three differs.
+     - ``tests/test_window.py::test_nominal_result_under_other_deck_rules_is_refused``
+   * - A crossing that falls in the last step before T moves, because ngspice trims that step to land on T.
+       On a2111oi_1 A1 fall at 1.5 ns and 31.1 fF, T = t_far + 0.3 ps moved the transition by −6.1 fs and the
+       delay not at all (fifth review).
+     - minor
+     - None needed. T is twice the time to nominal's far crossing, and the reviewer's corner with every
+       parameter 6 sigma slow reached at most 77 % of T.
+     - the reviewer's one-point decks, not committed
+   * - The time points of a doubled point counted its last attempt only, while its processor time counted
+       every attempt, so a cost study would understate time points (fifth review).
+     - minor
+     - The worker sums time points over every attempt.
+     - ``tests/test_window.py::test_sample_slower_than_its_stop_time_crosses_through_the_doubling``
+   * - Cases found sound by the fifth review: the slowest sample at the heaviest point (T at least 53 sigma
+       of t_far past nominal), a sample that switches 255 ps before the input midpoint, pairs at ±0.08 sigma
+       (D(+) − D(−) bit-identical under five stop times, including one deck doubled), the 100 ps floor (below
+       it the grid changes), non-unate and two-output cells (400 points of four cells, stopped runs equal to
+       unstopped ones), and the pin capacitance and refinement decks.
+     - none
+     - No change.
+     - the reviewer's runs in a scratch folder, not committed; ``make second-pass`` in CI

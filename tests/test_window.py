@@ -147,6 +147,8 @@ def test_sample_slower_than_its_stop_time_crosses_through_the_doubling(inverter,
     assert not outcome.failures, outcome.report()
     data = outcome.results[deck.sha256]
     assert data["doublings"] == {point.name: doublings}
+    # time points of every attempt: T, 2T and 4T in full, then 8T up to the crossing near 7.8T
+    assert data["time_points"][point.name] > 12 * stop / decks.MAX_STEP
     assert data["values"][f"{point.name}_delay"] == pytest.approx(values["delay"], abs=second_pass.LIMIT)
     assert data["values"][f"{point.name}_slew"] == pytest.approx(values["transition"], abs=second_pass.LIMIT)
 
