@@ -14,7 +14,7 @@ from apex_spread import decks, kit as kitmodule, models
 from apex_spread.nominal import _cell_deck, first_round, input_digests, ngspice_version, setup_cell
 from apex_spread.results import read_cells, read_results, results_path
 from apex_spread.runner import Deck, Runner
-from apex_spread.second_pass import plan_from_nominal
+from apex_spread.second_pass import check_rules, plan_from_nominal
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNER = "tt"
@@ -153,6 +153,7 @@ def cell_variants(build: Path, folder: Path, cells_file: Path) -> tuple[dict, di
 
         first_plan = first_round(setup)
         first = _cell_deck(setup, first_plan, "nominal", include, ngspice, CORNER)
+        check_rules(cell, nominal, ngspice)
         plan, _ = plan_from_nominal(setup, nominal)
         rendered = _cell_deck(setup, plan, "nominal second pass", include, ngspice, CORNER)
         if first.sha256 != nominal["provenance"]["decks"][0]:
@@ -200,14 +201,17 @@ def commit() -> str:
 
 
 # RUN
-def run(variants: dict, folder: Path, repeats: int, jobs: int) -> dict:
-    """Per variant and cell, one entry per repeat: transients, time points, processor seconds and values."""
+def run(variants: dict, folder: Path, repeats: int, jobs: int) -> tuple[dict, list[float]]:
+    """Per variant and cell, one entry per repeat (transients, time points, processor seconds and values), and
+    the machine's load average at the start of every repeat."""
     # a cache left by an earlier run would answer, so the study folder starts empty
     for part in ("cache", "run"):
         shutil.rmtree(folder / part, ignore_errors=True)
     runner = Runner(folder, jobs)
     records = {variant: {cell: [] for cell in variants} for variant in VARIANTS}
+    loads = []
     for repeat in range(1, repeats + 1):
+        loads.append(os.getloadavg()[0])
         batch = []
         for variant in VARIANTS:
             for cell, texts in variants.items():
@@ -229,12 +233,18 @@ def run(variants: dict, folder: Path, repeats: int, jobs: int) -> dict:
             records[variant][cell].append({"transients": transients, "time_points": points, "seconds": seconds,
                                            "values": result["values"], "doublings": len(result["doublings"]),
                                            "ngspice": result["ngspice"]})
-    return records
+    return records, loads
 
 
 # FIGURES
 def per_transient(entries: list[dict]) -> list[float]:
     return [entry["seconds"] / entry["transients"] for entry in entries]
+
+
+def points_per_transient(records: dict, variant: str, cells: list[str]) -> float:
+    """Time points per transient of the first repeat over the given cells."""
+    return (sum(records[variant][cell][0]["time_points"] for cell in cells)
+            / sum(records[variant][cell][0]["transients"] for cell in cells))
 
 
 def pooled(records: dict, variant: str) -> list[float]:
@@ -281,6 +291,12 @@ def short(cell: str) -> str:
     return cell.removeprefix("sky130_fd_sc_hd__")
 
 
+def listed(names: list[str]) -> str:
+    if len(names) < 2:
+        return "".join(names)
+    return ", ".join(names[:-1]) + " or " + names[-1]
+
+
 def _cost(values: list[float]) -> str:
     mean, low, high = spread(values)
     return f"{mean * 1e3:.1f} | {low * 1e3:.1f} to {high * 1e3:.1f}"
@@ -292,7 +308,7 @@ def _ratio(values: list[float]) -> str:
 
 
 def report(records: dict, longer: dict, ngspice: str, command: str, source: str, repeats: int, jobs: int,
-           wall: float, loads: tuple) -> str:
+           wall: float, loads: list[float], final_load: float) -> str:
     cells = list(records["A"])
     versions = {entry["ngspice"] for variant in records.values() for entries in variant.values()
                 for entry in entries}
@@ -317,7 +333,10 @@ def report(records: dict, longer: dict, ngspice: str, command: str, source: str,
              f"* Source: commit {source}",
              f"* ngspice: {ngspice} (libngspice, one worker process a deck)",
              f"* Repeats: {repeats}, wall time {wall / 60:.1f} min",
-             f"* Load average of the machine (1 min): {loads[0]:.2f} at the start, {loads[1]:.2f} at the end", "",
+             f"* Load average of the machine (1 min): {min(loads):.2f} to {max(loads):.2f} at the start of the "
+             f"repeats, {final_load:.2f} at the end", "",
+             "Other runs shared the machine's 8 cores, so processor time varies from repeat to repeat with their "
+             "load, while the time points of a deck are set by ngspice alone.", "",
              "Processor seconds are the worker's own count per point (`cpu_seconds`). They cover the alter "
              "commands, the transient and the measurement of each point, and leave out the start of the worker "
              "and the load of the circuit, which happen once a deck.", ""]
@@ -350,16 +369,29 @@ def report(records: dict, longer: dict, ngspice: str, command: str, source: str,
 
     # RATIOS
     lines += ["## Ratios", "",
-              "Each ratio is taken within one repeat, between processor seconds per transient, and is given as "
-              "the mean over repeats with the least and greatest in parentheses.", "",
-              "| Cell | " + " | ".join(f"{top}/{bottom}" for top, bottom in RATIOS) + " |",
-              "| --- |" + " ---: |" * len(RATIOS)]
-    for cell in cells:
-        lines.append(f"| {cell} | " + " | ".join(
-            _ratio(ratios(per_transient(records[top][cell]), per_transient(records[bottom][cell])))
-            for top, bottom in RATIOS) + " |")
-    lines.append("| both cells | " + " | ".join(_ratio(ratios(pooled(records, top), pooled(records, bottom)))
-                                                 for top, bottom in RATIOS) + " |")
+              "A processor-time ratio is taken within one repeat, between processor seconds per transient, and is "
+              "given as the mean over repeats with the least and greatest in parentheses. The time-point ratio "
+              "is the same in every repeat.", "",
+              "| Cell | Measure | " + " | ".join(f"{top}/{bottom}" for top, bottom in RATIOS) + " |",
+              "| --- | --- |" + " ---: |" * len(RATIOS)]
+    for label, group in [*((cell, [cell]) for cell in cells), ("both cells", cells)]:
+        if len(group) == 1:
+            cpu = [_ratio(ratios(per_transient(records[top][label]), per_transient(records[bottom][label])))
+                   for top, bottom in RATIOS]
+        else:
+            cpu = [_ratio(ratios(pooled(records, top), pooled(records, bottom))) for top, bottom in RATIOS]
+        points = [f"{points_per_transient(records, top, group) / points_per_transient(records, bottom, group):.3f}"
+                  for top, bottom in RATIOS]
+        lines.append(f"| {label} | processor time | " + " | ".join(cpu) + " |")
+        lines.append(f"| {label} | time points | " + " | ".join(points) + " |")
+
+    lines += ["", "Processor milliseconds per transient of both cells together, repeat by repeat:", "",
+              "| Repeat | Load average at its start | " + " | ".join(VARIANTS) + " |",
+              "| ---: | ---: |" + " ---: |" * len(VARIANTS)]
+    by_variant = {variant: pooled(records, variant) for variant in VARIANTS}
+    for index, load in enumerate(loads):
+        lines.append(f"| {index + 1} | {load:.2f} | "
+                     + " | ".join(f"{by_variant[variant][index] * 1e3:.1f}" for variant in VARIANTS) + " |")
     stretched = ", ".join(f"{count:,} of {records['B'][cell][0]['transients']:,} on {cell}"
                           for cell, count in longer.items())
     lines += ["", f"The nominal-derived stop time lies past the first-pass stop time at {stretched}, and there "
@@ -412,7 +444,7 @@ def report(records: dict, longer: dict, ngspice: str, command: str, source: str,
     lines += ["", f"At B's cost against A0's, Monte Carlo alone drops from {hours(before):.2f} h to "
               f"{hours(after):.2f} h on 8 cores. Taken from one cell at a time, the figures are {per_cell}.", "",
               f"The per-transient cost of {' and '.join(measured)} stands in for all six cells. It was not "
-              f"measured on {', '.join(others) or 'any other cell'}, nor on a Monte Carlo deck, which adds process "
+              f"measured on {listed(others) or 'any other cell'}, nor on a Monte Carlo deck, which adds process "
               f"and mismatch parameters to the same points. The estimate also assumes that 8 workers cost the "
               f"same per transient as the {jobs} measured here, and it leaves out the start and circuit load of "
               f"each deck.", ""]
@@ -433,16 +465,16 @@ def main(argv: list[str] | None = None) -> int:
     folder = arguments.build / "study" / "window"
     command = " ".join([".venv/bin/python study/window_cost.py", *(argv if argv is not None else sys.argv[1:])])
     start = time.monotonic()
-    loads = [os.getloadavg()[0]]
     digest, source = source_digest(), commit()
     variants, longer, ngspice = cell_variants(arguments.build, folder, arguments.cells)
-    records = run(variants, folder, arguments.repeats, arguments.jobs)
-    loads.append(os.getloadavg()[0])
+    records, loads = run(variants, folder, arguments.repeats, arguments.jobs)
+    final_load = os.getloadavg()[0]
     wall = time.monotonic() - start
     if source_digest() != digest:
         raise StudyError("apex_spread or the deck templates changed during the run; run the study again")
 
-    text = report(records, longer, ngspice, command.strip(), source, arguments.repeats, arguments.jobs, wall, tuple(loads))
+    text = report(records, longer, ngspice, command.strip(), source, arguments.repeats, arguments.jobs, wall,
+                  loads, final_load)
     arguments.report.parent.mkdir(parents=True, exist_ok=True)
     arguments.report.write_text(text)
     print(text)
