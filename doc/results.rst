@@ -60,6 +60,43 @@ rest in the refinement decks) in 6 min 33 s with four workers, while the kit-net
 cores. It used 13 min 53 s of processor time, about 0.065 s a transient with the 5 ps maximum step. One deck
 holds one cell, so the largest cell (fa_1, 3,246 first-round transients) sets the wall time.
 
+Early end of each transient
+---------------------------
+
+Every arc point now ends at ngspice's ``stop when`` condition, just after its output's far threshold, and
+decks rendered from a nominal result take their stop time from nominal's far crossing (method note, Decks
+rendered from a nominal result). Run: ``.venv/bin/python study/window_cost.py --repeats 5 --jobs 2`` at
+commit b89d081 (report in ``reports/window_cost.md``). It ran nominal's first-pass decks (A) and the second
+pass (B) of the two library cells as rendered, beside the same decks without the stop line (A0 and B0) and
+the second pass's points at the first-pass stop time without it (B1), interleaved over five repeats with two
+workers on a machine shared with other runs.
+
+=========================  ===========  ===============  ===========================
+Variant                    Transients   Time points      Processor ms per transient,
+                                        per transient    mean (range over repeats)
+=========================  ===========  ===============  ===========================
+A, first pass              2,172        174.0            25.5 (21.8 to 28.2)
+A0, first pass, no stop    2,172        396.4            48.4 (42.5 to 55.0)
+B, second pass             1,480        197.7            27.7 (22.2 to 33.0)
+B0, second pass, no stop   1,480        381.2            49.6 (39.8 to 54.8)
+B1, B0 at the old window   1,480        420.3            54.0 (44.6 to 60.0)
+=========================  ===========  ===============  ===========================
+
+The per-transient cost of the second pass against the first pass before the change (B/A0) is 0.57 (0.52 to
+0.62 over the repeats), and for the same points before and after (B/B1) it is 0.52 (0.45 to 0.60). The stop
+condition makes nearly all of the saving. The stop time from nominal alone (B0/B1) gives 0.92, because twice
+the time to the far crossing lies past the first-pass window at 678 of the 1,480 points. Every delay, slew and
+far crossing of A equals A0's bit for bit (32,400 values), and every value of B equals B0's and B1's (22,200
+values each).
+
+``make second-pass`` in the same commit found all 1,480 points of the second pass equal to the first pass in
+every value, with no doubled window.
+
+At these costs the 1,114,800 Monte Carlo transients of the 200-sample study (5,574 a sample over the refined
+grids of the six cells) take 1.07 h on 8 cores (0.86 to 1.28 h), against 1.88 h at the cost before the
+change (1.65 to 2.13 h). This stands on the two library cells alone. The other four cells and a deck with
+drawn parameters were not timed, and the start and circuit load of each deck are left out.
+
 Maximum step
 ------------
 
