@@ -18,8 +18,9 @@ make test     # virtual environment and the tests
 
 Both create `.venv` when it is missing and install numpy, liberty-parser and pytest into it. The command
 itself is `.venv/bin/apex-spread`, or `apex-spread` after `. .venv/bin/activate`. `make signoff` runs the
-sign-off on the library just built. On 2 cores, as in CI, and with an empty HOME, `make` on a fresh clone
-took 189 s with the virtual environment included (commit 7ee9074, 2026-12-20).
+sign-off on the library just built. On 2 cores, as in CI, and with an empty HOME, the virtual environment
+took 44 s and `make` 116 s on a fresh clone, and `make second-pass` 44 s more (`.ci/run` at commit 1536ddf,
+2026-12-20).
 
 The machine must provide:
 
