@@ -1,4 +1,5 @@
 import argparse
+import hashlib
 import math
 import os
 import re
@@ -10,6 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from apex_spread import decks, kit as kitmodule, models, nominal
+from apex_spread.cli import ERRORS
 from apex_spread.results import read_cells
 from apex_spread.runner import Deck, Runner
 
@@ -50,10 +52,12 @@ class Variant:
 
 PRODUCT = Variant("product", decks.MAX_STEP, candidate=False)
 REFERENCE = Variant("reference", 0.05e-12, candidate=False)
+CHECK = Variant("reference reltol 1e-4", 0.05e-12, ("option reltol=1e-4",), reltol=1e-4, candidate=False)
 VARIANTS = (
     PRODUCT,
     REFERENCE,
     Variant("step 0.1 ps", 0.1e-12, candidate=False),
+    CHECK,
     Variant("step 1 ps", 1e-12),
     Variant("default", None),
     Variant("trtol 1", None, ("option trtol=1",), trtol=1.0),
@@ -83,8 +87,8 @@ class Corner:
     @property
     def where(self) -> str:
         sense = "+" if self.sense == "positive_unate" else "-"
-        return (f"{self.cell.removeprefix('sky130_fd_sc_hd__')} {self.related_pin} to {self.output} ({sense}), "
-                f"{self.state}, {self.edge}, {self.slew * 1e12:.4g} ps, {self.load * 1e15:.4g} fF")
+        return (f"{self.related_pin} to {self.output} ({sense}), {self.state}, {self.edge}, "
+                f"{self.slew * 1e12:.4g} ps, {self.load * 1e15:.4g} fF")
 
 
 def corner_plan(setup: nominal.CellSetup) -> tuple[nominal.Plan, dict[str, Corner]]:
@@ -263,132 +267,220 @@ def verdict(rows: list[Row], limit: float = LIMIT) -> Verdict:
 
 def cost(rows: list[Row]) -> dict[str, tuple[float, float]]:
     """Mean time points and processor seconds per transient, over all rows and over each slew half."""
-    halves = {"all": rows, "slow": [row for row in rows if row.corner.slow],
-              "fast": [row for row in rows if not row.corner.slow]}
+    parts = {"all": rows, "slow": [row for row in rows if row.corner.slow],
+             "fast": [row for row in rows if not row.corner.slow]}
     means = {}
-    for name, part in halves.items():
+    for name, part in parts.items():
         if not part:
             raise StudyError(f"no {name} rows to take a cost from")
-        means[name] = (sum(row.time_points for row in part) / len(part), sum(row.seconds for row in part) / len(part))
+        means[name] = (sum(row.time_points for row in part) / len(part),
+                       sum(row.seconds for row in part) / len(part))
     return means
 
 
 # REPORT
+def identical_to(name: str, results: dict[str, dict[str, dict]]) -> str | None:
+    """The first earlier variant whose values and time points equal those of name, bit for bit, in every cell."""
+    names = list(results)
+    mine = results[name]
+    for other in names[:names.index(name)]:
+        theirs = results[other]
+        if mine and set(theirs) == set(mine) and all(
+                theirs[cell][key] == mine[cell][key] for cell in mine for key in ("values", "time_points")):
+            return other
+    return None
+
+
 def ps(value: float) -> str:
     return f"{value * 1e12:+.3f}"
 
 
-def options_text(variant: Variant) -> str:
-    return ", ".join(f"`{line}`" for line in variant.options) or "none"
+def halves(spend: dict[str, tuple[float, float]], column: int, form: str) -> str:
+    return ", ".join(format(spend[half][column], form) for half in ("all", "slow", "fast"))
 
 
-def write_report(path: Path, context: dict, rows: dict[str, dict[str, list[Row]]], failed: dict[str, list[str]],
-                 reported: dict[str, dict]):
+def findings(judged: dict, against: dict[str, list[Row]], same: dict[str, str | None], short: dict) -> list[str]:
+    def at(row: Row) -> str:
+        return f"{short[row.corner.cell]} {row.corner.where}"
+
+    def span(ratios: list[float]) -> str:
+        low, high = f"{ratios[0]:.1f}", f"{ratios[-1]:.1f}"
+        return low if low == high else f"between {low} and {high}"
+
+    def largest(rows: list[Row]) -> str:
+        return f"{ps(worst(rows, 'delay').delay)} ps in delay and {ps(worst(rows, 'transition').transition)} ps"
+
+    lines = []
+    if PRODUCT.name in judged:
+        everything = judged[PRODUCT.name][0]
+        delay, transition = worst(everything, "delay"), worst(everything, "transition")
+        lines.append(f"- The step error of the product (5 ps) is {ps(delay.delay)} ps in delay at {at(delay)}, and "
+                     f"{ps(transition.transition)} ps in transition at {at(transition)}.")
+    candidates = [variant for variant in VARIANTS if variant.candidate and variant.name in judged]
+    adoptable = [variant for variant in candidates if judged[variant.name][1].adoptable]
+    if adoptable and PRODUCT.name in judged:
+        product = judged[PRODUCT.name][2]["all"]
+        points = sorted(judged[variant.name][2]["all"][0] / product[0] for variant in adoptable)
+        seconds = sorted(judged[variant.name][2]["all"][1] / product[1] for variant in adoptable)
+        lines.append(f"- {len(adoptable)} of {len(candidates)} candidates are adoptable. They take {span(points)} "
+                     f"times the product's time points per transient, and {span(seconds)} times its processor "
+                     f"time.")
+    repeats = [f"`{name}` (as `{other}`)" for name, other in same.items() if other]
+    if repeats:
+        lines.append(f"- These variants repeat an earlier one's values and time points bit for bit: "
+                     f"{', '.join(repeats)}. Where a tighter trtol changes nothing, ngspice's truncation error "
+                     f"control never asked for a step below the maximum step.")
+    if CHECK.name in judged and "step 0.1 ps" in judged:
+        agree = all(verdict(against[variant.name]).adoptable == judged[variant.name][1].adoptable
+                    for variant in candidates if variant.name in against)
+        lines.append(f"- The reference moves by up to {largest(judged[CHECK.name][0])} in transition when reltol "
+                     f"is tightened to 1e-4, and by up to {largest(judged['step 0.1 ps'][0])} in transition when "
+                     f"its step is doubled to 0.1 ps. The last two columns measure every variant against the "
+                     f"reltol 1e-4 run, and the verdicts {'are the same' if agree else 'differ'} against it.")
+    return lines
+
+
+def write_report(path: Path, context: dict, rows: dict[str, dict[str, list[Row]]],
+                 checked: dict[str, dict[str, list[Row]]], failed: dict[str, list[str]], reported: dict[str, dict],
+                 same: dict[str, str | None]):
     cells = context["cells"]
-    short = [cell.removeprefix("sky130_fd_sc_hd__") for cell in cells]
+    short = {cell: cell.removeprefix("sky130_fd_sc_hd__") for cell in cells}
+    judged = {}
+    for variant in VARIANTS:
+        if any(failed.get(name) for name in (variant.name, REFERENCE.name)):
+            continue
+        everything = [row for cell in cells for row in rows[variant.name][cell]]
+        judged[variant.name] = (everything, verdict(everything), cost(everything))
+    against = {}
+    if not failed.get(CHECK.name):
+        against = {name: [row for cell in cells for row in part[cell]] for name, part in checked.items()
+                   if len(part) == len(cells)}
+
     lines = [
-        "Generated by study/step_study.py; edit the script and rerun it rather than this file.",
+        "Generated by study/step_study.py. Edit the script and rerun it rather than this file.",
         "",
         "# Transient step error at the grid corners",
         "",
-        f"We rendered one deck per cell with the product renderer and edited only its `tran` and `option` lines "
-        f"to make each variant. Every deck holds every timing group, every side state and both output edges of "
-        f"its cell at the four corners of the kit grid (first and last slew, first and last load), "
-        f"{context['points']} transients in all. The cells are {', '.join(short)} at tt on their Magic "
-        f"netlists. Every point keeps its `stop when` line. Errors are the variant's value less that of the "
-        f"0.05 ps run at the same point.",
+        f"We rendered one deck per cell with the product renderer and made each variant by editing only its "
+        f"`tran` lines and the option lines ahead of the first point. A deck holds every timing group, every "
+        f"side state and both output edges of its cell at the four corners of the kit grid (first and last slew, "
+        f"first and last load), {context['points']} transients per variant over the cells "
+        f"{', '.join(short.values())}, at tt on their Magic netlists. Every point keeps its `stop when` line. "
+        f"An error is the variant's value less that of the 0.05 ps run at the same point.",
         "",
-        f"Command: `{context['command']}` with {context['ngspice']} and {context['kit']}. The run took "
+        f"Command: `{context['command']}`, with {context['ngspice']} and {context['kit']}, on the product code "
+        f"of commit {context['commit']} (apex_spread/ and decks/ digest {context['code'][:12]}). This run took "
         f"{context['wall']:.0f} s of wall time with {context['jobs']} workers ({context['simulated']} decks "
-        f"simulated, {context['cached']} from the cache, {context['failed']} failed).",
+        f"simulated, {context['cached']} taken from the cache, {context['failed']} failed). The decks hold "
+        f"{context['seconds'] / 60:.0f} min of worker processor time, and {context['doublings']} points needed a "
+        f"window doubling.",
         "",
-        "With a 1 ps `tstep` and no maximum step on the `tran` line, ngspice's TRANinit sets the maximum step "
-        "to `tstep` (1 ps) wherever the window exceeds 50 ps, and to the window / 50 only under "
-        "`set nostepsizelimit`. The maximum step column below is read back from the `delmin` that ngspice "
-        "reports (1e-11 of the maximum step) after the first point of every deck.",
+        "## Step control",
         "",
-        "## Summary",
+        "With a 1 ps `tstep` and no maximum step on the `tran` line, ngspice's TRANinit sets the maximum step to "
+        "`tstep` wherever the window exceeds 50 steps, and to the window / 50 only under `set nostepsizelimit`. "
+        "Every window here exceeds 500 ps, so the default maximum step is 1 ps. The table gives the options as "
+        "ngspice lists them after the first point of each deck, with the maximum step taken from the listed "
+        f"`delmin` (TRANinit sets it to {DELMIN_SHARE:g} of the maximum step). Every deck of a variant was "
+        "checked. The `nostepsizelimit` row shows the first deck's value, because the step follows each window.",
         "",
-        f"A candidate is adoptable for the Monte Carlo and reference decks only if every delay and every "
-        f"transition at every corner stays within {LIMIT * 1e12:g} ps of the 0.05 ps run.",
-        "",
-        "| Variant | `tran` | Options | Worst delay (ps) | Worst transition (ps) | Values over the limit | "
-        "Verdict | Time points per transient (all, slow, fast) | ms per transient (all, slow, fast) |",
-        "| --- | --- | --- | --- | --- | --- | --- | --- | --- |",
+        "| Variant | `tran` | Control lines | Method | trtol | reltol | Maximum step (ps) |",
+        "| --- | --- | --- | --- | --- | --- | --- |",
     ]
     for variant in VARIANTS:
+        found = reported[variant.name]
+        control = ", ".join(f"`{line}`" for line in variant.options) or "none"
+        lines.append(f"| {variant.name} | `{variant.tran}` | {control} | {found['method']} | {found['trtol']:g} | "
+                     f"{found['reltol']:g} | {found['max_step'] * 1e12:.4g} |")
+
+    lines += [
+        "",
+        "## Errors and cost",
+        "",
+        f"A candidate is adoptable for the Monte Carlo and reference decks only if every delay and every "
+        f"transition at every corner stays within {LIMIT * 1e12:g} ps of the 0.05 ps run. Time points and "
+        f"processor seconds are means per transient over every corner, then over the slow half (last slew of the "
+        f"grid, 1.5 ns) and the fast half (first slew, 10 ps). Processor time is the worker's own per point, on a "
+        f"shared machine. A variant whose values and time points equal an earlier one's at every point names it.",
+        "",
+        "| Variant | Worst delay (ps) | Worst transition (ps) | Values over the limit | Verdict | "
+        "Time points (all, slow, fast) | Seconds (all, slow, fast) | Same results as | "
+        "Worst delay against reltol 1e-4 (ps) | Worst transition against reltol 1e-4 (ps) |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |",
+    ]
+    for variant in VARIANTS:
+        if variant.name in against:
+            second = (f"{ps(worst(against[variant.name], 'delay').delay)} | "
+                      f"{ps(worst(against[variant.name], 'transition').transition)}")
+        else:
+            second = "failed | failed"
+        if variant.name not in judged:
+            lines.append(f"| {variant.name} | failed | failed | | not judged | | | | {second} |")
+            continue
+        everything, outcome, spend = judged[variant.name]
         if variant is REFERENCE:
-            part = rows.get(variant.name, {})
-            everything = [row for cell_rows in part.values() for row in cell_rows]
-            spend = cost(everything) if everything and not failed.get(variant.name) else None
-            points = ", ".join(f"{spend[half][0]:.0f}" for half in ("all", "slow", "fast")) if spend else "failed"
-            seconds = ", ".join(f"{spend[half][1] * 1e3:.0f}" for half in ("all", "slow", "fast")) if spend else ""
-            lines.append(f"| {variant.name} | `{variant.tran}` | none | 0 | 0 | | reference | {points} | {seconds} |")
-            continue
-        if failed.get(variant.name) or failed.get(REFERENCE.name):
-            lines.append(f"| {variant.name} | `{variant.tran}` | {options_text(variant)} | failed | failed | | "
-                         f"not judged | | |")
-            continue
-        everything = [row for cell_rows in rows[variant.name].values() for row in cell_rows]
-        delay, transition = worst(everything, "delay"), worst(everything, "transition")
-        judged = verdict(everything)
-        if judged.adoptable:
+            text = "reference"
+        elif outcome.adoptable:
             text = "adoptable" if variant.candidate else "within the limit"
         else:
-            text = f"misses by {judged.miss * 1e12:.3f} ps"
-        if not variant.candidate:
+            text = f"misses by {outcome.miss * 1e12:.3f} ps"
+        if not variant.candidate and variant is not REFERENCE:
             text += " (not a candidate)"
-        spend = cost(everything)
-        points = ", ".join(f"{spend[half][0]:.0f}" for half in ("all", "slow", "fast"))
-        seconds = ", ".join(f"{spend[half][1] * 1e3:.1f}" for half in ("all", "slow", "fast"))
-        lines.append(f"| {variant.name} | `{variant.tran}` | {options_text(variant)} | {ps(delay.delay)} | "
-                     f"{ps(transition.transition)} | {judged.over} of {2 * len(everything)} | {text} | {points} | "
-                     f"{seconds} |")
+        lines.append(f"| {variant.name} | {ps(worst(everything, 'delay').delay)} | "
+                     f"{ps(worst(everything, 'transition').transition)} | {outcome.over} of {2 * len(everything)} | "
+                     f"{text} | {halves(spend, 0, '.0f')} | {halves(spend, 1, '.3f')} | "
+                     f"{same.get(variant.name) or ''} | {second} |")
 
-    lines += ["", "The slow half holds the corners at the last slew of the grid (1.5 ns), the fast half those at "
-              "the first (10 ps). Processor time is the worker's own per point, taken on a shared machine.", "",
-              "## Worst points", "", "| Variant | Worst delay at | Worst transition at |", "| --- | --- | --- |"]
+    lines += ["", "## Findings", "", *findings(judged, against, same, short)]
+
+    lines += ["", "## Worst points", "",
+              "Each point is given as cell, arc (sense), side state, output edge, input slew and load.", "",
+              "| Variant | Worst delay at | Worst transition at |", "| --- | --- | --- |"]
     for variant in VARIANTS:
-        if variant is REFERENCE or variant.name not in rows or failed.get(variant.name):
+        if variant is REFERENCE or variant.name not in judged:
             continue
-        everything = [row for cell_rows in rows[variant.name].values() for row in cell_rows]
-        lines.append(f"| {variant.name} | {worst(everything, 'delay').corner.where} | "
-                     f"{worst(everything, 'transition').corner.where} |")
+        everything = judged[variant.name][0]
+        delay, transition = worst(everything, "delay").corner, worst(everything, "transition").corner
+        lines.append(f"| {variant.name} | {short[delay.cell]} {delay.where} | "
+                     f"{short[transition.cell]} {transition.where} |")
 
-    lines += ["", "## Options as ngspice reports them", "",
-              "| Variant | Method | trtol | reltol | Maximum step (ps) |", "| --- | --- | --- | --- | --- |"]
+    lines += ["", "## Per cell", "", "Each entry gives the largest delay and transition error of the cell in ps, "
+              "with the point where it occurs.", ""]
     for variant in VARIANTS:
-        if variant.name in reported:
-            found = reported[variant.name]
-            lines.append(f"| {variant.name} | {found['method']} | {found['trtol']:g} | {found['reltol']:g} | "
-                         f"{found['max_step'] * 1e12:.4g} |")
-
-    lines += ["", "## Per cell", "",
-              "Each entry gives the largest delay and transition error of the cell in ps, with the point.", ""]
-    for variant in VARIANTS:
-        if variant is REFERENCE or variant.name not in rows:
+        if variant is REFERENCE:
             continue
         lines += [f"### {variant.name}", "", "| Cell | Delay (ps) | At | Transition (ps) | At |",
                   "| --- | --- | --- | --- | --- |"]
-        for cell, name in zip(cells, short):
-            if cell in failed.get(variant.name, []) or cell in failed.get(REFERENCE.name, []):
-                lines.append(f"| {name} | failed | | failed | |")
+        for cell in cells:
+            if cell not in rows[variant.name]:
+                lines.append(f"| {short[cell]} | failed | | failed | |")
                 continue
-            cell_rows = rows[variant.name][cell]
-            delay, transition = worst(cell_rows, "delay"), worst(cell_rows, "transition")
-            lines.append(f"| {name} | {ps(delay.delay)} | {delay.corner.where} | {ps(transition.transition)} | "
-                         f"{transition.corner.where} |")
+            delay = worst(rows[variant.name][cell], "delay")
+            transition = worst(rows[variant.name][cell], "transition")
+            lines.append(f"| {short[cell]} | {ps(delay.delay)} | {delay.corner.where} | "
+                         f"{ps(transition.transition)} | {transition.corner.where} |")
         lines.append("")
 
     if any(failed.values()):
-        lines += ["## Failed decks", ""]
-        lines += [f"- {variant}: {', '.join(cells)}" for variant, cells in failed.items() if cells]
+        lines += ["## Failed decks", "", "A failed deck is given no value, and every variant of its cell that "
+                  "needs it is left unjudged.", ""]
+        lines += [f"- {name}: {', '.join(short[cell] for cell in lost)}" for name, lost in failed.items()]
         lines.append("")
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines).rstrip() + "\n")
 
 
 # COMMAND
+def product_state() -> tuple[str, str]:
+    """The commit and a digest of the product code and deck templates as they stand in the working tree."""
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip() or "unknown"
+    digest = hashlib.sha256()
+    for path in sorted([*(ROOT / "apex_spread").glob("*.py"), *(ROOT / "decks").glob("*.sp")]):
+        digest.update(path.name.encode() + b"\0" + path.read_bytes())
+    return commit, digest.hexdigest()
+
+
 def main(argv: list[str]) -> int:
     if argv[:1] == ["--show-options"]:
         return show_options(Path(argv[1]))
@@ -400,6 +492,7 @@ def main(argv: list[str]) -> int:
     if not 1 <= arguments.jobs <= JOBS:
         parser.error(f"--jobs must lie between 1 and {JOBS}")
     started = time.monotonic()
+    commit, code = product_state()
 
     # set-up
     kit = kitmodule.open_kit(os.environ.get("PDK", "sky130A"))
@@ -414,7 +507,7 @@ def main(argv: list[str]) -> int:
     rendered = {setup.cell: nominal._cell_deck(setup, plans[setup.cell][0], "step study", include, ngspice, CORNER)
                 for setup in setups}
     for cell, deck in rendered.items():
-        if any(TRAN.match(line).group(3) != f"{decks.MAX_STEP:.3e}"
+        if any((match := TRAN.match(line)) is None or match.group(3) != f"{decks.MAX_STEP:.3e}"
                for line in deck.text.splitlines() if line.startswith("tran ")):
             raise StudyError(f"{cell}: the rendered deck does not carry the product's maximum step")
     work = {(variant.name, cell): variant_deck(deck, cell, variant)
@@ -432,37 +525,56 @@ def main(argv: list[str]) -> int:
         for name, cell, found in pool.map(check, work.items()):
             reported.setdefault(name, found)
 
-    # runs, slowest decks first
-    order = sorted(work.items(), key=lambda item: (item[0][0] != REFERENCE.name,
-                                                   item[0][0] != "step 0.1 ps", -item[1].transients))
+    # runs, finest steps and largest cells first
+    steps = {variant.name: variant.max_step or decks.STEP for variant in VARIANTS}
+    order = sorted(work.items(), key=lambda item: (steps[item[0][0]], -item[1].transients))
     outcome = Runner(arguments.build, arguments.jobs).run([deck for _, deck in order], "step study")
     print(outcome.summary())
     if outcome.failures:
         print(outcome.report(), file=sys.stderr)
+
+    # The product code is edited by others while a run can last half an hour, and a worker started after an
+    # edit would run other code than the decks were rendered with. Such a run is refused.
+    if product_state()[1] != code:
+        raise StudyError("apex_spread/ or decks/ changed during the run; rerun the study")
 
     # reduction
     failed: dict[str, list[str]] = {}
     for (name, cell), deck in work.items():
         if deck.sha256 not in outcome.results:
             failed.setdefault(name, []).append(cell)
+    results = {variant.name: {cell: outcome.results[work[(variant.name, cell)].sha256] for cell in cells
+                              if work[(variant.name, cell)].sha256 in outcome.results} for variant in VARIANTS}
     rows: dict[str, dict[str, list[Row]]] = {}
     for variant in VARIANTS:
         rows[variant.name] = {}
-        for cell in cells:
-            reference = outcome.results.get(work[(REFERENCE.name, cell)].sha256)
-            result = outcome.results.get(work[(variant.name, cell)].sha256)
-            if reference is None or result is None:
-                continue
-            rows[variant.name][cell] = errors(plans[cell][1], result, reference, f"{cell} {variant.name}")
+        for cell, result in results[variant.name].items():
+            if cell in results[REFERENCE.name]:
+                rows[variant.name][cell] = errors(plans[cell][1], result, results[REFERENCE.name][cell],
+                                                  f"{cell} {variant.name}")
+    checked: dict[str, dict[str, list[Row]]] = {}
+    for variant in VARIANTS:
+        checked[variant.name] = {cell: errors(plans[cell][1], result, results[CHECK.name][cell],
+                                              f"{cell} {variant.name} against {CHECK.name}")
+                                 for cell, result in results[variant.name].items() if cell in results[CHECK.name]}
+    same = {variant.name: identical_to(variant.name, results) for variant in VARIANTS
+            if not failed.get(variant.name)}
 
     context = {"cells": cells, "points": sum(len(plan.points) for plan, _ in plans.values()),
-               "command": "python study/step_study.py" + "".join(f" {part}" for part in argv), "ngspice": ngspice,
+               "command": " ".join([".venv/bin/python study/step_study.py", *argv]), "ngspice": ngspice,
                "kit": f"{kit.name} from {kit.root}", "wall": time.monotonic() - started, "jobs": arguments.jobs,
+               "commit": commit, "code": code,
+               "seconds": sum(sum(result["cpu_seconds"].values()) for result in outcome.results.values()),
+               "doublings": sum(len(result["doublings"]) for result in outcome.results.values()),
                "simulated": outcome.simulated, "cached": outcome.cached, "failed": len(outcome.failures)}
-    write_report(arguments.report, context, rows, failed, reported)
+    write_report(arguments.report, context, rows, checked, failed, reported, same)
     print(f"wrote {arguments.report}")
     return 1 if outcome.failures else 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except (StudyError, *ERRORS) as error:
+        print(f"step_study: {error}", file=sys.stderr)
+        sys.exit(2)

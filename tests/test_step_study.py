@@ -70,6 +70,13 @@ def test_cost_splits_slow_and_fast_slews():
     assert spend["all"][0] == pytest.approx(1400 / 3)
 
 
+def test_identical_results_name_the_first_earlier_variant():
+    same = {"cell": result({"p0": (20 * PS, 16 * PS)})}
+    other = {"cell": result({"p0": (20 * PS, 16 * PS)}, time_points=101)}
+    results = {"a": other, "b": same, "c": {"cell": result({"p0": (20 * PS, 16 * PS)})}, "d": other}
+    assert [study.identical_to(name, results) for name in results] == [None, None, "b", "a"]
+
+
 # BAD RESULTS
 def test_missing_reference_value_raises():
     corners = {"p0": corner(), "p1": corner(slow=True)}
