@@ -10,7 +10,7 @@ from .worker import PROTOCOL
 TEMPLATES = Path(__file__).resolve().parent.parent / "decks"
 START = 20e-12        # input holds its first level this long
 STEP = 1e-12
-MAX_STEP = 5e-12      # measured error of delay and slew below 0.2 ps against a 0.05 ps step
+MAX_STEP = 5e-12      # within 0.63 ps in delay and 0.53 ps in slew of a 0.05 ps step
 SETTLE = 0.5e-9
 SETTLE_PER_LOAD = 3e-9  # at the grid's largest load, per unit of load over that load
 # ngspice's first time step is min(stop / 100, step) / 10, so a stop time of at least 100 steps keeps it

@@ -118,8 +118,9 @@ case stands in ``signoff/pending`` until it is.
    * - A maximum step of slew/20 gave 101 ps against 119 ps on a2111oi_1 at 1.5 ns and 0.5 fF, because the
        output edge is far faster than the input ramp.
      - serious
-     - A 5 ps maximum step everywhere, measured within 0.2 ps of a 0.05 ps step at the corners of that arc.
-     - signoff ``arcs`` in CI (54 of 54 items)
+     - A 5 ps maximum step everywhere, measured within 0.63 ps in delay and 0.53 ps in transition of a
+       0.05 ps step at the grid corners of every group of seven cells.
+     - signoff ``arcs`` in CI (54 of 54 items), ``study/step_study.py`` (results note, Maximum step)
    * - On the kit's netlists a slow ramp switches the output before the input's midpoint, so a search after
        that midpoint found no crossing and the deck failed (a2111oi_1 D1 fall and mux2i_2 at 1.5 ns).
      - serious
@@ -184,8 +185,9 @@ case stands in ``signoff/pending`` until it is.
    * - The method note claimed 0.2 ps for the 5 ps step from one arc, while other cells reach 0.34 ps in delay
        and 0.58 ps in transition.
      - minor
-     - The note gives both figures. Both lie inside signoff's 2 ps.
-     - signoff ``arcs`` in CI
+     - Both understated it. The step study over the grid corners of every group of seven cells found 0.63 ps
+       in delay and 0.53 ps in transition, which the results note gives. All lie inside signoff's 2 ps.
+     - signoff ``arcs`` in CI, ``study/step_study.py`` (results note, Maximum step)
    * - A cache entry whose value was multiplied by ten, or set to NaN, was used with exit 0, and the NaN
        reached ``cell_rise``. A results file edited by hand was used the same way.
      - serious

@@ -53,7 +53,7 @@ The maximum step is 5 ps at every point and in every deck, the Monte Carlo and r
 step that follows the input slew is too coarse where the output edge is far faster than the input ramp, so
 a fixed step is used. ngspice's own step control without a fixed limit misses a 0.05 ps-step run by tens of
 picoseconds, and every tighter tolerance that stays within 0.1 ps of it does so only under a 1 ps limit, at
-about four times the cost, so it is not used. The step studies are given in the results note (Maximum step).
+about five times the cost, so it is not used. The step studies are given in the results note (Maximum step).
 
 Every measured crossing is the first one of its level and direction, and each comes before the stop
 condition holds, so a transient that ends at the first time point after it gives every value bit for bit as

@@ -102,9 +102,38 @@ Maximum step
 
 The transients run with a maximum step of 5 ps. A step of slew/20 was tried first and gave 101 ps against
 119 ps on a2111oi_1 at 1.5 ns and 0.5 fF, because the output edge there is far faster than the input ramp.
-Against a 0.05 ps step, the 5 ps step was within 0.2 ps in delay and transition at the four corners of the
-same arc. No run or deck is recorded for these figures.
+No run or deck is recorded for that figure.
 
-A run made for the design review over the kit netlists of all six cells found the 5 ps step within 0.34 ps in
-delay (clkbuf_8) and 0.58 ps in transition (xor3_1), both at 10 ps and 0.5 fF. Its decks are not committed.
-Both figures lie inside signoff's 2 ps.
+Run: ``.venv/bin/python study/step_study.py`` on the code of commit 1536ddf (report in
+``reports/step_study.md``). It ran every timing group of the seven cells (the six study cells and inv_1, on
+their Magic netlists) in every side state and at both output edges, at the four corners of the kit grid, 424
+transients a variant and 848 values. Each variant differs from the rendered deck in its tran and option lines
+only, and is compared with a 0.05 ps maximum step.
+
+=========================  ===========  ================  ============  ==============  ===============
+Variant                    Worst delay  Worst transition  Values past   Time points     Processor s
+                           (ps)         (ps)              0.1 ps        per transient   per transient
+=========================  ===========  ================  ============  ==============  ===============
+5 ps maximum step          −0.628       +0.533            309           339             0.077
+1 ps maximum step          −0.068       −0.037            0             1,627           0.408
+no limit on the tran line  −0.068       −0.037            0             1,627           0.408
+``trtol=1``                −0.068       −0.037            0             1,627           0.391
+``reltol=1e-4``            −0.062       +0.031            0             1,627           0.406
+``method=gear``            −0.069       +0.052            0             1,627           0.383
+``nostepsizelimit``        +16.357      +45.090           818           45              0.013
+0.05 ps maximum step       0            0                 reference     32,240          6.20
+=========================  ===========  ================  ============  ==============  ===============
+
+The step error of the project's 5 ps step is therefore 0.63 ps in delay (fa_1 A to SUM, positive_unate,
+B=0 CIN=0, falling output at 10 ps and 0.5 fF) and 0.53 ps in transition (fa_1 A to SUM, negative_unate,
+B=1 CIN=0, rising output at 10 ps and 0.5 fF). Per cell the delay error runs from 0.29 ps (inv_1) to
+0.63 ps (fa_1), and every worst case lies at the fast slew. The earlier figures of 0.2 ps (one arc) and
+0.34 ps (the kit netlists of six cells, no recorded run) understated it. All lie inside signoff's 2 ps.
+
+Without a maximum step on the tran line ngspice limits the step to the 1 ps print step, so every variant
+with ngspice's own tolerances that stays within 0.1 ps is a 1 ps step, and ``trtol=1`` changed no value. It
+costs 4.8 times the time points and 4.8 to 5.3 times the processor time of the 5 ps step. Under ``set
+nostepsizelimit`` the step follows the window and the transition misses by 45 ps. No step control was
+adopted for the Monte Carlo and reference decks, which keep the 5 ps step. Steps between 1 and 5 ps, the
+interior grid points and decks with drawn parameters were not run. The 0.05 ps reference itself moves by up
+to 0.059 ps in delay under ``reltol=1e-4``.
