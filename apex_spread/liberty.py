@@ -3,7 +3,6 @@ from pathlib import Path
 
 from . import models, nominal
 from .kit import Kit
-from .results import ResultsError, read_results, results_path
 from .store import write_text
 
 TIME = 1e9          # s to ns
@@ -159,13 +158,7 @@ def run(cells: list[str], corner: str, method: str, flavour: str, kit: Kit, subs
     waveforms = subset["driver_waveforms"]
     waveform = waveforms[0]["name"] if waveforms else None
 
-    results = []
-    for name in cells:
-        netlist = build / "netlists" / flavour / f"{name}.sp"
-        if not netlist.is_file():
-            raise ResultsError(f"netlist {netlist} is missing; run apex-spread nominal first")
-        expected = nominal.input_digests(kit, corner, include, netlist)
-        results.append(read_results(results_path(build, corner, "nominal", name), "nominal", expected))
+    results = [nominal.read_nominal(build, corner, flavour, kit, include, name) for name in cells]
 
     library = f"apex_spread_{corner}_{method}"
     write_text(folder / "header.lib", header(subset, library, method, corner, templates_of(results)))

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from . import arcs, decks, kit as kitmodule, models, netlists, tables
 from .kit import Kit, KitError, sha256_file
-from .results import ResultsError, results_path, write_results
+from .results import ResultsError, read_results, results_path, write_results
 from .runner import Deck, Runner
 
 POWER_PINS = ("VGND", "VNB", "VPB", "VPWR")
@@ -248,6 +248,15 @@ def ngspice_version() -> str:
 def input_digests(kit: Kit, corner: str, include, netlist_path: Path) -> dict[str, str]:
     return {"kit_liberty": sha256_file(kit.liberty(corner)), "kit_lef": sha256_file(kit.lef),
             "model_include": include.sha256, "netlist": sha256_file(netlist_path)}
+
+
+def read_nominal(build: Path, corner: str, flavour: str, kit: Kit, include, cell: str) -> dict:
+    """A cell's nominal result, refused when its netlist is missing or any input changed since it was written."""
+    netlist = build / "netlists" / flavour / f"{cell}.sp"
+    if not netlist.is_file():
+        raise ResultsError(f"netlist {netlist} is missing; run apex-spread nominal first")
+    return read_results(results_path(build, corner, "nominal", cell), "nominal",
+                        input_digests(kit, corner, include, netlist))
 
 
 def run(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, build: Path,

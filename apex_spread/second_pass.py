@@ -9,9 +9,9 @@ from pathlib import Path
 
 from . import decks, models
 from .kit import Kit, sha256_file
-from .nominal import (EDGES, VDD, CellSetup, NominalError, Plan, PointKey, _cell_deck, input_digests,
-                      ngspice_version, setup_cell)
-from .results import read_results, results_path, write_results
+from .nominal import (EDGES, VDD, CellSetup, NominalError, Plan, PointKey, _cell_deck, ngspice_version,
+                      read_nominal, setup_cell)
+from .results import results_path, write_results
 from .runner import Runner
 
 LIMIT = 0.01e-12      # every value of the second pass stays this close to the first pass, s
@@ -115,11 +115,7 @@ def run(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, bui
     include = models.generate(kit, corner, build.resolve() / "models", write=False)
     work = []
     for cell in cells:
-        netlist = build / "netlists" / flavour / f"{cell}.sp"
-        if not netlist.is_file():
-            raise NominalError(f"netlist {netlist} is missing; run apex-spread nominal first")
-        result = read_results(results_path(build, corner, "nominal", cell), "nominal",
-                              input_digests(kit, corner, include, netlist))
+        result = read_nominal(build, corner, flavour, kit, include, cell)
         setup = setup_cell(cell, subset, kit, flavour, build)
         if sha256_file(setup.netlist_path) != result["provenance"]["inputs"]["netlist"]:
             raise NominalError(f"{cell}: the netlist extracted now differs from the nominal result's; rerun "
