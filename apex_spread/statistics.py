@@ -1,0 +1,83 @@
+import math
+import zlib
+from dataclasses import dataclass
+
+import numpy as np
+
+from .models import ModelInclude
+from .netlists import Subckt
+
+INTERVAL_Z = 3.8906     # two-sided 99.99 % of a standard normal
+REFERENCE_SEED = 1007
+
+
+class StatisticsError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Parameter:
+    name: str            # full name, unique over every cell
+    kind: str            # process or mismatch
+    sigma: float         # the kit's sigma of the term; a mismatch term is in sigmas already
+    device: str = ""     # instance of a mismatch term
+    model: str = ""
+
+    @property
+    def ident(self) -> int:
+        return zlib.crc32(self.name.encode())
+
+
+def parameters(include: ModelInclude, subckt: Subckt, cell: str) -> list[Parameter]:
+    """Every process term of the include, and one mismatch term per device of the cell."""
+    found = [Parameter(name, "process", sigma) for name, sigma in sorted(include.process.items())]
+    for device in subckt.devices:
+        if device.model not in include.mismatch:
+            raise StatisticsError(f"{cell}: device {device.name} is a {device.model}, for which the kit's models "
+                                  f"give no mismatch statistics")
+        found.append(Parameter(f"{cell}/{device.name}/mismatch_z", "mismatch", 1.0, device.name, device.model))
+    return found
+
+
+def zero_variance(found: list[Parameter]) -> list[str]:
+    return [parameter.name for parameter in found if parameter.sigma == 0]
+
+
+def draw(seed: int, sample: int, found: list[Parameter]) -> dict[str, float]:
+    """One sample, in sigmas. Each value depends on the seed, the sample and its parameter's name alone."""
+    values = {}
+    for parameter in found:
+        stream = np.random.Generator(np.random.PCG64(np.random.SeedSequence(seed, spawn_key=(sample,
+                                                                                         parameter.ident))))
+        values[parameter.name] = float(stream.standard_normal())
+    return values
+
+
+def draws(seed: int, samples: int, found: list[Parameter]) -> list[dict[str, float]]:
+    return [draw(seed, sample, found) for sample in range(samples)]
+
+
+def check_draws(table: list[dict[str, float]], found: list[Parameter]):
+    """Stops a collapsed or repeated stream before any deck runs: every parameter's sample mean and standard
+    deviation must lie inside their 99.99 % sampling intervals."""
+    count = len(table)
+    if count < 2:
+        raise StatisticsError(f"{count} sample cannot give a spread")
+    half_mean = INTERVAL_Z / math.sqrt(count)
+    half_spread = INTERVAL_Z / math.sqrt(2 * (count - 1))
+    for parameter in found:
+        values = np.array([row[parameter.name] for row in table])
+        mean, spread = float(values.mean()), float(values.std(ddof=1))
+        if abs(mean) > half_mean:
+            raise StatisticsError(f"{parameter.name}: the mean of {count} draws is {mean:.4f}, outside "
+                                  f"±{half_mean:.4f}")
+        if abs(spread - 1.0) > half_spread:
+            raise StatisticsError(f"{parameter.name}: the standard deviation of {count} draws is {spread:.4f}, "
+                                  f"outside 1 ± {half_spread:.4f}")
+
+
+def deck_values(values: dict[str, float], found: list[Parameter]) -> tuple[dict[str, float], dict[str, float]]:
+    """Process values by deck parameter and mismatch values by device, for decks.CellDeck."""
+    process = {parameter.name: values[parameter.name] for parameter in found if parameter.kind == "process"}
+    mismatch = {parameter.device: values[parameter.name] for parameter in found if parameter.kind == "mismatch"}
+    return process, mismatch
