@@ -4,7 +4,7 @@ import signal
 import sys
 from pathlib import Path
 
-from . import kit as kitmodule, liberty, nominal, second_pass
+from . import kit as kitmodule, liberty, nominal, second_pass, statistical, statistics
 from .arcs import ArcError
 from .kit import KitError
 from .netlists import NetlistError
@@ -14,7 +14,7 @@ from .store import StoreError
 from .tables import TableError
 
 ERRORS = (KitError, NetlistError, ResultsError, CacheError, ArcError, TableError, StoreError,
-          nominal.NominalError)
+          nominal.NominalError, statistical.StatisticalError, statistics.StatisticsError)
 
 
 class Help(argparse.HelpFormatter):
@@ -64,6 +64,18 @@ def simulation(parser: argparse.ArgumentParser):
                         help="print the decks and transients that would run, and write nothing")
 
 
+def count(text: str) -> int:
+    value = jobs(text)
+    if value < 2:
+        raise argparse.ArgumentTypeError(f"must be at least 2 samples, not {value}")
+    return value
+
+
+def sampled(parser: argparse.ArgumentParser):
+    parser.add_argument("--sample", type=Path, help="run only the arcs and points of this CI sample, and write "
+                                                   "under BUILD/sample")
+
+
 def parser() -> Parser:
     top = Parser(prog="apex-spread", description="LVF characterisation of sky130_fd_sc_hd cells in ngspice")
     commands = top.add_subparsers(dest="command", required=True)
@@ -82,6 +94,30 @@ def parser() -> Parser:
     second.add_argument("cells", type=Path, help="cell list, one full cell name a line")
     common(second)
     simulation(second)
+
+    mc = commands.add_parser("mc", formatter_class=formatter, help="Monte Carlo sigma at every table point")
+    mc.add_argument("cells", type=Path, help="cell list, one full cell name a line")
+    mc.add_argument("--samples", type=count, default=200, help="Monte Carlo samples")
+    mc.add_argument("--seed", type=int, default=7, help="seed of the draws (1007 belongs to the reference)")
+    sampled(mc)
+    common(mc)
+    simulation(mc)
+
+    sens = commands.add_parser("sens", formatter_class=formatter,
+                               help="sigma from central-difference sensitivities in quadrature")
+    sens.add_argument("cells", type=Path, help="cell list, one full cell name a line")
+    sens.add_argument("--step", type=float, default=0.5, help="half the difference step, in sigmas")
+    sampled(sens)
+    common(sens)
+    simulation(sens)
+
+    reference = commands.add_parser("reference", formatter_class=formatter,
+                                    help="the reference Monte Carlo (seed 1007) at the unseen points")
+    reference.add_argument("cells", type=Path, help="cell list, one full cell name a line")
+    reference.add_argument("--samples", type=count, default=200, help="Monte Carlo samples")
+    sampled(reference)
+    common(reference)
+    simulation(reference)
 
     liberty_parser = commands.add_parser("liberty", formatter_class=formatter,
                                          help="one Liberty cell file per cell, the header and samples")
@@ -135,6 +171,21 @@ def dispatch(arguments) -> int:
     if arguments.command == "nominal":
         return nominal.run(cells, arguments.corner, arguments.netlist, kit, subset, build_root(arguments),
                            arguments.jobs, dry_run)
+    if arguments.command in ("mc", "sens", "reference"):
+        sample = statistical.read_sample(arguments.sample) if arguments.sample else None
+        if sample:
+            missing = [cell for cell in sample.cells() if cell not in cells]
+            if missing:
+                raise statistical.StatisticalError(f"the CI sample names {', '.join(missing)}, which "
+                                                   f"{arguments.cells} does not list")
+            cells = sample.cells()
+        where = (cells, arguments.corner, arguments.netlist, kit, subset, build_root(arguments), arguments.jobs,
+                 dry_run)
+        if arguments.command == "mc":
+            return statistical.mc(*where, arguments.samples, arguments.seed, sample)
+        if arguments.command == "sens":
+            return statistical.sens(*where, arguments.step, sample)
+        return statistical.reference(*where, arguments.samples, sample)
     if arguments.command == "second-pass":
         return second_pass.run(cells, arguments.corner, arguments.netlist, kit, subset, build_root(arguments),
                                arguments.jobs, dry_run)

@@ -5,6 +5,7 @@ state that nominal chose there, and stops it at a time taken from nominal's far 
 (decks.window_from_nominal). The statistical decks take their points from here; the second pass runs them at
 the nominal parameters and compares every value with the first pass, which ran to the full window."""
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import decks, models
@@ -41,9 +42,23 @@ def check_rules(cell: str, result: dict, ngspice: str | None):
                            f"rerun apex-spread nominal")
 
 
-def plan_from_nominal(setup: CellSetup, result: dict) -> tuple[Plan, dict[str, dict[str, float]]]:
-    """Every table and unseen point of a nominal result in its chosen state, with its stop time, and the
-    nominal values of each point by quantity."""
+@dataclass(frozen=True)
+class Selection:
+    """The points of one group that a deck measures: table rows and columns by index, and unseen intervals."""
+    rows: tuple[int, ...]
+    columns: tuple[int, ...]
+    intervals: tuple[tuple[int, int], ...]
+
+
+def everything(index: int, entry: dict) -> Selection:
+    return Selection(tuple(range(len(entry["index_1"]))), tuple(range(len(entry["index_2"]))),
+                     tuple(tuple(point["interval"]) for point in entry["unseen"]))
+
+
+def plan_from_nominal(setup: CellSetup, result: dict, select=everything) -> tuple[Plan, dict[str, dict[str, float]]]:
+    """The table and unseen points of a nominal result that select chooses per group (every one by default,
+    none for a group where it gives None), each in its chosen state with its stop time, and the nominal
+    values of each point by quantity."""
     if len(result["groups"]) != len(setup.groups):
         raise NominalError(f"{setup.cell}: the nominal result holds {len(result['groups'])} timing groups "
                            f"where the cell has {len(setup.groups)}; rerun apex-spread nominal")
@@ -64,14 +79,20 @@ def plan_from_nominal(setup: CellSetup, result: dict) -> tuple[Plan, dict[str, d
 
     for index, entry in enumerate(result["groups"]):
         _check_group(setup, index, entry)
+        chosen_points = select(index, entry)
+        if chosen_points is None:
+            continue
         for edge in EDGES:
-            for i, slew in enumerate(entry["index_1"]):
-                for j, load in enumerate(entry["index_2"]):
+            for i in chosen_points.rows:
+                for j in chosen_points.columns:
+                    slew, load = entry["index_1"][i], entry["index_2"][j]
                     values = {"delay": entry[f"cell_{edge}"][i][j], "transition": entry[f"{edge}_transition"][i][j],
                               "end": entry[f"end_{edge}"][i][j]}
                     add(PointKey("grid", index, entry[f"state_{edge}"][i][j], edge, (slew, load)), slew, load,
                         values)
             for point in entry["unseen"]:
+                if tuple(point["interval"]) not in chosen_points.intervals:
+                    continue
                 chosen = point[edge]
                 add(PointKey("unseen", index, chosen["state"], edge, tuple(point["interval"])), point["slew"],
                     point["load"], {quantity: chosen[quantity] for quantity in QUANTITIES})

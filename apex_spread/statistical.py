@@ -1,0 +1,342 @@
+"""The statistical commands: mc, sens and the reference Monte Carlo at the unseen points.
+
+Each renders its points from the nominal result (second_pass.plan_from_nominal), so that every deck measures
+the state that nominal chose at a point and stops at the time that nominal's far crossing gives there."""
+import json
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import models, statistics
+from .kit import Kit, KitError
+from .nominal import VDD, CellSetup, _cell_deck, ngspice_version, read_nominal, setup_cell
+from .results import results_path, write_results
+from .runner import Runner
+from .second_pass import Selection, check_rules, everything, plan_from_nominal
+from .store import Shape
+
+TABLES = {"cell_rise": ("rise", "delay"), "cell_fall": ("fall", "delay"),
+          "rise_transition": ("rise", "slew"), "fall_transition": ("fall", "slew")}
+NOMINAL_KEY = {"delay": "delay", "slew": "transition"}
+SAMPLE_ROOT = "sample"
+
+
+class StatisticalError(Exception):
+    pass
+
+
+# CI SAMPLE
+@dataclass(frozen=True)
+class Sample:
+    path: Path
+    arcs: tuple[tuple[str, str, str], ...]      # cell, related pin, output
+    kit_indices: tuple[int, ...]
+    intervals: tuple[tuple[int, int], ...]
+
+    def cells(self) -> list[str]:
+        return list(dict.fromkeys(cell for cell, _, _ in self.arcs))
+
+    def select(self, cell: str):
+        """Per group: the kit indices, every refined value inside the kit intervals that they bound, and the
+        unseen points of the sample's intervals."""
+        def choose(index: int, entry: dict) -> Selection | None:
+            if (cell, entry["related_pin"], entry["output"]) not in self.arcs:
+                return None
+            rows = _sample_axis(entry["index_1"], entry["kit_index_1"], self.kit_indices)
+            columns = _sample_axis(entry["index_2"], entry["kit_index_2"], self.kit_indices)
+            return Selection(rows, columns, self.intervals)
+        return choose
+
+
+def _sample_axis(axis: list[float], kit_axis: list[float], indices: tuple[int, ...]) -> tuple[int, ...]:
+    kept = set()
+    for index in indices:
+        kept.add(axis.index(kit_axis[index]))
+        if index + 1 in indices:
+            kept.update(position for position, value in enumerate(axis)
+                        if kit_axis[index] < value < kit_axis[index + 1])
+    return tuple(sorted(kept))
+
+
+def read_sample(path: Path) -> Sample:
+    def refuse(problem: str) -> StatisticalError:
+        return StatisticalError(f"CI sample {path} {problem}")
+    try:
+        data = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise StatisticalError(f"CI sample {path} is missing") from None
+    except (OSError, ValueError) as error:
+        raise refuse(f"cannot be read ({error})") from None
+    shape = Shape(refuse)
+    arcs = []
+    for index, arc in enumerate(shape.get(data, "arcs", list, "")):
+        arcs.append(tuple(shape.get(arc, key, str, f"arcs[{index}].") for key in ("cell", "related_pin", "output")))
+    indices = tuple(int(shape.check(value, float, "kit_indices")) for value in shape.get(data, "kit_indices", list, ""))
+    intervals = tuple(tuple(int(shape.check(value, float, "unseen_intervals")) for value in pair)
+                      for pair in shape.get(data, "unseen_intervals", list, ""))
+    if not arcs or len(indices) < 2 or any(len(pair) != 2 for pair in intervals):
+        raise refuse("needs arcs, two or more kit indices and unseen intervals of two indices")
+    return Sample(path, tuple(arcs), indices, intervals)
+
+
+# SET-UP
+@dataclass
+class CellWork:
+    setup: CellSetup
+    nominal: dict
+    nominal_sha256: str
+    parameters: list[statistics.Parameter]
+
+
+def prepare(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, build: Path):
+    if corner not in VDD:
+        raise KitError(f"corner {corner!r} is not characterised (known: {', '.join(VDD)})")
+    include = models.generate(kit, corner, build.resolve() / "models", write=False)
+    work = []
+    for cell in cells:
+        result = read_nominal(build, corner, flavour, kit, include, cell)
+        check_rules(cell, result, None)
+        setup = setup_cell(cell, subset, kit, flavour, build)
+        sealed = json.loads(results_path(build, corner, "nominal", cell).read_text())["sha256"]
+        work.append(CellWork(setup, result, sealed, statistics.parameters(include, setup.subckt, cell)))
+    return include, work
+
+
+def output_root(build: Path, sample: Sample | None) -> Path:
+    return build / SAMPLE_ROOT if sample else build
+
+
+def _deck(work: CellWork, plan, purpose: str, include, ngspice: str, corner: str, values: dict[str, float],
+          vector: str):
+    process, mismatch = statistics.deck_values(values, work.parameters)
+    return _cell_deck(work.setup, plan, purpose, include, ngspice, corner, process, mismatch, vector)
+
+
+def _plan(work: CellWork, sample: Sample | None, tables: bool, unseen: bool):
+    select = sample.select(work.setup.cell) if sample else everything
+
+    def choose(index: int, entry: dict) -> Selection | None:
+        chosen = select(index, entry)
+        if chosen is None:
+            return None
+        return Selection(chosen.rows if tables else (), chosen.columns if tables else (),
+                         chosen.intervals if unseen else ())
+
+    plan, expected = plan_from_nominal(work.setup, work.nominal, choose)
+    if not plan.points:
+        raise StatisticalError(f"{work.setup.cell}: the selection holds no point")
+    return plan, expected
+
+
+# REDUCTION
+def arrange(work: CellWork, plan, figures: dict[str, dict[str, dict]]) -> list[dict]:
+    """Groups of per-point figures: tables over the axes that were run, and the unseen points.
+
+    figures holds, per point name and quantity (delay or slew), a dict of named values."""
+    groups: dict[int, dict] = {}
+    for point in plan.points:
+        key = plan.keys[point.name]
+        entry = work.nominal["groups"][key.group]
+        group = groups.setdefault(key.group, {
+            "output": entry["output"], "related_pin": entry["related_pin"], "timing_sense": entry["timing_sense"],
+            "timing_type": entry["timing_type"], "axes": (set(), set()), "grid": {}, "unseen": {}})
+        if key.kind == "grid":
+            group["axes"][0].add(point.slew)
+            group["axes"][1].add(point.load)
+            group["grid"][(key.edge, point.slew, point.load)] = figures[point.name]
+        else:
+            group["unseen"].setdefault(tuple(key.coordinate), {"slew": point.slew, "load": point.load})[key.edge] = \
+                figures[point.name]
+
+    result = []
+    for index in sorted(groups):
+        group = groups.pop(index)
+        axis_1, axis_2 = (sorted(axis) for axis in group.pop("axes"))
+        grid, unseen = group.pop("grid"), group.pop("unseen")
+        group.update({"index_1": axis_1, "index_2": axis_2})
+        for table, (edge, quantity) in TABLES.items():
+            if not grid:
+                continue
+            names = grid[(edge, axis_1[0], axis_2[0])][quantity].keys()
+            group[table] = {name: _table(grid, edge, quantity, name, axis_1, axis_2) for name in names}
+        group["unseen"] = [{"interval": list(interval), "slew": point["slew"], "load": point["load"],
+                            **{table: point[edge][quantity] for table, (edge, quantity) in TABLES.items()}}
+                           for interval, point in sorted(unseen.items())]
+        result.append(group)
+    return result
+
+
+def _table(grid: dict, edge: str, quantity: str, name: str, axis_1: list[float], axis_2: list[float]):
+    """One named figure over the grid; a figure that is a dict (the sensitivities) gives a table per key."""
+    try:
+        cells = [[grid[(edge, x, y)][quantity][name] for y in axis_2] for x in axis_1]
+    except KeyError:
+        raise StatisticalError(f"the points of a {edge} {quantity} table do not fill its grid") from None
+    if isinstance(cells[0][0], dict):
+        return {key: [[cell[key] for cell in row] for row in cells] for key in cells[0][0]}
+    return cells
+
+
+def spread(values: np.ndarray, nominal: float) -> dict[str, float]:
+    """Sigma with ddof = 1, the mean shift from nominal and the sample skewness."""
+    sigma = float(values.std(ddof=1))
+    centred = values - values.mean()
+    second = float((centred ** 2).mean())
+    skewness = float((centred ** 3).mean() / second ** 1.5) if second > 0 else 0.0
+    return {"sigma": sigma, "mean_shift": float(values.mean() - nominal), "skewness": skewness}
+
+
+def _point_values(outcome, rendered: list, plan, cell: str) -> list[dict[str, float]]:
+    rows = []
+    for deck in rendered:
+        data = outcome.results.get(deck.sha256)
+        if data is None:
+            raise StatisticalError(f"{cell}: deck {deck.sha256} ({deck.label}) failed, so no result is written")
+        rows.append(data["values"])
+    return rows
+
+
+def _write(build: Path, sample: Sample | None, corner: str, kind: str, work: CellWork, payload: dict,
+           decks: list, ngspice: str, options: dict, out):
+    path = results_path(output_root(build, sample), corner, kind, work.setup.cell)
+    payload.update({
+        "kind": kind, "cell": work.setup.cell, "corner": corner, "options": options,
+        "parameters": [{"name": parameter.name, "kind": parameter.kind, "sigma": parameter.sigma,
+                        "device": parameter.device} for parameter in work.parameters],
+        "zero_variance": statistics.zero_variance(work.parameters),
+        "provenance": {"inputs": work.nominal["provenance"]["inputs"],
+                       "nominal": {"sha256": work.nominal_sha256, "decks": work.nominal["provenance"]["decks"]},
+                       "decks": [deck.sha256 for deck in decks], "ngspice": ngspice,
+                       "sample": [list(arc) for arc in sample.arcs] if sample else None}})
+    write_results(path, payload)
+    out.write(f"{work.setup.cell}: {path}\n")
+
+
+def _summary(out, title: str, counts: list[tuple[str, int, int]]):
+    for cell, decks, transients in counts:
+        out.write(f"{cell}: {decks} decks of {transients} transients\n")
+    out.write(f"{title}: {sum(row[1] for row in counts)} decks, {sum(row[1] * row[2] for row in counts)} "
+              f"transients in all\n")
+
+
+# MC
+def mc(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, build: Path, jobs: int | None,
+       dry_run: bool, samples: int, seed: int, sample: Sample | None = None, out=None) -> int:
+    out = out or sys.stdout
+    if seed == statistics.REFERENCE_SEED:
+        raise StatisticalError(f"seed {seed} belongs to the reference Monte Carlo; give mc another seed")
+    include, work = prepare(cells, corner, flavour, kit, subset, build)
+    jobs_by_cell = []
+    for item in work:
+        plan, expected = _plan(item, sample, tables=True, unseen=False)
+        table = statistics.draws(seed, samples, item.parameters)
+        statistics.check_draws(table, item.parameters)
+        jobs_by_cell.append((item, plan, expected, table))
+    if dry_run:
+        _summary(out, "mc", [(item.setup.cell, samples, len(plan.points)) for item, plan, _, _ in jobs_by_cell])
+        return 0
+
+    ngspice = ngspice_version()
+    rendered = {item.setup.cell: [_deck(item, plan, "mc", include, ngspice, corner, values,
+                                        f"mc seed {seed} sample {index}") for index, values in enumerate(table)]
+                for item, plan, _, table in jobs_by_cell}
+    outcome = Runner(build, jobs).run([deck for decks in rendered.values() for deck in decks], "mc")
+    out.write(outcome.summary() + "\n")
+    for item, plan, expected, _ in jobs_by_cell:
+        rows = _point_values(outcome, rendered[item.setup.cell], plan, item.setup.cell)
+        figures = {}
+        for point in plan.points:
+            figures[point.name] = {quantity: spread(np.array([row[f"{point.name}_{quantity}"] for row in rows]),
+                                                    expected[point.name][NOMINAL_KEY[quantity]])
+                                   for quantity in ("delay", "slew")}
+        _write(build, sample, corner, "mc", item, {"groups": arrange(item, plan, figures)},
+               rendered[item.setup.cell], ngspice, {"seed": seed, "samples": samples}, out)
+    return 0
+
+
+# SENS
+def sens(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, build: Path, jobs: int | None,
+         dry_run: bool, step: float, sample: Sample | None = None, out=None) -> int:
+    out = out or sys.stdout
+    if not 0 < step <= 3:
+        raise StatisticalError(f"step {step!r} must lie above 0 and at most 3 sigma")
+    include, work = prepare(cells, corner, flavour, kit, subset, build)
+    plans = [(item, *_plan(item, sample, tables=True, unseen=True)) for item in work]
+    if dry_run:
+        _summary(out, "sens", [(item.setup.cell, 2 * sum(1 for parameter in item.parameters if parameter.sigma),
+                                len(plan.points)) for item, plan, _ in plans])
+        return 0
+
+    ngspice = ngspice_version()
+    rendered = {}
+    for item, plan, _ in plans:
+        zero = {parameter.name: 0.0 for parameter in item.parameters}
+        rendered[item.setup.cell] = [
+            (parameter, sign, _deck(item, plan, "sens", include, ngspice, corner, {**zero, parameter.name: sign * step},
+                                    f"sens {parameter.name} {sign * step:+g}"))
+            for parameter in item.parameters if parameter.sigma for sign in (1, -1)]
+    outcome = Runner(build, jobs).run([deck for decks in rendered.values() for _, _, deck in decks], "sens")
+    out.write(outcome.summary() + "\n")
+    for item, plan, _ in plans:
+        decks = rendered[item.setup.cell]
+        values = dict(zip(((parameter.name, sign) for parameter, sign, _ in decks),
+                          _point_values(outcome, [deck for _, _, deck in decks], plan, item.setup.cell)))
+        figures = {}
+        for point in plan.points:
+            figures[point.name] = {}
+            for quantity in ("delay", "slew"):
+                name = f"{point.name}_{quantity}"
+                slopes = {parameter.name: ((values[(parameter.name, 1)][name] - values[(parameter.name, -1)][name])
+                                           / (2 * step) if parameter.sigma else 0.0)
+                          for parameter in item.parameters}
+                figures[point.name][quantity] = quadrature(slopes, item.parameters)
+        _write(build, sample, corner, "sens", item, {"groups": arrange(item, plan, figures)},
+               [deck for _, _, deck in decks], ngspice, {"step": step}, out)
+    return 0
+
+
+def quadrature(slopes: dict[str, float], found: list[statistics.Parameter]) -> dict:
+    """Sigma as the root sum of squares of the sensitivities, with its process and mismatch parts apart."""
+    parts = {kind: math.sqrt(sum(slopes[parameter.name] ** 2 for parameter in found if parameter.kind == kind))
+             for kind in ("process", "mismatch")}
+    return {"sigma": math.hypot(parts["process"], parts["mismatch"]), "process_sigma": parts["process"],
+            "mismatch_sigma": parts["mismatch"], "sensitivities": dict(slopes)}
+
+
+# REFERENCE
+def reference(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, build: Path, jobs: int | None,
+              dry_run: bool, samples: int, sample: Sample | None = None, out=None) -> int:
+    out = out or sys.stdout
+    seed = statistics.REFERENCE_SEED
+    include, work = prepare(cells, corner, flavour, kit, subset, build)
+    jobs_by_cell = []
+    for item in work:
+        plan, expected = _plan(item, sample, tables=False, unseen=True)
+        table = statistics.draws(seed, samples, item.parameters)
+        statistics.check_draws(table, item.parameters)
+        jobs_by_cell.append((item, plan, expected, table))
+    if dry_run:
+        _summary(out, "reference", [(item.setup.cell, samples, len(plan.points))
+                                    for item, plan, _, _ in jobs_by_cell])
+        return 0
+
+    ngspice = ngspice_version()
+    rendered = {item.setup.cell: [_deck(item, plan, "reference", include, ngspice, corner, values,
+                                        f"reference seed {seed} sample {index}")
+                                  for index, values in enumerate(table)]
+                for item, plan, _, table in jobs_by_cell}
+    outcome = Runner(build, jobs).run([deck for decks in rendered.values() for deck in decks], "reference")
+    out.write(outcome.summary() + "\n")
+    for item, plan, expected, table in jobs_by_cell:
+        rows = _point_values(outcome, rendered[item.setup.cell], plan, item.setup.cell)
+        figures = {point.name: {quantity: {"values": [row[f"{point.name}_{quantity}"] for row in rows],
+                                           "nominal": expected[point.name][NOMINAL_KEY[quantity]]}
+                                for quantity in ("delay", "slew")}
+                   for point in plan.points}
+        draws = {parameter.name: [row[parameter.name] for row in table] for parameter in item.parameters}
+        _write(build, sample, corner, "reference", item, {"groups": arrange(item, plan, figures), "draws": draws},
+               rendered[item.setup.cell], ngspice, {"seed": seed, "samples": samples}, out)
+    return 0
