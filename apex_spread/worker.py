@@ -172,6 +172,7 @@ def run_blocks(spice: Ngspice, circuit: list[str], preamble: list[str], blocks: 
     spice.circuit(circuit)
     for line in preamble:
         spice.command(line)
+    load_seconds = time.process_time()   # start of the worker and load of the circuit, once a deck
 
     values: dict[str, float] = {}
     doublings: dict[str, int] = {}
@@ -188,7 +189,7 @@ def run_blocks(spice: Ngspice, circuit: list[str], preamble: list[str], blocks: 
             doublings[name] = count
         resident.append(resident_kb())
     return {"status": "ok", "ngspice": version, "values": values, "doublings": doublings,
-            "points": len(blocks), "time_points": time_points, "cpu_seconds": seconds,
+            "points": len(blocks), "time_points": time_points, "cpu_seconds": seconds, "load_seconds": load_seconds,
             "resident_kb": resident}
 
 
