@@ -1,0 +1,95 @@
+import json
+import math
+
+import numpy as np
+import pytest
+
+from apex_spread import cli, statistical, statistics
+from apex_spread.results import read_results, results_path
+from apex_spread.runner import Runner
+
+from conftest import INVERTER, ROOT, copy_tree
+
+SAMPLE = ROOT / "tests" / "cases" / "inverter_sample.json"
+
+
+# CI SAMPLE
+def test_sample_axis_keeps_kit_indices_and_the_refined_values_between_them():
+    kit_axis = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0]
+    axis = [0.0, 0.5, 1.0, 2.0, 2.5, 3.0, 4.0, 5.0, 5.5, 6.0]
+    kept = statistical._sample_axis(axis, kit_axis, (0, 1, 5, 6))
+    assert [axis[index] for index in kept] == [0.0, 0.5, 1.0, 5.0, 5.5, 6.0]
+
+
+def test_missing_and_garbled_samples_fail(tmp_path):
+    with pytest.raises(statistical.StatisticalError, match="missing"):
+        statistical.read_sample(tmp_path / "none.json")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"arcs": [')
+    with pytest.raises(statistical.StatisticalError, match="cannot be read"):
+        statistical.read_sample(garbled)
+    without = tmp_path / "without.json"
+    without.write_text(json.dumps({"arcs": [{"cell": "x", "related_pin": "A"}], "kit_indices": [0, 1],
+                                   "unseen_intervals": []}))
+    with pytest.raises(statistical.StatisticalError, match="lacks key arcs.0..output"):
+        statistical.read_sample(without)
+
+
+# FIGURES BY HAND
+def test_spread_by_hand():
+    figures = statistical.spread(np.array([1.0, 2.0, 3.0, 4.0]), 2.0)
+    assert figures["sigma"] == pytest.approx(math.sqrt(5 / 3))
+    assert figures["mean_shift"] == pytest.approx(0.5)
+    assert figures["skewness"] == pytest.approx(0.0)
+    # a long upper tail is a positive skewness, and a constant sample has no spread
+    assert statistical.spread(np.array([0.0, 0.0, 0.0, 3.0]), 0.0)["skewness"] == pytest.approx(1.1547, rel=1e-4)
+    assert statistical.spread(np.array([2.0, 2.0]), 2.0) == {"sigma": 0.0, "mean_shift": 0.0, "skewness": 0.0}
+
+
+def test_quadrature_by_hand_with_its_two_parts():
+    found = [statistics.Parameter("p1", "process", 1.0), statistics.Parameter("p2", "process", 1.0),
+             statistics.Parameter("m1", "mismatch", 1.0, "X1")]
+    figures = statistical.quadrature({"p1": 3.0, "p2": -4.0, "m1": 12.0}, found)
+    assert (figures["process_sigma"], figures["mismatch_sigma"], figures["sigma"]) == (5.0, 12.0, 13.0)
+
+
+# COMMANDS
+def test_mc_refuses_the_reference_seed_and_sens_a_step_past_its_limits(inv_tree, capsys):
+    build = str(inv_tree / "build")
+    cells = str(inv_tree / "cells.txt")
+    assert cli.main(["mc", cells, "--build", build, "--seed", "1007", "--dry-run"]) == 2
+    assert "seed 1007 belongs to the reference" in capsys.readouterr().err
+    for step, status in (("0", 2), ("3.01", 2), ("3", 0)):
+        assert cli.main(["sens", cells, "--build", build, "--step", step, "--dry-run"]) == status
+    with pytest.raises(SystemExit) as stopped:
+        cli.main(["mc", cells, "--build", build, "--samples", "1", "--dry-run"])
+    assert stopped.value.code == 2
+
+
+def test_sensitivity_against_a_hand_difference_at_one_sigma(inv_tree, tmp_path, kit, subset):
+    top = copy_tree(inv_tree, tmp_path / "top")
+    build = top / "build"
+    assert cli.main(["sens", str(top / "cells.txt"), "--build", str(build), "--sample", str(SAMPLE),
+                     "-j", "2"]) == 0
+    result = read_results(results_path(build / "sample", "tt", "sens", INVERTER), "sens", {})
+    group = result["groups"][0]
+    slope = group["cell_fall"]["sensitivities"]["stat_sw_polycd"][0][0]
+
+    # the same point at ±1 sigma of the same parameter, differenced here
+    include, [work] = statistical.prepare([INVERTER], "tt", "magic", kit, subset, build)
+    sample = statistical.read_sample(SAMPLE)
+    plan, _ = statistical._plan(work, sample, tables=True, unseen=False)
+    name = next(point.name for point in plan.points if plan.keys[point.name].edge == "fall"
+                and point.slew == group["index_1"][0] and point.load == group["index_2"][0])
+    zero = {parameter.name: 0.0 for parameter in work.parameters}
+    pair = [statistical._deck(work, plan, "hand check", include, "ngspice", "tt",
+                              {**zero, "stat_sw_polycd": sign}, f"hand {sign}") for sign in (1.0, -1.0)]
+    outcome = Runner(build, jobs=2, progress_stream=None).run(pair)
+    high, low = (outcome.results[deck.sha256]["values"][f"{name}_delay"] for deck in pair)
+    assert slope == pytest.approx((high - low) / 2, rel=0.05)
+    assert abs(slope) > 0.1e-12
+    # the quadrature sum holds every parameter, and its parts make it up
+    figures = group["cell_fall"]
+    assert figures["sigma"][0][0] == pytest.approx(math.hypot(figures["process_sigma"][0][0],
+                                                              figures["mismatch_sigma"][0][0]))
+    assert group["unseen"][0]["interval"] == [0, 0]
