@@ -1,13 +1,21 @@
+import math
+import re
 import sys
 from pathlib import Path
 
 from . import models, nominal
 from .kit import Kit
-from .store import write_text
+from .results import ResultsError, read_results, results_path
+from .store import Shape, digest, refusal, write_text
 
 TIME = 1e9          # s to ns
 CAPACITANCE = 1e12  # F to pF
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+METHODS = ("nominal", "mc", "sens")
+SENSES = ("positive_unate", "negative_unate", "non_unate")
+PENDING = Path(__file__).resolve().parent.parent / "signoff" / "pending"
+SIGMA_ROW = "study:sigma:"
+SIGMA_KEY = re.compile(rf"(\w+)/([A-Za-z_]\w*)-([A-Za-z_]\w*)/({'|'.join(SENSES)})/({'|'.join(TABLES)})")
 PG_PINS = (
     ("VGND", "primary_ground", None, "VNB"),
     ("VNB", "pwell", "device_layer", None),
@@ -93,19 +101,30 @@ def header(subset: dict, library: str, method: str, corner: str, templates: list
 
 
 # CELL
-def _table(name: str, group: dict, indent: str) -> list[str]:
-    values = group[name]
-    lines = [f"{indent}{name} ({_quoted(template_name(len(group['index_1']), len(group['index_2'])))}) {{",
-             f'{indent}  index_1 ("{_row(group["index_1"], TIME)}");',
-             f'{indent}  index_2 ("{_row(group["index_2"], CAPACITANCE)}");',
-             f"{indent}  values ( \\"]
+def _table(name: str, axis_1: list[float], axis_2: list[float], values: list[list[float]], indent: str,
+           attributes: tuple[str, ...] = ()) -> list[str]:
+    lines = [f"{indent}{name} ({_quoted(template_name(len(axis_1), len(axis_2)))}) {{"]
+    lines += [f"{indent}  {attribute}" for attribute in attributes]
+    lines += [f'{indent}  index_1 ("{_row(axis_1, TIME)}");',
+              f'{indent}  index_2 ("{_row(axis_2, CAPACITANCE)}");',
+              f"{indent}  values ( \\"]
     rows = [f'{indent}    "{_row(row, TIME)}"' for row in values]
     lines.append(", \\\n".join(rows) + " \\")
     lines += [f"{indent});", f"{indent}}}"]
     return lines
 
 
-def cell(data: dict, waveform: str | None) -> str:
+def _sigma_tables(entry, indent: str) -> list[str]:
+    """The four LVF tables of a timing group, or a comment that says why it has none."""
+    if isinstance(entry, str):
+        return [f"{indent}/* {entry} */"]
+    return [line for table in TABLES
+            for line in _table(f"ocv_sigma_{table}", entry["index_1"], entry["index_2"], entry[table]["sigma"],
+                               indent, ('sigma_type : "early_and_late";',))]
+
+
+def cell(data: dict, waveform: str | None, sigma: dict | None = None) -> str:
+    """sigma maps (output, related pin, sense) to the method's group, or to the reason it has no sigma."""
     name = data["cell"]
     lines = [f"  cell ({_quoted(name)}) {{", f"    area : {data['area']!r};"]
     if waveform:
@@ -142,36 +161,179 @@ def cell(data: dict, waveform: str | None) -> str:
                       f"        timing_sense : {_quoted(group['timing_sense'])};",
                       f"        timing_type : {_quoted(group['timing_type'])};"]
             for table in TABLES:
-                lines += _table(table, group, "        ")
+                lines += _table(table, group["index_1"], group["index_2"], group[table], "        ")
+            if sigma is not None:
+                lines += _sigma_tables(sigma[group_key(group)], "        ")
             lines.append("      }")
         lines.append("    }")
     lines.append("  }")
     return "\n".join(lines) + "\n"
 
 
+# PENDING SIGMA ROWS
+def group_key(group: dict) -> tuple[str, str, str]:
+    return group["output"], group["related_pin"], group["timing_sense"]
+
+
+def arc_name(key: tuple[str, str, str]) -> str:
+    output, related, sense = key
+    return f"{related}-{output}/{sense}"
+
+
+def pending_sigma(path: Path, known: set[str]) -> dict[tuple[str, tuple[str, str, str]], list[str]]:
+    """Arcs held out of the sigma tables, by cell and group, with the rows of the pending list that name them."""
+    try:
+        text = path.read_bytes().decode("utf-8")
+    except FileNotFoundError:
+        raise ResultsError(f"pending list {path} is missing") from None
+    except UnicodeDecodeError:
+        raise ResultsError(f"pending list {path} is not UTF-8 text") from None
+    except OSError as error:
+        raise ResultsError(f"pending list {path} cannot be read ({error.strerror})") from None
+
+    held: dict[tuple[str, tuple[str, str, str]], list[str]] = {}
+    seen = set()
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split(None, 1)
+        row = fields[0] if fields else ""
+        if not row.startswith("study:sigma") or row == f"{SIGMA_ROW}*":
+            continue
+        match = SIGMA_KEY.fullmatch(row.removeprefix(SIGMA_ROW))
+        if match is None:
+            raise ResultsError(f"{path}:{number}: sigma row {row} is garbled; its key must be "
+                               f"{SIGMA_ROW}CELL/RELATED-OUTPUT/SENSE/TABLE")
+        if len(fields) < 2:
+            raise ResultsError(f"{path}:{number}: sigma row {row} gives no reason")
+        cell, related, output, sense, _ = match.groups()
+        if cell not in known:
+            raise ResultsError(f"{path}:{number}: sigma row {row} names {cell}, which is not a cell of the kit's "
+                               f"library")
+        if row in seen:
+            raise ResultsError(f"{path}:{number}: sigma row {row} is listed twice")
+        seen.add(row)
+        held.setdefault((cell, (output, related, sense)), []).append(row)
+    return held
+
+
+# METHOD RESULTS
+def read_sigma(path: Path, method: str, corner: str, reference: dict) -> dict[tuple[str, str, str], dict]:
+    """A cell's sigma groups from one method, refused unless made from the nominal result that is read now."""
+    cell = reference["cell"]
+    data = read_results(path, method, {})
+    refuse = refusal("results file", path, f"rerun apex-spread {method} to rebuild it", ResultsError)
+    shape = Shape(refuse)
+    for name, expected in (("cell", cell), ("corner", corner)):
+        if shape.get(data, name, str, "") != expected:
+            raise refuse(f"holds {name} {data[name]!r}, not {expected!r}")
+    recorded = shape.get(shape.get(shape.get(data, "provenance", dict, ""), "nominal", dict, "provenance."),
+                         "sha256", str, "provenance.nominal.")
+    # The sealed sha256 of a file is the digest of its payload, which read_sealed has checked.
+    if recorded != digest(reference):
+        raise ResultsError(f"results file {path} is stale: the nominal results of {cell} changed since it was "
+                           f"written; rerun apex-spread {method}")
+
+    nominal_groups = {group_key(group): group for group in reference["groups"]}
+    found = {}
+    for index, group in enumerate(shape.get(data, "groups", list, "")):
+        where = f"groups[{index}]."
+        shape.check(group, dict, where.rstrip("."))
+        for name in ("output", "related_pin", "timing_sense", "timing_type"):
+            shape.get(group, name, str, where)
+        key = group_key(group)
+        matched = nominal_groups.get(key)
+        if matched is None:
+            raise refuse(f"holds arc {arc_name(key)} at {where.rstrip('.')}, which the nominal results do not have")
+        if key in found:
+            raise refuse(f"holds arc {arc_name(key)} twice")
+        if group["timing_type"] != matched["timing_type"]:
+            raise refuse(f"holds timing_type {group['timing_type']!r} at {where}timing_type, where nominal has "
+                         f"{matched['timing_type']!r}")
+
+        axes = []
+        for name in ("index_1", "index_2"):
+            axis = shape.row(shape.get(group, name, list, where), f"{where}{name}")
+            if len(axis) < 2 or any(b <= a for a, b in zip(axis, axis[1:])):
+                raise refuse(f"holds {where}{name}, which is not a rising axis of two or more values")
+            outside = [value for value in axis if value not in matched[name]]
+            if outside:
+                raise refuse(f"holds {outside[0]!r} in {where}{name}, which is not a value of the nominal axis")
+            axes.append(axis)
+
+        for table in TABLES:
+            rows = shape.get(shape.get(group, table, dict, where), "sigma", list, f"{where}{table}.")
+            if len(rows) != len(axes[0]):
+                raise refuse(f"holds {len(rows)} rows at {where}{table}.sigma, where {len(axes[0])} belong")
+            for i, row in enumerate(rows):
+                for j, value in enumerate(shape.row(row, f"{where}{table}.sigma[{i}]", len(axes[1]))):
+                    if value < 0 or not math.isfinite(value * TIME):
+                        raise refuse(f"holds sigma {value!r} s at {where}{table}.sigma[{i}][{j}], which must be "
+                                     f"finite and not negative")
+        found[key] = group
+    return found
+
+
+def sigma_entries(reference: dict, method: str, found: dict, held: dict, pending: Path) -> dict:
+    """Per timing group of a cell, the method's sigma group, or the reason for the comment in its place."""
+    cell = reference["cell"]
+    keys = [group_key(group) for group in reference["groups"]]
+    for held_cell, key in held:
+        if held_cell == cell and key not in keys:
+            raise ResultsError(f"pending list {pending}: {held[(held_cell, key)][0]} names no timing group of the "
+                               f"nominal results of {cell}")
+
+    entries = {}
+    for key in keys:
+        rows = held.get((cell, key))
+        if rows:
+            entries[key] = f"no {method} sigma tables while pending: {', '.join(rows)}"
+        elif key in found:
+            entries[key] = found[key]
+        else:
+            entries[key] = f"no {method} sigma tables: the {method} results hold no sigma for this arc"
+    return entries
+
+
 # COMMAND
 def run(cells: list[str], corner: str, method: str, flavour: str, kit: Kit, subset: dict, build: Path,
-        out=None) -> int:
+        out=None, results_root: Path | None = None, lib_root: Path | None = None, pending: Path = PENDING) -> int:
+    """results_root holds the method's results and lib_root receives the library; both default to build,
+    which holds the netlists and the nominal results."""
     out = out or sys.stdout
+    if method not in METHODS:
+        raise ResultsError(f"method {method!r} is not known (known: {', '.join(METHODS)})")
     include = models.generate(kit, corner, build.resolve() / "models", write=False)
-    folder = build / "lib" / corner / method
+    folder = (lib_root or build) / "lib" / corner / method
     waveforms = subset["driver_waveforms"]
     waveform = waveforms[0]["name"] if waveforms else None
 
     results = [nominal.read_nominal(build, corner, flavour, kit, include, name) for name in cells]
 
+    sigmas = [None] * len(results)
+    if method != "nominal":
+        held = pending_sigma(pending, set(subset["cells"]))
+        sigmas = []
+        for data in results:
+            path = results_path(results_root or build, corner, method, data["cell"])
+            sigmas.append(sigma_entries(data, method, read_sigma(path, method, corner, data), held, pending))
+
     library = f"apex_spread_{corner}_{method}"
-    write_text(folder / "header.lib", header(subset, library, method, corner, templates_of(results)))
+    write_text(folder / "header.lib", header(subset, library, method, corner, templates_of(results, sigmas)))
     write_text(folder / "footer.lib", "}\n")
-    for data in results:
-        text = cell(data, waveform)
+    for data, sigma in zip(results, sigmas):
+        text = cell(data, waveform, sigma)
         path = folder / "cells" / f"{data['cell']}.lib"
         write_text(path, text)
         write_text(folder / "samples" / f"{data['cell']}.lib",
-                   header(subset, library, method, corner, templates_of([data])) + text + "}\n")
-        out.write(f"{data['cell']}: {path}\n")
+                   header(subset, library, method, corner, templates_of([data], [sigma])) + text + "}\n")
+        if sigma is None:
+            out.write(f"{data['cell']}: {path}\n")
+        else:
+            count = sum(not isinstance(entry, str) for entry in sigma.values())
+            out.write(f"{data['cell']}: {path} ({method} sigma in {count} of {len(sigma)} timing groups)\n")
     return 0
 
 
-def templates_of(results: list[dict]) -> list[tuple[int, int]]:
-    return sorted({(len(group["index_1"]), len(group["index_2"])) for data in results for group in data["groups"]})
+def templates_of(results: list[dict], sigmas: list[dict | None] = ()) -> list[tuple[int, int]]:
+    groups = [group for data in results for group in data["groups"]]
+    groups += [entry for sigma in sigmas if sigma for entry in sigma.values() if not isinstance(entry, str)]
+    return sorted({(len(group["index_1"]), len(group["index_2"])) for group in groups})
