@@ -8,12 +8,16 @@ CELLS_FILE ?= cells.txt
 BUILD ?= build
 NETLIST ?= magic
 CELLS := $(shell sed -e 's/\#.*//' $(CELLS_FILE))
+SAMPLE ?=
 ROOT := $(if $(filter magic,$(NETLIST)),$(BUILD),$(BUILD)/netlist-$(NETLIST))
-LIB := $(ROOT)/lib/$(CORNER)/$(METHOD)
-MERGED := $(ROOT)/lib/$(CORNER)/apex_spread_$(CORNER)_$(METHOD).lib
+# a run on the CI sample writes under BUILD/sample, so that it never stands in for a full one
+OUT := $(if $(SAMPLE),$(ROOT)/sample,$(ROOT))
+LIB := $(OUT)/lib/$(CORNER)/$(METHOD)
+MERGED := $(OUT)/lib/$(CORNER)/apex_spread_$(CORNER)_$(METHOD).lib
 OPTIONS := --corner $(CORNER) --build $(BUILD) --netlist $(NETLIST)
+SAMPLE_OPTION := $(if $(SAMPLE),--sample $(SAMPLE))
 
-.PHONY: all nominal second-pass liberty samples test signoff kit-median clean
+.PHONY: all nominal second-pass sigma check-sigma liberty samples test signoff kit-median clean
 
 all: liberty
 
@@ -29,9 +33,20 @@ nominal: $(VENV)/installed
 second-pass: nominal
 	$(PY) -m apex_spread second-pass $(CELLS_FILE) $(OPTIONS) -j $(JOBS)
 
+# SIGMA
+# sens, the reference Monte Carlo at the unseen points, and mc, on the CI sample when SAMPLE names it
+sigma: nominal
+	$(PY) -m apex_spread sens $(CELLS_FILE) $(OPTIONS) $(SAMPLE_OPTION) -j $(JOBS)
+	$(PY) -m apex_spread reference $(CELLS_FILE) $(OPTIONS) $(SAMPLE_OPTION) -j $(JOBS)
+	$(PY) -m apex_spread mc $(CELLS_FILE) $(OPTIONS) $(SAMPLE_OPTION) -j $(JOBS)
+
+check-sigma: sigma
+	$(PY) -m apex_spread check-sigma $(CELLS_FILE) $(OPTIONS) $(SAMPLE_OPTION)
+
 # MERGE
 liberty: nominal
-	$(PY) -m apex_spread liberty $(CELLS_FILE) --method $(METHOD) $(OPTIONS)
+	$(PY) -m apex_spread liberty $(CELLS_FILE) --method $(METHOD) $(OPTIONS) $(SAMPLE_OPTION)
+	$(if $(SAMPLE),ln -sfn ../netlists $(OUT)/netlists)
 	cat $(LIB)/header.lib $(foreach cell,$(CELLS),$(LIB)/cells/$(cell).lib) $(LIB)/footer.lib > $(MERGED).tmp
 	mv $(MERGED).tmp $(MERGED)
 

@@ -4,7 +4,7 @@ import signal
 import sys
 from pathlib import Path
 
-from . import kit as kitmodule, liberty, nominal, second_pass, statistical, statistics
+from . import gate, kit as kitmodule, liberty, nominal, second_pass, statistical, statistics
 from .arcs import ArcError
 from .kit import KitError
 from .netlists import NetlistError
@@ -14,7 +14,7 @@ from .store import StoreError
 from .tables import TableError
 
 ERRORS = (KitError, NetlistError, ResultsError, CacheError, ArcError, TableError, StoreError,
-          nominal.NominalError, statistical.StatisticalError, statistics.StatisticsError)
+          nominal.NominalError, statistical.StatisticalError, statistics.StatisticsError, gate.GateError)
 
 
 class Help(argparse.HelpFormatter):
@@ -119,12 +119,22 @@ def parser() -> Parser:
     common(reference)
     simulation(reference)
 
+    check = commands.add_parser("check-sigma", formatter_class=formatter,
+                                help="hold the sens and mc sigma to the reference at every unseen point")
+    check.add_argument("cells", type=Path, help="cell list, one full cell name a line")
+    check.add_argument("--pending", type=Path, default=liberty.PENDING,
+                       help="pending list whose study:sigma rows name the arcs that miss")
+    check.add_argument("--report", type=Path, help="write the markdown report here too")
+    sampled(check)
+    common(check)
+
     liberty_parser = commands.add_parser("liberty", formatter_class=formatter,
                                          help="one Liberty cell file per cell, the header and samples")
     liberty_parser.add_argument("cells", type=Path, nargs="?", default=Path("cells.txt"),
                                 help="cell list, one full cell name a line")
-    liberty_parser.add_argument("--method", choices=("nominal",), default="nominal",
+    liberty_parser.add_argument("--method", choices=liberty.METHODS, default="nominal",
                                 help="which results give the tables")
+    sampled(liberty_parser)
     common(liberty_parser)
     return top
 
@@ -186,11 +196,18 @@ def dispatch(arguments) -> int:
         if arguments.command == "sens":
             return statistical.sens(*where, arguments.step, sample)
         return statistical.reference(*where, arguments.samples, sample)
+    if arguments.command == "check-sigma":
+        root = build_root(arguments)
+        sample = statistical.read_sample(arguments.sample) if arguments.sample else None
+        return gate.run(root / statistical.SAMPLE_ROOT if sample else root, arguments.corner,
+                        sample.cells() if sample else cells, arguments.pending, sys.stdout, arguments.report)
     if arguments.command == "second-pass":
         return second_pass.run(cells, arguments.corner, arguments.netlist, kit, subset, build_root(arguments),
                                arguments.jobs, dry_run)
-    return liberty.run(cells, arguments.corner, arguments.method, arguments.netlist, kit, subset,
-                       build_root(arguments))
+    root = build_root(arguments)
+    out_root = root / statistical.SAMPLE_ROOT if arguments.sample else root
+    return liberty.run(cells, arguments.corner, arguments.method, arguments.netlist, kit, subset, root,
+                       results_root=out_root, lib_root=out_root)
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import models, nominal
+from . import gate, models, nominal
 from .kit import Kit
 from .results import ResultsError, read_results, results_path
 from .store import Shape, digest, refusal, write_text
@@ -12,10 +12,7 @@ TIME = 1e9          # s to ns
 CAPACITANCE = 1e12  # F to pF
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 METHODS = ("nominal", "mc", "sens")
-SENSES = ("positive_unate", "negative_unate", "non_unate")
 PENDING = Path(__file__).resolve().parent.parent / "signoff" / "pending"
-SIGMA_ROW = "study:sigma:"
-SIGMA_KEY = re.compile(rf"(\w+)/([A-Za-z_]\w*)-([A-Za-z_]\w*)/({'|'.join(SENSES)})/({'|'.join(TABLES)})")
 PG_PINS = (
     ("VGND", "primary_ground", None, "VNB"),
     ("VNB", "pwell", "device_layer", None),
@@ -181,37 +178,20 @@ def arc_name(key: tuple[str, str, str]) -> str:
 
 
 def pending_sigma(path: Path, known: set[str]) -> dict[tuple[str, tuple[str, str, str]], list[str]]:
-    """Arcs held out of the sigma tables, by cell and group, with the rows of the pending list that name them."""
+    """Arcs held out of the sigma tables, by cell and group, with the rows of the pending list that name them.
+    The rows are read by the gate's own parser, so that one form holds for both."""
     try:
-        text = path.read_bytes().decode("utf-8")
-    except FileNotFoundError:
-        raise ResultsError(f"pending list {path} is missing") from None
-    except UnicodeDecodeError:
-        raise ResultsError(f"pending list {path} is not UTF-8 text") from None
-    except OSError as error:
-        raise ResultsError(f"pending list {path} cannot be read ({error.strerror})") from None
-
+        listed = gate.read_pending(path)
+    except gate.GateError as error:
+        raise ResultsError(str(error)) from None
     held: dict[tuple[str, tuple[str, str, str]], list[str]] = {}
-    seen = set()
-    for number, line in enumerate(text.splitlines(), 1):
-        fields = line.split(None, 1)
-        row = fields[0] if fields else ""
-        if not row.startswith("study:sigma") or row == f"{SIGMA_ROW}*":
-            continue
-        match = SIGMA_KEY.fullmatch(row.removeprefix(SIGMA_ROW))
-        if match is None:
-            raise ResultsError(f"{path}:{number}: sigma row {row} is garbled; its key must be "
-                               f"{SIGMA_ROW}CELL/RELATED-OUTPUT/SENSE/TABLE")
-        if len(fields) < 2:
-            raise ResultsError(f"{path}:{number}: sigma row {row} gives no reason")
-        cell, related, output, sense, _ = match.groups()
-        if cell not in known:
-            raise ResultsError(f"{path}:{number}: sigma row {row} names {cell}, which is not a cell of the kit's "
-                               f"library")
-        if row in seen:
-            raise ResultsError(f"{path}:{number}: sigma row {row} is listed twice")
-        seen.add(row)
-        held.setdefault((cell, (output, related, sense)), []).append(row)
+    for key, row in listed.items():
+        match = gate.SIGMA_KEY.fullmatch(key.removeprefix(gate.SIGMA_ROW))
+        if match["cell"] not in known:
+            raise ResultsError(f"{path}:{row.line}: sigma row {key} names {match['cell']}, which is not a cell of "
+                               f"the kit's library")
+        group = (match["output"], match["related_pin"], match["timing_sense"])
+        held.setdefault((match["cell"], group), []).append(key)
     return held
 
 

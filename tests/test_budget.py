@@ -1,12 +1,19 @@
 import re
 
-from apex_spread import cli, decks, models, nominal
+from apex_spread import cli, decks, models, nominal, statistical, statistics
 from apex_spread.runner import Runner
 
 from conftest import ROOT
 
 CI_NOMINAL_BUDGET = 7800   # transients of the nominal stage in CI's budget
 REPEATS = 20
+
+# CI JOB
+CI_LIMIT = 30 * 60         # s on 2 cores
+CORES = 2
+TRANSIENT_COST = 0.037     # s of one core, the CI sample's mc and reference decks of 2026-12-20
+DECK_COST = 0.42           # s of one core to start a worker and load its circuit, the same decks
+FIXED = 35 + 95 + 3 * 8    # s of the stages that time no deck themselves: environment, tests, three signoff runs
 
 
 def test_dry_run_of_ci_stays_in_budget(seeded_build, capsys):
@@ -39,3 +46,36 @@ def test_memory_flat_over_repeats_of_the_largest_deck(kit, subset, tmp_path):
     growth = (resident[-1] - resident[after_second]) / (len(resident) - 1 - after_second)
     # a plot kept per point of this deck costs about 130 kB; ngspice itself keeps about 4 kB a transient
     assert growth < 16, resident[::per_repeat]
+
+
+def statistical_bound(kit, subset, tmp_path) -> tuple[int, int]:
+    """Decks and transients of sens, the reference and mc on the CI sample, at most: every kit interval
+    between two sample indices may gain its centre on each axis."""
+    sample = statistical.read_sample(ROOT / "tests" / "cases" / "ci_sample.json")
+    include = models.generate(kit, "tt", tmp_path / "models")
+    indices = sample.kit_indices
+    axis = len(indices) + sum(1 for index in indices if index + 1 in indices)
+    decks_total = transients = 0
+    for cell in sample.cells():
+        setup = nominal.setup_cell(cell, subset, kit, "magic", tmp_path)
+        found = statistics.parameters(include, setup.subckt, cell)
+        arcs = sum(1 for arc in sample.arcs if arc[0] == cell)
+        grid, unseen = 2 * arcs * axis * axis, 2 * arcs * len(sample.intervals)
+        sens = 2 * sum(1 for parameter in found if parameter.sigma)
+        decks_total += sens + 200 + 200
+        transients += sens * (grid + unseen) + 200 * unseen + 200 * grid
+    return decks_total, transients
+
+
+def test_whole_ci_job_stays_in_its_budget(seeded_build, kit, subset, tmp_path, capsys):
+    assert cli.main(["nominal", str(ROOT / "cells.txt"), "--dry-run", "--build", str(seeded_build)]) == 0
+    printed = capsys.readouterr().out
+    nominal_transients = int(re.search(r"at most (\d+) transients in all", printed).group(1))
+    nominal_decks = 2 * int(re.search(r"nominal: (\d+) decks", printed).group(1))
+    sigma_decks, sigma_transients = statistical_bound(kit, subset, tmp_path)
+
+    # the second pass runs at most as many points as nominal
+    transients = 2 * nominal_transients + sigma_transients
+    total = FIXED + (transients * TRANSIENT_COST + (2 * nominal_decks + sigma_decks) * DECK_COST) / CORES
+    assert sigma_transients > 0 and total <= CI_LIMIT, (total, transients, sigma_decks)
+    print(f"CI job at most {total:.0f} s on {CORES} cores: {transients} transients, {sigma_decks} statistical decks")

@@ -137,7 +137,7 @@ def test_unit_conversion_by_hand(kit, subset, tree):
 # PENDING ROWS
 def test_pending_row_leaves_out_the_group(kit, subset, tree):
     row = f"study:sigma:{CELL}/A1-Y/negative_unate/cell_rise"
-    tree.pending.write_text(tree.pending.read_text() + f"{row}   misses by 1.7 ps at (5,5), reference run 12\n")
+    tree.pending.write_text(tree.pending.read_text() + f"{row}   1.7 ps at interval (5,5), run: make check-sigma\n")
     folder = tree.library(kit, subset)
     assert not groups_with_sigma(timing_groups(folder))
     assert f"/* no mc sigma tables while pending: {row} */" in (folder / "cells" / f"{CELL}.lib").read_text()
@@ -147,14 +147,18 @@ def groups_with_sigma(groups: dict) -> list[str]:
     return [pin for pin, group in groups.items() if group.get_groups("ocv_sigma_cell_rise")]
 
 
+REASON = "1.7 ps at interval (5,5), run: make check-sigma"
+
+
 @pytest.mark.parametrize("row, message", [
-    (f"study:sigma:{CELL}/A1-Y/negative_unate/cell_rize   misses", "garbled"),
-    (f"study:sigma:{CELL}/A1/negative_unate/cell_rise   misses", "garbled"),
-    (f"study:sigma:{CELL}/A1-Y/unate/cell_rise   misses", "garbled"),
-    (f"study:sigma:{CELL}/A1-Y/negative_unate/cell_rise", "gives no reason"),
-    ("study:sigma:sky130_fd_sc_hd__nand9_1/A-Y/negative_unate/cell_rise   misses", "not a cell of the kit"),
-    (f"study:sigma:{CELL}/B2-Y/negative_unate/cell_rise   misses", "names no timing group"),
-    ("study:sigma  misses", "garbled"),
+    (f"study:sigma:{CELL}/A1-Y/negative_unate/cell_rize   {REASON}", "garbled"),
+    (f"study:sigma:{CELL}/A1/negative_unate/cell_rise   {REASON}", "garbled"),
+    (f"study:sigma:{CELL}/A1-Y/unate/cell_rise   {REASON}", "garbled"),
+    (f"study:sigma:{CELL}/A1-Y/negative_unate/cell_rise", "garbled reason"),
+    (f"study:sigma:{CELL}/A1-Y/negative_unate/cell_rise   misses", "garbled reason"),
+    (f"study:sigma:sky130_fd_sc_hd__nand9_1/A-Y/negative_unate/cell_rise   {REASON}", "not a cell of the kit"),
+    (f"study:sigma:{CELL}/B2-Y/negative_unate/cell_rise   {REASON}", "names no timing group"),
+    (f"study:sigma  {REASON}", "garbled"),
 ])
 def test_garbled_pending_row_fails(kit, subset, tree, row, message):
     tree.pending.write_text(tree.pending.read_text() + row + "\n")
