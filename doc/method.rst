@@ -126,9 +126,10 @@ format, keys or values do not hold. A deck that failed twice is reported and nev
 Rules for the parts not built yet
 ---------------------------------
 
-The statistical parts (``mc``, ``sens``, ``check-linear``, the reference Monte Carlo and the sigma gate) are
-not built yet. This section gives the rules that each of them must follow. The rules of the linearity classes
-and of the CI sample were added after a second and a third review, and each names the case that showed it.
+``mc``, ``sens``, the reference Monte Carlo and the sigma gate (``check-sigma``) are built and run in CI on
+the CI sample. ``check-linear`` and ``compare`` are not built yet, and their rules below are the ones they must
+follow. The rules of the linearity classes and of the CI sample were added after a second and a third review,
+and each names the case that showed it.
 
 Statistical parameters
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -145,7 +146,11 @@ Monte Carlo
 ``mc`` runs 200 samples with seed 7 unless told otherwise. Sample k draws each parameter from numpy's PCG64
 seeded with ``SeedSequence(seed, spawn_key=(k, id))``, where id is the CRC32 of the parameter's full name
 (with cell and device for a mismatch term). A sample's process values are therefore the same in every cell,
-and no value depends on which other cells are listed. One deck holds one cell at one sample. The sigma at a
+and no value depends on which other cells are listed. One deck holds one cell at one sample, with every
+arc and point of that cell inside it. One deck for all cells of a sample would evaluate the devices of every
+idle cell at every time step of every point, about six times the device count of the average cell over the
+six study cells (132 devices against 22), while the keyed streams already give every cell of a die the same
+process draw. This estimate rests on the device counts, not on a run. The sigma at a
 point is the sample standard deviation with ddof = 1, reported with the mean shift from nominal and the
 skewness. Before any deck runs, the sample mean and standard deviation of every drawn parameter must lie
 inside their 99.99 % sampling intervals, which stops a collapsed or repeated stream. ``mc`` refuses seed 1007,
@@ -157,7 +162,9 @@ Sensitivity
 ``sens`` runs two decks for each statistical parameter of a cell (every process term and one mismatch term per
 device), at ±h·σ with h = 0.5. The sensitivity is S = (D(h) − D(−h))/(2h) in seconds per sigma, and the
 sensitivity sigma is the square root of the sum of S² over the parameters. The kit's parameters are
-independent, so the sum is exact for a linear response.
+independent, so the sum is exact for a linear response. The results give the process part and the mismatch
+part apart, each as its own root sum of squares, because a path adds the first linearly and the second in
+quadrature. A term of zero variance is listed and runs no deck.
 
 Linearity classes
 ~~~~~~~~~~~~~~~~~
@@ -217,6 +224,20 @@ therefore also evaluates the linear prediction L = Σ S·z on its own draws z (i
 variance as s²(D) − s²(L) + Σ S². This estimate is unbiased for any sensitivities, and it is the one that is
 gated. The plain sample sigma is reported beside it with its expected rate of false misses, and the two must
 agree within four standard errors of the plain estimate, which fails a collapsed sampler.
+
+The gated variance is V = s²(D) − s²(L) + Σ S², with s² the sample variance (ddof = 1), D the reference values
+and L the linear prediction on the reference's own draws. The sample variance is unbiased for any
+distribution, the draws are independent with unit variance and the S do not depend on them, so
+E[s²(L)] = Σ S² and E[V] = Var(D) for any sensitivities. The S change only the spread of V. When D is exactly
+linear with these S, D − L is constant and V carries no sampling error. With w = (D − D̄)² − (L − L̄)², the
+standard error of V is n/(n − 1) · s(w)/sqrt(n) to first order, and that of the gated sigma sqrt(V) is
+se(V)/(2 sqrt(V)). A negative or zero V is an error and is never taken as zero.
+
+The false-miss rate of a figure with standard error e at a limit a is erfc(a/(e·sqrt(2))), the chance that an
+exact figure lands more than a away by sampling alone. At 26 ps and 200 samples the plain sigma has
+e = 1.3 ps and misses 1.5 ps at a rate of 0.25. The mc sigma, interpolated from its table, is held to the gated
+figure within four standard errors of their difference, sqrt(e_mc² + e_gated²) with
+e_mc = s_mc/sqrt(2(m − 1)), a false-miss rate of 6.3e-5 per row, and not to 1.5 ps.
 
 The sigma that a table gives at an unseen point is its bilinear interpolation, the rule that OpenSTA applies.
 It must lie within 1.5 ps of the reference at every unseen point, for delay and transition sigma alike. A table whose grid
