@@ -215,6 +215,28 @@ def _write(build: Path, sample: Sample | None, corner: str, kind: str, work: Cel
     out.write(f"{work.setup.cell}: {path}\n")
 
 
+def worst_sigma(group: dict, table: str) -> tuple[float, float, float]:
+    """The largest sigma of one table with its slew and load; the first such point where several tie."""
+    best = None
+    for i, slew in enumerate(group["index_1"]):
+        for j, load in enumerate(group["index_2"]):
+            sigma = group[table]["sigma"][i][j]
+            if best is None or sigma > best[0]:
+                best = (sigma, slew, load)
+    if best is None:
+        raise StatisticalError(f"{table} of {group['related_pin']} to {group['output']} holds no point")
+    return best
+
+
+def _print_worst(out, cell: str, kind: str, groups: list[dict]):
+    for group in groups:
+        if "index_1" not in group or not group.get("cell_rise"):
+            continue
+        text = ", ".join(f"{table} {sigma * 1e12:.3f} ps at {slew * 1e12:.4g} ps and {load * 1e15:.4g} fF"
+                         for table in TABLES for sigma, slew, load in [worst_sigma(group, table)])
+        out.write(f"{cell} {group['related_pin']} to {group['output']}: largest {kind} sigma {text}\n")
+
+
 def _summary(out, title: str, counts: list[tuple[str, int, int]]):
     for cell, decks, transients in counts:
         out.write(f"{cell}: {decks} decks of {transients} transients\n")
@@ -252,8 +274,10 @@ def mc(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, buil
             figures[point.name] = {quantity: spread(np.array([row[f"{point.name}_{quantity}"] for row in rows]),
                                                     expected[point.name][NOMINAL_KEY[quantity]])
                                    for quantity in ("delay", "slew")}
-        _write(build, sample, corner, "mc", item, {"groups": arrange(item, plan, figures)},
-               rendered[item.setup.cell], ngspice, {"seed": seed, "samples": samples}, out)
+        groups = arrange(item, plan, figures)
+        _write(build, sample, corner, "mc", item, {"groups": groups}, rendered[item.setup.cell], ngspice,
+               {"seed": seed, "samples": samples}, out)
+        _print_worst(out, item.setup.cell, "mc", groups)
     return 0
 
 
@@ -293,8 +317,10 @@ def sens(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, bu
                                            / (2 * step) if parameter.sigma else 0.0)
                           for parameter in item.parameters}
                 figures[point.name][quantity] = quadrature(slopes, item.parameters)
-        _write(build, sample, corner, "sens", item, {"groups": arrange(item, plan, figures)},
-               [deck for _, _, deck in decks], ngspice, {"step": step}, out)
+        groups = arrange(item, plan, figures)
+        _write(build, sample, corner, "sens", item, {"groups": groups}, [deck for _, _, deck in decks], ngspice,
+               {"step": step}, out)
+        _print_worst(out, item.setup.cell, "sens", groups)
     return 0
 
 

@@ -53,6 +53,23 @@ def test_quadrature_by_hand_with_its_two_parts():
     assert (figures["process_sigma"], figures["mismatch_sigma"], figures["sigma"]) == (5.0, 12.0, 13.0)
 
 
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_sigma_over_a_table_of_unequal_values_in_both_orders(reverse):
+    values = [[1.0, 4.0, 2.0], [3.0, 9.0, 5.0]]
+    axis_1, axis_2 = [10.0, 20.0], [1.0, 2.0, 3.0]
+    if reverse:
+        values = [list(reversed(row)) for row in reversed(values)]
+        axis_1, axis_2 = list(reversed(axis_1)), list(reversed(axis_2))
+    group = {"related_pin": "A", "output": "Y", "index_1": axis_1, "index_2": axis_2,
+             "cell_rise": {"sigma": values}}
+    assert statistical.worst_sigma(group, "cell_rise") == (9.0, 20.0, 2.0)
+    # a tie goes to the first point met
+    group["cell_rise"]["sigma"] = [[7.0, 7.0, 1.0], [1.0, 1.0, 1.0]]
+    assert statistical.worst_sigma(group, "cell_rise")[1:] == (axis_1[0], axis_2[0])
+    with pytest.raises(statistical.StatisticalError, match="holds no point"):
+        statistical.worst_sigma({**group, "index_1": []}, "cell_rise")
+
+
 # COMMANDS
 def test_mc_refuses_the_reference_seed_and_sens_a_step_past_its_limits(inv_tree, capsys):
     build = str(inv_tree / "build")
