@@ -4,8 +4,9 @@ apex-spread characterises sky130_fd_sc_hd cells at the tt corner in ngspice and 
 runs. The study compares two ways of computing LVF sigma, a Monte Carlo over the kit's process and mismatch
 statistics and central-difference sensitivities in quadrature, and names the table points where the
 linear assumption fails. The nominal NLDM tables for sky130_fd_sc_hd__clkbuf_8 and
-sky130_fd_sc_hd__a2111oi_1 are built and signed off at tt. The statistical commands are not built yet
-(see `signoff/pending`).
+sky130_fd_sc_hd__a2111oi_1 are built and signed off at tt. `mc`, `sens`, the reference Monte Carlo and the
+sigma gate run in CI on a fixed sample of two arcs, and write LVF libraries for both methods.
+`check-linear` and `compare` are not built yet (see `signoff/pending`).
 
 ## Set-up and use
 
@@ -41,9 +42,15 @@ libngspice is found by the system's library search. `APEX_NGSPICE_LIB` names ano
 | --- | --- |
 | `apex-spread nominal cells.txt --corner tt` | `build/results/tt/nominal/CELL.json` |
 | `apex-spread second-pass cells.txt` | `build/results/tt/second-pass/CELL.json`, every value against the first pass |
+| `apex-spread mc cells.txt --samples 200 --seed 7` | `build/results/tt/mc/CELL.json`, sigma, mean shift and skewness at every table point |
+| `apex-spread sens cells.txt --step 0.5` | `build/results/tt/sens/CELL.json`, sigma with its process and mismatch parts, and every sensitivity |
+| `apex-spread reference cells.txt` | `build/results/tt/reference/CELL.json`, 200 samples with seed 1007 at the unseen points |
+| `apex-spread check-sigma cells.txt` | the sigma gate at every unseen point; exit 1 when it fails |
 | `apex-spread liberty --method nominal` | `build/lib/tt/nominal/cells/CELL.lib`, header and one-cell samples |
 | `make liberty` | also the merged `build/lib/tt/apex_spread_tt_nominal.lib` |
 | `make second-pass` | the second pass over the cells of `cells.txt`, which CI runs after `make` |
+| `make check-sigma SAMPLE=tests/cases/ci_sample.json` | sens, the reference, mc and the gate on the CI sample, under `build/sample/` |
+| `make liberty METHOD=mc SAMPLE=tests/cases/ci_sample.json` | the mc library of the CI sample (`sens` likewise) |
 | `make samples` | the committed samples in `liberty/tt/nominal/` |
 | `make kit-median` | the six-cell kit median of both netlists, `reports/kit_median.md` |
 
@@ -56,7 +63,9 @@ Every command takes these options (`apex-spread COMMAND --help` gives each defau
 | `--kit` | process kit under `$PDK_ROOT`; `sky130A` is the only one known |
 | `--build` | build folder, `build` by default |
 
-The commands that run decks (`nominal` and `second-pass`) also take `-j N`, the number of worker processes (the number
+`mc`, `sens`, `reference`, `check-sigma` and `liberty` also take `--sample FILE`, which restricts them to the
+arcs and points of a CI sample and writes under `build/sample/`, so that a sample run never stands in for a
+full one. The commands that run decks (`nominal`, `second-pass`, `mc`, `sens` and `reference`) also take `-j N`, the number of worker processes (the number
 of cores by default), and `--dry-run`, which prints the decks and transients that would run and writes
 nothing. `liberty` runs no deck and takes neither.
 
