@@ -24,14 +24,16 @@ case stands in ``signoff/pending`` until it is.
        1.5 ps by chance at 14 to 25 % of the heaviest points of a2111oi_1 A1 to Y.
      - serious
      - Control-variate estimate of the reference variance, plain sigma reported beside it and held to four
-       standard errors. Not built yet.
-     - pending: ``study:command:mc``, ``study:command:sens``, ``study:fault:*``
+       standard errors. Over 1,000 synthetic linear responses the gated figure never missed 1.5 ps while the
+       plain one missed at its predicted rate.
+     - ``tests/test_gate.py``, ``make check-sigma`` in CI, the planted faults of signoff
    * - CI could not finish in 60 minutes on 2 cores (219,000 transients for one arc a cell).
      - serious
      - CI runs nominal for the library cells only and the statistical chain on a fixed sample. The nominal
        dry run prints its transient count, at most 4,188 for the two cells against 7,800 in the budget.
-       The statistical sample is not built yet.
-     - ``tests/test_budget.py::test_dry_run_of_ci_stays_in_budget``, stage times in ``.ci/run``
+       The whole job, with the statistical sample bounded from the sample file, comes to at most 1,190 s on
+       2 cores at the measured cost.
+     - ``tests/test_budget.py``, stage times in ``.ci/run``
    * - The linearity classes had a gap, the floor from repeated runs was zero, and printed values keep only
        7 digits.
      - serious
@@ -52,23 +54,25 @@ case stands in ``signoff/pending`` until it is.
      - signoff ``reference`` in CI, ``make kit-median`` (results note)
    * - Grid refinement could turn an unseen point into a grid point.
      - serious
-     - Unseen points lie at one third of an interval and refinement adds interval centres only. The gate's
-       refusal of a table holding a gate coordinate is not built yet.
-     - ``tests/test_tables.py::test_unseen_points_are_never_grid_points_or_centres``
+     - Unseen points lie at one third of an interval and refinement adds interval centres only. The gate
+       refuses a table whose grid holds a gate coordinate.
+     - ``tests/test_tables.py::test_unseen_points_are_never_grid_points_or_centres``, ``tests/test_gate.py``
    * - Both methods wrote the same per-cell Liberty file.
      - serious
-     - Files go to ``build/lib/tt/METHOD/``, one merged library per method. Only ``nominal`` exists so far.
-     - ``tests/test_liberty.py::test_liberty_writes_cell_and_sample``
+     - Files go to ``build/lib/tt/METHOD/``, one merged library per method, and a sample run under
+       ``build/sample/``.
+     - ``tests/test_liberty.py::test_liberty_writes_cell_and_sample``, ``tests/test_lvf.py``
    * - Results carried no provenance, so new nominal tables could be merged with old sigma.
      - serious
      - Each results file records the digests of the kit Liberty, the LEF, the model include and the netlist,
-       and the reader refuses a stale or missing file. The mc and sens links of the chain are not built yet.
+       and the reader refuses a stale or missing file. An mc or sens result records the digest of the nominal
+       result it used, and ``liberty`` refuses it once nominal has changed.
      - ``tests/test_liberty.py::test_stale_netlist_is_refused``,
        ``tests/test_liberty.py::test_missing_and_garbled_results_fail``
    * - Pending sigma rows outside the CI sample cannot be judged in CI.
      - minor
-     - Each row will name the run that judged it. Not built yet.
-     - pending: ``study:sigma:*``
+     - Each row names the run that judged it, and the gate prints rows outside the sample as not rerun.
+     - ``tests/test_gate.py``
    * - A window set as a multiple of the delay fails where the slew is far longer than the delay.
      - minor
      - The window covers the output's far threshold from the slew and load, and is doubled at most three
@@ -80,8 +84,8 @@ case stands in ``signoff/pending`` until it is.
      - ``tests/test_models.py::test_zero_parameters_reproduce_the_kit_tt_section``
    * - ``mc --seed 1007`` would repeat the reference.
      - minor
-     - mc refuses the reference seed. Not built yet.
-     - pending: ``study:command:mc``
+     - mc refuses the reference seed.
+     - ``tests/test_statistical.py::test_mc_refuses_the_reference_seed_and_sens_a_step_past_its_limits``
    * - The reference needs a side state at unseen points.
      - minor
      - Nominal runs every state at the unseen points and records the slowest with every state's delay.
@@ -98,8 +102,9 @@ case stands in ``signoff/pending`` until it is.
    * - The CI sample of intervals (0,0) and (5,5) fills no Liberty sigma table, so CI never writes or reads a
        fresh LVF table.
      - serious
-     - The sample runs all 16 points of indices {0, 1, 5, 6} squared (method note, CI sample). Not built yet.
-     - pending: ``study:miss:review2-ci-sigma-table``
+     - The sample runs all 16 points of indices {0, 1, 5, 6} squared (method note, CI sample), and CI gives
+       the mc and sens libraries with those tables to signoff.
+     - ``.ci/run`` (signoff runs with ``-D method=mc`` and ``-D method=sens``), ``tests/test_lvf.py``
    * - A noisy point (30 parameters, S = 1 ps, R(1) = 0.6 ps, F = 0.2 ps) is classed linear with a 1.7 ps
        sigma error.
      - serious
@@ -174,14 +179,14 @@ case stands in ``signoff/pending`` until it is.
    * - A CI sigma table on the kit indices {0, 1, 5, 6} is not the shipped table where refinement added
        values inside intervals 0 and 5 (28.97 ps against 29.08 ps at an unseen point of a2111oi_1 A1 to Y).
      - minor
-     - The CI sample adds the refined axis values inside the sampled intervals. Not built yet.
-     - pending: ``study:miss:review3-ci-table-unrefined``
+     - The CI sample adds the refined axis values inside the sampled intervals.
+     - ``tests/test_statistical.py::test_sample_axis_keeps_kit_indices_and_the_refined_values_between_them``
    * - The 16-point CI sample with refinement needs about 34,000 transients against the plan's 19,100, about
        41 minutes on 2 cores at the plan's 0.1 s a transient.
      - minor
-     - The budget is to be measured again when the sample is built. Measured cost here is 0.065 s a
-       transient. The built nominal stage is held by its test.
-     - pending: ``study:miss:review3-ci-budget``
+     - The sample of 28,928 transients was measured at 0.037 s a transient and 0.42 s a deck for the start
+       and circuit load, and a test holds the whole job within 30 minutes on 2 cores.
+     - ``tests/test_budget.py::test_whole_ci_job_stays_in_its_budget``
    * - The method note claimed 0.2 ps for the 5 ps step from one arc, while other cells reach 0.34 ps in delay
        and 0.58 ps in transition.
      - minor

@@ -25,6 +25,39 @@ nominal run, both cells (``make``)     1 min 36 s wall, 3,600 transients in two 
 Refinement grew the grids to 9 × 11 for clkbuf_8 and to between 8 × 13 and 10 × 13 for the five groups of
 a2111oi_1, so every group gained interval centres on both axes.
 
+Sigma on the CI sample
+----------------------
+
+Run: ``make check-sigma SAMPLE=tests/cases/ci_sample.json`` on 2026-12-20 at commit aed35c4, with three
+workers on a machine shared with other runs (reports in ``reports/check_sigma.md`` and
+``reports/sigma_sample.md``). The sample holds a2111oi_1 A1 to Y and clkbuf_8 A to X, both edges, at the kit
+indices {0, 1, 5, 6} of both axes with the refined values inside intervals 0 and 5, and at the unseen points of
+intervals (0,0) and (5,5).
+
+===========================  =======  ==========  ======================================
+Command                      Decks    Transients  Wall time
+===========================  =======  ==========  ======================================
+``sens --step 0.5``          92       5,328       1 min 34 s
+``reference`` (seed 1007)    400      1,600       8 min 29 s for both, run one after
+``mc`` (seed 7)              400      22,000      the other
+===========================  =======  ==========  ======================================
+
+The gate passed on all 16 rows (2 arcs, 2 unseen points, 4 tables). The sens sigma lay within 0.45 ps of the
+gated reference everywhere (worst clkbuf_8 A to X cell_fall at interval (5,5), 20.67 ps against 20.22 ps),
+against the specification's 1.5 ps. The mc sigma lay within four standard errors of the gated figure
+everywhere, the largest gap being 2.03 ps on a standard error of 1.20 ps (a2111oi_1 A1 to Y cell_rise at
+(5,5)). The plain reference sigma agreed with the gated one in every row. Its false-miss rate at 1.5 ps reached
+0.43 at clkbuf_8 cell_rise (5,5), where the gated figure has a standard error of 0.32 ps.
+
+========================================  =========  =========  ==========  ==========
+Unseen point, table                       sens (ps)  mc (ps)    gated (ps)  plain (ps)
+========================================  =========  =========  ==========  ==========
+a2111oi_1 A1 to Y (5,5), cell_rise        25.95      23.77      25.80       27.70
+a2111oi_1 A1 to Y (5,5), cell_fall        29.63      31.37      29.65       29.41
+clkbuf_8 A to X (5,5), cell_rise          36.27      35.84      36.19       37.69
+clkbuf_8 A to X (5,5), cell_fall          20.67      20.17      20.22       21.10
+========================================  =========  =========  ==========  ==========
+
 Kit median of the six study cells
 ---------------------------------
 
