@@ -262,8 +262,9 @@ def mc(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, buil
         return 0
 
     ngspice = ngspice_version()
-    rendered = {item.setup.cell: [_deck(item, plan, "mc", include, ngspice, corner, values,
-                                        f"mc seed {seed} sample {index}") for index, values in enumerate(table)]
+    # a deck is named by its drawn values alone, so that two samples that drew the same values share one deck
+    rendered = {item.setup.cell: [_deck(item, plan, "mc", include, ngspice, corner, values, f"mc seed {seed}")
+                                  for values in table]
                 for item, plan, _, table in jobs_by_cell}
     outcome = Runner(build, jobs).run([deck for decks in rendered.values() for deck in decks], "mc")
     out.write(outcome.summary() + "\n")
@@ -351,8 +352,7 @@ def reference(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dic
 
     ngspice = ngspice_version()
     rendered = {item.setup.cell: [_deck(item, plan, "reference", include, ngspice, corner, values,
-                                        f"reference seed {seed} sample {index}")
-                                  for index, values in enumerate(table)]
+                                        f"reference seed {seed}") for values in table]
                 for item, plan, _, table in jobs_by_cell}
     outcome = Runner(build, jobs).run([deck for decks in rendered.values() for deck in decks], "reference")
     out.write(outcome.summary() + "\n")
