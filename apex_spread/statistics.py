@@ -36,6 +36,13 @@ def parameters(include: ModelInclude, subckt: Subckt, cell: str) -> list[Paramet
             raise StatisticsError(f"{cell}: device {device.name} is a {device.model}, for which the kit's models "
                                   f"give no mismatch statistics")
         found.append(Parameter(f"{cell}/{device.name}/mismatch_z", "mismatch", 1.0, device.name, device.model))
+
+    # two names of one CRC32 would draw the same stream, which check_draws cannot see
+    idents = {}
+    for parameter in found:
+        other = idents.setdefault(parameter.ident, parameter.name)
+        if other != parameter.name:
+            raise StatisticsError(f"{cell}: parameters {other} and {parameter.name} share the key {parameter.ident}")
     return found
 
 
@@ -63,15 +70,21 @@ def check_draws(table: list[dict[str, float]], found: list[Parameter]):
     count = len(table)
     if count < 2:
         raise StatisticsError(f"{count} sample cannot give a spread")
+    if not found:
+        raise StatisticsError("no parameters to check")
     half_mean = INTERVAL_Z / math.sqrt(count)
     half_spread = INTERVAL_Z / math.sqrt(2 * (count - 1))
     for parameter in found:
-        values = np.array([row[parameter.name] for row in table])
+        missing = sum(parameter.name not in row for row in table)
+        if missing:
+            raise StatisticsError(f"{parameter.name}: {missing} of {count} samples hold no draw")
+        values = np.array([row[parameter.name] for row in table], dtype=float)
         mean, spread = float(values.mean()), float(values.std(ddof=1))
-        if abs(mean) > half_mean:
+        # written as "not inside", so that a NaN fails too
+        if not abs(mean) <= half_mean:
             raise StatisticsError(f"{parameter.name}: the mean of {count} draws is {mean:.4f}, outside "
                                   f"±{half_mean:.4f}")
-        if abs(spread - 1.0) > half_spread:
+        if not abs(spread - 1.0) <= half_spread:
             raise StatisticsError(f"{parameter.name}: the standard deviation of {count} draws is {spread:.4f}, "
                                   f"outside 1 ± {half_spread:.4f}")
 
