@@ -314,3 +314,33 @@ case stands in ``signoff/pending`` until it is.
      - none
      - No change.
      - the reviewer's runs in a scratch folder, not committed; ``make second-pass`` in CI
+   * - The kit's native Monte Carlo gives every device and every use of a process ``.param`` its own draw
+       (two references to sw_polycd read −1.51 nm and +0.56 nm), so it cannot stand for a die-to-die shift.
+     - serious
+     - Process terms are drawn once per sample from keyed streams and shared by every device and cell.
+       The native full-switch sigma is given beside the project's as a measured difference (results note).
+     - ``tests/test_kit_ties.py``, ``tests/test_statistics.py``
+   * - A plain 200-sample sigma tie to the kit's ``tt_mm`` Monte Carlo passes transition fall at 2.84
+       standard errors only.
+     - minor
+     - A paired run of the include at the kit's own draws reproduces every native sample to 3e-7 ps, which
+       is the tie that holds.
+     - ``tests/test_kit_ties.py``
+   * - The issue asked for one deck a sample holding every cell. Idle cells would be simulated at every time
+       step of every point, about six times the devices of the average cell over the six study cells.
+     - moderate
+     - One deck a cell and sample. The keyed streams give every cell of a sample the same process draw. The
+       factor is estimated from device counts and was not run.
+     - method note (Monte Carlo)
+   * - Six of the eight process terms have no effect on these cells (the zvt threshold, metal widths and
+       capacitor terms), yet sens spends two decks on each, 12 of 36 decks of a2111oi_1.
+     - minor
+     - None yet. Their sensitivities come out exactly zero, so the sigma is right and only cost is lost.
+     - reports/sigma_sample.md
+   * - The Monte Carlo decks carried the sample index in their text, so the planted fault of one seed for
+       every sample ran 400 distinct decks instead of sharing one.
+     - minor
+     - A deck is named by its drawn values alone, so identical samples share one deck and the fault costs
+       one deck a cell.
+     - signoff ``faults`` (``one-seed-every-sample-unchecked``)
+

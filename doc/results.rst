@@ -58,6 +58,63 @@ clkbuf_8 A to X (5,5), cell_rise          36.27      35.84      36.19       37.6
 clkbuf_8 A to X (5,5), cell_fall          20.67      20.17      20.22       21.10
 ========================================  =========  =========  ==========  ==========
 
+Ties of the statistical model to the kit
+----------------------------------------
+
+Every figure comes from ngspice-45 on a2111oi_1. Ties 1 and 2 run in ``tests/test_kit_ties.py``. The Monte
+Carlo figures come from ``.venv/bin/python study/native_mismatch.py -j 3``, which took 14 min with three
+workers on a shared machine and wrote ``tests/cases/native_mismatch.json`` at commit 7a5f134. The tests read
+that file and do not rerun the kit's Monte Carlo.
+
+**Threshold shift.** One device of each type, at mismatch_z = 1, is read back from ngspice. The hand value is
+the kit's slope over sqrt(W·L) from ``models_fet.spice``, scaled for the nfet by the geometry factors of its
+delvto (2.995 at W 0.65, L 0.15).
+
+===========================  =========  =========  ==========================
+Device                       Hand       delvto     Threshold at the op point
+===========================  =========  =========  ==========================
+sky130_fd_pr__nfet_01v8      32.19 mV   32.19 mV   32.06 mV (−0.40 %)
+sky130_fd_pr__pfet_01v8_hvt  14.20 mV   14.20 mV   14.18 mV (−0.16 %)
+===========================  =========  =========  ==========================
+
+At stat_sw_polycd = stat_sw_activecd = 1 the devices' lint moves by −1.5 nm and wint by +5 nm, the kit's
+sigmas.
+
+**One process value per sample.** In sample 4 of seed 7 the ten devices of a2111oi_1 share one Leff and one
+Weff shift, while each delvto follows its own draw. Under the kit's switches a deck with two references to
+sw_polycd reads two different values, because ngspice evaluates a ``.param`` that holds AGAUSS again at every
+use. The difference this makes is measured, not tied. At A1 to Y, 1.5 ns and 31.1 fF, over 100 samples each
+(the kit's tt section with both switches at 1 and seeds 2001 to 2100, against the include with seed 7):
+
+=================  ==============  ==============
+Quantity           Include (ps)    Kit, native (ps)
+=================  ==============  ==============
+delay rise         34.3 ± 2.4      27.5 ± 2.0
+delay fall         47.0 ± 3.3      43.5 ± 3.1
+transition rise    25.8 ± 1.8      20.7 ± 1.5
+transition fall    4.75 ± 0.34     4.76 ± 0.34
+=================  ==============  ==============
+
+The native run spreads each process term over independent devices, which averages much of it out. At 100
+samples the rise difference is 2.2 standard errors, so it is not resolved.
+
+**Mismatch alone.** Both runs take 200 samples at the same point with every process term at zero: the include
+with seed 7, the kit's ``tt_mm`` section with seeds 1 to 200. The sigmas must differ by at most three standard
+errors of their difference, with se = σ/sqrt(2(n − 1)) each.
+
+=================  ============  ===========  ====================
+Quantity           Include (ps)  tt_mm (ps)   Difference
+=================  ============  ===========  ====================
+delay rise         22.89         24.24        −0.81 SE
+delay fall         48.42         47.47        +0.28 SE
+transition rise    17.35         17.93        −0.47 SE
+transition fall    3.36          4.11         −2.84 SE
+=================  ============  ===========  ====================
+
+Transition fall only just passes. A paired run takes each device's native draw, read back as delvto, and runs
+the include at those draws. It gives every native sample to 3e-7 ps, so the gap is the drawing alone, and
+that paired test is the tie that holds the include to the kit.
+
 Kit median of the six study cells
 ---------------------------------
 
