@@ -258,7 +258,8 @@ table, and gives that merged library to signoff. Eight points around two interva
 a table on the kit indices alone differs from the refined one (28.97 ps against 29.08 ps at the unseen point
 of interval (5,5) of a2111oi_1 A1 to Y).
 
-CI must end within 60 minutes on 2 cores, and a transient costs about 0.065 s of one core. The statistical
-sample was budgeted at 19,100 transients, while the refined 16-point sample needs about 34,000, so its cost
-must be measured again when the sample is built. A test holds the dry-run transient count of the nominal
-stage within its budget of 7,800.
+The sample (``tests/cases/ci_sample.json``) runs 92 sens decks, 400 reference decks and 400 mc decks,
+28,928 transients in all. Its decks cost 0.037 s of one core a transient and 0.42 s a deck for the worker's
+start and circuit load. A test bounds the whole CI job from these costs, the nominal dry run and the sample
+file, and fails past 30 minutes on 2 cores. Another holds the dry-run transient count of the nominal stage
+within its budget of 7,800.
