@@ -115,7 +115,10 @@ def _sigma_tables(entry, indent: str) -> list[str]:
     """The four LVF tables of a timing group, or a comment that says why it has none."""
     if isinstance(entry, str):
         return [f"{indent}/* {entry} */"]
-    return [line for table in TABLES
+    # a CI sample runs a few kit indices, and the intervals between them hold no simulated sigma
+    note = [f"{indent}/* sigma of the CI sample: only these index values were simulated */"] if entry.get("sample") \
+        else []
+    return note + [line for table in TABLES
             for line in _table(f"ocv_sigma_{table}", entry["index_1"], entry["index_2"], entry[table]["sigma"],
                                indent, ('sigma_type : "early_and_late";',))]
 
@@ -248,7 +251,8 @@ def read_sigma(path: Path, method: str, corner: str, reference: dict) -> dict[tu
                     if value < 0 or not math.isfinite(value * TIME):
                         raise refuse(f"holds sigma {value!r} s at {where}{table}.sigma[{i}][{j}], which must be "
                                      f"finite and not negative")
-        found[key] = group
+        sample = data["provenance"].get("sample")
+        found[key] = dict(group, sample=bool(sample))
     return found
 
 

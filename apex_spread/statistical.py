@@ -262,6 +262,8 @@ def mc(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, buil
         return 0
 
     ngspice = ngspice_version()
+    for item in work:
+        check_rules(item.setup.cell, item.nominal, ngspice)
     # a deck is named by its drawn values alone, so that two samples that drew the same values share one deck
     rendered = {item.setup.cell: [_deck(item, plan, "mc", include, ngspice, corner, values, f"mc seed {seed}")
                                   for values in table]
@@ -296,6 +298,8 @@ def sens(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, bu
         return 0
 
     ngspice = ngspice_version()
+    for item in work:
+        check_rules(item.setup.cell, item.nominal, ngspice)
     rendered = {}
     for item, plan, _ in plans:
         zero = {parameter.name: 0.0 for parameter in item.parameters}
@@ -351,6 +355,8 @@ def reference(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dic
         return 0
 
     ngspice = ngspice_version()
+    for item in work:
+        check_rules(item.setup.cell, item.nominal, ngspice)
     rendered = {item.setup.cell: [_deck(item, plan, "reference", include, ngspice, corner, values,
                                         f"reference seed {seed}") for values in table]
                 for item, plan, _, table in jobs_by_cell}

@@ -8,6 +8,8 @@ from .models import ModelInclude
 from .netlists import Subckt
 
 INTERVAL_Z = 3.8906     # two-sided 99.99 % of a standard normal
+CORRELATION_Z = 5.0     # bound on the correlation of two parameters' draws, in standard errors 1/sqrt(n)
+CORRELATION_SAMPLES = 50
 REFERENCE_SEED = 1007
 
 
@@ -66,7 +68,8 @@ def draws(seed: int, samples: int, found: list[Parameter]) -> list[dict[str, flo
 
 def check_draws(table: list[dict[str, float]], found: list[Parameter]):
     """Stops a collapsed or repeated stream before any deck runs: every parameter's sample mean and standard
-    deviation must lie inside their 99.99 % sampling intervals."""
+    deviation must lie inside their 99.99 % sampling intervals, no draw may repeat, and from 50 samples on no
+    two parameters may correlate past 5/sqrt(n)."""
     count = len(table)
     if count < 2:
         raise StatisticsError(f"{count} sample cannot give a spread")
@@ -87,6 +90,21 @@ def check_draws(table: list[dict[str, float]], found: list[Parameter]):
         if not abs(spread - 1.0) <= half_spread:
             raise StatisticsError(f"{parameter.name}: the standard deviation of {count} draws is {spread:.4f}, "
                                   f"outside 1 ± {half_spread:.4f}")
+        # a continuous draw never repeats, while a stream that recurs every few samples passes the intervals
+        if len(set(values.tolist())) < count:
+            raise StatisticsError(f"{parameter.name}: {count - len(set(values.tolist()))} of {count} draws "
+                                  f"repeat an earlier one")
+
+    # a stream shared by two parameters passes every check of one column
+    if count >= CORRELATION_SAMPLES and len(found) > 1:
+        columns = np.array([[row[parameter.name] for row in table] for parameter in found], dtype=float)
+        correlation = np.abs(np.corrcoef(columns))
+        np.fill_diagonal(correlation, 0.0)
+        first, second = np.unravel_index(int(correlation.argmax()), correlation.shape)
+        bound = CORRELATION_Z / math.sqrt(count)
+        if not correlation[first, second] <= bound:
+            raise StatisticsError(f"{found[first].name} and {found[second].name}: their {count} draws correlate "
+                                  f"at {correlation[first, second]:.3f}, past {bound:.3f}")
 
 
 def deck_values(values: dict[str, float], found: list[Parameter]) -> tuple[dict[str, float], dict[str, float]]:

@@ -153,3 +153,25 @@ def test_unreadable_stream_fails(found):
         statistics.check_draws(short, found)
     with pytest.raises(StatisticsError, match="no parameters"):
         statistics.check_draws(stream(0.0, 1.0), [])
+
+
+# REPEATS AND SHARED STREAMS
+def test_stream_recurring_every_second_sample_fails(found):
+    table = statistics.draws(7, 100, found)
+    recurring = [row for row in table for _ in range(2)]
+    with pytest.raises(statistics.StatisticsError, match="repeat an earlier one"):
+        statistics.check_draws(recurring, found)
+
+
+def test_stream_shared_by_two_parameters_fails(found):
+    table = statistics.draws(7, 200, found)
+    statistics.check_draws(table, found)
+    shared = [dict(row, **{found[1].name: row[found[0].name]}) for row in table]
+    with pytest.raises(statistics.StatisticsError, match="correlate at 1.000"):
+        statistics.check_draws(shared, found)
+    # just past the bound: a mix whose correlation is a little over 5/sqrt(200)
+    weight = 0.38
+    mixed = [dict(row, **{found[1].name: weight * row[found[0].name] + math.sqrt(1 - weight ** 2) * row[found[1].name]})
+             for row in table]
+    with pytest.raises(statistics.StatisticsError, match="correlate"):
+        statistics.check_draws(mixed, found)
