@@ -6,7 +6,9 @@ review of the plan added four cases. A third review, by one reviewer who had the
 the method note, judged the changes that the nominal flow and the second review's rules made, partly with
 its own ngspice runs on the kit netlists. A fourth review, by one fresh reviewer who had the specification, the
 plan and the change, judged the repair of the runner (sealed files, stop signals, path-free decks) with its own
-runs in a scratch folder. A fifth review, by one fresh reviewer who had the specification, the method note and
+runs in a scratch folder. A sixth review, by one fresh reviewer who had the specification, the method note
+and the statistical chain (mc, sens, the reference, the gate and the LVF writer), worked cases through it with
+its own runs on a copy of the project. A fifth review, by one fresh reviewer who had the specification, the method note and
 the change, judged the early end of each transient and the stop time taken from nominal, with its own
 ngspice runs on the study cells in a scratch folder. The table keeps each failing case with its fix and what covers it, and adds the faults
 found while the nominal flow and the runner repair were built. A part that is not built yet says so, and its
@@ -343,4 +345,43 @@ case stands in ``signoff/pending`` until it is.
      - A deck is named by its drawn values alone, so identical samples share one deck and the fault costs
        one deck a cell.
      - signoff ``faults`` (``one-seed-every-sample-unchecked``)
+   * - The process threshold and oxide terms of the kit's ``models_global`` statistics block are not drawn.
+       The pfet_01v8_hvt term alone moves a2111oi_1 A1 to Y cell_rise at (5,5) by 55.2 ps a kit sigma, against
+       the library's whole sigma of 25.95 ps, and nfet_01v8 adds 17.9 ps at cell_fall (sixth review). The gate
+       cannot see it, because the reference draws the same terms.
+     - serious
+     - Not mended. The block is a comment to ngspice, so the kit's own ngspice Monte Carlo does not draw it
+       either, and the issue scoped the model to the AGAUSS terms. The method note says which terms are drawn
+       and how large the rest is.
+     - pending: ``study:miss:kit-process-vth-not-drawn``
+   * - The mc rule is per point and as wide as 7.3 ps (four standard errors of the difference at the heaviest
+       points), so every mc sigma scaled by 1.15 still passes (sixth review).
+     - serious
+     - Kept as the issue words it, because a plain 200-sample sigma carries a standard error of about σ/20
+       and holding it to 1.5 ps would fail an exact mc at a quarter of the heaviest points. A control-variate
+       mc would borrow the sensitivities and stop being an independent method. The rule and its width are in
+       the method note and each row prints its false-miss rate.
+     - ``tests/test_gate.py``, reports/check_sigma.md
+   * - A 200-sample draw table whose stream recurs every second sample passed the check of the drawn streams
+       for 250 of 300 seeds, and so did one stream shared by every parameter (sixth review).
+     - minor
+     - The check refuses a repeated draw and, from 50 samples on, two parameters whose draws correlate past
+       5/sqrt(n) (0.354 at 200; the largest of the real streams is 0.253).
+     - ``tests/test_statistics.py``
+   * - The committed mc and sens samples hold the CI sample's sub-grid, and a table value between its indices
+       was never simulated (a2111oi_1 cell_fall 4.03 ps against a fresh sens 3.16 ps at interval (2,2)), with
+       nothing in the file to say so (sixth review).
+     - minor
+     - Each sigma group from a sample run carries a comment that only its index values were simulated.
+     - ``liberty/tt/mc``, ``liberty/tt/sens``
+   * - The statistical commands did not compare nominal's ngspice version with their own (sixth review).
+     - minor
+     - mc, sens and the reference refuse a nominal result made under another ngspice version, protocol or
+       step.
+     - ``tests/test_window.py::test_nominal_result_under_other_deck_rules_is_refused``
+   * - A listed arc whose error changes sign is still reported as a miss, because the pending row keeps the
+       size only (sixth review).
+     - minor
+     - Not mended. No arc is listed today.
+     - none
 

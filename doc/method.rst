@@ -134,6 +134,14 @@ and each names the case that showed it.
 Statistical parameters
 ~~~~~~~~~~~~~~~~~~~~~~
 
+The drawn statistics are the ``MC_PR_SWITCH*AGAUSS`` process terms of the kit's ``parameters_fet_tt`` file
+(eight terms, of which only the poly and active critical dimensions reach these cells) and the per-device
+``MC_MM_SWITCH*AGAUSS`` mismatch term of ``models_fet``. The kit's ``models_global`` file also lists process
+threshold and oxide terms (``sw_vth0_..._mc``, for example 9 mV for pfet_01v8_hvt) in a statistics block that
+is written for another simulator and is a comment to ngspice, so neither the kit's own ngspice Monte Carlo nor
+this project draws them. They are not small: the pfet_01v8_hvt term alone moves a2111oi_1 A1 to Y at interval
+(5,5) by 55 ps a sigma, against a whole sigma of 26 ps from the drawn terms, as measured in the sixth review.
+
 Each process term (``stat_<name>``) is drawn once per sample and shared by every device, because it stands for
 a die-to-die shift. Each mismatch term (``mismatch_z``) is drawn per device instance. The kit's native Monte
 Carlo cannot serve for the process part, because ngspice evaluates a ``.param`` that holds ``AGAUSS`` again
