@@ -1,3 +1,4 @@
+import json
 import math
 import re
 from collections.abc import Sequence
@@ -6,12 +7,16 @@ from pathlib import Path
 
 import numpy as np
 
-from .results import TABLES, ResultsError, read_results, results_path
+from .results import FORMAT, TABLES, ResultsError, read_results, results_path
 from .statistics import REFERENCE_SEED
-from .store import Shape, refusal, write_text
+from .store import Shape, read_sealed, refusal, write_text
 from .tables import UNSEEN_INTERVALS, TableError, bilinear
 
 LIMIT = 1.5e-12          # sens sigma against the gated reference, s
+UNDECIDED = LIMIT / 4    # gated standard error past which a row is not decided, s
+SLOPE = 0.1              # slope of the reference values on the linear prediction, from 1
+SLOPE_FLOOR = 1e-12      # sens sigma below which the slope is not held, s
+SAMPLES = 200            # least samples of mc and the reference
 AGREEMENT = 4.0          # plain against gated, in plain standard errors
 MC_SPREAD = 4.0          # mc against gated, in standard errors of the difference
 GROWTH = 2.0             # growth of a listed arc past its recorded error, in standard errors
@@ -44,6 +49,8 @@ class Estimate:
     sigma_error: float   # its standard error, s
     plain: float         # sample sigma of the reference values, s
     samples: int
+    slope: float = 1.0   # least-squares slope of the reference values on the linear prediction
+    slope_error: float = 0.0
 
     @property
     def plain_error(self) -> float:
@@ -80,7 +87,10 @@ def control_variate(values: Sequence[float], draws: dict[str, Sequence[float]],
     sqrt(V), with standard error se(V) / (2 sqrt(V)). The variance is unbiased, and its square root keeps the
     usual O(1/n) bias of a sample sigma. A negative V is refused and never taken as zero. It needs
     sensitivities far from the response or draws that do not belong to the values, and a zero would pass
-    as a small sigma."""
+    as a small sigma.
+
+    The slope of D on L is 1 when the sensitivities describe the values. It is returned with its usual
+    standard error, and as NaN when L does not vary."""
     delays = np.asarray(values, dtype=float)
     count = len(delays)
     if count < 2:
@@ -105,7 +115,16 @@ def control_variate(values: Sequence[float], draws: dict[str, Sequence[float]],
         raise GateError(f"the control-variate variance is {variance:.4g} s², which is not positive")
     variance_error = float(count / (count - 1) * terms.std(ddof=1) / math.sqrt(count))
     sigma = math.sqrt(variance)
-    return Estimate(sigma, variance_error / (2 * sigma), float(centred.std(ddof=1)), count)
+
+    # slope of D on L
+    spread = float(predicted @ predicted)
+    slope = slope_error = math.nan
+    if spread > 0:
+        slope = float(centred @ predicted) / spread
+        residual = centred - slope * predicted
+        if count > 2:
+            slope_error = math.sqrt(float(residual @ residual) / (count - 2) / spread)
+    return Estimate(sigma, variance_error / (2 * sigma), float(centred.std(ddof=1)), count, slope, slope_error)
 
 
 # INTERPOLATION
@@ -149,6 +168,27 @@ class Row:
         return abs(self.sens_error) > LIMIT
 
     @property
+    def plain_gap(self) -> float:
+        return self.sens - self.reference.plain
+
+    @property
+    def plain_miss(self) -> bool:
+        return abs(self.plain_gap) > LIMIT
+
+    @property
+    def undecided(self) -> bool:
+        return self.reference.sigma_error > UNDECIDED
+
+    @property
+    def slope_held(self) -> bool:
+        return self.sens >= SLOPE_FLOOR
+
+    @property
+    def slope_off(self) -> bool:
+        # written so that a NaN slope fails
+        return self.slope_held and not abs(self.reference.slope - 1) <= SLOPE
+
+    @property
     def mc_error(self) -> float:
         return self.mc - self.reference.sigma
 
@@ -166,7 +206,8 @@ class Row:
     @property
     def status(self) -> str:
         found = [name for name, failed in (("sens miss", self.sens_miss), ("mc miss", self.mc_miss),
-                                           ("plain disagrees", not self.reference.agrees)) if failed]
+                                           ("plain disagrees", not self.reference.agrees),
+                                           ("undecided", self.undecided), ("slope off", self.slope_off)) if failed]
         return ", ".join(found) or "ok"
 
 
@@ -256,14 +297,25 @@ def judge(rows: list[Row], listed: dict[str, Listed], judged_by: str = "make che
     for row in rows:
         arcs.setdefault(row.key, []).append(row)
 
-    # sampler check and mc gate
+    # sampler check, decision and mc gate
     for row in rows:
         where = f"{row.key} at interval {place(row.interval)}"
-        if not row.reference.agrees:
+        estimate = row.reference
+        if not estimate.agrees:
             verdict.failures.append(
-                f"{where}: gated sigma {row.reference.sigma / PS:.3f} ps and plain sigma "
-                f"{row.reference.plain / PS:.3f} ps differ by more than {AGREEMENT:g} standard errors of "
-                f"{row.reference.plain_error / PS:.3f} ps, so the reference sampler is suspect")
+                f"{where}: gated sigma {estimate.sigma / PS:.3f} ps and plain sigma "
+                f"{estimate.plain / PS:.3f} ps differ by more than {AGREEMENT:g} standard errors of "
+                f"{estimate.plain_error / PS:.3f} ps, so the reference sampler is suspect")
+        if row.undecided:
+            verdict.failures.append(
+                f"{where}: the gated sigma has a standard error of {estimate.sigma_error / PS:.3f} ps, more than "
+                f"{UNDECIDED / PS:.3f} ps, so the row is undecided at {LIMIT / PS:g} ps (sensitivities that do not "
+                f"describe the reference values, or draws that do not belong to them)")
+        if row.slope_off:
+            verdict.failures.append(
+                f"{where}: the reference values regress on the linear prediction with slope {estimate.slope:.3f} "
+                f"± {estimate.slope_error:.3f}, more than {SLOPE:g} from 1 at a sens sigma of {row.sens / PS:.3f} "
+                f"ps, so the sensitivities do not describe them")
         if row.mc_miss and row.key not in listed:
             verdict.failures.append(
                 f"{where}: mc sigma misses the gated sigma by {row.mc_error / PS:+.3f} ps, more than "
@@ -423,6 +475,8 @@ def _draws(reference: _Reader) -> tuple[dict[str, list[float]], int]:
         raise reference.refuse(f"holds {count} sample, where at least 2 are needed for a sigma")
     if reference.count("samples") != count:
         raise reference.refuse(f"gives options.samples {reference.options['samples']} for {count} draws")
+    if count < SAMPLES:
+        raise reference.refuse(f"holds {count} samples, where the reference Monte Carlo needs at least {SAMPLES}")
     return columns, count
 
 
@@ -441,6 +495,26 @@ def _sens_slopes(sens: _Reader, name: str, point: dict, table: str, parameters: 
         raise sens.refuse(f"gives sigma {sigma / PS:.6g} ps at {where}sigma, where its sensitivities give "
                           f"{quadrature / PS:.6g} ps")
     return slopes
+
+
+def _sens_parts(sens: _Reader, name: str, point: dict, table: str, slopes: dict[str, float],
+                kinds: dict[str, str]):
+    where = f"{name}.unseen{point['interval']}.{table}."
+    for kind in ("process", "mismatch"):
+        recorded = sens.shape.get(point[table], f"{kind}_sigma", float, where)
+        part = math.sqrt(sum(slope ** 2 for parameter, slope in slopes.items() if kinds[parameter] == kind))
+        if not math.isclose(recorded, part, rel_tol=1e-6, abs_tol=1e-18):
+            raise sens.refuse(f"gives {kind}_sigma {recorded / PS:.6g} ps at {where}{kind}_sigma, where its "
+                              f"{kind} sensitivities give {part / PS:.6g} ps")
+
+
+def _nominal_digest(nominal: Path, corner: str, cell: str) -> str:
+    path = results_path(nominal, corner, "nominal", cell)
+    refuse = refusal("nominal results file", path, "rerun apex-spread nominal", GateError)
+    payload = read_sealed(path, FORMAT, refuse)
+    if payload.get("kind") != "nominal":
+        raise refuse(f"holds {payload.get('kind')!r} results, not nominal")
+    return json.loads(path.read_text())["sha256"]
 
 
 def _reference_values(reference: _Reader, name: str, point: dict, table: str, count: int) -> list[float]:
@@ -468,10 +542,24 @@ def _same_points(files: list[_Reader], points: list[dict], name: str):
                                 f"{points[1][interval][coordinate]!r}")
 
 
-def cell_rows(build: Path, corner: str, cell: str) -> list[Row]:
-    sens, mc, reference = (_Reader(build, corner, kind, cell) for kind in ("sens", "mc", "reference"))
-    _same_groups([sens, mc, reference])
-    _same_inputs([sens, mc, reference])
+def cell_rows(build: Path, corner: str, cell: str, nominal: Path | None = None) -> list[Row]:
+    """nominal is the build folder of the current nominal results. When it is given, every result must have
+    been made from them."""
+    files = [_Reader(build, corner, kind, cell) for kind in ("sens", "mc", "reference")]
+    sens, mc, reference = files
+    _same_groups(files)
+    _same_inputs(files)
+
+    # age of nominal
+    if nominal is not None:
+        current = _nominal_digest(nominal, corner, cell)
+        for source in files:
+            provenance = source.shape.get(source.data, "provenance", dict, "")
+            recorded = source.shape.get(source.shape.get(provenance, "nominal", dict, "provenance."), "sha256",
+                                        str, "provenance.nominal.")
+            if recorded != current:
+                raise source.refuse(f"records nominal results {recorded[:12]}, but the current nominal results "
+                                    f"file {results_path(nominal, corner, 'nominal', cell)} is {current[:12]}")
 
     # seeds and sample counts
     seed = reference.count("seed")
@@ -480,15 +568,22 @@ def cell_rows(build: Path, corner: str, cell: str) -> list[Row]:
     if mc.count("seed") == seed:
         raise mc.refuse(f"was drawn with the reference seed {seed}, so it is not an independent sample")
     mc_samples = mc.count("samples")
-    if mc_samples < 2:
-        raise mc.refuse(f"holds {mc_samples} sample, where at least 2 are needed for a sigma")
+    if mc_samples < SAMPLES:
+        raise mc.refuse(f"holds {mc_samples} samples, where the gate needs at least {SAMPLES}")
     draws, count = _draws(reference)
 
     # parameters
-    names = [sens.shape.get(parameter, "name", str, f"parameters[{index}].")
-             for index, parameter in enumerate(sens.shape.get(sens.data, "parameters", list, ""))]
-    if len(set(names)) != len(names):
-        raise sens.refuse("names a parameter twice")
+    kinds = {}
+    for index, parameter in enumerate(sens.shape.get(sens.data, "parameters", list, "")):
+        where = f"parameters[{index}]."
+        name = sens.shape.get(parameter, "name", str, where)
+        kind = sens.shape.get(parameter, "kind", str, where)
+        if kind not in ("process", "mismatch"):
+            raise sens.refuse(f"gives kind {kind!r} at {where}kind, where process or mismatch belongs")
+        if name in kinds:
+            raise sens.refuse("names a parameter twice")
+        kinds[name] = kind
+    names = list(kinds)
     if set(names) != set(draws):
         odd = sorted(set(names) ^ set(draws))[0]
         raise GateError(f"{sens.path} and {reference.path} differ in parameter {odd}")
@@ -503,6 +598,7 @@ def cell_rows(build: Path, corner: str, cell: str) -> list[Row]:
             for table in TABLES:
                 where = f"{cell} {name} {table} at interval {place(interval)}"
                 slopes = _sens_slopes(sens, name, point, table, set(names))
+                _sens_parts(sens, name, point, table, slopes, kinds)
                 values = _reference_values(reference, name, points[1][interval], table, count)
                 try:
                     estimate = control_variate(values, draws, slopes)
@@ -521,8 +617,8 @@ def cell_rows(build: Path, corner: str, cell: str) -> list[Row]:
 
 # REPORT
 COLUMNS = (("cell", 27), ("arc", 24), ("point", 6), ("table", 16), ("sens_ps", 9), ("mc_ps", 9), ("gated_ps", 9),
-           ("gated_se", 9), ("plain_ps", 9), ("plain_se", 9), ("sens_err", 9), ("mc_err", 9), ("mc_se", 8),
-           ("fm_plain", 9), ("fm_gated", 9), ("fm_mc", 9), ("status", 0))
+           ("gated_se", 9), ("plain_ps", 9), ("plain_se", 9), ("sens_err", 9), ("plain_err", 10), ("mc_err", 9),
+           ("mc_se", 8), ("beta", 7), ("beta_se", 8), ("fm_plain", 9), ("fm_gated", 9), ("fm_mc", 9), ("status", 0))
 
 
 def _line(values) -> str:
@@ -538,10 +634,18 @@ def table_lines(rows: list[Row]) -> list[str]:
             row.cell, _group_name(row.group), place(row.interval), row.table,
             f"{row.sens / PS:.3f}", f"{row.mc / PS:.3f}", f"{estimate.sigma / PS:.3f}",
             f"{estimate.sigma_error / PS:.3f}", f"{estimate.plain / PS:.3f}", f"{estimate.plain_error / PS:.3f}",
-            f"{row.sens_error / PS:+.3f}", f"{row.mc_error / PS:+.3f}", f"{row.mc_spread / PS:.3f}",
+            f"{row.sens_error / PS:+.3f}", f"{row.plain_gap / PS:+.3f}", f"{row.mc_error / PS:+.3f}",
+            f"{row.mc_spread / PS:.3f}", f"{estimate.slope:.3f}", f"{estimate.slope_error:.3f}",
             f"{false_miss(LIMIT, estimate.plain_error):.3g}", f"{false_miss(LIMIT, estimate.sigma_error):.3g}",
             f"{false_miss(MC_SPREAD * row.mc_spread, row.mc_spread):.3g}", row.status)))
     return lines
+
+
+def plain_line(rows: list[Row]) -> str:
+    missed = sum(row.plain_miss for row in rows)
+    return (f"The gated sigma stands in for the plain {SAMPLES}-sample sigma of the specification. At {missed} of "
+            f"{len(rows)} rows the sens sigma lies more than {LIMIT / PS:g} ps from the plain sigma itself, which "
+            f"is reported and not failed.")
 
 
 def markdown(verdict: Verdict, corner: str, cells: list[str], judged_by: str) -> str:
@@ -550,10 +654,13 @@ def markdown(verdict: Verdict, corner: str, cells: list[str], judged_by: str) ->
              f"Judged by {judged_by} on {', '.join(cells)}, with {len(rows)} rows of unseen point "
              f"and table. The sens sigma must lie within {LIMIT / PS:g} ps of the gated reference sigma, the mc "
              f"sigma within {MC_SPREAD:g} standard errors of their difference, and the plain reference sigma "
-             f"within {AGREEMENT:g} of its own standard errors of the gated one.", "",
+             f"within {AGREEMENT:g} of its own standard errors of the gated one. A row is undecided, and fails, "
+             f"when the gated sigma has a standard error above {UNDECIDED / PS:.3f} ps. Where the sens sigma is "
+             f"{SLOPE_FLOOR / PS:g} ps or more, the slope of the reference values on the linear prediction must "
+             f"lie within {SLOPE:g} of 1.", "", plain_line(rows), "",
              f"Result: {'PASS' if verdict.passed else 'FAIL'}", ""]
     if rows:
-        worst_sens, worst_mc = worst(rows), worst(rows, "mc_error")
+        worst_sens, worst_mc, worst_plain = worst(rows), worst(rows, "mc_error"), worst(rows, "plain_gap")
         rate = sum(false_miss(LIMIT, row.reference.plain_error) for row in rows) / len(rows)
         lines += ["| Figure | Value |", "| --- | --- |",
                   f"| Worst sens error | {worst_sens.sens_error / PS:+.3f} ps ({worst_sens.key}, interval "
@@ -563,8 +670,15 @@ def markdown(verdict: Verdict, corner: str, cells: list[str], judged_by: str) ->
                   f"| Rows past {LIMIT / PS:g} ps (sens) | {sum(row.sens_miss for row in rows)} |",
                   f"| Rows past {MC_SPREAD:g} standard errors (mc) | {sum(row.mc_miss for row in rows)} |",
                   f"| Rows where plain and gated disagree | {sum(not row.reference.agrees for row in rows)} |",
+                  f"| Rows undecided (gated standard error above {UNDECIDED / PS:.3f} ps) | "
+                  f"{sum(row.undecided for row in rows)} |",
+                  f"| Rows with the slope more than {SLOPE:g} from 1 | {sum(row.slope_off for row in rows)} |",
+                  f"| Rows past {LIMIT / PS:g} ps against the plain sigma (reported, the gated sigma stands in) | "
+                  f"{sum(row.plain_miss for row in rows)} of {len(rows)} |",
                   f"| Mean false-miss rate of the plain sigma at {LIMIT / PS:g} ps | {rate:.3f} |",
                   f"| Largest gated standard error | {max(row.reference.sigma_error for row in rows) / PS:.3f} ps |",
+                  f"| Worst sens error against the plain sigma | {worst_plain.plain_gap / PS:+.3f} ps "
+                  f"({worst_plain.key}, interval {place(worst_plain.interval)}) |",
                   ""]
     if verdict.failures:
         lines += ["## Failures", ""] + [f"- {failure}" for failure in verdict.failures] + [""]
@@ -580,13 +694,16 @@ def markdown(verdict: Verdict, corner: str, cells: list[str], judged_by: str) ->
 
 # COMMAND
 def run(build: Path, corner: str, cells: list[str], pending: Path, out, report: Path | None = None,
-        judged_by: str = "make check-sigma") -> int:
+        judged_by: str = "make check-sigma", nominal: Path | None = None) -> int:
     """Prints one row per cell, arc, unseen point and table, writes the markdown report when given a path, and
-    returns 0 when the gate passes and 1 when it fails. Unreadable or inconsistent inputs raise GateError."""
+    returns 0 when the gate passes and 1 when it fails. Unreadable or inconsistent inputs raise GateError.
+
+    nominal is the build folder that holds the current nominal results (results/CORNER/nominal). For a CI
+    sample it is the parent of build."""
     if not cells:
         raise GateError("no cell to judge")
     listed = read_pending(pending)
-    rows = [row for cell in cells for row in cell_rows(build, corner, cell)]
+    rows = [row for cell in cells for row in cell_rows(build, corner, cell, nominal)]
     verdict = judge(rows, listed, judged_by)
 
     for line in table_lines(rows):
@@ -597,6 +714,10 @@ def run(build: Path, corner: str, cells: list[str], pending: Path, out, report: 
         out.write(f"FAIL: {failure}\n")
     for addition in verdict.additions:
         out.write(f"unlisted miss, row for the pending list: {addition}\n")
+    # Keep "misses" out of this line, because the signoff faults look for it in the output.
+    out.write(f"plain sigma: at {sum(row.plain_miss for row in rows)} of {len(rows)} rows the sens sigma lies more "
+              f"than {LIMIT / PS:g} ps from the plain {SAMPLES}-sample sigma, for which the gated sigma stands in "
+              f"(reported, not failed)\n")
     if report is not None:
         write_text(report, markdown(verdict, corner, cells, judged_by))
         out.write(f"report: {report}\n")

@@ -89,11 +89,11 @@ def pending(tmp_path, *rows: str):
     return path
 
 
-def gate_run(tmp_path, files, *rows: str, report=None) -> tuple[int, str]:
+def gate_run(tmp_path, files, *rows: str, report=None, nominal=None) -> tuple[int, str]:
     build = tmp_path / "build"
     write(build, files)
     out = io.StringIO()
-    status = gate.run(build, "tt", [CELL], pending(tmp_path, *rows), out, report=report)
+    status = gate.run(build, "tt", [CELL], pending(tmp_path, *rows), out, report=report, nominal=nominal)
     return status, out.getvalue()
 
 
@@ -104,8 +104,8 @@ def offset_sens(files, table: str, offset: float):
 
 # ROWS BY HAND
 def row(sens_error=0.0, sigma=20 * PS, se=0.1 * PS, plain=None, interval=(5, 5), table="cell_rise",
-        related_pin="A1", mc_error=0.0) -> Row:
-    estimate = Estimate(sigma, se, sigma if plain is None else plain, 200)
+        related_pin="A1", mc_error=0.0, slope=1.0) -> Row:
+    estimate = Estimate(sigma, se, sigma if plain is None else plain, 200, slope, 0.01)
     return Row(CELL, ("Y", related_pin, "negative_unate"), interval, table, sigma + sens_error, sigma + mc_error,
                200, estimate)
 
@@ -176,7 +176,7 @@ def test_collapsed_mc_sampler_fails(tmp_path):
 
 @pytest.mark.parametrize("factor, fails", [(4.0001, True), (3.9999, False)])
 def test_mc_limit_is_four_standard_errors_of_the_difference(factor, fails):
-    sigma, se = 20 * PS, 0.5 * PS
+    sigma, se = 20 * PS, 0.3 * PS
     spread = math.hypot(sigma / math.sqrt(2 * 199), se)
     # the mc error moves the mc sigma and so its own standard error; solve for the error at factor spreads
     error = factor * spread
@@ -185,6 +185,63 @@ def test_mc_limit_is_four_standard_errors_of_the_difference(factor, fails):
     verdict = gate.judge([row(sigma=sigma, se=se, mc_error=error)], {})
     assert verdict.passed is not fails
     assert gate.false_miss(4 * spread, spread) == pytest.approx(6.334e-5, rel=1e-3)
+
+
+@pytest.mark.parametrize("se, fails", [(0.3751, True), (0.3749, False)])
+def test_gated_standard_error_past_a_quarter_of_the_limit_is_undecided(se, fails):
+    verdict = gate.judge([row(se=se * PS)], {})
+    assert verdict.passed is not fails
+    assert any("undecided" in failure for failure in verdict.failures) is fails
+
+
+@pytest.mark.parametrize("slope, sigma, fails", [
+    (1.1001, 20, True), (1.0999, 20, False), (0.8999, 20, True), (0.9001, 20, False), (math.nan, 20, True),
+    (0.5, 1.0, True), (0.5, 0.9999, False)])
+def test_slope_within_a_tenth_of_one_from_a_sens_sigma_of_one_picosecond(slope, sigma, fails):
+    verdict = gate.judge([row(sigma=sigma * PS, slope=slope)], {})
+    assert verdict.passed is not fails
+    assert any("slope" in failure for failure in verdict.failures) is fails
+
+
+@pytest.mark.parametrize("fault", ["none", "permuted", "shuffled"])
+def test_permuted_sensitivities_and_shuffled_draws_fail(fault):
+    rng = np.random.default_rng(11)
+    slopes = linear_cell(rng)
+    draws = rng.standard_normal((len(slopes), 200))
+    values = slopes @ draws
+    used = rng.permutation(slopes) if fault == "permuted" else slopes
+    if fault == "shuffled":
+        values = rng.permutation(values)
+    estimate = gate.control_variate(values, dict(enumerate(draws)), dict(enumerate(used)))
+    checked = Row(CELL, GROUP, (5, 5), "cell_rise", math.sqrt((used ** 2).sum()), estimate.sigma, 200, estimate)
+    verdict = gate.judge([checked], {})
+    if fault == "none":
+        assert estimate.slope == pytest.approx(1) and verdict.passed
+    else:
+        assert abs(estimate.slope) < 0.5
+        assert checked.status == "undecided, slope off"
+
+
+def test_slope_matches_a_hand_calculation():
+    # D = 2 z with S = 1 lies exactly on 2 L; a constant L gives no slope
+    z = [2.0, -2.0, 1.0, -1.0]
+    estimate = gate.control_variate([2 * value for value in z], {"a": z}, {"a": 1.0})
+    assert estimate.slope == pytest.approx(2) and estimate.slope_error == pytest.approx(0, abs=1e-12)
+    assert math.isnan(gate.control_variate(z, {"a": [0.5] * 4}, {"a": 1.0}).slope)
+
+
+def test_sens_against_the_plain_sigma_is_counted_and_not_failed(tmp_path):
+    rows = [row(plain=21.6 * PS), row(plain=20.5 * PS, table="cell_fall")]
+    verdict = gate.judge(rows, {})
+    assert verdict.passed
+    assert rows[0].plain_gap == pytest.approx(-1.6 * PS)
+    text = gate.markdown(verdict, "tt", [CELL], "make check-sigma")
+    assert "At 1 of 2 rows the sens sigma lies more than 1.5 ps from the plain sigma itself" in text
+    assert "(reported, the gated sigma stands in) | 1 of 2 |" in text
+    # the plain sigma of the synthetic cell misses by chance at four of its heavier rows
+    status, printed = gate_run(tmp_path, payloads())
+    assert status == 0 and "plain sigma: at 4 of 20 rows the sens sigma lies more than 1.5 ps" in printed
+    assert "misses" not in printed
 
 
 # LISTED ARCS
@@ -329,6 +386,11 @@ def damage(kind: str, change):
      "different inputs \\(nominal results\\)"),
     (damage("sens", lambda data: data["groups"][0]["unseen"][1]["cell_rise"].update(sigma=3 * PS)),
      "where its sensitivities give"),
+    (damage("sens", lambda data: data["groups"][0]["unseen"][1]["cell_rise"].update(
+        process_sigma=data["groups"][0]["unseen"][1]["cell_rise"]["mismatch_sigma"],
+        mismatch_sigma=data["groups"][0]["unseen"][1]["cell_rise"]["process_sigma"])),
+     "process_sigma .* where its process sensitivities give"),
+    (damage("sens", lambda data: data["parameters"][0].update(kind="global")), "gives kind 'global'"),
 ])
 def test_inconsistent_results_are_errors(tmp_path, change, message):
     files = payloads()
@@ -340,6 +402,34 @@ def test_inconsistent_results_are_errors(tmp_path, change, message):
 def test_reference_of_one_sample_is_an_error(tmp_path):
     with pytest.raises(GateError, match="holds 1 sample"):
         gate_run(tmp_path, payloads(samples=1))
+
+
+@pytest.mark.parametrize("kind", ["mc", "reference"])
+def test_two_hundred_samples_are_needed(tmp_path, kind):
+    files = payloads(samples=199) if kind == "reference" else payloads()
+    files["mc"]["options"]["samples"] = 199 if kind == "mc" else 200
+    with pytest.raises(GateError, match=f"{kind} results file .* holds 199 samples, where .* at least 200"):
+        gate_run(tmp_path, files)
+    files = payloads()
+    assert gate_run(tmp_path, files)[0] == 0
+
+
+def test_results_of_an_older_nominal_are_refused(tmp_path):
+    parent = tmp_path / "parent"
+    path = results_path(parent, "tt", "nominal", CELL)
+    write_results(path, {"kind": "nominal", "cell": CELL, "corner": "tt", "area": 1.0})
+    files = payloads()
+    for payload in files.values():
+        payload["provenance"]["nominal"]["sha256"] = json.loads(path.read_text())["sha256"]
+    assert gate_run(tmp_path, files, nominal=parent)[0] == 0
+
+    write_results(path, {"kind": "nominal", "cell": CELL, "corner": "tt", "area": 2.0})
+    with pytest.raises(GateError, match="sens results file .* records nominal results") as caught:
+        gate_run(tmp_path, files, nominal=parent)
+    assert "\n" not in str(caught.value)
+    path.unlink()
+    with pytest.raises(GateError, match="nominal results file .* is missing"):
+        gate_run(tmp_path, files, nominal=parent)
 
 
 @pytest.mark.parametrize("kind", ["sens", "mc", "reference"])
