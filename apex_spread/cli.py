@@ -200,7 +200,8 @@ def dispatch(arguments) -> int:
         root = build_root(arguments)
         sample = statistical.read_sample(arguments.sample) if arguments.sample else None
         return gate.run(root / statistical.SAMPLE_ROOT if sample else root, arguments.corner,
-                        sample.cells() if sample else cells, arguments.pending, sys.stdout, arguments.report)
+                        sample.cells() if sample else cells, arguments.pending, sys.stdout, arguments.report,
+                        nominal=root)
     if arguments.command == "second-pass":
         return second_pass.run(cells, arguments.corner, arguments.netlist, kit, subset, build_root(arguments),
                                arguments.jobs, dry_run)

@@ -245,7 +245,16 @@ The false-miss rate of a figure with standard error e at a limit a is erfc(a/(e�
 exact figure lands more than a away by sampling alone. At 26 ps and 200 samples the plain sigma has
 e = 1.3 ps and misses 1.5 ps at a rate of 0.25. The mc sigma, interpolated from its table, is held to the gated
 figure within four standard errors of their difference, sqrt(e_mc² + e_gated²) with
-e_mc = s_mc/sqrt(2(m − 1)), a false-miss rate of 6.3e-5 per row, and not to 1.5 ps.
+e_mc = s_mc/sqrt(2(m − 1)), a false-miss rate of 6.3e-5 per row, and not to 1.5 ps. Both mc and the
+reference must hold at least 200 samples.
+
+A row is undecided, and fails, when the standard error of its gated sigma is above 0.375 ps, a quarter of the
+limit, because wrong sensitivities widen that error and the 1.5 ps decision would then rest on chance. Where
+the sens sigma is 1 ps or more, the least-squares slope of the reference values on the linear prediction must
+lie within 0.1 of 1. Below 1 ps the sensitivities are noise, so the slope is printed and not held. The process
+and mismatch parts of the sens sigma are recomputed from the sensitivities. The specification compares the
+sens sigma with a plain 200-sample sigma, and the gated sigma stands in for it. The gate prints sens − plain on
+every row and counts the rows that miss 1.5 ps on that comparison, and the count does not fail the gate.
 
 The sigma that a table gives at an unseen point is its bilinear interpolation, the rule that OpenSTA applies.
 It must lie within 1.5 ps of the reference at every unseen point, for delay and transition sigma alike. A table whose grid

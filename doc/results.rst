@@ -46,7 +46,10 @@ The gate passed on all 16 rows (2 arcs, 2 unseen points, 4 tables). The sens sig
 gated reference everywhere (worst clkbuf_8 A to X cell_fall at interval (5,5), 20.67 ps against 20.22 ps),
 against the specification's 1.5 ps. The mc sigma lay within four standard errors of the gated figure
 everywhere, the largest gap being 2.03 ps on a standard error of 1.20 ps (a2111oi_1 A1 to Y cell_rise at
-(5,5)). The plain reference sigma agreed with the gated one in every row. Its false-miss rate at 1.5 ps reached
+(5,5)). The plain reference sigma agreed with the gated one in every row. Held to the plain 200-sample sigma, as the
+specification words the comparison, the sens sigma misses 1.5 ps at 2 of the 16 rows (a2111oi_1 A1 to Y at
+(5,5), cell_rise by −1.75 ps and rise_transition by −1.76 ps), where the plain figure has a standard error of
+1.39 and 1.05 ps. The gate holds the gated figure, whose standard error there is 0.09 and 0.13 ps. Its false-miss rate at 1.5 ps reached
 0.43 at clkbuf_8 cell_rise (5,5), where the gated figure has a standard error of 0.32 ps.
 
 ========================================  =========  =========  ==========  ==========
