@@ -55,7 +55,7 @@ samples: liberty
 	cp $(foreach cell,$(CELLS),$(LIB)/samples/$(cell).lib) liberty/$(CORNER)/$(METHOD)/
 
 test: $(VENV)/installed
-	$(PY) -m pytest -q
+	$(PY) -m pytest -q -n $(JOBS)
 
 signoff: liberty
 	signoff run signoff/apex_spread.toml

@@ -1,6 +1,7 @@
 import re
 
 from apex_spread import cli, decks, models, nominal, statistical, statistics
+from apex_spread.results import read_cells
 from apex_spread.runner import Runner
 
 from conftest import ROOT
@@ -11,9 +12,10 @@ REPEATS = 20
 # CI JOB
 CI_LIMIT = 30 * 60         # s on 2 cores
 CORES = 2
-TRANSIENT_COST = 0.037     # s of one core, the CI sample's mc and reference decks of 2026-12-20
-DECK_COST = 0.42           # s of one core to start a worker and load its circuit, the same decks
-FIXED = 35 + 95 + 3 * 8    # s of the stages that time no deck themselves: environment, tests, three signoff runs
+TRANSIENT_COST = 0.055     # s of one core, the CI sample stage of .ci/run on 2 cores, 2026-12-20
+DECK_COST = 0.51           # s of one core to start a worker and load its circuit, the same run
+FIXED = 47 + 84 + 3 * 70   # s of the stages that time no deck themselves: environment, tests on 2 workers, three
+                           # signoff runs
 
 
 def test_dry_run_of_ci_stays_in_budget(seeded_build, capsys):
@@ -74,8 +76,13 @@ def test_whole_ci_job_stays_in_its_budget(seeded_build, kit, subset, tmp_path, c
     nominal_decks = 2 * int(re.search(r"nominal: (\d+) decks", printed).group(1))
     sigma_decks, sigma_transients = statistical_bound(kit, subset, tmp_path)
 
-    # the second pass runs at most as many points as nominal
-    transients = 2 * nominal_transients + sigma_transients
+    # the second pass runs each table point and unseen point once, on axes of at most 2n - 1 values
+    second_pass = 0
+    for cell in read_cells(ROOT / "cells.txt", set(subset["cells"])):
+        setup = nominal.setup_cell(cell, subset, kit, "magic", tmp_path)
+        second_pass += sum(2 * ((2 * len(group.index_1) - 1) * (2 * len(group.index_2) - 1) + 5)
+                           for group in setup.groups)
+    transients = nominal_transients + second_pass + sigma_transients
     total = FIXED + (transients * TRANSIENT_COST + (2 * nominal_decks + sigma_decks) * DECK_COST) / CORES
     assert sigma_transients > 0 and total <= CI_LIMIT, (total, transients, sigma_decks)
     print(f"CI job at most {total:.0f} s on {CORES} cores: {transients} transients, {sigma_decks} statistical decks")
