@@ -244,41 +244,57 @@ def _summary(out, title: str, counts: list[tuple[str, int, int]]):
               f"transients in all\n")
 
 
+# SAMPLED RUNS
+def _sampled(kind: str, cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, build: Path,
+             jobs: int | None, dry_run: bool, samples: int, seed: int, sample: Sample | None, tables: bool,
+             unseen: bool, out):
+    """Draws and checks every sample before any deck runs, then runs one deck a sample and cell. Gives, per cell,
+    the work, plan, nominal values, draws, measured values and decks, and the ngspice version; None on a dry
+    run."""
+    include, work = prepare(cells, corner, flavour, kit, subset, build)
+    jobs_by_cell = []
+    for item in work:
+        plan, expected = _plan(item, sample, tables=tables, unseen=unseen)
+        table = statistics.draws(seed, samples, item.parameters)
+        statistics.check_draws(table, item.parameters)
+        jobs_by_cell.append((item, plan, expected, table))
+    if dry_run:
+        _summary(out, kind, [(item.setup.cell, samples, len(plan.points)) for item, plan, _, _ in jobs_by_cell])
+        return None
+
+    ngspice = ngspice_version()
+    for item in work:
+        check_rules(item.setup.cell, item.nominal, ngspice)
+    # a deck is named by its drawn values alone, so that two samples that drew the same values share one deck
+    rendered = {item.setup.cell: [_deck(item, plan, kind, include, ngspice, corner, values, f"{kind} seed {seed}")
+                                  for values in table]
+                for item, plan, _, table in jobs_by_cell}
+    outcome = Runner(build, jobs).run([deck for decks in rendered.values() for deck in decks], kind)
+    out.write(outcome.summary() + "\n")
+    runs = [(item, plan, expected, table, _point_values(outcome, rendered[item.setup.cell], plan, item.setup.cell),
+             rendered[item.setup.cell]) for item, plan, expected, table in jobs_by_cell]
+    return runs, ngspice
+
+
 # MC
 def mc(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, build: Path, jobs: int | None,
        dry_run: bool, samples: int, seed: int, sample: Sample | None = None, out=None) -> int:
     out = out or sys.stdout
     if seed == statistics.REFERENCE_SEED:
         raise StatisticalError(f"seed {seed} belongs to the reference Monte Carlo; give mc another seed")
-    include, work = prepare(cells, corner, flavour, kit, subset, build)
-    jobs_by_cell = []
-    for item in work:
-        plan, expected = _plan(item, sample, tables=True, unseen=False)
-        table = statistics.draws(seed, samples, item.parameters)
-        statistics.check_draws(table, item.parameters)
-        jobs_by_cell.append((item, plan, expected, table))
-    if dry_run:
-        _summary(out, "mc", [(item.setup.cell, samples, len(plan.points)) for item, plan, _, _ in jobs_by_cell])
+    done = _sampled("mc", cells, corner, flavour, kit, subset, build, jobs, dry_run, samples, seed, sample,
+                    tables=True, unseen=False, out=out)
+    if done is None:
         return 0
-
-    ngspice = ngspice_version()
-    for item in work:
-        check_rules(item.setup.cell, item.nominal, ngspice)
-    # a deck is named by its drawn values alone, so that two samples that drew the same values share one deck
-    rendered = {item.setup.cell: [_deck(item, plan, "mc", include, ngspice, corner, values, f"mc seed {seed}")
-                                  for values in table]
-                for item, plan, _, table in jobs_by_cell}
-    outcome = Runner(build, jobs).run([deck for decks in rendered.values() for deck in decks], "mc")
-    out.write(outcome.summary() + "\n")
-    for item, plan, expected, _ in jobs_by_cell:
-        rows = _point_values(outcome, rendered[item.setup.cell], plan, item.setup.cell)
+    runs, ngspice = done
+    for item, plan, expected, _, rows, decks in runs:
         figures = {}
         for point in plan.points:
             figures[point.name] = {quantity: spread(np.array([row[f"{point.name}_{quantity}"] for row in rows]),
                                                     expected[point.name][NOMINAL_KEY[quantity]])
                                    for quantity in ("delay", "slew")}
         groups = arrange(item, plan, figures)
-        _write(build, sample, corner, "mc", item, {"groups": groups}, rendered[item.setup.cell], ngspice,
+        _write(build, sample, corner, "mc", item, {"groups": groups}, decks, ngspice,
                {"seed": seed, "samples": samples}, out)
         _print_worst(out, item.setup.cell, "mc", groups)
     return 0
@@ -342,33 +358,17 @@ def reference(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dic
               dry_run: bool, samples: int, sample: Sample | None = None, out=None) -> int:
     out = out or sys.stdout
     seed = statistics.REFERENCE_SEED
-    include, work = prepare(cells, corner, flavour, kit, subset, build)
-    jobs_by_cell = []
-    for item in work:
-        plan, expected = _plan(item, sample, tables=False, unseen=True)
-        table = statistics.draws(seed, samples, item.parameters)
-        statistics.check_draws(table, item.parameters)
-        jobs_by_cell.append((item, plan, expected, table))
-    if dry_run:
-        _summary(out, "reference", [(item.setup.cell, samples, len(plan.points))
-                                    for item, plan, _, _ in jobs_by_cell])
+    done = _sampled("reference", cells, corner, flavour, kit, subset, build, jobs, dry_run, samples, seed, sample,
+                    tables=False, unseen=True, out=out)
+    if done is None:
         return 0
-
-    ngspice = ngspice_version()
-    for item in work:
-        check_rules(item.setup.cell, item.nominal, ngspice)
-    rendered = {item.setup.cell: [_deck(item, plan, "reference", include, ngspice, corner, values,
-                                        f"reference seed {seed}") for values in table]
-                for item, plan, _, table in jobs_by_cell}
-    outcome = Runner(build, jobs).run([deck for decks in rendered.values() for deck in decks], "reference")
-    out.write(outcome.summary() + "\n")
-    for item, plan, expected, table in jobs_by_cell:
-        rows = _point_values(outcome, rendered[item.setup.cell], plan, item.setup.cell)
+    runs, ngspice = done
+    for item, plan, expected, table, rows, decks in runs:
         figures = {point.name: {quantity: {"values": [row[f"{point.name}_{quantity}"] for row in rows],
                                            "nominal": expected[point.name][NOMINAL_KEY[quantity]]}
                                 for quantity in ("delay", "slew")}
                    for point in plan.points}
         draws = {parameter.name: [row[parameter.name] for row in table] for parameter in item.parameters}
         _write(build, sample, corner, "reference", item, {"groups": arrange(item, plan, figures), "draws": draws},
-               rendered[item.setup.cell], ngspice, {"seed": seed, "samples": samples}, out)
+               decks, ngspice, {"seed": seed, "samples": samples}, out)
     return 0
