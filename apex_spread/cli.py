@@ -95,29 +95,22 @@ def parser() -> Parser:
     common(second)
     simulation(second)
 
-    mc = commands.add_parser("mc", formatter_class=formatter, help="Monte Carlo sigma at every table point")
-    mc.add_argument("cells", type=Path, help="cell list, one full cell name a line")
-    mc.add_argument("--samples", type=count, default=200, help="Monte Carlo samples")
-    mc.add_argument("--seed", type=int, default=7, help="seed of the draws (1007 belongs to the reference)")
-    sampled(mc)
-    common(mc)
-    simulation(mc)
-
-    sens = commands.add_parser("sens", formatter_class=formatter,
-                               help="sigma from central-difference sensitivities in quadrature")
-    sens.add_argument("cells", type=Path, help="cell list, one full cell name a line")
-    sens.add_argument("--step", type=float, default=0.5, help="half the difference step, in sigmas")
-    sampled(sens)
-    common(sens)
-    simulation(sens)
-
-    reference = commands.add_parser("reference", formatter_class=formatter,
-                                    help="the reference Monte Carlo (seed 1007) at the unseen points")
-    reference.add_argument("cells", type=Path, help="cell list, one full cell name a line")
-    reference.add_argument("--samples", type=count, default=200, help="Monte Carlo samples")
-    sampled(reference)
-    common(reference)
-    simulation(reference)
+    statistical_commands = (
+        ("mc", "Monte Carlo sigma at every table point",
+         [("--samples", dict(type=count, default=200, help="Monte Carlo samples")),
+          ("--seed", dict(type=int, default=7, help="seed of the draws (1007 belongs to the reference)"))]),
+        ("sens", "sigma from central-difference sensitivities in quadrature",
+         [("--step", dict(type=float, default=0.5, help="half the difference step, in sigmas"))]),
+        ("reference", "the reference Monte Carlo (seed 1007) at the unseen points",
+         [("--samples", dict(type=count, default=200, help="Monte Carlo samples"))]))
+    for name, text, options in statistical_commands:
+        command = commands.add_parser(name, formatter_class=formatter, help=text)
+        command.add_argument("cells", type=Path, help="cell list, one full cell name a line")
+        for option, settings in options:
+            command.add_argument(option, **settings)
+        sampled(command)
+        common(command)
+        simulation(command)
 
     check = commands.add_parser("check-sigma", formatter_class=formatter,
                                 help="hold the sens and mc sigma to the reference at every unseen point")

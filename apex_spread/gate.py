@@ -9,7 +9,7 @@ import numpy as np
 
 from .results import FORMAT, TABLES, ResultsError, read_results, results_path
 from .statistics import REFERENCE_SEED
-from .store import Shape, read_sealed, refusal, write_text
+from .store import Shape, read_sealed, read_text_file, refusal, write_text
 from .tables import UNSEEN_INTERVALS, TableError, bilinear
 
 LIMIT = 1.5e-12          # sens sigma against the gated reference, s
@@ -236,14 +236,7 @@ class Listed:
 
 def read_pending(path: Path) -> dict[str, Listed]:
     """The study:sigma rows of the pending list. The study:sigma:* row is the class's own description."""
-    try:
-        text = path.read_bytes().decode("utf-8")
-    except FileNotFoundError:
-        raise GateError(f"pending list {path} is missing") from None
-    except UnicodeDecodeError:
-        raise GateError(f"pending list {path} is not UTF-8 text") from None
-    except OSError as error:
-        raise GateError(f"pending list {path} cannot be read ({error.strerror})") from None
+    text = read_text_file(path, "pending list", GateError)
 
     listed = {}
     form = f"{SIGMA_ROW}CELL/RELATED-OUTPUT/SENSE/TABLE   E ps at interval (I,J), run: RUN"

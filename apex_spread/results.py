@@ -2,7 +2,7 @@ from pathlib import Path
 
 from . import __version__
 from .decks import START
-from .store import Shape, read_sealed, refusal, write_sealed
+from .store import Shape, read_sealed, read_text_file, refusal, write_sealed
 
 FORMAT = "apex-spread results 3"
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -15,17 +15,7 @@ class ResultsError(Exception):
 
 
 def read_cells(path: Path, known: set[str]) -> list[str]:
-    try:
-        text = path.read_bytes().decode("utf-8")
-    except FileNotFoundError:
-        raise ResultsError(f"cell list {path} is missing") from None
-    except IsADirectoryError:
-        raise ResultsError(f"cell list {path} is a folder, not a file") from None
-    except UnicodeDecodeError as error:
-        raise ResultsError(f"cell list {path} is not UTF-8 text (byte 0x{error.object[error.start]:02x} at "
-                           f"offset {error.start})") from None
-    except OSError as error:
-        raise ResultsError(f"cell list {path} cannot be read ({error.strerror})") from None
+    text = read_text_file(path, "cell list", ResultsError)
     cells = []
     for number, line in enumerate(text.splitlines(), 1):
         name = line.split("#", 1)[0].strip()

@@ -25,6 +25,21 @@ def sealed_digest(payload) -> str:
     return digest(json.loads(canonical(payload)))
 
 
+def read_text_file(path: Path, what: str, error=StoreError) -> str:
+    """A UTF-8 text file, or one line that names it and says what is wrong."""
+    try:
+        return path.read_bytes().decode("utf-8")
+    except FileNotFoundError:
+        raise error(f"{what} {path} is missing") from None
+    except IsADirectoryError:
+        raise error(f"{what} {path} is a folder, not a file") from None
+    except UnicodeDecodeError as problem:
+        raise error(f"{what} {path} is not UTF-8 text (byte 0x{problem.object[problem.start]:02x} at offset "
+                    f"{problem.start})") from None
+    except OSError as problem:
+        raise error(f"{what} {path} cannot be read ({problem.strerror})") from None
+
+
 def write_text(path: Path, text: str):
     """Writes through a temporary file, so that no reader and no interruption leaves half a file."""
     path.parent.mkdir(parents=True, exist_ok=True)
