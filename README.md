@@ -17,11 +17,12 @@ make          # virtual environment, nominal characterisation and the merged lib
 make test     # virtual environment and the tests
 ```
 
-Both create `.venv` when it is missing and install numpy, liberty-parser and pytest into it. The command
+Both create `.venv` when it is missing and install numpy, liberty-parser, pytest and pytest-xdist into it. The command
 itself is `.venv/bin/apex-spread`, or `apex-spread` after `. .venv/bin/activate`. `make signoff` runs the
-sign-off on the library just built. On 2 cores, as in CI, and with an empty HOME, the virtual environment
-took 44 s and `make` 116 s on a fresh clone, and `make second-pass` 44 s more (`.ci/run` at commit 1536ddf,
-2026-12-20).
+sign-off on the library just built. On 2 cores, as in CI, and with an empty HOME, `.ci/run` on a fresh clone
+took 24 min 26 s at commit d79a0a9 (2026-12-20): 46 s for the virtual environment, 109 s for `make`, 48 s for
+`make second-pass`, 16 min 35 s for `make check-sigma` on the CI sample, 90 s for the tests and about a minute
+for each of the three signoff runs.
 
 The machine must provide:
 
