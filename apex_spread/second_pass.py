@@ -128,22 +128,28 @@ def misses(rows: list[dict], limit: float = LIMIT) -> list[dict]:
     return [row for row in rows if any(abs(row[quantity]) > limit for quantity in QUANTITIES)]
 
 
-def run(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, build: Path, jobs: int | None,
-        dry_run: bool, out=None) -> int:
-    out = out or sys.stdout
+def load_cells(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, build: Path):
+    """The model include, and each cell's set-up with the nominal result that later decks are rendered from."""
     if corner not in VDD:
         raise NominalError(f"corner {corner!r} is not characterised (known: {', '.join(VDD)})")
     include = models.generate(kit, corner, build.resolve() / "models", write=False)
-    work = []
+    loaded = []
     for cell in cells:
         result = read_nominal(build, corner, flavour, kit, include, cell)
+        check_rules(cell, result, None)
         setup = setup_cell(cell, subset, kit, flavour, build)
         if sha256_file(setup.netlist_path) != result["provenance"]["inputs"]["netlist"]:
             raise NominalError(f"{cell}: the netlist extracted now differs from the nominal result's; rerun "
                                f"apex-spread nominal")
-        check_rules(cell, result, None)
-        plan, expected = plan_from_nominal(setup, result)
-        work.append((setup, result, plan, expected))
+        loaded.append((setup, result))
+    return include, loaded
+
+
+def run(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, build: Path, jobs: int | None,
+        dry_run: bool, out=None) -> int:
+    out = out or sys.stdout
+    include, loaded = load_cells(cells, corner, flavour, kit, subset, build)
+    work = [(setup, result, *plan_from_nominal(setup, result)) for setup, result in loaded]
     if dry_run:
         for setup, _, plan, _ in work:
             out.write(f"{setup.cell}: 1 deck of {len(plan.points)} transients\n")

@@ -10,12 +10,12 @@ from pathlib import Path
 
 import numpy as np
 
-from . import models, statistics
-from .kit import Kit, KitError
-from .nominal import VDD, CellSetup, _cell_deck, ngspice_version, read_nominal, setup_cell
+from . import statistics
+from .kit import Kit
+from .nominal import CellSetup, _cell_deck, ngspice_version
 from .results import results_path, write_results
 from .runner import Runner
-from .second_pass import Selection, check_rules, everything, plan_from_nominal
+from .second_pass import Selection, check_rules, everything, load_cells, plan_from_nominal
 from .store import Shape
 
 TABLES = {"cell_rise": ("rise", "delay"), "cell_fall": ("fall", "delay"),
@@ -92,16 +92,11 @@ class CellWork:
 
 
 def prepare(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, build: Path):
-    if corner not in VDD:
-        raise KitError(f"corner {corner!r} is not characterised (known: {', '.join(VDD)})")
-    include = models.generate(kit, corner, build.resolve() / "models", write=False)
+    include, loaded = load_cells(cells, corner, flavour, kit, subset, build)
     work = []
-    for cell in cells:
-        result = read_nominal(build, corner, flavour, kit, include, cell)
-        check_rules(cell, result, None)
-        setup = setup_cell(cell, subset, kit, flavour, build)
-        sealed = json.loads(results_path(build, corner, "nominal", cell).read_text())["sha256"]
-        work.append(CellWork(setup, result, sealed, statistics.parameters(include, setup.subckt, cell)))
+    for setup, result in loaded:
+        sealed = json.loads(results_path(build, corner, "nominal", setup.cell).read_text())["sha256"]
+        work.append(CellWork(setup, result, sealed, statistics.parameters(include, setup.subckt, setup.cell)))
     return include, work
 
 
