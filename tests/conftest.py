@@ -4,11 +4,12 @@ from pathlib import Path
 
 import pytest
 
-from apex_spread import cli, kit as kitmodule
+from apex_spread import cli, kit as kitmodule, models, nominal
 from apex_spread.store import write_sealed
 
 ROOT = Path(__file__).resolve().parent.parent
 INVERTER = "sky130_fd_sc_hd__inv_1"
+A2111OI = "sky130_fd_sc_hd__a2111oi_1"
 
 
 @pytest.fixture(scope="session")
@@ -25,6 +26,18 @@ def subset(kit, tmp_path_factory):
     if not any(cache.glob(f"liberty-*-{kitmodule.SUBSET_VERSION}.json")):
         cache = tmp_path_factory.mktemp("kit")
     return kitmodule.liberty_subset(kit, "tt", cache)
+
+
+@pytest.fixture(scope="module")
+def include(kit, tmp_path_factory):
+    """The generated model include, for tests that render their own decks."""
+    return models.generate(kit, "tt", tmp_path_factory.mktemp("models"))
+
+
+@pytest.fixture(scope="module")
+def setup(kit, subset, tmp_path_factory):
+    """The Magic netlist and arcs of a2111oi_1."""
+    return nominal.setup_cell(A2111OI, subset, kit, "magic", tmp_path_factory.mktemp("build"))
 
 
 @pytest.fixture(scope="session")

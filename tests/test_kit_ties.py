@@ -9,9 +9,11 @@ from string import Template
 
 import pytest
 
-from apex_spread import decks, models, nominal, statistics
+from apex_spread import decks, models, statistics
 from apex_spread.nominal import EDGES
 from apex_spread.store import write_sealed
+
+from conftest import A2111OI
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -22,7 +24,7 @@ native_mismatch = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(native_mismatch)
 StudyError = native_mismatch.StudyError
 
-CELL = "sky130_fd_sc_hd__a2111oi_1"
+CELL = A2111OI
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8_hvt"
 SEED = 7
@@ -92,16 +94,6 @@ def names_of(devices: list[tuple[str, str]], cards: bool = False) -> list[str]:
         if cards:
             names += [f"model:{instance(device, model)}[{parameter}]" for parameter in ("lint", "wint")]
     return names
-
-
-@pytest.fixture(scope="module")
-def include(kit, tmp_path_factory):
-    return models.generate(kit, "tt", tmp_path_factory.mktemp("models"))
-
-
-@pytest.fixture(scope="module")
-def setup(kit, subset, tmp_path_factory):
-    return nominal.setup_cell(CELL, subset, kit, "magic", tmp_path_factory.mktemp("build"))
 
 
 @pytest.fixture(scope="module")

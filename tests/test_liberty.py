@@ -3,8 +3,7 @@ import json
 import pytest
 from liberty.parser import parse_liberty
 
-from apex_spread import liberty, models
-from apex_spread.kit import sha256_file
+from apex_spread import liberty, models, nominal
 from apex_spread.results import ResultsError, read_results, results_path, write_results
 
 CELL = "sky130_fd_sc_hd__clkbuf_8"
@@ -62,8 +61,7 @@ def built(kit, tmp_path):
     netlist.parent.mkdir(parents=True)
     netlist.write_text(".subckt x A X\n.ends\n")
     include = models.generate(kit, "tt", build.resolve() / "models")
-    inputs = {"kit_liberty": sha256_file(kit.liberty("tt")), "kit_lef": sha256_file(kit.lef),
-              "model_include": include.sha256, "netlist": sha256_file(netlist)}
+    inputs = nominal.input_digests(kit, "tt", include, netlist)
     data = dict(results(), provenance={"inputs": inputs})
     write_results(results_path(build, "tt", "nominal", CELL), data)
     return build, netlist

@@ -10,8 +10,7 @@ import numpy
 import pytest
 from liberty.parser import parse_liberty
 
-from apex_spread import liberty, models
-from apex_spread.kit import sha256_file
+from apex_spread import liberty, models, nominal
 from apex_spread.results import ResultsError, results_path, write_results
 
 CELL = "sky130_fd_sc_hd__a2111oi_1"
@@ -89,8 +88,7 @@ def tree(kit, tmp_path) -> Tree:
     netlist.parent.mkdir(parents=True)
     netlist.write_text(".subckt x A1 A2 B1 C1 D1 Y\n.ends\n")
     include = models.generate(kit, "tt", build.resolve() / "models")
-    inputs = {"kit_liberty": sha256_file(kit.liberty("tt")), "kit_lef": sha256_file(kit.lef),
-              "model_include": include.sha256, "netlist": sha256_file(netlist)}
+    inputs = nominal.input_digests(kit, "tt", include, netlist)
     pending = tmp_path / "pending"
     pending.write_text("study:command:mc   not built yet\n"
                        "study:sigma:*   arcs whose sigma misses at an unseen point\n")

@@ -2,20 +2,12 @@ import re
 
 import pytest
 
-from apex_spread import decks, models, netlists, nominal
+from apex_spread import decks, models, netlists
 from apex_spread.runner import Deck, Runner
 
-CELL = "sky130_fd_sc_hd__a2111oi_1"
+from conftest import A2111OI
 
-
-@pytest.fixture(scope="module")
-def include(kit, tmp_path_factory):
-    return models.generate(kit, "tt", tmp_path_factory.mktemp("models"))
-
-
-@pytest.fixture(scope="module")
-def setup(kit, subset, tmp_path_factory):
-    return nominal.setup_cell(CELL, subset, kit, "magic", tmp_path_factory.mktemp("build"))
+CELL = A2111OI
 
 
 def one_arc_deck(setup, include, process=None, mismatch=None) -> Deck:
