@@ -4,7 +4,7 @@ import signal
 import sys
 from pathlib import Path
 
-from . import gate, kit as kitmodule, liberty, nominal, second_pass, statistical, statistics
+from . import check_linear, compare, gate, kit as kitmodule, liberty, linearity, nominal, second_pass, statistical, statistics
 from .arcs import ArcError
 from .kit import KitError
 from .netlists import NetlistError
@@ -14,7 +14,8 @@ from .store import StoreError
 from .tables import TableError
 
 ERRORS = (KitError, NetlistError, ResultsError, CacheError, ArcError, TableError, StoreError,
-          nominal.NominalError, statistical.StatisticalError, statistics.StatisticsError, gate.GateError)
+          nominal.NominalError, statistical.StatisticalError, statistics.StatisticsError, gate.GateError,
+          linearity.LinearityError)
 
 
 class Help(argparse.HelpFormatter):
@@ -71,6 +72,17 @@ def count(text: str) -> int:
     return value
 
 
+def steps(text: str) -> tuple[float, float]:
+    try:
+        return linearity.parse_eps(text)
+    except ValueError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
+
+
+def floor_count(text: str) -> int | None:
+    return None if text == "all" else jobs(text)
+
+
 def sampled(parser: argparse.ArgumentParser):
     parser.add_argument("--sample", type=Path, help="run only the arcs and points of this CI sample, and write "
                                                    "under BUILD/sample")
@@ -112,6 +124,20 @@ def parser() -> Parser:
         common(command)
         simulation(command)
 
+    linear = commands.add_parser("check-linear", formatter_class=formatter,
+                                 help="class every (point, parameter) pair by its residuals at two steps, and flag "
+                                      "the points where the sensitivity sigma cannot be trusted")
+    linear.add_argument("cells", type=Path, help="cell list, one full cell name a line")
+    linear.add_argument("--eps", type=steps, default=(0.1, 1.0),
+                        help="the two steps e1,e2 in sigmas; a quadratic residual grows by (e2/e1)^2 between them "
+                             "(default: 0.1,1)")
+    linear.add_argument("--floor-parameters", type=floor_count, default=check_linear.FLOOR_PARAMETERS,
+                        help="parameters whose decks at a varied maximum step give each point's floors, or 'all' "
+                             "for every pair's own")
+    sampled(linear)
+    common(linear)
+    simulation(linear)
+
     check = commands.add_parser("check-sigma", formatter_class=formatter,
                                 help="hold the sens and mc sigma to the reference at every unseen point")
     check.add_argument("cells", type=Path, help="cell list, one full cell name a line")
@@ -120,6 +146,17 @@ def parser() -> Parser:
     check.add_argument("--report", type=Path, help="write the markdown report here too")
     sampled(check)
     common(check)
+
+    comparison = commands.add_parser("compare", formatter_class=formatter,
+                                     help="histograms of the sigma errors by method, arc class and table region, "
+                                          "the named list of points where linearisation fails, and the flag "
+                                          "against the comparison")
+    comparison.add_argument("cells", type=Path, nargs="?", default=Path("cells.txt"),
+                            help="cell list, one full cell name a line")
+    comparison.add_argument("--report", type=Path, default=Path("reports") / "compare",
+                            help="folder of the summary and the histograms")
+    sampled(comparison)
+    common(comparison)
 
     liberty_parser = commands.add_parser("liberty", formatter_class=formatter,
                                          help="one Liberty cell file per cell, the header and samples")
@@ -166,6 +203,18 @@ def main(argv: list[str] | None = None) -> int:
     return guarded(lambda: dispatch(arguments))
 
 
+def sampled_cells(arguments, cells: list[str], command: str | None = None):
+    """The command's part of the CI sample, if one is given, and the cells that it runs."""
+    if not arguments.sample:
+        return None, cells
+    sample = statistical.read_sample(arguments.sample, command or arguments.command)
+    missing = [cell for cell in sample.cells() if cell not in cells]
+    if missing:
+        raise statistical.StatisticalError(f"the CI sample names {', '.join(missing)}, which {arguments.cells} does "
+                                           f"not list")
+    return sample, sample.cells()
+
+
 def dispatch(arguments) -> int:
     dry_run = getattr(arguments, "dry_run", False)
     kit = kitmodule.open_kit(arguments.kit)
@@ -175,13 +224,7 @@ def dispatch(arguments) -> int:
         return nominal.run(cells, arguments.corner, arguments.netlist, kit, subset, build_root(arguments),
                            arguments.jobs, dry_run)
     if arguments.command in ("mc", "sens", "reference"):
-        sample = statistical.read_sample(arguments.sample) if arguments.sample else None
-        if sample:
-            missing = [cell for cell in sample.cells() if cell not in cells]
-            if missing:
-                raise statistical.StatisticalError(f"the CI sample names {', '.join(missing)}, which "
-                                                   f"{arguments.cells} does not list")
-            cells = sample.cells()
+        sample, cells = sampled_cells(arguments, cells)
         where = (cells, arguments.corner, arguments.netlist, kit, subset, build_root(arguments), arguments.jobs,
                  dry_run)
         if arguments.command == "mc":
@@ -189,12 +232,23 @@ def dispatch(arguments) -> int:
         if arguments.command == "sens":
             return statistical.sens(*where, arguments.step, sample)
         return statistical.reference(*where, arguments.samples, sample)
+    if arguments.command == "check-linear":
+        sample, cells = sampled_cells(arguments, cells)
+        return check_linear.run(cells, arguments.corner, arguments.netlist, kit, subset, build_root(arguments),
+                                arguments.jobs, dry_run, arguments.eps, arguments.floor_parameters, sample)
     if arguments.command == "check-sigma":
         root = build_root(arguments)
-        sample = statistical.read_sample(arguments.sample) if arguments.sample else None
+        # the gate judges the rows at the reference's unseen points
+        sample = statistical.read_sample(arguments.sample, "reference") if arguments.sample else None
         return gate.run(root / statistical.SAMPLE_ROOT if sample else root, arguments.corner,
                         sample.cells() if sample else cells, arguments.pending, sys.stdout, arguments.report,
                         nominal=root)
+    if arguments.command == "compare":
+        root = build_root(arguments)
+        # compare reads every command's results, and the sample's cells are those of sens
+        sample, cells = sampled_cells(arguments, cells, "sens")
+        return compare.run(root / statistical.SAMPLE_ROOT if sample else root, root, arguments.corner, cells,
+                           arguments.report, sys.stdout)
     if arguments.command == "second-pass":
         return second_pass.run(cells, arguments.corner, arguments.netlist, kit, subset, build_root(arguments),
                                arguments.jobs, dry_run)

@@ -131,6 +131,7 @@ class CellDeck:
     process: dict[str, float] = field(default_factory=dict)
     mismatch: dict[str, float] = field(default_factory=dict)
     vector: str = "nominal"
+    max_step: float = MAX_STEP    # the linearity floors vary it by ±10 %
 
     def render(self) -> Deck:
         if not self.points:
@@ -155,7 +156,7 @@ class CellDeck:
             blocks.append(point_template.substitute(
                 name=point.name, description=point.description, alters="\n".join(alters),
                 stop_when=point.stop_when(self.vdd), saved=" ".join(saved), step=f"{STEP:.3e}",
-                stop=f"{point.window:.6e}", max_step=f"{MAX_STEP:.3e}",
+                stop=f"{point.window:.6e}", max_step=f"{self.max_step:.3e}",
                 measures="\n".join(point.measures(self.vdd))).strip())
 
         text = _template("cell.sp").substitute(

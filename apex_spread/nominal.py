@@ -232,12 +232,13 @@ def _values(outcome, deck: Deck, cell: str) -> dict[str, float]:
 
 def _cell_deck(setup: CellSetup, plan: Plan, purpose: str, include, ngspice: str, corner: str,
                process: dict[str, float] | None = None, mismatch: dict[str, float] | None = None,
-               vector: str = "nominal") -> Deck:
+               vector: str = "nominal", max_step: float = decks.MAX_STEP) -> Deck:
     return decks.CellDeck(cell=setup.cell, purpose=purpose, subckt=setup.subckt,
                           netlist_name=setup.netlist_path.name, netlist_sha256=sha256_file(setup.netlist_path),
                           include=include, ngspice=ngspice, inputs=setup.inputs, outputs=setup.outputs,
                           vdd=VDD[corner], temperature=TEMPERATURE[corner], points=plan.points,
-                          process=process or {}, mismatch=mismatch or {}, vector=vector).render()
+                          process=process or {}, mismatch=mismatch or {}, vector=vector,
+                          max_step=max_step).render()
 
 
 def ngspice_version() -> str:

@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import statistics
+from .decks import MAX_STEP
 from .kit import Kit
 from .nominal import CellSetup, _cell_deck, ngspice_version
 from .results import results_path, write_results
@@ -29,9 +30,16 @@ class StatisticalError(Exception):
 
 
 # CI SAMPLE
+COMMANDS = ("sens", "reference", "mc", "check-linear")
+# what each command measures: table points, unseen points
+MEASURES = {"sens": (True, True), "reference": (False, True), "mc": (True, False), "check-linear": (True, True)}
+
+
 @dataclass(frozen=True)
 class Sample:
+    """The points of one command in the CI sample file, which gives a point list per command."""
     path: Path
+    command: str
     arcs: tuple[tuple[str, str, str], ...]      # cell, related pin, output
     kit_indices: tuple[int, ...]
     intervals: tuple[tuple[int, int], ...]
@@ -61,9 +69,13 @@ def _sample_axis(axis: list[float], kit_axis: list[float], indices: tuple[int, .
     return tuple(sorted(kept))
 
 
-def read_sample(path: Path) -> Sample:
+def read_sample(path: Path, command: str) -> Sample:
+    """One command's points of the CI sample file. Every command's entry is checked, so that a garbled entry
+    fails whichever command reads the file."""
     def refuse(problem: str) -> StatisticalError:
         return StatisticalError(f"CI sample {path} {problem}")
+    if command not in COMMANDS:
+        raise StatisticalError(f"no command {command!r} runs on a CI sample (known: {', '.join(COMMANDS)})")
     try:
         data = json.loads(path.read_text())
     except FileNotFoundError:
@@ -71,15 +83,33 @@ def read_sample(path: Path) -> Sample:
     except (OSError, ValueError) as error:
         raise refuse(f"cannot be read ({error})") from None
     shape = Shape(refuse)
-    arcs = []
-    for index, arc in enumerate(shape.get(data, "arcs", list, "")):
-        arcs.append(tuple(shape.get(arc, key, str, f"arcs[{index}].") for key in ("cell", "related_pin", "output")))
-    indices = tuple(int(shape.check(value, float, "kit_indices")) for value in shape.get(data, "kit_indices", list, ""))
-    intervals = tuple(tuple(int(shape.check(value, float, "unseen_intervals")) for value in pair)
-                      for pair in shape.get(data, "unseen_intervals", list, ""))
-    if not arcs or len(indices) < 2 or any(len(pair) != 2 for pair in intervals):
-        raise refuse("needs arcs, two or more kit indices and unseen intervals of two indices")
-    return Sample(path, tuple(arcs), indices, intervals)
+    entries = shape.get(data, "commands", dict, "")
+    unknown = sorted(set(entries) - set(COMMANDS))
+    if unknown:
+        raise refuse(f"names command {unknown[0]!r}, which runs on no sample (known: {', '.join(COMMANDS)})")
+    samples = {}
+    for name, entry in entries.items():
+        where = f"commands.{name}."
+        arcs = []
+        for index, arc in enumerate(shape.get(entry, "arcs", list, where)):
+            arcs.append(tuple(shape.get(arc, key, str, f"{where}arcs[{index}].")
+                              for key in ("cell", "related_pin", "output")))
+        indices = tuple(int(shape.check(value, float, f"{where}kit_indices"))
+                        for value in shape.get(entry, "kit_indices", list, where))
+        intervals = tuple(tuple(int(shape.check(value, float, f"{where}unseen_intervals")) for value in pair)
+                          for pair in shape.get(entry, "unseen_intervals", list, where))
+        if not arcs or len(indices) == 1 or any(len(pair) != 2 for pair in intervals) \
+                or not (indices or intervals):
+            raise refuse(f"needs arcs, no kit index or two or more, and unseen intervals of two indices at "
+                         f"{where.rstrip('.')}")
+        tables, unseen = MEASURES[name]
+        if (indices and not tables) or (intervals and not unseen):
+            raise refuse(f"gives {name} {'table' if indices and not tables else 'unseen'} points, which it never "
+                         f"measures")
+        samples[name] = Sample(path, name, tuple(arcs), indices, intervals)
+    if command not in samples:
+        raise refuse(f"gives no points for {command}")
+    return samples[command]
 
 
 # SET-UP
@@ -105,9 +135,9 @@ def output_root(build: Path, sample: Sample | None) -> Path:
 
 
 def _deck(work: CellWork, plan, purpose: str, include, ngspice: str, corner: str, values: dict[str, float],
-          vector: str):
+          vector: str, max_step: float = MAX_STEP):
     process, mismatch = statistics.deck_values(values, work.parameters)
-    return _cell_deck(work.setup, plan, purpose, include, ngspice, corner, process, mismatch, vector)
+    return _cell_deck(work.setup, plan, purpose, include, ngspice, corner, process, mismatch, vector, max_step)
 
 
 def _plan(work: CellWork, sample: Sample | None, tables: bool, unseen: bool):

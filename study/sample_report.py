@@ -44,7 +44,7 @@ def main(argv: list[str]) -> int:
     parser.add_argument("--sample", type=Path, default=ROOT / "tests" / "cases" / "ci_sample.json")
     parser.add_argument("--out", type=Path, default=ROOT / "reports" / "sigma_sample.md")
     arguments = parser.parse_args(argv)
-    sample = read_sample(arguments.sample)
+    sample = read_sample(arguments.sample, "sens")
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
                             cwd=ROOT).stdout.strip() or "unknown"
 

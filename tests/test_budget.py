@@ -1,6 +1,6 @@
 import re
 
-from apex_spread import cli, decks, models, nominal, statistical, statistics
+from apex_spread import check_linear, cli, decks, models, nominal, statistical, statistics
 from apex_spread.results import read_cells
 from apex_spread.runner import Runner
 
@@ -51,21 +51,23 @@ def test_memory_flat_over_repeats_of_the_largest_deck(kit, subset, tmp_path):
 
 
 def statistical_bound(kit, subset, tmp_path) -> tuple[int, int]:
-    """Decks and transients of sens, the reference and mc on the CI sample, at most: every kit interval
-    between two sample indices may gain its centre on each axis."""
-    sample = statistical.read_sample(ROOT / "tests" / "cases" / "ci_sample.json")
+    """Decks and transients of sens, the reference, mc and check-linear on the CI sample, at most: every kit
+    interval between two sample indices may gain its centre on each axis."""
     include = models.generate(kit, "tt", tmp_path / "models")
-    indices = sample.kit_indices
-    axis = len(indices) + sum(1 for index in indices if index + 1 in indices)
     decks_total = transients = 0
-    for cell in sample.cells():
-        setup = nominal.setup_cell(cell, subset, kit, "magic", tmp_path)
-        found = statistics.parameters(include, setup.subckt, cell)
-        arcs = sum(1 for arc in sample.arcs if arc[0] == cell)
-        grid, unseen = 2 * arcs * axis * axis, 2 * arcs * len(sample.intervals)
-        sens = 2 * sum(1 for parameter in found if parameter.sigma)
-        decks_total += sens + 200 + 200
-        transients += sens * (grid + unseen) + 200 * unseen + 200 * grid
+    for command in statistical.COMMANDS:
+        sample = statistical.read_sample(ROOT / "tests" / "cases" / "ci_sample.json", command)
+        indices = sample.kit_indices
+        axis = len(indices) + sum(1 for index in indices if index + 1 in indices)
+        for cell in sample.cells():
+            setup = nominal.setup_cell(cell, subset, kit, "magic", tmp_path)
+            varied = sum(1 for parameter in statistics.parameters(include, setup.subckt, cell) if parameter.sigma)
+            arcs = sum(1 for arc in sample.arcs if arc[0] == cell)
+            points = 2 * arcs * (axis * axis + len(sample.intervals))
+            decks = {"sens": 2 * varied, "reference": 200, "mc": 200,
+                     "check-linear": 8 * varied + 2 * (1 + 6 * min(check_linear.FLOOR_PARAMETERS, varied))}[command]
+            decks_total += decks
+            transients += decks * points
     return decks_total, transients
 
 

@@ -23,16 +23,52 @@ def test_sample_axis_keeps_kit_indices_and_the_refined_values_between_them():
 
 def test_missing_and_garbled_samples_fail(tmp_path):
     with pytest.raises(statistical.StatisticalError, match="missing"):
-        statistical.read_sample(tmp_path / "none.json")
+        statistical.read_sample(tmp_path / "none.json", "sens")
     garbled = tmp_path / "garbled.json"
     garbled.write_text('{"arcs": [')
     with pytest.raises(statistical.StatisticalError, match="cannot be read"):
-        statistical.read_sample(garbled)
+        statistical.read_sample(garbled, "sens")
     without = tmp_path / "without.json"
-    without.write_text(json.dumps({"arcs": [{"cell": "x", "related_pin": "A"}], "kit_indices": [0, 1],
-                                   "unseen_intervals": []}))
-    with pytest.raises(statistical.StatisticalError, match="lacks key arcs.0..output"):
-        statistical.read_sample(without)
+    without.write_text(json.dumps({"commands": {"sens": {"arcs": [{"cell": "x", "related_pin": "A"}],
+                                                         "kit_indices": [0, 1], "unseen_intervals": []}}}))
+    with pytest.raises(statistical.StatisticalError, match=r"lacks key commands.sens.arcs.0..output"):
+        statistical.read_sample(without, "sens")
+
+
+def _sample_file(tmp_path, **entries):
+    arc = [{"cell": "x", "related_pin": "A", "output": "Y"}]
+    path = tmp_path / "sample.json"
+    path.write_text(json.dumps({"commands": {name: {"arcs": arc, **entry} for name, entry in entries.items()}}))
+    return path
+
+
+def test_each_command_reads_its_own_point_list(tmp_path):
+    path = _sample_file(tmp_path, sens={"kit_indices": [0, 1, 5, 6], "unseen_intervals": [[0, 0]]},
+                        reference={"kit_indices": [], "unseen_intervals": [[0, 0], [5, 5]]},
+                        **{"check-linear": {"kit_indices": [0, 6], "unseen_intervals": []}})
+    assert statistical.read_sample(path, "sens").kit_indices == (0, 1, 5, 6)
+    assert statistical.read_sample(path, "reference").intervals == ((0, 0), (5, 5))
+    assert statistical.read_sample(path, "check-linear").kit_indices == (0, 6)
+    with pytest.raises(statistical.StatisticalError, match="gives no points for mc"):
+        statistical.read_sample(path, "mc")
+    with pytest.raises(statistical.StatisticalError, match="no command 'nokit'"):
+        statistical.read_sample(path, "nokit")
+
+
+@pytest.mark.parametrize("entries, problem", [
+    ({"mc": {"kit_indices": [0, 1], "unseen_intervals": [[0, 0]]}}, "gives mc unseen points"),
+    ({"reference": {"kit_indices": [0, 1], "unseen_intervals": [[0, 0]]}}, "gives reference table points"),
+    ({"sens": {"kit_indices": [0], "unseen_intervals": []}}, "needs arcs"),
+    ({"sens": {"kit_indices": [], "unseen_intervals": []}}, "needs arcs"),
+    ({"sens": {"kit_indices": [0, 1], "unseen_intervals": [[0]]}}, "needs arcs"),
+    ({"sens": {"kit_indices": [0, 1], "unseen_intervals": []}, "nominal": {"kit_indices": [0, 1],
+                                                                        "unseen_intervals": []}}, "names command"),
+])
+def test_a_sample_entry_that_asks_for_what_its_command_never_measures_fails(tmp_path, entries, problem):
+    # every entry is checked, whichever command reads the file
+    path = _sample_file(tmp_path, **{"check-linear": {"kit_indices": [0, 6], "unseen_intervals": []}}, **entries)
+    with pytest.raises(statistical.StatisticalError, match=problem):
+        statistical.read_sample(path, "check-linear")
 
 
 # FIGURES BY HAND
@@ -94,7 +130,7 @@ def test_sensitivity_against_a_hand_difference_at_one_sigma(inv_tree, tmp_path, 
 
     # the same point at ±1 sigma of the same parameter, differenced here
     include, [work] = statistical.prepare([INVERTER], "tt", "magic", kit, subset, build)
-    sample = statistical.read_sample(SAMPLE)
+    sample = statistical.read_sample(SAMPLE, "sens")
     plan, _ = statistical._plan(work, sample, tables=True, unseen=False)
     name = next(point.name for point in plan.points if plan.keys[point.name].edge == "fall"
                 and point.slew == group["index_1"][0] and point.load == group["index_2"][0])
