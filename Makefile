@@ -9,6 +9,7 @@ BUILD ?= build
 NETLIST ?= magic
 CELLS := $(shell sed -e 's/\#.*//' $(CELLS_FILE))
 SAMPLE ?=
+EPS ?= 0.1,1
 ROOT := $(if $(filter magic,$(NETLIST)),$(BUILD),$(BUILD)/netlist-$(NETLIST))
 # a run on the CI sample writes under BUILD/sample, so that it never stands in for a full one
 OUT := $(if $(SAMPLE),$(ROOT)/sample,$(ROOT))
@@ -17,7 +18,8 @@ MERGED := $(OUT)/lib/$(CORNER)/apex_spread_$(CORNER)_$(METHOD).lib
 OPTIONS := --corner $(CORNER) --build $(BUILD) --netlist $(NETLIST)
 SAMPLE_OPTION := $(if $(SAMPLE),--sample $(SAMPLE))
 
-.PHONY: all nominal second-pass sigma check-sigma liberty samples test signoff kit-median clean
+.PHONY: all nominal second-pass sens sigma check-sigma check-linear compare liberty samples test signoff kit-median \
+	clean
 
 all: liberty
 
@@ -35,13 +37,23 @@ second-pass: nominal
 
 # SIGMA
 # sens, the reference Monte Carlo at the unseen points, and mc, on the CI sample when SAMPLE names it
-sigma: nominal
+sens: nominal
 	$(PY) -m apex_spread sens $(CELLS_FILE) $(OPTIONS) $(SAMPLE_OPTION) -j $(JOBS)
+
+sigma: sens
 	$(PY) -m apex_spread reference $(CELLS_FILE) $(OPTIONS) $(SAMPLE_OPTION) -j $(JOBS)
 	$(PY) -m apex_spread mc $(CELLS_FILE) $(OPTIONS) $(SAMPLE_OPTION) -j $(JOBS)
 
 check-sigma: sigma
 	$(PY) -m apex_spread check-sigma $(CELLS_FILE) $(OPTIONS) $(SAMPLE_OPTION)
+
+# LINEARITY
+# D0 is nominal's first pass, which the second pass must have matched bit for bit
+check-linear: second-pass sens
+	$(PY) -m apex_spread check-linear $(CELLS_FILE) --eps $(EPS) $(OPTIONS) $(SAMPLE_OPTION) -j $(JOBS)
+
+compare: check-sigma check-linear
+	$(PY) -m apex_spread compare $(CELLS_FILE) $(OPTIONS) $(SAMPLE_OPTION)
 
 # MERGE
 liberty: nominal

@@ -53,8 +53,15 @@ def read_second_pass(build: Path, corner: str, item: CellWork) -> tuple[dict, st
     return data, json.loads(path.read_text())["sha256"]
 
 
-def _second_pass_rows(data: dict) -> dict:
-    return {(row["kind"], row["group"], row["edge"], row["slew"], row["load"]): row for row in data["rows"]}
+def check_second_pass(item: CellWork, plan, data: dict):
+    rows = {(row["kind"], row["group"], row["edge"], row["slew"], row["load"]): row for row in data["rows"]}
+    for point in plan.points:
+        key = plan.keys[point.name]
+        row = rows.get((key.kind, key.group, key.edge, point.slew, point.load))
+        if row is None or row["delay"] != 0.0 or row["transition"] != 0.0:
+            raise StatisticalError(f"{item.setup.cell}: the second pass did not give nominal's value bit for bit at "
+                                   f"{point.description}, so the residuals there would carry the difference; rerun "
+                                   f"apex-spread second-pass")
 
 
 def sens_slopes(sens: dict, entry: dict, key, slew: float, load: float, table: str) -> dict[str, float]:
@@ -164,19 +171,13 @@ def _pair_entry(pair: Pair, kind: tuple[str, str], extra: dict, steps: Steps) ->
             "R2": pair.R2, "F": pair.F, "G": pair.G, "ratio": pair.ratio(), "shift": pair.shift(steps), **extra}
 
 
-def reduce_cell(item: CellWork, plan, expected: dict, sens: dict, values: dict, steps: Steps, floors: list[str],
-                second: dict | None) -> list[dict]:
+def reduce_cell(item: CellWork, plan, expected: dict, sens: dict, values: dict, steps: Steps,
+                floors: list[str]) -> list[dict]:
     names = [parameter.name for parameter in item.parameters if parameter.sigma]
     points = []
     for point in plan.points:
         key = plan.keys[point.name]
         entry = item.nominal["groups"][key.group]
-        if second is not None:
-            row = second.get((key.kind, key.group, key.edge, point.slew, point.load))
-            if row is None or row["delay"] != 0.0 or row["transition"] != 0.0:
-                raise StatisticalError(f"{item.setup.cell}: the second pass did not give nominal's value bit for "
-                                       f"bit at {point.description}, so the residuals there would carry the "
-                                       f"difference; rerun apex-spread second-pass")
         for quantity, nominal_key in QUANTITIES.items():
             table = TABLES[(key.edge, quantity)]
             slopes = sens_slopes(sens, entry, key, point.slew, point.load, table)
@@ -231,6 +232,7 @@ def run(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, bui
         check_rules(item.setup.cell, item.nominal, ngspice)
         sens, sens_sha256 = read_sens(root, corner, item)
         second, second_sha256 = read_second_pass(build, corner, item)
+        check_second_pass(item, plan, second)
         steps = Steps(eps[0], eps[1], sens["options"]["step"])
         slopes = _sens_at(item, plan, sens)
         floors = floor_parameters(item.parameters, slopes, floor_count)
@@ -243,7 +245,7 @@ def run(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, bui
     for item, plan, expected, sens, sens_sha256, second, second_sha256, steps, floors, rendered in jobs_by_cell:
         rows = _point_values(outcome, list(rendered.values()), plan, item.setup.cell)
         values = dict(zip(rendered, rows))
-        points = reduce_cell(item, plan, expected, sens, values, steps, floors, _second_pass_rows(second))
+        points = reduce_cell(item, plan, expected, sens, values, steps, floors)
         path = results_path(root, corner, KIND, item.setup.cell)
         write_results(path, {
             "kind": KIND, "cell": item.setup.cell, "corner": corner,

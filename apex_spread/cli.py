@@ -15,7 +15,7 @@ from .tables import TableError
 
 ERRORS = (KitError, NetlistError, ResultsError, CacheError, ArcError, TableError, StoreError,
           nominal.NominalError, statistical.StatisticalError, statistics.StatisticsError, gate.GateError,
-          linearity.LinearityError)
+          linearity.LinearityError, compare.CompareError)
 
 
 class Help(argparse.HelpFormatter):
@@ -247,8 +247,14 @@ def dispatch(arguments) -> int:
         root = build_root(arguments)
         # compare reads every command's results, and the sample's cells are those of sens
         sample, cells = sampled_cells(arguments, cells, "sens")
+        # check-linear runs on fewer cells of the sample, and the others count as not checked
+        linear = statistical.read_sample(arguments.sample, "check-linear").cells() if sample else None
+        called = ["apex-spread", "compare", str(arguments.cells),
+                  *(["--sample", str(arguments.sample)] if sample else []), "--report", str(arguments.report),
+                  "--corner", arguments.corner, "--netlist", arguments.netlist, "--kit", arguments.kit,
+                  "--build", arguments.build]
         return compare.run(root / statistical.SAMPLE_ROOT if sample else root, root, arguments.corner, cells,
-                           arguments.report, sys.stdout)
+                           arguments.report, sys.stdout, linear_cells=linear, command=" ".join(called))
     if arguments.command == "second-pass":
         return second_pass.run(cells, arguments.corner, arguments.netlist, kit, subset, build_root(arguments),
                                arguments.jobs, dry_run)

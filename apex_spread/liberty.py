@@ -1,15 +1,20 @@
 import math
+import os
 import re
 import sys
+import textwrap
 from pathlib import Path
 
-from . import gate, models, nominal
+from . import check_linear, gate, models, nominal
 from .kit import Kit
 from .results import ResultsError, read_results, results_path
 from .store import Shape, digest, refusal, write_text
 
 TIME = 1e9          # s to ns
 CAPACITANCE = 1e12  # F to pF
+PICOSECONDS = 1e12
+FEMTOFARADS = 1e15
+WIDTH = 110         # comment lines, indent included
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 METHODS = ("nominal", "mc", "sens")
 PENDING = Path(__file__).resolve().parent.parent / "signoff" / "pending"
@@ -123,8 +128,9 @@ def _sigma_tables(entry, indent: str) -> list[str]:
                                indent, ('sigma_type : "early_and_late";',))]
 
 
-def cell(data: dict, waveform: str | None, sigma: dict | None = None) -> str:
-    """sigma maps (output, related pin, sense) to the method's group, or to the reason it has no sigma."""
+def cell(data: dict, waveform: str | None, sigma: dict | None = None, notes: dict | None = None) -> str:
+    """sigma maps (output, related pin, sense) to the method's group, or to the reason it has no sigma, and
+    notes maps it to the lines of the check-linear comment."""
     name = data["cell"]
     lines = [f"  cell ({_quoted(name)}) {{", f"    area : {data['area']!r};"]
     if waveform:
@@ -162,6 +168,8 @@ def cell(data: dict, waveform: str | None, sigma: dict | None = None) -> str:
                       f"        timing_type : {_quoted(group['timing_type'])};"]
             for table in TABLES:
                 lines += _table(table, group["index_1"], group["index_2"], group[table], "        ")
+            if notes is not None:
+                lines += comment(notes[group_key(group)], "        ")
             if sigma is not None:
                 lines += _sigma_tables(sigma[group_key(group)], "        ")
             lines.append("      }")
@@ -199,10 +207,12 @@ def pending_sigma(path: Path, known: set[str]) -> dict[tuple[str, tuple[str, str
 
 
 # METHOD RESULTS
-def read_sigma(path: Path, method: str, corner: str, reference: dict) -> dict[tuple[str, str, str], dict]:
-    """A cell's sigma groups from one method, refused unless made from the nominal result that is read now."""
+def read_sigma(path: Path, method: str, corner: str, reference: dict) -> tuple[dict[tuple[str, str, str], dict], str]:
+    """A cell's sigma groups from one method, refused unless made from the nominal result that is read now, and
+    the sealed sha256 of the file."""
     cell = reference["cell"]
     data = read_results(path, method, {})
+    sealed = digest(data)
     refuse = refusal("results file", path, f"rerun apex-spread {method} to rebuild it", ResultsError)
     shape = Shape(refuse)
     for name, expected in (("cell", cell), ("corner", corner)):
@@ -253,7 +263,7 @@ def read_sigma(path: Path, method: str, corner: str, reference: dict) -> dict[tu
                                      f"finite and not negative")
         sample = data["provenance"].get("sample")
         found[key] = dict(group, sample=bool(sample))
-    return found
+    return found, sealed
 
 
 def sigma_entries(reference: dict, method: str, found: dict, held: dict, pending: Path) -> dict:
@@ -277,6 +287,188 @@ def sigma_entries(reference: dict, method: str, found: dict, held: dict, pending
     return entries
 
 
+# CHECK-LINEAR COMMENT
+def read_linearity(root: Path, corner: str, reference: dict, found: dict, sens_sha256: str) -> dict | None:
+    """The table points that check-linear judged in each timing group of a cell, or None when it has no result
+    for the cell. Only a missing file reads as not checked. A damaged file, or one made from another sens
+    result, is refused, so that it never passes for a verdict or for no verdict."""
+    cell = reference["cell"]
+    path = results_path(root, corner, check_linear.KIND, cell)
+    if not os.path.lexists(path):
+        return None
+    refuse = refusal("results file", path, "rerun apex-spread check-linear to rebuild it", ResultsError)
+    try:
+        data = check_linear.read_check_linear(root, corner, cell)
+    except OSError as error:
+        raise refuse(f"cannot be read ({error.strerror})") from None
+    shape = Shape(refuse)
+    for name, expected in (("cell", cell), ("corner", corner)):
+        if shape.get(data, name, str, "") != expected:
+            raise refuse(f"holds {name} {data[name]!r}, not {expected!r}")
+    recorded = shape.get(shape.get(shape.get(data, "provenance", dict, ""), "sens", dict, "provenance."),
+                         "sha256", str, "provenance.sens.")
+    if recorded != sens_sha256:
+        raise ResultsError(f"results file {path} was made from another sens result ({recorded:.12} against "
+                           f"{sens_sha256:.12}); rerun apex-spread check-linear")
+
+    judged: dict[tuple[str, str, str], list[dict]] = {}
+    seen = set()
+    for index, point in enumerate(data["points"]):
+        where = f"points[{index}]."
+        shape.check(point, dict, where.rstrip("."))
+        for name in ("output", "related_pin", "timing_sense", "table", "kind"):
+            shape.get(point, name, str, where)
+        key = group_key(point)
+        if key not in found:
+            raise refuse(f"judges arc {arc_name(key)} at {where.rstrip('.')}, for which the sens result holds no "
+                         f"sigma")
+        if point["table"] not in TABLES:
+            raise refuse(f"holds table {point['table']!r} at {where}table")
+        slew, load = shape.get(point, "slew", float, where), shape.get(point, "load", float, where)
+        if point["kind"] == "grid":
+            interval = None
+            if slew not in found[key]["index_1"] or load not in found[key]["index_2"]:
+                raise refuse(f"judges slew {slew!r} s and load {load!r} F at {where.rstrip('.')}, which is not a "
+                             f"point of the sens tables")
+        elif point["kind"] == "unseen":
+            interval = shape.get(point, "interval", list, where)
+            if len(interval) != 2 or any(isinstance(value, bool) or not isinstance(value, int) or value < 0
+                                         for value in interval):
+                raise refuse(f"holds interval {interval!r} at {where}interval, where two indices belong")
+        else:
+            raise refuse(f"holds kind {point['kind']!r} at {where}kind, which is neither grid nor unseen")
+
+        flagged = shape.get(point, "flagged", bool, where)
+        reasons = shape.get(point, "reasons", list, where)
+        if flagged != bool(reasons):
+            raise refuse(f"holds flagged {flagged} at {where}flagged beside {len(reasons)} reasons")
+        for number, reason in enumerate(reasons):
+            at = f"{where}reasons[{number}]."
+            shape.check(reason, dict, at.rstrip("."))
+            if reason.get("parameter") is not None:
+                shape.get(reason, "parameter", str, at)
+                shape.get(reason, "class", str, at)
+                shape.get(reason, "shift", float, at)
+            elif reason.get("shift") is None:
+                shape.get(reason, "reason", str, at)
+            else:
+                shape.get(reason, "shift", float, at)
+
+        spot = (key, point["table"], slew, load)
+        if spot in seen:
+            raise refuse(f"judges {point['table']} of arc {arc_name(key)} at slew {slew!r} s and load {load!r} F "
+                         f"twice")
+        seen.add(spot)
+        judged.setdefault(key, []).append(dict(point, slew=slew, load=load, interval=interval))
+    return judged
+
+
+def _series(items: list[str]) -> str:
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
+def _place(point: dict) -> str:
+    return f"({point['slew'] * PICOSECONDS:.6g} ps, {point['load'] * FEMTOFARADS:.6g} fF)"
+
+
+def _interval(point: dict) -> str:
+    return f"interval ({point['interval'][0]}, {point['interval'][1]})"
+
+
+def _order(point: dict):
+    return TABLES.index(point["table"]), point["kind"] != "grid", point["slew"], point["load"]
+
+
+def _cause(reason: dict) -> str:
+    if reason.get("parameter") is not None:
+        return f"{reason['parameter']} {reason['class']}, sigma shift {reason['shift'] * PICOSECONDS:.3g} ps"
+    if reason.get("shift") is not None:
+        return f"the pairs that flag nothing may together hide a sigma shift of " \
+               f"{reason['shift'] * PICOSECONDS:.3g} ps"
+    return reason["reason"]
+
+
+def linearity_note(judged: dict | None, key: tuple[str, str, str], grid: dict) -> list[str]:
+    """The lines of a timing group's check-linear comment. grid is the sens group, whose table points the
+    judged ones are counted against."""
+    unknown = "so it is not known whether the linear assumption behind the sensitivity sigma holds anywhere " \
+              "in this group."
+    if judged is None:
+        return [f"check-linear: not checked. There is no check-linear result for this cell, {unknown}"]
+    points = sorted(judged.get(key, []), key=_order)
+    if not points:
+        return [f"check-linear: not checked. The check-linear result of this cell judges other timing groups "
+                f"only, {unknown}"]
+
+    # judged points, the tables that share them named together
+    size = len(grid["index_1"]) * len(grid["index_2"])
+    tables: dict[tuple, list[str]] = {}
+    for table in TABLES:
+        spots = tuple((point["kind"], point["slew"], point["load"]) for point in points if point["table"] == table)
+        if spots:
+            tables.setdefault(spots, []).append(table)
+    sentences = [f"check-linear judged {len(points)} points of this group."]
+    for spots, names in tables.items():
+        chosen = [point for point in points if point["table"] == names[0]]
+        grid_points = [_place(point) for point in chosen if point["kind"] == "grid"]
+        unseen = [f"{_place(point)} in {_interval(point)}" for point in chosen if point["kind"] == "unseen"]
+        where = f"In {'each of ' if len(names) > 1 else ''}{_series(names)} it judged"
+        if grid_points:
+            sentences.append(f"{where} {len(grid_points)} of the {size} table points that sens computed, at "
+                             f"{_series(grid_points)}.")
+            where = "It also judged"
+        if unseen:
+            sentences.append(f"{where} {len(unseen)} unseen point{'s' if len(unseen) > 1 else ''}, at "
+                             f"{_series(unseen)}.")
+    sentences.append("The other points were not checked.")
+    lines = [" ".join(sentences)]
+
+    # flagged points
+    flagged = [point for point in points if point["flagged"]]
+    if not flagged:
+        return lines + [f"None of the {len(points)} judged points was flagged."]
+    lines.append(f"{len(flagged)} of the {len(points)} judged points were flagged. The sensitivity sigma at "
+                 f"these points is not trusted, because the linear assumption failed there or could not be shown:")
+    for point in flagged:
+        unseen = f", unseen in {_interval(point)}" if point["kind"] == "unseen" else ""
+        lines.append(f"  {point['table']} at {_place(point)}{unseen}:")
+        lines += [f"    {_cause(reason)}" for reason in point["reasons"]]
+    return lines
+
+
+def linearity_notes(root: Path, corner: str, reference: dict, found: dict, sens_sha256: str) -> tuple[dict, str]:
+    """The check-linear comment of every timing group of a cell, and a summary for the command's output."""
+    judged = read_linearity(root, corner, reference, found, sens_sha256)
+    notes = {group_key(group): linearity_note(judged, group_key(group), found.get(group_key(group), group))
+             for group in reference["groups"]}
+    if judged is None:
+        return notes, "; not checked by check-linear"
+    points = [point for listed in judged.values() for point in listed]
+    return notes, f"; check-linear flagged {sum(point['flagged'] for point in points)} of {len(points)} judged points"
+
+
+SYMBOLS = {"\u00b2": "^2", "\u00b3": "^3", "\u2074": "^4", "\u2212": "-", "\u00b7": "*", "\u2013": "-"}
+
+
+def comment(lines: list[str], indent: str) -> list[str]:
+    """A Liberty comment in printable ASCII, wrapped to WIDTH. An indented line hangs its continuation.
+    OpenSTA and Yosys read these files, so nothing in the text may close the comment early."""
+    wrapped = []
+    for line in lines:
+        text = "".join(SYMBOLS.get(character, character) for character in line)
+        text = "".join(character if " " <= character <= "~" else "?" for character in text)
+        text = text.replace("*/", "* /").replace("/*", "/ *")
+        body = text.lstrip(" ")
+        depth = len(text) - len(body)
+        prefix = indent + "   " + " " * depth
+        hang = prefix + "  " if depth else prefix
+        wrapped += textwrap.wrap(body, WIDTH - 3, initial_indent=prefix, subsequent_indent=hang,
+                                 break_on_hyphens=False) or [prefix.rstrip()]
+    wrapped[0] = f"{indent}/* {wrapped[0][len(indent) + 3:]}"
+    wrapped[-1] += " */"
+    return wrapped
+
+
 # COMMAND
 def run(cells: list[str], corner: str, method: str, flavour: str, kit: Kit, subset: dict, build: Path,
         out=None, results_root: Path | None = None, lib_root: Path | None = None, pending: Path = PENDING) -> int:
@@ -292,19 +484,21 @@ def run(cells: list[str], corner: str, method: str, flavour: str, kit: Kit, subs
 
     results = [nominal.read_nominal(build, corner, flavour, kit, include, name) for name in cells]
 
-    sigmas = [None] * len(results)
+    sigmas, notes, summaries = [None] * len(results), [None] * len(results), [""] * len(results)
     if method != "nominal":
+        root = results_root or build
         held = pending_sigma(pending, set(subset["cells"]))
-        sigmas = []
-        for data in results:
-            path = results_path(results_root or build, corner, method, data["cell"])
-            sigmas.append(sigma_entries(data, method, read_sigma(path, method, corner, data), held, pending))
+        for index, data in enumerate(results):
+            found, sealed = read_sigma(results_path(root, corner, method, data["cell"]), method, corner, data)
+            sigmas[index] = sigma_entries(data, method, found, held, pending)
+            if method == "sens":
+                notes[index], summaries[index] = linearity_notes(root, corner, data, found, sealed)
 
     library = f"apex_spread_{corner}_{method}"
     write_text(folder / "header.lib", header(subset, library, method, corner, templates_of(results, sigmas)))
     write_text(folder / "footer.lib", "}\n")
-    for data, sigma in zip(results, sigmas):
-        text = cell(data, waveform, sigma)
+    for data, sigma, note, summary in zip(results, sigmas, notes, summaries):
+        text = cell(data, waveform, sigma, note)
         path = folder / "cells" / f"{data['cell']}.lib"
         write_text(path, text)
         write_text(folder / "samples" / f"{data['cell']}.lib",
@@ -313,7 +507,7 @@ def run(cells: list[str], corner: str, method: str, flavour: str, kit: Kit, subs
             out.write(f"{data['cell']}: {path}\n")
         else:
             count = sum(not isinstance(entry, str) for entry in sigma.values())
-            out.write(f"{data['cell']}: {path} ({method} sigma in {count} of {len(sigma)} timing groups)\n")
+            out.write(f"{data['cell']}: {path} ({method} sigma in {count} of {len(sigma)} timing groups{summary})\n")
     return 0
 
 

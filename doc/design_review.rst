@@ -99,8 +99,8 @@ case stands in ``signoff/pending`` until it is.
    * - A cubic response D = D0 + 4x + x³ ps passes the linear rule (R = 0 at both steps) with a sigma error of
        3.2 ps.
      - serious
-     - A class on the odd part, C(1) − S, comes first (method note, linearity classes). Not built yet.
-     - pending: ``study:miss:review2-cubic-classed-linear``
+     - A class on the odd part, C(1) − S, comes first (method note, linearity classes).
+     - ``tests/test_linearity.py::test_review2_cubic_classed_linear``
    * - The CI sample of intervals (0,0) and (5,5) fills no Liberty sigma table, so CI never writes or reads a
        fresh LVF table.
      - serious
@@ -110,13 +110,13 @@ case stands in ``signoff/pending`` until it is.
    * - A noisy point (30 parameters, S = 1 ps, R(1) = 0.6 ps, F = 0.2 ps) is classed linear with a 1.7 ps
        sigma error.
      - serious
-     - The linear class also needs the floor's own effect on sigma below 0.15 ps. Not built yet.
-     - pending: ``study:miss:review2-noisy-point-linear``
+     - The linear class also needs the floor's own effect on sigma below 0.15 ps.
+     - ``tests/test_linearity.py::test_review2_noisy_point_linear``
    * - A departing parameter with zero slope (D = D0 + x² + 0.5x⁴ ps) is dropped by the 1 % share of S².
      - serious
      - The share is taken on S² + 2R(1)², and a pair whose own sigma shift reaches 0.15 ps flags the point
-       whatever its share. Not built yet.
-     - pending: ``study:miss:review2-flat-slope-departs``
+       whatever its share.
+     - ``tests/test_linearity.py::test_review2_flat_slope_departs``
    * - ngspice's ``meas`` passes its result through a printed number of 7 digits (1.542286e-09 s for
        1.5422856e-09 s).
      - moderate
@@ -153,24 +153,22 @@ case stands in ``signoff/pending`` until it is.
        one point in seven of a 28-point probe).
      - serious
      - The floor also takes the spread of R(ε)/ε² at ε = 0.08, 0.1 and 0.12, and a departure counts only when
-       it can move the sigma by 0.15 ps. Not built yet.
-     - pending: ``study:miss:review3-floor-near-zero``
+       it can move the sigma by 0.15 ps.
+     - ``tests/test_linearity.py::test_review3_floor_near_zero``
    * - C(0.1) carries 0.1 ps of noise (a2111oi_1 A1 to Y at 282 ps and 7.9 fF), so a rule on C(1) − C(0.1)
        with a 0.05 ps tolerance passes D = D0 + 4x + 0.3x³ ps with a 0.88 ps sigma error.
      - moderate
      - The odd part is judged on C(1) − S, and a pair whose odd floor exceeds the tolerance is unresolved.
-       Not built yet.
-     - pending: ``study:miss:review3-odd-part-noise``
+     - ``tests/test_linearity.py::test_review3_odd_part_noise``
    * - Tolerances per pair do not bound the point: 30 pairs just inside every rule (S = 4 ps, R(1) = 0.78 ps,
        D3 = 0.05 ps) leave a 1.55 ps error unflagged.
      - moderate
-     - The hidden variance of the passing pairs is summed per point and held to a 0.15 ps sigma shift. Not
-       built yet.
-     - pending: ``study:miss:review3-per-point-sum``
+     - The hidden variance of the passing pairs is summed per point and held to a 0.15 ps sigma shift.
+     - ``tests/test_linearity.py::test_review3_per_point_sum``
    * - A pure quartic (D4 = 0.674 ps beside 10 ps) carries 0.9 % of the S² + 2R(1)² sum and is not flagged.
      - minor
-     - A departing or unresolved pair whose own sigma shift reaches 0.15 ps flags the point. Not built yet.
-     - pending: ``study:miss:review3-quartic-share``
+     - A departing or unresolved pair whose own sigma shift reaches 0.15 ps flags the point.
+     - ``tests/test_linearity.py::test_review3_quartic_share``
    * - Refinement adds both centres of a missed interval, although every miss measured lay along the slew
        axis. The grids grow to 117 to 156 points against 63 to 99 for a per-axis rule, and the sigma runs
        will cost about 2.4 times more over the full study.

@@ -123,13 +123,12 @@ Cache entries, results files and the kit subset are JSON files that hold their p
 its canonical form. No number that is not finite can be written, and the reader refuses a file whose digest,
 format, keys or values do not hold. A deck that failed twice is reported and never given a value.
 
-Rules for the parts not built yet
----------------------------------
+Statistical commands
+--------------------
 
-``mc``, ``sens``, the reference Monte Carlo and the sigma gate (``check-sigma``) are built and run in CI on
-the CI sample. ``check-linear`` and ``compare`` are not built yet, and their rules below are the ones they must
-follow. The rules of the linearity classes and of the CI sample were added after a second and a third review,
-and each names the case that showed it.
+``mc``, ``sens``, the reference Monte Carlo, the sigma gate (``check-sigma``), ``check-linear`` and ``compare``
+are built and run in CI on the CI sample. The rules of the linearity classes and of the CI sample were added
+after a second and a third review, and each names the case that showed it.
 
 Statistical parameters
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -177,21 +176,46 @@ quadrature. A term of zero variance is listed and runs no deck.
 Linearity classes
 ~~~~~~~~~~~~~~~~~
 
-Each (point, parameter) pair is run at ±ε for ε = 0.08, 0.1, 0.12 and 1, beside the ±0.5 of ``sens``. It is
-judged on these quantities:
+``check-linear --eps e1,e2`` (0.1,1 by default) carries over the two checks that the AC small-signal analysis
+reference page applies to its zero-frequency gain (section Correctness). There the gain H(0) is held to a
+central difference of two DC solves, and the nonlinear part of the response must grow about a hundredfold for a
+tenfold input amplitude, as the square of the amplitude. Here the input is one statistical parameter x in
+sigmas and the response is a delay or transition D(x) = D0 + D1·x + D2·x² + D3·x³ + D4·x⁴. The central
+difference C(ε) = (D(ε) − D(−ε))/(2ε) = D1 + D3·ε² stands for the derivative, and it must agree with the
+sensitivity of ``sens`` (the odd-part class below). The even residual R(ε) = (D(ε) + D(−ε))/2 − D0 = D2·ε² +
+D4·ε⁴ stands for the nonlinear part, and its expected ratio for the two steps is (e2/e1)², 100 for a tenfold
+step (the departure class below). The one-sided residual D(ε) − D0 − S·ε also carries D3·(ε³ − h²·ε), whose
+tenfold ratio is −31.25 at h = 0.5, which is why the even part is judged.
 
-* S = C(0.5), the sensitivity, where C(ε) = (D(ε) − D(−ε))/(2ε) is the central difference.
-* R(ε) = (D(ε) + D(−ε))/2 − D0, the even residual.
-* F, the even floor. It is the larger of two spreads expressed at ε = 0.1: that of R(0.1) over decks whose
-  maximum step differs by ±10 %, and 0.01 times that of R(ε)/ε² over the three small steps. The first alone
-  reads near zero wherever the step limit does not bind, although the step pattern still moves R by a
-  fraction of a femtosecond.
-* G, the odd floor, the spread of C(1) − S over the decks of ±10 % maximum step.
-* The sigma shift of a pair, sqrt(S² + 2R(1)²) − ``|S|``.
+Each (point, parameter) pair is run at ±ε for ε = 0.8·e1, e1, 1.2·e1 and e2 (0.08, 0.1, 0.12 and 1 by
+default), beside the ±h = ±0.5 of ``sens``. D0 is nominal's value and S is taken from the ``sens`` result, and
+neither is rerun. A residual at e1 is a few femtoseconds, so D0 must be the value that a deck rendered from the
+nominal result gives bit for bit. ``check-linear`` therefore refuses a point where the second pass differs from
+nominal by any amount, and a ``sens`` result made from another nominal result. A pair is judged on these
+quantities, where the spread of a few values is the largest less the smallest:
 
-The pair takes the first class whose rule holds:
+* S = C(h), the sensitivity.
+* R(ε), the even residual, and D2 = R(e2)/e2².
+* F, the even floor. It is the larger of two spreads expressed at e1: that of R(e1) over decks whose maximum
+  step is 4.5, 5 and 5.5 ps, and e1² times that of R(ε)/ε² over the three small steps. The first alone reads
+  near zero wherever the step limit does not bind, although the step pattern still moves R by a fraction of a
+  femtosecond.
+* G, the odd floor, the spread of C(e2) − S over the decks of 4.5, 5 and 5.5 ps maximum step.
+* The sigma shift of a pair, sqrt(S² + 2·D2²) − ``|S|``.
 
-1. **departs (odd part)** when ``|C(1) − S| − 3G > 0.05 ps``. A cubic term D3 moves C(1) − S by 0.75·D3
+The floors over the maximum step would need 12 more decks for every parameter. They are taken per point
+instead, as the largest over the three parameters of largest sum of S² over the cell's judged points. Each
+point's F is then the larger of that per-point step floor and the pair's own spread over the small steps,
+and its G is the per-point odd floor. A pair therefore costs 8 transients beyond ``sens``, and a point 38
+more (two zero decks, and 12 decks for each of the three floor parameters). ``--floor-parameters all`` runs
+every parameter's own floors instead, and the floor study (``study/floor_study.py``) compares the two on the CI
+sample.
+
+The rules below are written for the default steps (e2 = 1, e1 = 0.1, h = 0.5). For other steps, R(1) reads
+R(e2), R(0.1) reads R(e1), 100 reads (e2/e1)², 0.75 reads e2² − h² and 2R(1)² reads 2·D2². The pair takes the
+first class whose rule holds:
+
+1. **departs (odd part)** when ``|C(e2) − S| − 3G > 0.05 ps``. A cubic term D3 moves C(1) − S by 0.75·D3
    and the sigma by about 2.75·D3, so 0.05 ps keeps one undetected cubic term below a tenth of the 1.5 ps
    bound. When 3G alone exceeds 0.05 ps the pair is **unresolved**. The odd part is judged on C(1) − S and
    not on C(1) − C(0.1), because C(0.1) divides the simulator's noise by 0.2 (0.1 ps of noise was measured on
@@ -217,10 +241,23 @@ A point is flagged when one of these holds:
   Case: D = D0 + x² + 0.5x⁴ ps has S = 0 and departs, but carries 0 % of S². With other parameters giving
   10 ps its true sigma is 11.7 ps. A pure quartic with D4 = 0.674 ps carries 0.9 % of the sum, so it is
   caught only by its own shift.
-* The passing pairs together may hide a sigma shift of 0.15 ps or more, counting 2R(1)² for each pair's even
-  part and the change of S that a cubic term of (C(1) − S)/0.75 would bring.
+* The pairs that flag nothing by the first rule may together hide a sigma shift of 0.15 ps or more, counting
+  2R(1)² for each pair's even part and the change of S that a cubic term of D3 = (C(1) − S)/0.75 would bring.
+  A pair with D1 = S − 0.25·D3 then adds D1² + 6·``|D1·D3|`` + 15·D3² + 2R(1)² − S² to the point's Σ S², the
+  variance of a unit normal input with the cubic in the sign that adds the most. The sum takes departing and
+  unresolved pairs that fell below both limits of the first rule as well as the passing ones.
   Case: 30 parameters with S = 4 ps, R(1) = 0.78 ps and D3 = 0.05 ps each pass every pair rule, yet the
   sigma is 23.5 ps against 21.9 ps.
+
+A point without pairs is flagged, and so is a point whose sum of S² + 2R(1)² is zero while a pair departs or
+is unresolved, because nothing there shows the linear sigma to hold. A flagged point records, for every pair
+that flags it, the class, the measured ratio R(1)/R(0.1), the sigma shift, the share and the reason.
+
+The results are written to ``build/results/tt/check-linear/CELL.json`` with the digests of the ``sens``,
+nominal and second-pass results that they used, and ``compare`` and the sens library read them. The sens
+library carries, in each timing group, a comment that lists the group's flagged points, says that the
+sensitivity sigma there is not trusted, and names how many points were judged. A group that ``check-linear``
+did not judge says so, because a missing verdict is not a pass.
 
 Reference Monte Carlo and sigma gate
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -275,8 +312,15 @@ table, and gives that merged library to signoff. Eight points around two interva
 a table on the kit indices alone differs from the refined one (28.97 ps against 29.08 ps at the unseen point
 of interval (5,5) of a2111oi_1 A1 to Y).
 
-The sample (``tests/cases/ci_sample.json``) runs 92 sens decks, 400 reference decks and 400 mc decks,
-28,928 transients in all. Its decks cost 0.037 s of one core a transient and 0.42 s a deck for the worker's
+The sample file (``tests/cases/ci_sample.json``) gives a point list per command. ``sens`` runs the points
+above, ``mc`` their table points and the reference their unseen points. ``check-linear`` runs a2111oi_1 A1 to Y,
+both edges, at the four corners of the kit grid (kit indices 0 and 6, with no refined value between them) and
+at the unseen points of intervals (0,0) and (5,5), which are 24 table points in delay and transition. A command
+refuses a sample whose entry for it asks for points that it never measures. ``compare`` runs on everything
+that CI computed, and a point that ``check-linear`` did not judge is counted as not checked.
+
+The sample runs 92 sens decks, 400 reference decks and 400 mc decks (28,928 transients), and 182
+check-linear decks of 12 transients (2,184). Its decks cost 0.037 s of one core a transient and 0.42 s a deck for the worker's
 start and circuit load. A test bounds the whole CI job from these costs, the nominal dry run and the sample
 file, and fails past 30 minutes on 2 cores. Another holds the dry-run transient count of the nominal stage
 within its budget of 7,800.

@@ -271,3 +271,144 @@ def test_opensta_reads_the_merged_library(kit, subset, tree, tmp_path):
     # A1 falling gives Y rising, so the first report is cell_rise and the second cell_fall
     sigmas = [float(value) for value in re.findall(r"^\s*([0-9.]+)\s+sigma\s*$", output, re.MULTILINE)]
     assert sigmas == pytest.approx([sigma("cell_rise", 1, 1) * 1e9, sigma("cell_fall", 1, 1) * 1e9], abs=1e-6), output
+
+
+# CHECK-LINEAR COMMENT
+def linear_point(table: str, slew: float, load: float, reasons=(), interval=None, pin: str = "A1") -> dict:
+    return {"group": 0 if pin == "A1" else 1, "output": "Y", "related_pin": pin, "timing_sense": "negative_unate",
+            "table": table, "kind": "unseen" if interval else "grid", "state": 0, "slew": slew, "load": load,
+            "interval": interval, "flagged": bool(reasons), "reasons": list(reasons), "pairs": []}
+
+
+def pair_reason(parameter: str, kind: str, shift: float) -> dict:
+    return {"parameter": parameter, "class": kind, "rule": "", "ratio": 100.0, "shift": shift, "share": 0.5,
+            "reason": f"{parameter} {kind}: it carries 50 % of the point's sum of S² + 2R²"}
+
+
+HIDDEN = {"parameter": None, "class": None, "rule": None, "ratio": None, "shift": 1.978e-13, "share": None,
+          "reason": "the pairs that flag nothing may together hide a sigma shift of 0.1978 ps"}
+UNFLAGGED = [linear_point(table, slew, LOADS[0]) for table in liberty.TABLES for slew in SIGMA_SLEWS]
+FLAGGED = [
+    linear_point("cell_rise", SLEWS[0], LOADS[0]),
+    linear_point("cell_fall", SLEWS[1], LOADS[1], [pair_reason("stat_sw_polycd", "departs (odd part)", 2.317e-12),
+                                                    pair_reason(f"{CELL}/X9/mismatch_z", "unresolved", 2.77e-15)]),
+    linear_point("rise_transition", 2.5e-11, 2e-15, [HIDDEN], interval=[0, 1]),
+]
+
+
+def linear_path(tree: Tree) -> Path:
+    return results_path(tree.sample, "tt", "check-linear", CELL)
+
+
+def write_linear(tree: Tree, points: list[dict], sens_sha256: str | None = None):
+    sealed = sens_sha256 or json.loads(tree.method("sens").read_text())["sha256"]
+    write_results(linear_path(tree), {
+        "kind": "check-linear", "cell": CELL, "corner": "tt", "points": points,
+        "provenance": {"inputs": tree.inputs, "sens": {"sha256": sealed, "decks": []}}})
+
+
+def linear_comment(folder: Path, pin: str) -> str | None:
+    """The check-linear comment of one timing group, with its line breaks and indent folded to spaces."""
+    text = (folder / "cells" / f"{CELL}.lib").read_text()
+    group = [part for part in text.split("timing () {")[1:] if f'related_pin : "{pin}";' in part][0]
+    found = re.findall(r"/\* (check-linear.*?) \*/", group, re.DOTALL)
+    assert len(found) <= 1, group
+    return " ".join(found[0].split()) if found else None
+
+
+def test_flagged_points_are_listed(kit, subset, tree):
+    write_linear(tree, FLAGGED)
+    note = linear_comment(tree.library(kit, subset, "sens"), "A1")
+    assert note.startswith("check-linear judged 3 points of this group.")
+    assert "In cell_rise it judged 1 of the 6 table points that sens computed, at (10 ps, 1 fF)." in note
+    assert "In rise_transition it judged 1 unseen point, at (25 ps, 2 fF) in interval (0, 1)." in note
+    assert "The other points were not checked." in note
+    assert ("2 of the 3 judged points were flagged. The sensitivity sigma at these points is not trusted, because "
+            "the linear assumption failed there or could not be shown:") in note
+    assert ("cell_fall at (40 ps, 3 fF): stat_sw_polycd departs (odd part), sigma shift 2.32 ps "
+            f"{CELL}/X9/mismatch_z unresolved, sigma shift 0.00277 ps") in note
+    assert ("rise_transition at (25 ps, 2 fF), unseen in interval (0, 1): the pairs that flag nothing may together "
+            "hide a sigma shift of 0.198 ps") in note
+    assert "cell_rise at (10 ps, 1 fF):" not in note
+
+
+def test_judged_group_without_flags_says_so(kit, subset, tree):
+    write_linear(tree, UNFLAGGED)
+    note = linear_comment(tree.library(kit, subset, "sens"), "A1")
+    assert ("In each of cell_rise, cell_fall, rise_transition and fall_transition it judged 2 of the 6 table points "
+            "that sens computed, at (10 ps, 1 fF) and (40 ps, 1 fF).") in note
+    assert note.endswith("The other points were not checked. None of the 8 judged points was flagged.")
+
+
+def test_unjudged_group_and_cell_without_result_are_not_checked(kit, subset, tree):
+    write_linear(tree, UNFLAGGED)
+    folder = tree.library(kit, subset, "sens")
+    assert linear_comment(folder, "B1").startswith("check-linear: not checked. The check-linear result of this cell "
+                                                   "judges other timing groups only")
+    assert groups_with_sigma(timing_groups(folder)) == ["A1"]
+
+    linear_path(tree).unlink()
+    folder = tree.library(kit, subset, "sens")
+    for pin in ("A1", "B1"):
+        note = linear_comment(folder, pin)
+        assert note.startswith("check-linear: not checked. There is no check-linear result for this cell")
+        assert "flagged" not in note
+
+
+def test_pending_group_keeps_its_comment(kit, subset, tree):
+    write_linear(tree, FLAGGED)
+    row = f"study:sigma:{CELL}/A1-Y/negative_unate/cell_rise"
+    tree.pending.write_text(tree.pending.read_text() + f"{row}   {REASON}\n")
+    folder = tree.library(kit, subset, "sens")
+    assert not groups_with_sigma(timing_groups(folder))
+    assert "2 of the 3 judged points were flagged" in linear_comment(folder, "A1")
+
+
+def replace_in_linear(old: str, new: str):
+    def change(tree: Tree):
+        path = linear_path(tree)
+        path.write_text(path.read_text().replace(old, new, 1))
+    return change
+
+
+def rewrite_sens(tree: Tree):
+    tree.write_method("sens", set_sigma(1e-12))
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda tree: linear_path(tree).write_text(linear_path(tree).read_text()[:-40]), "is garbled"),
+    (replace_in_linear('"stat_sw_polycd"', '"stat_sw_activecd"'), "does not match its own sha256"),
+    (lambda tree: write_linear(tree, FLAGGED, "0" * 64), r"made from another sens result \(000000000000 against"),
+    (rewrite_sens, "made from another sens result"),
+    (lambda tree: write_linear(tree, []), "judges no point"),
+    (lambda tree: write_linear(tree, [dict(FLAGGED[1], reasons=[])]), r"holds flagged True at points\[0\].flagged"),
+    (lambda tree: write_linear(tree, [linear_point("cell_rise", SLEWS[2], LOADS[0])]), "not a point of the sens"),
+    (lambda tree: write_linear(tree, [linear_point("cell_rise", SLEWS[0], LOADS[0], pin="B1")]),
+     "arc B1-Y/negative_unate .* holds no sigma"),
+])
+def test_damaged_or_foreign_linear_result_fails(kit, subset, tree, change, message):
+    write_linear(tree, FLAGGED)
+    change(tree)
+    with pytest.raises(ResultsError, match=message):
+        tree.library(kit, subset, "sens")
+
+
+@pytest.mark.parametrize("method", ["mc", "nominal"])
+def test_other_libraries_carry_no_linearity_comment(kit, subset, tree, method):
+    write_linear(tree, FLAGGED)
+    folder = tree.library(kit, subset, method)
+    assert "check-linear" not in (folder / "samples" / f"{CELL}.lib").read_text()
+
+
+def test_comment_stays_liberty_legal(kit, subset, tree):
+    name = f"{CELL}/X9/odd*/name_with_Δ_" + "long_" * 30
+    write_linear(tree, [linear_point("cell_fall", SLEWS[1], LOADS[1], [pair_reason(name, "unresolved", 1e-12)])])
+    folder = tree.library(kit, subset, "sens")
+    text = (folder / "samples" / f"{CELL}.lib").read_text()
+    assert text.isascii()
+    start = text.index("/* check-linear judged")
+    end = text.index("*/", start) + 2
+    assert text[start:end].count("/*") == 1
+    assert "unresolved, sigma shift 1 ps */" in text[start:end]
+    assert max(len(line) for line in text[start:end].splitlines()) <= 110
+    assert groups_with_sigma(timing_groups(folder)) == ["A1"]

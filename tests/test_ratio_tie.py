@@ -1,0 +1,72 @@
+import json
+
+import numpy as np
+import pytest
+
+from conftest import ROOT
+
+FIXTURE = ROOT / "tests" / "cases" / "ratio_tie.json"
+TOLERANCE = 0.1     # share of the deck residual that the fit may miss by
+FLOORS = 3.0        # even floors that R(0.1) may miss by instead
+
+
+@pytest.fixture(scope="module")
+def tie():
+    return json.loads(FIXTURE.read_text())
+
+
+def fitted(tie: dict, step: float) -> float:
+    """R(e) = c2·e² + c4·e⁴ of the least-squares quartic through the sweep, in ps."""
+    delays = [delay * 1e12 for delay in tie["sweep"]["delay"]]
+    coefficients = np.polynomial.polynomial.polyfit(tie["sweep"]["x"], delays, 4)
+    return coefficients[2] * step ** 2 + coefficients[4] * step ** 4
+
+
+def deck(tie: dict, name: str) -> float:
+    return tie["check_linear"][name] * 1e12
+
+
+def ties_at_one(fit: float, residual: float) -> bool:
+    return abs(fit - residual) <= TOLERANCE * abs(residual)
+
+
+def ties_at_a_tenth(fit: float, residual: float, floor: float) -> bool:
+    return abs(fit - residual) <= max(TOLERANCE * abs(residual), FLOORS * floor)
+
+
+# FIXTURE
+def test_sweep_holds_eleven_values_from_minus_one_to_one(tie):
+    assert tie["sweep"]["x"] == [(index - 5) / 5 for index in range(11)]
+    assert len(tie["sweep"]["delay"]) == len(tie["sweep"]["decks"]) == 11
+    assert tie["generated_by"].startswith("study/ratio_tie.py at commit ")
+
+
+def test_sweep_at_zero_is_the_nominal_value(tie):
+    assert tie["sweep"]["delay"][tie["sweep"]["x"].index(0.0)] == tie["D0"]
+
+
+def test_sweep_ends_are_the_check_linear_deck_values(tie):
+    # one point alone in its deck against the same point among eleven others
+    assert tie["sweep"]["delay"][0] == tie["check_linear"]["D(-1)"]
+    assert tie["sweep"]["delay"][-1] == tie["check_linear"]["D(+1)"]
+    for step, name in ((1, "R(1)"), (0.1, "R(0.1)")):
+        high, low = tie["check_linear"][f"D(+{step:g})"], tie["check_linear"][f"D(-{step:g})"]
+        assert (high + low) / 2 - tie["D0"] == tie["check_linear"][name]
+
+
+# TIE
+def test_quartic_ties_the_residual_at_one_sigma(tie):
+    assert ties_at_one(fitted(tie, 1.0), deck(tie, "R(1)"))
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "R_fit(0.1) = -0.0184 ps against the decks' R(0.1) = -0.00224 ps misses by 0.0162 ps, past "
+    "max(10 %, 3F = 0.0106 ps); the sweep rises by 2.28 ps a sigma over [0, 1] and by up to 7.23 ps a sigma "
+    "below 0 (x = -1 to -0.8), which no quartic over [-1, 1] follows near 0"))
+def test_quartic_ties_the_residual_at_a_tenth_sigma(tie):
+    assert ties_at_a_tenth(fitted(tie, 0.1), deck(tie, "R(0.1)"), deck(tie, "F"))
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5, -1.0])
+def test_a_doubled_halved_or_swapped_residual_fails_the_one_sigma_bound(tie, factor):
+    assert not ties_at_one(fitted(tie, 1.0), factor * deck(tie, "R(1)"))

@@ -5,8 +5,10 @@ runs. The study compares two ways of computing LVF sigma, a Monte Carlo over the
 statistics and central-difference sensitivities in quadrature, and names the table points where the
 linear assumption fails. The nominal NLDM tables for sky130_fd_sc_hd__clkbuf_8 and
 sky130_fd_sc_hd__a2111oi_1 are built and signed off at tt. `mc`, `sens`, the reference Monte Carlo and the
-sigma gate run in CI on a fixed sample of two arcs, and write LVF libraries for both methods.
-`check-linear` and `compare` are not built yet (see `signoff/pending`).
+sigma gate run in CI on a fixed sample of two arcs, and write LVF libraries for both methods. `check-linear`
+classes each (point, parameter) pair by its residuals at two steps and flags the points where the sensitivity
+sigma cannot be trusted, and `compare` writes the error histograms, the named list of flagged points and the
+flag against the Monte Carlo comparison to `reports/compare/`. CI runs both on a fixed sample of one arc.
 
 ## Set-up and use
 
@@ -17,7 +19,8 @@ make          # virtual environment, nominal characterisation and the merged lib
 make test     # virtual environment and the tests
 ```
 
-Both create `.venv` when it is missing and install numpy, liberty-parser, pytest and pytest-xdist into it. The command
+Both create `.venv` when it is missing and install numpy, liberty-parser, matplotlib, pytest and pytest-xdist
+into it. The command
 itself is `.venv/bin/apex-spread`, or `apex-spread` after `. .venv/bin/activate`. `make signoff` runs the
 sign-off on the library just built. On 2 cores, as in CI, and with an empty HOME, `.ci/run` on a fresh clone
 took 24 min 26 s at commit d79a0a9 (2026-12-20): 46 s for the virtual environment, 109 s for `make`, 48 s for
@@ -47,10 +50,14 @@ libngspice is found by the system's library search. `APEX_NGSPICE_LIB` names ano
 | `apex-spread sens cells.txt --step 0.5` | `build/results/tt/sens/CELL.json`, sigma with its process and mismatch parts, and every sensitivity |
 | `apex-spread reference cells.txt` | `build/results/tt/reference/CELL.json`, 200 samples with seed 1007 at the unseen points |
 | `apex-spread check-sigma cells.txt` | the sigma gate at every unseen point; exit 1 when it fails |
+| `apex-spread check-linear cells.txt --eps 0.1,1` | `build/results/tt/check-linear/CELL.json`, the class of every (point, parameter) pair and the flag of every point |
+| `apex-spread compare` | `reports/compare/`: histograms, the named list of flagged points and the flag against the comparison |
 | `apex-spread liberty --method nominal` | `build/lib/tt/nominal/cells/CELL.lib`, header and one-cell samples |
 | `make liberty` | also the merged `build/lib/tt/apex_spread_tt_nominal.lib` |
 | `make second-pass` | the second pass over the cells of `cells.txt`, which CI runs after `make` |
 | `make check-sigma SAMPLE=tests/cases/ci_sample.json` | sens, the reference, mc and the gate on the CI sample, under `build/sample/` |
+| `make check-linear SAMPLE=tests/cases/ci_sample.json` | the second pass, sens and check-linear on the CI sample |
+| `make compare SAMPLE=tests/cases/ci_sample.json` | everything above on the CI sample, then `compare` |
 | `make liberty METHOD=mc SAMPLE=tests/cases/ci_sample.json` | the mc library of the CI sample (`sens` likewise) |
 | `make samples` | the committed samples in `liberty/tt/nominal/` |
 | `make kit-median` | the six-cell kit median of both netlists, `reports/kit_median.md` |
@@ -64,10 +71,11 @@ Every command takes these options (`apex-spread COMMAND --help` gives each defau
 | `--kit` | process kit under `$PDK_ROOT`; `sky130A` is the only one known |
 | `--build` | build folder, `build` by default |
 
-`mc`, `sens`, `reference`, `check-sigma` and `liberty` also take `--sample FILE`, which restricts them to the
-arcs and points of a CI sample and writes under `build/sample/`, so that a sample run never stands in for a
-full one. The commands that run decks (`nominal`, `second-pass`, `mc`, `sens` and `reference`) also take `-j N`, the number of worker processes (the number
-of cores by default), and `--dry-run`, which prints the decks and transients that would run and writes
+`mc`, `sens`, `reference`, `check-sigma`, `check-linear`, `compare` and `liberty` also take `--sample FILE`,
+which restricts them to the arcs and points that the CI sample file gives for the command and writes under
+`build/sample/`, so that a sample run never stands in for a full one. The commands that run decks (`nominal`,
+`second-pass`, `mc`, `sens`, `reference` and `check-linear`) also take `-j N`, the number of worker processes
+(the number of cores by default), and `--dry-run`, which prints the decks and transients that would run and writes
 nothing. `liberty` runs no deck and takes neither.
 
 `cells.txt` lists one cell a line. A study cell that is not in the library yet stays in it as a comment with
@@ -103,6 +111,6 @@ job: it builds, runs `make test` and the sign-off, and fails on anything else th
 
 ## Documents
 
-- `doc/method.rst`: stimulus, measurement, grids and the rules for the parts still to be built
+- `doc/method.rst`: stimulus, measurement, grids, the statistical commands and the linearity classes
 - `doc/results.rst`: measured figures, each with the run that made it
 - `doc/design_review.rst`: the review table
