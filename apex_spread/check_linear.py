@@ -20,6 +20,9 @@ QUANTITIES = {"delay": "delay", "slew": "transition"}     # deck measure: nomina
 TABLES = {("rise", "delay"): "cell_rise", ("fall", "delay"): "cell_fall",
           ("rise", "slew"): "rise_transition", ("fall", "slew"): "fall_transition"}
 FLOOR_PARAMETERS = 3
+# The odd part C(e2) − C(h) is a few tens of femtoseconds, and a 5 ps maximum step moves it by about 0.05 ps at
+# fast edges (an 18 ps transition at 10 ps and 0.5 fF), so its decks run at 1 ps, where the spread is 5 fs.
+ODD_MAX_STEP = 1e-12
 
 
 # INPUTS
@@ -84,21 +87,31 @@ def sens_slopes(sens: dict, entry: dict, key, slew: float, load: float, table: s
                            f"{where}; run sens on points that cover check-linear's")
 
 
-# FLOOR PARAMETERS
-def floor_parameters(parameters: list[statistics.Parameter], slopes: dict, count: int | None) -> list[str]:
+# PARAMETERS
+def effective(parameters: list[statistics.Parameter], slopes: dict) -> tuple[list[str], list[str]]:
+    """The parameters with a variance that move some judged point, and those whose ±h decks of sens gave
+    every judged value bit for bit alike, which reach none of the cell's devices."""
+    varied = [parameter.name for parameter in parameters if parameter.sigma]
+    moving = [name for name in varied if any(point[name] != 0.0 for point in slopes.values())]
+    return moving, [name for name in varied if name not in moving]
+
+
+def floor_parameters(names: list[str], slopes: dict, count: int | None) -> list[str]:
     """The parameters whose floor decks stand for every pair of a point: those of largest sum of S² over the
     points judged, the first in the cell's order where several tie; every parameter when count is None."""
-    varied = [parameter.name for parameter in parameters if parameter.sigma]
     if count is None:
-        return varied
-    weight = {name: sum(point[name] ** 2 for point in slopes.values()) for name in varied}
-    return sorted(varied, key=lambda name: -weight[name])[:count]
+        return list(names)
+    weight = {name: sum(point[name] ** 2 for point in slopes.values()) for name in names}
+    return sorted(names, key=lambda name: -weight[name])[:count]
 
 
 # DECKS
-def _decks(item: CellWork, plan, include, ngspice: str, corner: str, steps: Steps, floors: list[str]):
-    """Keyed decks: (parameter, step, sign, maximum step). The zero decks at the varied maximum steps carry the
-    parameter None."""
+def _decks(item: CellWork, plan, include, ngspice: str, corner: str, steps: Steps, names: list[str],
+           floors: list[str]):
+    """Keyed decks: (parameter, step, sign, maximum step). The residuals run at the deck rules' own maximum
+    step, whose differences against nominal and sens they are, and the odd check at ODD_MAX_STEP, both with
+    floor decks at ±10 % of the maximum step. The zero decks at a varied maximum step carry the parameter
+    None."""
     zero = {parameter.name: 0.0 for parameter in item.parameters}
     rendered = {}
 
@@ -108,72 +121,76 @@ def _decks(item: CellWork, plan, include, ngspice: str, corner: str, steps: Step
         rendered[(name, step, sign, max_step)] = _deck(item, plan, KIND, include, ngspice, corner, values, label,
                                                        max_step)
 
-    for parameter in item.parameters:
-        if not parameter.sigma:
-            continue
-        for step in steps.small_steps() + (steps.large,):
-            for sign in (1, -1):
-                add(parameter.name, step, sign, MAX_STEP)
+    for name in names:
+        for sign in (1, -1):
+            for step in steps.small_steps() + (steps.large,):
+                add(name, step, sign, MAX_STEP)
+            for step in (steps.large, steps.sens):
+                add(name, step, sign, ODD_MAX_STEP)
     for factor in linearity.STEP_SPREAD:
-        max_step = factor * MAX_STEP
-        add(None, 0.0, 1, max_step)
+        add(None, 0.0, 1, factor * MAX_STEP)
         for name in floors:
-            for step in (steps.small, steps.large, steps.sens):
-                for sign in (1, -1):
-                    add(name, step, sign, max_step)
+            for sign in (1, -1):
+                add(name, steps.small, sign, factor * MAX_STEP)
+                for step in (steps.large, steps.sens):
+                    add(name, step, sign, factor * ODD_MAX_STEP)
     return rendered
+
+
+def deck_count(names: int, floors: int) -> int:
+    return 12 * names + len(linearity.STEP_SPREAD) * (1 + 6 * floors)
 
 
 # REDUCTION
 def point_pairs(values: dict, measure: str, centre: float, slopes: dict[str, float], names: list[str],
                 floors: list[str], steps: Steps) -> tuple[list[Pair], dict]:
     """The pairs of one table point from the deck values (keyed as the decks), the nominal value D0 and the
-    sens slopes, with the per-point floors that stand for each pair's step-varied floors."""
-    def value(name, step, sign, max_step=MAX_STEP):
+    sens slopes. A floor parameter keeps its own step-varied floors, and every other pair takes the largest of
+    theirs."""
+    def value(name, step, sign, max_step):
         return values[(name, step, sign, max_step)][measure]
 
-    varied = [factor * MAX_STEP for factor in linearity.STEP_SPREAD]
+    def central(name, step, max_step):
+        return difference(value(name, step, 1, max_step), value(name, step, -1, max_step), step)
+
+    def even(name, step, max_step, middle):
+        return residual(value(name, step, 1, max_step), value(name, step, -1, max_step), middle)
+
+    coarse = [factor * MAX_STEP for factor in linearity.STEP_SPREAD] + [MAX_STEP]
+    fine = [factor * ODD_MAX_STEP for factor in linearity.STEP_SPREAD] + [ODD_MAX_STEP]
     measured = {}
     for name in floors:
-        small, large = [], []
-        for max_step in varied + [MAX_STEP]:
-            if max_step == MAX_STEP:
-                low_centre, slope = centre, slopes[name]
-            else:
-                low_centre = value(None, 0.0, 1, max_step)
-                slope = difference(value(name, steps.sens, 1, max_step), value(name, steps.sens, -1, max_step),
-                                   steps.sens)
-            small.append(residual(value(name, steps.small, 1, max_step), value(name, steps.small, -1, max_step),
-                                  low_centre))
-            large.append(difference(value(name, steps.large, 1, max_step), value(name, steps.large, -1, max_step),
-                                    steps.large) - slope)
-        measured[name] = {"F_step": linearity.spread(small), "G": linearity.spread(large)}
+        small = [even(name, steps.small, max_step, centre if max_step == MAX_STEP else value(None, 0.0, 1, max_step))
+                 for max_step in coarse]
+        odd = [central(name, steps.large, max_step) - central(name, steps.sens, max_step) for max_step in fine]
+        measured[name] = {"F_step": linearity.spread(small), "G": linearity.spread(odd)}
     floor = {"F_step": max(entry["F_step"] for entry in measured.values()),
              "G": max(entry["G"] for entry in measured.values()), "parameters": floors}
 
     pairs, extra = [], {}
     for name in names:
-        residuals = [residual(value(name, step, 1), value(name, step, -1), centre) for step in steps.small_steps()]
+        residuals = [even(name, step, MAX_STEP, centre) for step in steps.small_steps()]
         pattern = steps.small ** 2 * linearity.spread(r / step ** 2 for r, step in zip(residuals,
                                                                                        steps.small_steps()))
-        pair = Pair(name, slopes[name], difference(value(name, steps.large, 1), value(name, steps.large, -1),
-                                                   steps.large),
-                    residuals[1], residual(value(name, steps.large, 1), value(name, steps.large, -1), centre),
-                    max(floor["F_step"], pattern), floor["G"])
+        own = measured.get(name, floor)
+        odd_slope = central(name, steps.sens, ODD_MAX_STEP)
+        pair = Pair(name, slopes[name], central(name, steps.large, ODD_MAX_STEP), residuals[1],
+                    even(name, steps.large, MAX_STEP, centre), max(own["F_step"], pattern), own["G"], odd_slope)
         pairs.append(pair)
-        extra[name] = {"F_pattern": pattern, **({f"own_{key}": figure for key, figure in measured[name].items()}
-                                                if name in measured else {})}
+        extra[name] = {"S_odd": odd_slope, "S_step_error": odd_slope - slopes[name], "F_pattern": pattern,
+                       **({f"own_{key}": figure for key, figure in measured[name].items()}
+                          if name in measured else {})}
     return pairs, {"floor": floor, "extra": extra}
 
 
 def _pair_entry(pair: Pair, kind: tuple[str, str], extra: dict, steps: Steps) -> dict:
     return {"parameter": pair.parameter, "class": kind[0], "rule": kind[1], "S": pair.S, "C": pair.C, "R1": pair.R1,
-            "R2": pair.R2, "F": pair.F, "G": pair.G, "ratio": pair.ratio(), "shift": pair.shift(steps), **extra}
+            "R2": pair.R2, "F": pair.F, "G": pair.G, "odd": pair.odd_part(), "ratio": pair.ratio(),
+            "shift": pair.shift(steps), "weight": pair.weight(steps), **extra}
 
 
-def reduce_cell(item: CellWork, plan, expected: dict, sens: dict, values: dict, steps: Steps,
+def reduce_cell(item: CellWork, plan, expected: dict, sens: dict, values: dict, steps: Steps, names: list[str],
                 floors: list[str]) -> list[dict]:
-    names = [parameter.name for parameter in item.parameters if parameter.sigma]
     points = []
     for point in plan.points:
         key = plan.keys[point.name]
@@ -220,9 +237,10 @@ def run(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, bui
     if dry_run:
         counts = []
         for item, plan, _ in plans:
+            # at most: a parameter that moves no judged point of sens runs no deck
             varied = sum(1 for parameter in item.parameters if parameter.sigma)
             floors = varied if floor_count is None else min(floor_count, varied)
-            counts.append((item.setup.cell, 8 * varied + 2 * (1 + 6 * floors), len(plan.points)))
+            counts.append((item.setup.cell, deck_count(varied, floors), len(plan.points)))
         _summary(out, KIND, counts)
         return 0
 
@@ -235,28 +253,33 @@ def run(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, bui
         check_second_pass(item, plan, second)
         steps = Steps(eps[0], eps[1], sens["options"]["step"])
         slopes = _sens_at(item, plan, sens)
-        floors = floor_parameters(item.parameters, slopes, floor_count)
-        rendered = _decks(item, plan, include, ngspice, corner, steps, floors)
-        jobs_by_cell.append((item, plan, expected, sens, sens_sha256, second, second_sha256, steps, floors,
+        names, idle = effective(item.parameters, slopes)
+        if not names:
+            raise StatisticalError(f"{item.setup.cell}: no statistical parameter moves a judged point in the sens "
+                                   f"result, so there is nothing to judge")
+        floors = floor_parameters(names, slopes, floor_count)
+        rendered = _decks(item, plan, include, ngspice, corner, steps, names, floors)
+        jobs_by_cell.append((item, plan, expected, sens, sens_sha256, second_sha256, steps, names, idle, floors,
                              rendered))
     outcome = Runner(build, jobs).run([deck for job in jobs_by_cell for deck in job[-1].values()], KIND)
     out.write(outcome.summary() + "\n")
 
-    for item, plan, expected, sens, sens_sha256, second, second_sha256, steps, floors, rendered in jobs_by_cell:
+    for item, plan, expected, sens, sens_sha256, second_sha256, steps, names, idle, floors, rendered in jobs_by_cell:
         rows = _point_values(outcome, list(rendered.values()), plan, item.setup.cell)
         values = dict(zip(rendered, rows))
-        points = reduce_cell(item, plan, expected, sens, values, steps, floors)
+        points = reduce_cell(item, plan, expected, sens, values, steps, names, floors)
         path = results_path(root, corner, KIND, item.setup.cell)
         write_results(path, {
             "kind": KIND, "cell": item.setup.cell, "corner": corner,
             "options": {"eps": [steps.small, steps.large], "small_steps": list(steps.small_steps()),
                         "sens_step": steps.sens, "expected_ratio": steps.ratio,
-                        "max_steps": [factor * MAX_STEP for factor in linearity.STEP_SPREAD] + [MAX_STEP],
+                        "max_step": MAX_STEP, "odd_max_step": ODD_MAX_STEP, "step_spread": list(linearity.STEP_SPREAD),
                         "floor_count": floor_count, "floor_parameters": floors},
             "limits": {"odd": linearity.ODD_LIMIT, "shift": linearity.SHIFT_LIMIT, "share": linearity.SHARE,
                        "floor_factor": linearity.FLOOR_FACTOR},
             "parameters": [{"name": parameter.name, "kind": parameter.kind, "sigma": parameter.sigma,
                             "device": parameter.device} for parameter in item.parameters],
+            "no_effect": idle,
             "points": points,
             "provenance": {"inputs": item.nominal["provenance"]["inputs"],
                            "nominal": {"sha256": item.nominal_sha256, "decks": item.nominal["provenance"]["decks"]},
@@ -265,7 +288,11 @@ def run(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, bui
                            "decks": [deck.sha256 for deck in rendered.values()], "ngspice": ngspice,
                            "sample": [list(arc) for arc in sample.arcs] if sample else None}})
         flagged = [point for point in points if point["flagged"]]
-        out.write(f"{item.setup.cell}: {len(points)} table points judged, {len(flagged)} flagged; {path}\n")
+        drift = max(abs(pair["S_step_error"]) for point in points for pair in point["pairs"])
+        out.write(f"{item.setup.cell}: {len(points)} table points judged, {len(flagged)} flagged; {len(names)} "
+                  f"parameters judged, {len(idle)} that move no judged point ({', '.join(idle) or 'none'}); sens's "
+                  f"S differs from S at the odd check's {ODD_MAX_STEP * 1e12:g} ps step by at most "
+                  f"{drift * 1e12:.4f} ps; {path}\n")
         for point in flagged:
             out.write("  " + flag_line(item.setup.cell, point) + "\n")
     return 0

@@ -10,7 +10,7 @@ analysis reference applies to its zero-frequency gain: the derivative agrees wit
 import math
 from dataclasses import dataclass, field
 
-ODD_LIMIT = 0.05e-12      # |C(e2) − S| − 3G past which a pair departs in its odd part, s
+ODD_LIMIT = 0.04e-12      # |C(e2) − S| − 3G past which a pair departs in its odd part, s
 SHIFT_LIMIT = 0.15e-12    # sigma shift that a pair or a point may hide, s
 SHARE = 0.01              # share of the point's sum of S² + 2R² that makes a departing pair flag it
 FLOOR_FACTOR = 3.0        # floors count three times
@@ -98,68 +98,91 @@ def difference(high: float, low: float, step: float) -> float:
 
 @dataclass(frozen=True)
 class Pair:
-    """The measured figures of one (point, parameter) pair, in seconds."""
+    """The measured figures of one (point, parameter) pair, in seconds. C and S_odd come from the decks of the
+    odd check, whose maximum step is finer than that of sens; S_odd is S where they are the same decks."""
     parameter: str
     S: float        # C(h), the sensitivity of sens
     C: float        # C(e2)
     R1: float       # R(e1)
     R2: float       # R(e2)
-    F: float        # even floor: the noise of a residual, expressed at e1
-    G: float        # odd floor: the noise of C(e2) − S
+    F: float        # even floor: the noise of a residual
+    G: float        # odd floor: the noise of C(e2) − C(h)
+    S_odd: float | None = None   # C(h) beside C(e2)
 
-    def quadratic(self, steps: Steps) -> float:
-        """D2 from the residual at the large step."""
-        return self.R2 / steps.large ** 2
+    def odd_part(self) -> float:
+        """C(e2) − C(h) = D3·(e2² − h²)."""
+        return self.C - (self.S if self.S_odd is None else self.S_odd)
+
+    def departure(self, steps: Steps) -> float:
+        """|R(e1) − R(e2)·(e1/e2)²|, zero for a quadratic residual."""
+        return abs(self.R1 - self.R2 / steps.ratio)
+
+    def even(self, steps: Steps) -> tuple[float, float]:
+        """D2 and D4. Where the residual does not grow as the square of the step, past three floors, both come
+        from R(e1) and R(e2); elsewhere the residual is read as quadratic, D2 = R(e2)/e2² and D4 = 0."""
+        if self.departure(steps) <= FLOOR_FACTOR * self.F:
+            return self.R2 / steps.large ** 2, 0.0
+        small, large = steps.small ** 2, steps.large ** 2
+        quartic = (self.R2 - self.R1 * steps.ratio) / (large * (large - small))
+        return (self.R1 - quartic * small ** 2) / small, quartic
+
+    def even_variance(self, steps: Steps) -> float:
+        """Var(D2·x² + D4·x⁴) = 2·D2² + 24·D2·D4 + 96·D4² for a unit normal x."""
+        quadratic, quartic = self.even(steps)
+        return 2 * quadratic ** 2 + 24 * quadratic * quartic + 96 * quartic ** 2
+
+    def variance(self, steps: Steps, worst: bool = False) -> float:
+        """Var(D1·x + D2·x² + D3·x³ + D4·x⁴) = D1² + 6·D1·D3 + 15·D3² + the even variance, with
+        D3 = (C(e2) − C(h)) / (e2² − h²) and D1 = S − h²·D3. With worst, a cubic whose sign the odd floor does
+        not resolve takes the magnitude |C(e2) − C(h)| + 3G in the sign that adds the most."""
+        odd = self.odd_part()
+        if worst and abs(odd) <= FLOOR_FACTOR * self.G:
+            odd = math.copysign(abs(odd) + FLOOR_FACTOR * self.G, self.S if self.S else 1.0)
+        cubic = odd / steps.odd_gain
+        linear = self.S - steps.sens ** 2 * cubic
+        return linear ** 2 + 6 * linear * cubic + 15 * cubic ** 2 + self.even_variance(steps)
 
     def shift(self, steps: Steps) -> float:
-        """sqrt(S² + 2·D2²) − |S|: the sigma a quadratic part adds to the pair's own."""
-        return math.sqrt(self.S ** 2 + 2 * self.quadratic(steps) ** 2) - abs(self.S)
+        """The pair's own sigma less |S|, signed: sqrt(variance) − |S|."""
+        return math.sqrt(max(self.variance(steps), 0.0)) - abs(self.S)
 
     def weight(self, steps: Steps) -> float:
-        """S² + 2·D2², the pair's part of the point's sum."""
-        return self.S ** 2 + 2 * self.quadratic(steps) ** 2
+        """S² and the even variance, the pair's part of the point's sum."""
+        return self.S ** 2 + self.even_variance(steps)
 
     def ratio(self) -> float | None:
         """The measured R(e2) / R(e1); None where R(e1) is zero."""
         return self.R2 / self.R1 if self.R1 else None
 
-    def hidden_variance(self, steps: Steps) -> float:
-        """The variance of a response with this pair's quadratic part and the cubic D3 = (C(e2) − S) / (e2² − h²),
-        less S², in the sign of D3 that adds the most: D1² + 6|D1·D3| + 15·D3² + 2·D2² − S², D1 = S − h²·D3,
-        for a unit normal x (E x⁴ = 3, E x⁶ = 15)."""
-        cubic = (self.C - self.S) / steps.odd_gain
-        linear = self.S - steps.sens ** 2 * cubic
-        return (linear ** 2 + 6 * abs(linear * cubic) + 15 * cubic ** 2 + 2 * self.quadratic(steps) ** 2
-                - self.S ** 2)
-
 
 def classify(pair: Pair, steps: Steps) -> tuple[str, str]:
     """The first class whose rule holds (method note, Linearity classes), with the rule that gave it."""
-    odd = abs(pair.C - pair.S)
+    odd = abs(pair.odd_part())
     odd_floor = FLOOR_FACTOR * pair.G
     if odd - odd_floor > ODD_LIMIT:
         return DEPARTS_ODD, (f"|C({steps.large:g}) - S| = {odd * 1e12:.4g} ps exceeds three odd floors "
                              f"({odd_floor * 1e12:.4g} ps) by more than {ODD_LIMIT * 1e12:g} ps")
-    if odd_floor > ODD_LIMIT:
-        return UNRESOLVED, f"three odd floors ({odd_floor * 1e12:.4g} ps) exceed {ODD_LIMIT * 1e12:g} ps"
+    if odd + odd_floor > ODD_LIMIT:
+        return UNRESOLVED, (f"|C({steps.large:g}) - S| = {odd * 1e12:.4g} ps and three odd floors "
+                            f"({odd_floor * 1e12:.4g} ps) do not place it below {ODD_LIMIT * 1e12:g} ps")
     floor = FLOOR_FACTOR * pair.F
     hidden = math.sqrt(pair.S ** 2 + 2 * (floor / steps.large ** 2) ** 2) - abs(pair.S)
     if abs(pair.R2) <= floor and hidden < SHIFT_LIMIT:
         return LINEAR, (f"|R({steps.large:g})| = {abs(pair.R2) * 1e12:.4g} ps lies within three floors "
                         f"({floor * 1e12:.4g} ps), which hide a sigma shift of {hidden * 1e12:.4g} ps")
-    departure = abs(pair.R1 - pair.R2 / steps.ratio)
+    departure = pair.departure(steps)
     shift = pair.shift(steps)
-    if departure > floor and shift >= SHIFT_LIMIT:
+    if departure > floor and abs(shift) >= SHIFT_LIMIT:
         return DEPARTS, (f"R({steps.small:g}) departs from R({steps.large:g}) / {steps.ratio:g} by "
                          f"{departure * 1e12:.4g} ps, past three floors ({floor * 1e12:.4g} ps), with a sigma shift "
-                         f"of {shift * 1e12:.4g} ps")
+                         f"of {shift * 1e12:+.4g} ps")
     if abs(pair.R2) / steps.ratio >= floor:
         return QUADRATIC, (f"|R({steps.large:g})| / {steps.ratio:g} = {abs(pair.R2) / steps.ratio * 1e12:.4g} ps "
                            f"is resolved against three floors ({floor * 1e12:.4g} ps)")
-    if shift < SHIFT_LIMIT:
-        return NEGLIGIBLE, f"the sigma shift {shift * 1e12:.4g} ps lies below {SHIFT_LIMIT * 1e12:g} ps"
+    if abs(shift) < SHIFT_LIMIT:
+        return NEGLIGIBLE, f"the sigma shift {shift * 1e12:+.4g} ps lies within {SHIFT_LIMIT * 1e12:g} ps"
     return UNRESOLVED, (f"|R({steps.large:g})| = {abs(pair.R2) * 1e12:.4g} ps is neither resolved nor small, with "
-                        f"a sigma shift of {shift * 1e12:.4g} ps")
+                        f"a sigma shift of {shift * 1e12:+.4g} ps")
 
 
 @dataclass
@@ -173,9 +196,9 @@ class Verdict:
 
 
 def judge(pairs: list[Pair], steps: Steps) -> Verdict:
-    """The point rules: a departing or unresolved pair with at least 1 % of the sum of S² + 2R² or a sigma
-    shift of its own of 0.15 ps flags the point, and so do the other pairs together when they may hide a sigma
-    shift of 0.15 ps. A point without pairs, or whose sum is zero while a pair departs or is unresolved, is
+    """The point rules: a departing or unresolved pair with at least 1 % of the sum of S² and even variances
+    or a sigma shift of its own of 0.15 ps either way flags the point, and so do the other pairs together when
+    they may move the sigma by 0.15 ps. A point without pairs, or whose sum is zero while a pair departs or is unresolved, is
     flagged, because nothing there was shown to hold."""
     if not pairs:
         return Verdict(True, reasons=[{"reason": "the point has no judged pair"}])
@@ -193,33 +216,33 @@ def judge(pairs: list[Pair], steps: Steps) -> Verdict:
         shift = pair.shift(steps)
         why = []
         if share is None:
-            why.append("the point's sum of S² + 2R² is zero, so no share can clear it")
+            why.append("the point's sum of S² and even variances is zero, so no share can clear it")
         elif share >= SHARE:
-            why.append(f"it carries {share * 100:.3g} % of the point's sum of S² + 2R²")
-        if shift >= SHIFT_LIMIT:
-            why.append(f"its own sigma shift is {shift * 1e12:.4g} ps")
+            why.append(f"it carries {share * 100:.3g} % of the point's sum of S² and even variances")
+        if abs(shift) >= SHIFT_LIMIT:
+            why.append(f"its own sigma shift is {shift * 1e12:+.4g} ps")
         if why:
             flagging.add(pair.parameter)
             verdict.reasons.append({"parameter": pair.parameter, "class": kind, "rule": classes[pair.parameter][1],
                                     "ratio": pair.ratio(), "shift": shift, "share": share,
                                     "reason": f"{pair.parameter} {kind}: " + "; ".join(why)})
     base = sum(pair.S ** 2 for pair in pairs)
-    extra = sum(pair.hidden_variance(steps) for pair in pairs if pair.parameter not in flagging)
+    extra = sum(pair.variance(steps, worst=True) - pair.S ** 2 for pair in pairs if pair.parameter not in flagging)
     verdict.hidden_shift = math.sqrt(max(base + extra, 0.0)) - math.sqrt(base)
-    if verdict.hidden_shift >= SHIFT_LIMIT:
+    if abs(verdict.hidden_shift) >= SHIFT_LIMIT:
         verdict.reasons.append({"parameter": None, "class": None, "rule": None, "ratio": None,
                                 "shift": verdict.hidden_shift, "share": None,
-                                "reason": f"the pairs that flag nothing may together hide a sigma shift of "
-                                          f"{verdict.hidden_shift * 1e12:.4g} ps (even parts 2R² and cubic parts "
-                                          f"(C({steps.large:g}) - S) / {steps.odd_gain:g})"})
+                                "reason": f"the pairs that flag nothing may together move the sigma by "
+                                          f"{verdict.hidden_shift * 1e12:+.4g} ps (their even and cubic parts)"})
     verdict.flagged = bool(verdict.reasons)
     return verdict
 
 
 def worst(verdict: Verdict) -> dict | None:
-    """The flagging reason of largest sigma shift; the first such reason where several tie."""
+    """The flagging reason of largest sigma shift either way; the first such reason where several tie."""
     best = None
     for reason in verdict.reasons:
-        if best is None or reason["shift"] is not None and (best["shift"] is None or reason["shift"] > best["shift"]):
+        if best is None or reason["shift"] is not None and (best["shift"] is None
+                                                             or abs(reason["shift"]) > abs(best["shift"])):
             best = reason
     return best

@@ -10,7 +10,10 @@ runs in a scratch folder. A sixth review, by one fresh reviewer who had the spec
 and the statistical chain (mc, sens, the reference, the gate and the LVF writer), worked cases through it with
 its own runs on a copy of the project. A fifth review, by one fresh reviewer who had the specification, the method note and
 the change, judged the early end of each transient and the stop time taken from nominal, with its own
-ngspice runs on the study cells in a scratch folder. The table keeps each failing case with its fix and what covers it, and adds the faults
+ngspice runs on the study cells in a scratch folder. A seventh review, by one fresh reviewer who had the
+specification, the plan, the method note and the linearity audit (``check-linear``, its classes and the
+comments of the sens library), worked synthetic responses through the classifier and ran its own decks of
+the CI sample at maximum steps from 0.25 to 6 ps on a copy of the project. The table keeps each failing case with its fix and what covers it, and adds the faults
 found while the nominal flow and the runner repair were built. A part that is not built yet says so, and its
 case stands in ``signoff/pending`` until it is.
 
@@ -383,3 +386,59 @@ case stands in ``signoff/pending`` until it is.
      - Not mended. No arc is listed today.
      - none
 
+   * - A departure read as quadratic: D = 20x + x⁴ ps with F = 0.5 fs has a ratio of 10,000 and departs past
+       3F, but its shift from R(1) alone is 0.05 ps, so it was classed quadratic with a 2.27 ps sigma error
+       (seventh review).
+     - serious
+     - Where the residual departs past 3F, D2 and D4 are solved from R(0.1) and R(1), and the pair's shift and
+       weight take the even variance 2·D2² + 24·D2·D4 + 96·D4².
+     - ``tests/test_linearity.py::test_review7_quartic_over_a_linear_slope``
+   * - A quartic whose departure stays within 3F is read as quadratic: D = 4x + 0.1x² + 0.9x⁴ ps beside a
+       30 ps parameter, at F = 3 fs, leaves a 1.29 ps sigma error unflagged (seventh review).
+     - moderate
+     - Open. At e1 = 0.1 a quartic below 3F/0.0099 is not resolved, and a rule that assumed the largest such
+       quartic everywhere would flag every point at the sample's floors.
+     - pending: ``study:miss:review7-quartic-below-floor``,
+       ``tests/test_linearity.py::test_review7_quartic_below_the_floor`` (strict xfail)
+   * - At the 5 ps step, 3G exceeded 0.05 ps at 9 of the 24 points of the CI sample (up to 0.27 ps at
+       fall_transition, 10 ps and 0.5 fF), so every pair there was unresolved whatever the response. C(1) − S
+       scattered by ±0.07 ps over maximum steps of 4 to 6 ps and converged to 0.002 ps at 0.25 ps (seventh
+       review).
+     - moderate
+     - The odd check and its floor run at 1 ps (floor over 0.9, 1 and 1.1 ps), where 3G stays within 0.016 ps,
+       with C(h) from the same decks. The step error of sens's S (at most 0.076 ps) is printed.
+     - ``make check-linear SAMPLE=tests/cases/ci_sample.json`` in CI, ``reports/floor_study.md``
+   * - A pair's own odd floor exceeded the three-parameter floor at 18 of 432 pairs, by up to 4.3 times, and a
+       floor larger than the pair's own hid an odd part of 0.058 ps behind 3G (seventh review and the floor
+       study).
+     - moderate
+     - Each floor parameter keeps its own floors, and a pair is unresolved when ``|C(1) − S| + 3G`` passes the
+       tolerance, so a wide floor can no longer pass a departure. The floor study lists every pair whose own
+       floor exceeds the estimate.
+     - ``reports/floor_study.md``, ``tests/test_linearity.py::test_odd_tolerance_limit``
+   * - ``--floor-parameters all`` gave every pair the largest floor over all parameters, not its own (seventh
+       review).
+     - moderate
+     - A floor parameter keeps its own floors.
+     - ``tests/test_check_linear.py::test_point_pairs_from_deck_values_by_hand``
+   * - The worst-sign cubic of the point sum flagged rise_transition at the unseen point of interval (5,5)
+       with 0.198 ps, although the odd part's sign was resolved and the measured sign gives −0.109 ps (seventh
+       review).
+     - minor
+     - The measured sign is taken where ``|C(1) − S|`` exceeds 3G, and the point flags on the size of the
+       shift either way.
+     - ``tests/test_linearity.py::test_pair_variance_matches_quadrature``
+   * - The printed sigma shift of an odd-part departure left out the cubic (0.005 ps against −0.29 ps for the
+       poly critical dimension at cell_rise, 10 ps and 31 fF), and the worst reason was ranked on it (seventh
+       review).
+     - minor
+     - The shift is the signed difference of the pair's polynomial sigma and ``|S|``.
+     - ``tests/test_linearity.py::test_review3_quartic_share``
+   * - Six process terms move no point of a2111oi_1 and ran 48 of the 182 decks of the sample (seventh review).
+     - minor
+     - A parameter whose ``sens`` decks gave every judged value alike runs no deck and is listed.
+     - ``tests/test_check_linear.py::test_a_parameter_that_moves_no_judged_point_runs_no_deck``
+   * - 0.05 ps of C(1) − S allows 0.183 ps of sigma, not a tenth of the bound (seventh review).
+     - minor
+     - The tolerance is 0.04 ps (0.147 ps of sigma).
+     - ``tests/test_linearity.py::test_the_odd_limit_keeps_one_cubic_below_a_tenth_of_the_bound``

@@ -49,7 +49,8 @@ Pin capacitance   charge delivered by the input source over the window / 1.8 V, 
                   at the pin's first state, the fourth slew of the kit grid and its smallest load
 ================  ==============================================================================
 
-The maximum step is 5 ps at every point and in every deck, the Monte Carlo and reference decks included. A
+The maximum step is 5 ps at every point and in every deck, the Monte Carlo and reference decks included,
+except the odd check of ``check-linear`` and its floor decks (Linearity classes). A
 step that follows the input slew is too coarse where the output edge is far faster than the input ramp, so
 a fixed step is used. ngspice's own step control without a fixed limit misses a 0.05 ps-step run by tens of
 picoseconds, and every tighter tolerance that stays within 0.1 ps of it does so only under a 1 ps limit, at
@@ -181,44 +182,69 @@ reference page applies to its zero-frequency gain (section Correctness). There t
 central difference of two DC solves, and the nonlinear part of the response must grow about a hundredfold for a
 tenfold input amplitude, as the square of the amplitude. Here the input is one statistical parameter x in
 sigmas and the response is a delay or transition D(x) = D0 + D1·x + D2·x² + D3·x³ + D4·x⁴. The central
-difference C(ε) = (D(ε) − D(−ε))/(2ε) = D1 + D3·ε² stands for the derivative, and it must agree with the
-sensitivity of ``sens`` (the odd-part class below). The even residual R(ε) = (D(ε) + D(−ε))/2 − D0 = D2·ε² +
-D4·ε⁴ stands for the nonlinear part, and its expected ratio for the two steps is (e2/e1)², 100 for a tenfold
-step (the departure class below). The one-sided residual D(ε) − D0 − S·ε also carries D3·(ε³ − h²·ε), whose
-tenfold ratio is −31.25 at h = 0.5, which is why the even part is judged.
+difference C(ε) = (D(ε) − D(−ε))/(2ε) = D1 + D3·ε² stands for the derivative, and C(e2) must agree with the
+sensitivity C(h) (the odd-part class below). The even residual R(ε) = (D(ε) + D(−ε))/2 − D0 = D2·ε² + D4·ε⁴
+stands for the nonlinear part, and its expected ratio for the two steps is (e2/e1)², 100 for a tenfold step
+(the departure class below). The one-sided residual D(ε) − D0 − S·ε also carries D3·(ε³ − h²·ε), whose tenfold
+ratio is −31.25 at h = 0.5, which is why the even part is judged.
 
-Each (point, parameter) pair is run at ±ε for ε = 0.8·e1, e1, 1.2·e1 and e2 (0.08, 0.1, 0.12 and 1 by
-default), beside the ±h = ±0.5 of ``sens``. D0 is nominal's value and S is taken from the ``sens`` result, and
-neither is rerun. A residual at e1 is a few femtoseconds, so D0 must be the value that a deck rendered from the
-nominal result gives bit for bit. ``check-linear`` therefore refuses a point where the second pass differs from
-nominal by any amount, and a ``sens`` result made from another nominal result. A pair is judged on these
-quantities, where the spread of a few values is the largest less the smallest:
+We judge each (point, parameter) pair with these decks, every one holding every judged point of the cell:
 
-* S = C(h), the sensitivity.
-* R(ε), the even residual, and D2 = R(e2)/e2².
-* F, the even floor. It is the larger of two spreads expressed at e1: that of R(e1) over decks whose maximum
-  step is 4.5, 5 and 5.5 ps, and e1² times that of R(ε)/ε² over the three small steps. The first alone reads
-  near zero wherever the step limit does not bind, although the step pattern still moves R by a fraction of a
-  femtosecond.
-* G, the odd floor, the spread of C(e2) − S over the decks of 4.5, 5 and 5.5 ps maximum step.
-* The sigma shift of a pair, sqrt(S² + 2·D2²) − ``|S|``.
+=================  ====================  ==============  =========================================
+Decks              Steps (sigmas)        Maximum step    Use
+=================  ====================  ==============  =========================================
+residual           ±0.8·e1, ±e1,         5 ps            R(ε) against nominal's D0
+                   ±1.2·e1, ±e2
+odd check          ±e2, ±h               1 ps            C(e2) − C(h)
+residual floor     ±e1, and 0            4.5 and 5.5 ps  F, for three parameters a point
+odd floor          ±e2, ±h               0.9 and 1.1 ps  G, for three parameters a point
+=================  ====================  ==============  =========================================
 
-The floors over the maximum step would need 12 more decks for every parameter. They are taken per point
-instead, as the largest over the three parameters of largest sum of S² over the cell's judged points. Each
-point's F is then the larger of that per-point step floor and the pair's own spread over the small steps,
-and its G is the per-point odd floor. A pair therefore costs 8 transients beyond ``sens``, and a point 38
-more (two zero decks, and 12 decks for each of the three floor parameters). ``--floor-parameters all`` runs
-every parameter's own floors instead, and the floor study (``study/floor_study.py``) compares the two on the CI
-sample.
+D0 is nominal's value and S = C(h) is taken from the ``sens`` result, and neither is rerun. A residual at e1 is
+a few femtoseconds, so D0 must be the value that a deck rendered from the nominal result gives bit for bit.
+``check-linear`` therefore refuses a point where the second pass differs from nominal by any amount, and a
+``sens`` result made from another nominal result.
+
+The odd check runs at a 1 ps maximum step because C(e2) − C(h) is a few tens of femtoseconds, and at fast
+edges the 5 ps step moves it by about 0.05 ps rms (a2111oi_1 A1 to Y fall_transition at 10 ps and 0.5 fF,
+maximum steps of 4 to 6 ps), so that the odd part could not be told from the step at 9 of the 24 points of
+the CI sample. Over 0.9, 1 and 1.1 ps the same spread stays within 5.3 fs at every point. Both differences of
+the odd part come from the 1 ps decks, and the difference between S and C(h) at 1 ps is printed as the step
+error of ``sens`` (at most 0.076 ps on the CI sample).
+
+A parameter whose ``sens`` decks gave every judged value bit for bit alike at ±h reaches none of the cell's
+devices, runs no deck and is listed with its reason. On the CI sample six of the eight process terms are such
+terms. A pair is judged on these quantities, where the spread of a few values is the largest less the
+smallest:
+
+* S = C(h), the sensitivity, and the odd part C(e2) − C(h) from the 1 ps decks, which gives
+  D3 = (C(e2) − C(h))/(e2² − h²) and D1 = S − h²·D3.
+* R(ε), the even residual. Where R(e1) departs from R(e2)/(e2/e1)² by more than 3F, D2 and D4 are solved from
+  R(e1) and R(e2); elsewhere the residual is read as quadratic, D2 = R(e2)/e2².
+* F, the even floor. It is the larger of two spreads: that of R(e1) over the residual floor decks (4.5, 5 and
+  5.5 ps), and e1² times that of R(ε)/ε² over the three small steps. The first alone reads near zero wherever
+  the step limit does not bind, although the step pattern still moves R by a fraction of a femtosecond.
+* G, the odd floor, the spread of C(e2) − C(h) over the odd floor decks (0.9, 1 and 1.1 ps).
+* The variance of the pair for a unit normal x, D1² + 6·D1·D3 + 15·D3² + 2·D2² + 24·D2·D4 + 96·D4², and its
+  sigma shift, the signed difference of its root and ``|S|``. The weight of the pair in its point is S² and
+  the even part of that variance.
+
+The floors over the maximum step would need 12 more decks for every parameter. They are taken for three
+parameters a point instead, those of largest sum of S² over the cell's judged points. Each of them keeps its
+own floors, and every other pair takes the largest floors of the three, with its own spread over the small
+steps as a lower bound of F. ``--floor-parameters all`` gives every pair its own floors, and the floor study
+(``study/floor_study.py``, ``reports/floor_study.md``) compares the two on the CI sample. A pair costs 8
+transients at 5 ps and 4 at 1 ps beyond ``sens``, and a point 38 more.
 
 The rules below are written for the default steps (e2 = 1, e1 = 0.1, h = 0.5). For other steps, R(1) reads
-R(e2), R(0.1) reads R(e1), 100 reads (e2/e1)², 0.75 reads e2² − h² and 2R(1)² reads 2·D2². The pair takes the
-first class whose rule holds:
+R(e2), R(0.1) reads R(e1), 100 reads (e2/e1)², 0.75 reads e2² − h² and C(1) − S reads C(e2) − C(h). The pair
+takes the first class whose rule holds:
 
-1. **departs (odd part)** when ``|C(e2) − S| − 3G > 0.05 ps``. A cubic term D3 moves C(1) − S by 0.75·D3
-   and the sigma by about 2.75·D3, so 0.05 ps keeps one undetected cubic term below a tenth of the 1.5 ps
-   bound. When 3G alone exceeds 0.05 ps the pair is **unresolved**. The odd part is judged on C(1) − S and
-   not on C(1) − C(0.1), because C(0.1) divides the simulator's noise by 0.2 (0.1 ps of noise was measured on
+1. **departs (odd part)** when ``|C(1) − S| − 3G > 0.04 ps``, and **unresolved** when
+   ``|C(1) − S| + 3G > 0.04 ps``, because the floor then leaves the odd part on both sides of the tolerance. A
+   cubic term D3 moves C(1) − S by 0.75·D3 and the sigma by about 2.75·D3, so 0.04 ps keeps one undetected
+   cubic term at 0.147 ps, below a tenth of the 1.5 ps bound. The odd part is judged on C(1) − S and not on
+   C(1) − C(0.1), because C(0.1) divides the simulator's noise by 0.2 (0.1 ps of noise was measured on
    a2111oi_1 A1 to Y at 282 ps and 7.9 fF).
    Case: D = D0 + 4x + x³ ps has R = 0 at both steps, but C(1) − S = 0.75 ps. Its true sigma is 7.4 ps
    against a sensitivity sigma of 4.25 ps.
@@ -226,38 +252,60 @@ first class whose rule holds:
    hidden below the floor cannot move the sigma by a tenth of the bound.
    Case: 30 parameters with S = 1 ps, R(1) = 0.6 ps and F = 0.2 ps pass a floor-only rule, yet the sigma is
    7.2 ps against 5.5 ps.
-3. **departs** when ``|R(0.1) − R(1)/100| > 3F`` and the sigma shift of the pair is at least 0.15 ps. A
-   departure that cannot move the sigma falls through to the later classes.
+3. **departs** when ``|R(0.1) − R(1)/100| > 3F`` and the sigma shift of the pair is at least 0.15 ps either
+   way. A departure that cannot move the sigma falls through to the later classes.
    Case: on clkbuf_8 A to X at 10 ps and 909 fF each output nfet has S = 6.04 ps, R(1) = 0.7 fs and a
    departure of 0.045 fs against a floor of 0.006 fs, which is the step pattern and not the delay.
+   Case: D = D0 + 20x + x⁴ ps has a ratio of 10,000. Read as quadratic its shift is 0.05 ps, but its true sigma
+   is 22.27 ps against 20 ps, which the quartic's even variance 96·D4² gives.
 4. **quadratic** when ``|R(1)|/100 ≥ 3F``.
-5. **negligible** when the sigma shift of the pair is below 0.15 ps.
+5. **negligible** when the sigma shift of the pair is within 0.15 ps.
 6. **unresolved** for every other pair. An unresolved pair is never a pass.
 
 A point is flagged when one of these holds:
 
-* A departing or unresolved pair carries at least 1 % of the point's sum of S² + 2R(1)², or its own sigma
-  shift is at least 0.15 ps. The share is not taken on S² alone.
+* A departing or unresolved pair carries at least 1 % of the point's sum of weights, or its own sigma shift
+  is at least 0.15 ps either way. The share is not taken on S² alone.
   Case: D = D0 + x² + 0.5x⁴ ps has S = 0 and departs, but carries 0 % of S². With other parameters giving
-  10 ps its true sigma is 11.7 ps. A pure quartic with D4 = 0.674 ps carries 0.9 % of the sum, so it is
-  caught only by its own shift.
-* The pairs that flag nothing by the first rule may together hide a sigma shift of 0.15 ps or more, counting
-  2R(1)² for each pair's even part and the change of S that a cubic term of D3 = (C(1) − S)/0.75 would bring.
-  A pair with D1 = S − 0.25·D3 then adds D1² + 6·``|D1·D3|`` + 15·D3² + 2R(1)² − S² to the point's Σ S², the
-  variance of a unit normal input with the cubic in the sign that adds the most. The sum takes departing and
-  unresolved pairs that fell below both limits of the first rule as well as the passing ones.
+  10 ps its true sigma is 11.7 ps. A pure quartic with D4 = 0.674 ps beside 10 ps carries 0.9 % of
+  S² + 2R(1)² and would escape a 1 % share read as quadratic. With its departure resolved, its even variance
+  96·D4² carries 30 % and moves its own sigma by 6.6 ps.
+* The pairs that flag nothing by the first rule may together move the sigma by 0.15 ps or more either way.
+  Each adds its variance less S² to the point's Σ S², with a cubic of magnitude ``|C(1) − S| + 3G`` in the
+  sign that adds the most where the floor does not resolve its sign, and the measured cubic elsewhere. The sum
+  takes departing and unresolved pairs that fell below both limits of the first rule as well as the passing
+  ones.
   Case: 30 parameters with S = 4 ps, R(1) = 0.78 ps and D3 = 0.05 ps each pass every pair rule, yet the
   sigma is 23.5 ps against 21.9 ps.
 
-A point without pairs is flagged, and so is a point whose sum of S² + 2R(1)² is zero while a pair departs or
-is unresolved, because nothing there shows the linear sigma to hold. A flagged point records, for every pair
+A point without pairs is flagged, and so is a point whose sum of weights is zero while a pair departs or is
+unresolved, because nothing there shows the linear sigma to hold. A flagged point records, for every pair
 that flags it, the class, the measured ratio R(1)/R(0.1), the sigma shift, the share and the reason.
+
+The sigma shift of a departing pair is the estimate of a polynomial of degree four through the measured steps,
+and it overstates where the response is not one. On a2111oi_1 A1 to Y cell_fall at 1.5 ns and 31 fF the
+poly critical dimension gives +11.9 ps, while the mc sigma lies 2.8 ps above the sens sigma there. A quartic
+below 3F/0.0099 is not resolved at e1 = 0.1 (0.9 ps at F = 3 fs), so a response such as
+D = 4x + 0.1x² + 0.9x⁴ ps beside a 30 ps parameter passes as quadratic with a 1.3 ps sigma error. This is a
+listed miss of the method.
 
 The results are written to ``build/results/tt/check-linear/CELL.json`` with the digests of the ``sens``,
 nominal and second-pass results that they used, and ``compare`` and the sens library read them. The sens
 library carries, in each timing group, a comment that lists the group's flagged points, says that the
 sensitivity sigma there is not trusted, and names how many points were judged. A group that ``check-linear``
 did not judge says so, because a missing verdict is not a pass.
+
+Compare
+~~~~~~~
+
+``compare`` reads the nominal, ``sens``, ``mc``, reference and ``check-linear`` results and writes
+``reports/compare/``. It compares sens with mc at every table point, against the mc sigma's standard error
+s/sqrt(2(m − 1)), and each method's interpolated sigma with the gated reference at the unseen points (the
+rows of ``check-sigma``). Errors are split by arc class (delay or transition, rise or fall, and the timing
+sense) and by table region, the quadrant of the kit's own 7 × 7 grid in which a point lies (intervals 0 to 2
+are fast slew or light load). Below the histograms it prints the named list of flagged points, departing
+pairs apart from unresolved ones, and counts the flag against ``|sens − mc|`` above and below three standard
+errors. A point that ``check-linear`` did not judge is counted as not checked and never as unflagged.
 
 Reference Monte Carlo and sigma gate
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -41,13 +41,15 @@ def test_eps_of_one_value_equal_values_or_garbled_fails(inv_tree, capsys, eps):
     assert "--eps" in capsys.readouterr().err
 
 
-def test_a_dry_run_counts_eight_decks_a_parameter_and_the_floor_decks(inv_tree, capsys):
+def test_a_dry_run_counts_twelve_decks_a_parameter_and_the_floor_decks(inv_tree, capsys):
     assert linear(inv_tree, "--dry-run") == 0
     printed = capsys.readouterr().out
     # inv_1: 8 process terms and two devices, every one with a variance
-    assert f"{INVERTER}: {8 * 10 + 2 * (1 + 6 * 3)} decks of " in printed
+    # per parameter 8 decks at the deck rules' step and 4 at the odd check's; per floor parameter 6 at each of
+    # the two varied steps, beside a zero deck at each
+    assert f"{INVERTER}: {12 * 10 + 2 * (1 + 6 * 3)} decks of " in printed
     assert linear(inv_tree, "--dry-run", "--floor-parameters", "all") == 0
-    assert f"{8 * 10 + 2 * (1 + 6 * 10)} decks" in capsys.readouterr().out
+    assert f"{12 * 10 + 2 * (1 + 6 * 10)} decks" in capsys.readouterr().out
 
 
 def test_a_second_step_not_past_the_sens_step_fails(sens_tree, capsys):
@@ -101,7 +103,7 @@ def test_missing_second_pass_fails(sens_tree, tmp_path, capsys):
     assert "second-pass" in capsys.readouterr().err
 
 
-# FLOOR PARAMETERS
+# PARAMETERS
 class Parameter:
     def __init__(self, name, sigma=1.0):
         self.name, self.sigma = name, sigma
@@ -109,11 +111,18 @@ class Parameter:
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_floor_parameters_are_those_of_largest_sum_of_squares_in_both_orders(order):
-    found = [Parameter(name) for name in ("a", "b", "c", "d")][::order] + [Parameter("zero", 0.0)]
-    slopes = {"p0": {"a": 1.0, "b": -4.0, "c": 2.0, "d": 0.5, "zero": 0.0},
-              "p1": {"a": 1.0, "b": 0.0, "c": -2.0, "d": 2.5, "zero": 0.0}}
-    assert check_linear.floor_parameters(found, slopes, 2) == ["b", "c"]
-    assert sorted(check_linear.floor_parameters(found, slopes, None)) == ["a", "b", "c", "d"]
+    names = ["a", "b", "c", "d"][::order]
+    slopes = {"p0": {"a": 1.0, "b": -4.0, "c": 2.0, "d": 0.5},
+              "p1": {"a": 1.0, "b": 0.0, "c": -2.0, "d": 2.5}}
+    assert check_linear.floor_parameters(names, slopes, 2) == ["b", "c"]
+    assert check_linear.floor_parameters(names, slopes, None) == names
+
+
+def test_a_parameter_that_moves_no_judged_point_runs_no_deck():
+    found = [Parameter("a"), Parameter("idle"), Parameter("zero", 0.0), Parameter("late")]
+    slopes = {"p0": {"a": 1.0, "idle": 0.0, "zero": 0.0, "late": 0.0},
+              "p1": {"a": 0.0, "idle": 0.0, "zero": 0.0, "late": -1e-18}}
+    assert check_linear.effective(found, slopes) == (["a", "late"], ["idle"])
 
 
 # REDUCTION BY HAND
@@ -123,39 +132,47 @@ def test_point_pairs_from_deck_values_by_hand():
 
     steps = Steps(0.1, 1.0, 0.5)
     ps = 1e-12
+    fine = check_linear.ODD_MAX_STEP
     shapes = {"a": lambda x: 4 * x + 0.3 * x * x, "b": lambda x: -2 * x + x ** 3}
-    wobble = {STEP_SPREAD[0] * MAX_STEP: 0.002, STEP_SPREAD[1] * MAX_STEP: -0.001}   # ps, a step pattern
+    wobble = {STEP_SPREAD[0]: 0.002, STEP_SPREAD[1]: -0.001}   # ps on the +step decks of a, a step pattern
 
     values = {}
-    for max_step, shift in wobble.items():
-        values[(None, 0.0, 1, max_step)] = {"m": 100 * ps}
+    for factor in STEP_SPREAD:
+        values[(None, 0.0, 1, factor * MAX_STEP)] = {"m": 100 * ps}
     for name, shape in shapes.items():
-        for step in steps.small_steps() + (steps.large,):
-            for sign in (1, -1):
+        for sign in (1, -1):
+            for step in steps.small_steps() + (steps.large,):
                 values[(name, step, sign, MAX_STEP)] = {"m": (100 + shape(sign * step)) * ps}
-        for max_step, shift in wobble.items():
-            for step in (steps.small, steps.large, steps.sens):
-                for sign in (1, -1):
-                    # the pattern moves the +step of a only
-                    extra = shift if (name == "a" and sign == 1) else 0.0
-                    values[(name, step, sign, max_step)] = {"m": (100 + shape(sign * step) + extra) * ps}
+            # the odd check's own step moves b's C(h) by 0.01 ps against sens
+            for step in (steps.large, steps.sens):
+                moved = 0.01 * sign * step if name == "b" and step == steps.sens else 0.0
+                values[(name, step, sign, fine)] = {"m": (100 + shape(sign * step) + moved) * ps}
+            for factor, shift in wobble.items():
+                extra = shift if (name == "a" and sign == 1) else 0.0
+                values[(name, steps.small, sign, factor * MAX_STEP)] = {
+                    "m": (100 + shape(sign * steps.small) + extra) * ps}
+                for step in (steps.large, steps.sens):
+                    values[(name, step, sign, factor * fine)] = {"m": (100 + shape(sign * step) + extra) * ps}
     slopes = {"a": (shapes["a"](0.5) - shapes["a"](-0.5)) * ps, "b": (shapes["b"](0.5) - shapes["b"](-0.5)) * ps}
-    pairs, figures = check_linear.point_pairs(values, "m", 100 * ps, slopes, ["a", "b"], ["a", "b"], steps)
+    pairs, figures = check_linear.point_pairs(values, "m", 100 * ps, slopes, ["a", "b"], ["a"], steps)
     a, b = pairs
 
-    # S = C(0.5), C(1), R(0.1) and R(1) of each shape
-    assert a.S == pytest.approx(4 * ps) and b.S == pytest.approx(-2 * ps + 0.25 * ps)
+    # S from sens, C(1) and C(h) from the odd check's decks, R(0.1) and R(1) from the deck rules' step
+    assert a.S == pytest.approx(4 * ps) and b.S == pytest.approx(-1.75 * ps)
     assert a.C == pytest.approx(4 * ps) and b.C == pytest.approx(-1 * ps)
+    assert b.S_odd == pytest.approx(-1.74 * ps)
+    assert figures["extra"]["b"]["S_step_error"] == pytest.approx(0.01 * ps)
+    assert b.odd_part() == pytest.approx(0.74 * ps)
     assert a.R1 == pytest.approx(0.003 * ps) and a.R2 == pytest.approx(0.3 * ps)
     assert b.R1 == pytest.approx(0.0, abs=1e-25) and b.R2 == pytest.approx(0.0, abs=1e-25)
 
-    # at a varied step, R(e) of a moves by half the pattern, C(1) by half of it and S = C(0.5) by all of it
+    # at a varied step R(0.1) of a moves by half the pattern, and C(1) − C(h) by half of it less all of it
     own = figures["extra"]["a"]
     assert own["own_F_step"] == pytest.approx((0.001 - (-0.0005)) * ps)
     assert own["own_G"] == pytest.approx((0.0005 - (-0.001)) * ps)
-    assert figures["extra"]["b"]["own_F_step"] == pytest.approx(0.0, abs=1e-24)
 
-    # the point's floors are the largest over the floor parameters, and each pair takes them
-    assert figures["floor"]["F_step"] == pytest.approx(0.0015 * ps)
-    assert figures["floor"]["G"] == pytest.approx(0.0015 * ps)
-    assert a.F == pytest.approx(0.0015 * ps) and b.G == pytest.approx(0.0015 * ps)
+    # b is no floor parameter, so it takes the largest floors of those that are
+    assert figures["floor"] == {"F_step": pytest.approx(0.0015 * ps), "G": pytest.approx(0.0015 * ps),
+                                "parameters": ["a"]}
+    assert (a.F, a.G) == (pytest.approx(0.0015 * ps), pytest.approx(0.0015 * ps))
+    assert (b.F, b.G) == (pytest.approx(0.0015 * ps), pytest.approx(0.0015 * ps))

@@ -149,13 +149,39 @@ def test_review3_quartic_share():
     quartic, other = poly(d4=0.674), poly(S=10.0)
     pairs = [make_pair("quartic", quartic, F=0.001), make_pair("other", other, F=0.001)]
     assert classify(pairs[0], STEPS)[0] == linearity.DEPARTS
+    # read as quadratic, the pair would carry 0.9 % of S² + 2R(1)²
+    assert 2 * 0.674 ** 2 / (100 + 2 * 0.674 ** 2) == pytest.approx(0.009, abs=0.0001)
     verdict = judge(pairs, STEPS)
     assert verdict.flagged
     reason = verdict.reasons[0]
     assert reason["parameter"] == "quartic"
-    assert reason["share"] == pytest.approx(0.009, abs=0.0001) and reason["share"] < linearity.SHARE
-    assert reason["shift"] >= linearity.SHIFT_LIMIT
+    # its departure gives D4, and the even variance 96·D4² its real share and shift
+    assert reason["share"] == pytest.approx(96 * 0.674 ** 2 / (100 + 96 * 0.674 ** 2), rel=1e-6)
+    assert reason["shift"] / PS == pytest.approx(math.sqrt(variance(quartic)), rel=1e-6)
     assert math.sqrt(variance(quartic) + variance(other)) > 10 + 1.5
+
+
+def test_review7_quartic_over_a_linear_slope():
+    # D = 20x + x⁴ ps: the ratio is 10,000, and the quadratic reading gives a shift of 0.05 ps
+    D = poly(S=20.0, d4=1.0)
+    pair = make_pair("p", D, F=0.0005)
+    assert pair.ratio() == pytest.approx(1e4, rel=1e-3)
+    assert classify(pair, STEPS)[0] == linearity.DEPARTS
+    assert judge([pair], STEPS).flagged
+    assert true_error([D], [pair]) == pytest.approx(2.27, abs=0.01)
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "study:miss:review7-quartic-below-floor: D = 4x + 0.1x² + 0.9x⁴ ps beside a 30 ps pair, with a departure "
+    "0.99 of 3F (F = 3 fs), is classed quadratic and the point is not flagged, although the true sigma is "
+    "31.56 ps against 30.27 ps; at e1 = 0.1 a quartic below 3F / 0.0099 (0.9 ps at F = 3 fs) is not resolved"))
+def test_review7_quartic_below_the_floor():
+    F = 0.003
+    d4 = 3 * F * 0.99 / (STEPS.small ** 2 * (1 - STEPS.small ** 2))
+    D = poly(S=4.0, d2=1.0 - d4, d4=d4)
+    pair, big = make_pair("p", D, F=F), make_pair("big", poly(S=30.0), F=0.01)
+    assert true_error([D, poly(S=30.0)], [pair, big]) > 1.2
+    assert judge([pair, big], STEPS).flagged
 
 
 # LIMITS, each a little either side
@@ -164,13 +190,28 @@ SIDES = [pytest.param(1.01, True, id="past"), pytest.param(0.99, False, id="insi
 
 @pytest.mark.parametrize("factor, past", SIDES)
 def test_odd_tolerance_limit(factor, past):
+    # past the limit by three floors departs; inside it the floors leave the pair unresolved
     G = 0.01
     odd = linearity.ODD_LIMIT / PS * factor + 3 * G
     pair = make_pair("p", poly(S=4.0, d3=odd / STEPS.odd_gain), F=0.01, G=G)
-    big = make_pair("big", poly(S=20.0), F=0.01)
     assert abs(pair.C - pair.S) / PS == pytest.approx(odd)
-    assert classify(pair, STEPS)[0] == (linearity.DEPARTS_ODD if past else linearity.LINEAR)
-    assert judge([pair, big], STEPS).flagged is past
+    assert classify(pair, STEPS)[0] == (linearity.DEPARTS_ODD if past else linearity.UNRESOLVED)
+
+
+@pytest.mark.parametrize("factor, past", SIDES)
+def test_odd_part_placed_below_the_limit(factor, past):
+    # |C(1) − S| + 3G below the limit passes the odd rule
+    G = 0.004
+    odd = linearity.ODD_LIMIT / PS * factor - 3 * G
+    pair = make_pair("p", poly(S=20.0, d3=odd / STEPS.odd_gain), F=0.01, G=G)
+    assert classify(pair, STEPS)[0] == (linearity.UNRESOLVED if past else linearity.LINEAR)
+
+
+def test_the_odd_limit_keeps_one_cubic_below_a_tenth_of_the_bound():
+    # a cubic that moves C(1) − S by the limit moves the sigma by 2.75·D3
+    D = poly(S=20.0, d3=linearity.ODD_LIMIT / PS / STEPS.odd_gain)
+    pair = make_pair("p", D)
+    assert 0 < true_error([D], [pair]) < linearity.SHIFT_LIMIT / PS
 
 
 @pytest.mark.parametrize("factor, past", SIDES)
@@ -181,10 +222,23 @@ def test_odd_floor_alone_limit(factor, past):
     assert judge([pair], STEPS).flagged is past
 
 
+def scaled(target, build):
+    """The scale k at which build(k) gives a pair whose sigma shift is target ps, by bisection."""
+    low, high = 0.0, 10.0
+    for _ in range(200):
+        middle = (low + high) / 2
+        if build(middle).shift(STEPS) / PS < target:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
 @pytest.mark.parametrize("factor, past", SIDES)
 def test_pair_shift_limit_departs(factor, past):
-    r = shift_residual(4.0, linearity.SHIFT_LIMIT / PS * factor)
-    pair = make_pair("p", poly(S=4.0, d2=0.9 * r, d4=0.1 * r), F=1e-4)
+    def build(k):
+        return make_pair("p", poly(S=4.0, d2=0.9 * k, d4=0.1 * k), F=1e-4)
+    pair = build(scaled(linearity.SHIFT_LIMIT / PS * factor, build))
     assert abs(pair.R1 - pair.R2 / STEPS.ratio) > 3 * pair.F
     assert pair.shift(STEPS) / PS == pytest.approx(0.15 * factor)
     assert classify(pair, STEPS)[0] == (linearity.DEPARTS if past else linearity.QUADRATIC)
@@ -222,9 +276,10 @@ def test_point_hidden_shift_limit(factor, past):
 def test_share_limit(factor, past):
     share = linearity.SHARE * factor
     a = math.sqrt(100 * share / (1 - share))
-    odd = make_pair("odd", poly(S=a, d3=0.1))          # departs in its odd part, no sigma shift of its own
+    # unresolved by its odd floor, with no odd or even part of its own, so no sigma shift of its own
+    odd = make_pair("odd", poly(S=a), G=0.015)
     big = make_pair("big", poly(S=10.0), F=0.01)
-    assert classify(odd, STEPS)[0] == linearity.DEPARTS_ODD and odd.shift(STEPS) == 0.0
+    assert classify(odd, STEPS)[0] == linearity.UNRESOLVED and abs(odd.shift(STEPS)) < 1e-24
     verdict = judge([odd, big], STEPS)
     assert verdict.flagged is past
     if past:
@@ -243,11 +298,9 @@ def test_floor_limit_departs(factor, past):
     F = 0.003
     d4 = 3 * F * factor / (STEPS.small ** 2 * (1 - STEPS.small ** 2))   # departure 0.0099·d4 = 3F·factor
     pair = make_pair("p", poly(S=4.0, d2=1.0 - d4, d4=d4), F=F)
-    big = make_pair("big", poly(S=30.0), F=0.01)
     assert abs(pair.R1 - pair.R2 / STEPS.ratio) / PS == pytest.approx(3 * F * factor)
     assert pair.shift(STEPS) >= linearity.SHIFT_LIMIT
     assert classify(pair, STEPS)[0] == (linearity.DEPARTS if past else linearity.QUADRATIC)
-    assert judge([pair, big], STEPS).flagged is past
 
 
 # WORST REASON
@@ -308,10 +361,16 @@ def test_steps_accept_their_limits():
 
 
 # HIDDEN VARIANCE BY HAND
-def test_hidden_variance_matches_quadrature():
+def test_pair_variance_matches_quadrature():
     D1, D2, D3 = 3.0, 0.5, 0.2                  # D1 and D3 of the same sign
     D = lambda x: D0 + D1 * x + D2 * x ** 2 + D3 * x ** 3
     pair = make_pair("p", D)
-    total = (pair.hidden_variance(STEPS) + pair.S ** 2) / PS ** 2
-    assert total == pytest.approx(variance(D), rel=1e-9)
+    assert pair.variance(STEPS) / PS ** 2 == pytest.approx(variance(D), rel=1e-9)
     assert variance(D) == pytest.approx(D1 ** 2 + 6 * D1 * D3 + 15 * D3 ** 2 + 2 * D2 ** 2, rel=1e-12)
+    # a resolved quartic joins the even variance, 2·D2² + 24·D2·D4 + 96·D4²
+    quartic = lambda x: D(x) + 0.3 * x ** 4
+    pair = make_pair("q", quartic, F=1e-5)
+    assert pair.variance(STEPS) / PS ** 2 == pytest.approx(variance(quartic), rel=1e-6)
+    # the worst sign of an unresolved cubic adds the most
+    unresolved = make_pair("u", lambda x: D0 + 3.0 * x, G=0.01)
+    assert unresolved.variance(STEPS, worst=True) > unresolved.variance(STEPS)
