@@ -17,8 +17,8 @@ Every mc table point of a cell comes from the same samples, so the comparisons a
 | Item | Value |
 | --- | --- |
 | Command | `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` |
-| Commit | dc7471e |
-| Date | 2026-12-20 21:35 UTC |
+| Commit | c11f802 |
+| Date | 2026-12-20 21:54 UTC |
 | Corner | tt |
 | Cells | sky130_fd_sc_hd__a2111oi_1, sky130_fd_sc_hd__clkbuf_8 |
 
@@ -30,7 +30,7 @@ The results files read, with the first 12 hex digits of their sha256:
 | build/sample/results/tt/sens/sky130_fd_sc_hd__a2111oi_1.json | b6592d26db45 |
 | build/sample/results/tt/mc/sky130_fd_sc_hd__a2111oi_1.json | eaf9d9d7e108 |
 | build/sample/results/tt/reference/sky130_fd_sc_hd__a2111oi_1.json | 0a55caf01fee |
-| build/sample/results/tt/check-linear/sky130_fd_sc_hd__a2111oi_1.json | 7a7d04957dd1 |
+| build/sample/results/tt/check-linear/sky130_fd_sc_hd__a2111oi_1.json | b761a877f7d0 |
 | build/results/tt/nominal/sky130_fd_sc_hd__clkbuf_8.json | e82d3e03e650 |
 | build/sample/results/tt/sens/sky130_fd_sc_hd__clkbuf_8.json | ba8416c5ecf7 |
 | build/sample/results/tt/mc/sky130_fd_sc_hd__clkbuf_8.json | 1ee9a39cc5d2 |
@@ -40,7 +40,7 @@ The results files read, with the first 12 hex digits of their sha256:
 
 | Cell | Table points | Judged by check-linear | Flagged | Not checked |
 | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__a2111oi_1 | 120 | 16 | 11 | 104 |
+| sky130_fd_sc_hd__a2111oi_1 | 120 | 16 | 10 | 104 |
 | sky130_fd_sc_hd__clkbuf_8 | 100 | 0 | 0 | 100 |
 
 No check-linear verdict was read for sky130_fd_sc_hd__clkbuf_8, because the run's check-linear cells (those of the CI sample's check-linear list) do not include it. Every table point of this cell is counted as not checked.
@@ -52,8 +52,8 @@ A point is above when |sens − mc| exceeds 3 standard errors of its own mc sigm
 
 | check-linear | \|sens − mc\| > 3 SE | ≤ 3 SE | Points |
 | --- | --- | --- | --- |
-| flagged | 0 | 11 | 11 |
-| unflagged | 0 | 5 | 5 |
+| flagged | 0 | 10 | 10 |
+| unflagged | 0 | 6 | 6 |
 | not checked | 17 | 187 | 204 |
 | every point | 17 | 203 | 220 |
 
@@ -61,7 +61,7 @@ A point is above when |sens − mc| exceeds 3 standard errors of its own mc sigm
 
 ![sens − mc sigma at every table point, by arc class](sens_mc_class.png)
 
-Figure 1. sens − mc sigma at every table point, by arc class. Run `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` at commit dc7471e, 2026-12-20 21:35 UTC.
+Figure 1. sens − mc sigma at every table point, by arc class. Run `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` at commit c11f802, 2026-12-20 21:54 UTC.
 
 | Panel | Error | Points | Median (ps) | Largest \|error\| (ps) | At |
 | --- | --- | --- | --- | --- | --- |
@@ -77,7 +77,7 @@ Figure 1. sens − mc sigma at every table point, by arc class. Run `apex-spread
 
 ![sens − mc sigma at every table point, by table region](sens_mc_region.png)
 
-Figure 2. sens − mc sigma at every table point, by table region. Run `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` at commit dc7471e, 2026-12-20 21:35 UTC.
+Figure 2. sens − mc sigma at every table point, by table region. Run `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` at commit c11f802, 2026-12-20 21:54 UTC.
 
 | Panel | Error | Points | Median (ps) | Largest \|error\| (ps) | At |
 | --- | --- | --- | --- | --- | --- |
@@ -93,7 +93,7 @@ The dashed lines mark ±1.5 ps, the limit of check-sigma for sens. The mc figure
 
 ![sens and mc sigma against the gated reference at the unseen points, by arc class](reference_class.png)
 
-Figure 3. sens and mc sigma against the gated reference at the unseen points, by arc class. Run `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` at commit dc7471e, 2026-12-20 21:35 UTC.
+Figure 3. sens and mc sigma against the gated reference at the unseen points, by arc class. Run `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` at commit c11f802, 2026-12-20 21:54 UTC.
 
 | Panel | Error | Points | Median (ps) | Largest \|error\| (ps) | At |
 | --- | --- | --- | --- | --- | --- |
@@ -118,7 +118,7 @@ Figure 3. sens and mc sigma against the gated reference at the unseen points, by
 
 ![sens and mc sigma against the gated reference at the unseen points, by table region](reference_region.png)
 
-Figure 4. sens and mc sigma against the gated reference at the unseen points, by table region. Run `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` at commit dc7471e, 2026-12-20 21:35 UTC.
+Figure 4. sens and mc sigma against the gated reference at the unseen points, by table region. Run `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` at commit c11f802, 2026-12-20 21:54 UTC.
 
 | Panel | Error | Points | Median (ps) | Largest \|error\| (ps) | At |
 | --- | --- | --- | --- | --- | --- |
@@ -141,62 +141,28 @@ Every reason of every point that check-linear flagged, at its table points and i
 
 | Cell | Output | Related pin | Sense | Table | Point | Slew (ps) | Load (fF) | Parameter | Class | R(e2)/R(e1) | Sigma shift (ps) | Reason |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | cell_rise | table | 10 | 31.14 | stat_sw_polycd | departs (odd part) | 93.04 | 0.00501 | it carries 51.5 % of the point's sum of S² + 2R² |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | rise_transition | table | 10 | 31.14 | stat_sw_polycd | departs (odd part) | 135.3 | 0.0137 | it carries 42.8 % of the point's sum of S² + 2R² |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | rise_transition | table | 1500 | 31.14 | stat_sw_polycd | departs (odd part) | 134.6 | 0.0194 | it carries 41.5 % of the point's sum of S² + 2R² |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | cell_fall | table | 1500 | 0.5 | stat_sw_polycd | departs (odd part) | 926.3 | 2.32 | its own sigma shift is 2.317 ps |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | cell_fall | table | 1500 | 31.14 | stat_sw_polycd | departs (odd part) | 696.2 | 0.714 | its own sigma shift is 0.7142 ps |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | cell_fall | unseen (5,5) | 933.8 | 20.81 | stat_sw_polycd | departs (odd part) | 698.2 | 0.394 | its own sigma shift is 0.3936 ps |
+| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | cell_rise | table | 10 | 31.14 | stat_sw_polycd | departs (odd part) | 93.04 | -0.277 | it carries 51.5 % of the point's sum of S² and even variances; its own sigma shift is -0.2774 ps |
+| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | rise_transition | table | 10 | 31.14 | stat_sw_polycd | departs (odd part) | 135.3 | -0.272 | it carries 42.8 % of the point's sum of S² and even variances; its own sigma shift is -0.2723 ps |
+| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | rise_transition | table | 1500 | 31.14 | stat_sw_polycd | departs (odd part) | 134.6 | -0.278 | it carries 41.5 % of the point's sum of S² and even variances; its own sigma shift is -0.2781 ps |
+| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | rise_transition | unseen (0,0) | 14.35 | 0.6652 | stat_sw_polycd | departs | 5683 | 0.183 | it carries 36.3 % of the point's sum of S² and even variances; its own sigma shift is +0.1828 ps |
+| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | rise_transition | unseen (5,5) | 933.8 | 20.81 | stat_sw_polycd | departs (odd part) | 156.1 | -0.191 | it carries 41.7 % of the point's sum of S² and even variances; its own sigma shift is -0.1909 ps |
+| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | fall_transition | table | 10 | 31.14 | sky130_fd_sc_hd__a2111oi_1/X5/mismatch_z | departs | 212.6 | 0.175 | it carries 16.2 % of the point's sum of S² and even variances; its own sigma shift is +0.1746 ps |
+| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | fall_transition | table | 10 | 31.14 | sky130_fd_sc_hd__a2111oi_1/X9/mismatch_z | departs | -1222 | 0.951 | it carries 65.2 % of the point's sum of S² and even variances; its own sigma shift is +0.9511 ps |
+| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | cell_fall | table | 1500 | 0.5 | stat_sw_polycd | departs (odd part) | 926.3 | 3.24 | its own sigma shift is +3.237 ps |
+| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | cell_fall | table | 1500 | 31.14 | stat_sw_polycd | departs (odd part) | 696.2 | 11.9 | it carries 7.95 % of the point's sum of S² and even variances; its own sigma shift is +11.9 ps |
+| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | fall_transition | table | 1500 | 31.14 | stat_sw_polycd | departs (odd part) | 379.5 | 0.512 | it carries 5.01 % of the point's sum of S² and even variances; its own sigma shift is +0.5121 ps |
+| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | cell_fall | unseen (5,5) | 933.8 | 20.81 | stat_sw_polycd | departs (odd part) | 698.2 | 7.12 | it carries 7.52 % of the point's sum of S² and even variances; its own sigma shift is +7.121 ps |
+| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | fall_transition | unseen (5,5) | 933.8 | 20.81 | stat_sw_polycd | departs (odd part) | 410.9 | 0.347 | it carries 4.51 % of the point's sum of S² and even variances; its own sigma shift is +0.3472 ps |
 
 ### Unresolved pairs
 
 | Cell | Output | Related pin | Sense | Table | Point | Slew (ps) | Load (fF) | Parameter | Class | R(e2)/R(e1) | Sigma shift (ps) | Reason |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | rise_transition | table | 10 | 0.5 | stat_sw_activecd | unresolved | -26.17 | 2.17e-05 | it carries 31 % of the point's sum of S² + 2R² |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | rise_transition | table | 10 | 0.5 | stat_sw_polycd | unresolved | 4003 | 0.00332 | it carries 31.7 % of the point's sum of S² + 2R² |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | rise_transition | table | 10 | 0.5 | sky130_fd_sc_hd__a2111oi_1/X0/mismatch_z | unresolved | 100.1 | 0.000296 | it carries 12.7 % of the point's sum of S² + 2R² |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | rise_transition | table | 10 | 0.5 | sky130_fd_sc_hd__a2111oi_1/X3/mismatch_z | unresolved | 100.5 | 0.00014 | it carries 12.1 % of the point's sum of S² + 2R² |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | rise_transition | table | 10 | 0.5 | sky130_fd_sc_hd__a2111oi_1/X4/mismatch_z | unresolved | 435.9 | 7.52e-05 | it carries 10.3 % of the point's sum of S² + 2R² |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | rise_transition | table | 10 | 0.5 | sky130_fd_sc_hd__a2111oi_1/X8/mismatch_z | unresolved | 100.1 | 0.00128 | it carries 2.21 % of the point's sum of S² + 2R² |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | rise_transition | table | 1500 | 0.5 | stat_sw_activecd | unresolved | -25.04 | 7.55e-05 | it carries 17.2 % of the point's sum of S² + 2R² |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | rise_transition | table | 1500 | 0.5 | stat_sw_polycd | unresolved | -148.5 | 0.0898 | it carries 67.3 % of the point's sum of S² + 2R² |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | rise_transition | table | 1500 | 0.5 | sky130_fd_sc_hd__a2111oi_1/X0/mismatch_z | unresolved | 100.7 | 0.000534 | it carries 2.6 % of the point's sum of S² + 2R² |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | rise_transition | table | 1500 | 0.5 | sky130_fd_sc_hd__a2111oi_1/X3/mismatch_z | unresolved | 101.9 | 0.000487 | it carries 5.83 % of the point's sum of S² + 2R² |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | rise_transition | table | 1500 | 0.5 | sky130_fd_sc_hd__a2111oi_1/X8/mismatch_z | unresolved | 98.42 | 0.0008 | it carries 6.45 % of the point's sum of S² + 2R² |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | cell_rise | unseen (0,0) | 14.35 | 0.6652 | stat_sw_activecd | unresolved | 108.8 | 0.00018 | it carries 18.3 % of the point's sum of S² + 2R² |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | cell_rise | unseen (0,0) | 14.35 | 0.6652 | stat_sw_polycd | unresolved | 118.2 | 0.00228 | it carries 51.1 % of the point's sum of S² + 2R² |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | cell_rise | unseen (0,0) | 14.35 | 0.6652 | sky130_fd_sc_hd__a2111oi_1/X0/mismatch_z | unresolved | 100.7 | 0.000667 | it carries 3.99 % of the point's sum of S² + 2R² |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | cell_rise | unseen (0,0) | 14.35 | 0.6652 | sky130_fd_sc_hd__a2111oi_1/X3/mismatch_z | unresolved | 101.1 | 0.000578 | it carries 4.68 % of the point's sum of S² + 2R² |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | cell_rise | unseen (0,0) | 14.35 | 0.6652 | sky130_fd_sc_hd__a2111oi_1/X4/mismatch_z | unresolved | 100.1 | 0.00058 | it carries 8.85 % of the point's sum of S² + 2R² |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | cell_rise | unseen (0,0) | 14.35 | 0.6652 | sky130_fd_sc_hd__a2111oi_1/X8/mismatch_z | unresolved | 101.3 | 0.000545 | it carries 13 % of the point's sum of S² + 2R² |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | rise_transition | unseen (0,0) | 14.35 | 0.6652 | stat_sw_activecd | unresolved | -153 | 0.00069 | it carries 30.6 % of the point's sum of S² + 2R² |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | rise_transition | unseen (0,0) | 14.35 | 0.6652 | stat_sw_polycd | unresolved | 5683 | 0.00471 | it carries 32.9 % of the point's sum of S² + 2R² |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | rise_transition | unseen (0,0) | 14.35 | 0.6652 | sky130_fd_sc_hd__a2111oi_1/X0/mismatch_z | unresolved | 232.8 | 0.00168 | it carries 12.3 % of the point's sum of S² + 2R² |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | rise_transition | unseen (0,0) | 14.35 | 0.6652 | sky130_fd_sc_hd__a2111oi_1/X3/mismatch_z | unresolved | 315.8 | 0.00149 | it carries 11.5 % of the point's sum of S² + 2R² |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | rise_transition | unseen (0,0) | 14.35 | 0.6652 | sky130_fd_sc_hd__a2111oi_1/X4/mismatch_z | unresolved | 1041 | 0.00144 | it carries 9.89 % of the point's sum of S² + 2R² |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | rise_transition | unseen (0,0) | 14.35 | 0.6652 | sky130_fd_sc_hd__a2111oi_1/X8/mismatch_z | unresolved | 199 | 0.00458 | it carries 2.77 % of the point's sum of S² + 2R² |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | fall_transition | table | 10 | 0.5 | stat_sw_activecd | unresolved | -182.8 | 0.00998 | it carries 16.6 % of the point's sum of S² + 2R² |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | fall_transition | table | 10 | 0.5 | sky130_fd_sc_hd__a2111oi_1/X5/mismatch_z | unresolved | -525.7 | 0.0164 | it carries 23.9 % of the point's sum of S² + 2R² |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | fall_transition | table | 10 | 0.5 | sky130_fd_sc_hd__a2111oi_1/X8/mismatch_z | unresolved | -421 | 0.000815 | it carries 2.16 % of the point's sum of S² + 2R² |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | fall_transition | table | 10 | 0.5 | sky130_fd_sc_hd__a2111oi_1/X9/mismatch_z | unresolved | 507.8 | 0.023 | it carries 56.8 % of the point's sum of S² + 2R² |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | fall_transition | table | 10 | 31.14 | stat_sw_activecd | unresolved | -657.1 | 0.00189 | it carries 18.1 % of the point's sum of S² + 2R² |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | fall_transition | table | 10 | 31.14 | stat_sw_polycd | unresolved | 42.24 | 8.3e-05 | it carries 2.52 % of the point's sum of S² + 2R² |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | fall_transition | table | 10 | 31.14 | sky130_fd_sc_hd__a2111oi_1/X5/mismatch_z | unresolved | 212.6 | 0.00897 | it carries 17.6 % of the point's sum of S² + 2R² |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | fall_transition | table | 10 | 31.14 | sky130_fd_sc_hd__a2111oi_1/X9/mismatch_z | unresolved | -1222 | 0.0174 | it carries 61.7 % of the point's sum of S² + 2R² |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | cell_fall | table | 1500 | 0.5 | sky130_fd_sc_hd__a2111oi_1/X9/mismatch_z | unresolved | 67.82 | 0.00277 | it carries 98.8 % of the point's sum of S² + 2R² |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | fall_transition | table | 1500 | 0.5 | stat_sw_polycd | unresolved | 234.8 | 0.332 | it carries 30.3 % of the point's sum of S² + 2R²; its own sigma shift is 0.3324 ps |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | fall_transition | table | 1500 | 31.14 | stat_sw_polycd | unresolved | 379.5 | 0.601 | it carries 5.01 % of the point's sum of S² + 2R²; its own sigma shift is 0.6007 ps |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | fall_transition | unseen (0,0) | 14.35 | 0.6652 | stat_sw_activecd | unresolved | -2102 | 0.00597 | it carries 15.6 % of the point's sum of S² + 2R² |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | fall_transition | unseen (0,0) | 14.35 | 0.6652 | sky130_fd_sc_hd__a2111oi_1/X5/mismatch_z | unresolved | 610 | 0.0115 | it carries 22.5 % of the point's sum of S² + 2R² |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | fall_transition | unseen (0,0) | 14.35 | 0.6652 | sky130_fd_sc_hd__a2111oi_1/X8/mismatch_z | unresolved | 86.73 | 3.4e-05 | it carries 2.2 % of the point's sum of S² + 2R² |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | fall_transition | unseen (0,0) | 14.35 | 0.6652 | sky130_fd_sc_hd__a2111oi_1/X9/mismatch_z | unresolved | 745.6 | 0.0216 | it carries 58.9 % of the point's sum of S² + 2R² |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | fall_transition | unseen (5,5) | 933.8 | 20.81 | stat_sw_activecd | unresolved | -67.1 | 0.00084 | it carries 50.7 % of the point's sum of S² + 2R² |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | fall_transition | unseen (5,5) | 933.8 | 20.81 | stat_sw_polycd | unresolved | 410.9 | 0.397 | it carries 4.51 % of the point's sum of S² + 2R²; its own sigma shift is 0.3972 ps |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | fall_transition | unseen (5,5) | 933.8 | 20.81 | sky130_fd_sc_hd__a2111oi_1/X5/mismatch_z | unresolved | 217.7 | 0.0037 | it carries 36.6 % of the point's sum of S² + 2R² |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | fall_transition | unseen (5,5) | 933.8 | 20.81 | sky130_fd_sc_hd__a2111oi_1/X9/mismatch_z | unresolved | 2.31 | 0.000204 | it carries 7.3 % of the point's sum of S² + 2R² |
+| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | rise_transition | table | 1500 | 0.5 | stat_sw_polycd | unresolved | -148.5 | 0.206 | it carries 67.3 % of the point's sum of S² and even variances; its own sigma shift is +0.2062 ps |
+| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | cell_rise | table | 1500 | 31.14 | stat_sw_polycd | unresolved | 94.9 | -0.147 | it carries 51.4 % of the point's sum of S² and even variances |
+| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | cell_rise | unseen (5,5) | 933.8 | 20.81 | stat_sw_polycd | unresolved | 70.57 | -0.121 | it carries 53 % of the point's sum of S² and even variances |
+| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | fall_transition | table | 1500 | 0.5 | stat_sw_polycd | unresolved | 234.8 | 0.417 | it carries 30.2 % of the point's sum of S² and even variances; its own sigma shift is +0.4165 ps |
 
 ### Passing pairs together
 
-| Cell | Output | Related pin | Sense | Table | Point | Slew (ps) | Load (fF) | Parameter | Class | R(e2)/R(e1) | Sigma shift (ps) | Reason |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | rise_transition | unseen (5,5) | 933.8 | 20.81 | passing pairs | together | none | 0.198 | the pairs that flag nothing may together hide a sigma shift of 0.1978 ps (even parts 2R² and cubic parts (C(1) - S) / 0.75) |
+None.
