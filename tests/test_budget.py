@@ -12,8 +12,9 @@ REPEATS = 20
 # CI JOB
 CI_LIMIT = 30 * 60         # s on 2 cores
 CORES = 2
-TRANSIENT_COST = 0.055     # s of one core, the CI sample stage of .ci/run on 2 cores, 2026-12-20
-DECK_COST = 0.51           # s of one core to start a worker and load its circuit, the same run
+TRANSIENT_COST = 0.037     # s of one core at the 5 ps step, the CI sample stage of .ci/run at fcfa225 on 2 cores
+FINE_COST = 3.7            # the cost of a 1 ps transient against a 5 ps one, check-linear's decks at c11f802
+DECK_COST = 0.42           # s of one core to start a worker and load its circuit, the run at fcfa225
 FIXED = 47 + 84 + 3 * 70   # s of the stages that time no deck themselves: environment, tests on 2 workers, three
                            # signoff runs
 
@@ -50,11 +51,12 @@ def test_memory_flat_over_repeats_of_the_largest_deck(kit, subset, tmp_path):
     assert growth < 16, resident[::per_repeat]
 
 
-def statistical_bound(kit, subset, tmp_path) -> tuple[int, int]:
-    """Decks and transients of sens, the reference, mc and check-linear on the CI sample, at most: every kit
-    interval between two sample indices may gain its centre on each axis."""
+def statistical_bound(kit, subset, tmp_path) -> tuple[int, int, int]:
+    """Decks, 5 ps transients and 1 ps transients of sens, the reference, mc and check-linear on the CI sample,
+    at most: every kit interval between two sample indices may gain its centre on each axis, and every
+    parameter with a variance may move a judged point."""
     include = models.generate(kit, "tt", tmp_path / "models")
-    decks_total = transients = 0
+    decks_total = transients = fine = 0
     for command in statistical.COMMANDS:
         sample = statistical.read_sample(ROOT / "tests" / "cases" / "ci_sample.json", command)
         indices = sample.kit_indices
@@ -64,11 +66,18 @@ def statistical_bound(kit, subset, tmp_path) -> tuple[int, int]:
             varied = sum(1 for parameter in statistics.parameters(include, setup.subckt, cell) if parameter.sigma)
             arcs = sum(1 for arc in sample.arcs if arc[0] == cell)
             points = 2 * arcs * (axis * axis + len(sample.intervals))
-            decks = {"sens": 2 * varied, "reference": 200, "mc": 200,
-                     "check-linear": 8 * varied + 2 * (1 + 6 * min(check_linear.FLOOR_PARAMETERS, varied))}[command]
+            if command == "check-linear":
+                floors = min(check_linear.FLOOR_PARAMETERS, varied)
+                total = check_linear.deck_count(varied, floors)
+                odd = 4 * varied + 8 * floors    # at 1 ps: ±e2 and ±h, and their floor decks at 0.9 and 1.1 ps
+                decks_total += total
+                transients += (total - odd) * points
+                fine += odd * points
+                continue
+            decks = {"sens": 2 * varied, "reference": 200, "mc": 200}[command]
             decks_total += decks
             transients += decks * points
-    return decks_total, transients
+    return decks_total, transients, fine
 
 
 def test_whole_ci_job_stays_in_its_budget(seeded_build, kit, subset, tmp_path, capsys):
@@ -76,7 +85,7 @@ def test_whole_ci_job_stays_in_its_budget(seeded_build, kit, subset, tmp_path, c
     printed = capsys.readouterr().out
     nominal_transients = int(re.search(r"at most (\d+) transients in all", printed).group(1))
     nominal_decks = 2 * int(re.search(r"nominal: (\d+) decks", printed).group(1))
-    sigma_decks, sigma_transients = statistical_bound(kit, subset, tmp_path)
+    sigma_decks, sigma_transients, fine = statistical_bound(kit, subset, tmp_path)
 
     # the second pass runs each table point and unseen point once, on axes of at most 2n - 1 values
     second_pass = 0
@@ -85,6 +94,8 @@ def test_whole_ci_job_stays_in_its_budget(seeded_build, kit, subset, tmp_path, c
         second_pass += sum(2 * ((2 * len(group.index_1) - 1) * (2 * len(group.index_2) - 1) + 5)
                            for group in setup.groups)
     transients = nominal_transients + second_pass + sigma_transients
-    total = FIXED + (transients * TRANSIENT_COST + (2 * nominal_decks + sigma_decks) * DECK_COST) / CORES
-    assert sigma_transients > 0 and total <= CI_LIMIT, (total, transients, sigma_decks)
-    print(f"CI job at most {total:.0f} s on {CORES} cores: {transients} transients, {sigma_decks} statistical decks")
+    total = FIXED + ((transients + FINE_COST * fine) * TRANSIENT_COST
+                     + (2 * nominal_decks + sigma_decks) * DECK_COST) / CORES
+    assert sigma_transients > 0 and fine > 0 and total <= CI_LIMIT, (total, transients, fine, sigma_decks)
+    print(f"CI job at most {total:.0f} s on {CORES} cores: {transients} transients at 5 ps, {fine} at 1 ps, "
+          f"{sigma_decks} statistical decks")
