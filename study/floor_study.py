@@ -10,25 +10,27 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from apex_spread import check_linear, kit as kitmodule, linearity, models, netlists, statistical, statistics
-from apex_spread.linearity import Pair, Steps
+from apex_spread.check_linear import ODD_MAX_STEP
+from apex_spread.decks import MAX_STEP
+from apex_spread.linearity import Steps
 from apex_spread.nominal import Plan, ngspice_version, read_nominal
 from apex_spread.results import read_cells, results_path
-from apex_spread.runner import Runner
+from apex_spread.runner import Runner, read_cache
 from apex_spread.second_pass import check_rules
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
 SIX = ROOT / "build" / "six"
 SIX_CELLS = ROOT / "study" / "cells_six.txt"
-LIBRARY_CELLS = ROOT / "cells.txt"
 SAMPLE = ROOT / "tests" / "cases" / "ci_sample.json"
 REPORT = ROOT / "reports" / "floor_study.md"
 CORNER = "tt"
 FLAVOUR = "magic"
 JOBS = 2                        # the machine's cores are shared
 FLOORS = ("F_step", "G")
-TRANSIENT_SECONDS = 0.045       # one core, per transient
-DECK_SECONDS = 0.45             # one core, per deck: worker start and circuit load
+COARSE = "5 ps"                 # residual decks and their floor decks at 4.5 and 5.5 ps
+FINE = "1 ps"                   # odd check decks and their floor decks at 0.9 and 1.1 ps
+RESOLUTIONS = (COARSE, FINE)
 CORES = 8
 
 
@@ -45,9 +47,9 @@ class CellRun:
     stored: dict                # the check-linear result of the CI sample
     stored_sha256: str
     steps: Steps
+    names: list[str]            # the judged parameters
     chosen: list[str]           # the floor parameters of the default run
-    everyone: list[str]
-    rendered: dict              # the decks of every parameter's floors, keyed as check-linear keys them
+    rendered: dict              # the decks with every judged parameter's floors, keyed as check-linear keys them
     default: dict               # the decks of the default run
 
 
@@ -66,38 +68,51 @@ def unbounded(pairs: list[dict], bound: dict[str, float]) -> list[tuple[str, str
             for pair in pairs for name in FLOORS if pair[f"own_{name}"] > bound[name]]
 
 
-def own_pair(pair: dict) -> Pair:
-    """The pair judged on its own floors, with the residual pattern kept in F as check-linear keeps it."""
-    return Pair(pair["parameter"], pair["S"], pair["C"], pair["R1"], pair["R2"],
-                max(pair["own_F_step"], pair["F_pattern"]), pair["own_G"])
-
-
 # COST
 @dataclass(frozen=True)
 class Cost:
-    decks: int
-    transients: int
+    decks: dict[str, int]           # by resolution
+    transients: dict[str, int]
 
-    @property
-    def core_hours(self) -> float:
-        return (self.transients * TRANSIENT_SECONDS + self.decks * DECK_SECONDS) / 3600
+    def __add__(self, other: "Cost") -> "Cost":
+        return Cost({name: self.decks[name] + other.decks[name] for name in RESOLUTIONS},
+                    {name: self.transients[name] + other.transients[name] for name in RESOLUTIONS})
+
+    def core_hours(self, rates: dict[str, "Measured"]) -> float:
+        return sum(self.transients[name] * rates[name].per_transient + self.decks[name] * rates[name].per_deck
+                   for name in RESOLUTIONS) / 3600
 
 
-def default_cost(points: int, parameters: int, floor_count: int = check_linear.FLOOR_PARAMETERS) -> Cost:
-    """One cell: 8 decks a parameter at the 5 ps step, and 2·(1 + 6·3) at the varied steps."""
-    decks = 8 * parameters + 2 * (1 + 6 * min(floor_count, parameters))
-    return Cost(decks, decks * points)
+def default_cost(points: int, parameters: int, floor_count: int | None = check_linear.FLOOR_PARAMETERS) -> Cost:
+    """One cell whose decks hold the given number of transients each. A parameter takes 8 decks at 5 ps and 4 at
+    1 ps. Each varied step adds a zero deck and, for each floor parameter, 2 decks at 4.5 or 5.5 ps and 4 at
+    0.9 or 1.1 ps."""
+    floors = parameters if floor_count is None else min(floor_count, parameters)
+    varied = len(linearity.STEP_SPREAD)
+    decks = {COARSE: 8 * parameters + varied * (1 + 2 * floors), FINE: 4 * parameters + varied * 4 * floors}
+    return Cost(decks, {name: count * points for name, count in decks.items()})
 
 
 def per_pair_cost(points: int, parameters: int) -> Cost:
-    """One cell with the floor decks of every parameter: 8 + 12 decks a parameter and the 2 zero decks."""
-    decks = 20 * parameters + 2
-    return Cost(decks, decks * points)
+    return default_cost(points, parameters, None)
 
 
-def cell_counts(build: Path, cells: list[str], kit) -> list[tuple[str, int, int]]:
-    """(cell, transients a deck, parameters of nonzero sigma) over every table and unseen point of every group,
-    both edges, read from the build's nominal results and netlists without extracting again."""
+def total(counts: list["CellCount"], rule) -> Cost:
+    costs = [rule(count.points, count.judged) for count in counts]
+    return sum(costs[1:], costs[0])
+
+
+@dataclass(frozen=True)
+class CellCount:
+    cell: str
+    points: int                 # transients a deck
+    mismatch: int
+    judged: int
+
+
+def cell_counts(build: Path, cells: list[str], kit, process: list[str]) -> list[CellCount]:
+    """Every table and unseen point of every group, both edges, from the build's nominal results, and the
+    cell's mismatch terms with the given process terms as its judged parameters."""
     include = models.generate(kit, CORNER, build.resolve() / "models", write=False)
     counts = []
     for cell in cells:
@@ -106,24 +121,51 @@ def cell_counts(build: Path, cells: list[str], kit) -> list[tuple[str, int, int]
         points = sum(2 * (len(group["index_1"]) * len(group["index_2"]) + len(group["unseen"]))
                      for group in result["groups"])
         found = statistics.parameters(include, subckt, cell)
-        counts.append((cell, points, sum(1 for parameter in found if parameter.sigma)))
+        mismatch = sum(1 for parameter in found if parameter.kind == "mismatch" and parameter.sigma)
+        missing = set(process) - {parameter.name for parameter in found if parameter.sigma}
+        if missing:
+            raise StudyError(f"{cell} lacks the process terms {', '.join(sorted(missing))}")
+        counts.append(CellCount(cell, points, mismatch, mismatch + len(process)))
     return counts
 
 
-def total(counts: list[tuple[str, int, int]], rule) -> Cost:
-    costs = [rule(points, parameters) for _, points, parameters in counts]
-    return Cost(sum(cost.decks for cost in costs), sum(cost.transients for cost in costs))
+@dataclass(frozen=True)
+class Measured:
+    decks: int
+    transients: int
+    processor: float            # s, summed over the transients
+    load: float                 # s, summed over the decks
+    time_points: int
+
+    @property
+    def per_transient(self) -> float:
+        return self.processor / self.transients
+
+    @property
+    def per_deck(self) -> float:
+        return self.load / self.decks
 
 
-def measured_cost(outcome, decks: list) -> tuple[float, float]:
-    """Mean worker processor seconds a transient and load seconds a deck, from the worker results."""
-    seconds = transients = load = 0.0
-    for deck in decks:
-        result = outcome.results[deck.sha256]
-        seconds += sum(result["cpu_seconds"].values())
-        transients += len(result["cpu_seconds"])
-        load += result["load_seconds"]
-    return seconds / transients, load / len(decks)
+def resolution(key: tuple) -> str:
+    """The deck rules' step that a deck's maximum step varies."""
+    bases = ((MAX_STEP, COARSE), (ODD_MAX_STEP, FINE))
+    return min(bases, key=lambda base: abs(math.log(key[3] / base[0])))[1]
+
+
+def measured_cost(build: Path, decks: dict) -> dict[str, Measured]:
+    """Worker processor seconds of each transient and load seconds of each deck, from the cache entries."""
+    sums = {name: [0, 0, 0.0, 0.0, 0] for name in RESOLUTIONS}
+    for key, deck in decks.items():
+        entry = read_cache(build / "cache" / f"{deck.sha256}.json", deck)
+        if entry is None:
+            raise StudyError(f"deck {deck.sha256} ({deck.label}) has no cache entry")
+        found = sums[resolution(key)]
+        found[0] += 1
+        found[1] += len(entry["cpu_seconds"])
+        found[2] += sum(entry["cpu_seconds"].values())
+        found[3] += entry["load_seconds"]
+        found[4] += sum(entry["time_points"].values())
+    return {name: Measured(*found) for name, found in sums.items()}
 
 
 # REPORT
@@ -140,13 +182,13 @@ def short(name: str, cell: str) -> str:
     return name.removeprefix(f"{cell}/")
 
 
-def cost_row(name: str, cost: Cost) -> str:
-    return (f"| {name} | {cost.decks:,} | {cost.transients:,} | {cost.core_hours:.3g} | "
-            f"{cost.core_hours / CORES:.3g} |")
+def cost_row(name: str, cost: Cost, rates: dict[str, Measured]) -> str:
+    hours = cost.core_hours(rates)
+    return (f"| {name} | {cost.decks[COARSE]:,} + {cost.decks[FINE]:,} | {cost.transients[COARSE]:,} + "
+            f"{cost.transients[FINE]:,} | {hours:.3g} | {hours / CORES:.3g} |")
 
 
-def write_report(path: Path, context: dict, cells: list[dict], library: list[tuple[str, int, int]] | None,
-                 six: list[tuple[str, int, int]] | None):
+def write_report(path: Path, context: dict, cells: list[dict], six: list[CellCount]):
     pairs = sum(cell["pairs"] for cell in cells)
     chosen = sum(cell["chosen_pairs"] for cell in cells)
     misses = [(cell, point, miss) for cell in cells for point, miss in cell["misses"]]
@@ -154,18 +196,23 @@ def write_report(path: Path, context: dict, cells: list[dict], library: list[tup
     by_floor = {name: sum(1 for _, _, miss in misses if miss[1] == name) for name in FLOORS}
     changed = [(cell, point, pair, old) for cell in cells for point, pair, old in cell["changed"]]
     flags = [(cell, point, new) for cell in cells for point, new in cell["flags"]]
+    spread = " and ".join(f"{factor * MAX_STEP * 1e12:g}" for factor in linearity.STEP_SPREAD)
+    fine_spread = " and ".join(f"{factor * ODD_MAX_STEP * 1e12:g}" for factor in linearity.STEP_SPREAD)
     lines = [
         "Generated by study/floor_study.py. Rerun it rather than editing this file.",
         "",
         "# Step-varied floors of every pair against the per-point estimate",
         "",
-        "The check-linear command varies the maximum step to 4.5 and 5.5 ps for only the three parameters of "
-        "largest sum of S² over the points judged, and gives every pair of a point the largest of their "
-        "step-varied floors: F_step, the spread of R(0.1), and G, the spread of C(1) − S, each over the maximum "
-        "steps of 4.5, 5 and 5.5 ps. We ran the floor decks of every parameter on the CI sample's check-linear "
-        "points, reduced them in memory with check-linear's own functions, and compared each pair's own F_step "
-        "and G with the per-point estimate of the default run. An own floor equal to the estimate counts as "
-        "bounded.",
+        f"The check-linear command takes two step-varied floors. F_step is the spread of R(0.1) over the maximum "
+        f"steps of {spread} ps and the 5 ps of the residual decks. G is the spread of C(1) − C(0.5) over "
+        f"{fine_spread} ps and the 1 ps of the odd check decks. Only the three parameters of largest sum of S² "
+        f"over the points judged get these floor decks. Each of them keeps its own floors, and every other pair "
+        f"of a point takes the largest floors of the three.",
+        "",
+        "We ran the floor decks of every judged parameter on the CI sample's check-linear points, reduced them in "
+        "memory with check-linear's own functions (as `--floor-parameters all` would), and compared each pair's "
+        "own F_step and G with the per-point estimate of the default run. An own floor equal to the estimate "
+        "counts as bounded.",
         "",
         "The default run was reproduced from the same decks before any comparison. Its decks are those that the "
         "check-linear result of the CI sample records, and its points equal that result's points in every "
@@ -184,13 +231,14 @@ def write_report(path: Path, context: dict, cells: list[dict], library: list[tup
         "## Result",
         "",
         f"The sample holds {context['points']} judged points (delay and transition tables at "
-        f"{context['transient_points']} transient points) and {context['parameters']} parameters, so "
-        f"{pairs} pairs. The {chosen} pairs of the three chosen parameters are bounded by construction.",
+        f"{context['transient_points']} transient points) and {context['judged']} judged parameters, so {pairs} "
+        f"pairs. The {context['idle']} process terms that move no judged point ({context['idle_names']}) run no "
+        f"deck. The {chosen} pairs of the three chosen parameters are bounded by construction.",
         "",
         "| Floor | Pairs bounded by the estimate | Pairs not bounded |",
         "| --- | ---: | ---: |",
         *[f"| {name} | {pairs - by_floor[name]} of {pairs} | {by_floor[name]} |" for name in FLOORS],
-        f"| both | {pairs - len(pairs_missed)} of {pairs} | {len(pairs_missed)} |",
+        f"| either | {pairs - len(pairs_missed)} of {pairs} | {len(pairs_missed)} |",
         "",
     ]
     if misses:
@@ -211,79 +259,111 @@ def write_report(path: Path, context: dict, cells: list[dict], library: list[tup
             pair = next(entry for entry in point["pairs"] if entry["parameter"] == parameter)
             ratio = f"{own / bound:.3g}" if bound > 0 else "no estimate"
             lines.append(f"| {point['table']} | {where(point)} | {short(parameter, cell['cell'])} | {name} | "
-                         f"{ps(own)} | {ps(bound)} | {ratio} | {pair['default_class']} → {pair['own_class']} |")
+                         f"{ps(own)} | {ps(bound)} | {ratio} | {pair['default_class']} → {pair['class']} |")
         lines.append("")
+    else:
+        lines += ["The estimate bounds both own floors of every pair.", ""]
+
     passing = set(linearity.PASSING)
-    moves = Counter((old, pair["own_class"]) for _, _, pair, old in changed)
+    moves = Counter((old, pair["class"]) for _, _, pair, old in changed)
     worse = [(cell, point, pair, old) for cell, point, pair, old in changed
-             if old in passing and pair["own_class"] not in passing]
+             if old in passing and pair["class"] not in passing]
     lines += [
         "## Classes on own floors",
         "",
-        f"Each pair was judged again with its own floors in place of the estimate, with F keeping its residual "
-        f"pattern term. {len(changed)} of {pairs} pairs change class, and {len(flags)} of {context['points']} "
-        f"points change flag.",
-        "",
-        "| Class of the default run | Class on own floors | Pairs |",
-        "| --- | --- | ---: |",
-        *[f"| {old} | {new} | {count} |" for (old, new), count in sorted(moves.items(), key=lambda item: -item[1])],
+        f"Each pair was judged again on its own floors in place of the estimate, with F keeping its residual "
+        f"pattern term. {len(changed)} of {pairs} pairs change class, and {len(flags)} of the {context['points']} "
+        f"points {'changes' if len(flags) == 1 else 'change'} flag.",
         "",
     ]
+    if changed:
+        lines += ["| Class of the default run | Class on own floors | Pairs |", "| --- | --- | ---: |",
+                  *[f"| {old} | {new} | {count} |"
+                    for (old, new), count in sorted(moves.items(), key=lambda item: -item[1])], ""]
+        listed = {(cell["cell"], point["table"], where(point), miss[0]) for cell, point, miss in misses}
+        lines += ["Every pair that changes class is listed below. A pair marked as not bounded has an own floor "
+                  "above the estimate.", "",
+                  "| Table | Point | Parameter | Default run | Own floors | Not bounded |",
+                  "| --- | --- | --- | --- | --- | --- |"]
+        for cell, point, pair, old in changed:
+            missed = (cell["cell"], point["table"], where(point), pair["parameter"]) in listed
+            lines.append(f"| {point['table']} | {where(point)} | {short(pair['parameter'], cell['cell'])} | {old} | "
+                         f"{pair['class']} | {'yes' if missed else 'no'} |")
+        lines.append("")
     if worse:
         lines += ["These pairs pass in the default run and do not pass on their own floors:", ""]
-        lines += [f"* {point['table']} at {where(point)}, {short(pair['parameter'], cell['cell'])}: "
-                  f"{old} in the default run, {pair['own_class']} on its own floors, because "
-                  f"{pair['own_rule']}" for cell, point, pair, old in worse]
+        lines += [f"* {point['table']} at {where(point)}, {short(pair['parameter'], cell['cell'])}: {old} in the "
+                  f"default run, {pair['class']} on its own floors, because {pair['rule']}. Its F is "
+                  f"{ps(pair['default_F'])} ps in the default run against {ps(pair['F'])} ps on its own floors, and "
+                  f"its G is {ps(pair['default_G'])} ps against {ps(pair['G'])} ps."
+                  for cell, point, pair, old in worse]
         lines.append("")
-        listed = {(point["table"], where(point), miss[0]) for _, point, miss in misses}
-        hidden = [pair for _, point, pair, _ in worse
-                  if (point["table"], where(point), pair["parameter"]) not in listed]
-        if hidden:
-            lines += [f"The first class rule subtracts 3G from |C(1) − S|, so an estimate above a pair's own odd "
-                      f"floor can hide an odd departure. The estimate bounds both own floors of {len(hidden)} of "
-                      f"these {len(worse)} pairs.", ""]
+        if any(pair["class"] == linearity.DEPARTS and pair["default_F"] > pair["F"] for _, _, pair, _ in worse):
+            lines += ["The even rule reads a residual as quadratic wherever R(0.1) departs from R(1)/100 by no "
+                      "more than 3F. An estimate of F above a pair's own floor can therefore hide a quartic part "
+                      "and the sigma shift that it carries, so a larger floor is not always the safer one. The odd "
+                      "rule has no such gap, because it adds 3G to |C(1) − S| before it clears a pair.", ""]
+    elif changed:
+        lines += ["No pair that passes in the default run fails on its own floors.", ""]
     if flags:
+        lines += [f"{'This point changes' if len(flags) == 1 else 'These points change'} flag:", ""]
         lines += [f"* {point['table']} at {where(point)}: {'flagged' if new else 'not flagged'} on own floors, "
-                  f"{'not flagged' if new else 'flagged'} in the default run" for _, point, new in flags]
+                  f"{'not flagged' if new else 'flagged'} in the default run"
+                  + (f" ({'; '.join(short(reason['reason'], cell['cell']) for reason in point['reasons'])})"
+                     if new else "") for cell, point, new in flags]
         lines.append("")
 
+    measured = context["measured"]
     lines += [
         "## Cost",
         "",
         "A check-linear deck holds every judged point of one cell, so each deck costs one transient a point. "
-        "Beyond the two sens decks, a (point, parameter) pair takes 8 transients (±0.08, ±0.1, ±0.12 and ±1 at "
-        "the 5 ps step). A point takes 2·(1 + 6·3) = 38 more at the two varied steps (a zero deck and ±0.1, ±1 "
-        "and ±0.5 of three parameters). Floor decks for every pair instead take 8 + 12 = 20 transients a pair and "
-        "2 a point for the zero decks. A cell of N points and P parameters therefore runs N·(8P + 38) "
-        "transients in 8P + 38 decks, or N·(20P + 2) transients in 20P + 2 decks with floors per pair.",
+        "Beyond the two sens decks, a (point, parameter) pair takes 8 transients at 5 ps (±0.08, ±0.1, ±0.12 "
+        "and ±1) and 4 at 1 ps (±1 and ±0.5). At each of the two varied steps a point takes a zero deck at 4.5 "
+        "or 5.5 ps and, for each of the three floor parameters, 2 decks at the varied 5 ps step (±0.1) and 4 at "
+        "the varied 1 ps step (±1 and ±0.5). That is 2·(1 + 6·3) = 38 transients a point. Floor decks for every "
+        "pair take 12 more transients a pair and drop the fixed 36, so a cell of N points and P judged "
+        "parameters runs N·(12P + 38) transients in 12P + 38 decks, or N·(24P + 2) transients in 24P + 2 decks "
+        "with floors per pair.",
         "",
-        f"Core time is taken at {TRANSIENT_SECONDS} s a transient and {DECK_SECONDS} s a deck. The worker results "
-        f"of the {context['default_decks']} decks of the default run, which the check-linear run of the CI sample "
-        f"wrote to the cache, give {context['measured'][0]:.3f} s a transient (worker processor time) and "
-        f"{context['measured'][1]:.3f} s a deck (worker start and circuit load). Hours on {CORES} cores assume "
-        f"that the decks spread evenly.",
+        f"The rates come from the cache entries of the {context['default_decks']} decks that the check-linear "
+        f"result of the CI sample lists (sha256 {context['result']:.12}), split by the maximum step that each "
+        f"deck renders with. Processor time is the worker's time for each transient and load time is the "
+        f"worker's start and circuit load, once a deck.",
+        "",
+        "| Maximum step | Decks | Transients | Processor s a transient | Load s a deck | Time points a transient |",
+        "| --- | ---: | ---: | ---: | ---: | ---: |",
+        *[f"| {name} ({' / '.join(context['steps'][name])} ps) | {measured[name].decks} | "
+          f"{measured[name].transients:,} | {measured[name].per_transient:.4f} | {measured[name].per_deck:.3f} | "
+          f"{measured[name].time_points / measured[name].transients:.0f} |" for name in RESOLUTIONS],
+        "",
+        f"Core-hours below apply these rates, and hours on {CORES} cores assume that the decks spread evenly. "
+        "Decks and transients are given as 5 ps + 1 ps. Only the CI sample was simulated, and the rows of the "
+        "six study cells are counts at the rates measured there.",
         "",
         "| Case | Decks | Transients | Core-hours | Hours on 8 cores |",
         "| --- | ---: | ---: | ---: | ---: |",
     ]
-    sample = [(cell["cell"], cell["transient_points"], cell["parameters"]) for cell in cells]
-    lines += [cost_row("CI sample, default run", total(sample, default_cost)),
-              cost_row("CI sample, floors per pair", total(sample, per_pair_cost))]
-    if six is not None:
-        lines += [cost_row("six study cells, default run", total(six, default_cost)),
-                  cost_row("six study cells, floors per pair", total(six, per_pair_cost))]
-    if library is not None:
-        lines += [cost_row("cells.txt, default run", total(library, default_cost)),
-                  cost_row("cells.txt, floors per pair", total(library, per_pair_cost))]
-    lines.append("")
-    if six is None:
-        lines += ["The full-study cost of the six study cells was not computed, because build/six holds no nominal "
-                  "results. The cells.txt rows take every table and unseen point of every group of the library "
-                  "cells, both edges, from the nominal results in build.", ""]
-    lines += ["| Cell | Transients a deck | Parameters |", "| --- | ---: | ---: |"]
-    for name, counts in (("six study cells", six), ("cells.txt", library)):
-        for cell, points, parameters in counts or []:
-            lines.append(f"| {cell.removeprefix('sky130_fd_sc_hd__')} ({name}) | {points} | {parameters} |")
+    sample = [CellCount(cell["cell"], cell["transient_points"], 0, cell["judged"]) for cell in cells]
+    lines += [cost_row("CI sample, default run", total(sample, default_cost), measured),
+              cost_row("CI sample, floors per pair", total(sample, per_pair_cost), measured),
+              cost_row("six study cells, default run", total(six, default_cost), measured),
+              cost_row("six study cells, floors per pair", total(six, per_pair_cost), measured),
+              ""]
+    lines += [
+        f"The six study cells take every table and unseen point of every group, both edges, from the nominal "
+        f"results of the six-cell run in build/six. Their judged parameters are assumed to be the mismatch terms "
+        f"of the cell's devices and the process terms {' and '.join(context['process'])}. The check-linear result "
+        f"of the CI sample lists the other {context['idle']} process terms as moving no judged point, and we "
+        f"assume that they move none in any study cell. A cell whose devices those other terms do reach would run 12 "
+        f"more decks for each of them. The per-transient rates are those of the CI sample's points, whose mix of "
+        f"slews and loads need not match the full tables.",
+        "",
+        "| Cell | Transients a deck | Mismatch terms | Judged parameters |",
+        "| --- | ---: | ---: | ---: |",
+        *[f"| {count.cell.removeprefix('sky130_fd_sc_hd__')} | {count.points} | {count.mismatch} | "
+          f"{count.judged} |" for count in six],
+    ]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines).rstrip() + "\n")
 
@@ -312,7 +392,7 @@ def main(argv: list[str]) -> int:
     command = " ".join([".venv/bin/python study/floor_study.py", *argv])
     started = time.monotonic()
 
-    # set-up
+    # SET-UP
     kit = kitmodule.open_kit("sky130A")
     subset = kitmodule.liberty_subset(kit, CORNER, BUILD / "kit", write=False)
     sample = statistical.read_sample(SAMPLE, check_linear.KIND)
@@ -330,19 +410,27 @@ def main(argv: list[str]) -> int:
         stored = check_linear.read_check_linear(sample_root, CORNER, cell, item.nominal["provenance"]["inputs"])
         steps = Steps(*stored["options"]["eps"], sens["options"]["step"])
         slopes = check_linear._sens_at(item, plan, sens)
-        chosen = check_linear.floor_parameters(item.parameters, slopes, stored["options"]["floor_count"])
+        names, idle = check_linear.effective(item.parameters, slopes)
+        if idle != stored["no_effect"]:
+            raise StudyError(f"{cell}: the parameters that move no judged point are no longer those of the "
+                             f"check-linear result")
+        chosen = check_linear.floor_parameters(names, slopes, stored["options"]["floor_count"])
         if chosen != stored["options"]["floor_parameters"]:
             raise StudyError(f"{cell}: the floor parameters are no longer those of the check-linear result")
-        everyone = check_linear.floor_parameters(item.parameters, slopes, None)
-        rendered = check_linear._decks(item, plan, include, ngspice, CORNER, steps, everyone)
-        default = check_linear._decks(item, plan, include, ngspice, CORNER, steps, chosen)
+        rendered = check_linear._decks(item, plan, include, ngspice, CORNER, steps, names,
+                                       check_linear.floor_parameters(names, slopes, None))
+        default = check_linear._decks(item, plan, include, ngspice, CORNER, steps, names, chosen)
         if [deck.sha256 for deck in default.values()] != stored["provenance"]["decks"]:
             raise StudyError(f"{cell}: the default decks are no longer those of the check-linear result")
         if not set(default) <= set(rendered):
             raise StudyError(f"{cell}: the decks of every parameter do not hold the default decks")
+        for decks, count in ((default, len(chosen)), (rendered, len(names))):
+            if len(decks) != check_linear.deck_count(len(names), count):
+                raise StudyError(f"{cell}: {len(decks)} decks where check-linear counts "
+                                 f"{check_linear.deck_count(len(names), count)}")
         path = results_path(sample_root, CORNER, check_linear.KIND, cell)
         runs.append(CellRun(item, plan, expected, sens, stored, json.loads(path.read_text())["sha256"], steps,
-                            chosen, everyone, rendered, default))
+                            names, chosen, rendered, default))
 
     decks = [deck for run in runs for deck in run.rendered.values()]
     outcome = Runner(BUILD, arguments.jobs).run(decks, "floor study")
@@ -351,45 +439,47 @@ def main(argv: list[str]) -> int:
         print(outcome.report(), file=sys.stderr)
         return 1
 
-    # reduction
+    # REDUCTION
     cells = []
     for run in runs:
         cell = run.item.setup.cell
         values = dict(zip(run.rendered, statistical._point_values(outcome, list(run.rendered.values()), run.plan,
                                                                   cell)))
-        points = check_linear.reduce_cell(run.item, run.plan, run.expected, run.sens, values, run.steps,
-                                          run.everyone)
+        points = check_linear.reduce_cell(run.item, run.plan, run.expected, run.sens, values, run.steps, run.names,
+                                          run.names)
         reproduced = check_linear.reduce_cell(run.item, run.plan, run.expected, run.sens, values, run.steps,
-                                              run.chosen)
+                                              run.names, run.chosen)
         if reproduced != run.stored["points"]:
             raise StudyError(f"{cell}: the default reduction differs from the check-linear result")
         found = {"cell": cell, "pairs": 0, "chosen_pairs": 0, "misses": [], "changed": [], "flags": [],
-                 "transient_points": len(run.plan.points), "parameters": len(run.everyone)}
+                 "transient_points": len(run.plan.points), "judged": len(run.names)}
         for point, judged in zip(points, reproduced):
             bound = estimate(point["pairs"], run.chosen)
             if [bound[name] for name in FLOORS] != [judged["floor"][name] for name in FLOORS]:
                 raise StudyError(f"{cell}: the estimate differs from the default run's at {where(point)}")
-            classes = {pair["parameter"]: pair["class"] for pair in judged["pairs"]}
-            own = [own_pair(pair) for pair in point["pairs"]]
-            verdict = linearity.judge(own, run.steps)
+            defaults = {pair["parameter"]: pair for pair in judged["pairs"]}
             for pair in point["pairs"]:
-                pair["own_class"], pair["own_rule"] = verdict.classes[pair["parameter"]]
-                if pair["own_class"] != classes[pair["parameter"]]:
-                    found["changed"].append((point, pair, classes[pair["parameter"]]))
-                pair["default_class"] = classes[pair["parameter"]]
-            if verdict.flagged != judged["flagged"]:
-                found["flags"].append((point, verdict.flagged))
+                for name in ("class", "F", "G"):
+                    pair[f"default_{name}"] = defaults[pair["parameter"]][name]
+                if pair["class"] != pair["default_class"]:
+                    found["changed"].append((point, pair, pair["default_class"]))
+            if point["flagged"] != judged["flagged"]:
+                found["flags"].append((point, point["flagged"]))
             found["pairs"] += len(point["pairs"])
             found["chosen_pairs"] += len(run.chosen)
             found["misses"] += [(point, miss) for miss in unbounded(point["pairs"], bound)]
         cells.append(found)
 
-    # cost
-    library = cell_counts(BUILD, read_cells(LIBRARY_CELLS, set(subset["cells"])), kit)
-    six = None
-    if (SIX / "results" / CORNER / "nominal").is_dir():
-        six = cell_counts(SIX, read_cells(SIX_CELLS, set(subset["cells"])), kit)
-    default_decks = [deck for run in runs for deck in run.default.values()]
+    # COST
+    stored = runs[0].stored
+    process = [entry["name"] for entry in stored["parameters"]
+               if entry["kind"] == "process" and entry["sigma"] and entry["name"] not in stored["no_effect"]]
+    six = cell_counts(SIX, read_cells(SIX_CELLS, set(subset["cells"])), kit, process)
+    default_keyed = {key: deck for run in runs for key, deck in run.default.items()}
+    measured = measured_cost(BUILD, default_keyed)
+    steps_by_resolution = {name: sorted({f"{key[3] * 1e12:g}" for key in default_keyed
+                                         if resolution(key) == name}, key=float) for name in RESOLUTIONS}
+    default_decks = list(default_keyed.values())
     extra = [deck for deck in decks if deck.sha256 not in {known.sha256 for known in default_decks}]
     context = {
         "command": command, "commit": commit(), "ngspice": ngspice, "jobs": arguments.jobs,
@@ -397,21 +487,26 @@ def main(argv: list[str]) -> int:
         "result": runs[0].stored_sha256, "decks": len(decks), "cached": outcome.cached, "simulated": outcome.simulated,
         "failed": len(outcome.failures), "transients": sum(deck.transients for deck in decks),
         "extra_decks": len(extra), "extra_transients": sum(deck.transients for deck in extra),
-        "wall": time.monotonic() - started, "measured": measured_cost(outcome, default_decks),
-        "default_decks": len(default_decks),
+        "wall": time.monotonic() - started, "measured": measured, "steps": steps_by_resolution,
+        "default_decks": len(default_decks), "process": process,
+        "idle": len(stored["no_effect"]), "idle_names": ", ".join(stored["no_effect"]),
         "points": sum(len(check_linear.QUANTITIES) * cell["transient_points"] for cell in cells),
         "transient_points": sum(cell["transient_points"] for cell in cells),
-        "parameters": ", ".join(str(cell["parameters"]) for cell in cells),
+        "judged": ", ".join(str(cell["judged"]) for cell in cells),
     }
-    write_report(arguments.report, context, cells, library, six)
+    write_report(arguments.report, context, cells, six)
 
     for cell in cells:
         pairs_missed = {(point["table"], where(point), miss[0]) for point, miss in cell["misses"]}
         print(f"{cell['cell']}: {cell['pairs']} pairs, {cell['pairs'] - len(pairs_missed)} bounded by the "
-              f"estimate, {len(cell['changed'])} change class on their own floors")
+              f"estimate, {len(cell['changed'])} change class and {len(cell['flags'])} points change flag on "
+              f"their own floors")
         for point, (parameter, name, own, bound) in cell["misses"]:
             print(f"  {point['table']} {where(point)} {parameter} {name}: own {ps(own)} ps, estimate "
                   f"{ps(bound)} ps")
+    for name in RESOLUTIONS:
+        print(f"{name} decks: {measured[name].per_transient:.4f} s a transient, {measured[name].per_deck:.3f} s "
+              f"a deck")
     print(f"wrote {arguments.report}")
     return 0
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from apex_spread import kit as kitmodule, statistical
+from apex_spread import kit as kitmodule, linearity, statistical
 from apex_spread.check_linear import KIND, read_check_linear
 from apex_spread.decks import MAX_STEP
 from apex_spread.nominal import Plan, ngspice_version
@@ -34,9 +34,8 @@ class StudyError(Exception):
 
 
 # CHOICE
-def chosen_pair(result: dict, slew: float, load: float) -> tuple[dict, dict, list[tuple[str, str, float]]]:
-    """The delay point and pair of largest |R(1)| at one grid point, with every (table, parameter, R(1)) in
-    descending order of |R(1)|."""
+def delay_pairs(result: dict, slew: float, load: float) -> list[tuple[dict, dict]]:
+    """Every (point, pair) of the delay tables at one grid point, in descending order of |R(1)|."""
     ranked = []
     for point in result["points"]:
         if (point["related_pin"], point["output"], point["kind"], point["slew"], point["load"]) != \
@@ -46,9 +45,40 @@ def chosen_pair(result: dict, slew: float, load: float) -> tuple[dict, dict, lis
     if not ranked:
         raise StudyError(f"the check-linear result judges no delay at {slew * 1e12:.4g} ps and "
                          f"{load * 1e15:.4g} fF")
-    ranked.sort(key=lambda entry: -abs(entry[1]["R2"]))
+    return sorted(ranked, key=lambda entry: -abs(entry[1]["R2"]))
+
+
+def chosen_pair(ranked: list[tuple[dict, dict]]) -> tuple[dict, dict, str]:
+    """The pair of largest |R(1)| at the point, whose residual stands furthest above the floors."""
     point, pair = ranked[0]
-    return point, pair, [(point["table"], pair["parameter"], pair["R2"]) for point, pair in ranked]
+    runner_up = next((entry for entry in ranked[1:] if entry[1]["parameter"] != pair["parameter"]), None)
+    after = (f" The next parameter is {runner_up[1]['parameter']} in {runner_up[0]['table']} with "
+             f"{abs(runner_up[1]['R2']) * 1e12:.4g} ps." if runner_up else "")
+    choice = (f"The pair of largest |R(1)| among the {len(ranked)} delay pairs that the check-linear result holds "
+              f"at this point ({', '.join(DELAY_TABLES)}, {len(ranked) // len(DELAY_TABLES)} parameters each), "
+              f"because its residual stands furthest above the floors: {abs(pair['R2']) * 1e12:.4g} ps, class "
+              f"'{pair['class']}'.{after}")
+    return point, pair, choice
+
+
+def passing_pair(ranked: list[tuple[dict, dict]], table: str) -> tuple[dict, dict, str]:
+    """The pair of largest |R(1)| that check-linear classes quadratic or linear in the given table. Where there is
+    none, the pair of largest |R(1)| in either delay table that neither departs nor departs in its odd part."""
+    wanted = (linearity.QUADRATIC, linearity.LINEAR)
+    found = [(point, pair) for point, pair in ranked if point["table"] == table and pair["class"] in wanted]
+    if found:
+        point, pair = found[0]
+        return point, pair, (f"The pair of largest |R(1)| among the {len(found)} pairs of {table} at this point "
+                             f"that check-linear classes {' or '.join(wanted)}: {abs(pair['R2']) * 1e12:.4g} ps, "
+                             f"class '{pair['class']}'.")
+    departing = (linearity.DEPARTS, linearity.DEPARTS_ODD)
+    found = [(point, pair) for point, pair in ranked if pair["class"] not in departing]
+    if not found:
+        raise StudyError("every delay pair at the point departs")
+    point, pair = found[0]
+    return point, pair, (f"No pair of {table} at this point is classed {' or '.join(wanted)}, so this is the pair "
+                         f"of largest |R(1)| among the {len(found)} delay pairs whose class is neither "
+                         f"{' nor '.join(departing)}: {abs(pair['R2']) * 1e12:.4g} ps, class '{pair['class']}'.")
 
 
 def fitted_residual(values: list[float], delays: list[float], step: float) -> float:
@@ -67,6 +97,104 @@ def commit() -> str:
     if changed:
         source += " with uncommitted changes to " + ", ".join(line[3:] for line in changed)
     return source
+
+
+# SWEEP
+def slopes(values: list[float], delays: list[float]) -> tuple[float, float]:
+    """The mean rise a sigma over [0, 1] and the steepest rise between neighbours below 0, in ps a sigma."""
+    middle = values.index(0.0)
+    mean = (delays[-1] - delays[middle]) / (values[-1] - values[middle])
+    steepest = max((delays[index + 1] - delays[index]) / (values[index + 1] - values[index])
+                   for index in range(middle))
+    return mean * 1e12, steepest * 1e12
+
+
+def sweep_tie(item, include, ngspice: str, result: dict, result_sha256: str, full: Plan, jobs: int, judged: dict,
+              pair: dict, choice: str) -> dict:
+    """The 11-value sweep of one pair at its point alone in a deck, against check-linear's decks of the pair."""
+    small, large = result["options"]["eps"]
+    table, parameter = judged["table"], pair["parameter"]
+    edge = statistical.TABLES[table][0]
+    group = judged["group"]
+    entry = item.nominal["groups"][group]
+    slew, load = judged["slew"], judged["load"]
+    row, column = entry["index_1"].index(slew), entry["index_2"].index(load)
+
+    def select(index: int, _entry: dict) -> Selection | None:
+        return Selection((row,), (column,), ()) if index == group else None
+
+    both, expected = plan_from_nominal(item.setup, item.nominal, select)
+    [point] = [point for point in both.points if both.keys[point.name].edge == edge]
+    key = both.keys[point.name]
+    plan = Plan(item.setup, [point], {point.name: key})
+    nominal_delay = expected[point.name]["delay"]
+    if nominal_delay != judged["nominal"]:
+        raise StudyError("the check-linear result holds another D0 than the nominal result")
+
+    # decks as check-linear renders them
+    zero = {each.name: 0.0 for each in item.parameters}
+
+    def deck(chosen_plan, value: float):
+        label = f"{KIND} {parameter} {value:+g} max step {MAX_STEP * 1e12:g} ps"
+        return statistical._deck(item, chosen_plan, KIND, include, ngspice, CORNER, {**zero, parameter: value},
+                                 label, MAX_STEP)
+
+    sweep = [deck(plan, value) for value in VALUES]
+    [full_name] = [name for name, full_key in full.keys.items() if full_key == key]
+    check_decks = {(step, sign): deck(full, sign * step) for step in (small, large) for sign in (1, -1)}
+    recorded = set(result["provenance"]["decks"])
+    missing = [label for label, rendered in check_decks.items() if rendered.sha256 not in recorded]
+    if missing:
+        raise StudyError(f"the decks of {parameter} at {missing} are not those of the check-linear result")
+
+    outcome = Runner(BUILD, jobs).run(sweep + list(check_decks.values()), f"ratio tie of {parameter}")
+    print(outcome.summary())
+    if outcome.failures:
+        raise StudyError(outcome.report())
+    delays = [outcome.results[rendered.sha256]["values"][f"{point.name}_delay"] for rendered in sweep]
+    deck_delays = {label: outcome.results[rendered.sha256]["values"][f"{full_name}_delay"]
+                   for label, rendered in check_decks.items()}
+
+    # the pair's figures again from its decks
+    residual = {step: (deck_delays[(step, 1)] + deck_delays[(step, -1)]) / 2 - nominal_delay
+                for step in (small, large)}
+    if (residual[large], residual[small]) != (pair["R2"], pair["R1"]):
+        raise StudyError(f"the check-linear decks of {parameter} no longer give the residuals of the result")
+
+    # fit in ps
+    picoseconds = [delay * 1e12 for delay in delays]
+    fit = {step: fitted_residual(list(VALUES), picoseconds, step) for step in (large, small)}
+    rise, steepest = slopes(list(VALUES), delays)
+    print(f"{CELL} {RELATED_PIN} to {OUTPUT} {table} at {slew * 1e12:.4g} ps and {load * 1e15:.4g} fF, "
+          f"{parameter}, class '{pair['class']}'")
+    print(f"R(1): fit {fit[large]:.6g} ps, decks {pair['R2'] * 1e12:.6g} ps, miss "
+          f"{fit[large] - pair['R2'] * 1e12:.3g} ps")
+    print(f"R(0.1): fit {fit[small]:.6g} ps, decks {pair['R1'] * 1e12:.6g} ps, miss "
+          f"{fit[small] - pair['R1'] * 1e12:.3g} ps, F {pair['F'] * 1e12:.6g} ps")
+    print(f"sweep rise {rise:.3g} ps a sigma over [0, 1], steepest below 0 {steepest:.3g} ps a sigma")
+    for value, delay in zip(VALUES, picoseconds):
+        print(f"  x {value:+.1f}: {delay:.6f} ps")
+    print(f"D(0) - D0 = {(delays[VALUES.index(0.0)] - nominal_delay) * 1e12:g} ps; D(+1) and D(-1) of the "
+          f"one-point decks less check-linear's: {(delays[-1] - deck_delays[(large, 1)]) * 1e12:g} ps, "
+          f"{(delays[0] - deck_delays[(large, -1)]) * 1e12:g} ps")
+
+    return {
+        "point": {"cell": CELL, "related_pin": RELATED_PIN, "output": OUTPUT,
+                  "timing_sense": entry["timing_sense"], "edge": edge,
+                  "state": " ".join(f"{pin}={level}" for pin, level in point.levels),
+                  "slew": slew, "load": load, "stop": point.window, "max_step": MAX_STEP},
+        "table": table,
+        "parameter": parameter,
+        "choice": choice,
+        "sweep": {"x": list(VALUES), "delay": delays, "decks": [rendered.sha256 for rendered in sweep]},
+        "D0": nominal_delay,
+        "check_linear": {"sha256": result_sha256, "eps": [small, large], "class": pair["class"],
+                         "R(1)": pair["R2"], "R(0.1)": pair["R1"], "F": pair["F"],
+                         "F_step": pair.get("own_F_step", judged["floor"]["F_step"]),
+                         "F_pattern": pair["F_pattern"],
+                         "D(+1)": deck_delays[(large, 1)], "D(-1)": deck_delays[(large, -1)],
+                         "D(+0.1)": deck_delays[(small, 1)], "D(-0.1)": deck_delays[(small, -1)]},
+    }
 
 
 # COMMAND
@@ -94,102 +222,29 @@ def main(argv: list[str]) -> int:
     if (small, large) != (0.1, 1.0):
         raise StudyError(f"the check-linear result ran at --eps {small:g},{large:g}, not 0.1,1")
 
-    # point and pair
-    group = next(index for index, entry in enumerate(item.nominal["groups"])
-                 if (entry["related_pin"], entry["output"]) == (RELATED_PIN, OUTPUT))
-    entry = item.nominal["groups"][group]
-    slew, load = entry["kit_index_1"][-1], entry["kit_index_2"][-1]
-    row, column = entry["index_1"].index(slew), entry["index_2"].index(load)
-    judged, pair, ranked = chosen_pair(result, slew, load)
-    table, parameter = judged["table"], pair["parameter"]
-    edge = statistical.TABLES[table][0]
-
-    def select(index: int, _entry: dict) -> Selection | None:
-        return Selection((row,), (column,), ()) if index == group else None
-
-    both, expected = plan_from_nominal(item.setup, item.nominal, select)
-    [point] = [point for point in both.points if both.keys[point.name].edge == edge]
-    key = both.keys[point.name]
-    plan = Plan(item.setup, [point], {point.name: key})
-    nominal_delay = expected[point.name]["delay"]
-    if nominal_delay != judged["nominal"]:
-        raise StudyError("the check-linear result holds another D0 than the nominal result")
-
-    # decks as check-linear renders them
-    zero = {each.name: 0.0 for each in item.parameters}
-
-    def deck(chosen_plan, value: float):
-        label = f"{KIND} {parameter} {value:+g} max step {MAX_STEP * 1e12:g} ps"
-        return statistical._deck(item, chosen_plan, KIND, include, ngspice, CORNER, {**zero, parameter: value},
-                                 label, MAX_STEP)
-
-    sweep = [deck(plan, value) for value in VALUES]
     sample = statistical.read_sample(SAMPLE, KIND)
     if result["provenance"]["sample"] != [list(arc) for arc in sample.arcs]:
         raise StudyError("the check-linear result was not made on the CI sample's arcs")
     full, _ = statistical._plan(item, sample, tables=True, unseen=True)
-    [full_name] = [name for name, full_key in full.keys.items() if full_key == key]
-    check_decks = {(step, sign): deck(full, sign * step) for step in (small, large) for sign in (1, -1)}
-    recorded = set(result["provenance"]["decks"])
-    missing = [label for label, rendered in check_decks.items() if rendered.sha256 not in recorded]
-    if missing:
-        raise StudyError(f"the decks at {missing} are not those of the check-linear result")
 
-    outcome = Runner(BUILD, arguments.jobs).run(sweep + list(check_decks.values()), "ratio tie")
-    print(outcome.summary())
-    if outcome.failures:
-        print(outcome.report(), file=sys.stderr)
-        return 1
-    delays = [outcome.results[rendered.sha256]["values"][f"{point.name}_delay"] for rendered in sweep]
-    deck_delays = {label: outcome.results[rendered.sha256]["values"][f"{full_name}_delay"]
-                   for label, rendered in check_decks.items()}
+    # point and pairs
+    entry = next(entry for entry in item.nominal["groups"]
+                 if (entry["related_pin"], entry["output"]) == (RELATED_PIN, OUTPUT))
+    ranked = delay_pairs(result, entry["kit_index_1"][-1], entry["kit_index_2"][-1])
+    first = chosen_pair(ranked)
+    second = passing_pair(ranked, first[0]["table"])
+    ties = [sweep_tie(item, include, ngspice, result, result_sha256, full, arguments.jobs, *chosen)
+            for chosen in (first, second)]
 
-    # the pair's figures again from its decks
-    residual = {step: (deck_delays[(step, 1)] + deck_delays[(step, -1)]) / 2 - nominal_delay
-                for step in (small, large)}
-    if (residual[large], residual[small]) != (pair["R2"], pair["R1"]):
-        raise StudyError("the check-linear decks no longer give the residuals of the result")
-
-    # fit in ps
-    picoseconds = [delay * 1e12 for delay in delays]
-    fit = {step: fitted_residual(list(VALUES), picoseconds, step) for step in (large, small)}
-    runner_up = next(entry for entry in ranked[1:] if entry[1] != parameter)
     fixture = {
         "generated_by": f"study/ratio_tie.py at commit {commit()}",
         "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d"),
         "command": ".venv/bin/python study/ratio_tie.py",
         "ngspice": ngspice,
         "unit": "s",
-        "point": {"cell": CELL, "related_pin": RELATED_PIN, "output": OUTPUT,
-                  "timing_sense": entry["timing_sense"], "edge": edge,
-                  "state": " ".join(f"{pin}={level}" for pin, level in point.levels),
-                  "slew": slew, "load": load, "stop": point.window, "max_step": MAX_STEP},
-        "table": table,
-        "parameter": parameter,
-        "choice": (f"The pair of largest |R(1)| among the {len(ranked)} delay pairs that the check-linear result "
-                   f"holds at this point ({', '.join(DELAY_TABLES)}, {len(ranked) // len(DELAY_TABLES)} "
-                   f"parameters each), because its residual stands furthest above the floors: "
-                   f"{abs(pair['R2']) * 1e12:.4g} ps, class '{pair['class']}'. The next parameter is "
-                   f"{runner_up[1]} in {runner_up[0]} with {abs(runner_up[2]) * 1e12:.4g} ps."),
-        "sweep": {"x": list(VALUES), "delay": delays, "decks": [rendered.sha256 for rendered in sweep]},
-        "D0": nominal_delay,
-        "check_linear": {"sha256": result_sha256, "eps": [small, large], "class": pair["class"],
-                         "R(1)": pair["R2"], "R(0.1)": pair["R1"], "F": pair["F"],
-                         "F_step": judged["floor"]["F_step"], "F_pattern": pair["F_pattern"],
-                         "D(+1)": deck_delays[(large, 1)], "D(-1)": deck_delays[(large, -1)],
-                         "D(+0.1)": deck_delays[(small, 1)], "D(-0.1)": deck_delays[(small, -1)]},
+        "ties": ties,
     }
     FIXTURE.write_text(json.dumps(fixture, indent=1) + "\n")
-
-    print(f"{CELL} {RELATED_PIN} to {OUTPUT} {table} at {slew * 1e12:.4g} ps and {load * 1e15:.4g} fF, "
-          f"{parameter}")
-    print(f"R(1): fit {fit[large]:.5f} ps, decks {pair['R2'] * 1e12:.5f} ps")
-    print(f"R(0.1): fit {fit[small]:.6f} ps, decks {pair['R1'] * 1e12:.6f} ps, F {pair['F'] * 1e12:.6f} ps")
-    for value, delay in zip(VALUES, picoseconds):
-        print(f"  x {value:+.1f}: {delay:.6f} ps")
-    print(f"D(0) - D0 = {(delays[VALUES.index(0.0)] - nominal_delay) * 1e12:g} ps; D(+1) and D(-1) of the "
-          f"one-point decks less check-linear's: {(delays[-1] - deck_delays[(large, 1)]) * 1e12:g} ps, "
-          f"{(delays[0] - deck_delays[(large, -1)]) * 1e12:g} ps")
     print(f"wrote {FIXTURE.relative_to(ROOT)}")
     return 0
 

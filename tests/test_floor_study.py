@@ -53,10 +53,28 @@ def test_each_floor_is_judged_against_its_own_estimate_in_either_order(reverse):
 
 # COST
 def test_cost_rules_on_the_ci_sample():
-    default = floor_study.default_cost(12, 18)
-    assert (default.decks, default.transients) == (182, 2184)
-    every = floor_study.per_pair_cost(12, 18)
-    assert (every.decks, every.transients) == (362, 4344)
-    assert default.core_hours == pytest.approx((2184 * 0.045 + 182 * 0.45) / 3600)
-    # a cell with fewer parameters than floor parameters varies the step for each of them only
-    assert floor_study.default_cost(1, 2).decks == 8 * 2 + 2 * (1 + 6 * 2)
+    default = floor_study.default_cost(12, 12)
+    assert default.decks == {"5 ps": 110, "1 ps": 72}
+    assert default.transients == {"5 ps": 1320, "1 ps": 864}
+    every = floor_study.per_pair_cost(12, 12)
+    assert every.decks == {"5 ps": 146, "1 ps": 144}
+    assert sum(default.decks.values()) == floor_study.check_linear.deck_count(12, 3) == 182
+    assert sum(every.decks.values()) == floor_study.check_linear.deck_count(12, 12) == 290
+
+
+def test_a_cell_with_fewer_parameters_than_floor_parameters_varies_the_step_for_each_of_them_only():
+    assert sum(floor_study.default_cost(1, 2).decks.values()) == floor_study.check_linear.deck_count(2, 2)
+
+
+def test_core_hours_apply_each_resolution_its_own_rates():
+    rates = {"5 ps": floor_study.Measured(10, 100, 4.0, 5.0, 0), "1 ps": floor_study.Measured(4, 40, 8.0, 2.0, 0)}
+    cost = floor_study.default_cost(3, 1) + floor_study.default_cost(2, 1)
+    assert cost.decks == {"5 ps": 2 * (8 + 2 * 3), "1 ps": 2 * (4 + 2 * 4)}
+    expected = (14 * 5 * 0.04 + 28 * 0.5 + 12 * 5 * 0.2 + 24 * 0.5) / 3600
+    assert cost.core_hours(rates) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("picoseconds, name", [(4.5, "5 ps"), (5.0, "5 ps"), (5.5, "5 ps"), (0.9, "1 ps"),
+                                               (1.0, "1 ps"), (1.1, "1 ps")])
+def test_a_deck_key_falls_to_the_step_that_its_maximum_step_varies(picoseconds, name):
+    assert floor_study.resolution(("name", 1.0, 1, picoseconds * PS)) == name

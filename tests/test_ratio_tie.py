@@ -8,11 +8,17 @@ from conftest import ROOT
 FIXTURE = ROOT / "tests" / "cases" / "ratio_tie.json"
 TOLERANCE = 0.1     # share of the deck residual that the fit may miss by
 FLOORS = 3.0        # even floors that R(0.1) may miss by instead
+TIES = ("largest residual", "largest passing residual")
 
 
 @pytest.fixture(scope="module")
-def tie():
+def fixture():
     return json.loads(FIXTURE.read_text())
+
+
+@pytest.fixture(params=range(len(TIES)), ids=TIES)
+def tie(request, fixture):
+    return fixture["ties"][request.param]
 
 
 def fitted(tie: dict, step: float) -> float:
@@ -35,10 +41,18 @@ def ties_at_a_tenth(fit: float, residual: float, floor: float) -> bool:
 
 
 # FIXTURE
+def test_both_ties_sit_at_one_point_and_table_with_a_passing_second_pair(fixture):
+    assert fixture["generated_by"].startswith("study/ratio_tie.py at commit ")
+    first, second = fixture["ties"]
+    assert (first["point"], first["table"]) == (second["point"], second["table"])
+    assert first["parameter"] != second["parameter"]
+    assert abs(first["check_linear"]["R(1)"]) > abs(second["check_linear"]["R(1)"])
+    assert second["check_linear"]["class"] in ("quadratic", "linear")
+
+
 def test_sweep_holds_eleven_values_from_minus_one_to_one(tie):
     assert tie["sweep"]["x"] == [(index - 5) / 5 for index in range(11)]
     assert len(tie["sweep"]["delay"]) == len(tie["sweep"]["decks"]) == 11
-    assert tie["generated_by"].startswith("study/ratio_tie.py at commit ")
 
 
 def test_sweep_at_zero_is_the_nominal_value(tie):
@@ -59,11 +73,15 @@ def test_quartic_ties_the_residual_at_one_sigma(tie):
     assert ties_at_one(fitted(tie, 1.0), deck(tie, "R(1)"))
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "R_fit(0.1) = -0.0184 ps against the decks' R(0.1) = -0.00224 ps misses by 0.0162 ps, past "
-    "max(10 %, 3F = 0.0106 ps); the sweep rises by 2.28 ps a sigma over [0, 1] and by up to 7.23 ps a sigma "
-    "below 0 (x = -1 to -0.8), which no quartic over [-1, 1] follows near 0"))
-def test_quartic_ties_the_residual_at_a_tenth_sigma(tie):
+@pytest.mark.parametrize("index", [
+    pytest.param(0, id=TIES[0], marks=pytest.mark.xfail(strict=True, reason=(
+        "R_fit(0.1) = -0.0184 ps against the decks' R(0.1) = -0.00224 ps misses by 0.0162 ps, past "
+        "max(10 %, 3F = 0.0106 ps); the sweep rises by 2.28 ps a sigma over [0, 1] and by up to 7.23 ps a sigma "
+        "below 0 (x = -1 to -0.8), which no quartic over [-1, 1] follows near 0"))),
+    pytest.param(1, id=TIES[1]),
+])
+def test_quartic_ties_the_residual_at_a_tenth_sigma(fixture, index):
+    tie = fixture["ties"][index]
     assert ties_at_a_tenth(fitted(tie, 0.1), deck(tie, "R(0.1)"), deck(tie, "F"))
 
 
