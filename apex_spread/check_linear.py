@@ -97,7 +97,7 @@ def effective(parameters: list[statistics.Parameter], slopes: dict) -> tuple[lis
 
 
 def floor_parameters(names: list[str], slopes: dict, count: int | None) -> list[str]:
-    """The parameters whose floor decks stand for every pair of a point: those of largest sum of S² over the
+    """The parameters whose odd floor decks stand for every pair of a point: those of largest sum of S² over the
     points judged, the first in the cell's order where several tie; every parameter when count is None."""
     if count is None:
         return list(names)
@@ -110,8 +110,8 @@ def _decks(item: CellWork, plan, include, ngspice: str, corner: str, steps: Step
            floors: list[str]):
     """Keyed decks: (parameter, step, sign, maximum step). The residuals run at the deck rules' own maximum
     step, whose differences against nominal and sens they are, and the odd check at ODD_MAX_STEP, both with
-    floor decks at ±10 % of the maximum step. The zero decks at a varied maximum step carry the parameter
-    None."""
+    floor decks at ±10 % of the maximum step, for every parameter and for the floor parameters. The zero decks
+    at a varied maximum step carry the parameter None."""
     zero = {parameter.name: 0.0 for parameter in item.parameters}
     rendered = {}
 
@@ -127,26 +127,27 @@ def _decks(item: CellWork, plan, include, ngspice: str, corner: str, steps: Step
                 add(name, step, sign, MAX_STEP)
             for step in (steps.large, steps.sens):
                 add(name, step, sign, ODD_MAX_STEP)
+            for factor in linearity.STEP_SPREAD:
+                add(name, steps.small, sign, factor * MAX_STEP)
     for factor in linearity.STEP_SPREAD:
         add(None, 0.0, 1, factor * MAX_STEP)
         for name in floors:
             for sign in (1, -1):
-                add(name, steps.small, sign, factor * MAX_STEP)
                 for step in (steps.large, steps.sens):
                     add(name, step, sign, factor * ODD_MAX_STEP)
     return rendered
 
 
 def deck_count(names: int, floors: int) -> int:
-    return 12 * names + len(linearity.STEP_SPREAD) * (1 + 6 * floors)
+    return 16 * names + len(linearity.STEP_SPREAD) * (1 + 4 * floors)
 
 
 # REDUCTION
 def point_pairs(values: dict, measure: str, centre: float, slopes: dict[str, float], names: list[str],
                 floors: list[str], steps: Steps) -> tuple[list[Pair], dict]:
     """The pairs of one table point from the deck values (keyed as the decks), the nominal value D0 and the
-    sens slopes. A floor parameter keeps its own step-varied floors, and every other pair takes the largest of
-    theirs."""
+    sens slopes. Every pair has its own even floor. The odd floor needs 1 ps decks, so a floor parameter keeps
+    its own and every other pair takes the largest of theirs."""
     def value(name, step, sign, max_step):
         return values[(name, step, sign, max_step)][measure]
 
@@ -160,26 +161,25 @@ def point_pairs(values: dict, measure: str, centre: float, slopes: dict[str, flo
     fine = [factor * ODD_MAX_STEP for factor in linearity.STEP_SPREAD] + [ODD_MAX_STEP]
     measured = {}
     for name in floors:
-        small = [even(name, steps.small, max_step, centre if max_step == MAX_STEP else value(None, 0.0, 1, max_step))
-                 for max_step in coarse]
         odd = [central(name, steps.large, max_step) - central(name, steps.sens, max_step) for max_step in fine]
-        measured[name] = {"F_step": linearity.spread(small), "G": linearity.spread(odd)}
-    floor = {"F_step": max(entry["F_step"] for entry in measured.values()),
-             "G": max(entry["G"] for entry in measured.values()), "parameters": floors}
+        measured[name] = linearity.spread(odd)
+    floor = {"G": max(measured.values()), "parameters": floors}
 
     pairs, extra = [], {}
     for name in names:
         residuals = [even(name, step, MAX_STEP, centre) for step in steps.small_steps()]
         pattern = steps.small ** 2 * linearity.spread(r / step ** 2 for r, step in zip(residuals,
                                                                                        steps.small_steps()))
-        own = measured.get(name, floor)
+        stepped = linearity.spread(
+            even(name, steps.small, max_step, centre if max_step == MAX_STEP else value(None, 0.0, 1, max_step))
+            for max_step in coarse)
         odd_slope = central(name, steps.sens, ODD_MAX_STEP)
         pair = Pair(name, slopes[name], central(name, steps.large, ODD_MAX_STEP), residuals[1],
-                    even(name, steps.large, MAX_STEP, centre), max(own["F_step"], pattern), own["G"], odd_slope)
+                    even(name, steps.large, MAX_STEP, centre), max(stepped, pattern), measured.get(name, floor["G"]),
+                    odd_slope)
         pairs.append(pair)
-        extra[name] = {"S_odd": odd_slope, "S_step_error": odd_slope - slopes[name], "F_pattern": pattern,
-                       **({f"own_{key}": figure for key, figure in measured[name].items()}
-                          if name in measured else {})}
+        extra[name] = {"S_odd": odd_slope, "S_step_error": odd_slope - slopes[name], "F_step": stepped,
+                       "F_pattern": pattern, **({"own_G": measured[name]} if name in measured else {})}
     return pairs, {"floor": floor, "extra": extra}
 
 

@@ -412,10 +412,16 @@ case stands in ``signoff/pending`` until it is.
        floor larger than the pair's own hid an odd part of 0.058 ps behind 3G (seventh review and the floor
        study).
      - moderate
-     - Each floor parameter keeps its own floors, and a pair is unresolved when ``|C(1) − S| + 3G`` passes the
-       tolerance, so a wide floor can no longer pass a departure. The floor study lists every pair whose own
-       floor exceeds the estimate.
+     - Each floor parameter keeps its own G, and a pair is unresolved when ``|C(1) − S| + 3G`` passes the
+       tolerance, so a wide odd floor can no longer pass a departure. The floor study lists every pair whose
+       own G exceeds the estimate.
      - ``reports/floor_study.md``, ``tests/test_linearity.py::test_odd_tolerance_limit``
+   * - A per-point even floor above a pair's own hid a quartic: X5 at fall_transition, interval (0,0), had
+       F = 0.0063 ps from the three floor parameters against its own 5.7e-5 ps, and on its own floor it departs
+       with a sigma shift of 0.34 ps (floor study).
+     - moderate
+     - Every pair has its own even floor, from 4 decks at 5 ps a parameter. The point is flagged in CI.
+     - ``tests/test_check_linear.py::test_point_pairs_from_deck_values_by_hand``, ``make check-linear`` in CI
    * - ``--floor-parameters all`` gave every pair the largest floor over all parameters, not its own (seventh
        review).
      - moderate

@@ -196,7 +196,7 @@ Decks              Steps (sigmas)        Maximum step    Use
 residual           ±0.8·e1, ±e1,         5 ps            R(ε) against nominal's D0
                    ±1.2·e1, ±e2
 odd check          ±e2, ±h               1 ps            C(e2) − C(h)
-residual floor     ±e1, and 0            4.5 and 5.5 ps  F, for three parameters a point
+residual floor     ±e1, and 0            4.5 and 5.5 ps  F, for every parameter
 odd floor          ±e2, ±h               0.9 and 1.1 ps  G, for three parameters a point
 =================  ====================  ==============  =========================================
 
@@ -229,12 +229,16 @@ smallest:
   sigma shift, the signed difference of its root and ``|S|``. The weight of the pair in its point is S² and
   the even part of that variance.
 
-The floors over the maximum step would need 12 more decks for every parameter. They are taken for three
+The odd floor over the maximum step would need 8 more decks at 1 ps for every parameter. It is taken for three
 parameters a point instead, those of largest sum of S² over the cell's judged points. Each of them keeps its
-own floors, and every other pair takes the largest floors of the three, with its own spread over the small
-steps as a lower bound of F. ``--floor-parameters all`` gives every pair its own floors, and the floor study
-(``study/floor_study.py``, ``reports/floor_study.md``) compares the two on the CI sample. A pair costs 8
-transients at 5 ps and 4 at 1 ps beyond ``sens``, and a point 38 more.
+own G, and every other pair takes the largest G of the three. An estimate above a pair's own G cannot pass a
+departure, because the odd rule below leaves the pair unresolved wherever the floor straddles the tolerance.
+The even floor stays per pair, because it costs 4 decks at 5 ps a parameter and an estimate above the pair's
+own can hide a departure. On the CI sample the three-parameter F of an earlier run was 0.0063 ps against
+X5's own 5.7e-5 ps at fall_transition (0,0), which hid a quartic with a sigma shift of 0.34 ps.
+``--floor-parameters all`` gives every pair its own G, and the floor study (``study/floor_study.py``,
+``reports/floor_study.md``) compares the two on the CI sample. A pair costs 12 transients at 5 ps and 4 at 1 ps
+beyond ``sens``, and a point 2 more at 5 ps and 24 at 1 ps.
 
 The rules below are written for the default steps (e2 = 1, e1 = 0.1, h = 0.5). For other steps, R(1) reads
 R(e2), R(0.1) reads R(e1), 100 reads (e2/e1)², 0.75 reads e2² − h² and C(1) − S reads C(e2) − C(h). The pair

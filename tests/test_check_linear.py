@@ -41,15 +41,15 @@ def test_eps_of_one_value_equal_values_or_garbled_fails(inv_tree, capsys, eps):
     assert "--eps" in capsys.readouterr().err
 
 
-def test_a_dry_run_counts_twelve_decks_a_parameter_and_the_floor_decks(inv_tree, capsys):
+def test_a_dry_run_counts_sixteen_decks_a_parameter_and_the_floor_decks(inv_tree, capsys):
     assert linear(inv_tree, "--dry-run") == 0
     printed = capsys.readouterr().out
     # inv_1: 8 process terms and two devices, every one with a variance
-    # per parameter 8 decks at the deck rules' step and 4 at the odd check's; per floor parameter 6 at each of
-    # the two varied steps, beside a zero deck at each
-    assert f"{INVERTER}: {12 * 10 + 2 * (1 + 6 * 3)} decks of " in printed
+    # per parameter 8 decks at the deck rules' step, 4 at the odd check's and 4 for its even floor; per floor
+    # parameter 4 at each of the two varied odd steps, beside a zero deck at each varied 5 ps step
+    assert f"{INVERTER}: {16 * 10 + 2 * (1 + 4 * 3)} decks of " in printed
     assert linear(inv_tree, "--dry-run", "--floor-parameters", "all") == 0
-    assert f"{12 * 10 + 2 * (1 + 6 * 10)} decks" in capsys.readouterr().out
+    assert f"{16 * 10 + 2 * (1 + 4 * 10)} decks" in capsys.readouterr().out
 
 
 def test_a_second_step_not_past_the_sens_step_fails(sens_tree, capsys):
@@ -167,12 +167,10 @@ def test_point_pairs_from_deck_values_by_hand():
     assert b.R1 == pytest.approx(0.0, abs=1e-25) and b.R2 == pytest.approx(0.0, abs=1e-25)
 
     # at a varied step R(0.1) of a moves by half the pattern, and C(1) − C(h) by half of it less all of it
-    own = figures["extra"]["a"]
-    assert own["own_F_step"] == pytest.approx((0.001 - (-0.0005)) * ps)
-    assert own["own_G"] == pytest.approx((0.0005 - (-0.001)) * ps)
+    assert a.F == pytest.approx((0.001 - (-0.0005)) * ps)
+    assert figures["extra"]["a"]["own_G"] == pytest.approx((0.0005 - (-0.001)) * ps)
 
-    # b is no floor parameter, so it takes the largest floors of those that are
-    assert figures["floor"] == {"F_step": pytest.approx(0.0015 * ps), "G": pytest.approx(0.0015 * ps),
-                                "parameters": ["a"]}
-    assert (a.F, a.G) == (pytest.approx(0.0015 * ps), pytest.approx(0.0015 * ps))
-    assert (b.F, b.G) == (pytest.approx(0.0015 * ps), pytest.approx(0.0015 * ps))
+    # every pair has its own even floor; b is no floor parameter, so it takes the odd floor of those that are
+    assert b.F == pytest.approx(0.0, abs=1e-24)
+    assert figures["floor"] == {"G": pytest.approx(0.0015 * ps), "parameters": ["a"]}
+    assert b.G == pytest.approx(0.0015 * ps)
