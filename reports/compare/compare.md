@@ -17,8 +17,8 @@ Every mc table point of a cell comes from the same samples, so the comparisons a
 | Item | Value |
 | --- | --- |
 | Command | `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` |
-| Commit | c11f802 |
-| Date | 2026-12-20 21:54 UTC |
+| Commit | 1fe9184 |
+| Date | 2026-12-20 22:02 UTC |
 | Corner | tt |
 | Cells | sky130_fd_sc_hd__a2111oi_1, sky130_fd_sc_hd__clkbuf_8 |
 
@@ -30,7 +30,7 @@ The results files read, with the first 12 hex digits of their sha256:
 | build/sample/results/tt/sens/sky130_fd_sc_hd__a2111oi_1.json | b6592d26db45 |
 | build/sample/results/tt/mc/sky130_fd_sc_hd__a2111oi_1.json | eaf9d9d7e108 |
 | build/sample/results/tt/reference/sky130_fd_sc_hd__a2111oi_1.json | 0a55caf01fee |
-| build/sample/results/tt/check-linear/sky130_fd_sc_hd__a2111oi_1.json | b761a877f7d0 |
+| build/sample/results/tt/check-linear/sky130_fd_sc_hd__a2111oi_1.json | 2d04359331df |
 | build/results/tt/nominal/sky130_fd_sc_hd__clkbuf_8.json | e82d3e03e650 |
 | build/sample/results/tt/sens/sky130_fd_sc_hd__clkbuf_8.json | ba8416c5ecf7 |
 | build/sample/results/tt/mc/sky130_fd_sc_hd__clkbuf_8.json | 1ee9a39cc5d2 |
@@ -61,7 +61,7 @@ A point is above when |sens − mc| exceeds 3 standard errors of its own mc sigm
 
 ![sens − mc sigma at every table point, by arc class](sens_mc_class.png)
 
-Figure 1. sens − mc sigma at every table point, by arc class. Run `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` at commit c11f802, 2026-12-20 21:54 UTC.
+Figure 1. sens − mc sigma at every table point, by arc class. Run `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` at commit 1fe9184, 2026-12-20 22:02 UTC.
 
 | Panel | Error | Points | Median (ps) | Largest \|error\| (ps) | At |
 | --- | --- | --- | --- | --- | --- |
@@ -77,7 +77,7 @@ Figure 1. sens − mc sigma at every table point, by arc class. Run `apex-spread
 
 ![sens − mc sigma at every table point, by table region](sens_mc_region.png)
 
-Figure 2. sens − mc sigma at every table point, by table region. Run `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` at commit c11f802, 2026-12-20 21:54 UTC.
+Figure 2. sens − mc sigma at every table point, by table region. Run `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` at commit 1fe9184, 2026-12-20 22:02 UTC.
 
 | Panel | Error | Points | Median (ps) | Largest \|error\| (ps) | At |
 | --- | --- | --- | --- | --- | --- |
@@ -93,7 +93,7 @@ The dashed lines mark ±1.5 ps, the limit of check-sigma for sens. The mc figure
 
 ![sens and mc sigma against the gated reference at the unseen points, by arc class](reference_class.png)
 
-Figure 3. sens and mc sigma against the gated reference at the unseen points, by arc class. Run `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` at commit c11f802, 2026-12-20 21:54 UTC.
+Figure 3. sens and mc sigma against the gated reference at the unseen points, by arc class. Run `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` at commit 1fe9184, 2026-12-20 22:02 UTC.
 
 | Panel | Error | Points | Median (ps) | Largest \|error\| (ps) | At |
 | --- | --- | --- | --- | --- | --- |
@@ -118,7 +118,7 @@ Figure 3. sens and mc sigma against the gated reference at the unseen points, by
 
 ![sens and mc sigma against the gated reference at the unseen points, by table region](reference_region.png)
 
-Figure 4. sens and mc sigma against the gated reference at the unseen points, by table region. Run `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` at commit c11f802, 2026-12-20 21:54 UTC.
+Figure 4. sens and mc sigma against the gated reference at the unseen points, by table region. Run `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` at commit 1fe9184, 2026-12-20 22:02 UTC.
 
 | Panel | Error | Points | Median (ps) | Largest \|error\| (ps) | At |
 | --- | --- | --- | --- | --- | --- |
@@ -143,7 +143,7 @@ Every reason of every point that check-linear flagged, at its table points and i
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | cell_rise | table | 10 | 31.14 | stat_sw_polycd | departs (odd part) | 93.04 | -0.277 | it carries 51.5 % of the point's sum of S² and even variances; its own sigma shift is -0.2774 ps |
 | sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | rise_transition | table | 10 | 31.14 | stat_sw_polycd | departs (odd part) | 135.3 | -0.272 | it carries 42.8 % of the point's sum of S² and even variances; its own sigma shift is -0.2723 ps |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | rise_transition | table | 1500 | 31.14 | stat_sw_polycd | departs (odd part) | 134.6 | -0.278 | it carries 41.5 % of the point's sum of S² and even variances; its own sigma shift is -0.2781 ps |
+| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | rise_transition | table | 1500 | 31.14 | stat_sw_polycd | departs (odd part) | 134.6 | -0.278 | it carries 41.3 % of the point's sum of S² and even variances; its own sigma shift is -0.2781 ps |
 | sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | rise_transition | unseen (0,0) | 14.35 | 0.6652 | stat_sw_polycd | departs | 5683 | 0.183 | it carries 36.3 % of the point's sum of S² and even variances; its own sigma shift is +0.1828 ps |
 | sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | rise_transition | unseen (5,5) | 933.8 | 20.81 | stat_sw_polycd | departs (odd part) | 156.1 | -0.191 | it carries 41.7 % of the point's sum of S² and even variances; its own sigma shift is -0.1909 ps |
 | sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | fall_transition | table | 10 | 31.14 | sky130_fd_sc_hd__a2111oi_1/X5/mismatch_z | departs | 212.6 | 0.175 | it carries 16.2 % of the point's sum of S² and even variances; its own sigma shift is +0.1746 ps |
@@ -151,6 +151,7 @@ Every reason of every point that check-linear flagged, at its table points and i
 | sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | cell_fall | table | 1500 | 0.5 | stat_sw_polycd | departs (odd part) | 926.3 | 3.24 | its own sigma shift is +3.237 ps |
 | sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | cell_fall | table | 1500 | 31.14 | stat_sw_polycd | departs (odd part) | 696.2 | 11.9 | it carries 7.95 % of the point's sum of S² and even variances; its own sigma shift is +11.9 ps |
 | sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | fall_transition | table | 1500 | 31.14 | stat_sw_polycd | departs (odd part) | 379.5 | 0.512 | it carries 5.01 % of the point's sum of S² and even variances; its own sigma shift is +0.5121 ps |
+| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | fall_transition | unseen (0,0) | 14.35 | 0.6652 | sky130_fd_sc_hd__a2111oi_1/X5/mismatch_z | departs | 610 | 0.339 | it carries 35.8 % of the point's sum of S² and even variances; its own sigma shift is +0.3388 ps |
 | sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | cell_fall | unseen (5,5) | 933.8 | 20.81 | stat_sw_polycd | departs (odd part) | 698.2 | 7.12 | it carries 7.52 % of the point's sum of S² and even variances; its own sigma shift is +7.121 ps |
 | sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | fall_transition | unseen (5,5) | 933.8 | 20.81 | stat_sw_polycd | departs (odd part) | 410.9 | 0.347 | it carries 4.51 % of the point's sum of S² and even variances; its own sigma shift is +0.3472 ps |
 
@@ -158,10 +159,10 @@ Every reason of every point that check-linear flagged, at its table points and i
 
 | Cell | Output | Related pin | Sense | Table | Point | Slew (ps) | Load (fF) | Parameter | Class | R(e2)/R(e1) | Sigma shift (ps) | Reason |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | rise_transition | table | 1500 | 0.5 | stat_sw_polycd | unresolved | -148.5 | 0.206 | it carries 67.3 % of the point's sum of S² and even variances; its own sigma shift is +0.2062 ps |
+| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | rise_transition | table | 1500 | 0.5 | stat_sw_polycd | unresolved | -148.5 | 0.206 | it carries 65.8 % of the point's sum of S² and even variances; its own sigma shift is +0.2062 ps |
 | sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | cell_rise | table | 1500 | 31.14 | stat_sw_polycd | unresolved | 94.9 | -0.147 | it carries 51.4 % of the point's sum of S² and even variances |
 | sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | cell_rise | unseen (5,5) | 933.8 | 20.81 | stat_sw_polycd | unresolved | 70.57 | -0.121 | it carries 53 % of the point's sum of S² and even variances |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | fall_transition | table | 1500 | 0.5 | stat_sw_polycd | unresolved | 234.8 | 0.417 | it carries 30.2 % of the point's sum of S² and even variances; its own sigma shift is +0.4165 ps |
+| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | fall_transition | table | 1500 | 0.5 | stat_sw_polycd | unresolved | 234.8 | 0.417 | it carries 29.3 % of the point's sum of S² and even variances; its own sigma shift is +0.4165 ps |
 
 ### Passing pairs together
 
