@@ -190,7 +190,7 @@ def sweep_tie(item, include, ngspice: str, result: dict, result_sha256: str, ful
         "D0": nominal_delay,
         "check_linear": {"sha256": result_sha256, "eps": [small, large], "class": pair["class"],
                          "R(1)": pair["R2"], "R(0.1)": pair["R1"], "F": pair["F"],
-                         "F_step": pair.get("own_F_step", judged["floor"]["F_step"]),
+                         "F_step": pair["F_step"],
                          "F_pattern": pair["F_pattern"],
                          "D(+1)": deck_delays[(large, 1)], "D(-1)": deck_delays[(large, -1)],
                          "D(+0.1)": deck_delays[(small, 1)], "D(-0.1)": deck_delays[(small, -1)]},

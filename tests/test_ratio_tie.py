@@ -68,6 +68,11 @@ def test_sweep_ends_are_the_check_linear_deck_values(tie):
         assert (high + low) / 2 - tie["D0"] == tie["check_linear"][name]
 
 
+def test_even_floor_is_the_pairs_own_step_spread_or_its_pattern_spread_whichever_is_larger(tie):
+    figures = tie["check_linear"]
+    assert figures["F"] == max(figures["F_step"], figures["F_pattern"])
+
+
 # TIE
 def test_quartic_ties_the_residual_at_one_sigma(tie):
     assert ties_at_one(fitted(tie, 1.0), deck(tie, "R(1)"))
