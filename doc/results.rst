@@ -61,6 +61,57 @@ clkbuf_8 A to X (5,5), cell_rise          36.27      35.84      36.19       37.6
 clkbuf_8 A to X (5,5), cell_fall          20.67      20.17      20.22       21.10
 ========================================  =========  =========  ==========  ==========
 
+Linearity on the CI sample
+--------------------------
+
+Run: ``make check-linear SAMPLE=tests/cases/ci_sample.json`` and ``make compare`` with the same sample at
+commit 1fe9184, with four workers on a machine shared with other runs (reports in ``reports/compare/`` and
+``reports/floor_study.md``; result sha256 2d04359331df). ``check-linear`` judged a2111oi_1 A1 to Y, both
+edges, at the four corners of the kit grid and the unseen points of intervals (0,0) and (5,5), 24 table
+points in delay and transition. Six of the eight process terms move no judged point and ran no deck, so
+12 parameters were judged, 288 pairs in all.
+
+=====================================  ==============================================================
+Figure                                 Value
+=====================================  ==============================================================
+decks                                  218 (146 at 5 ps and 72 at 1 ps), 12 transients each
+processor time per transient           0.042 s at 5 ps, 0.159 s at 1 ps, and 0.45 s a deck to load
+pair classes                           207 quadratic, 61 negligible, 9 departs (odd part), 4 departs,
+                                       4 unresolved, 3 linear
+flagged points                         16 of 24
+largest odd floor G                    0.0072 ps, so 3G stays below the 0.04 ps tolerance everywhere
+largest even floor F                   0.024 ps
+step error of sens's S                 at most 0.076 ps (S at 5 ps against C(h) at 1 ps)
+=====================================  ==============================================================
+
+The poly critical dimension (``stat_sw_polycd``) departs in its odd part at 9 of the 16 flagged points,
+among them every cell_fall point at 1.5 ns and the unseen point of interval (5,5). At cell_fall, 1.5 ns and
+0.5 fF its cubic moves the sigma by +3.2 ps. The mismatch of X9 and X5 departs in its even part at
+fall_transition, 10 ps and 31 fF, and at the unseen point of interval (0,0) X5 departs in fall_transition and
+the poly critical dimension in rise_transition.
+
+Against mc at the 16 judged table points, no point lies more than three mc standard errors from sens,
+flagged (10) or not (6). At 200 samples that standard error is about σ/20 (2.3 ps at 47 ps), so the sample
+cannot show a flagged point's error. The largest, cell_fall at 1.5 ns and 0.5 fF, has sens 2.3 ps below mc,
+in the direction that the flag predicts. The 17 points past three standard errors are all clkbuf_8
+transitions at loads up to 1.75 fF, which ``check-linear`` did not judge (``signoff/pending``,
+``study:miss:sens-light-load-transition``).
+
+Two sweeps of eleven values in [−1, 1] at cell_fall, 1.5 ns and 31.14 fF tie the measured residuals to a
+second simulation (``study/ratio_tie.py``, fixture ``tests/cases/ratio_tie.json``). A least-squares quartic
+through the sweep of X5's mismatch, classed quadratic, gives R(1) = 0.1476 ps against the decks' 0.1481 ps and
+R(0.1) = 0.00148 ps against 0.00160 ps, within 10 % or 3F. The sweep of the poly critical dimension, which
+departs in its odd part, gives R(1) = −1.601 ps against −1.560 ps, but R(0.1) = −0.0184 ps against the decks'
+−0.00224 ps, past 3F = 0.0106 ps, because no quartic follows that sweep near 0. It stands in
+``signoff/pending``.
+
+The odd floor is taken from three parameters a point. On the sample it is below the pair's own at 34 of 288
+pairs, by up to 2.84 times, and no class or flag changes when every pair takes its own
+(``reports/floor_study.md``). A pair costs 12 transients at 5 ps and 4 at 1 ps beyond ``sens``, and a point 2
+at 5 ps and 24 at 1 ps. Over the six study cells that is 1,636,764 and 675,648 transients, 49 core-hours or
+6.2 h on 8 cores at the costs above, from the six-cell nominal results and not run. The 1 ps odd decks carry 30
+of the 49 hours.
+
 Ties of the statistical model to the kit
 ----------------------------------------
 

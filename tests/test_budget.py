@@ -12,11 +12,12 @@ REPEATS = 20
 # CI JOB
 CI_LIMIT = 30 * 60         # s on 2 cores
 CORES = 2
-TRANSIENT_COST = 0.037     # s of one core at the 5 ps step, the CI sample stage of .ci/run at fcfa225 on 2 cores
-FINE_COST = 3.7            # the cost of a 1 ps transient against a 5 ps one, check-linear's decks at c11f802
-DECK_COST = 0.42           # s of one core to start a worker and load its circuit, the run at fcfa225
-FIXED = 47 + 84 + 3 * 70   # s of the stages that time no deck themselves: environment, tests on 2 workers, three
-                           # signoff runs
+TRANSIENT_COST = 0.036     # s of one core at the 5 ps step: sens, the reference and mc in .ci/run at aa073c4, 2 cores
+FINE_COST = 3.3            # a 1 ps transient of check-linear against that, the same run (0.119 s)
+DECK_COST = 0.42           # s of one core to start a worker and load its circuit, the same run
+# s of the stages that time no deck themselves, the same run: environment 43, tests 85, compare 27, the cached
+# reruns of nominal, the second pass and sens before check-linear 20, the sample libraries 10, three signoff runs
+FIXED = 43 + 85 + 27 + 20 + 10 + 3 * 70
 
 
 def test_dry_run_of_ci_stays_in_budget(seeded_build, capsys):

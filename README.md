@@ -23,9 +23,10 @@ Both create `.venv` when it is missing and install numpy, liberty-parser, matplo
 into it. The command
 itself is `.venv/bin/apex-spread`, or `apex-spread` after `. .venv/bin/activate`. `make signoff` runs the
 sign-off on the library just built. On 2 cores, as in CI, and with an empty HOME, `.ci/run` on a fresh clone
-took 24 min 26 s at commit d79a0a9 (2026-12-20): 46 s for the virtual environment, 109 s for `make`, 48 s for
-`make second-pass`, 16 min 35 s for `make check-sigma` on the CI sample, 90 s for the tests and about a minute
-for each of the three signoff runs.
+took 21 min 43 s at commit aa073c4 (2026-12-20): 43 s for the virtual environment, 89 s for `make`, 37 s for
+`make second-pass`, 11 min 42 s for `make check-sigma` on the CI sample, 113 s for `make check-linear` (182
+decks; the even floors of every parameter added 36 decks of 5 ps since), 27 s for `make compare`, 85 s for the
+tests and about a minute for each of the three signoff runs.
 
 The machine must provide:
 
