@@ -2,8 +2,6 @@
 linearisation fails, and check-linear's flag against the sens − mc comparison."""
 import io
 import math
-import os
-import subprocess
 import textwrap
 from bisect import bisect_right
 from dataclasses import dataclass, field
@@ -17,7 +15,7 @@ from matplotlib.ticker import MaxNLocator
 
 from . import check_linear, gate
 from .results import TABLES, ResultsError, read_results, results_path
-from .store import Shape, digest, refusal, write_text
+from .store import Shape, digest, refusal, source_commit, write_bytes, write_text
 
 SPREAD = 3.0             # |sens − mc| in standard errors of the mc sigma
 KIT_VALUES = 7           # values of a kit index axis
@@ -382,15 +380,6 @@ class Run:
     date: str
 
 
-def current_commit() -> str:
-    try:
-        done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=Path(__file__).resolve().parent,
-                              capture_output=True, text=True, timeout=30, check=True)
-    except (OSError, subprocess.SubprocessError):
-        return "unknown"
-    return done.stdout.strip() or "unknown"
-
-
 # FIGURES
 def item_class(item) -> str:
     return item.arc_class if isinstance(item, TablePoint) else arc_class(item.group[2], item.table)
@@ -497,18 +486,7 @@ def histogram(path: Path, chart: Chart, run: Run):
     figure.tight_layout()
     buffer = io.BytesIO()
     figure.savefig(buffer, format="png", metadata={"Software": None})
-    _write_bytes(path, buffer.getvalue())
-
-
-def _write_bytes(path: Path, data: bytes):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(f".{path.name}.tmp{os.getpid()}")
-    try:
-        temporary.write_bytes(data)
-        os.replace(temporary, path)
-    except BaseException:
-        temporary.unlink(missing_ok=True)
-        raise
+    write_bytes(path, buffer.getvalue())
 
 
 # SUMMARY
@@ -637,7 +615,7 @@ def markdown(comparison: Comparison, corner: str, cells: list[str], run: Run) ->
 def run(results_root: Path, nominal_root: Path, corner: str, cells: list[str], report: Path, out,
         linear_cells: list[str] | None = None, command: str = "apex-spread compare") -> int:
     comparison = collect(Path(results_root), Path(nominal_root), corner, cells, linear_cells)
-    stamp = Run(command, current_commit(), datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M"))
+    stamp = Run(command, source_commit(), datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M"))
     report = Path(report)
     found = charts(comparison)
     for chart in found:

@@ -207,6 +207,15 @@ def pending_sigma(path: Path, known: set[str]) -> dict[tuple[str, tuple[str, str
 
 
 # METHOD RESULTS
+def _source(data: dict, shape: Shape, cell: str, corner: str, made_from: str) -> str:
+    """The sha256 of the result that a results file of this cell and corner was made from."""
+    for name, expected in (("cell", cell), ("corner", corner)):
+        if shape.get(data, name, str, "") != expected:
+            raise shape.refuse(f"holds {name} {data[name]!r}, not {expected!r}")
+    return shape.get(shape.get(shape.get(data, "provenance", dict, ""), made_from, dict, "provenance."),
+                     "sha256", str, f"provenance.{made_from}.")
+
+
 def read_sigma(path: Path, method: str, corner: str, reference: dict) -> tuple[dict[tuple[str, str, str], dict], str]:
     """A cell's sigma groups from one method, refused unless made from the nominal result that is read now, and
     the sealed sha256 of the file."""
@@ -215,11 +224,7 @@ def read_sigma(path: Path, method: str, corner: str, reference: dict) -> tuple[d
     sealed = digest(data)
     refuse = refusal("results file", path, f"rerun apex-spread {method} to rebuild it", ResultsError)
     shape = Shape(refuse)
-    for name, expected in (("cell", cell), ("corner", corner)):
-        if shape.get(data, name, str, "") != expected:
-            raise refuse(f"holds {name} {data[name]!r}, not {expected!r}")
-    recorded = shape.get(shape.get(shape.get(data, "provenance", dict, ""), "nominal", dict, "provenance."),
-                         "sha256", str, "provenance.nominal.")
+    recorded = _source(data, shape, cell, corner, "nominal")
     # The sealed sha256 of a file is the digest of its payload, which read_sealed has checked.
     if recorded != digest(reference):
         raise ResultsError(f"results file {path} is stale: the nominal results of {cell} changed since it was "
@@ -302,11 +307,7 @@ def read_linearity(root: Path, corner: str, reference: dict, found: dict, sens_s
     except OSError as error:
         raise refuse(f"cannot be read ({error.strerror})") from None
     shape = Shape(refuse)
-    for name, expected in (("cell", cell), ("corner", corner)):
-        if shape.get(data, name, str, "") != expected:
-            raise refuse(f"holds {name} {data[name]!r}, not {expected!r}")
-    recorded = shape.get(shape.get(shape.get(data, "provenance", dict, ""), "sens", dict, "provenance."),
-                         "sha256", str, "provenance.sens.")
+    recorded = _source(data, shape, cell, corner, "sens")
     if recorded != sens_sha256:
         raise ResultsError(f"results file {path} was made from another sens result ({recorded:.12} against "
                            f"{sens_sha256:.12}); rerun apex-spread check-linear")

@@ -2,9 +2,12 @@ import hashlib
 import json
 import math
 import os
+import subprocess
 from pathlib import Path
 
 KEYS = {"format", "sha256", "payload"}
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 class StoreError(Exception):
@@ -40,16 +43,37 @@ def read_text_file(path: Path, what: str, error=StoreError) -> str:
         raise error(f"{what} {path} cannot be read ({problem.strerror})") from None
 
 
-def write_text(path: Path, text: str):
+def write_bytes(path: Path, data: bytes):
     """Writes through a temporary file, so that no reader and no interruption leaves half a file."""
     path.parent.mkdir(parents=True, exist_ok=True)
     temporary = path.with_name(f".{path.name}.tmp{os.getpid()}")
     try:
-        temporary.write_text(text)
+        temporary.write_bytes(data)
         os.replace(temporary, path)
     except BaseException:
         temporary.unlink(missing_ok=True)
         raise
+
+
+def write_text(path: Path, text: str):
+    write_bytes(path, text.encode())
+
+
+def source_commit(paths: tuple[str, ...] = ("apex_spread", "decks")) -> str:
+    """The short commit of the project, with the product files that differ from it in the working tree, or
+    unknown outside a git clone."""
+    def git(*arguments: str) -> str:
+        return subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True, timeout=30,
+                              check=True).stdout
+
+    try:
+        source = git("rev-parse", "--short", "HEAD").strip() or "unknown"
+        changed = git("status", "--porcelain", "--", *paths).splitlines()
+    except (OSError, subprocess.SubprocessError):
+        return "unknown"
+    if changed:
+        source += " with uncommitted changes to " + ", ".join(line[3:] for line in changed)
+    return source
 
 
 def write_sealed(path: Path, form: str, payload: dict):

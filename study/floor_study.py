@@ -2,7 +2,6 @@ import argparse
 import datetime
 import json
 import math
-import subprocess
 import sys
 import time
 from collections import Counter
@@ -17,6 +16,7 @@ from apex_spread.nominal import Plan, ngspice_version, read_nominal
 from apex_spread.results import read_cells, results_path
 from apex_spread.runner import Runner, read_cache
 from apex_spread.second_pass import check_rules
+from apex_spread.store import source_commit
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
@@ -440,18 +440,6 @@ def write_report(path: Path, context: dict, cells: list[dict], six: list[CellCou
 
 
 # COMMAND
-def commit() -> str:
-    """The commit, with the product files that differ from it in the working tree."""
-    def git(*arguments: str) -> str:
-        return subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True).stdout
-
-    changed = git("status", "--porcelain", "--", "apex_spread", "decks").splitlines()
-    source = git("rev-parse", "--short", "HEAD").strip() or "unknown"
-    if changed:
-        source += " with uncommitted changes to " + ", ".join(line[3:] for line in changed)
-    return source
-
-
 def main(argv: list[str]) -> int:
     parser = argparse.ArgumentParser(description="the odd floor of every pair against check-linear's per-point "
                                                  "estimate on the CI sample")
@@ -568,7 +556,7 @@ def main(argv: list[str]) -> int:
     default_decks = list(default_keyed.values())
     extra = [deck for deck in decks if deck.sha256 not in {known.sha256 for known in default_decks}]
     context = {
-        "command": command, "commit": commit(), "ngspice": ngspice, "jobs": arguments.jobs,
+        "command": command, "commit": source_commit(), "ngspice": ngspice, "jobs": arguments.jobs,
         "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d"),
         "result": runs[0].stored_sha256, "decks": len(decks), "cached": outcome.cached, "simulated": outcome.simulated,
         "failed": len(outcome.failures), "transients": sum(deck.transients for deck in decks),

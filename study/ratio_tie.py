@@ -1,7 +1,6 @@
 import argparse
 import datetime
 import json
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,6 +12,7 @@ from apex_spread.decks import MAX_STEP
 from apex_spread.nominal import Plan, ngspice_version
 from apex_spread.runner import Runner
 from apex_spread.second_pass import Selection, check_rules, plan_from_nominal
+from apex_spread.store import source_commit
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
@@ -85,18 +85,6 @@ def fitted_residual(values: list[float], delays: list[float], step: float) -> fl
     """R(e) = c2·e² + c4·e⁴ of the least-squares quartic through the sweep."""
     coefficients = np.polynomial.polynomial.polyfit(values, delays, DEGREE)
     return float(coefficients[2] * step ** 2 + coefficients[4] * step ** 4)
-
-
-def commit() -> str:
-    """The commit, with the product files that differ from it in the working tree."""
-    def git(*arguments: str) -> str:
-        return subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True).stdout
-
-    changed = git("status", "--porcelain", "--", "apex_spread", "decks").splitlines()
-    source = git("rev-parse", "--short", "HEAD").strip() or "unknown"
-    if changed:
-        source += " with uncommitted changes to " + ", ".join(line[3:] for line in changed)
-    return source
 
 
 # SWEEP
@@ -237,7 +225,7 @@ def main(argv: list[str]) -> int:
             for chosen in (first, second)]
 
     fixture = {
-        "generated_by": f"study/ratio_tie.py at commit {commit()}",
+        "generated_by": f"study/ratio_tie.py at commit {source_commit()}",
         "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d"),
         "command": ".venv/bin/python study/ratio_tie.py",
         "ngspice": ngspice,
