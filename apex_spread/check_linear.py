@@ -4,6 +4,9 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
+from numpy.polynomial.hermite_e import hermegauss
+
 from . import linearity, statistics
 from .decks import MAX_STEP
 from .kit import Kit
@@ -20,6 +23,8 @@ QUANTITIES = {"delay": "delay", "slew": "transition"}     # deck measure: nomina
 TABLES = {("rise", "delay"): "cell_rise", ("fall", "delay"): "cell_fall",
           ("rise", "slew"): "rise_transition", ("fall", "slew"): "fall_transition"}
 FLOOR_PARAMETERS = 3
+QUADRATURE_NODES = 7      # exact for the variance of a response of degree up to six
+QUADRATURE_CLASSES = (linearity.DEPARTS, linearity.DEPARTS_ODD, linearity.UNRESOLVED)
 # The odd part C(e2) − C(h) is a few tens of femtoseconds, and a 5 ps maximum step moves it by about 0.05 ps at
 # fast edges (an 18 ps transition at 10 ps and 0.5 fF), so its decks run at 1 ps, where the spread is 5 fs.
 ODD_MAX_STEP = 1e-12
@@ -121,11 +126,12 @@ def _decks(item: CellWork, plan, include, ngspice: str, corner: str, steps: Step
         rendered[(name, step, sign, max_step)] = _deck(item, plan, KIND, include, ngspice, corner, values, label,
                                                        max_step)
 
+    add(None, 0.0, 1, ODD_MAX_STEP)
     for name in names:
         for sign in (1, -1):
             for step in steps.small_steps() + (steps.large,):
                 add(name, step, sign, MAX_STEP)
-            for step in (steps.large, steps.sens):
+            for step in (steps.small, steps.large, steps.sens):
                 add(name, step, sign, ODD_MAX_STEP)
             for factor in linearity.STEP_SPREAD:
                 add(name, steps.small, sign, factor * MAX_STEP)
@@ -139,15 +145,49 @@ def _decks(item: CellWork, plan, include, ngspice: str, corner: str, steps: Step
 
 
 def deck_count(names: int, floors: int) -> int:
-    return 16 * names + len(linearity.STEP_SPREAD) * (1 + 4 * floors)
+    """Decks of the first round; the quadrature of the second adds 6 for each parameter that it takes."""
+    return 1 + 18 * names + len(linearity.STEP_SPREAD) * (1 + 4 * floors)
+
+
+def quadrature_decks(item: CellWork, plan, include, ngspice: str, corner: str, names: list[str]):
+    """Keyed decks of the second round: the Gauss-Hermite nodes of each parameter but the one at zero, which the
+    first round's zero deck at the odd check's step gives."""
+    zero = {parameter.name: 0.0 for parameter in item.parameters}
+    nodes, _ = hermegauss(QUADRATURE_NODES)
+    rendered = {}
+    for name in names:
+        for node in nodes:
+            if node == 0.0:
+                continue
+            step, sign = abs(float(node)), (1 if node > 0 else -1)
+            rendered[(name, step, sign, ODD_MAX_STEP)] = _deck(
+                item, plan, KIND, include, ngspice, corner, {**zero, name: sign * step},
+                f"{KIND} {name} {sign * step:+.6g} quadrature max step {ODD_MAX_STEP * 1e12:g} ps", ODD_MAX_STEP)
+    return rendered
+
+
+def node_variance(values: dict, name: str, measure: str) -> float:
+    """Var D(x) for a unit normal x by Gauss-Hermite quadrature on the node decks, exact for a response of degree
+    up to six."""
+    nodes, weights = hermegauss(QUADRATURE_NODES)
+    responses = []
+    for node in nodes:
+        key = (None, 0.0, 1, ODD_MAX_STEP) if node == 0.0 else (name, abs(float(node)), 1 if node > 0 else -1,
+                                                                  ODD_MAX_STEP)
+        responses.append(values[key][measure])
+    weights = weights / weights.sum()
+    mean = float(weights @ np.array(responses))
+    return float(weights @ (np.array(responses) - mean) ** 2)
 
 
 # REDUCTION
 def point_pairs(values: dict, measure: str, centre: float, slopes: dict[str, float], names: list[str],
                 floors: list[str], steps: Steps) -> tuple[list[Pair], dict]:
     """The pairs of one table point from the deck values (keyed as the decks), the nominal value D0 and the
-    sens slopes. Every pair has its own even floor. The odd floor needs 1 ps decks, so a floor parameter keeps
-    its own and every other pair takes the largest of theirs."""
+    sens slopes. R(e1) is taken at the deck rules' step against nominal's D0, and R(e2) and the odd part at the
+    odd check's step. Every pair has its own even floor, which also holds the difference of R(e1) between the
+    two steps. The odd floor needs 1 ps decks, so a floor parameter keeps its own and every other pair takes the
+    largest of theirs."""
     def value(name, step, sign, max_step):
         return values[(name, step, sign, max_step)][measure]
 
@@ -173,13 +213,16 @@ def point_pairs(values: dict, measure: str, centre: float, slopes: dict[str, flo
         stepped = linearity.spread(
             even(name, steps.small, max_step, centre if max_step == MAX_STEP else value(None, 0.0, 1, max_step))
             for max_step in coarse)
+        fine_centre = value(None, 0.0, 1, ODD_MAX_STEP)
+        moved = abs(residuals[1] - even(name, steps.small, ODD_MAX_STEP, fine_centre))
         odd_slope = central(name, steps.sens, ODD_MAX_STEP)
         pair = Pair(name, slopes[name], central(name, steps.large, ODD_MAX_STEP), residuals[1],
-                    even(name, steps.large, MAX_STEP, centre), max(stepped, pattern), measured.get(name, floor["G"]),
-                    odd_slope)
+                    even(name, steps.large, ODD_MAX_STEP, fine_centre), max(stepped, pattern, moved),
+                    measured.get(name, floor["G"]), odd_slope)
         pairs.append(pair)
         extra[name] = {"S_odd": odd_slope, "S_step_error": odd_slope - slopes[name], "F_step": stepped,
-                       "F_pattern": pattern, **({"own_G": measured[name]} if name in measured else {})}
+                       "F_pattern": pattern, "F_fine": moved, "R2_coarse": even(name, steps.large, MAX_STEP, centre),
+                       **({"own_G": measured[name]} if name in measured else {})}
     return pairs, {"floor": floor, "extra": extra}
 
 
@@ -189,8 +232,30 @@ def _pair_entry(pair: Pair, kind: tuple[str, str], extra: dict, steps: Steps) ->
             "shift": pair.shift(steps), "weight": pair.weight(steps), **extra}
 
 
+def quadrature_figures(pairs: list[Pair], values: dict, measure: str, quadrature: list[str]) -> dict:
+    """The sigma of each parameter that the second round took by quadrature, and what the point's sigma gains
+    when they replace their slopes, both against the slopes at the odd check's step. The step of sens is
+    apart: step_shift is what its slopes lose against those."""
+    odd_slopes = {pair.parameter: pair.S_odd for pair in pairs}
+    linear = math.sqrt(sum(slope ** 2 for slope in odd_slopes.values()))
+    taken = {name: node_variance(values, name, measure) for name in quadrature if name in odd_slopes}
+    total = sum(taken.values()) + sum(slope ** 2 for name, slope in odd_slopes.items() if name not in taken)
+    return {"quadrature": {name: {"sigma": math.sqrt(variance), "shift": math.sqrt(variance) - abs(odd_slopes[name])}
+                           for name, variance in taken.items()},
+            "quadrature_shift": math.sqrt(total) - linear,
+            "step_shift": linear - math.sqrt(sum(pair.S ** 2 for pair in pairs))}
+
+
+def needs_quadrature(points: list[dict], names: list[str]) -> list[str]:
+    """The parameters that depart or stay unresolved at some judged point, in the cell's order."""
+    taken = {pair["parameter"] for point in points for pair in point["pairs"]
+             if pair["class"] in QUADRATURE_CLASSES}
+    return [name for name in names if name in taken]
+
+
 def reduce_cell(item: CellWork, plan, expected: dict, sens: dict, values: dict, steps: Steps, names: list[str],
-                floors: list[str]) -> list[dict]:
+                floors: list[str], quadrature: list[str] | None = None) -> list[dict]:
+    """The judged table points of a cell; with quadrature, the second round's figures too."""
     points = []
     for point in plan.points:
         key = plan.keys[point.name]
@@ -211,7 +276,8 @@ def reduce_cell(item: CellWork, plan, expected: dict, sens: dict, values: dict, 
                 "flagged": verdict.flagged, "reasons": verdict.reasons, "hidden_shift": verdict.hidden_shift,
                 "floor": figures["floor"],
                 "pairs": [_pair_entry(pair, verdict.classes[pair.parameter], figures["extra"][pair.parameter], steps)
-                          for pair in pairs]})
+                          for pair in pairs],
+                **(quadrature_figures(pairs, values, measure, quadrature) if quadrature is not None else {})})
     return points
 
 
@@ -261,20 +327,31 @@ def run(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, bui
         rendered = _decks(item, plan, include, ngspice, corner, steps, names, floors)
         jobs_by_cell.append((item, plan, expected, sens, sens_sha256, second_sha256, steps, names, idle, floors,
                              rendered))
-    outcome = Runner(build, jobs).run([deck for job in jobs_by_cell for deck in job[-1].values()], KIND)
+    runner = Runner(build, jobs)
+    outcome = runner.run([deck for job in jobs_by_cell for deck in job[-1].values()], KIND)
     out.write(outcome.summary() + "\n")
 
+    # the parameters that depart or stay unresolved anywhere take their sigma by quadrature in a second round
+    second_round = []
     for item, plan, expected, sens, sens_sha256, second_sha256, steps, names, idle, floors, rendered in jobs_by_cell:
-        rows = _point_values(outcome, list(rendered.values()), plan, item.setup.cell)
-        values = dict(zip(rendered, rows))
-        points = reduce_cell(item, plan, expected, sens, values, steps, names, floors)
+        values = dict(zip(rendered, _point_values(outcome, list(rendered.values()), plan, item.setup.cell)))
+        quadrature = needs_quadrature(reduce_cell(item, plan, expected, sens, values, steps, names, floors), names)
+        second_round.append((values, quadrature, quadrature_decks(item, plan, include, ngspice, corner, quadrature)))
+    nodes = runner.run([deck for _, _, decks in second_round for deck in decks.values()], f"{KIND} quadrature")
+    out.write(nodes.summary() + "\n")
+
+    for job, (values, quadrature, node_decks) in zip(jobs_by_cell, second_round):
+        item, plan, expected, sens, sens_sha256, second_sha256, steps, names, idle, floors, rendered = job
+        values.update(zip(node_decks, _point_values(nodes, list(node_decks.values()), plan, item.setup.cell)))
+        points = reduce_cell(item, plan, expected, sens, values, steps, names, floors, quadrature)
         path = results_path(root, corner, KIND, item.setup.cell)
         write_results(path, {
             "kind": KIND, "cell": item.setup.cell, "corner": corner,
             "options": {"eps": [steps.small, steps.large], "small_steps": list(steps.small_steps()),
                         "sens_step": steps.sens, "expected_ratio": steps.ratio,
                         "max_step": MAX_STEP, "odd_max_step": ODD_MAX_STEP, "step_spread": list(linearity.STEP_SPREAD),
-                        "floor_count": floor_count, "floor_parameters": floors},
+                        "floor_count": floor_count, "floor_parameters": floors,
+                        "quadrature_nodes": QUADRATURE_NODES, "quadrature_parameters": quadrature},
             "limits": {"odd": linearity.ODD_LIMIT, "shift": linearity.SHIFT_LIMIT, "share": linearity.SHARE,
                        "floor_factor": linearity.FLOOR_FACTOR},
             "parameters": [{"name": parameter.name, "kind": parameter.kind, "sigma": parameter.sigma,
@@ -285,14 +362,17 @@ def run(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, bui
                            "nominal": {"sha256": item.nominal_sha256, "decks": item.nominal["provenance"]["decks"]},
                            "sens": {"sha256": sens_sha256, "decks": sens["provenance"]["decks"]},
                            "second_pass": {"sha256": second_sha256},
-                           "decks": [deck.sha256 for deck in rendered.values()], "ngspice": ngspice,
+                           "decks": [deck.sha256 for deck in [*rendered.values(), *node_decks.values()]],
+                           "ngspice": ngspice,
                            "sample": [list(arc) for arc in sample.arcs] if sample else None}})
         flagged = [point for point in points if point["flagged"]]
-        drift = max(abs(pair["S_step_error"]) for point in points for pair in point["pairs"])
+        drift = max(points, key=lambda point: abs(point["step_shift"]))
         out.write(f"{item.setup.cell}: {len(points)} table points judged, {len(flagged)} flagged; {len(names)} "
-                  f"parameters judged, {len(idle)} that move no judged point ({', '.join(idle) or 'none'}); sens's "
-                  f"S differs from S at the odd check's {ODD_MAX_STEP * 1e12:g} ps step by at most "
-                  f"{drift * 1e12:.4f} ps; {path}\n")
+                  f"parameters judged, {len(idle)} that move no judged point ({', '.join(idle) or 'none'}), "
+                  f"{len(quadrature)} taken by quadrature ({', '.join(quadrature) or 'none'}); {path}\n")
+        out.write(f"  the slopes at the odd check's {ODD_MAX_STEP * 1e12:g} ps step move the sens sigma by at most "
+                  f"{drift['step_shift'] * 1e12:+.4f} ps ({drift['table']} at {drift['slew'] * 1e12:.4g} ps and "
+                  f"{drift['load'] * 1e15:.4g} fF)\n")
         for point in flagged:
             out.write("  " + flag_line(item.setup.cell, point) + "\n")
     return 0
@@ -302,7 +382,8 @@ def flag_line(cell: str, point: dict) -> str:
     where = f"interval {tuple(point['interval'])} " if point["interval"] else ""
     causes = "; ".join(reason["reason"] for reason in point["reasons"])
     return (f"flagged: {cell} {point['related_pin']} to {point['output']} {point['timing_sense']} {point['table']} "
-            f"{where}at {point['slew'] * 1e12:.4g} ps and {point['load'] * 1e15:.4g} fF: {causes}")
+            f"{where}at {point['slew'] * 1e12:.4g} ps and {point['load'] * 1e15:.4g} fF: {causes}; by quadrature "
+            f"the sigma moves by {point['quadrature_shift'] * 1e12:+.4f} ps")
 
 
 def read_check_linear(build: Path, corner: str, cell: str, provenance: dict[str, str] | None = None) -> dict:

@@ -340,6 +340,7 @@ def read_linearity(root: Path, corner: str, reference: dict, found: dict, sens_s
             raise refuse(f"holds kind {point['kind']!r} at {where}kind, which is neither grid nor unseen")
 
         flagged = shape.get(point, "flagged", bool, where)
+        shape.get(point, "quadrature_shift", float, where)
         reasons = shape.get(point, "reasons", list, where)
         if flagged != bool(reasons):
             raise refuse(f"holds flagged {flagged} at {where}flagged beside {len(reasons)} reasons")
@@ -382,7 +383,8 @@ def _order(point: dict):
 
 def _cause(reason: dict) -> str:
     if reason.get("parameter") is not None:
-        return f"{reason['parameter']} {reason['class']}, sigma shift {reason['shift'] * PICOSECONDS:.3g} ps"
+        return f"{reason['parameter']} {reason['class']}, polynomial sigma shift " \
+               f"{reason['shift'] * PICOSECONDS:.3g} ps"
     if reason.get("shift") is not None:
         return f"the pairs that flag nothing may together hide a sigma shift of " \
                f"{reason['shift'] * PICOSECONDS:.3g} ps"
@@ -429,10 +431,14 @@ def linearity_note(judged: dict | None, key: tuple[str, str, str], grid: dict) -
     if not flagged:
         return lines + [f"None of the {len(points)} judged points was flagged."]
     lines.append(f"{len(flagged)} of the {len(points)} judged points were flagged. The sensitivity sigma at "
-                 f"these points is not trusted, because the linear assumption failed there or could not be shown:")
+                 f"these points is not trusted, because the linear assumption failed there or could not be shown. "
+                 f"Each point gives the change of its sigma when the departing and unresolved parameters are taken "
+                 f"by Gauss-Hermite quadrature, and each pair the shift of a polynomial through its steps, which "
+                 f"can overstate:")
     for point in flagged:
         unseen = f", unseen in {_interval(point)}" if point["kind"] == "unseen" else ""
-        lines.append(f"  {point['table']} at {_place(point)}{unseen}:")
+        lines.append(f"  {point['table']} at {_place(point)}{unseen}, sigma change by quadrature "
+                     f"{point['quadrature_shift'] * PICOSECONDS:+.3g} ps:")
         lines += [f"    {_cause(reason)}" for reason in point["reasons"]]
     return lines
 

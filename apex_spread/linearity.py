@@ -220,7 +220,7 @@ def judge(pairs: list[Pair], steps: Steps) -> Verdict:
         elif share >= SHARE:
             why.append(f"it carries {share * 100:.3g} % of the point's sum of S² and even variances")
         if abs(shift) >= SHIFT_LIMIT:
-            why.append(f"its own sigma shift is {shift * 1e12:+.4g} ps")
+            why.append(f"its sigma shift by the polynomial through the steps is {shift * 1e12:+.4g} ps")
         if why:
             flagging.add(pair.parameter)
             verdict.reasons.append({"parameter": pair.parameter, "class": kind, "rule": classes[pair.parameter][1],

@@ -1,4 +1,5 @@
 import json
+import math
 
 import pytest
 
@@ -41,15 +42,15 @@ def test_eps_of_one_value_equal_values_or_garbled_fails(inv_tree, capsys, eps):
     assert "--eps" in capsys.readouterr().err
 
 
-def test_a_dry_run_counts_sixteen_decks_a_parameter_and_the_floor_decks(inv_tree, capsys):
+def test_a_dry_run_counts_eighteen_decks_a_parameter_and_the_floor_decks(inv_tree, capsys):
     assert linear(inv_tree, "--dry-run") == 0
     printed = capsys.readouterr().out
     # inv_1: 8 process terms and two devices, every one with a variance
-    # per parameter 8 decks at the deck rules' step, 4 at the odd check's and 4 for its even floor; per floor
-    # parameter 4 at each of the two varied odd steps, beside a zero deck at each varied 5 ps step
-    assert f"{INVERTER}: {16 * 10 + 2 * (1 + 4 * 3)} decks of " in printed
+    # per parameter 8 decks at the deck rules' step, 6 at the odd check's and 4 for its even floor; per floor
+    # parameter 4 at each of the two varied odd steps, beside a zero deck at each varied 5 ps step and one at 1 ps
+    assert f"{INVERTER}: {1 + 18 * 10 + 2 * (1 + 4 * 3)} decks of " in printed
     assert linear(inv_tree, "--dry-run", "--floor-parameters", "all") == 0
-    assert f"{16 * 10 + 2 * (1 + 4 * 10)} decks" in capsys.readouterr().out
+    assert f"{1 + 18 * 10 + 2 * (1 + 4 * 10)} decks" in capsys.readouterr().out
 
 
 def test_a_second_step_not_past_the_sens_step_fails(sens_tree, capsys):
@@ -136,28 +137,29 @@ def test_point_pairs_from_deck_values_by_hand():
     shapes = {"a": lambda x: 4 * x + 0.3 * x * x, "b": lambda x: -2 * x + x ** 3}
     wobble = {STEP_SPREAD[0]: 0.002, STEP_SPREAD[1]: -0.001}   # ps on the +step decks of a, a step pattern
 
-    values = {}
+    values = {(None, 0.0, 1, fine): {"m": 100.0005 * ps}}     # the 1 ps step moves D0 by 0.5 fs
     for factor in STEP_SPREAD:
         values[(None, 0.0, 1, factor * MAX_STEP)] = {"m": 100 * ps}
     for name, shape in shapes.items():
         for sign in (1, -1):
             for step in steps.small_steps() + (steps.large,):
                 values[(name, step, sign, MAX_STEP)] = {"m": (100 + shape(sign * step)) * ps}
-            # the odd check's own step moves b's C(h) by 0.01 ps against sens
-            for step in (steps.large, steps.sens):
+            # the odd check's own step moves b's C(h) by 0.01 ps against sens, and every value by 0.5 fs
+            for step in (steps.small, steps.large, steps.sens):
                 moved = 0.01 * sign * step if name == "b" and step == steps.sens else 0.0
-                values[(name, step, sign, fine)] = {"m": (100 + shape(sign * step) + moved) * ps}
+                values[(name, step, sign, fine)] = {"m": (100.0005 + shape(sign * step) + moved) * ps}
             for factor, shift in wobble.items():
                 extra = shift if (name == "a" and sign == 1) else 0.0
                 values[(name, steps.small, sign, factor * MAX_STEP)] = {
                     "m": (100 + shape(sign * steps.small) + extra) * ps}
                 for step in (steps.large, steps.sens):
-                    values[(name, step, sign, factor * fine)] = {"m": (100 + shape(sign * step) + extra) * ps}
+                    values[(name, step, sign, factor * fine)] = {"m": (100.0005 + shape(sign * step) + extra) * ps}
     slopes = {"a": (shapes["a"](0.5) - shapes["a"](-0.5)) * ps, "b": (shapes["b"](0.5) - shapes["b"](-0.5)) * ps}
     pairs, figures = check_linear.point_pairs(values, "m", 100 * ps, slopes, ["a", "b"], ["a"], steps)
     a, b = pairs
 
-    # S from sens, C(1) and C(h) from the odd check's decks, R(0.1) and R(1) from the deck rules' step
+    # S from sens, C(1) and C(h) from the odd check's decks, R(0.1) at the deck rules' step and R(1) at the odd
+    # check's, each against its own zero deck
     assert a.S == pytest.approx(4 * ps) and b.S == pytest.approx(-1.75 * ps)
     assert a.C == pytest.approx(4 * ps) and b.C == pytest.approx(-1 * ps)
     assert b.S_odd == pytest.approx(-1.74 * ps)
@@ -174,3 +176,44 @@ def test_point_pairs_from_deck_values_by_hand():
     assert b.F == pytest.approx(0.0, abs=1e-24)
     assert figures["floor"] == {"G": pytest.approx(0.0015 * ps), "parameters": ["a"]}
     assert b.G == pytest.approx(0.0015 * ps)
+
+
+# QUADRATURE
+def _node_values(shape, name="a", scale=1e-12):
+    from numpy.polynomial.hermite_e import hermegauss
+    nodes, _ = hermegauss(check_linear.QUADRATURE_NODES)
+    values = {}
+    for node in nodes:
+        key = (None, 0.0, 1, check_linear.ODD_MAX_STEP) if node == 0.0 else \
+            (name, abs(float(node)), 1 if node > 0 else -1, check_linear.ODD_MAX_STEP)
+        values[key] = {"m": shape(float(node)) * scale}
+    return values
+
+
+def test_node_variance_is_exact_for_a_quartic():
+    # Var of D1 x + D2 x² + D3 x³ + D4 x⁴ for a unit normal x, by its moments
+    d1, d2, d3, d4 = 3.0, 0.5, 0.2, 0.1
+    values = _node_values(lambda x: 7 + d1 * x + d2 * x ** 2 + d3 * x ** 3 + d4 * x ** 4, scale=1.0)
+    exact = d1 ** 2 + 6 * d1 * d3 + 15 * d3 ** 2 + 2 * d2 ** 2 + 24 * d2 * d4 + 96 * d4 ** 2
+    assert check_linear.node_variance(values, "a", "m") == pytest.approx(exact, rel=1e-12)
+
+
+def test_quadrature_figures_by_hand():
+    from apex_spread.linearity import Pair
+    ps = 1e-12
+    # a: S_odd 3 ps with a cubic that the quadrature sees; b: S_odd 4 ps taken as linear; sens slopes 3.1 and 4
+    pairs = [Pair("a", 3.1 * ps, 0.0, 0.0, 0.0, 0.0, 0.0, 3.0 * ps), Pair("b", 4.0 * ps, 0.0, 0.0, 0.0, 0.0, 0.0, 4.0 * ps)]
+    values = _node_values(lambda x: 2.9 * x + 0.1 * x ** 3)
+    figures = check_linear.quadrature_figures(pairs, values, "m", ["a"])
+    variance = 2.9 ** 2 + 6 * 2.9 * 0.1 + 15 * 0.1 ** 2
+    assert figures["quadrature"]["a"]["sigma"] / ps == pytest.approx(math.sqrt(variance))
+    assert figures["quadrature_shift"] / ps == pytest.approx(math.sqrt(variance + 16) - 5.0)
+    assert figures["step_shift"] / ps == pytest.approx(5.0 - math.sqrt(3.1 ** 2 + 16))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_quadrature_takes_every_parameter_that_departs_or_stays_unresolved(order):
+    points = [{"pairs": [{"parameter": "a", "class": "linear"}, {"parameter": "b", "class": "departs"}]},
+              {"pairs": [{"parameter": "a", "class": "unresolved"}, {"parameter": "c", "class": "quadratic"},
+                         {"parameter": "d", "class": "departs (odd part)"}]}][::order]
+    assert check_linear.needs_quadrature(points, ["a", "b", "c", "d"]) == ["a", "b", "d"]

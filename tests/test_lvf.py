@@ -277,7 +277,8 @@ def test_opensta_reads_the_merged_library(kit, subset, tree, tmp_path):
 def linear_point(table: str, slew: float, load: float, reasons=(), interval=None, pin: str = "A1") -> dict:
     return {"group": 0 if pin == "A1" else 1, "output": "Y", "related_pin": pin, "timing_sense": "negative_unate",
             "table": table, "kind": "unseen" if interval else "grid", "state": 0, "slew": slew, "load": load,
-            "interval": interval, "flagged": bool(reasons), "reasons": list(reasons), "pairs": []}
+            "interval": interval, "flagged": bool(reasons), "reasons": list(reasons), "pairs": [],
+            "quadrature_shift": 0.05e-12 if reasons else 0.0}
 
 
 def pair_reason(parameter: str, kind: str, shift: float) -> dict:
@@ -324,11 +325,11 @@ def test_flagged_points_are_listed(kit, subset, tree):
     assert "In rise_transition it judged 1 unseen point, at (25 ps, 2 fF) in interval (0, 1)." in note
     assert "The other points were not checked." in note
     assert ("2 of the 3 judged points were flagged. The sensitivity sigma at these points is not trusted, because "
-            "the linear assumption failed there or could not be shown:") in note
-    assert ("cell_fall at (40 ps, 3 fF): stat_sw_polycd departs (odd part), sigma shift 2.32 ps "
-            f"{CELL}/X9/mismatch_z unresolved, sigma shift 0.00277 ps") in note
-    assert ("rise_transition at (25 ps, 2 fF), unseen in interval (0, 1): the pairs that flag nothing may together "
-            "hide a sigma shift of 0.198 ps") in note
+            "the linear assumption failed there or could not be shown.") in note
+    assert ("cell_fall at (40 ps, 3 fF), sigma change by quadrature +0.05 ps: stat_sw_polycd departs (odd part), "
+            f"polynomial sigma shift 2.32 ps {CELL}/X9/mismatch_z unresolved, polynomial sigma shift 0.00277 ps") in note
+    assert ("rise_transition at (25 ps, 2 fF), unseen in interval (0, 1), sigma change by quadrature +0.05 ps: the "
+            "pairs that flag nothing may together hide a sigma shift of 0.198 ps") in note
     assert "cell_rise at (10 ps, 1 fF):" not in note
 
 
@@ -409,6 +410,6 @@ def test_comment_stays_liberty_legal(kit, subset, tree):
     start = text.index("/* check-linear judged")
     end = text.index("*/", start) + 2
     assert text[start:end].count("/*") == 1
-    assert "unresolved, sigma shift 1 ps */" in text[start:end]
+    assert "unresolved, polynomial sigma shift 1 ps */" in text[start:end]
     assert max(len(line) for line in text[start:end].splitlines()) <= 110
     assert groups_with_sigma(timing_groups(folder)) == ["A1"]
