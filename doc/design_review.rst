@@ -13,7 +13,9 @@ the change, judged the early end of each transient and the stop time taken from 
 ngspice runs on the study cells in a scratch folder. A seventh review, by one fresh reviewer who had the
 specification, the plan, the method note and the linearity audit (``check-linear``, its classes and the
 comments of the sens library), worked synthetic responses through the classifier and ran its own decks of
-the CI sample at maximum steps from 0.25 to 6 ps on a copy of the project. The table keeps each failing case with its fix and what covers it, and adds the faults
+the CI sample at maximum steps from 0.25 to 6 ps on a copy of the project. An eighth review, by one fresh
+reviewer with the same documents and the mended audit, compared the flags with exact per-parameter sigmas from
+Gauss-Hermite sweeps at 1 ps and residuals at 0.5 ps on a copy of the project. The table keeps each failing case with its fix and what covers it, and adds the faults
 found while the nominal flow and the runner repair were built. A part that is not built yet says so, and its
 case stands in ``signoff/pending`` until it is.
 
@@ -416,12 +418,13 @@ case stands in ``signoff/pending`` until it is.
        tolerance, so a wide odd floor can no longer pass a departure. The floor study lists every pair whose
        own G exceeds the estimate.
      - ``reports/floor_study.md``, ``tests/test_linearity.py::test_odd_tolerance_limit``
-   * - A per-point even floor above a pair's own hid a quartic: X5 at fall_transition, interval (0,0), had
-       F = 0.0063 ps from the three floor parameters against its own 5.7e-5 ps, and on its own floor it departs
-       with a sigma shift of 0.34 ps (floor study).
+   * - A per-point even floor above a pair's own can hide a departure: X5 at fall_transition, interval (0,0),
+       had F = 0.0063 ps from the three floor parameters against its own 5.7e-5 ps, and on its own floor it
+       departed with a sigma shift of 0.34 ps (floor study). The eighth review showed that this departure was
+       the 5 ps step error of R(1), which the 1 ps R(1) removes.
      - moderate
-     - Every pair has its own even floor, from 4 decks at 5 ps a parameter. The point is flagged in CI.
-     - ``tests/test_check_linear.py::test_point_pairs_from_deck_values_by_hand``, ``make check-linear`` in CI
+     - Every pair has its own even floor, from 4 decks at 5 ps a parameter.
+     - ``tests/test_check_linear.py::test_point_pairs_from_deck_values_by_hand``
    * - ``--floor-parameters all`` gave every pair the largest floor over all parameters, not its own (seventh
        review).
      - moderate
@@ -448,3 +451,35 @@ case stands in ``signoff/pending`` until it is.
      - minor
      - The tolerance is 0.04 ps (0.147 ps of sigma).
      - ``tests/test_linearity.py::test_the_odd_limit_keeps_one_cubic_below_a_tenth_of_the_bound``
+   * - Every even departure of the CI sample came from the 5 ps step: R(1) of X9 at fall_transition, 10 ps and
+       31 fF, is 0.384 ps at 5 ps and 0.386 ps at 0.5 ps, but R(0.1) moves from −0.3 fs to 3.9 fs, and the step
+       error is shared by the 4.5, 5 and 5.5 ps decks, so F never saw it. Three points were flagged for it,
+       whose exact sigmas differ from sens by 0.01 to 0.12 ps (eighth review).
+     - serious
+     - R(1) is taken at 1 ps against a 1 ps zero deck, and F also holds the difference of R(0.1) between 5 and
+       1 ps. The three points are no longer flagged, and no other class or flag changed.
+     - ``make check-linear`` in CI, ``tests/test_check_linear.py::test_point_pairs_from_deck_values_by_hand``
+   * - The polynomial sigma shift overstates: +11.9 ps for the poly critical dimension at cell_fall, 1.5 ns and
+       31 fF, where the exact pair sigma is 4.40 ps against 14.95 ps and the point's sigma moves by 0.10 ps, and
+       the sens library printed it as the error (eighth review).
+     - moderate
+     - Each parameter that departs or stays unresolved anywhere is run at the 7 Gauss-Hermite nodes, and the
+       sens library and ``compare`` print the point's quadrature shift. The pair's figure is labelled as the
+       polynomial's.
+     - ``tests/test_check_linear.py::test_node_variance_is_exact_for_a_quartic``,
+       ``tests/test_check_linear.py::test_quadrature_figures_by_hand``
+   * - Compare held the flags to ``|sens − mc|`` against three mc standard errors, 0.27 to 7.5 ps at the judged
+       table points, which cannot resolve the 0.15 ps that a flag concerns. The gated reference at the judged
+       unseen points (standard error 0.016 to 0.127 ps) contradicted two flags' polynomial figures (eighth
+       review).
+     - moderate
+     - Compare counts the flags against ``|gated − sens|`` past the larger of 0.15 ps and three standard errors
+       at the judged unseen points, and keeps the mc count as context.
+     - ``tests/test_compare.py``, ``reports/compare/compare.md``
+   * - The step error of sens's slopes reaches 0.105 ps at a point (fall_transition, interval (0,0): 1.800 ps
+       at 5 ps against 1.905 ps from the 1 ps slopes and 1.932 ± 0.022 ps gated), but only the largest per-pair
+       difference was printed (eighth review).
+     - minor
+     - Each point records its step shift, and ``check-linear`` and ``compare`` print the largest. It is not a
+       linearity flag, because its cause is the step of ``sens``.
+     - ``tests/test_check_linear.py::test_quadrature_figures_by_hand``

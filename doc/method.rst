@@ -193,15 +193,22 @@ We judge each (point, parameter) pair with these decks, every one holding every 
 =================  ====================  ==============  =========================================
 Decks              Steps (sigmas)        Maximum step    Use
 =================  ====================  ==============  =========================================
-residual           ±0.8·e1, ±e1,         5 ps            R(ε) against nominal's D0
-                   ±1.2·e1, ±e2
+residual           ±0.8·e1, ±e1,         5 ps            R(e1) against nominal's D0, and the
+                   ±1.2·e1                               small-step spread of F
+fine residual      ±e1, ±e2, and 0       1 ps            R(e2), and the step term of F
 odd check          ±e2, ±h               1 ps            C(e2) − C(h)
 residual floor     ±e1, and 0            4.5 and 5.5 ps  F, for every parameter
 odd floor          ±e2, ±h               0.9 and 1.1 ps  G, for three parameters a point
+quadrature         7 Gauss-Hermite       1 ps            the sigma of each parameter that departs
+                   nodes                                 or stays unresolved anywhere
 =================  ====================  ==============  =========================================
 
 D0 is nominal's value and S = C(h) is taken from the ``sens`` result, and neither is rerun. A residual at e1 is
 a few femtoseconds, so D0 must be the value that a deck rendered from the nominal result gives bit for bit.
+R(e2) is taken at 1 ps against the zero deck at 1 ps. At 5 ps its step error is shared by the decks of 4.5, 5
+and 5.5 ps, so no floor over the maximum step sees it, and it made four even departures on the CI sample that
+a 0.5 ps step does not show (X9 at fall_transition, 10 ps and 31 fF, with R(1) of 0.384 ps against a
+departure of 4.2 fs).
 ``check-linear`` therefore refuses a point where the second pass differs from nominal by any amount, and a
 ``sens`` result made from another nominal result.
 
@@ -221,24 +228,35 @@ smallest:
   D3 = (C(e2) − C(h))/(e2² − h²) and D1 = S − h²·D3.
 * R(ε), the even residual. Where R(e1) departs from R(e2)/(e2/e1)² by more than 3F, D2 and D4 are solved from
   R(e1) and R(e2); elsewhere the residual is read as quadratic, D2 = R(e2)/e2².
-* F, the even floor. It is the larger of two spreads: that of R(e1) over the residual floor decks (4.5, 5 and
-  5.5 ps), and e1² times that of R(ε)/ε² over the three small steps. The first alone reads near zero wherever
-  the step limit does not bind, although the step pattern still moves R by a fraction of a femtosecond.
+* F, the even floor. It is the largest of the spread of R(e1) over the residual floor decks (4.5, 5 and
+  5.5 ps), e1² times the spread of R(ε)/ε² over the three small steps, and the difference of R(e1) between
+  5 ps and 1 ps. The first alone reads near zero wherever the step limit does not bind, although the step
+  pattern still moves R by a fraction of a femtosecond, and the last holds the step error that R(e1) keeps
+  against R(e2).
 * G, the odd floor, the spread of C(e2) − C(h) over the odd floor decks (0.9, 1 and 1.1 ps).
 * The variance of the pair for a unit normal x, D1² + 6·D1·D3 + 15·D3² + 2·D2² + 24·D2·D4 + 96·D4², and its
   sigma shift, the signed difference of its root and ``|S|``. The weight of the pair in its point is S² and
-  the even part of that variance.
+  the even part of that variance. This polynomial through the steps decides the classes and flags, and it
+  can overstate the shift where the response is not a polynomial (below).
 
 The odd floor over the maximum step would need 8 more decks at 1 ps for every parameter. It is taken for three
 parameters a point instead, those of largest sum of S² over the cell's judged points. Each of them keeps its
 own G, and every other pair takes the largest G of the three. An estimate above a pair's own G cannot pass a
 departure, because the odd rule below leaves the pair unresolved wherever the floor straddles the tolerance.
 The even floor stays per pair, because it costs 4 decks at 5 ps a parameter and an estimate above the pair's
-own can hide a departure. On the CI sample the three-parameter F of an earlier run was 0.0063 ps against
-X5's own 5.7e-5 ps at fall_transition (0,0), which hid a quartic with a sigma shift of 0.34 ps.
-``--floor-parameters all`` gives every pair its own G, and the floor study (``study/floor_study.py``,
-``reports/floor_study.md``) compares the two on the CI sample. A pair costs 12 transients at 5 ps and 4 at 1 ps
-beyond ``sens``, and a point 2 more at 5 ps and 24 at 1 ps.
+own can hide a departure. ``--floor-parameters all`` gives every pair its own G, and the floor study
+(``study/floor_study.py``, ``reports/floor_study.md``) compares the two on the CI sample. A pair costs 12
+transients at 5 ps and 6 at 1 ps beyond ``sens``, and a point 2 more at 5 ps and 25 at 1 ps. The quadrature
+round adds 6 at 1 ps for each parameter that it takes.
+
+Every parameter that departs or stays unresolved at some judged point is run in a second round at the 7 nodes
+of Gauss-Hermite quadrature (±1.15, ±2.37 and ±3.75 sigma, with the zero deck at 1 ps), which gives the
+variance of its response exactly up to degree six. Each point records the change of its sigma when these
+parameters replace their slopes, both at 1 ps (the quadrature shift), and the change of the sens sigma when
+the slopes at 1 ps replace those of ``sens`` at 5 ps (the step shift). The flags keep the rules below. The
+quadrature shift is the figure that the sens library and ``compare`` print for a flagged point, because the
+polynomial overstates: the poly critical dimension at cell_fall, 1.5 ns and 31 fF, has a polynomial shift of
++11.9 ps, while the quadrature moves the point's sigma by +0.11 ps.
 
 The rules below are written for the default steps (e2 = 1, e1 = 0.1, h = 0.5). For other steps, R(1) reads
 R(e2), R(0.1) reads R(e1), 100 reads (e2/e1)², 0.75 reads e2² − h² and C(1) − S reads C(e2) − C(h). The pair
@@ -286,10 +304,7 @@ A point without pairs is flagged, and so is a point whose sum of weights is zero
 unresolved, because nothing there shows the linear sigma to hold. A flagged point records, for every pair
 that flags it, the class, the measured ratio R(1)/R(0.1), the sigma shift, the share and the reason.
 
-The sigma shift of a departing pair is the estimate of a polynomial of degree four through the measured steps,
-and it overstates where the response is not one. On a2111oi_1 A1 to Y cell_fall at 1.5 ns and 31 fF the
-poly critical dimension gives +11.9 ps, while the mc sigma lies 2.8 ps above the sens sigma there. A quartic
-below 3F/0.0099 is not resolved at e1 = 0.1 (0.9 ps at F = 3 fs), so a response such as
+A quartic below 3F/0.0099 is not resolved at e1 = 0.1 (0.9 ps at F = 3 fs), so a response such as
 D = 4x + 0.1x² + 0.9x⁴ ps beside a 30 ps parameter passes as quadratic with a 1.3 ps sigma error. This is a
 listed miss of the method.
 
@@ -308,8 +323,13 @@ s/sqrt(2(m − 1)), and each method's interpolated sigma with the gated referenc
 rows of ``check-sigma``). Errors are split by arc class (delay or transition, rise or fall, and the timing
 sense) and by table region, the quadrant of the kit's own 7 × 7 grid in which a point lies (intervals 0 to 2
 are fast slew or light load). Below the histograms it prints the named list of flagged points, departing
-pairs apart from unresolved ones, and counts the flag against ``|sens − mc|`` above and below three standard
-errors. A point that ``check-linear`` did not judge is counted as not checked and never as unflagged.
+pairs apart from unresolved ones, with each point's quadrature shift. A flag concerns 0.15 ps of sigma, which
+three standard errors of a 200-sample mc sigma (0.27 to 7.5 ps at the judged table points of the CI sample)
+cannot resolve. The flags are therefore counted against the gated reference at the judged unseen points, where
+the gated sigma's standard error is 0.016 to 0.127 ps: a point is above when ``|gated − sens|`` exceeds the
+larger of 0.15 ps and three standard errors, with sens's own sigma at the unseen point. The count against
+``|sens − mc|`` at the table points is kept as context. A point that ``check-linear`` did not judge is counted
+as not checked and never as unflagged.
 
 Reference Monte Carlo and sigma gate
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -69,8 +69,11 @@ def statistical_bound(kit, subset, tmp_path) -> tuple[int, int, int]:
             points = 2 * arcs * (axis * axis + len(sample.intervals))
             if command == "check-linear":
                 floors = min(check_linear.FLOOR_PARAMETERS, varied)
-                total = check_linear.deck_count(varied, floors)
-                odd = 4 * varied + 8 * floors    # at 1 ps: ±e2 and ±h, and their floor decks at 0.9 and 1.1 ps
+                # at 1 ps: the zero deck, ±e1, ±e2 and ±h, their floor decks at 0.9 and 1.1 ps, and the six nodes
+                # of the quadrature round for every parameter at most
+                quadrature = (check_linear.QUADRATURE_NODES - 1) * varied
+                total = check_linear.deck_count(varied, floors) + quadrature
+                odd = 1 + 6 * varied + 8 * floors + quadrature
                 decks_total += total
                 transients += (total - odd) * points
                 fine += odd * points
