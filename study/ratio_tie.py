@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from apex_spread import kit as kitmodule, linearity, statistical
-from apex_spread.check_linear import KIND, read_check_linear
+from apex_spread.check_linear import KIND, ODD_MAX_STEP, read_check_linear
 from apex_spread.decks import MAX_STEP
 from apex_spread.nominal import Plan, ngspice_version
 from apex_spread.runner import Runner
@@ -99,7 +99,9 @@ def slopes(values: list[float], delays: list[float]) -> tuple[float, float]:
 
 def sweep_tie(item, include, ngspice: str, result: dict, result_sha256: str, full: Plan, jobs: int, judged: dict,
               pair: dict, choice: str) -> dict:
-    """The 11-value sweep of one pair at its point alone in a deck, against check-linear's decks of the pair."""
+    """The 11-value sweep of one pair at its point alone in a deck, against check-linear's decks of the pair. The
+    sweep runs at the step of R(1) and its zero deck, so that the fit and R(1) share their step error; R(0.1)
+    stays at the deck rules' step against nominal's D0, and its step difference is in F."""
     small, large = result["options"]["eps"]
     table, parameter = judged["table"], pair["parameter"]
     edge = statistical.TABLES[table][0]
@@ -121,15 +123,18 @@ def sweep_tie(item, include, ngspice: str, result: dict, result_sha256: str, ful
 
     # decks as check-linear renders them
     zero = {each.name: 0.0 for each in item.parameters}
+    max_steps = {small: MAX_STEP, large: ODD_MAX_STEP}
 
-    def deck(chosen_plan, value: float):
-        label = f"{KIND} {parameter} {value:+g} max step {MAX_STEP * 1e12:g} ps"
-        return statistical._deck(item, chosen_plan, KIND, include, ngspice, CORNER, {**zero, parameter: value},
-                                 label, MAX_STEP)
+    def deck(chosen_plan, name: str | None, value: float, max_step: float):
+        label = f"{KIND} {name or 'nominal'} {value:+g} max step {max_step * 1e12:g} ps"
+        values = dict(zero) if name is None else {**zero, name: value}
+        return statistical._deck(item, chosen_plan, KIND, include, ngspice, CORNER, values, label, max_step)
 
-    sweep = [deck(plan, value) for value in VALUES]
+    sweep = [deck(plan, parameter, value, ODD_MAX_STEP) for value in VALUES]
     [full_name] = [name for name, full_key in full.keys.items() if full_key == key]
-    check_decks = {(step, sign): deck(full, sign * step) for step in (small, large) for sign in (1, -1)}
+    check_decks = {(step, sign): deck(full, parameter, sign * step, max_steps[step])
+                   for step in (small, large) for sign in (1, -1)}
+    check_decks[(0.0, 1)] = deck(full, None, 0.0, ODD_MAX_STEP)
     recorded = set(result["provenance"]["decks"])
     missing = [label for label, rendered in check_decks.items() if rendered.sha256 not in recorded]
     if missing:
@@ -144,7 +149,8 @@ def sweep_tie(item, include, ngspice: str, result: dict, result_sha256: str, ful
                    for label, rendered in check_decks.items()}
 
     # the pair's figures again from its decks
-    residual = {step: (deck_delays[(step, 1)] + deck_delays[(step, -1)]) / 2 - nominal_delay
+    centres = {small: nominal_delay, large: deck_delays[(0.0, 1)]}
+    residual = {step: (deck_delays[(step, 1)] + deck_delays[(step, -1)]) / 2 - centres[step]
                 for step in (small, large)}
     if (residual[large], residual[small]) != (pair["R2"], pair["R1"]):
         raise StudyError(f"the check-linear decks of {parameter} no longer give the residuals of the result")
@@ -158,28 +164,31 @@ def sweep_tie(item, include, ngspice: str, result: dict, result_sha256: str, ful
     print(f"R(1): fit {fit[large]:.6g} ps, decks {pair['R2'] * 1e12:.6g} ps, miss "
           f"{fit[large] - pair['R2'] * 1e12:.3g} ps")
     print(f"R(0.1): fit {fit[small]:.6g} ps, decks {pair['R1'] * 1e12:.6g} ps, miss "
-          f"{fit[small] - pair['R1'] * 1e12:.3g} ps, F {pair['F'] * 1e12:.6g} ps")
+          f"{fit[small] - pair['R1'] * 1e12:.3g} ps, F {pair['F'] * 1e12:.6g} ps (F_fine "
+          f"{pair['F_fine'] * 1e12:.6g} ps)")
     print(f"sweep rise {rise:.3g} ps a sigma over [0, 1], steepest below 0 {steepest:.3g} ps a sigma")
     for value, delay in zip(VALUES, picoseconds):
         print(f"  x {value:+.1f}: {delay:.6f} ps")
-    print(f"D(0) - D0 = {(delays[VALUES.index(0.0)] - nominal_delay) * 1e12:g} ps; D(+1) and D(-1) of the "
-          f"one-point decks less check-linear's: {(delays[-1] - deck_delays[(large, 1)]) * 1e12:g} ps, "
-          f"{(delays[0] - deck_delays[(large, -1)]) * 1e12:g} ps")
+    print(f"D(0), D(+1) and D(-1) of the one-point decks less check-linear's at "
+          f"{ODD_MAX_STEP * 1e12:g} ps: {(delays[VALUES.index(0.0)] - deck_delays[(0.0, 1)]) * 1e12:g} ps, "
+          f"{(delays[-1] - deck_delays[(large, 1)]) * 1e12:g} ps, {(delays[0] - deck_delays[(large, -1)]) * 1e12:g} "
+          f"ps; D(0) - D0 = {(deck_delays[(0.0, 1)] - nominal_delay) * 1e12:g} ps")
 
     return {
         "point": {"cell": CELL, "related_pin": RELATED_PIN, "output": OUTPUT,
                   "timing_sense": entry["timing_sense"], "edge": edge,
                   "state": " ".join(f"{pin}={level}" for pin, level in point.levels),
-                  "slew": slew, "load": load, "stop": point.window, "max_step": MAX_STEP},
+                  "slew": slew, "load": load, "stop": point.window, "max_step": ODD_MAX_STEP},
         "table": table,
         "parameter": parameter,
         "choice": choice,
         "sweep": {"x": list(VALUES), "delay": delays, "decks": [rendered.sha256 for rendered in sweep]},
         "D0": nominal_delay,
         "check_linear": {"sha256": result_sha256, "eps": [small, large], "class": pair["class"],
-                         "R(1)": pair["R2"], "R(0.1)": pair["R1"], "F": pair["F"],
-                         "F_step": pair["F_step"],
-                         "F_pattern": pair["F_pattern"],
+                         "max_step": {"R(1)": max_steps[large], "R(0.1)": max_steps[small]},
+                         "R(1)": pair["R2"], "R(0.1)": pair["R1"], "R(1) at 5 ps": pair["R2_coarse"],
+                         "F": pair["F"], "F_step": pair["F_step"], "F_pattern": pair["F_pattern"],
+                         "F_fine": pair["F_fine"], "D(0)": deck_delays[(0.0, 1)],
                          "D(+1)": deck_delays[(large, 1)], "D(-1)": deck_delays[(large, -1)],
                          "D(+0.1)": deck_delays[(small, 1)], "D(-0.1)": deck_delays[(small, -1)]},
     }
@@ -230,6 +239,11 @@ def main(argv: list[str]) -> int:
         "command": ".venv/bin/python study/ratio_tie.py",
         "ngspice": ngspice,
         "unit": "s",
+        "steps": (f"The sweep and the decks of D(0), D(+1) and D(-1) run at a maximum step of "
+                  f"{ODD_MAX_STEP * 1e12:g} ps, and those of D(+0.1) and D(-0.1) at {MAX_STEP * 1e12:g} ps. R(1) is "
+                  f"taken against D(0), check-linear's zero deck at {ODD_MAX_STEP * 1e12:g} ps, and R(0.1) against "
+                  f"D0, the nominal value at {MAX_STEP * 1e12:g} ps. F holds the difference of R(0.1) between the "
+                  f"two steps (F_fine)."),
         "ties": ties,
     }
     FIXTURE.write_text(json.dumps(fixture, indent=1) + "\n")

@@ -55,22 +55,28 @@ def test_sweep_holds_eleven_values_from_minus_one_to_one(tie):
     assert len(tie["sweep"]["delay"]) == len(tie["sweep"]["decks"]) == 11
 
 
-def test_sweep_at_zero_is_the_nominal_value(tie):
-    assert tie["sweep"]["delay"][tie["sweep"]["x"].index(0.0)] == tie["D0"]
+def test_sweep_runs_at_the_step_of_r1_and_r01_at_the_deck_rules_step(tie):
+    steps = tie["check_linear"]["max_step"]
+    assert tie["point"]["max_step"] == steps["R(1)"] == 1e-12
+    assert steps["R(0.1)"] == 5e-12
+
+
+def test_sweep_at_zero_is_the_zero_deck_of_r1(tie):
+    assert tie["sweep"]["delay"][tie["sweep"]["x"].index(0.0)] == tie["check_linear"]["D(0)"]
 
 
 def test_sweep_ends_are_the_check_linear_deck_values(tie):
     # one point alone in its deck against the same point among eleven others
     assert tie["sweep"]["delay"][0] == tie["check_linear"]["D(-1)"]
     assert tie["sweep"]["delay"][-1] == tie["check_linear"]["D(+1)"]
-    for step, name in ((1, "R(1)"), (0.1, "R(0.1)")):
+    for step, name, centre in ((1, "R(1)", tie["check_linear"]["D(0)"]), (0.1, "R(0.1)", tie["D0"])):
         high, low = tie["check_linear"][f"D(+{step:g})"], tie["check_linear"][f"D(-{step:g})"]
-        assert (high + low) / 2 - tie["D0"] == tie["check_linear"][name]
+        assert (high + low) / 2 - centre == tie["check_linear"][name]
 
 
-def test_even_floor_is_the_pairs_own_step_spread_or_its_pattern_spread_whichever_is_larger(tie):
+def test_even_floor_is_the_largest_of_the_pairs_step_pattern_and_fine_spreads(tie):
     figures = tie["check_linear"]
-    assert figures["F"] == max(figures["F_step"], figures["F_pattern"])
+    assert figures["F"] == max(figures["F_step"], figures["F_pattern"], figures["F_fine"])
 
 
 # TIE
@@ -80,9 +86,9 @@ def test_quartic_ties_the_residual_at_one_sigma(tie):
 
 @pytest.mark.parametrize("index", [
     pytest.param(0, id=TIES[0], marks=pytest.mark.xfail(strict=True, reason=(
-        "R_fit(0.1) = -0.0184 ps against the decks' R(0.1) = -0.00224 ps misses by 0.0162 ps, past "
-        "max(10 %, 3F = 0.0106 ps); the sweep rises by 2.28 ps a sigma over [0, 1] and by up to 7.23 ps a sigma "
-        "below 0 (x = -1 to -0.8), which no quartic over [-1, 1] follows near 0"))),
+        "R_fit(0.1) = -0.0185 ps from the 1 ps sweep against the decks' R(0.1) = -0.00224 ps at 5 ps misses by "
+        "0.0163 ps, past max(10 %, 3F = 0.0106 ps); the sweep rises by 2.27 ps a sigma over [0, 1] and by up to "
+        "7.22 ps a sigma below 0 (x = -1 to -0.8), which no quartic over [-1, 1] follows near 0"))),
     pytest.param(1, id=TIES[1]),
 ])
 def test_quartic_ties_the_residual_at_a_tenth_sigma(fixture, index):
