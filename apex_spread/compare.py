@@ -1,5 +1,5 @@
 """apex-spread compare: the sigma errors of sens and mc by arc class and table region, the points where
-linearisation fails, and check-linear's flag against the sens − mc comparison."""
+linearisation fails, and check-linear's flag against the gated reference at the unseen points."""
 import io
 import math
 import textwrap
@@ -13,11 +13,13 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 from matplotlib.ticker import MaxNLocator
 
-from . import check_linear, gate
+from . import check_linear, gate, linearity
+from .decks import MAX_STEP
 from .results import TABLES, ResultsError, read_results, results_path
 from .store import Shape, digest, refusal, source_commit, write_bytes, write_text
 
-SPREAD = 3.0             # |sens − mc| in standard errors of the mc sigma
+SPREAD = 3.0             # |sens − mc| in standard errors of the mc sigma, and of the gated sigma
+FLAG = linearity.SHIFT_LIMIT    # sigma change that a flag concerns, s
 KIT_VALUES = 7           # values of a kit index axis
 FAST = 3                 # kit intervals 0 to 2 are fast slew or light load
 PS = 1e-12
@@ -105,23 +107,70 @@ def unseen_where(row: gate.Row) -> str:
 
 
 @dataclass(frozen=True)
-class Failure:
-    """One reason of a point that check-linear flagged."""
+class Judged:
+    """One point that check-linear judged."""
     cell: str
     group: tuple[str, str, str]
     table: str
     interval: tuple[int, int] | None    # None at a table point
     slew: float
     load: float
+    flagged: bool
+    quadrature_shift: float             # measured change of the point's sigma, s
+    step_shift: float                   # what the slopes of sens lose against those at the odd check's step, s
+
+    @property
+    def place(self) -> str:
+        return "table" if self.interval is None else f"unseen {gate.place(self.interval)}"
+
+    @property
+    def where(self) -> str:
+        output, related_pin, timing_sense = self.group
+        return (f"{self.cell} {related_pin} to {output} {timing_sense} {self.table} {self.place} at "
+                f"{self.slew / PS:.4g} ps and {self.load / FF:.4g} fF")
+
+
+@dataclass(frozen=True)
+class UnseenPoint:
+    """The gated reference against sens's own sigma at one unseen point and table."""
+    row: gate.Row
+    sens: float                         # sens's own sigma at the point, not its table's bilinear value, s
+    judged: Judged | None
+
+    @property
+    def gated(self) -> float:
+        return self.row.reference.sigma
+
+    @property
+    def standard_error(self) -> float:
+        return self.row.reference.sigma_error
+
+    @property
+    def error(self) -> float:
+        return self.gated - self.sens
+
+    @property
+    def limit(self) -> float:
+        return max(FLAG, SPREAD * self.standard_error)
+
+    @property
+    def above(self) -> bool:
+        return abs(self.error) > self.limit
+
+    @property
+    def flagged(self) -> bool | None:
+        return None if self.judged is None else self.judged.flagged
+
+
+@dataclass(frozen=True)
+class Failure:
+    """One reason of a point that check-linear flagged."""
+    judged: Judged
     parameter: str | None               # None for the passing pairs together
     kind: str | None
     ratio: float | None
-    shift: float
+    shift: float                        # polynomial estimate of the pair's sigma shift, s
     reason: str
-
-    @property
-    def point(self) -> str:
-        return "table" if self.interval is None else f"unseen {gate.place(self.interval)}"
 
     @property
     def part(self) -> str:
@@ -140,29 +189,41 @@ class Failure:
         return "none" if self.ratio is None else f"{self.ratio:.4g}"
 
     def line(self) -> str:
-        output, related_pin, timing_sense = self.group
-        return (f"{self.cell} {related_pin} to {output} {timing_sense} {self.table} {self.point} at "
-                f"{self.slew / PS:.4g} ps and {self.load / FF:.4g} fF: {self.parameter or 'passing pairs'} "
-                f"{self.kind or 'together'}, ratio {self.ratio_text}, sigma shift {self.shift / PS:.3g} ps: "
-                f"{self.cause}")
+        return (f"{self.judged.where}: {self.parameter or 'passing pairs'} {self.kind or 'together'}, ratio "
+                f"{self.ratio_text}, polynomial estimate {self.shift / PS:.3g} ps, measured change of the point "
+                f"{self.judged.quadrature_shift / PS:+.3f} ps: {self.cause}")
+
+
+def confusion(items: list) -> dict[str, tuple[int, int]]:
+    """Items above and within their limit, by flag."""
+    counts = {"flagged": [0, 0], "unflagged": [0, 0], "not checked": [0, 0]}
+    for item in items:
+        name = "not checked" if item.flagged is None else "flagged" if item.flagged else "unflagged"
+        counts[name][0 if item.above else 1] += 1
+    return {name: (above, within) for name, (above, within) in counts.items()}
 
 
 @dataclass
 class Comparison:
     points: list[TablePoint] = field(default_factory=list)
     rows: list[gate.Row] = field(default_factory=list)
+    unseen: list[UnseenPoint] = field(default_factory=list)
+    judged: list[Judged] = field(default_factory=list)
     failures: list[Failure] = field(default_factory=list)
     files: list[tuple[Path, str]] = field(default_factory=list)     # path, sealed sha256
     linear: dict[str, bool] = field(default_factory=dict)          # cell: has check-linear results
     ratios: set[float] = field(default_factory=set)
 
     def confusion(self) -> dict[str, tuple[int, int]]:
-        """Points above and within three standard errors, by flag."""
-        counts = {"flagged": [0, 0], "unflagged": [0, 0], "not checked": [0, 0]}
-        for point in self.points:
-            name = "not checked" if point.flagged is None else "flagged" if point.flagged else "unflagged"
-            counts[name][0 if point.above else 1] += 1
-        return {name: (above, within) for name, (above, within) in counts.items()}
+        """Table points above and within three mc standard errors, by flag."""
+        return confusion(self.points)
+
+    def gated_confusion(self) -> dict[str, tuple[int, int]]:
+        """Unseen points above and within max(0.15 ps, 3 SE) of the gated sigma, by flag."""
+        return confusion(self.unseen)
+
+    def step_errors(self) -> list[Judged]:
+        return [point for point in self.judged if abs(point.step_shift) >= FLAG]
 
 
 # READING
@@ -238,9 +299,9 @@ def _optional(shape: Shape, mapping: dict, key: str, kind, where: str):
     return None if mapping[key] is None else shape.check(mapping[key], kind, f"{where}{key}")
 
 
-def _verdicts(cell: str, data: dict, shape: Shape, comparison: Comparison) -> dict[tuple, bool]:
-    """The flag of every table point that check-linear judged, and the reasons of every flagged point."""
-    flags = {}
+def _verdicts(cell: str, data: dict, shape: Shape, comparison: Comparison) -> list[Judged]:
+    """Every point that check-linear judged, and the reasons of every flagged point."""
+    judged, seen = [], set()
     for index, point in enumerate(shape.get(data, "points", list, "")):
         where = f"points[{index}]."
         shape.check(point, dict, where.rstrip("."))
@@ -258,17 +319,24 @@ def _verdicts(cell: str, data: dict, shape: Shape, comparison: Comparison) -> di
         if kind == "grid":
             interval = None
             key = (group, table, slew, load)
-            if key in flags:
-                raise shape.refuse(f"judges the {table} point of {arc_name(cell, group)} at {slew / PS:.4g} ps and "
-                                   f"{load / FF:.4g} fF twice")
-            flags[key] = flagged
+            place = f"{slew / PS:.4g} ps and {load / FF:.4g} fF"
         elif kind == "unseen":
             pair = shape.get(point, "interval", list, where)
             if len(pair) != 2 or any(isinstance(i, bool) or not isinstance(i, int) for i in pair):
                 raise shape.refuse(f"holds {pair!r} at {where}interval, where two whole numbers belong")
             interval = tuple(pair)
+            key = (group, table, interval)
+            place = f"interval {gate.place(interval)}"
         else:
             raise shape.refuse(f"gives kind {kind!r} at {where}kind, where grid or unseen belongs")
+        if key in seen:
+            raise shape.refuse(f"judges the {table} point of {arc_name(cell, group)} at {place} twice")
+        seen.add(key)
+        # an older result, made before the quadrature round, lacks both and is refused
+        current = Judged(cell, group, table, interval, slew, load, flagged,
+                         shape.get(point, "quadrature_shift", float, where),
+                         shape.get(point, "step_shift", float, where))
+        judged.append(current)
 
         for number, entry in enumerate(reasons):
             place = f"{where}reasons[{number}]."
@@ -279,10 +347,9 @@ def _verdicts(cell: str, data: dict, shape: Shape, comparison: Comparison) -> di
                 raise shape.refuse(f"gives class {kind_of_pair!r} for parameter {parameter!r} at {place}class, "
                                    f"which does not flag a point")
             comparison.failures.append(Failure(
-                cell, group, table, interval, slew, load, parameter, kind_of_pair,
-                _optional(shape, entry, "ratio", float, place), shape.get(entry, "shift", float, place),
-                shape.get(entry, "reason", str, place)))
-    return flags
+                current, parameter, kind_of_pair, _optional(shape, entry, "ratio", float, place),
+                shape.get(entry, "shift", float, place), shape.get(entry, "reason", str, place)))
+    return judged
 
 
 def _table_points(cell: str, sens: dict, mc: dict, axes: dict, flags: dict[tuple, bool] | None,
@@ -322,6 +389,50 @@ def _table_points(cell: str, sens: dict, mc: dict, axes: dict, flags: dict[tuple
     return points
 
 
+def _unseen_sigma(data: dict, shape: Shape) -> dict[tuple, tuple[float, float, float]]:
+    """sens's own sigma at each unseen point, with the point's slew and load, by arc, interval and table."""
+    found = {}
+    for index, group in enumerate(shape.get(data, "groups", list, "")):
+        where = f"groups[{index}]."
+        key = tuple(shape.get(group, name, str, where) for name in ("output", "related_pin", "timing_sense"))
+        for number, point in enumerate(shape.get(group, "unseen", list, where)):
+            place = f"{where}unseen[{number}]."
+            shape.check(point, dict, place.rstrip("."))
+            interval = tuple(shape.get(point, "interval", list, place))
+            slew = shape.get(point, "slew", float, place)
+            load = shape.get(point, "load", float, place)
+            for table in TABLES:
+                if table in point:
+                    sigma = shape.get(shape.get(point, table, dict, place), "sigma", float, f"{place}{table}.")
+                    found[(key, interval, table)] = (slew, load, sigma)
+    return found
+
+
+def _unseen_points(cell: str, rows: list[gate.Row], sigmas: dict,
+                   judged: list[Judged] | None) -> list[UnseenPoint]:
+    verdicts = {(point.group, point.table, point.interval): point for point in judged or []
+                if point.interval is not None}
+    points, used = [], set()
+    for row in rows:
+        # the gate has read the same sens file, so every row has its sigma
+        key = (row.group, row.table, row.interval)
+        slew, load, sigma = sigmas[(row.group, row.interval, row.table)]
+        point = verdicts.get(key)
+        if point is not None:
+            used.add(key)
+            if not (math.isclose(point.slew, slew, rel_tol=1e-9) and math.isclose(point.load, load, rel_tol=1e-9)):
+                raise CompareError(f"check-linear judged {unseen_where(row)} at {point.slew / PS:.6g} ps and "
+                                   f"{point.load / FF:.6g} fF, where sens places it at {slew / PS:.6g} ps and "
+                                   f"{load / FF:.6g} fF; rerun apex-spread check-linear")
+        points.append(UnseenPoint(row, sigma, point))
+    stray = [key for key in verdicts if key not in used]
+    if stray:
+        group, table, interval = stray[0]
+        raise CompareError(f"check-linear judged the {table} point of {arc_name(cell, group)} at interval "
+                           f"{gate.place(interval)}, which sens and the reference do not hold")
+    return points
+
+
 def collect(results_root: Path, nominal_root: Path, corner: str, cells: list[str],
             linear_cells: list[str] | None = None) -> Comparison:
     """Reads every results file of the cells. With linear_cells None every cell must have check-linear results;
@@ -351,7 +462,7 @@ def collect(results_root: Path, nominal_root: Path, corner: str, cells: list[str
                                f"current nominal result {results_path(nominal_root, corner, 'nominal', cell)} is "
                                f"{nominal_sha256[:12]}; rerun them")
 
-        flags = None
+        flags = judged = None
         comparison.linear[cell] = cell in required
         if cell in required:
             linear, _ = _read(results_root, corner, check_linear.KIND, cell, comparison)
@@ -363,10 +474,15 @@ def collect(results_root: Path, nominal_root: Path, corner: str, cells: list[str
                                    f"is {sens_sha256[:12]}; rerun apex-spread check-linear")
             comparison.ratios.add(shape.get(shape.get(linear, "options", dict, ""), "expected_ratio", float,
                                             "options."))
-            flags = _verdicts(cell, linear, shape, comparison)
+            judged = _verdicts(cell, linear, shape, comparison)
+            comparison.judged += judged
+            flags = {(point.group, point.table, point.slew, point.load): point.flagged for point in judged
+                     if point.interval is None}
 
         # the gate's own reading also refuses too few samples, before any standard error is taken
-        comparison.rows += gate.cell_rows(results_root, corner, cell, nominal=nominal_root)
+        rows = gate.cell_rows(results_root, corner, cell, nominal=nominal_root)
+        comparison.rows += rows
+        comparison.unseen += _unseen_points(cell, rows, _unseen_sigma(sens, shapes["sens"]), judged)
         axes = _kit_axes(nominal, _shape(nominal_root, corner, "nominal", cell))
         comparison.points += _table_points(cell, sens, mc, axes, flags, shapes)
     return comparison
@@ -494,15 +610,32 @@ def _ps(value: float | None) -> str:
     return "" if value is None else f"{value / PS:+.3f}"
 
 
-def _confusion_lines(comparison: Comparison) -> list[str]:
-    counts = comparison.confusion()
-    lines = [f"| check-linear | \\|sens − mc\\| > {SPREAD:g} SE | ≤ {SPREAD:g} SE | Points |",
-             "| --- | --- | --- | --- |"]
+def _span(values: list[float]) -> str:
+    return f"{min(values) / PS:.3g} ps to {max(values) / PS:.3g} ps"
+
+
+def _confusion_lines(counts: dict[str, tuple[int, int]], above_title: str, within_title: str) -> list[str]:
+    lines = [f"| check-linear | {above_title} | {within_title} | Points |", "| --- | --- | --- | --- |"]
     for name, (above, within) in counts.items():
         lines.append(f"| {name} | {above} | {within} | {above + within} |")
     above = sum(pair[0] for pair in counts.values())
     within = sum(pair[1] for pair in counts.values())
     return lines + [f"| every point | {above} | {within} | {above + within} |"]
+
+
+def _context_lines(comparison: Comparison) -> list[str]:
+    """Why the sens − mc table cannot judge a flag, from the standard errors of this run."""
+    table = [SPREAD * point.standard_error for point in comparison.points if point.flagged is not None]
+    unseen = [point.standard_error for point in comparison.unseen if point.flagged is not None]
+    if not table:
+        return ["No table point was judged by check-linear, so this table counts not checked points alone."]
+    text = (f"This table is context only and does not judge a flag. At the {len(table)} table points that "
+            f"check-linear judged, {SPREAD:g} standard errors of the mc sigma run from {_span(table)}, while a flag "
+            f"concerns a sigma change of {FLAG / PS:g} ps.")
+    if unseen:
+        text += (f" The gated reference has a standard error of {_span(unseen)} at the {len(unseen)} judged unseen "
+                 f"points, so the flag is judged there instead (Flag against the gated reference).")
+    return [text]
 
 
 def _chart_lines(chart: Chart, number: int, caption: str) -> list[str]:
@@ -517,18 +650,54 @@ def _chart_lines(chart: Chart, number: int, caption: str) -> list[str]:
     return lines + [""]
 
 
+def _unseen_lines(points: list[UnseenPoint]) -> list[str]:
+    judged = [point for point in points if point.judged is not None]
+    if not judged:
+        return ["No unseen point was judged by check-linear.", ""]
+    lines = ["| Cell | Arc | Sense | Table | Interval | Flagged | Quadrature shift (ps) | Step shift (ps) | "
+             "sens (ps) | Gated (ps) | Gated SE (ps) | Gated − sens (ps) | Limit (ps) | Above the limit |",
+             "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    for point in judged:
+        output, related_pin, timing_sense = point.row.group
+        lines.append(f"| {point.row.cell} | {related_pin} to {output} | {timing_sense} | {point.row.table} | "
+                     f"{gate.place(point.row.interval)} | {'yes' if point.flagged else 'no'} | "
+                     f"{_ps(point.judged.quadrature_shift)} | {_ps(point.judged.step_shift)} | "
+                     f"{point.sens / PS:.3f} | {point.gated / PS:.3f} | {point.standard_error / PS:.3f} | "
+                     f"{_ps(point.error)} | {point.limit / PS:.3f} | {'yes' if point.above else 'no'} |")
+    return lines + [""]
+
+
 def _failure_lines(failures: list[Failure]) -> list[str]:
     if not failures:
         return ["None.", ""]
     lines = ["| Cell | Output | Related pin | Sense | Table | Point | Slew (ps) | Load (fF) | Parameter | Class | "
-             "R(e2)/R(e1) | Sigma shift (ps) | Reason |",
-             "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+             "R(e2)/R(e1) | Polynomial estimate (ps) | Measured change of the point (ps) | Reason |",
+             "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
     for failure in failures:
-        output, related_pin, timing_sense = failure.group
-        lines.append(f"| {failure.cell} | {output} | {related_pin} | {timing_sense} | {failure.table} | "
-                     f"{failure.point} | {failure.slew / PS:.4g} | {failure.load / FF:.4g} | "
+        point = failure.judged
+        output, related_pin, timing_sense = point.group
+        lines.append(f"| {point.cell} | {output} | {related_pin} | {timing_sense} | {point.table} | "
+                     f"{point.place} | {point.slew / PS:.4g} | {point.load / FF:.4g} | "
                      f"{failure.parameter or 'passing pairs'} | {failure.kind or 'together'} | {failure.ratio_text} | "
-                     f"{failure.shift / PS:.3g} | {failure.cause} |")
+                     f"{failure.shift / PS:.3g} | {_ps(point.quadrature_shift)} | {failure.cause} |")
+    return lines + [""]
+
+
+def _step_lines(comparison: Comparison) -> list[str]:
+    if not comparison.judged:
+        return ["No point was judged by check-linear.", ""]
+    found = comparison.step_errors()
+    if not found:
+        drift = largest(comparison.judged, lambda point: point.step_shift)
+        return [f"None of the {len(comparison.judged)} judged points reaches {FLAG / PS:g} ps. The largest step "
+                f"shift is {_ps(drift.step_shift)} ps, at {drift.where}.", ""]
+    lines = ["| Cell | Output | Related pin | Sense | Table | Point | Slew (ps) | Load (fF) | Flagged | "
+             "Step shift (ps) |", "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    for point in found:
+        output, related_pin, timing_sense = point.group
+        lines.append(f"| {point.cell} | {output} | {related_pin} | {timing_sense} | {point.table} | {point.place} | "
+                     f"{point.slew / PS:.4g} | {point.load / FF:.4g} | {'yes' if point.flagged else 'no'} | "
+                     f"{_ps(point.step_shift)} |")
     return lines + [""]
 
 
@@ -539,25 +708,31 @@ PARTS = (("Departing pairs", "departing"), ("Unresolved pairs", "unresolved"),
 def markdown(comparison: Comparison, corner: str, cells: list[str], run: Run) -> str:
     points = comparison.points
     caption = f"Run `{run.command}` at commit {run.commit}, {run.date} UTC."
+    odd_step = f"{check_linear.ODD_MAX_STEP / PS:g} ps"
     lines = [
         "Generated by apex-spread compare. Rebuild it with the command under Run rather than editing it.", "",
         f"# Sigma comparison at {corner}", "",
         "We compare the two sigma methods of the study with each other and with the reference Monte Carlo, and hold "
-        "check-linear's flags against the first comparison.", "",
+        "check-linear's flags against the gated reference at the unseen points that it judged.", "",
         f"- At every table point that both hold, the sens sigma is compared with the mc sigma. The mc sigma has a "
         f"standard error of s/sqrt(2(m − 1)) for m samples and sens carries no sampling error, so a difference "
         f"past {SPREAD:g} of these standard errors is more than the mc sampling explains (at a Gaussian rate of "
         f"0.27 %).",
         f"- At the unseen points, the bilinear value of each method's sigma table is compared with the gated sigma of "
         f"the reference Monte Carlo, the figure that check-sigma holds sens to within {gate.LIMIT / PS:g} ps.",
-        "- Every table point that check-linear judged is counted by its flag against the sens − mc comparison. A "
-        "point without a verdict is counted as not checked and never as unflagged.", "",
+        f"- At every unseen point that check-linear judged, its flag is held against gated − sens, where sens is "
+        f"the sens sigma at the point itself and not its table's bilinear value. The point is above when "
+        f"|gated − sens| exceeds the larger of {FLAG / PS:g} ps, the sigma change that a flag concerns, and "
+        f"{SPREAD:g} standard errors of the gated sigma.",
+        "- The flag against sens − mc at the judged table points is kept as context. A point without a verdict is "
+        "counted as not checked and never as unflagged.", "",
         "Errors are split by arc class (delay or transition, rise or fall, and the timing sense) and by table "
         "region. The regions are the quadrants of the kit's own 7 × 7 index grid of the pin. A value lies in "
         "interval i when kit[i] ≤ v < kit[i + 1], and the last kit value lies in interval 5. Intervals 0 to 2 are "
         "fast slew or light load, and 3 to 5 slow slew or heavy load. Errors and slews are in ps, loads in fF.", "",
         "Every mc table point of a cell comes from the same samples, so the comparisons at neighbouring points are "
-        "correlated and the counts below are not independent trials.", "",
+        "correlated and the counts below are not independent trials. The same holds for the reference at the "
+        "unseen points.", "",
         "## Run", "",
         "| Item | Value |", "| --- | --- |",
         f"| Command | `{run.command}` |", f"| Commit | {run.commit} |", f"| Date | {run.date} UTC |",
@@ -568,27 +743,46 @@ def markdown(comparison: Comparison, corner: str, cells: list[str], run: Run) ->
 
     # check-linear coverage
     lines += ["## Check-linear coverage", "",
-              "| Cell | Table points | Judged by check-linear | Flagged | Not checked |",
-              "| --- | --- | --- | --- | --- |"]
+              "| Cell | Table points | Judged by check-linear | Flagged | Not checked | Unseen points | "
+              "Unseen judged | Unseen flagged |",
+              "| --- | --- | --- | --- | --- | --- | --- | --- |"]
     for cell in cells:
         own = [point for point in points if point.cell == cell]
         judged = [point for point in own if point.flagged is not None]
+        unseen = [point for point in comparison.unseen if point.row.cell == cell]
+        unseen_judged = [point for point in unseen if point.flagged is not None]
         lines.append(f"| {cell} | {len(own)} | {len(judged)} | {sum(point.flagged for point in judged)} | "
-                     f"{len(own) - len(judged)} |")
+                     f"{len(own) - len(judged)} | {len(unseen)} | {len(unseen_judged)} | "
+                     f"{sum(point.flagged for point in unseen_judged)} |")
     missing = [cell for cell in cells if not comparison.linear[cell]]
     lines.append("")
     if missing:
         lines.append(f"No check-linear verdict was read for {', '.join(missing)}, because the run's check-linear "
                      f"cells (those of the CI sample's check-linear list) do not include "
-                     f"{'it' if len(missing) == 1 else 'them'}. Every table point of "
+                     f"{'it' if len(missing) == 1 else 'them'}. Every point of "
                      f"{'this cell' if len(missing) == 1 else 'these cells'} is counted as not checked.")
     else:
         lines.append("Every cell has check-linear results.")
-    lines.append("Table points that check-linear did not judge are counted as not checked.")
+    lines.append("Points that check-linear did not judge are counted as not checked.")
 
-    lines += ["", "## Flag against the comparison", "",
-              f"A point is above when |sens − mc| exceeds {SPREAD:g} standard errors of its own mc sigma.", ""]
-    lines += _confusion_lines(comparison) + [""]
+    lines += ["", "## Flag against the gated reference", "",
+              f"The quadrature shift is check-linear's measured change of the point's sigma when every departing or "
+              f"unresolved parameter is taken by {check_linear.QUADRATURE_NODES}-node Gauss-Hermite quadrature at a "
+              f"{odd_step} maximum step instead of its slope, against the slopes at that step. The step shift is "
+              f"kept apart. It is what the slopes of sens at their {MAX_STEP / PS:g} ps maximum step lose against "
+              f"those at {odd_step}, which is a step error of sens and not a departure from linearity. Both can show "
+              f"in gated − sens, beside the reference's own sampling error.", ""]
+    lines += _unseen_lines(comparison.unseen)
+    lines += [f"A point is above when |gated − sens| exceeds max({FLAG / PS:g} ps, {SPREAD:g} SE), with SE the "
+              f"standard error of its gated sigma. Unseen points without a verdict are counted as not checked.", ""]
+    lines += _confusion_lines(comparison.gated_confusion(), f"above max({FLAG / PS:g} ps, {SPREAD:g} SE)",
+                              "within") + [""]
+
+    lines += ["## Flag against sens − mc", "",
+              f"A table point is above when |sens − mc| exceeds {SPREAD:g} standard errors of its own mc sigma.", ""]
+    lines += _context_lines(comparison) + [""]
+    lines += _confusion_lines(comparison.confusion(), f"\\|sens − mc\\| > {SPREAD:g} SE",
+                              f"≤ {SPREAD:g} SE") + [""]
 
     found = charts(comparison)
     lines += ["## sens − mc at the table points", ""]
@@ -596,7 +790,8 @@ def markdown(comparison: Comparison, corner: str, cells: list[str], run: Run) ->
         lines += _chart_lines(chart, number, caption)
     lines += ["## Against the reference at the unseen points", "",
               f"The dashed lines mark ±{gate.LIMIT / PS:g} ps, the limit of check-sigma for sens. The mc figure is "
-              f"held by check-sigma to four standard errors of its difference instead.", ""]
+              f"held by check-sigma to four standard errors of its difference instead. Both figures take the "
+              f"bilinear value of the method's table, as check-sigma does.", ""]
     for number, chart in enumerate(found[2:], 3):
         lines += _chart_lines(chart, number, caption)
 
@@ -604,10 +799,18 @@ def markdown(comparison: Comparison, corner: str, cells: list[str], run: Run) ->
     lines += ["## Points where linearisation fails", "",
               f"Every reason of every point that check-linear flagged, at its table points and its unseen points. A "
               f"quadratic residual gives R(e2)/R(e1) = (e2/e1)², here {ratios}. The ratio reads none where R(e1) is "
-              f"zero. The sigma shift is that of the pair, or for the passing pairs together the shift that they "
-              f"may hide.", ""]
+              f"zero.", "",
+              "The polynomial estimate is the pair's own sigma shift from a polynomial of degree four through its "
+              "measured steps, or for the passing pairs together the shift that they may hide. It can overstate "
+              "the change many times over where the response is not a polynomial. The measured change of the "
+              "point is its quadrature shift, the figure to read.", ""]
     for title, part in PARTS:
         lines += [f"### {title}", ""] + _failure_lines([item for item in comparison.failures if item.part == part])
+
+    lines += ["## Step error of sens", "",
+              f"The judged points whose step shift reaches {FLAG / PS:g} ps either way are listed here as a step "
+              f"error of sens and not as a linearity flag.", ""]
+    lines += _step_lines(comparison)
     return "\n".join(lines).rstrip() + "\n"
 
 
@@ -624,17 +827,36 @@ def run(results_root: Path, nominal_root: Path, corner: str, cells: list[str], r
 
     for cell in cells:
         own = [point for point in comparison.points if point.cell == cell]
+        unseen = [point for point in comparison.unseen if point.row.cell == cell]
         judged = sum(point.flagged is not None for point in own)
-        state = f"{judged} judged by check-linear" if comparison.linear[cell] else "no check-linear verdict"
-        out.write(f"{cell}: {len(own)} table points, {state}\n")
-    out.write(f"flag against |sens - mc| > {SPREAD:g} SE:\n")
+        unseen_judged = sum(point.flagged is not None for point in unseen)
+        state = (f"{judged} and {unseen_judged} judged by check-linear" if comparison.linear[cell]
+                 else "no check-linear verdict")
+        out.write(f"{cell}: {len(own)} table points and {len(unseen)} unseen points, {state}\n")
+
+    out.write(f"gated - sens at the judged unseen points, against max({FLAG / PS:g} ps, {SPREAD:g} SE):\n")
+    for point in comparison.unseen:
+        if point.judged is not None:
+            out.write(f"  {point.judged.where}: {'flagged' if point.flagged else 'unflagged'}, quadrature shift "
+                      f"{_ps(point.judged.quadrature_shift)} ps, step shift {_ps(point.judged.step_shift)} ps, "
+                      f"gated - sens {_ps(point.error)} ps, SE {point.standard_error / PS:.3f} ps, "
+                      f"{'above' if point.above else 'within'}\n")
+    out.write(f"flag against gated - sens above max({FLAG / PS:g} ps, {SPREAD:g} SE):\n")
+    for name, (above, within) in comparison.gated_confusion().items():
+        out.write(f"  {name}: {above} above, {within} within\n")
+    out.write(f"flag against |sens - mc| > {SPREAD:g} SE (context only):\n")
     for name, (above, within) in comparison.confusion().items():
         out.write(f"  {name}: {above} above, {within} within\n")
+
     for title, part in PARTS:
         failures = [item for item in comparison.failures if item.part == part]
         out.write(f"linearisation fails, {title.lower()}: {len(failures)}\n")
         for failure in failures:
             out.write(f"  {failure.line()}\n")
+    steps = comparison.step_errors()
+    out.write(f"step error of sens, step shift of {FLAG / PS:g} ps or more: {len(steps)}\n")
+    for point in steps:
+        out.write(f"  {point.where}: step shift {_ps(point.step_shift)} ps\n")
     for chart in found:
         out.write(f"figure: {report / chart.name}\n")
     out.write(f"report: {report / SUMMARY}\n")

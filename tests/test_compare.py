@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from apex_spread import cli, compare
+from apex_spread import cli, compare, gate
 from apex_spread.compare import CompareError, TablePoint
 from apex_spread.results import TABLES, ResultsError, results_path, write_results
 from apex_spread.tables import unseen_points
@@ -33,6 +33,18 @@ def true_sigma(table: str, slew: float, load: float) -> float:
     return (1 + 0.1 * TABLES.index(table)) * (2 * PS + 0.02 * slew + 0.3 * PS * load / FF)
 
 
+def unseen_sigma(table: str, interval: tuple[int, int]) -> float:
+    _, slew, load = next(point for point in unseen_points(KIT_1, KIT_2) if point[0] == interval)
+    return true_sigma(table, slew, load)
+
+
+def reference_draws(count: int = 200) -> np.ndarray:
+    """Unit normal draws whitened to a sample covariance of exactly one, so that s²(L) = Σ S²."""
+    draws = np.random.default_rng(11).standard_normal((3, count))
+    draws -= draws.mean(axis=1, keepdims=True)
+    return np.linalg.solve(np.linalg.cholesky(draws @ draws.T / (count - 1)), draws)
+
+
 def nominal_payload(cell: str) -> dict:
     def square(value):
         return [[value] * len(KIT_2) for _ in KIT_1]
@@ -52,7 +64,7 @@ def statistical_payloads(cell: str, nominal_sha256: str) -> dict[str, dict]:
     """sens, mc and reference of one arc whose delay is linear in its parameters, so that every method agrees."""
     shares = weights(cell)
     head = {"output": "Y", "related_pin": "A1", "timing_sense": "negative_unate", "timing_type": "combinational"}
-    draws = np.random.default_rng(11).standard_normal((len(shares), 200))
+    draws = reference_draws()
     sens = dict(head, index_1=KIT_1, index_2=KIT_2, unseen=[])
     mc = dict(head, index_1=KIT_1, index_2=KIT_2, unseen=[])
     reference = dict(head, index_1=[], index_2=[], unseen=[])
@@ -85,12 +97,14 @@ def statistical_payloads(cell: str, nominal_sha256: str) -> dict[str, dict]:
                               provenance=provenance(), draws={name: row.tolist() for name, row in zip(shares, draws)})}
 
 
-def verdict(table: str, i: int, j: int, flagged: bool, reasons=None, kind="grid") -> dict:
+def verdict(table: str, i: int, j: int, flagged: bool, reasons=None, kind="grid", quadrature_shift=0.0,
+            step_shift=0.0) -> dict:
     if reasons is None:
         reasons = [{"parameter": "stat_tox", "class": "departs", "rule": "rule", "ratio": 31.0, "shift": 0.2 * PS,
                     "share": 0.5, "reason": "stat_tox departs: its own sigma shift is 0.2 ps"}] if flagged else []
     point = {"output": "Y", "related_pin": "A1", "timing_sense": "negative_unate", "table": table, "kind": kind,
-             "slew": KIT_1[i], "load": KIT_2[j], "interval": None, "flagged": flagged, "reasons": reasons}
+             "slew": KIT_1[i], "load": KIT_2[j], "interval": None, "flagged": flagged, "reasons": reasons,
+             "quadrature": {}, "quadrature_shift": quadrature_shift, "step_shift": step_shift}
     if kind == "unseen":
         point.update(interval=[i, j], slew=KIT_1[i] + (KIT_1[i + 1] - KIT_1[i]) / 3,
                      load=KIT_2[j] + (KIT_2[j + 1] - KIT_2[j]) / 3)
@@ -101,9 +115,11 @@ def sealed(path: Path) -> str:
     return json.loads(path.read_text())["sha256"]
 
 
-def build(tmp_path, cells=(CELL,), verdicts=None, sens_values=None, mc_values=None, linear=None) -> Path:
+def build(tmp_path, cells=(CELL,), verdicts=None, sens_values=None, mc_values=None, linear=None,
+          reference_values=None) -> Path:
     """Writes the results of the cells under tmp_path/build. verdicts: check-linear points per cell, and no
-    check-linear file for a cell that has none; sens_values and mc_values: (table, i, j) to sigma, per cell."""
+    check-linear file for a cell that has none; sens_values and mc_values: (table, i, j) to sigma, per cell;
+    reference_values: (table, interval) to a function of the reference values there, per cell."""
     root = tmp_path / "build"
     verdicts = {CELL: [verdict("cell_rise", 0, 0, False)]} if verdicts is None else verdicts
     for cell in cells:
@@ -113,6 +129,10 @@ def build(tmp_path, cells=(CELL,), verdicts=None, sens_values=None, mc_values=No
         for kind, changes in (("sens", sens_values), ("mc", mc_values)):
             for (table, i, j), value in (changes or {}).get(cell, {}).items():
                 files[kind]["groups"][0][table]["sigma"][i][j] = value
+        for (table, interval), change in (reference_values or {}).get(cell, {}).items():
+            point = next(point for point in files["reference"]["groups"][0]["unseen"]
+                         if tuple(point["interval"]) == interval)
+            point[table]["values"] = [float(value) for value in change(np.array(point[table]["values"]))]
         for kind, payload in files.items():
             write_results(results_path(root, "tt", kind, cell), payload)
         if cell in verdicts:
@@ -132,6 +152,58 @@ def collect(root: Path, cells=(CELL,), linear_cells=None) -> compare.Comparison:
 def find(comparison, table: str, i: int, j: int, cell=CELL) -> TablePoint:
     return next(point for point in comparison.points
                 if (point.cell, point.table, point.slew, point.load) == (cell, table, KIT_1[i], KIT_2[j]))
+
+
+def unseen(comparison, table: str, interval: tuple[int, int]) -> compare.UnseenPoint:
+    return next(point for point in comparison.unseen
+                if (point.row.cell, point.row.table, point.row.interval) == (CELL, table, interval))
+
+
+# GATED REFERENCE
+def gated_figures(values, sigma: float) -> tuple[float, float]:
+    """gated − sens and the standard error of the gated sigma, from the gate's own estimate."""
+    shares = weights(CELL)
+    estimate = gate.control_variate(values, dict(zip(shares, reference_draws())),
+                                    {name: sigma * share for name, share in shares.items()})
+    return estimate.sigma - sigma, estimate.sigma_error
+
+
+def at_ratio(values, sigma: float, ratio: float):
+    """values(a) at the a in [0, 1] where |gated − sens| is ratio times max(0.15 ps, 3 SE), by bisection."""
+    def excess(a):
+        error, standard_error = gated_figures(values(a), sigma)
+        return abs(error) / max(compare.FLAG, 3 * standard_error) - ratio
+
+    low, high = 0.0, 1.0
+    assert excess(low) < 0 < excess(high)
+    for _ in range(80):
+        middle = (low + high) / 2
+        low, high = (middle, high) if excess(middle) < 0 else (low, middle)
+    return values(high)
+
+
+def widened(table: str, interval: tuple[int, int], ratio: float):
+    """Reference values with noise of their own sigma added, uncorrelated with the linear part, so that 3 SE
+    outgrows 0.15 ps before gated − sens reaches it."""
+    sigma = unseen_sigma(table, interval)
+
+    def change(values):
+        centred = values - values.mean()
+        noise = np.random.default_rng(5).standard_normal(len(values))
+        noise -= noise.mean()
+        noise -= (noise @ centred) / (centred @ centred) * centred
+        noise *= sigma / noise.std(ddof=1)
+        return at_ratio(lambda a: values + a * noise, sigma, ratio)
+    return change
+
+
+def narrowed(table: str, interval: tuple[int, int], ratio: float):
+    """Reference values scaled down about their mean, so that gated < sens and 3 SE stays below 0.15 ps."""
+    sigma = unseen_sigma(table, interval)
+
+    def change(values):
+        return at_ratio(lambda a: values.mean() + (1 - 0.2 * a) * (values - values.mean()), sigma, ratio)
+    return change
 
 
 # REGIONS
@@ -183,6 +255,37 @@ def test_confusion_table_just_past_and_just_inside_three_standard_errors(tmp_pat
                                       "not checked": (1, 4 * 49 - 5)}
 
 
+def test_hand_calculation_of_one_gated_minus_sens_figure(tmp_path):
+    # sens at cell_fall (0,0), 13.333 ps and 1.3333 fF: 1.1 (2 + 0.02 · 13.333 + 0.3 · 1.3333) ps = 2.93333 ps.
+    # A reference spread 1.1 times as wide, on draws of unit sample covariance, gives V = 1.21 · 2.93333² ps²,
+    # so gated − sens = 0.1 · 2.93333 ps = 0.293333 ps, past 0.15 ps.
+    root = build(tmp_path, verdicts={CELL: [verdict("cell_fall", 0, 0, False, kind="unseen")]},
+                 reference_values={CELL: {("cell_fall", (0, 0)):
+                                          lambda values: values.mean() + 1.1 * (values - values.mean())}})
+    point = unseen(collect(root), "cell_fall", (0, 0))
+    assert point.sens == pytest.approx(2.93333 * PS, rel=1e-5)
+    assert point.gated == pytest.approx(3.22667 * PS, rel=1e-5)
+    assert point.error == pytest.approx(0.293333 * PS, rel=1e-5)
+    assert point.limit == compare.FLAG and point.above and point.flagged is False
+
+
+def test_gated_confusion_just_past_and_just_inside_either_limit(tmp_path):
+    past, inside = 1 + 1e-6, 1 - 1e-6
+    places = {("cell_rise", (5, 5)): (widened, past, True), ("cell_fall", (5, 5)): (widened, inside, False),
+              ("cell_rise", (0, 0)): (narrowed, past, False), ("cell_fall", (0, 0)): (narrowed, inside, True)}
+    root = build(tmp_path, verdicts={CELL: [verdict(table, *interval, flag, kind="unseen")
+                                            for (table, interval), (_, _, flag) in places.items()]},
+                 reference_values={CELL: {place: make(*place, ratio) for place, (make, ratio, _) in places.items()}})
+    comparison = collect(root)
+    points = [unseen(comparison, *place) for place in places]
+    assert [point.above for point in points] == [True, False, True, False]
+    # 3 SE is the larger limit at (5,5) and 0.15 ps at (0,0), with gated − sens of either sign
+    assert [3 * point.standard_error > compare.FLAG for point in points] == [True, True, False, False]
+    assert [point.error > 0 for point in points] == [True, True, False, False]
+    assert points[1].error > compare.FLAG
+    assert comparison.gated_confusion() == {"flagged": (1, 1), "unflagged": (1, 1), "not checked": (0, 20 - 4)}
+
+
 def test_point_without_a_verdict_is_not_checked_and_never_unflagged(tmp_path):
     # OTHER's own file judges every point unflagged, but OTHER is not among the check-linear cells
     everything = [verdict(table, i, j, False) for table in TABLES for i in range(7) for j in range(7)]
@@ -194,6 +297,7 @@ def test_point_without_a_verdict_is_not_checked_and_never_unflagged(tmp_path):
     assert find(comparison, "cell_rise", 0, 0, OTHER).flagged is None
     assert comparison.confusion() == {"flagged": (0, 1), "unflagged": (0, 1), "not checked": (0, 2 * 4 * 49 - 2)}
     assert comparison.linear == {CELL: True, OTHER: False}
+    assert comparison.gated_confusion() == {"flagged": (0, 0), "unflagged": (0, 0), "not checked": (0, 2 * 20)}
 
     out = io.StringIO()
     compare.run(root, root, "tt", [CELL, OTHER], tmp_path / "report", out, linear_cells=[CELL])
@@ -256,6 +360,40 @@ def test_check_linear_point_outside_the_tables_is_refused(tmp_path):
         collect(build(tmp_path, verdicts={CELL: [stray]}))
 
 
+@pytest.mark.parametrize("key", ["quadrature_shift", "step_shift"])
+def test_check_linear_point_without_its_measured_shifts_is_refused(tmp_path, key):
+    older = verdict("cell_rise", 0, 1, True)
+    older.pop(key)
+    root = build(tmp_path, verdicts={CELL: [verdict("cell_rise", 0, 0, False), older]})
+    with pytest.raises(ResultsError, match=rf"lacks key points\[1\]\.{key}; rerun apex-spread check-linear"):
+        collect(root)
+
+
+def test_check_linear_unseen_point_that_sens_does_not_hold_is_refused(tmp_path):
+    moved = dict(verdict("cell_rise", 5, 5, False, kind="unseen"), load=KIT_2[5] * 1.5)
+    with pytest.raises(CompareError, match="where sens places it at"):
+        collect(build(tmp_path / "moved", verdicts={CELL: [moved]}))
+    with pytest.raises(CompareError, match=r"at interval \(2,3\), which sens and the reference do not hold"):
+        collect(build(tmp_path / "stray", verdicts={CELL: [verdict("cell_rise", 2, 3, False, kind="unseen")]}))
+
+
+# STEP ERROR
+def test_step_error_of_sens_is_listed_from_0_15_ps_either_way(tmp_path):
+    below = math.nextafter(compare.FLAG, 0)
+    shifts = {(0, 0): compare.FLAG, (0, 1): -compare.FLAG, (0, 5): below, (0, 6): -below}
+    root = build(tmp_path, verdicts={CELL: [verdict("cell_rise", i, j, False, step_shift=shift)
+                                            for (i, j), shift in shifts.items()]})
+    out = io.StringIO()
+    compare.run(root, root, "tt", [CELL], tmp_path / "report", out)
+    assert [(point.load, point.step_shift) for point in collect(root).step_errors()] == \
+        [(KIT_2[0], compare.FLAG), (KIT_2[1], -compare.FLAG)]
+    assert "step error of sens, step shift of 0.15 ps or more: 2\n" in out.getvalue()
+    assert f"  {CELL} A1 to Y negative_unate cell_rise table at 10 ps and 2 fF: step shift -0.150 ps" in out.getvalue()
+    text = (tmp_path / "report" / "compare.md").read_text()
+    assert f"| {CELL} | Y | A1 | negative_unate | cell_rise | table | 10 | 1 | no | +0.150 |" in text
+    assert "| unflagged | 0 | 4 | 4 |" in text
+
+
 # LARGEST
 @pytest.mark.parametrize("order", [1, -1])
 def test_largest_error_in_either_order(order):
@@ -279,6 +417,19 @@ def test_largest_sens_mc_in_the_summary_in_either_order(tmp_path, order):
             f"{KIT_1[i] / PS:.4g} ps, {KIT_2[j] / FF:.4g} fF |") in text
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_step_shift_and_the_mc_span_in_either_order(tmp_path, order):
+    places = [("cell_rise", 1, 1, 0.05 * PS), ("cell_fall", 5, 5, -0.08 * PS)][::order]
+    root = build(tmp_path, verdicts={CELL: [verdict(table, i, j, False, step_shift=shift)
+                                            for table, i, j, shift in places]})
+    compare.run(root, root, "tt", [CELL], tmp_path / "report", io.StringIO())
+    text = (tmp_path / "report" / "compare.md").read_text()
+    assert (f"None of the 2 judged points reaches 0.15 ps. The largest step shift is -0.080 ps, at {CELL} A1 to Y "
+            f"negative_unate cell_fall table at 320 ps and 32 fF.") in text
+    spread = sorted(3 * SE_200 * true_sigma(table, KIT_1[i], KIT_2[j]) / PS for table, i, j, _ in places)
+    assert f"3 standard errors of the mc sigma run from {spread[0]:.3g} ps to {spread[1]:.3g} ps" in text
+
+
 # REPORT
 def test_report_names_its_run_and_lists_the_failing_points(tmp_path):
     reasons = [
@@ -286,8 +437,9 @@ def test_report_names_its_run_and_lists_the_failing_points(tmp_path):
          "share": 0.3, "reason": "stat_vth unresolved: it carries 30 % of the point's sum of S² + 2R²"},
         {"parameter": None, "class": None, "rule": None, "ratio": None, "shift": 0.2 * PS, "share": None,
          "reason": "the pairs that flag nothing may together hide a sigma shift of 0.2 ps"}]
-    root = build(tmp_path, verdicts={CELL: [verdict("cell_rise", 0, 0, True),
-                                            verdict("fall_transition", 5, 5, True, reasons, kind="unseen")]})
+    root = build(tmp_path, verdicts={CELL: [verdict("cell_rise", 0, 0, True, quadrature_shift=0.031 * PS),
+                                            verdict("fall_transition", 5, 5, True, reasons, kind="unseen",
+                                                    quadrature_shift=-0.012 * PS, step_shift=0.004 * PS)]})
     report = tmp_path / "report"
     out = io.StringIO()
     assert compare.run(root, root, "tt", [CELL], report, out, command="apex-spread compare cells.txt") == 0
@@ -300,16 +452,22 @@ def test_report_names_its_run_and_lists_the_failing_points(tmp_path):
     assert text.count("Run `apex-spread compare cells.txt` at commit") == 4
 
     printed = out.getvalue()
-    assert (f"{CELL} A1 to Y negative_unate cell_rise table at 10 ps and 1 fF: stat_tox departs, ratio 31, sigma "
-            f"shift 0.2 ps: its own sigma shift is 0.2 ps") in printed
-    assert "stat_vth unresolved, ratio none, sigma shift 0.01 ps: it carries 30 %" in printed
+    assert (f"{CELL} A1 to Y negative_unate cell_rise table at 10 ps and 1 fF: stat_tox departs, ratio 31, "
+            f"polynomial estimate 0.2 ps, measured change of the point +0.031 ps: its own sigma shift is 0.2 ps") \
+        in printed
+    assert ("stat_vth unresolved, ratio none, polynomial estimate 0.01 ps, measured change of the point -0.012 ps: "
+            "it carries 30 %") in printed
     assert "fall_transition unseen (5,5)" in printed
+    assert (f"  {CELL} A1 to Y negative_unate fall_transition unseen (5,5) at 426.7 ps and 42.67 fF: flagged, "
+            f"quadrature shift -0.012 ps, step shift +0.004 ps, gated - sens ") in printed
+    assert "| A1 to Y | negative_unate | fall_transition | (5,5) | yes | -0.012 | +0.004 |" in text
+    assert "This table is context only and does not judge a flag." in text
     departing = text.index("### Departing pairs")
     unresolved = text.index("### Unresolved pairs")
     together = text.index("### Passing pairs together")
-    assert departing < text.index("| stat_tox | departs | 31 |") < unresolved
+    assert departing < text.index("| stat_tox | departs | 31 | 0.2 | +0.031 |") < unresolved
     assert unresolved < text.index("| stat_vth | unresolved | none |") < together
-    assert together < text.index("| passing pairs | together | none | 0.2 |")
+    assert together < text.index("| passing pairs | together | none | 0.2 | -0.012 |")
 
     # the figures carry no time stamp, so a second run writes the same bytes
     pictures = {path.name: path.read_bytes() for path in report.glob("*.png")}
@@ -342,4 +500,4 @@ def test_compare_on_the_real_sample_results(tmp_path):
     assert f"No check-linear verdict was read for {OTHER}" in text
     assert f"--sample {sample}" in text
     # every point of clkbuf_8 is not checked, because the sample's check-linear list leaves it out
-    assert f"| {OTHER} | 100 | 0 | 0 | 100 |" in text
+    assert f"| {OTHER} | 100 | 0 | 0 | 100 | 8 | 0 | 0 |" in text
