@@ -18,8 +18,8 @@ Every mc table point of a cell comes from the same samples, so the comparisons a
 | Item | Value |
 | --- | --- |
 | Command | `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` |
-| Commit | a34ba9d with uncommitted changes to apex_spread/compare.py |
-| Date | 2026-12-20 22:45 UTC |
+| Commit | 96a121f |
+| Date | 2026-12-20 22:50 UTC |
 | Corner | tt |
 | Cells | sky130_fd_sc_hd__a2111oi_1, sky130_fd_sc_hd__clkbuf_8 |
 
@@ -31,7 +31,7 @@ The results files read, with the first 12 hex digits of their sha256:
 | build/sample/results/tt/sens/sky130_fd_sc_hd__a2111oi_1.json | b6592d26db45 |
 | build/sample/results/tt/mc/sky130_fd_sc_hd__a2111oi_1.json | eaf9d9d7e108 |
 | build/sample/results/tt/reference/sky130_fd_sc_hd__a2111oi_1.json | 0a55caf01fee |
-| build/sample/results/tt/check-linear/sky130_fd_sc_hd__a2111oi_1.json | b18184fe2858 |
+| build/sample/results/tt/check-linear/sky130_fd_sc_hd__a2111oi_1.json | 8d08cbb2777d |
 | build/results/tt/nominal/sky130_fd_sc_hd__clkbuf_8.json | e82d3e03e650 |
 | build/sample/results/tt/sens/sky130_fd_sc_hd__clkbuf_8.json | ba8416c5ecf7 |
 | build/sample/results/tt/mc/sky130_fd_sc_hd__clkbuf_8.json | 1ee9a39cc5d2 |
@@ -88,7 +88,7 @@ This table is context only and does not judge a flag. At the 16 table points tha
 
 ![sens − mc sigma at every table point, by arc class](sens_mc_class.png)
 
-Figure 1. sens − mc sigma at every table point, by arc class. Run `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` at commit a34ba9d with uncommitted changes to apex_spread/compare.py, 2026-12-20 22:45 UTC.
+Figure 1. sens − mc sigma at every table point, by arc class. Run `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` at commit 96a121f, 2026-12-20 22:50 UTC.
 
 | Panel | Error | Points | Median (ps) | Largest \|error\| (ps) | At |
 | --- | --- | --- | --- | --- | --- |
@@ -104,7 +104,7 @@ Figure 1. sens − mc sigma at every table point, by arc class. Run `apex-spread
 
 ![sens − mc sigma at every table point, by table region](sens_mc_region.png)
 
-Figure 2. sens − mc sigma at every table point, by table region. Run `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` at commit a34ba9d with uncommitted changes to apex_spread/compare.py, 2026-12-20 22:45 UTC.
+Figure 2. sens − mc sigma at every table point, by table region. Run `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` at commit 96a121f, 2026-12-20 22:50 UTC.
 
 | Panel | Error | Points | Median (ps) | Largest \|error\| (ps) | At |
 | --- | --- | --- | --- | --- | --- |
@@ -120,7 +120,7 @@ The dashed lines mark ±1.5 ps, the limit of check-sigma for sens. The mc figure
 
 ![sens and mc sigma against the gated reference at the unseen points, by arc class](reference_class.png)
 
-Figure 3. sens and mc sigma against the gated reference at the unseen points, by arc class. Run `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` at commit a34ba9d with uncommitted changes to apex_spread/compare.py, 2026-12-20 22:45 UTC.
+Figure 3. sens and mc sigma against the gated reference at the unseen points, by arc class. Run `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` at commit 96a121f, 2026-12-20 22:50 UTC.
 
 | Panel | Error | Points | Median (ps) | Largest \|error\| (ps) | At |
 | --- | --- | --- | --- | --- | --- |
@@ -145,7 +145,7 @@ Figure 3. sens and mc sigma against the gated reference at the unseen points, by
 
 ![sens and mc sigma against the gated reference at the unseen points, by table region](reference_region.png)
 
-Figure 4. sens and mc sigma against the gated reference at the unseen points, by table region. Run `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` at commit a34ba9d with uncommitted changes to apex_spread/compare.py, 2026-12-20 22:45 UTC.
+Figure 4. sens and mc sigma against the gated reference at the unseen points, by table region. Run `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` at commit 96a121f, 2026-12-20 22:50 UTC.
 
 | Panel | Error | Points | Median (ps) | Largest \|error\| (ps) | At |
 | --- | --- | --- | --- | --- | --- |
@@ -170,24 +170,24 @@ The polynomial estimate is the pair's own sigma shift from a polynomial of degre
 
 | Cell | Output | Related pin | Sense | Table | Point | Slew (ps) | Load (fF) | Parameter | Class | R(e2)/R(e1) | Polynomial estimate (ps) | Measured change of the point (ps) | Reason |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | cell_rise | table | 10 | 31.14 | stat_sw_polycd | departs (odd part) | 93.28 | -0.277 | -0.221 | it carries 51.5 % of the point's sum of S² and even variances; its own sigma shift is -0.2774 ps |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | rise_transition | table | 10 | 31.14 | stat_sw_polycd | departs (odd part) | 135.4 | -0.272 | -0.195 | it carries 42.8 % of the point's sum of S² and even variances; its own sigma shift is -0.2723 ps |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | rise_transition | table | 1500 | 31.14 | stat_sw_polycd | departs (odd part) | 134.7 | -0.278 | -0.193 | it carries 41.5 % of the point's sum of S² and even variances; its own sigma shift is -0.2781 ps |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | rise_transition | unseen (5,5) | 933.8 | 20.81 | stat_sw_polycd | departs (odd part) | 156.1 | -0.191 | -0.134 | it carries 41.7 % of the point's sum of S² and even variances; its own sigma shift is -0.1909 ps |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | cell_fall | table | 1500 | 0.5 | stat_sw_polycd | departs (odd part) | 932.4 | 3.25 | +0.024 | its own sigma shift is +3.248 ps |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | cell_fall | table | 1500 | 31.14 | stat_sw_polycd | departs (odd part) | 696.3 | 11.9 | +0.109 | it carries 7.95 % of the point's sum of S² and even variances; its own sigma shift is +11.91 ps |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | fall_transition | table | 1500 | 31.14 | stat_sw_polycd | departs (odd part) | 378.7 | 0.51 | +0.019 | it carries 5 % of the point's sum of S² and even variances; its own sigma shift is +0.51 ps |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | cell_fall | unseen (5,5) | 933.8 | 20.81 | stat_sw_polycd | departs (odd part) | 697.1 | 7.11 | +0.073 | it carries 7.49 % of the point's sum of S² and even variances; its own sigma shift is +7.108 ps |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | fall_transition | unseen (5,5) | 933.8 | 20.81 | stat_sw_polycd | departs (odd part) | 405.4 | 0.339 | +0.009 | it carries 4.42 % of the point's sum of S² and even variances; its own sigma shift is +0.3387 ps |
+| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | cell_rise | table | 10 | 31.14 | stat_sw_polycd | departs (odd part) | 93.28 | -0.277 | -0.221 | it carries 51.5 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is -0.2774 ps |
+| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | rise_transition | table | 10 | 31.14 | stat_sw_polycd | departs (odd part) | 135.4 | -0.272 | -0.195 | it carries 42.8 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is -0.2723 ps |
+| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | rise_transition | table | 1500 | 31.14 | stat_sw_polycd | departs (odd part) | 134.7 | -0.278 | -0.193 | it carries 41.5 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is -0.2781 ps |
+| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | rise_transition | unseen (5,5) | 933.8 | 20.81 | stat_sw_polycd | departs (odd part) | 156.1 | -0.191 | -0.134 | it carries 41.7 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is -0.1909 ps |
+| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | cell_fall | table | 1500 | 0.5 | stat_sw_polycd | departs (odd part) | 932.4 | 3.25 | +0.024 | its sigma shift by the polynomial through the steps is +3.248 ps |
+| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | cell_fall | table | 1500 | 31.14 | stat_sw_polycd | departs (odd part) | 696.3 | 11.9 | +0.109 | it carries 7.95 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +11.91 ps |
+| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | fall_transition | table | 1500 | 31.14 | stat_sw_polycd | departs (odd part) | 378.7 | 0.51 | +0.019 | it carries 5 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.51 ps |
+| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | cell_fall | unseen (5,5) | 933.8 | 20.81 | stat_sw_polycd | departs (odd part) | 697.1 | 7.11 | +0.073 | it carries 7.49 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +7.108 ps |
+| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | fall_transition | unseen (5,5) | 933.8 | 20.81 | stat_sw_polycd | departs (odd part) | 405.4 | 0.339 | +0.009 | it carries 4.42 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.3387 ps |
 
 ### Unresolved pairs
 
 | Cell | Output | Related pin | Sense | Table | Point | Slew (ps) | Load (fF) | Parameter | Class | R(e2)/R(e1) | Polynomial estimate (ps) | Measured change of the point (ps) | Reason |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | rise_transition | table | 1500 | 0.5 | stat_sw_polycd | unresolved | -148.4 | 0.206 | +0.183 | it carries 67.3 % of the point's sum of S² and even variances; its own sigma shift is +0.2062 ps |
+| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | rise_transition | table | 1500 | 0.5 | stat_sw_polycd | unresolved | -148.4 | 0.206 | +0.183 | it carries 67.3 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.2062 ps |
 | sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | cell_rise | table | 1500 | 31.14 | stat_sw_polycd | unresolved | 94.88 | -0.147 | -0.129 | it carries 51.4 % of the point's sum of S² and even variances |
 | sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | cell_rise | unseen (5,5) | 933.8 | 20.81 | stat_sw_polycd | unresolved | 70.37 | -0.121 | -0.105 | it carries 53 % of the point's sum of S² and even variances |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | fall_transition | table | 1500 | 0.5 | stat_sw_polycd | unresolved | 228.5 | 0.402 | +0.068 | it carries 29.8 % of the point's sum of S² and even variances; its own sigma shift is +0.4022 ps |
+| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | fall_transition | table | 1500 | 0.5 | stat_sw_polycd | unresolved | 228.5 | 0.402 | +0.068 | it carries 29.8 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.4022 ps |
 
 ### Passing pairs together
 
