@@ -64,53 +64,57 @@ clkbuf_8 A to X (5,5), cell_fall          20.67      20.17      20.22       21.1
 Linearity on the CI sample
 --------------------------
 
-Run: ``make check-linear SAMPLE=tests/cases/ci_sample.json`` and ``make compare`` with the same sample at
-commit 1fe9184, with four workers on a machine shared with other runs (reports in ``reports/compare/`` and
-``reports/floor_study.md``; result sha256 2d04359331df). ``check-linear`` judged a2111oi_1 A1 to Y, both
-edges, at the four corners of the kit grid and the unseen points of intervals (0,0) and (5,5), 24 table
-points in delay and transition. Six of the eight process terms move no judged point and ran no deck, so
-12 parameters were judged, 288 pairs in all.
+Run: ``make compare SAMPLE=tests/cases/ci_sample.json`` (which runs ``check-linear`` first) at commit 96a121f,
+with four workers on a machine shared with other runs (reports in ``reports/compare/`` and
+``reports/floor_study.md``; check-linear result sha256 8d08cbb2777d). ``check-linear`` judged a2111oi_1 A1 to Y,
+both edges, at the four corners of the kit grid and the unseen points of intervals (0,0) and (5,5), 24 table
+points in delay and transition. Six of the eight process terms move no judged point and ran no deck, so 12
+parameters were judged, 288 pairs in all.
 
 =====================================  ==============================================================
 Figure                                 Value
 =====================================  ==============================================================
-decks                                  218 (146 at 5 ps and 72 at 1 ps), 12 transients each
-processor time per transient           0.042 s at 5 ps, 0.159 s at 1 ps, and 0.45 s a deck to load
-pair classes                           207 quadratic, 61 negligible, 9 departs (odd part), 4 departs,
-                                       4 unresolved, 3 linear
-flagged points                         16 of 24
+decks                                  249: 146 at 5 ps and 103 at 1 ps, of which 6 are the quadrature
+                                       nodes of the poly critical dimension; 12 transients each
+processor time per transient           0.042 s at 5 ps, 0.158 s at 1 ps, and 0.45 s a deck to load
+pair classes                           176 quadratic, 89 negligible, 10 linear,
+                                       9 departs (odd part), 4 unresolved
+flagged points                         13 of 24, every one for the poly critical dimension
 largest odd floor G                    0.0072 ps, so 3G stays below the 0.04 ps tolerance everywhere
 largest even floor F                   0.024 ps
-step error of sens's S                 at most 0.076 ps (S at 5 ps against C(h) at 1 ps)
+largest step shift of sens             +0.105 ps (fall_transition at the unseen point of (0,0))
 =====================================  ==============================================================
 
-The poly critical dimension (``stat_sw_polycd``) departs in its odd part at 9 of the 16 flagged points,
-among them every cell_fall point at 1.5 ns and the unseen point of interval (5,5). At cell_fall, 1.5 ns and
-0.5 fF its cubic moves the sigma by +3.2 ps. The mismatch of X9 and X5 departs in its even part at
-fall_transition, 10 ps and 31 fF, and at the unseen point of interval (0,0) X5 departs in fall_transition and
-the poly critical dimension in rise_transition.
+The poly critical dimension (``stat_sw_polycd``) departs in its odd part at 9 points and stays unresolved at 4.
+Taken by quadrature, it moves the point's sigma by −0.221 ps at cell_rise, 10 ps and 31 fF, and by 0.19 ps
+either way at three rise_transition points, so the sens sigma there is off by more than a tenth of the 1.5 ps
+bound. At the cell_fall points where its polynomial shift reads +3.2 to +11.9 ps, the quadrature moves the
+sigma by 0.02 to 0.11 ps. No mismatch term departs once R(1) is taken at 1 ps. At 5 ps four even departures
+were found, all of them the step error of R(1) (design review, eighth review).
 
-Against mc at the 16 judged table points, no point lies more than three mc standard errors from sens,
-flagged (10) or not (6). At 200 samples that standard error is about σ/20 (2.3 ps at 47 ps), so the sample
-cannot show a flagged point's error. The largest, cell_fall at 1.5 ns and 0.5 fF, has sens 2.3 ps below mc,
-in the direction that the flag predicts. The 17 points past three standard errors are all clkbuf_8
-transitions at loads up to 1.75 fF, which ``check-linear`` did not judge (``signoff/pending``,
-``study:miss:sens-light-load-transition``).
+Against the gated reference at the 8 judged unseen points, no point lies past the larger of 0.15 ps and three
+standard errors, flagged (4) or not (4). At three of the four flagged points three standard errors are 0.22
+to 0.38 ps, so the reference cannot resolve a 0.15 ps change there either. The largest ``gated − sens``,
++0.133 ps at fall_transition (0,0), is mostly the step error of sens (+0.105 ps). Against mc at the 16 judged
+table points nothing lies past three standard errors, which run from 0.27 to 7.5 ps. The 17 table points past
+three mc standard errors are all clkbuf_8 transitions at loads up to 1.75 fF, which ``check-linear`` did not
+judge (``signoff/pending``, ``study:miss:sens-light-load-transition``).
 
-Two sweeps of eleven values in [−1, 1] at cell_fall, 1.5 ns and 31.14 fF tie the measured residuals to a
-second simulation (``study/ratio_tie.py``, fixture ``tests/cases/ratio_tie.json``). A least-squares quartic
-through the sweep of X5's mismatch, classed quadratic, gives R(1) = 0.1476 ps against the decks' 0.1481 ps and
-R(0.1) = 0.00148 ps against 0.00160 ps, within 10 % or 3F. The sweep of the poly critical dimension, which
-departs in its odd part, gives R(1) = −1.601 ps against −1.560 ps, but R(0.1) = −0.0184 ps against the decks'
-−0.00224 ps, past 3F = 0.0106 ps, because no quartic follows that sweep near 0. It stands in
+Two sweeps of eleven values in [−1, 1] at cell_fall, 1.5 ns and 31.14 fF, at the 1 ps step of R(1), tie the
+measured residuals to a second simulation (``study/ratio_tie.py``, fixture ``tests/cases/ratio_tie.json``). A
+least-squares quartic through the sweep of X5's mismatch, classed quadratic, gives R(1) = 0.14726 ps against the
+decks' 0.14728 ps and R(0.1) = 0.00147 ps against 0.00160 ps, within 10 % or 3F. The sweep of the poly critical
+dimension, which departs in its odd part, gives R(1) = −1.602 ps against −1.560 ps, but R(0.1) = −0.0185 ps
+against the decks' −0.00224 ps, past 3F = 0.0106 ps, because no quartic follows that sweep near 0. It stands in
 ``signoff/pending``.
 
 The odd floor is taken from three parameters a point. On the sample it is below the pair's own at 34 of 288
 pairs, by up to 2.84 times, and no class or flag changes when every pair takes its own
-(``reports/floor_study.md``). A pair costs 12 transients at 5 ps and 4 at 1 ps beyond ``sens``, and a point 2
-at 5 ps and 24 at 1 ps. Over the six study cells that is 1,636,764 and 675,648 transients, 49 core-hours or
-6.2 h on 8 cores at the costs above, from the six-cell nominal results and not run. The 1 ps odd decks carry 30
-of the 49 hours.
+(``reports/floor_study.md``). A pair costs 12 transients at 5 ps and 6 at 1 ps beyond ``sens``, a point 2 at
+5 ps and 25 at 1 ps, and each parameter that the quadrature takes 6 at 1 ps. Over the six study cells that is
+1,636,764 transients at 5 ps and 985,602 at 1 ps, 62.8 core-hours or 7.9 h on 8 cores at the costs above, from
+the six-cell nominal results and not run, with the quadrature taken for the poly critical dimension alone as on
+the sample.
 
 Ties of the statistical model to the kit
 ----------------------------------------
