@@ -15,9 +15,10 @@ CORES = 2
 TRANSIENT_COST = 0.036     # s of one core at the 5 ps step: sens, the reference and mc in .ci/run at aa073c4, 2 cores
 FINE_COST = 3.3            # a 1 ps transient of check-linear against that, the same run (0.119 s)
 DECK_COST = 0.42           # s of one core to start a worker and load its circuit, the same run
-# s of the stages that time no deck themselves, the same run: environment 43, tests 85, compare 27, the cached
-# reruns of nominal, the second pass and sens before check-linear 20, the sample libraries 10, three signoff runs
-FIXED = 43 + 85 + 27 + 20 + 10 + 3 * 70
+# s of the stages that time no deck themselves, in .ci/run at 83b9967: environment 36, tests 106, compare 36, the
+# cached reruns of nominal, the second pass and sens before check-linear 20, the sample libraries 9, and the
+# three signoff runs 84, 82 and 72
+FIXED = 36 + 106 + 36 + 20 + 9 + 84 + 82 + 72
 
 
 def test_dry_run_of_ci_stays_in_budget(seeded_build, capsys):
