@@ -112,7 +112,7 @@ def floor_parameters(names: list[str], slopes: dict, count: int | None) -> list[
 
 # DECKS
 def _decks(item: CellWork, plan, include, ngspice: str, corner: str, steps: Steps, names: list[str],
-           floors: list[str]):
+           floors: list[str], idle: list[str] = ()):
     """Keyed decks: (parameter, step, sign, maximum step). The residuals run at the deck rules' own maximum
     step, whose differences against nominal and sens they are, and the odd check at ODD_MAX_STEP, both with
     floor decks at ±10 % of the maximum step, for every parameter and for the floor parameters. The zero decks
@@ -127,6 +127,8 @@ def _decks(item: CellWork, plan, include, ngspice: str, corner: str, steps: Step
                                                        max_step)
 
     add(None, 0.0, 1, ODD_MAX_STEP)
+    for name in idle:
+        add(name, steps.large, 1, ODD_MAX_STEP)
     for name in names:
         for sign in (1, -1):
             for step in steps.small_steps() + (steps.large,):
@@ -144,9 +146,22 @@ def _decks(item: CellWork, plan, include, ngspice: str, corner: str, steps: Step
     return rendered
 
 
-def deck_count(names: int, floors: int) -> int:
+def deck_count(names: int, floors: int, idle: int = 0) -> int:
     """Decks of the first round; the quadrature of the second adds 6 for each parameter that it takes."""
-    return 1 + 18 * names + len(linearity.STEP_SPREAD) * (1 + 4 * floors)
+    return 1 + idle + 18 * names + len(linearity.STEP_SPREAD) * (1 + 4 * floors)
+
+
+def check_idle(values: dict, idle: list[str], steps: Steps, cell: str):
+    """A parameter is dropped because its ±h decks of sens were alike, which a response even in it would also
+    give. Its deck at +e2 must then equal the zero deck at every value, or the run stops."""
+    zero = values[(None, 0.0, 1, ODD_MAX_STEP)]
+    for name in idle:
+        moved = [measure for measure, value in values[(name, steps.large, 1, ODD_MAX_STEP)].items()
+                 if value != zero[measure]]
+        if moved:
+            raise StatisticalError(f"{cell}: {name} gave alike values at ±{steps.sens:g} sigma in sens but moves "
+                                   f"{moved[0]} at +{steps.large:g} sigma, so its response may be even; it cannot "
+                                   f"be dropped")
 
 
 def quadrature_decks(item: CellWork, plan, include, ngspice: str, corner: str, names: list[str]):
@@ -324,7 +339,7 @@ def run(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, bui
             raise StatisticalError(f"{item.setup.cell}: no statistical parameter moves a judged point in the sens "
                                    f"result, so there is nothing to judge")
         floors = floor_parameters(names, slopes, floor_count)
-        rendered = _decks(item, plan, include, ngspice, corner, steps, names, floors)
+        rendered = _decks(item, plan, include, ngspice, corner, steps, names, floors, idle)
         jobs_by_cell.append((item, plan, expected, sens, sens_sha256, second_sha256, steps, names, idle, floors,
                              rendered))
     runner = Runner(build, jobs)
@@ -335,6 +350,7 @@ def run(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, bui
     second_round = []
     for item, plan, expected, sens, sens_sha256, second_sha256, steps, names, idle, floors, rendered in jobs_by_cell:
         values = dict(zip(rendered, _point_values(outcome, list(rendered.values()), plan, item.setup.cell)))
+        check_idle(values, idle, steps, item.setup.cell)
         quadrature = needs_quadrature(reduce_cell(item, plan, expected, sens, values, steps, names, floors), names)
         second_round.append((values, quadrature, quadrature_decks(item, plan, include, ngspice, corner, quadrature)))
     nodes = runner.run([deck for _, _, decks in second_round for deck in decks.values()], f"{KIND} quadrature")

@@ -220,7 +220,8 @@ the odd part come from the 1 ps decks, and the difference between S and C(h) at 
 error of ``sens`` (at most 0.076 ps on the CI sample).
 
 A parameter whose ``sens`` decks gave every judged value bit for bit alike at ±h reaches none of the cell's
-devices, runs no deck and is listed with its reason. On the CI sample six of the eight process terms are such
+devices and is listed with its reason. A response even in the parameter would give the same, so one deck at
++e2 and 1 ps must equal the zero deck there at every value, or the run stops. On the CI sample six of the eight process terms are such
 terms. A pair is judged on these quantities, where the spread of a few values is the largest less the
 smallest:
 

@@ -668,8 +668,8 @@ def main(argv: list[str]) -> int:
         if chosen != stored["options"]["floor_parameters"]:
             raise StudyError(f"{cell}: the floor parameters are no longer those of the check-linear result")
         rendered = check_linear._decks(item, plan, include, ngspice, CORNER, steps, names,
-                                       check_linear.floor_parameters(names, slopes, None))
-        default = check_linear._decks(item, plan, include, ngspice, CORNER, steps, names, chosen)
+                                       check_linear.floor_parameters(names, slopes, None), idle)
+        default = check_linear._decks(item, plan, include, ngspice, CORNER, steps, names, chosen, idle)
         quadrature = stored["options"]["quadrature_parameters"]
         nodes = check_linear.quadrature_decks(item, plan, include, ngspice, CORNER, quadrature)
         if [deck.sha256 for deck in [*default.values(), *nodes.values()]] != stored["provenance"]["decks"]:
@@ -677,9 +677,9 @@ def main(argv: list[str]) -> int:
         if not set(default) <= set(rendered):
             raise StudyError(f"{cell}: the decks of every parameter do not hold the default decks")
         for decks, count in ((default, len(chosen)), (rendered, len(names))):
-            if len(decks) != check_linear.deck_count(len(names), count):
+            if len(decks) != check_linear.deck_count(len(names), count, len(idle)):
                 raise StudyError(f"{cell}: {len(decks)} decks where check-linear counts "
-                                 f"{check_linear.deck_count(len(names), count)}")
+                                 f"{check_linear.deck_count(len(names), count, len(idle))}")
         path = results_path(sample_root, CORNER, check_linear.KIND, cell)
         runs.append(CellRun(item, plan, expected, sens, stored, json.loads(path.read_text())["sha256"], steps,
                             names, chosen, rendered, default, quadrature, nodes))

@@ -73,7 +73,7 @@ def statistical_bound(kit, subset, tmp_path) -> tuple[int, int, int]:
                 # at 1 ps: the zero deck, ±e1, ±e2 and ±h, their floor decks at 0.9 and 1.1 ps, and the six nodes
                 # of the quadrature round for every parameter at most
                 quadrature = (check_linear.QUADRATURE_NODES - 1) * varied
-                total = check_linear.deck_count(varied, floors) + quadrature
+                total = check_linear.deck_count(varied, floors) + quadrature     # an idle parameter runs fewer
                 odd = 1 + 6 * varied + 8 * floors + quadrature
                 decks_total += total
                 transients += (total - odd) * points

@@ -217,3 +217,21 @@ def test_quadrature_takes_every_parameter_that_departs_or_stays_unresolved(order
               {"pairs": [{"parameter": "a", "class": "unresolved"}, {"parameter": "c", "class": "quadratic"},
                          {"parameter": "d", "class": "departs (odd part)"}]}][::order]
     assert check_linear.needs_quadrature(points, ["a", "b", "c", "d"]) == ["a", "b", "d"]
+
+
+# PARAMETERS DROPPED
+def _idle_values(moved: float):
+    from apex_spread.linearity import Steps
+    steps = Steps(0.1, 1.0, 0.5)
+    fine = check_linear.ODD_MAX_STEP
+    values = {(None, 0.0, 1, fine): {"p0_delay": 1e-10, "p0_slew": 2e-11},
+              ("quiet", 1.0, 1, fine): {"p0_delay": 1e-10, "p0_slew": 2e-11},
+              ("even", 1.0, 1, fine): {"p0_delay": 1e-10, "p0_slew": 2e-11 + moved}}
+    return values, steps
+
+
+def test_a_dropped_parameter_that_moves_a_value_at_the_large_step_stops_the_run():
+    values, steps = _idle_values(1e-18)
+    check_linear.check_idle(values, ["quiet"], steps, "cell")
+    with pytest.raises(check_linear.StatisticalError, match="even moves p0_slew|may be even"):
+        check_linear.check_idle(values, ["quiet", "even"], steps, "cell")
