@@ -64,9 +64,9 @@ clkbuf_8 A to X (5,5), cell_fall          20.67      20.17      20.22       21.1
 Linearity on the CI sample
 --------------------------
 
-Run: ``make compare SAMPLE=tests/cases/ci_sample.json`` (which runs ``check-linear`` first) at commit 96a121f,
+Run: ``make compare SAMPLE=tests/cases/ci_sample.json`` (which runs ``check-linear`` first) at commit 6f9f1d7,
 with four workers on a machine shared with other runs (reports in ``reports/compare/`` and
-``reports/floor_study.md``; check-linear result sha256 8d08cbb2777d). ``check-linear`` judged a2111oi_1 A1 to Y,
+``reports/floor_study.md``; check-linear result sha256 d8aa8a60119d). ``check-linear`` judged a2111oi_1 A1 to Y,
 both edges, at the four corners of the kit grid and the unseen points of intervals (0,0) and (5,5), 24 table
 points in delay and transition. Six of the eight process terms move no judged point and ran no deck, so 12
 parameters were judged, 288 pairs in all.
@@ -74,8 +74,9 @@ parameters were judged, 288 pairs in all.
 =====================================  ==============================================================
 Figure                                 Value
 =====================================  ==============================================================
-decks                                  249: 146 at 5 ps and 103 at 1 ps, of which 6 are the quadrature
-                                       nodes of the poly critical dimension; 12 transients each
+decks                                  255: 146 at 5 ps and 109 at 1 ps, of which 6 are the quadrature
+                                       nodes of the poly critical dimension and 6 hold the process terms
+                                       that move nothing at +1 sigma; 12 transients each
 processor time per transient           0.042 s at 5 ps, 0.158 s at 1 ps, and 0.45 s a deck to load
 pair classes                           176 quadratic, 89 negligible, 10 linear,
                                        9 departs (odd part), 4 unresolved

@@ -18,8 +18,8 @@ Every mc table point of a cell comes from the same samples, so the comparisons a
 | Item | Value |
 | --- | --- |
 | Command | `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` |
-| Commit | 96a121f |
-| Date | 2026-12-20 22:50 UTC |
+| Commit | 6f9f1d7 |
+| Date | 2026-12-20 22:53 UTC |
 | Corner | tt |
 | Cells | sky130_fd_sc_hd__a2111oi_1, sky130_fd_sc_hd__clkbuf_8 |
 
@@ -31,7 +31,7 @@ The results files read, with the first 12 hex digits of their sha256:
 | build/sample/results/tt/sens/sky130_fd_sc_hd__a2111oi_1.json | b6592d26db45 |
 | build/sample/results/tt/mc/sky130_fd_sc_hd__a2111oi_1.json | eaf9d9d7e108 |
 | build/sample/results/tt/reference/sky130_fd_sc_hd__a2111oi_1.json | 0a55caf01fee |
-| build/sample/results/tt/check-linear/sky130_fd_sc_hd__a2111oi_1.json | 8d08cbb2777d |
+| build/sample/results/tt/check-linear/sky130_fd_sc_hd__a2111oi_1.json | d8aa8a60119d |
 | build/results/tt/nominal/sky130_fd_sc_hd__clkbuf_8.json | e82d3e03e650 |
 | build/sample/results/tt/sens/sky130_fd_sc_hd__clkbuf_8.json | ba8416c5ecf7 |
 | build/sample/results/tt/mc/sky130_fd_sc_hd__clkbuf_8.json | 1ee9a39cc5d2 |
@@ -88,7 +88,7 @@ This table is context only and does not judge a flag. At the 16 table points tha
 
 ![sens − mc sigma at every table point, by arc class](sens_mc_class.png)
 
-Figure 1. sens − mc sigma at every table point, by arc class. Run `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` at commit 96a121f, 2026-12-20 22:50 UTC.
+Figure 1. sens − mc sigma at every table point, by arc class. Run `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` at commit 6f9f1d7, 2026-12-20 22:53 UTC.
 
 | Panel | Error | Points | Median (ps) | Largest \|error\| (ps) | At |
 | --- | --- | --- | --- | --- | --- |
@@ -104,7 +104,7 @@ Figure 1. sens − mc sigma at every table point, by arc class. Run `apex-spread
 
 ![sens − mc sigma at every table point, by table region](sens_mc_region.png)
 
-Figure 2. sens − mc sigma at every table point, by table region. Run `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` at commit 96a121f, 2026-12-20 22:50 UTC.
+Figure 2. sens − mc sigma at every table point, by table region. Run `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` at commit 6f9f1d7, 2026-12-20 22:53 UTC.
 
 | Panel | Error | Points | Median (ps) | Largest \|error\| (ps) | At |
 | --- | --- | --- | --- | --- | --- |
@@ -120,7 +120,7 @@ The dashed lines mark ±1.5 ps, the limit of check-sigma for sens. The mc figure
 
 ![sens and mc sigma against the gated reference at the unseen points, by arc class](reference_class.png)
 
-Figure 3. sens and mc sigma against the gated reference at the unseen points, by arc class. Run `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` at commit 96a121f, 2026-12-20 22:50 UTC.
+Figure 3. sens and mc sigma against the gated reference at the unseen points, by arc class. Run `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` at commit 6f9f1d7, 2026-12-20 22:53 UTC.
 
 | Panel | Error | Points | Median (ps) | Largest \|error\| (ps) | At |
 | --- | --- | --- | --- | --- | --- |
@@ -145,7 +145,7 @@ Figure 3. sens and mc sigma against the gated reference at the unseen points, by
 
 ![sens and mc sigma against the gated reference at the unseen points, by table region](reference_region.png)
 
-Figure 4. sens and mc sigma against the gated reference at the unseen points, by table region. Run `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` at commit 96a121f, 2026-12-20 22:50 UTC.
+Figure 4. sens and mc sigma against the gated reference at the unseen points, by table region. Run `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` at commit 6f9f1d7, 2026-12-20 22:53 UTC.
 
 | Panel | Error | Points | Median (ps) | Largest \|error\| (ps) | At |
 | --- | --- | --- | --- | --- | --- |
