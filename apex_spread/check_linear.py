@@ -164,9 +164,16 @@ def check_idle(values: dict, idle: list[str], steps: Steps, cell: str):
                                    f"be dropped")
 
 
+def node_key(name: str, node: float) -> tuple:
+    """The deck key of a Gauss-Hermite node; the node at zero is the first round's zero deck at the odd check's
+    step."""
+    if node == 0.0:
+        return None, 0.0, 1, ODD_MAX_STEP
+    return name, abs(float(node)), 1 if node > 0 else -1, ODD_MAX_STEP
+
+
 def quadrature_decks(item: CellWork, plan, include, ngspice: str, corner: str, names: list[str]):
-    """Keyed decks of the second round: the Gauss-Hermite nodes of each parameter but the one at zero, which the
-    first round's zero deck at the odd check's step gives."""
+    """Keyed decks of the second round: the Gauss-Hermite nodes of each parameter but the one at zero."""
     zero = {parameter.name: 0.0 for parameter in item.parameters}
     nodes, _ = hermegauss(QUADRATURE_NODES)
     rendered = {}
@@ -174,10 +181,11 @@ def quadrature_decks(item: CellWork, plan, include, ngspice: str, corner: str, n
         for node in nodes:
             if node == 0.0:
                 continue
-            step, sign = abs(float(node)), (1 if node > 0 else -1)
-            rendered[(name, step, sign, ODD_MAX_STEP)] = _deck(
-                item, plan, KIND, include, ngspice, corner, {**zero, name: sign * step},
-                f"{KIND} {name} {sign * step:+.6g} quadrature max step {ODD_MAX_STEP * 1e12:g} ps", ODD_MAX_STEP)
+            key = node_key(name, node)
+            value = key[2] * key[1]
+            rendered[key] = _deck(item, plan, KIND, include, ngspice, corner, {**zero, name: value},
+                                  f"{KIND} {name} {value:+.6g} quadrature max step {ODD_MAX_STEP * 1e12:g} ps",
+                                  ODD_MAX_STEP)
     return rendered
 
 
@@ -185,11 +193,7 @@ def node_variance(values: dict, name: str, measure: str) -> float:
     """Var D(x) for a unit normal x by Gauss-Hermite quadrature on the node decks, exact for a response of degree
     up to six."""
     nodes, weights = hermegauss(QUADRATURE_NODES)
-    responses = []
-    for node in nodes:
-        key = (None, 0.0, 1, ODD_MAX_STEP) if node == 0.0 else (name, abs(float(node)), 1 if node > 0 else -1,
-                                                                  ODD_MAX_STEP)
-        responses.append(values[key][measure])
+    responses = [values[node_key(name, node)][measure] for node in nodes]
     weights = weights / weights.sum()
     mean = float(weights @ np.array(responses))
     return float(weights @ (np.array(responses) - mean) ** 2)
@@ -268,19 +272,19 @@ def needs_quadrature(points: list[dict], names: list[str]) -> list[str]:
     return [name for name in names if name in taken]
 
 
-def reduce_cell(item: CellWork, plan, expected: dict, sens: dict, values: dict, steps: Steps, names: list[str],
+def reduce_cell(item: CellWork, plan, expected: dict, slopes: dict, values: dict, steps: Steps, names: list[str],
                 floors: list[str], quadrature: list[str] | None = None) -> list[dict]:
-    """The judged table points of a cell; with quadrature, the second round's figures too."""
+    """The judged table points of a cell from the sens slopes of each measure (_sens_at); with quadrature, the
+    second round's figures too."""
     points = []
     for point in plan.points:
         key = plan.keys[point.name]
         entry = item.nominal["groups"][key.group]
         for quantity, nominal_key in QUANTITIES.items():
             table = TABLES[(key.edge, quantity)]
-            slopes = sens_slopes(sens, entry, key, point.slew, point.load, table)
             measure = f"{point.name}_{quantity}"
-            pairs, figures = point_pairs(values, measure, expected[point.name][nominal_key], slopes, names, floors,
-                                         steps)
+            pairs, figures = point_pairs(values, measure, expected[point.name][nominal_key], slopes[measure], names,
+                                         floors, steps)
             verdict = linearity.judge(pairs, steps)
             points.append({
                 "group": key.group, "output": entry["output"], "related_pin": entry["related_pin"],
@@ -340,26 +344,26 @@ def run(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, bui
                                    f"result, so there is nothing to judge")
         floors = floor_parameters(names, slopes, floor_count)
         rendered = _decks(item, plan, include, ngspice, corner, steps, names, floors, idle)
-        jobs_by_cell.append((item, plan, expected, sens, sens_sha256, second_sha256, steps, names, idle, floors,
-                             rendered))
+        jobs_by_cell.append((item, plan, expected, sens, sens_sha256, second_sha256, steps, slopes, names, idle,
+                             floors, rendered))
     runner = Runner(build, jobs)
     outcome = runner.run([deck for job in jobs_by_cell for deck in job[-1].values()], KIND)
     out.write(outcome.summary() + "\n")
 
     # the parameters that depart or stay unresolved anywhere take their sigma by quadrature in a second round
     second_round = []
-    for item, plan, expected, sens, sens_sha256, second_sha256, steps, names, idle, floors, rendered in jobs_by_cell:
+    for item, plan, expected, _, _, _, steps, slopes, names, idle, floors, rendered in jobs_by_cell:
         values = dict(zip(rendered, _point_values(outcome, list(rendered.values()), plan, item.setup.cell)))
         check_idle(values, idle, steps, item.setup.cell)
-        quadrature = needs_quadrature(reduce_cell(item, plan, expected, sens, values, steps, names, floors), names)
+        quadrature = needs_quadrature(reduce_cell(item, plan, expected, slopes, values, steps, names, floors), names)
         second_round.append((values, quadrature, quadrature_decks(item, plan, include, ngspice, corner, quadrature)))
     nodes = runner.run([deck for _, _, decks in second_round for deck in decks.values()], f"{KIND} quadrature")
     out.write(nodes.summary() + "\n")
 
     for job, (values, quadrature, node_decks) in zip(jobs_by_cell, second_round):
-        item, plan, expected, sens, sens_sha256, second_sha256, steps, names, idle, floors, rendered = job
+        item, plan, expected, sens, sens_sha256, second_sha256, steps, slopes, names, idle, floors, rendered = job
         values.update(zip(node_decks, _point_values(nodes, list(node_decks.values()), plan, item.setup.cell)))
-        points = reduce_cell(item, plan, expected, sens, values, steps, names, floors, quadrature)
+        points = reduce_cell(item, plan, expected, slopes, values, steps, names, floors, quadrature)
         path = results_path(root, corner, KIND, item.setup.cell)
         write_results(path, {
             "kind": KIND, "cell": item.setup.cell, "corner": corner,

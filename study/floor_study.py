@@ -53,6 +53,7 @@ class CellRun:
     plan: Plan
     expected: dict
     sens: dict
+    slopes: dict                # the sens slopes of each measure
     stored: dict                # the check-linear result of the CI sample
     stored_sha256: str
     steps: Steps
@@ -681,7 +682,7 @@ def main(argv: list[str]) -> int:
                 raise StudyError(f"{cell}: {len(decks)} decks where check-linear counts "
                                  f"{check_linear.deck_count(len(names), count, len(idle))}")
         path = results_path(sample_root, CORNER, check_linear.KIND, cell)
-        runs.append(CellRun(item, plan, expected, sens, stored, json.loads(path.read_text())["sha256"], steps,
+        runs.append(CellRun(item, plan, expected, sens, slopes, stored, json.loads(path.read_text())["sha256"], steps,
                             names, chosen, rendered, default, quadrature, nodes))
 
     # FIRST ROUND
@@ -706,7 +707,7 @@ def main(argv: list[str]) -> int:
     second_round = []
     for run in runs:
         values = {**values_of(outcome, run.rendered, run), **values_of(outcome, run.nodes, run)}
-        first_round = check_linear.reduce_cell(run.item, run.plan, run.expected, run.sens, values, run.steps,
+        first_round = check_linear.reduce_cell(run.item, run.plan, run.expected, run.slopes, values, run.steps,
                                                run.names, run.names)
         own = check_linear.needs_quadrature(first_round, run.names)
         second_round.append((values, own, check_linear.quadrature_decks(run.item, run.plan, include, ngspice, CORNER,
@@ -724,13 +725,13 @@ def main(argv: list[str]) -> int:
     for run, (values, own, keyed) in zip(runs, second_round):
         cell = run.item.setup.cell
         values.update(values_of(outcome, keyed, run))
-        points = check_linear.reduce_cell(run.item, run.plan, run.expected, run.sens, values, run.steps, run.names,
+        points = check_linear.reduce_cell(run.item, run.plan, run.expected, run.slopes, values, run.steps, run.names,
                                           run.names, own)
-        default_round = check_linear.reduce_cell(run.item, run.plan, run.expected, run.sens, values, run.steps,
+        default_round = check_linear.reduce_cell(run.item, run.plan, run.expected, run.slopes, values, run.steps,
                                                  run.names, run.chosen)
         if check_linear.needs_quadrature(default_round, run.names) != run.quadrature:
             raise StudyError(f"{cell}: the default run's first round sends other parameters to the second")
-        reproduced = check_linear.reduce_cell(run.item, run.plan, run.expected, run.sens, values, run.steps,
+        reproduced = check_linear.reduce_cell(run.item, run.plan, run.expected, run.slopes, values, run.steps,
                                               run.names, run.chosen, run.quadrature)
         if figures_only(reproduced) != figures_only(run.stored["points"]):
             raise StudyError(f"{cell}: the default reduction differs from the check-linear result")
