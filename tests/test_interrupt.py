@@ -4,16 +4,33 @@ import subprocess
 import sys
 import time
 from pathlib import Path
+from string import Template
 
 import pytest
 
+from apex_spread.runner import Deck, Runner
 from conftest import ROOT
 
-DRIVER = Path(__file__).parent / "cases" / "interrupted_run.py"
-START_LIMIT = 60      # s for the quick deck to finish and the ladders to start
-EXIT_LIMIT = 5        # s from the signal to the exit of the run and every worker
-LONG = "100n"         # ladder window of about 70 s
-SHORT = "10n"         # ladder window of about 7 s
+CASES = Path(__file__).parent / "cases"
+DRIVER = CASES / "interrupted_run.py"
+LONG = "100n"         # ladder window, ten times SHORT
+SHORT = "10n"         # ladder window of about 7 s on an idle core
+LONG_RATIO = 10
+
+
+@pytest.fixture(scope="module")
+def ladder_seconds(tmp_path_factory) -> float:
+    """Wall time of one SHORT ladder deck through a worker, measured in this run and on this machine's load.
+
+    Every wait below is a multiple of it, so a busy machine lengthens the waits as much as the decks. None of
+    them decides a test: a stop is proved by the count of decks that finished, never by the time it took."""
+    build = tmp_path_factory.mktemp("timed")
+    ladder = Template((CASES / "decks" / "slow_ladder.sp").read_text())
+    deck = Deck(ladder.substitute(variant="timed", window=SHORT), "timed ladder", 1)
+    began = time.monotonic()
+    outcome = Runner(build, jobs=1, progress_stream=None).run([deck])
+    assert not outcome.failures, outcome.report()
+    return time.monotonic() - began
 
 
 def workers(build: Path, parent: int | None = None) -> set[int]:
@@ -58,24 +75,27 @@ def cached(build: Path) -> int:
 
 @pytest.mark.parametrize("signals, status", [((signal.SIGINT, signal.SIGINT), 130), ((signal.SIGTERM,), 143),
                                              ((signal.SIGKILL,), -signal.SIGKILL)])
-def test_stop_signal_ends_every_worker_and_keeps_the_cache(tmp_path, signals, status):
+def test_stop_signal_ends_every_worker_and_keeps_the_cache(tmp_path, ladder_seconds, signals, status):
+    # the LONG ladders would finish after about LONG_RATIO ladder_seconds, so each wait ends before that
+    slow_deck = LONG_RATIO * ladder_seconds
     build = tmp_path / "build"
     run = start(build, 2)
     try:
-        ready = wait_for(lambda: cached(build) == 1 and len(workers(build)) == 2, START_LIMIT)
+        ready = wait_for(lambda: cached(build) == 1 and len(workers(build)) == 2, slow_deck)
         assert ready, "the quick deck did not finish or the two ladders did not start"
         running = workers(build)
-        began = time.monotonic()
         for number in signals:
             run.send_signal(number)
             time.sleep(0.1)
-        output, errors = run.communicate(timeout=EXIT_LIMIT)
+        output, errors = run.communicate(timeout=slow_deck)
         assert run.returncode == status
-        assert time.monotonic() - began < EXIT_LIMIT
     finally:
         run.kill()
         run.wait()
-    assert wait_for(lambda: not (workers(build) & running), EXIT_LIMIT), "a worker outlived the run"
+    assert wait_for(lambda: not (workers(build) & running), slow_deck), "a worker outlived the run"
+
+    # neither ladder finished: no cache entry, so the stop came before the slow decks ended
+    assert cached(build) == 1
     if status < 0:
         return
 
@@ -85,47 +105,59 @@ def test_stop_signal_ends_every_worker_and_keeps_the_cache(tmp_path, signals, st
     assert errors.splitlines() == [f"apex-spread: stopped by {name} after 2 decks had finished (1 simulated, "
                                    f"1 from the cache, 0 failed); a rerun resumes from the cache"]
     assert not [path for path in build.rglob("*") if ".tmp" in path.name]
-    assert cached(build) == 1
     assert len(list((build / "run").iterdir())) == 1
 
     resumed = start(build, 0)
-    output, errors = resumed.communicate(timeout=START_LIMIT)
+    output, errors = resumed.communicate(timeout=slow_deck)
     assert resumed.returncode == 0, errors
     assert output.splitlines() == ["first round: 1 deck, 1 from the cache, 0 simulated, 0 failed",
                                    "second round: 1 deck, 1 from the cache, 0 simulated, 0 failed"]
 
 
-def test_stopping_one_run_leaves_another_run_of_the_same_deck_alone(tmp_path):
+def test_stopping_one_run_leaves_another_run_of_the_same_deck_alone(tmp_path, ladder_seconds):
+    limit = LONG_RATIO * ladder_seconds
     build = tmp_path / "build"
     first = start(build, 1, SHORT)
     second = None
     try:
-        assert wait_for(lambda: len(workers(build, first.pid)) == 1, START_LIMIT)
+        # the quick deck is cached first, so that every worker of either run is a ladder
+        assert wait_for(lambda: cached(build) == 1 and len(workers(build, first.pid)) == 1, limit)
         second = start(build, 1, SHORT)
-        assert wait_for(lambda: len(workers(build, second.pid)) == 1, START_LIMIT)
+        assert wait_for(lambda: len(workers(build, second.pid)) == 1, limit)
         second.send_signal(signal.SIGINT)
-        assert second.wait(timeout=EXIT_LIMIT) == 130
-        output, errors = first.communicate(timeout=START_LIMIT)
-        assert first.returncode == 0, errors
+        stopped, errors = second.communicate(timeout=limit)
+        assert second.returncode == 130
+        output, problems = first.communicate(timeout=limit)
+        assert first.returncode == 0, problems
     finally:
         for run in (first, second):
             if run:
                 run.kill()
                 run.wait()
+
+    # the second run took the quick deck from the cache twice and finished no ladder of its own
+    assert errors.splitlines() == ["apex-spread: stopped by SIGINT after 2 decks had finished (0 simulated, "
+                                   "2 from the cache, 0 failed); a rerun resumes from the cache"]
     assert output.splitlines()[-1] == "second round: 2 decks, 1 from the cache, 1 simulated, 0 failed"
     assert cached(build) == 2
 
 
-def test_interrupt_ignored_by_the_parent_stays_ignored(tmp_path):
+def test_interrupt_ignored_by_the_parent_stays_ignored(tmp_path, ladder_seconds):
+    limit = LONG_RATIO * ladder_seconds
     build = tmp_path / "build"
     run = start(build, 1, ignore_interrupt=True)
     try:
-        assert wait_for(lambda: len(workers(build)) == 1, START_LIMIT)
+        assert wait_for(lambda: cached(build) == 1 and len(workers(build)) == 1, limit)
         run.send_signal(signal.SIGINT)
-        with pytest.raises(subprocess.TimeoutExpired):
-            run.wait(timeout=1)
+        time.sleep(0.5)
         run.send_signal(signal.SIGTERM)
-        assert run.wait(timeout=EXIT_LIMIT) == 143
+        output, errors = run.communicate(timeout=limit)
+        assert run.returncode == 143
     finally:
         run.kill()
         run.wait()
+
+    # a run that served SIGINT would name it, because the first stop signal is the one reported
+    assert errors.splitlines() == ["apex-spread: stopped by SIGTERM after 2 decks had finished (1 simulated, "
+                                   "1 from the cache, 0 failed); a rerun resumes from the cache"]
+    assert cached(build) == 1
