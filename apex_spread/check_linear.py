@@ -14,9 +14,9 @@ from .linearity import Pair, Steps, difference, residual
 from .nominal import ngspice_version
 from .results import ResultsError, read_results, results_path, write_results
 from .runner import Runner
-from .second_pass import check_rules
-from .statistical import (CellWork, Sample, StatisticalError, _deck, _plan, _point_values, _summary, output_root,
-                          prepare)
+from .plan import check_rules
+from .statistical import (CellWork, Sample, StatisticalError, measured_values, output_root, parameter_deck,
+                          point_plan, prepare, print_counts)
 
 KIND = "check-linear"
 QUANTITIES = {"delay": "delay", "slew": "transition"}     # deck measure: nominal key
@@ -111,8 +111,8 @@ def floor_parameters(names: list[str], slopes: dict, count: int | None) -> list[
 
 
 # DECKS
-def _decks(item: CellWork, plan, include, ngspice: str, corner: str, steps: Steps, names: list[str],
-           floors: list[str], idle: list[str] = ()):
+def render_decks(item: CellWork, plan, include, ngspice: str, corner: str, steps: Steps, names: list[str],
+                 floors: list[str], idle: list[str] = ()):
     """Keyed decks: (parameter, step, sign, maximum step). The residuals run at the deck rules' own maximum
     step, whose differences against nominal and sens they are, and the odd check at ODD_MAX_STEP, both with
     floor decks at ±10 % of the maximum step, for every parameter and for the floor parameters. The zero decks
@@ -123,8 +123,8 @@ def _decks(item: CellWork, plan, include, ngspice: str, corner: str, steps: Step
     def add(name: str | None, step: float, sign: int, max_step: float):
         values = dict(zero) if name is None else {**zero, name: sign * step}
         label = f"{KIND} {name or 'nominal'} {sign * step:+g} max step {max_step * 1e12:g} ps"
-        rendered[(name, step, sign, max_step)] = _deck(item, plan, KIND, include, ngspice, corner, values, label,
-                                                       max_step)
+        rendered[(name, step, sign, max_step)] = parameter_deck(item, plan, KIND, include, ngspice, corner, values,
+                                                                label, max_step)
 
     add(None, 0.0, 1, ODD_MAX_STEP)
     for name in idle:
@@ -183,9 +183,9 @@ def quadrature_decks(item: CellWork, plan, include, ngspice: str, corner: str, n
                 continue
             key = node_key(name, node)
             value = key[2] * key[1]
-            rendered[key] = _deck(item, plan, KIND, include, ngspice, corner, {**zero, name: value},
-                                  f"{KIND} {name} {value:+.6g} quadrature max step {ODD_MAX_STEP * 1e12:g} ps",
-                                  ODD_MAX_STEP)
+            rendered[key] = parameter_deck(item, plan, KIND, include, ngspice, corner, {**zero, name: value},
+                                           f"{KIND} {name} {value:+.6g} quadrature max step "
+                                           f"{ODD_MAX_STEP * 1e12:g} ps", ODD_MAX_STEP)
     return rendered
 
 
@@ -274,7 +274,7 @@ def needs_quadrature(points: list[dict], names: list[str]) -> list[str]:
 
 def reduce_cell(item: CellWork, plan, expected: dict, slopes: dict, values: dict, steps: Steps, names: list[str],
                 floors: list[str], quadrature: list[str] | None = None) -> list[dict]:
-    """The judged table points of a cell from the sens slopes of each measure (_sens_at); with quadrature, the
+    """The judged table points of a cell from the sens slopes of each measure (slopes_at); with quadrature, the
     second round's figures too."""
     points = []
     for point in plan.points:
@@ -300,7 +300,7 @@ def reduce_cell(item: CellWork, plan, expected: dict, slopes: dict, values: dict
     return points
 
 
-def _sens_at(item: CellWork, plan, sens: dict) -> dict[str, dict[str, float]]:
+def slopes_at(item: CellWork, plan, sens: dict) -> dict[str, dict[str, float]]:
     slopes = {}
     for point in plan.points:
         key = plan.keys[point.name]
@@ -318,7 +318,7 @@ def run(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, bui
     out = out or sys.stdout
     include, work = prepare(cells, corner, flavour, kit, subset, build)
     root = output_root(build, sample)
-    plans = [(item, *_plan(item, sample, tables=True, unseen=True)) for item in work]
+    plans = [(item, *point_plan(item, sample, tables=True, unseen=True)) for item in work]
     if dry_run:
         counts = []
         for item, plan, _ in plans:
@@ -326,7 +326,7 @@ def run(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, bui
             varied = sum(1 for parameter in item.parameters if parameter.sigma)
             floors = varied if floor_count is None else min(floor_count, varied)
             counts.append((item.setup.cell, deck_count(varied, floors), len(plan.points)))
-        _summary(out, KIND, counts)
+        print_counts(out, KIND, counts)
         return 0
 
     ngspice = ngspice_version()
@@ -337,13 +337,13 @@ def run(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, bui
         second, second_sha256 = read_second_pass(build, corner, item)
         check_second_pass(item, plan, second)
         steps = Steps(eps[0], eps[1], sens["options"]["step"])
-        slopes = _sens_at(item, plan, sens)
+        slopes = slopes_at(item, plan, sens)
         names, idle = effective(item.parameters, slopes)
         if not names:
             raise StatisticalError(f"{item.setup.cell}: no statistical parameter moves a judged point in the sens "
                                    f"result, so there is nothing to judge")
         floors = floor_parameters(names, slopes, floor_count)
-        rendered = _decks(item, plan, include, ngspice, corner, steps, names, floors, idle)
+        rendered = render_decks(item, plan, include, ngspice, corner, steps, names, floors, idle)
         jobs_by_cell.append((item, plan, expected, sens, sens_sha256, second_sha256, steps, slopes, names, idle,
                              floors, rendered))
     runner = Runner(build, jobs)
@@ -353,7 +353,7 @@ def run(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, bui
     # the parameters that depart or stay unresolved anywhere take their sigma by quadrature in a second round
     second_round = []
     for item, plan, expected, _, _, _, steps, slopes, names, idle, floors, rendered in jobs_by_cell:
-        values = dict(zip(rendered, _point_values(outcome, list(rendered.values()), plan, item.setup.cell)))
+        values = dict(zip(rendered, measured_values(outcome, list(rendered.values()), plan, item.setup.cell)))
         check_idle(values, idle, steps, item.setup.cell)
         quadrature = needs_quadrature(reduce_cell(item, plan, expected, slopes, values, steps, names, floors), names)
         second_round.append((values, quadrature, quadrature_decks(item, plan, include, ngspice, corner, quadrature)))
@@ -362,7 +362,7 @@ def run(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, bui
 
     for job, (values, quadrature, node_decks) in zip(jobs_by_cell, second_round):
         item, plan, expected, sens, sens_sha256, second_sha256, steps, slopes, names, idle, floors, rendered = job
-        values.update(zip(node_decks, _point_values(nodes, list(node_decks.values()), plan, item.setup.cell)))
+        values.update(zip(node_decks, measured_values(nodes, list(node_decks.values()), plan, item.setup.cell)))
         points = reduce_cell(item, plan, expected, slopes, values, steps, names, floors, quadrature)
         path = results_path(root, corner, KIND, item.setup.cell)
         write_results(path, {

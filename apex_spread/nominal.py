@@ -230,9 +230,9 @@ def _values(outcome, deck: Deck, cell: str) -> dict[str, float]:
     return result["values"]
 
 
-def _cell_deck(setup: CellSetup, plan: Plan, purpose: str, include, ngspice: str, corner: str,
-               process: dict[str, float] | None = None, mismatch: dict[str, float] | None = None,
-               vector: str = "nominal", max_step: float = decks.MAX_STEP) -> Deck:
+def cell_deck(setup: CellSetup, plan: Plan, purpose: str, include, ngspice: str, corner: str,
+              process: dict[str, float] | None = None, mismatch: dict[str, float] | None = None,
+              vector: str = "nominal", max_step: float = decks.MAX_STEP) -> Deck:
     return decks.CellDeck(cell=setup.cell, purpose=purpose, subckt=setup.subckt,
                           netlist_name=setup.netlist_path.name, netlist_sha256=sha256_file(setup.netlist_path),
                           include=include, ngspice=ngspice, inputs=setup.inputs, outputs=setup.outputs,
@@ -291,8 +291,8 @@ def run(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, bui
     ngspice = ngspice_version()
     runner = Runner(build, jobs)
     plans = [first_round(setup) for setup in setups]
-    first_decks = [_cell_deck(setup, plan, "nominal", include, ngspice, corner)
-                   for setup, plan in zip(setups, plans)]
+    first_decks = [cell_deck(setup, plan, "nominal", include, ngspice, corner)
+                  for setup, plan in zip(setups, plans)]
     outcome = runner.run(first_decks, "nominal round 1")
     out.write(outcome.summary() + "\n")
 
@@ -313,7 +313,7 @@ def run(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, bui
             known.append(set(data.arcs[(index, 0, "rise")]))
         refinement = second_round(setup, axes, known)
         if refinement.points:
-            deck = _cell_deck(setup, refinement, "nominal refinement", include, ngspice, corner)
+            deck = cell_deck(setup, refinement, "nominal refinement", include, ngspice, corner)
             second.append((setup, refinement, deck))
             digests[setup.cell].append(deck.sha256)
     if second:

@@ -1,6 +1,6 @@
 """The statistical commands: mc, sens and the reference Monte Carlo at the unseen points.
 
-Each renders its points from the nominal result (second_pass.plan_from_nominal), so that every deck measures
+Each renders its points from the nominal result (plan.plan_from_nominal), so that every deck measures
 the state that nominal chose at a point and stops at the time that nominal's far crossing gives there."""
 import json
 import math
@@ -13,10 +13,10 @@ import numpy as np
 from . import statistics
 from .decks import MAX_STEP
 from .kit import Kit
-from .nominal import CellSetup, _cell_deck, ngspice_version
+from .nominal import CellSetup, cell_deck, ngspice_version
 from .results import results_path, write_results
 from .runner import Runner
-from .second_pass import Selection, check_rules, everything, load_cells, plan_from_nominal
+from .plan import Selection, check_rules, everything, load_cells, plan_from_nominal
 from .store import Shape
 
 TABLES = {"cell_rise": ("rise", "delay"), "cell_fall": ("fall", "delay"),
@@ -134,13 +134,13 @@ def output_root(build: Path, sample: Sample | None) -> Path:
     return build / SAMPLE_ROOT if sample else build
 
 
-def _deck(work: CellWork, plan, purpose: str, include, ngspice: str, corner: str, values: dict[str, float],
-          vector: str, max_step: float = MAX_STEP):
+def parameter_deck(work: CellWork, plan, purpose: str, include, ngspice: str, corner: str,
+                   values: dict[str, float], vector: str, max_step: float = MAX_STEP):
     process, mismatch = statistics.deck_values(values, work.parameters)
-    return _cell_deck(work.setup, plan, purpose, include, ngspice, corner, process, mismatch, vector, max_step)
+    return cell_deck(work.setup, plan, purpose, include, ngspice, corner, process, mismatch, vector, max_step)
 
 
-def _plan(work: CellWork, sample: Sample | None, tables: bool, unseen: bool):
+def point_plan(work: CellWork, sample: Sample | None, tables: bool, unseen: bool):
     select = sample.select(work.setup.cell) if sample else everything
 
     def choose(index: int, entry: dict) -> Selection | None:
@@ -214,7 +214,7 @@ def spread(values: np.ndarray, nominal: float) -> dict[str, float]:
     return {"sigma": sigma, "mean_shift": float(values.mean() - nominal), "skewness": skewness}
 
 
-def _point_values(outcome, rendered: list, plan, cell: str) -> list[dict[str, float]]:
+def measured_values(outcome, rendered: list, plan, cell: str) -> list[dict[str, float]]:
     rows = []
     for deck in rendered:
         data = outcome.results.get(deck.sha256)
@@ -262,7 +262,7 @@ def _print_worst(out, cell: str, kind: str, groups: list[dict]):
         out.write(f"{cell} {group['related_pin']} to {group['output']}: largest {kind} sigma {text}\n")
 
 
-def _summary(out, title: str, counts: list[tuple[str, int, int]]):
+def print_counts(out, title: str, counts: list[tuple[str, int, int]]):
     for cell, decks, transients in counts:
         out.write(f"{cell}: {decks} decks of {transients} transients\n")
     out.write(f"{title}: {sum(row[1] for row in counts)} decks, {sum(row[1] * row[2] for row in counts)} "
@@ -279,25 +279,27 @@ def _sampled(kind: str, cells: list[str], corner: str, flavour: str, kit: Kit, s
     include, work = prepare(cells, corner, flavour, kit, subset, build)
     jobs_by_cell = []
     for item in work:
-        plan, expected = _plan(item, sample, tables=tables, unseen=unseen)
+        plan, expected = point_plan(item, sample, tables=tables, unseen=unseen)
         table = statistics.draws(seed, samples, item.parameters)
         statistics.check_draws(table, item.parameters)
         jobs_by_cell.append((item, plan, expected, table))
     if dry_run:
-        _summary(out, kind, [(item.setup.cell, samples, len(plan.points)) for item, plan, _, _ in jobs_by_cell])
+        print_counts(out, kind, [(item.setup.cell, samples, len(plan.points)) for item, plan, _, _ in jobs_by_cell])
         return None
 
     ngspice = ngspice_version()
     for item in work:
         check_rules(item.setup.cell, item.nominal, ngspice)
     # a deck is named by its drawn values alone, so that two samples that drew the same values share one deck
-    rendered = {item.setup.cell: [_deck(item, plan, kind, include, ngspice, corner, values, f"{kind} seed {seed}")
+    rendered = {item.setup.cell: [parameter_deck(item, plan, kind, include, ngspice, corner, values,
+                                                 f"{kind} seed {seed}")
                                   for values in table]
                 for item, plan, _, table in jobs_by_cell}
     outcome = Runner(build, jobs).run([deck for decks in rendered.values() for deck in decks], kind)
     out.write(outcome.summary() + "\n")
-    runs = [(item, plan, expected, table, _point_values(outcome, rendered[item.setup.cell], plan, item.setup.cell),
-             rendered[item.setup.cell]) for item, plan, expected, table in jobs_by_cell]
+    runs = [(item, plan, expected, table,
+             measured_values(outcome, rendered[item.setup.cell], plan, item.setup.cell), rendered[item.setup.cell])
+            for item, plan, expected, table in jobs_by_cell]
     return runs, ngspice
 
 
@@ -332,10 +334,10 @@ def sens(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, bu
     if not 0 < step <= 3:
         raise StatisticalError(f"step {step!r} must lie above 0 and at most 3 sigma")
     include, work = prepare(cells, corner, flavour, kit, subset, build)
-    plans = [(item, *_plan(item, sample, tables=True, unseen=True)) for item in work]
+    plans = [(item, *point_plan(item, sample, tables=True, unseen=True)) for item in work]
     if dry_run:
-        _summary(out, "sens", [(item.setup.cell, 2 * sum(1 for parameter in item.parameters if parameter.sigma),
-                                len(plan.points)) for item, plan, _ in plans])
+        print_counts(out, "sens", [(item.setup.cell, 2 * sum(1 for parameter in item.parameters if parameter.sigma),
+                                    len(plan.points)) for item, plan, _ in plans])
         return 0
 
     ngspice = ngspice_version()
@@ -345,15 +347,16 @@ def sens(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, bu
     for item, plan, _ in plans:
         zero = {parameter.name: 0.0 for parameter in item.parameters}
         rendered[item.setup.cell] = [
-            (parameter, sign, _deck(item, plan, "sens", include, ngspice, corner, {**zero, parameter.name: sign * step},
-                                    f"sens {parameter.name} {sign * step:+g}"))
+            (parameter, sign, parameter_deck(item, plan, "sens", include, ngspice, corner,
+                                             {**zero, parameter.name: sign * step},
+                                             f"sens {parameter.name} {sign * step:+g}"))
             for parameter in item.parameters if parameter.sigma for sign in (1, -1)]
     outcome = Runner(build, jobs).run([deck for decks in rendered.values() for _, _, deck in decks], "sens")
     out.write(outcome.summary() + "\n")
     for item, plan, _ in plans:
         decks = rendered[item.setup.cell]
         values = dict(zip(((parameter.name, sign) for parameter, sign, _ in decks),
-                          _point_values(outcome, [deck for _, _, deck in decks], plan, item.setup.cell)))
+                          measured_values(outcome, [deck for _, _, deck in decks], plan, item.setup.cell)))
         figures = {}
         for point in plan.points:
             figures[point.name] = {}

@@ -17,7 +17,7 @@ from apex_spread.linearity import Steps
 from apex_spread.nominal import Plan, ngspice_version, read_nominal
 from apex_spread.results import read_cells, results_path
 from apex_spread.runner import Runner, read_cache
-from apex_spread.second_pass import check_rules
+from apex_spread.plan import check_rules
 from apex_spread.store import source_commit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -150,8 +150,8 @@ def finer_decks(item: statistical.CellWork, plan: Plan, include, ngspice: str, s
         parameter, step, sign, max_step = key
         values = dict(zero) if parameter is None else {**zero, parameter: sign * step}
         label = f"{check_linear.KIND} {parameter or 'nominal'} {sign * step:+g} max step {max_step * 1e12:g} ps"
-        rendered[key] = statistical._deck(item, plan, check_linear.KIND, include, ngspice, CORNER, values, label,
-                                          max_step)
+        rendered[key] = statistical.parameter_deck(item, plan, check_linear.KIND, include, ngspice, CORNER, values,
+                                                   label, max_step)
     return rendered
 
 
@@ -654,13 +654,13 @@ def main(argv: list[str]) -> int:
     for item in work:
         cell = item.setup.cell
         check_rules(cell, item.nominal, ngspice)
-        plan, expected = statistical._plan(item, sample, tables=True, unseen=True)
+        plan, expected = statistical.point_plan(item, sample, tables=True, unseen=True)
         sens, _ = check_linear.read_sens(sample_root, CORNER, item)
         second, _ = check_linear.read_second_pass(BUILD, CORNER, item)
         check_linear.check_second_pass(item, plan, second)
         stored = check_linear.read_check_linear(sample_root, CORNER, cell, item.nominal["provenance"]["inputs"])
         steps = Steps(*stored["options"]["eps"], sens["options"]["step"])
-        slopes = check_linear._sens_at(item, plan, sens)
+        slopes = check_linear.slopes_at(item, plan, sens)
         names, idle = check_linear.effective(item.parameters, slopes)
         if idle != stored["no_effect"]:
             raise StudyError(f"{cell}: the parameters that move no judged point are no longer those of the "
@@ -668,9 +668,9 @@ def main(argv: list[str]) -> int:
         chosen = check_linear.floor_parameters(names, slopes, stored["options"]["floor_count"])
         if chosen != stored["options"]["floor_parameters"]:
             raise StudyError(f"{cell}: the floor parameters are no longer those of the check-linear result")
-        rendered = check_linear._decks(item, plan, include, ngspice, CORNER, steps, names,
-                                       check_linear.floor_parameters(names, slopes, None), idle)
-        default = check_linear._decks(item, plan, include, ngspice, CORNER, steps, names, chosen, idle)
+        rendered = check_linear.render_decks(item, plan, include, ngspice, CORNER, steps, names,
+                                             check_linear.floor_parameters(names, slopes, None), idle)
+        default = check_linear.render_decks(item, plan, include, ngspice, CORNER, steps, names, chosen, idle)
         quadrature = stored["options"]["quadrature_parameters"]
         nodes = check_linear.quadrature_decks(item, plan, include, ngspice, CORNER, quadrature)
         if [deck.sha256 for deck in [*default.values(), *nodes.values()]] != stored["provenance"]["decks"]:
@@ -698,8 +698,8 @@ def main(argv: list[str]) -> int:
         return 1
 
     def values_of(run_outcome, keyed: dict, run: CellRun) -> dict:
-        return dict(zip(keyed, statistical._point_values(run_outcome, list(keyed.values()), run.plan,
-                                                         run.item.setup.cell)))
+        return dict(zip(keyed, statistical.measured_values(run_outcome, list(keyed.values()), run.plan,
+                                                           run.item.setup.cell)))
 
     # SECOND ROUND
     # On own G the second round may take other parameters than the default run's, so their node decks are

@@ -17,7 +17,7 @@ from apex_spread.ngspice import Ngspice
 from apex_spread.nominal import EDGES, TEMPERATURE, VDD, NominalError, ngspice_version, read_nominal, setup_cell
 from apex_spread.results import ResultsError
 from apex_spread.runner import Deck, Runner
-from apex_spread.second_pass import check_rules, plan_from_nominal
+from apex_spread.plan import check_rules, plan_from_nominal
 from apex_spread.store import Shape, StoreError, read_sealed, refusal, write_sealed
 from apex_spread.worker import split_deck
 

@@ -11,7 +11,7 @@ from apex_spread.check_linear import KIND, ODD_MAX_STEP, read_check_linear
 from apex_spread.decks import MAX_STEP
 from apex_spread.nominal import Plan, ngspice_version
 from apex_spread.runner import Runner
-from apex_spread.second_pass import Selection, check_rules, plan_from_nominal
+from apex_spread.plan import Selection, check_rules, plan_from_nominal
 from apex_spread.store import source_commit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -128,7 +128,8 @@ def sweep_tie(item, include, ngspice: str, result: dict, result_sha256: str, ful
     def deck(chosen_plan, name: str | None, value: float, max_step: float):
         label = f"{KIND} {name or 'nominal'} {value:+g} max step {max_step * 1e12:g} ps"
         values = dict(zero) if name is None else {**zero, name: value}
-        return statistical._deck(item, chosen_plan, KIND, include, ngspice, CORNER, values, label, max_step)
+        return statistical.parameter_deck(item, chosen_plan, KIND, include, ngspice, CORNER, values, label,
+                                          max_step)
 
     sweep = [deck(plan, parameter, value, ODD_MAX_STEP) for value in VALUES]
     [full_name] = [name for name, full_key in full.keys.items() if full_key == key]
@@ -222,7 +223,7 @@ def main(argv: list[str]) -> int:
     sample = statistical.read_sample(SAMPLE, KIND)
     if result["provenance"]["sample"] != [list(arc) for arc in sample.arcs]:
         raise StudyError("the check-linear result was not made on the CI sample's arcs")
-    full, _ = statistical._plan(item, sample, tables=True, unseen=True)
+    full, _ = statistical.point_plan(item, sample, tables=True, unseen=True)
 
     # point and pairs
     entry = next(entry for entry in item.nominal["groups"]

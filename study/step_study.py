@@ -504,7 +504,8 @@ def main(argv: list[str]) -> int:
 
     # decks
     plans = {setup.cell: corner_plan(setup) for setup in setups}
-    rendered = {setup.cell: nominal._cell_deck(setup, plans[setup.cell][0], "step study", include, ngspice, CORNER)
+    rendered = {setup.cell: nominal.cell_deck(setup, plans[setup.cell][0], "step study", include, ngspice,
+                                              CORNER)
                 for setup in setups}
     for cell, deck in rendered.items():
         if any((match := TRAN.match(line)) is None or match.group(3) != f"{decks.MAX_STEP:.3e}"

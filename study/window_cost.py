@@ -11,10 +11,10 @@ from pathlib import Path
 
 import apex_spread
 from apex_spread import decks, kit as kitmodule, models
-from apex_spread.nominal import _cell_deck, first_round, input_digests, ngspice_version, setup_cell
+from apex_spread.nominal import cell_deck, first_round, input_digests, ngspice_version, setup_cell
 from apex_spread.results import read_cells, read_results, results_path
 from apex_spread.runner import Deck, Runner
-from apex_spread.second_pass import check_rules, plan_from_nominal
+from apex_spread.plan import check_rules, plan_from_nominal
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNER = "tt"
@@ -152,10 +152,10 @@ def cell_variants(build: Path, folder: Path, cells_file: Path) -> tuple[dict, di
         second = read_results(results_path(build, CORNER, "second-pass", cell), "second-pass", digests)
 
         first_plan = first_round(setup)
-        first = _cell_deck(setup, first_plan, "nominal", include, ngspice, CORNER)
+        first = cell_deck(setup, first_plan, "nominal", include, ngspice, CORNER)
         check_rules(cell, nominal, ngspice)
         plan, _ = plan_from_nominal(setup, nominal)
-        rendered = _cell_deck(setup, plan, "nominal second pass", include, ngspice, CORNER)
+        rendered = cell_deck(setup, plan, "nominal second pass", include, ngspice, CORNER)
         if first.sha256 != nominal["provenance"]["decks"][0]:
             raise StudyError(f"{cell}: the first-pass deck rendered now is not the one in the nominal result")
         if [rendered.sha256] != second["provenance"]["decks"]:
@@ -321,7 +321,7 @@ def report(records: dict, longer: dict, ngspice: str, command: str, source: str,
              "| Variant | Decks | Stop time | `stop when` line |", "| --- | --- | --- | --- |",
              "| A | nominal round 1 (`nominal.first_round`) | `decks.window` | yes |",
              "| A0 | the same | `decks.window` | removed |",
-             "| B | second pass (`second_pass.plan_from_nominal`) | `decks.window_from_nominal` | yes |",
+             "| B | second pass (`plan.plan_from_nominal`) | `decks.window_from_nominal` | yes |",
              "| B0 | the same | `decks.window_from_nominal` | removed |",
              "| B1 | the same points | `decks.window`, set in each tran line | removed |", "",
              f"Each repeat ran the ten decks in the order A, A0, B, B0, B1, both cells in each, through the "

@@ -41,8 +41,8 @@ def test_memory_flat_over_repeats_of_the_largest_deck(kit, subset, tmp_path):
     points = [decks.Point(**{**point.__dict__, "name": f"r{repeat}{point.name}"})
               for repeat in range(REPEATS) for point in heaviest]
     include = models.generate(kit, "tt", tmp_path / "models")
-    deck = nominal._cell_deck(largest, nominal.Plan(largest, points=points), "memory check", include,
-                              "ngspice", "tt")
+    deck = nominal.cell_deck(largest, nominal.Plan(largest, points=points), "memory check", include,
+                             "ngspice", "tt")
     outcome = Runner(tmp_path, jobs=1, progress_stream=None).run([deck])
     assert not outcome.failures, outcome.report()
     resident = outcome.results[deck.sha256]["resident_kb"]

@@ -16,7 +16,7 @@ def test_a_point_gives_the_same_values_alone_as_after_other_points(inv_tree, tmp
     build = copy_tree(inv_tree, tmp_path / "top") / "build"
     include, [work] = statistical.prepare([INVERTER], "tt", "magic", kit, subset, build)
     sample = statistical.read_sample(SAMPLE, check_linear.KIND)
-    plan, expected = statistical._plan(work, sample, tables=True, unseen=True)
+    plan, expected = statistical.point_plan(work, sample, tables=True, unseen=True)
     last = plan.points[-1]
     alone = Plan(work.setup, [last], {last.name: plan.keys[last.name]})
 
@@ -24,7 +24,8 @@ def test_a_point_gives_the_same_values_alone_as_after_other_points(inv_tree, tmp
     ngspice = ngspice_version()
     values = {**{parameter.name: 0.0 for parameter in work.parameters}, PARAMETER: 1.0}
     label = f"{check_linear.KIND} {PARAMETER} +1 max step {MAX_STEP * 1e12:g} ps"
-    decks = [statistical._deck(work, chosen, check_linear.KIND, include, ngspice, "tt", values, label, MAX_STEP)
+    decks = [statistical.parameter_deck(work, chosen, check_linear.KIND, include, ngspice, "tt", values, label,
+                                        MAX_STEP)
              for chosen in (plan, alone)]
     assert len(plan.points) > 2 and decks[0].sha256 != decks[1].sha256
     outcome = Runner(build, jobs=2, progress_stream=None).run(decks)

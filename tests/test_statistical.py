@@ -131,12 +131,12 @@ def test_sensitivity_against_a_hand_difference_at_one_sigma(inv_tree, tmp_path, 
     # the same point at ±1 sigma of the same parameter, differenced here
     include, [work] = statistical.prepare([INVERTER], "tt", "magic", kit, subset, build)
     sample = statistical.read_sample(SAMPLE, "sens")
-    plan, _ = statistical._plan(work, sample, tables=True, unseen=False)
+    plan, _ = statistical.point_plan(work, sample, tables=True, unseen=False)
     name = next(point.name for point in plan.points if plan.keys[point.name].edge == "fall"
                 and point.slew == group["index_1"][0] and point.load == group["index_2"][0])
     zero = {parameter.name: 0.0 for parameter in work.parameters}
-    pair = [statistical._deck(work, plan, "hand check", include, "ngspice", "tt",
-                              {**zero, "stat_sw_polycd": sign}, f"hand {sign}") for sign in (1.0, -1.0)]
+    pair = [statistical.parameter_deck(work, plan, "hand check", include, "ngspice", "tt",
+                                       {**zero, "stat_sw_polycd": sign}, f"hand {sign}") for sign in (1.0, -1.0)]
     outcome = Runner(build, jobs=2, progress_stream=None).run(pair)
     high, low = (outcome.results[deck.sha256]["values"][f"{name}_delay"] for deck in pair)
     assert slope == pytest.approx((high - low) / 2, rel=0.05)

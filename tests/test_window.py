@@ -5,6 +5,7 @@ from string import Template
 import pytest
 
 from apex_spread import cli, decks, models, nominal, second_pass, worker
+from apex_spread.plan import check_rules, plan_from_nominal
 from apex_spread.results import check_end, read_results, results_path
 from apex_spread.store import Shape
 from apex_spread.ngspice import Ngspice
@@ -100,7 +101,7 @@ def render(setup, points, include, **statistics) -> Deck:
 
 def test_decks_differenced_against_each_other_share_every_stop_time(inverter):
     setup, result, include = inverter
-    plan, _ = second_pass.plan_from_nominal(setup, result)
+    plan, _ = plan_from_nominal(setup, result)
     device = setup.subckt.devices[0].name
     low = render(setup, plan.points, include, process={"stat_sw_polycd": -0.08},
                  mismatch={device: -0.08}, vector="minus")
@@ -117,7 +118,7 @@ def test_decks_differenced_against_each_other_share_every_stop_time(inverter):
 
 def heaviest_fast_point(setup, result):
     """The rise point at the first slew and the last load of the first group, and its nominal values."""
-    plan, expected = second_pass.plan_from_nominal(setup, result)
+    plan, expected = plan_from_nominal(setup, result)
     group = result["groups"][0]
     name = next(point.name for point in plan.points
                 if plan.keys[point.name] == nominal.PointKey("grid", 0, group["state_rise"][0][-1], "rise",
@@ -134,7 +135,7 @@ def test_sample_slower_than_its_stop_time_crosses_through_the_doubling(inverter,
     assert stop > max(decks.STOP_FLOOR, decks.START + point.ramp)
     group = result["groups"][0]
     group["end_rise"][0][-1] = stop / 2
-    plan, expected = second_pass.plan_from_nominal(setup, result)
+    plan, expected = plan_from_nominal(setup, result)
     point = next(candidate for candidate in plan.points if candidate.name == point.name)
     assert point.window == pytest.approx(stop)
 
@@ -161,26 +162,26 @@ def test_sample_slower_than_its_stop_time_crosses_through_the_doubling(inverter,
 def test_nominal_result_under_other_deck_rules_is_refused(inverter, change, message):
     _, result, _ = inverter
     provenance = result["provenance"]
-    second_pass.check_rules(INVERTER, result, provenance["ngspice"])
+    check_rules(INVERTER, result, provenance["ngspice"])
     where, key, value = change
     if key is None:
         provenance[where] = value
     else:
         provenance[where][key] = value
     with pytest.raises(nominal.NominalError, match=message):
-        second_pass.check_rules(INVERTER, result, "ngspice-44" if where != "ngspice" else "ngspice-45")
+        check_rules(INVERTER, result, "ngspice-44" if where != "ngspice" else "ngspice-45")
 
 
 def test_nominal_result_of_other_arcs_or_early_crossing_is_refused(inverter):
     setup, result, _ = inverter
     group = result["groups"][0]
     with pytest.raises(nominal.NominalError, match="before the input starts"):
-        second_pass.plan_from_nominal(setup, {**result, "groups": [{**group, "end_fall": [[1e-12] * len(row)
-                                                                                        for row in group["end_fall"]]}]})
+        plan_from_nominal(setup, {**result, "groups": [{**group, "end_fall": [[1e-12] * len(row)
+                                                                            for row in group["end_fall"]]}]})
     with pytest.raises(nominal.NominalError, match="does not match the cell's arcs"):
-        second_pass.plan_from_nominal(setup, {**result, "groups": [{**group, "related_pin": "B"}]})
+        plan_from_nominal(setup, {**result, "groups": [{**group, "related_pin": "B"}]})
     with pytest.raises(nominal.NominalError, match="holds 2 timing groups"):
-        second_pass.plan_from_nominal(setup, {**result, "groups": [group, group]})
+        plan_from_nominal(setup, {**result, "groups": [group, group]})
 
 
 # SECOND PASS
@@ -213,7 +214,7 @@ def test_largest_difference_in_both_orders(deltas, expected):
 
 def test_second_pass_without_a_value_fails(inverter):
     setup, result, _ = inverter
-    plan, expected = second_pass.plan_from_nominal(setup, result)
+    plan, expected = plan_from_nominal(setup, result)
     values = {f"{point.name}_{name}": 0.0 for point in plan.points for name in ("delay", "slew", "end")}
     del values[f"{plan.points[-1].name}_end"]
     with pytest.raises(nominal.NominalError, match="no value"):
