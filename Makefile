@@ -10,6 +10,7 @@ NETLIST ?= magic
 CELLS := $(shell sed -e 's/\#.*//' $(CELLS_FILE))
 SAMPLE ?=
 EPS ?= 0.1,1
+REPORT ?=
 ROOT := $(if $(filter magic,$(NETLIST)),$(BUILD),$(BUILD)/netlist-$(NETLIST))
 # a run on the CI sample writes under BUILD/sample, so that it never stands in for a full one
 OUT := $(if $(SAMPLE),$(ROOT)/sample,$(ROOT))
@@ -52,8 +53,9 @@ check-sigma: sigma
 check-linear: second-pass sens
 	$(PY) -m apex_spread check-linear $(CELLS_FILE) --eps $(EPS) $(OPTIONS) $(SAMPLE_OPTION) -j $(JOBS)
 
+# the report goes under the build folder unless REPORT names another, such as the committed reports/compare
 compare: check-sigma check-linear
-	$(PY) -m apex_spread compare $(CELLS_FILE) $(OPTIONS) $(SAMPLE_OPTION)
+	$(PY) -m apex_spread compare $(CELLS_FILE) $(OPTIONS) $(SAMPLE_OPTION) $(if $(REPORT),--report $(REPORT))
 
 # MERGE
 liberty: nominal

@@ -110,6 +110,12 @@ def floor_parameters(names: list[str], slopes: dict, count: int | None) -> list[
     return sorted(names, key=lambda name: -weight[name])[:count]
 
 
+def check_floor_count(cell: str, count: int | None, available: int, which: str):
+    if count is not None and count > available:
+        raise StatisticalError(f"{cell}: --floor-parameters {count} is more than the {available} parameters that "
+                               f"{which}; give at most {available}, or 'all' for every pair's own floors")
+
+
 # DECKS
 def render_decks(item: CellWork, plan, include, ngspice: str, corner: str, steps: Steps, names: list[str],
                  floors: list[str], idle: list[str] = ()):
@@ -324,7 +330,8 @@ def run(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, bui
         for item, plan, _ in plans:
             # at most: a parameter that moves no judged point of sens runs no deck
             varied = sum(1 for parameter in item.parameters if parameter.sigma)
-            floors = varied if floor_count is None else min(floor_count, varied)
+            check_floor_count(item.setup.cell, floor_count, varied, "have a variance")
+            floors = varied if floor_count is None else floor_count
             counts.append((item.setup.cell, deck_count(varied, floors), len(plan.points)))
         print_counts(out, KIND, counts)
         return 0
@@ -342,6 +349,7 @@ def run(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, bui
         if not names:
             raise StatisticalError(f"{item.setup.cell}: no statistical parameter moves a judged point in the sens "
                                    f"result, so there is nothing to judge")
+        check_floor_count(item.setup.cell, floor_count, len(names), "move a judged point")
         floors = floor_parameters(names, slopes, floor_count)
         rendered = render_decks(item, plan, include, ngspice, corner, steps, names, floors, idle)
         jobs_by_cell.append((item, plan, expected, sens, sens_sha256, second_sha256, steps, slopes, names, idle,

@@ -30,13 +30,33 @@ class Parser(argparse.ArgumentParser):
         self.exit(2, f"{self.prog}: {message}\n")
 
 
-def jobs(text: str) -> int:
+def whole_number(unit: str, least: int, smallest: str, other: str | None = None):
+    """An argument type for a whole number of unit, at least least (smallest names that many in words); other
+    is a word that the option also takes."""
+    def parse(text: str) -> int:
+        try:
+            value = int(text)
+        except ValueError:
+            words = f"a whole number of {unit}" + (f" or {other!r}" if other else "")
+            raise argparse.ArgumentTypeError(f"must be {words}, not {text!r}") from None
+        if value < least:
+            raise argparse.ArgumentTypeError(f"must be at least {smallest}, not {value}")
+        return value
+    return parse
+
+
+jobs = whole_number("workers", 1, "1 worker")
+count = whole_number("samples", 2, "2 samples")
+
+
+def seed(text: str) -> int:
     try:
         value = int(text)
     except ValueError:
-        raise argparse.ArgumentTypeError(f"must be a whole number of workers, not {text!r}") from None
-    if value < 1:
-        raise argparse.ArgumentTypeError(f"must be at least 1, not {value}")
+        raise argparse.ArgumentTypeError(f"must be a whole number, not {text!r}") from None
+    # numpy's SeedSequence takes no negative entropy
+    if value < 0:
+        raise argparse.ArgumentTypeError(f"must be 0 or more, not {value}")
     return value
 
 
@@ -65,13 +85,6 @@ def simulation(parser: argparse.ArgumentParser):
                         help="print the decks and transients that would run, and write nothing")
 
 
-def count(text: str) -> int:
-    value = jobs(text)
-    if value < 2:
-        raise argparse.ArgumentTypeError(f"must be at least 2 samples, not {value}")
-    return value
-
-
 def steps(text: str) -> tuple[float, float]:
     try:
         return linearity.parse_eps(text)
@@ -80,7 +93,7 @@ def steps(text: str) -> tuple[float, float]:
 
 
 def floor_count(text: str) -> int | None:
-    return None if text == "all" else jobs(text)
+    return None if text == "all" else whole_number("parameters", 1, "1 parameter", "all")(text)
 
 
 def sampled(parser: argparse.ArgumentParser):
@@ -110,7 +123,7 @@ def parser() -> Parser:
     statistical_commands = (
         ("mc", "Monte Carlo sigma at every table point",
          [("--samples", dict(type=count, default=200, help="Monte Carlo samples")),
-          ("--seed", dict(type=int, default=7, help="seed of the draws (1007 belongs to the reference)"))]),
+          ("--seed", dict(type=seed, default=7, help="seed of the draws (1007 belongs to the reference)"))]),
         ("sens", "sigma from central-difference sensitivities in quadrature",
          [("--step", dict(type=float, default=0.5, help="half the difference step, in sigmas"))]),
         ("reference", "the reference Monte Carlo (seed 1007) at the unseen points",
@@ -128,9 +141,8 @@ def parser() -> Parser:
                                  help="class every (point, parameter) pair by its residuals at two steps, and flag "
                                       "the points where the sensitivity sigma cannot be trusted")
     linear.add_argument("cells", type=Path, help="cell list, one full cell name a line")
-    linear.add_argument("--eps", type=steps, default=(0.1, 1.0),
-                        help="the two steps e1,e2 in sigmas; a quadratic residual grows by (e2/e1)^2 between them "
-                             "(default: 0.1,1)")
+    linear.add_argument("--eps", type=steps, default="0.1,1",
+                        help="the two steps e1,e2 in sigmas; a quadratic residual grows by (e2/e1)^2 between them")
     linear.add_argument("--floor-parameters", type=floor_count, default=check_linear.FLOOR_PARAMETERS,
                         help="parameters whose decks at a varied maximum step give each point's floors, or 'all' "
                              "for every pair's own")
@@ -153,8 +165,9 @@ def parser() -> Parser:
                                           "against the comparison")
     comparison.add_argument("cells", type=Path, nargs="?", default=Path("cells.txt"),
                             help="cell list, one full cell name a line")
-    comparison.add_argument("--report", type=Path, default=Path("reports") / "compare",
-                            help="folder of the summary and the histograms")
+    comparison.add_argument("--report", type=Path,
+                            help="folder of the summary and the histograms (default: BUILD/reports/compare, or "
+                                 "BUILD/sample/reports/compare with --sample)")
     sampled(comparison)
     common(comparison)
 
@@ -198,8 +211,20 @@ def guarded(action) -> int:
                 signal.signal(number, handler)
 
 
+def joined(argv: list[str]) -> list[str]:
+    """--eps VALUE as --eps=VALUE where VALUE starts with a minus sign. argparse takes "-0.1,1" for an option
+    because it is no plain negative number, and would say only that --eps lacks its argument."""
+    words = []
+    for word in argv:
+        if words and words[-1] == "--eps" and word[:1] == "-" and (word[1:2].isdigit() or word[1:2] == "."):
+            words[-1] = f"--eps={word}"
+        else:
+            words.append(word)
+    return words
+
+
 def main(argv: list[str] | None = None) -> int:
-    arguments = parser().parse_args(argv)
+    arguments = parser().parse_args(joined(sys.argv[1:] if argv is None else argv))
     return guarded(lambda: dispatch(arguments))
 
 
@@ -249,12 +274,14 @@ def dispatch(arguments) -> int:
         sample, cells = sampled_cells(arguments, cells, "sens")
         # check-linear runs on fewer cells of the sample, and the others count as not checked
         linear = statistical.read_sample(arguments.sample, "check-linear").cells() if sample else None
+        results = statistical.output_root(root, sample)
+        report = arguments.report or results / "reports" / "compare"
         called = ["apex-spread", "compare", str(arguments.cells),
-                  *(["--sample", str(arguments.sample)] if sample else []), "--report", str(arguments.report),
+                  *(["--sample", str(arguments.sample)] if sample else []), "--report", str(report),
                   "--corner", arguments.corner, "--netlist", arguments.netlist, "--kit", arguments.kit,
                   "--build", arguments.build]
-        return compare.run(root / statistical.SAMPLE_ROOT if sample else root, root, arguments.corner, cells,
-                           arguments.report, sys.stdout, linear_cells=linear, command=" ".join(called))
+        return compare.run(results, root, arguments.corner, cells, report, sys.stdout, linear_cells=linear,
+                           command=" ".join(called))
     if arguments.command == "second-pass":
         return second_pass.run(cells, arguments.corner, arguments.netlist, kit, subset, build_root(arguments),
                                arguments.jobs, dry_run)

@@ -53,6 +53,32 @@ def test_a_dry_run_counts_eighteen_decks_a_parameter_and_the_floor_decks(inv_tre
     assert f"{1 + 18 * 10 + 2 * (1 + 4 * 10)} decks" in capsys.readouterr().out
 
 
+def test_a_floor_count_past_the_parameters_with_a_variance_fails_the_dry_run(inv_tree, capsys):
+    assert linear(inv_tree, "--dry-run", "--floor-parameters", "10") == 0
+    capsys.readouterr()
+    assert linear(inv_tree, "--dry-run", "--floor-parameters", "11") == 2
+    assert capsys.readouterr().err.splitlines() == [
+        f"apex-spread: {INVERTER}: --floor-parameters 11 is more than the 10 parameters that have a variance; "
+        f"give at most 10, or 'all' for every pair's own floors"]
+
+
+def test_a_floor_count_past_the_moving_parameters_fails_before_any_deck(sens_tree, tmp_path, capsys):
+    top = copy_tree(sens_tree, tmp_path / "top")
+    assert linear(top, "--floor-parameters", "10") == 2
+    printed = capsys.readouterr()
+    assert "parameters that move a judged point; give at most" in printed.err
+    assert "check-linear:" not in printed.out
+
+
+@pytest.mark.parametrize("count, refused", [(None, False), (4, False), (5, True)])
+def test_floor_count_just_past_the_parameters(count, refused):
+    if refused:
+        with pytest.raises(check_linear.StatisticalError, match="--floor-parameters 5 is more than the 4 "):
+            check_linear.check_floor_count("cell", count, 4, "move a judged point")
+    else:
+        check_linear.check_floor_count("cell", count, 4, "move a judged point")
+
+
 def test_a_second_step_not_past_the_sens_step_fails(sens_tree, capsys):
     assert linear(sens_tree, "--eps", "0.1,0.5") == 2
     assert "must lie below the second step" in capsys.readouterr().err

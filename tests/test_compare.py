@@ -7,9 +7,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from apex_spread import cli, compare, gate
+from apex_spread import cli, compare, gate, kit as kitmodule
 from apex_spread.compare import CompareError, TablePoint
 from apex_spread.results import TABLES, ResultsError, results_path, write_results
+from apex_spread.store import write_sealed
 from apex_spread.tables import unseen_points
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -501,3 +502,20 @@ def test_compare_on_the_real_sample_results(tmp_path):
     assert f"--sample {sample}" in text
     # every point of clkbuf_8 is not checked, because the sample's check-linear list leaves it out
     assert f"| {OTHER} | 100 | 0 | 0 | 100 | 8 | 0 | 0 |" in text
+
+
+# REPORT FOLDER
+def test_compare_writes_under_the_build_folder_unless_told(tmp_path, subset, monkeypatch):
+    root = build(tmp_path)
+    write_sealed(root / "kit" / f"liberty-{subset['sha256']}-{kitmodule.SUBSET_VERSION}.json",
+                 kitmodule.SUBSET_FORMAT, subset)
+    cells = tmp_path / "cells.txt"
+    cells.write_text(f"{CELL}\n")
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["compare", str(cells), "--build", str(root)]) == 0
+    assert (root / "reports" / "compare" / "compare.md").is_file()
+    assert not (tmp_path / "reports").exists()
+
+    chosen = tmp_path / "chosen"
+    assert cli.main(["compare", str(cells), "--build", str(root), "--report", str(chosen)]) == 0
+    assert f"--report {chosen} " in (chosen / "compare.md").read_text()
