@@ -5,7 +5,7 @@ import sys
 import textwrap
 from pathlib import Path
 
-from . import check_linear, gate, models, nominal
+from . import check_linear, gate, models, nominal, statistical
 from .kit import Kit
 from .results import ResultsError, read_results, results_path
 from .store import Shape, digest, refusal, write_text
@@ -496,7 +496,12 @@ def run(cells: list[str], corner: str, method: str, flavour: str, kit: Kit, subs
         root = results_root or build
         held = pending_sigma(pending, set(subset["cells"]))
         for index, data in enumerate(results):
-            found, sealed = read_sigma(results_path(root, corner, method, data["cell"]), method, corner, data)
+            path = results_path(root, corner, method, data["cell"])
+            sampled = results_path(root / statistical.SAMPLE_ROOT, corner, method, data["cell"])
+            if not path.exists() and root == build and sampled.exists():
+                raise ResultsError(f"results file {path} is missing; {method} results of the CI sample exist in "
+                                   f"{sampled}, which liberty reads with --sample FILE")
+            found, sealed = read_sigma(path, method, corner, data)
             sigmas[index] = sigma_entries(data, method, found, held, pending)
             if method == "sens":
                 notes[index], summaries[index] = linearity_notes(root, corner, data, found, sealed)

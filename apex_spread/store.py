@@ -50,6 +50,10 @@ def write_bytes(path: Path, data: bytes):
     try:
         temporary.write_bytes(data)
         os.replace(temporary, path)
+    except OSError as error:
+        temporary.unlink(missing_ok=True)
+        # the temporary file is this function's own, so the error names the file that was asked for
+        raise type(error)(error.errno, error.strerror, str(path)) from None
     except BaseException:
         temporary.unlink(missing_ok=True)
         raise

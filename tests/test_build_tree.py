@@ -175,6 +175,20 @@ def test_read_only_build_folder_ends_in_one_line(tree, tmp_path):
     assert run.stderr.splitlines() == [f"apex-spread: cannot use {top / 'build' / 'models'}: Permission denied"]
 
 
+def test_read_only_library_folder_names_the_file_that_was_asked_for(tree, tmp_path, capsys):
+    top = copy(tree, tmp_path / "top")
+    assert liberty(top, capsys)[0] == 0
+    folder = top / "build" / "lib" / "tt" / "nominal"
+    folder.chmod(0o555)
+    try:
+        run = unprivileged(["liberty", str(top / "cells.txt"), "--build", str(top / "build")])
+    finally:
+        folder.chmod(0o755)
+    assert run.returncode == 2
+    assert run.stderr.splitlines() == [f"apex-spread: cannot use {folder / 'header.lib'}: Permission denied"]
+    assert not [path for path in folder.rglob("*") if ".tmp" in path.name]
+
+
 def test_unwritable_cache_stops_before_any_deck(tree, tmp_path):
     top = copy(tree, tmp_path / "top")
     cache = top / "build" / "cache"

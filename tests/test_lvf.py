@@ -192,6 +192,22 @@ def test_missing_and_garbled_method_results_fail(kit, subset, tree):
         tree.library(kit, subset)
 
 
+@pytest.mark.parametrize("method", ["mc", "sens"])
+def test_missing_full_results_name_the_sample_results_beside_them(kit, subset, tree, method):
+    full = results_path(tree.build, "tt", method, CELL)
+
+    def library():
+        liberty.run([CELL], "tt", method, "magic", kit, subset, tree.build, io.StringIO(), pending=tree.pending)
+
+    with pytest.raises(ResultsError) as raised:
+        library()
+    assert str(raised.value) == (f"results file {full} is missing; {method} results of the CI sample exist in "
+                                 f"{tree.method(method)}, which liberty reads with --sample FILE")
+    tree.method(method).unlink()
+    with pytest.raises(ResultsError, match=f"^results file {full} is missing; rerun apex-spread {method} to "):
+        library()
+
+
 # LIMITS
 def set_sigma(value):
     return lambda group: group["cell_fall"]["sigma"][1].__setitem__(2, value)
