@@ -8,7 +8,8 @@ sky130_fd_sc_hd__a2111oi_1 are built and signed off at tt. `mc`, `sens`, the ref
 sigma gate run in CI on a fixed sample of two arcs, and write LVF libraries for both methods. `check-linear`
 classes each (point, parameter) pair by its residuals at two steps and flags the points where the sensitivity
 sigma cannot be trusted, and `compare` writes the error histograms, the named list of flagged points and the
-flag against the Monte Carlo comparison to `reports/compare/`. CI runs both on a fixed sample of one arc.
+flag against the Monte Carlo comparison. CI runs both on a fixed sample of one arc. The committed report of that
+sample is in `reports/compare/`.
 
 ## Set-up and use
 
@@ -20,7 +21,8 @@ make test     # virtual environment and the tests
 ```
 
 Both create `.venv` when it is missing and install numpy, liberty-parser, matplotlib, pytest and pytest-xdist
-into it. The command
+into it. Every target runs as many workers as `nproc` gives, and `JOBS=N` on the make command line sets
+another count (`make JOBS=2`, `make test JOBS=2`). The command
 itself is `.venv/bin/apex-spread`, or `apex-spread` after `. .venv/bin/activate`. `make signoff` runs the
 sign-off on the library just built. On 2 cores, as in CI, and with an empty HOME, `.ci/run` on a fresh clone
 took 21 min 43 s at commit aa073c4 (2026-12-20): 43 s for the virtual environment, 89 s for `make`, 37 s for
@@ -52,13 +54,14 @@ libngspice is found by the system's library search. `APEX_NGSPICE_LIB` names ano
 | `apex-spread reference cells.txt` | `build/results/tt/reference/CELL.json`, 200 samples with seed 1007 at the unseen points |
 | `apex-spread check-sigma cells.txt` | the sigma gate at every unseen point; exit 1 when it fails |
 | `apex-spread check-linear cells.txt --eps 0.1,1` | `build/results/tt/check-linear/CELL.json`, the class of every (point, parameter) pair and the flag of every point |
-| `apex-spread compare` | `reports/compare/`: histograms, the named list of flagged points and the flag against the comparison |
-| `apex-spread liberty --method nominal` | `build/lib/tt/nominal/cells/CELL.lib`, header and one-cell samples |
-| `make liberty` | also the merged `build/lib/tt/apex_spread_tt_nominal.lib` |
+| `apex-spread compare` | `build/reports/compare/` (`build/sample/reports/compare/` with `--sample`): histograms, the named list of flagged points and the flag against the comparison |
+| `apex-spread liberty --method nominal` | `build/lib/tt/nominal/cells/CELL.lib`, header, footer and one-cell samples |
+| `make liberty` | also the merged `build/lib/tt/apex_spread_tt_nominal.lib` (`METHOD=mc` or `sens` likewise) |
 | `make second-pass` | the second pass over the cells of `cells.txt`, which CI runs after `make` |
 | `make check-sigma SAMPLE=tests/cases/ci_sample.json` | sens, the reference, mc and the gate on the CI sample, under `build/sample/` |
 | `make check-linear SAMPLE=tests/cases/ci_sample.json` | the second pass, sens and check-linear on the CI sample |
 | `make compare SAMPLE=tests/cases/ci_sample.json` | everything above on the CI sample, then `compare` |
+| `make compare SAMPLE=tests/cases/ci_sample.json REPORT=reports/compare` | the same, written over the committed report |
 | `make liberty METHOD=mc SAMPLE=tests/cases/ci_sample.json` | the mc library of the CI sample (`sens` likewise) |
 | `make samples` | the committed samples in `liberty/tt/nominal/` |
 | `make kit-median` | the six-cell kit median of both netlists, `reports/kit_median.md` |
@@ -69,7 +72,7 @@ Every command takes these options (`apex-spread COMMAND --help` gives each defau
 | --- | --- |
 | `--corner` | process corner; `tt` is the only one known |
 | `--netlist` | `magic` (the Magic extraction) or `kit` (the kit's SPICE netlists, under `build/netlist-kit/`) |
-| `--kit` | process kit under `$PDK_ROOT`; `sky130A` is the only one known |
+| `--kit` | process kit under `$PDK_ROOT`, by default `$PDK` where it is set and `sky130A` otherwise; `sky130A` is the only one known |
 | `--build` | build folder, `build` by default |
 
 `mc`, `sens`, `reference`, `check-sigma`, `check-linear`, `compare` and `liberty` also take `--sample FILE`,
@@ -78,6 +81,17 @@ which restricts them to the arcs and points that the CI sample file gives for th
 `second-pass`, `mc`, `sens`, `reference` and `check-linear`) also take `-j N`, the number of worker processes
 (the number of cores by default), and `--dry-run`, which prints the decks and transients that would run and writes
 nothing. `liberty` runs no deck and takes neither.
+
+A dry run prints, for each cell, the decks that would run and the transients in each, then the decks and
+transients of the whole command. It gives no time, because the cost of a transient has been measured only on
+the CI sample (`doc/results.rst`).
+
+Only `make liberty` merges a library. `apex-spread liberty` writes the header, the footer and one file per cell,
+and make joins them into `build/lib/tt/apex_spread_tt_METHOD.lib` in the order of `cells.txt`. That merged file
+is what OpenSTA and `signoff` read.
+
+`compare.md` embeds its four PNG histograms from the same folder, so a Markdown viewer shows the report with
+its figures. The PNG files also open in any image viewer.
 
 `cells.txt` lists one cell a line. A study cell that is not in the library yet stays in it as a comment with
 its reason.
@@ -93,7 +107,8 @@ value differs from the first pass by more than 0.01 ps.
 Each deck is cached in `build/cache/` by the sha256 of its text, and the deck names its model include by a
 path relative to its run folder, so a build folder can be moved without a rerun. A progress bar per round
 gives the round, its transients and the decks done, and each round ends with a line giving the decks taken
-from the cache and those simulated.
+from the cache and those simulated. The bar counts finished decks only. A nominal run of one cell is one deck a
+round, so its bar stays at 0/1 until the round ends.
 
 Ctrl-C (SIGINT) or SIGTERM ends every worker within a few seconds and exits with 130 or 143. Every finished
 deck stays in the cache and no partial file is left, so the same command resumes where the run stopped.
