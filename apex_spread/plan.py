@@ -8,7 +8,7 @@ from .nominal import EDGES, VDD, CellSetup, NominalError, Plan, PointKey, read_n
 QUANTITIES = ("delay", "transition", "end")
 
 
-def check_group(setup: CellSetup, index: int, entry: dict):
+def _check_group(setup: CellSetup, index: int, entry: dict):
     group = setup.groups[index].group
     recorded = (entry["output"], entry["related_pin"], entry["timing_sense"], [dict(s) for s in group.states])
     expected = (group.output, group.related_pin, group.timing_sense, entry["states"])
@@ -67,7 +67,7 @@ def plan_from_nominal(setup: CellSetup, result: dict, select=everything) -> tupl
         expected[plan.points[-1].name] = values
 
     for index, entry in enumerate(result["groups"]):
-        check_group(setup, index, entry)
+        _check_group(setup, index, entry)
         chosen_points = select(index, entry)
         if chosen_points is None:
             continue

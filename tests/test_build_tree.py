@@ -161,16 +161,20 @@ def unprivileged(arguments: list[str]) -> subprocess.CompletedProcess:
     return subprocess.run(command, capture_output=True, text=True, cwd=ROOT, timeout=120)
 
 
+def read_only(folder, arguments: list[str]) -> subprocess.CompletedProcess:
+    """The command run without the right to write through folder's permission bits, with folder read-only."""
+    folder.chmod(0o555)
+    try:
+        return unprivileged(arguments)
+    finally:
+        folder.chmod(0o755)
+
 
 def test_read_only_build_folder_ends_in_one_line(tree, tmp_path):
     top = tmp_path / "top"
     (top / "build").mkdir(parents=True)
     shutil.copytree(tree / "build" / "kit", top / "build" / "kit")
-    (top / "build").chmod(0o555)
-    try:
-        run = unprivileged(["nominal", str(tree / "cells.txt"), "--build", str(top / "build")])
-    finally:
-        (top / "build").chmod(0o755)
+    run = read_only(top / "build", ["nominal", str(tree / "cells.txt"), "--build", str(top / "build")])
     assert run.returncode == 2
     assert run.stderr.splitlines() == [f"apex-spread: cannot use {top / 'build' / 'models'}: Permission denied"]
 
@@ -179,11 +183,7 @@ def test_read_only_library_folder_names_the_file_that_was_asked_for(tree, tmp_pa
     top = copy(tree, tmp_path / "top")
     assert liberty(top, capsys)[0] == 0
     folder = top / "build" / "lib" / "tt" / "nominal"
-    folder.chmod(0o555)
-    try:
-        run = unprivileged(["liberty", str(top / "cells.txt"), "--build", str(top / "build")])
-    finally:
-        folder.chmod(0o755)
+    run = read_only(folder, ["liberty", str(top / "cells.txt"), "--build", str(top / "build")])
     assert run.returncode == 2
     assert run.stderr.splitlines() == [f"apex-spread: cannot use {folder / 'header.lib'}: Permission denied"]
     assert not [path for path in folder.rglob("*") if ".tmp" in path.name]
@@ -195,11 +195,7 @@ def test_unwritable_cache_stops_before_any_deck(tree, tmp_path):
     for entry in cache.iterdir():
         entry.unlink()
     shutil.rmtree(top / "build" / "run")
-    cache.chmod(0o555)
-    try:
-        run = unprivileged(["nominal", str(top / "cells.txt"), "--build", str(top / "build")])
-    finally:
-        cache.chmod(0o755)
+    run = read_only(cache, ["nominal", str(top / "cells.txt"), "--build", str(top / "build")])
     assert run.returncode == 2
     assert run.stderr.splitlines() == [f"apex-spread: cannot use {cache}: Permission denied"]
     assert not (top / "build" / "run").exists()

@@ -505,7 +505,7 @@ def test_compare_on_the_real_sample_results(tmp_path):
 
 
 # REPORT FOLDER
-def test_compare_writes_under_the_build_folder_unless_told(tmp_path, subset, monkeypatch):
+def test_compare_writes_under_the_build_folder_by_default(tmp_path, subset, monkeypatch):
     root = build(tmp_path)
     write_sealed(root / "kit" / f"liberty-{subset['sha256']}-{kitmodule.SUBSET_VERSION}.json",
                  kitmodule.SUBSET_FORMAT, subset)
@@ -513,9 +513,6 @@ def test_compare_writes_under_the_build_folder_unless_told(tmp_path, subset, mon
     cells.write_text(f"{CELL}\n")
     monkeypatch.chdir(tmp_path)
     assert cli.main(["compare", str(cells), "--build", str(root)]) == 0
-    assert (root / "reports" / "compare" / "compare.md").is_file()
+    report = root / "reports" / "compare"
+    assert f"--report {report} " in (report / "compare.md").read_text()
     assert not (tmp_path / "reports").exists()
-
-    chosen = tmp_path / "chosen"
-    assert cli.main(["compare", str(cells), "--build", str(root), "--report", str(chosen)]) == 0
-    assert f"--report {chosen} " in (chosen / "compare.md").read_text()
