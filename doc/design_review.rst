@@ -15,7 +15,9 @@ specification, the plan, the method note and the linearity audit (``check-linear
 comments of the sens library), worked synthetic responses through the classifier and ran its own decks of
 the CI sample at maximum steps from 0.25 to 6 ps on a copy of the project. An eighth review, by one fresh
 reviewer with the same documents and the mended audit, compared the flags with exact per-parameter sigmas from
-Gauss-Hermite sweeps at 1 ps and residuals at 0.5 ps on a copy of the project. The table keeps each failing case with its fix and what covers it, and adds the faults
+Gauss-Hermite sweeps at 1 ps and residuals at 0.5 ps on a copy of the project. A review of the statistical
+commands ran ``.ci/run`` on a clean clone beside other jobs and followed the README on a fresh machine; its
+rows are marked "review of the commands". The table keeps each failing case with its fix and what covers it, and adds the faults
 found while the nominal flow and the runner repair were built. A part that is not built yet says so, and its
 case stands in ``signoff/pending`` until it is.
 
@@ -483,3 +485,37 @@ case stands in ``signoff/pending`` until it is.
      - Each point records its step shift, and ``check-linear`` and ``compare`` print the largest. It is not a
        linearity flag, because its cause is the step of ``sens``.
      - ``tests/test_check_linear.py::test_quadrature_figures_by_hand``
+   * - ``.ci/run`` on a clean clone at 9635d8d, beside other jobs on 8 cores (load average 7.7), failed two
+       interrupt tests that waited a fixed 5 s for a stopped run to exit. The same two failed again in a run
+       of ``.ci/run`` at 9635d8d beside 16 busy loops on 8 cores (review of the commands).
+     - moderate
+     - Each wait is a multiple of a ladder deck timed in the same test run, and a stop is proved by counts:
+       the slow deck left no cache entry, the stop message counts the decks that finished, no worker and no
+       temporary file is left, and the run resumes from the cache.
+     - ``tests/test_interrupt.py``, passing beside 16 busy loops on 8 cores
+   * - ``mc --seed -1 --dry-run`` ended in numpy's traceback with exit status 1 (review of the commands).
+     - minor
+     - The seed is checked with the other arguments and refused with exit status 2.
+     - ``tests/test_cli.py::test_seed_below_zero_or_not_a_number_ends_in_the_argument_check``
+   * - ``compare`` wrote into the committed ``reports/compare`` whatever ``--build`` named (review of the
+       commands).
+     - minor
+     - The report goes under the build folder unless ``--report`` names another, and
+       ``make compare REPORT=reports/compare`` writes the committed one.
+     - ``tests/test_compare.py::test_compare_writes_under_the_build_folder_by_default``
+   * - Argument messages named workers for samples and parameters, ``check-linear --help`` printed its default
+       twice, ``--floor-parameters 999`` was taken as every parameter, ``--eps -0.1,1`` got argparse's generic
+       message, a read-only library folder was named by a temporary file, and ``liberty --method sens`` did not
+       say that results of the CI sample existed (review of the commands).
+     - minor
+     - Each count is named in its own unit, a floor count past a cell's parameters is refused, a value of
+       ``--eps`` that starts with a minus sign reaches the step check, a refused write names the file asked
+       for, and liberty names the sample results beside missing full ones.
+     - ``tests/test_cli.py``, ``tests/test_check_linear.py``, ``tests/test_build_tree.py``,
+       ``tests/test_lvf.py``
+   * - mc, sens, the reference and check-linear loaded their points through the second pass's module, and
+       check-linear imported four private helpers of ``statistical.py`` (review of the commands).
+     - minor
+     - The loader is ``plan.py``, and every name that two modules share is public in the module that owns
+       it. The CI sample's results have the same digests before and after.
+     - ``tests/test_modules.py``, the CI sample's results digests

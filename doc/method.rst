@@ -318,8 +318,9 @@ did not judge says so, because a missing verdict is not a pass.
 Compare
 ~~~~~~~
 
-``compare`` reads the nominal, ``sens``, ``mc``, reference and ``check-linear`` results and writes
-``reports/compare/``. It compares sens with mc at every table point, against the mc sigma's standard error
+``compare`` reads the nominal, ``sens``, ``mc``, reference and ``check-linear`` results and writes its report
+under the build folder (``build/sample/reports/compare/`` for the CI sample), or where ``--report`` names. The
+committed ``reports/compare/`` is written by naming it. It compares sens with mc at every table point, against the mc sigma's standard error
 s/sqrt(2(m − 1)), and each method's interpolated sigma with the gated reference at the unseen points (the
 rows of ``check-sigma``). Errors are split by arc class (delay or transition, rise or fall, and the timing
 sense) and by table region, the quadrant of the kit's own 7 × 7 grid in which a point lies (intervals 0 to 2

@@ -25,10 +25,11 @@ into it. Every target runs as many workers as `nproc` gives, and `JOBS=N` on the
 another count (`make JOBS=2`, `make test JOBS=2`). The command
 itself is `.venv/bin/apex-spread`, or `apex-spread` after `. .venv/bin/activate`. `make signoff` runs the
 sign-off on the library just built. On 2 cores, as in CI, and with an empty HOME, `.ci/run` on a fresh clone
-took 21 min 43 s at commit aa073c4 (2026-12-20): 43 s for the virtual environment, 89 s for `make`, 37 s for
-`make second-pass`, 11 min 42 s for `make check-sigma` on the CI sample, 113 s for `make check-linear` (182
-decks; the even floors of every parameter added 36 decks of 5 ps since), 27 s for `make compare`, 85 s for the
-tests and about a minute for each of the three signoff runs.
+took 35 min 45 s at commit 8eb95b8 (2026-12-21): 49 s for the virtual environment, 85 s for `make`, 41 s for
+`make second-pass`, 18 min 28 s for `make check-sigma` on the CI sample, 254 s for `make check-linear`, 41 s
+for `make compare`, 205 s for the tests and about two minutes for each of the three signoff runs. On that
+machine `make check-sigma` took 1.56 times what the costs in `tests/test_budget.py` give (708 s), which were
+measured in the run at aa073c4 (21 min 43 s in all).
 
 The machine must provide:
 
