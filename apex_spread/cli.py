@@ -30,14 +30,14 @@ class Parser(argparse.ArgumentParser):
         self.exit(2, f"{self.prog}: {message}\n")
 
 
-def whole_number(unit: str, least: int, smallest: str, other: str | None = None):
-    """An argument type for a whole number of unit, at least least (smallest names that many in words); other
-    is a word that the option also takes."""
+def whole_number(least: int, smallest: str, unit: str | None = None, other: str | None = None):
+    """An argument type for a whole number (of unit) of at least least, which smallest names in words; other is
+    a word that the option also takes."""
     def parse(text: str) -> int:
         try:
             value = int(text)
         except ValueError:
-            words = f"a whole number of {unit}" + (f" or {other!r}" if other else "")
+            words = "a whole number" + (f" of {unit}" if unit else "") + (f" or {other!r}" if other else "")
             raise argparse.ArgumentTypeError(f"must be {words}, not {text!r}") from None
         if value < least:
             raise argparse.ArgumentTypeError(f"must be at least {smallest}, not {value}")
@@ -45,19 +45,10 @@ def whole_number(unit: str, least: int, smallest: str, other: str | None = None)
     return parse
 
 
-jobs = whole_number("workers", 1, "1 worker")
-count = whole_number("samples", 2, "2 samples")
-
-
-def seed(text: str) -> int:
-    try:
-        value = int(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"must be a whole number, not {text!r}") from None
-    # numpy's SeedSequence takes no negative entropy
-    if value < 0:
-        raise argparse.ArgumentTypeError(f"must be 0 or more, not {value}")
-    return value
+jobs = whole_number(1, "1 worker", "workers")
+count = whole_number(2, "2 samples", "samples")
+seed = whole_number(0, "0")
+floor_parameter_count = whole_number(1, "1 parameter", "parameters", "all")
 
 
 def build_root(arguments) -> Path:
@@ -93,7 +84,7 @@ def steps(text: str) -> tuple[float, float]:
 
 
 def floor_count(text: str) -> int | None:
-    return None if text == "all" else whole_number("parameters", 1, "1 parameter", "all")(text)
+    return None if text == "all" else floor_parameter_count(text)
 
 
 def sampled(parser: argparse.ArgumentParser):

@@ -46,8 +46,8 @@ def everything(index: int, entry: dict) -> Selection:
 
 def plan_from_nominal(setup: CellSetup, result: dict, select=everything) -> tuple[Plan, dict[str, dict[str, float]]]:
     """The table and unseen points of a nominal result that select chooses per group (every one by default,
-    none for a group where it gives None), each in its chosen state with its stop time, and the nominal
-    values of each point by quantity."""
+    none for a group where it gives None), each in its chosen state with its stop time from nominal's far
+    crossing there (decks.window_from_nominal), and the nominal values of each point by quantity."""
     if len(result["groups"]) != len(setup.groups):
         raise NominalError(f"{setup.cell}: the nominal result holds {len(result['groups'])} timing groups "
                            f"where the cell has {len(setup.groups)}; rerun apex-spread nominal")

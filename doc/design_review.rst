@@ -495,7 +495,7 @@ case stands in ``signoff/pending`` until it is.
      - ``tests/test_interrupt.py``, passing beside 16 busy loops on 8 cores
    * - ``mc --seed -1 --dry-run`` ended in numpy's traceback with exit status 1 (review of the commands).
      - minor
-     - The seed is checked with the other arguments and refused with exit status 2.
+     - The seed is checked with the other arguments, and one below 0 is refused with exit status 2.
      - ``tests/test_cli.py::test_seed_below_zero_or_not_a_number_ends_in_the_argument_check``
    * - ``compare`` wrote into the committed ``reports/compare`` whatever ``--build`` named (review of the
        commands).

@@ -70,7 +70,7 @@ def refused(arguments: list[str], capsys) -> list[str]:
 
 
 @pytest.mark.parametrize("value, problem", [
-    ("-1", "must be 0 or more, not -1"),
+    ("-1", "must be at least 0, not -1"),
     ("abc", "must be a whole number, not 'abc'"),
     ("1.5", "must be a whole number, not '1.5'"),
 ])
