@@ -4,33 +4,34 @@ import subprocess
 import sys
 import time
 from pathlib import Path
-from string import Template
 
 import pytest
 
-from apex_spread.runner import Deck, Runner
 from conftest import ROOT
 
-CASES = Path(__file__).parent / "cases"
-DRIVER = CASES / "interrupted_run.py"
+DRIVER = Path(__file__).parent / "cases" / "interrupted_run.py"
 LONG = "100n"         # ladder window, ten times SHORT
 SHORT = "10n"         # ladder window of about 7 s on an idle core
 LONG_RATIO = 10
+HUNG = 900            # s; ends a measuring run that hangs, and decides nothing else
 
 
 @pytest.fixture(scope="module")
-def ladder_seconds(tmp_path_factory) -> float:
-    """Wall time of one SHORT ladder deck through a worker, measured in this run and on this machine's load.
+def limit(tmp_path_factory) -> float:
+    """Ten times the wall time of a whole driver run with one SHORT ladder, measured in this test run.
 
-    Every wait below is a multiple of it, so a busy machine lengthens the waits as much as the decks. None of
-    them decides a test: a stop is proved by the count of decks that finished, never by the time it took."""
-    build = tmp_path_factory.mktemp("timed")
-    ladder = Template((CASES / "decks" / "slow_ladder.sp").read_text())
-    deck = Deck(ladder.substitute(variant="timed", window=SHORT), "timed ladder", 1)
+    Every wait below is this limit, so a busy machine lengthens the waits as much as the runs they wait for. No
+    wait decides a test: a stop is proved by the decks that finished, never by the time it took."""
+    build = tmp_path_factory.mktemp("timed") / "build"
     began = time.monotonic()
-    outcome = Runner(build, jobs=1, progress_stream=None).run([deck])
-    assert not outcome.failures, outcome.report()
-    return time.monotonic() - began
+    run = start(build, 1, SHORT)
+    try:
+        output, errors = run.communicate(timeout=HUNG)
+    finally:
+        run.kill()
+        run.wait()
+    assert run.returncode == 0, errors
+    return LONG_RATIO * (time.monotonic() - began)
 
 
 def workers(build: Path, parent: int | None = None) -> set[int]:
@@ -75,24 +76,22 @@ def cached(build: Path) -> int:
 
 @pytest.mark.parametrize("signals, status", [((signal.SIGINT, signal.SIGINT), 130), ((signal.SIGTERM,), 143),
                                              ((signal.SIGKILL,), -signal.SIGKILL)])
-def test_stop_signal_ends_every_worker_and_keeps_the_cache(tmp_path, ladder_seconds, signals, status):
-    # the LONG ladders would finish after about LONG_RATIO ladder_seconds, so each wait ends before that
-    slow_deck = LONG_RATIO * ladder_seconds
+def test_stop_signal_ends_every_worker_and_keeps_the_cache(tmp_path, limit, signals, status):
     build = tmp_path / "build"
     run = start(build, 2)
     try:
-        ready = wait_for(lambda: cached(build) == 1 and len(workers(build)) == 2, slow_deck)
+        ready = wait_for(lambda: cached(build) == 1 and len(workers(build)) == 2, limit)
         assert ready, "the quick deck did not finish or the two ladders did not start"
         running = workers(build)
         for number in signals:
             run.send_signal(number)
             time.sleep(0.1)
-        output, errors = run.communicate(timeout=slow_deck)
+        output, errors = run.communicate(timeout=limit)
         assert run.returncode == status
     finally:
         run.kill()
         run.wait()
-    assert wait_for(lambda: not (workers(build) & running), slow_deck), "a worker outlived the run"
+    assert wait_for(lambda: not (workers(build) & running), limit), "a worker outlived the run"
 
     # neither ladder finished: no cache entry, so the stop came before the slow decks ended
     assert cached(build) == 1
@@ -108,25 +107,29 @@ def test_stop_signal_ends_every_worker_and_keeps_the_cache(tmp_path, ladder_seco
     assert len(list((build / "run").iterdir())) == 1
 
     resumed = start(build, 0)
-    output, errors = resumed.communicate(timeout=slow_deck)
+    output, errors = resumed.communicate(timeout=limit)
     assert resumed.returncode == 0, errors
     assert output.splitlines() == ["first round: 1 deck, 1 from the cache, 0 simulated, 0 failed",
                                    "second round: 1 deck, 1 from the cache, 0 simulated, 0 failed"]
 
 
-def test_stopping_one_run_leaves_another_run_of_the_same_deck_alone(tmp_path, ladder_seconds):
-    limit = LONG_RATIO * ladder_seconds
+def test_stopping_one_run_leaves_another_run_of_the_same_deck_alone(tmp_path, limit):
     build = tmp_path / "build"
     first = start(build, 1, SHORT)
     second = None
     try:
         # the quick deck is cached first, so that every worker of either run is a ladder
         assert wait_for(lambda: cached(build) == 1 and len(workers(build, first.pid)) == 1, limit)
+        # the first run's ladder is held until the second run has stopped, so that it cannot finish first
+        held = workers(build, first.pid).pop()
+        os.kill(held, signal.SIGSTOP)
         second = start(build, 1, SHORT)
         assert wait_for(lambda: len(workers(build, second.pid)) == 1, limit)
         second.send_signal(signal.SIGINT)
         stopped, errors = second.communicate(timeout=limit)
         assert second.returncode == 130
+        assert workers(build, first.pid) == {held}
+        os.kill(held, signal.SIGCONT)
         output, problems = first.communicate(timeout=limit)
         assert first.returncode == 0, problems
     finally:
@@ -142,8 +145,7 @@ def test_stopping_one_run_leaves_another_run_of_the_same_deck_alone(tmp_path, la
     assert cached(build) == 2
 
 
-def test_interrupt_ignored_by_the_parent_stays_ignored(tmp_path, ladder_seconds):
-    limit = LONG_RATIO * ladder_seconds
+def test_interrupt_ignored_by_the_parent_stays_ignored(tmp_path, limit):
     build = tmp_path / "build"
     run = start(build, 1, ignore_interrupt=True)
     try:
