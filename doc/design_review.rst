@@ -489,10 +489,13 @@ case stands in ``signoff/pending`` until it is.
        interrupt tests that waited a fixed 5 s for a stopped run to exit. The same two failed again in a run
        of ``.ci/run`` at 9635d8d beside 16 busy loops on 8 cores (review of the commands).
      - moderate
-     - Each wait is a multiple of a ladder deck timed in the same test run, and a stop is proved by counts:
-       the slow deck left no cache entry, the stop message counts the decks that finished, no worker and no
-       temporary file is left, and the run resumes from the cache.
-     - ``tests/test_interrupt.py``, passing beside 16 busy loops on 8 cores
+     - Each wait is ten times a whole driver run with one short ladder, timed in the same test run, and a stop
+       is proved by counts: the slow deck left no cache entry, the stop message counts the decks that
+       finished, no worker and no temporary file is left, and the run resumes from the cache. The first
+       ``.ci/run`` with this rule, at fbf4404 on 2 cores, failed the two-run test once more, because the first
+       run's short ladder finished before the second run's worker started. That ladder is now held with
+       SIGSTOP until the second run has stopped.
+     - ``tests/test_interrupt.py``, passing beside 12 busy loops on 6 cores and in ``.ci/run`` at 1c15688
    * - ``mc --seed -1 --dry-run`` ended in numpy's traceback with exit status 1 (review of the commands).
      - minor
      - The seed is checked with the other arguments, and one below 0 is refused with exit status 2.
