@@ -1,3 +1,4 @@
+import contextlib
 import os
 import signal
 import subprocess
@@ -116,7 +117,7 @@ def test_stop_signal_ends_every_worker_and_keeps_the_cache(tmp_path, limit, sign
 def test_stopping_one_run_leaves_another_run_of_the_same_deck_alone(tmp_path, limit):
     build = tmp_path / "build"
     first = start(build, 1, SHORT)
-    second = None
+    second = held = None
     try:
         # the quick deck is cached first, so that every worker of either run is a ladder
         assert wait_for(lambda: cached(build) == 1 and len(workers(build, first.pid)) == 1, limit)
@@ -130,9 +131,15 @@ def test_stopping_one_run_leaves_another_run_of_the_same_deck_alone(tmp_path, li
         assert second.returncode == 130
         assert workers(build, first.pid) == {held}
         os.kill(held, signal.SIGCONT)
+        held = None
         output, problems = first.communicate(timeout=limit)
         assert first.returncode == 0, problems
     finally:
+        # a worker held before it asked to die with its runner would outlive the run, so a worker still held is
+        # killed here; a stopped process keeps its pid, so the pid is still its own
+        if held is not None:
+            with contextlib.suppress(ProcessLookupError):
+                os.kill(held, signal.SIGKILL)
         for run in (first, second):
             if run:
                 run.kill()
