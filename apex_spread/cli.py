@@ -256,7 +256,7 @@ def dispatch(arguments) -> int:
         root = build_root(arguments)
         # the gate judges the rows at the reference's unseen points
         sample = statistical.read_sample(arguments.sample, "reference") if arguments.sample else None
-        return gate.run(root / statistical.SAMPLE_ROOT if sample else root, arguments.corner,
+        return gate.run(statistical.output_root(root, sample), arguments.corner,
                         sample.cells() if sample else cells, arguments.pending, sys.stdout, arguments.report,
                         nominal=root)
     if arguments.command == "compare":
