@@ -12,7 +12,8 @@ STATISTICAL_CHAIN = ("statistical", "check_linear", "gate", "compare", "liberty"
 
 
 def imports(path: Path) -> list[tuple[str, str]]:
-    """(module, name) for every name that the file takes from a module of the package."""
+    """(module, name) for every name that the file takes from a module of the package; a module imported from
+    the package itself gives ("", module)."""
     found = []
     for node in ast.walk(ast.parse(path.read_text())):
         if isinstance(node, ast.ImportFrom):
@@ -34,6 +35,10 @@ def private_uses(path: Path) -> list[str]:
     return uses
 
 
+def imported_modules(path: Path) -> set[str]:
+    return {name if module == "" else module for module, name in imports(path)}
+
+
 @pytest.mark.parametrize("path", SOURCES, ids=lambda path: f"{path.parent.name}/{path.name}")
 def test_no_module_reaches_into_another_modules_private_names(path):
     assert private_uses(path) == []
@@ -41,12 +46,13 @@ def test_no_module_reaches_into_another_modules_private_names(path):
 
 @pytest.mark.parametrize("name", STATISTICAL_CHAIN)
 def test_statistical_chain_loads_its_points_from_the_plan_module(name):
-    source = PACKAGE / f"{name}.py"
-    assert "second_pass" not in {module for module, _ in imports(source)}
+    assert "second_pass" not in imported_modules(PACKAGE / f"{name}.py")
 
 
 def test_the_checks_find_a_private_import_and_the_second_pass(tmp_path):
     probe = tmp_path / "probe.py"
     probe.write_text("from .statistical import _deck\nfrom .second_pass import check_rules\nnominal._cell_deck()\n")
     assert private_uses(probe) == ["statistical._deck", "nominal._cell_deck"]
-    assert ("second_pass", "check_rules") in imports(probe)
+    assert "second_pass" in imported_modules(probe)
+    probe.write_text("from . import nominal, second_pass\n")
+    assert "second_pass" in imported_modules(probe)
