@@ -14,7 +14,7 @@ from .tables import UNSEEN_INTERVALS, TableError, bilinear
 
 LIMIT = 1.5e-12          # sens sigma against the gated reference, s
 UNDECIDED = LIMIT / 4    # gated standard error past which a row is not decided, s
-SLOPE = 0.1              # slope of the reference values on the linear prediction, from 1
+SLOPE = 0.1              # slope of the reference values on the sens prediction, from 1
 SLOPE_FLOOR = 1e-12      # sens sigma below which the slope is not held, s
 SAMPLES = 200            # least samples of mc and the reference
 AGREEMENT = 4.0          # plain against gated, in plain standard errors
@@ -49,7 +49,7 @@ class Estimate:
     sigma_error: float   # its standard error, s
     plain: float         # sample sigma of the reference values, s
     samples: int
-    slope: float = 1.0   # least-squares slope of the reference values on the linear prediction
+    slope: float = 1.0   # least-squares slope of the reference values on the sens prediction
     slope_error: float = 0.0
 
     @property
@@ -62,23 +62,26 @@ class Estimate:
 
 
 def control_variate(values: Sequence[float], draws: dict[str, Sequence[float]],
-                    sensitivities: dict[str, float]) -> Estimate:
+                    sensitivities: dict[str, float], curvatures: dict[str, float] | None = None) -> Estimate:
     """Gated and plain sigma of the reference values D at one point.
 
     The gated variance is the control-variate estimate
 
-        V = s²(D) − s²(L) + Σ S_k²,    L_n = Σ_k S_k z_k,n
+        V = s²(D) − s²(L) + Σ S_k² + 2 Σ Q_k²,    L_n = Σ_k S_k z_k,n + Σ_k Q_k (z_k,n² − 1)
 
-    with z_k,n the reference's own draw of parameter k in sample n (in sigmas), S_k the sensitivity from sens
-    at the same point and s² the sample variance with ddof = 1.
+    with z_k,n the reference's own draw of parameter k in sample n (in sigmas), S_k the sensitivity and Q_k the
+    curvature from sens at the same point, and s² the sample variance with ddof = 1. Without curvatures every
+    Q_k is 0 and L is linear.
 
-    V is unbiased for any S_k. The sample variance is unbiased for every distribution, so E[s²(D)] = Var(D)
-    and E[s²(L)] = Var(L). The draws are independent with unit variance and the S_k do not depend on them, so
-    Var(L) = Σ S_k² and E[V] = Var(D). The S_k only change the spread of V. When D is exactly linear with
-    these S_k, D − L is constant and V = Σ S_k² with no sampling error at all.
+    V is unbiased for any S_k and Q_k. The sample variance is unbiased for every distribution, so
+    E[s²(D)] = Var(D) and E[s²(L)] = Var(L). The draws are independent standard normals and S_k and Q_k do
+    not depend on them. For a standard normal z, z² − 1 has mean 0 and variance 2, and E[z (z² − 1)] = E[z³]
+    = 0, so Var(L) = Σ S_k² + 2 Σ Q_k² and E[V] = Var(D). The factor 2 holds for Gaussian draws only, which
+    the reference's are. S_k and Q_k only change the spread of V. When D is exactly this quadratic without
+    cross terms, D − L is constant and V = Σ S_k² + 2 Σ Q_k² with no sampling error at all.
 
-    V − Σ S_k² is n/(n − 1) times the mean of w_n = (D_n − D̄)² − (L_n − L̄)², so to first order in 1/n its
-    standard error is
+    V − Σ S_k² − 2 Σ Q_k² is n/(n − 1) times the mean of w_n = (D_n − D̄)² − (L_n − L̄)², so to first order
+    in 1/n its standard error is
 
         se(V) = n/(n − 1) · s(w) / sqrt(n).
 
@@ -89,8 +92,8 @@ def control_variate(values: Sequence[float], draws: dict[str, Sequence[float]],
     sensitivities far from the response or draws that do not belong to the values, and a zero would pass
     as a small sigma.
 
-    The slope of D on L is 1 when the sensitivities describe the values. It is returned with its usual
-    standard error, and as NaN when L does not vary."""
+    The slope of D on the whole of L is 1 when the sensitivities and curvatures describe the values. It is
+    returned with its usual standard error, and as NaN when L does not vary."""
     delays = np.asarray(values, dtype=float)
     count = len(delays)
     if count < 2:
@@ -98,19 +101,25 @@ def control_variate(values: Sequence[float], draws: dict[str, Sequence[float]],
     if set(draws) != set(sensitivities):
         missing = sorted(set(sensitivities) - set(draws)) or sorted(set(draws) - set(sensitivities))
         raise GateError(f"the reference draws and the sensitivities differ in parameter {missing[0]}")
+    if curvatures is None:
+        curvatures = dict.fromkeys(sensitivities, 0.0)
+    if set(curvatures) != set(sensitivities):
+        odd = sorted(set(curvatures) ^ set(sensitivities))[0]
+        raise GateError(f"the curvatures and the sensitivities differ in parameter {odd}")
     names = sorted(sensitivities)
     slopes = np.array([sensitivities[name] for name in names], dtype=float)
-    linear = np.zeros(count)
-    for name, slope in zip(names, slopes):
+    bends = np.array([curvatures[name] for name in names], dtype=float)
+    prediction = np.zeros(count)
+    for name, slope, bend in zip(names, slopes, bends):
         column = np.asarray(draws[name], dtype=float)
         if len(column) != count:
             raise GateError(f"parameter {name} has {len(column)} reference draws for {count} samples")
-        linear += slope * column
+        prediction += slope * column + bend * (column ** 2 - 1)
 
     centred = delays - delays.mean()
-    predicted = linear - linear.mean()
+    predicted = prediction - prediction.mean()
     terms = centred ** 2 - predicted ** 2
-    variance = float(terms.sum() / (count - 1) + (slopes ** 2).sum())
+    variance = float(terms.sum() / (count - 1) + (slopes ** 2).sum() + 2 * (bends ** 2).sum())
     if variance <= 0:
         raise GateError(f"the control-variate variance is {variance:.4g} s², which is not positive")
     variance_error = float(count / (count - 1) * terms.std(ddof=1) / math.sqrt(count))
@@ -302,13 +311,13 @@ def judge(rows: list[Row], listed: dict[str, Listed], judged_by: str = "make che
         if row.undecided:
             verdict.failures.append(
                 f"{where}: the gated sigma has a standard error of {estimate.sigma_error / PS:.3f} ps, more than "
-                f"{UNDECIDED / PS:.3f} ps, so the row is undecided at {LIMIT / PS:g} ps (sensitivities that do not "
-                f"describe the reference values, or draws that do not belong to them)")
+                f"{UNDECIDED / PS:.3f} ps, so the row is undecided at {LIMIT / PS:g} ps (sensitivities and "
+                f"curvatures that do not describe the reference values, or draws that do not belong to them)")
         if row.slope_off:
             verdict.failures.append(
-                f"{where}: the reference values regress on the linear prediction with slope {estimate.slope:.3f} "
+                f"{where}: the reference values regress on the sens prediction with slope {estimate.slope:.3f} "
                 f"± {estimate.slope_error:.3f}, more than {SLOPE:g} from 1 at a sens sigma of {row.sens / PS:.3f} "
-                f"ps, so the sensitivities do not describe them")
+                f"ps, so the sensitivities and curvatures do not describe them")
         if row.mc_miss and row.key not in listed:
             verdict.failures.append(
                 f"{where}: mc sigma misses the gated sigma by {row.mc_error / PS:+.3f} ps, more than "
@@ -490,15 +499,28 @@ def _sens_slopes(sens: _Reader, name: str, point: dict, table: str, parameters: 
     return slopes
 
 
-def _sens_parts(sens: _Reader, name: str, point: dict, table: str, slopes: dict[str, float],
-                kinds: dict[str, str]):
+def _sens_curvatures(sens: _Reader, name: str, point: dict, table: str, parameters: set[str]) -> dict[str, float]:
     where = f"{name}.unseen{point['interval']}.{table}."
-    for kind in ("process", "mismatch"):
-        recorded = sens.shape.get(point[table], f"{kind}_sigma", float, where)
-        part = math.sqrt(sum(slope ** 2 for parameter, slope in slopes.items() if kinds[parameter] == kind))
+    curvatures = {parameter: sens.shape.check(value, float, f"{where}curvatures.{parameter}")
+                  for parameter, value in sens.shape.get(point[table], "curvatures", dict, where).items()}
+    if set(curvatures) != parameters:
+        odd = sorted(set(curvatures) ^ parameters)[0]
+        raise sens.refuse(f"gives curvatures at {where}curvatures that differ from its parameters in {odd}")
+    return curvatures
+
+
+def _sens_parts(sens: _Reader, name: str, point: dict, table: str, slopes: dict[str, float],
+                kinds: dict[str, str], drawn: set[str]):
+    where = f"{name}.unseen{point['interval']}.{table}."
+    parts = {f"{kind}_sigma": (f"{kind} sensitivities", {parameter for parameter in kinds if kinds[parameter] == kind})
+             for kind in ("process", "mismatch")}
+    parts["ngspice_sigma"] = ("sensitivities of the parameters that ngspice draws", drawn)
+    for key, (what, members) in parts.items():
+        recorded = sens.shape.get(point[table], key, float, where)
+        part = math.sqrt(sum(slopes[parameter] ** 2 for parameter in members))
         if not math.isclose(recorded, part, rel_tol=1e-6, abs_tol=1e-18):
-            raise sens.refuse(f"gives {kind}_sigma {recorded / PS:.6g} ps at {where}{kind}_sigma, where its "
-                              f"{kind} sensitivities give {part / PS:.6g} ps")
+            raise sens.refuse(f"gives {key} {recorded / PS:.6g} ps at {where}{key}, where its {what} give "
+                              f"{part / PS:.6g} ps")
 
 
 def _nominal_digest(nominal: Path, corner: str, cell: str) -> str:
@@ -566,7 +588,7 @@ def cell_rows(build: Path, corner: str, cell: str, nominal: Path | None = None) 
     draws, count = _draws(reference)
 
     # parameters
-    kinds = {}
+    kinds, drawn = {}, set()
     for index, parameter in enumerate(sens.shape.get(sens.data, "parameters", list, "")):
         where = f"parameters[{index}]."
         name = sens.shape.get(parameter, "name", str, where)
@@ -576,6 +598,8 @@ def cell_rows(build: Path, corner: str, cell: str, nominal: Path | None = None) 
         if name in kinds:
             raise sens.refuse("names a parameter twice")
         kinds[name] = kind
+        if sens.shape.get(parameter, "ngspice", bool, where):
+            drawn.add(name)
     names = list(kinds)
     if set(names) != set(draws):
         odd = sorted(set(names) ^ set(draws))[0]
@@ -591,10 +615,11 @@ def cell_rows(build: Path, corner: str, cell: str, nominal: Path | None = None) 
             for table in TABLES:
                 where = f"{cell} {name} {table} at interval {place(interval)}"
                 slopes = _sens_slopes(sens, name, point, table, set(names))
-                _sens_parts(sens, name, point, table, slopes, kinds)
+                curvatures = _sens_curvatures(sens, name, point, table, set(names))
+                _sens_parts(sens, name, point, table, slopes, kinds, drawn)
                 values = _reference_values(reference, name, points[1][interval], table, count)
                 try:
-                    estimate = control_variate(values, draws, slopes)
+                    estimate = control_variate(values, draws, slopes, curvatures)
                 except GateError as error:
                     raise GateError(f"{where}: {error}") from None
                 figures = []
@@ -649,7 +674,7 @@ def markdown(verdict: Verdict, corner: str, cells: list[str], judged_by: str) ->
              f"sigma within {MC_SPREAD:g} standard errors of their difference, and the plain reference sigma "
              f"within {AGREEMENT:g} of its own standard errors of the gated one. A row is undecided, and fails, "
              f"when the gated sigma has a standard error above {UNDECIDED / PS:.3f} ps. Where the sens sigma is "
-             f"{SLOPE_FLOOR / PS:g} ps or more, the slope of the reference values on the linear prediction must "
+             f"{SLOPE_FLOOR / PS:g} ps or more, the slope of the reference values on the sens prediction must "
              f"lie within {SLOPE:g} of 1.", "", plain_line(rows), "",
              f"Result: {'PASS' if verdict.passed else 'FAIL'}", ""]
     if rows:

@@ -3,16 +3,16 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import process_terms
 from .kit import Kit, KitError, require, sha256_file
+from .process_terms import ModelText, Reach, Term, TermsError
 from .store import write_text
 
 MISMATCH_PARAMETER = "mismatch_z"
 SWITCHES = ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"
 
-PROCESS_TERM = re.compile(r"MC_PR_SWITCH\s*\*\s*AGAUSS\(\s*0\s*,\s*([-+0-9.eE]+)\s*,\s*1\s*\)", re.I)
 MISMATCH_TERM = re.compile(r"MC_MM_SWITCH\s*\*\s*AGAUSS\(\s*0\s*,\s*([-+0-9.eE]+)\s*,\s*1\s*\)", re.I)
-PARAM_NAME = re.compile(r"^\.param\s+(\w+)\s*=", re.I)
-SPLIT_EXPRESSION = re.compile(r"^(\.param\s+\w+\s*=\s*)\{([^{}]*)\}\s*\+\s*([^{}]*)$", re.I)
+BLOCK_FILE = "models_global.spice"
 
 
 @dataclass
@@ -23,6 +23,16 @@ class ModelInclude:
     process: dict[str, float] = field(default_factory=dict)   # deck parameter: kit sigma
     mismatch: list[str] = field(default_factory=list)        # subcircuits given a mismatch_z parameter
     untouched: list[str] = field(default_factory=list)       # random terms left at their switch
+    terms: dict[str, Term] = field(default_factory=dict)     # every process term of either form
+    text: ModelText = field(default_factory=ModelText)
+
+    def reach(self, devices: list[str]) -> list[Reach]:
+        """Per process term, its chain to the first of these device models that reads it; idle terms get the
+        subcircuits that do read them."""
+        try:
+            return process_terms.reach(self.text, self.terms, devices)
+        except TermsError as error:
+            raise KitError(str(error)) from None
 
     def parameter_lines(self, values: dict[str, float] | None = None) -> list[str]:
         values = values or {}
@@ -39,29 +49,33 @@ def source_files(kit: Kit, corner: str) -> list[Path]:
     return [require(folder / name, "kit model file") for name in names]
 
 
-def _process_lines(lines: list[str], source: str, include: ModelInclude) -> list[str]:
-    result = []
-    for line in lines:
-        if line.lstrip().startswith("*"):
-            result.append(line)
-            continue
-        if PROCESS_TERM.search(line):
-            name = PARAM_NAME.match(line.strip())
-            if not name:
-                raise KitError(f"{source}: process term outside a one-line .param: {line.strip()}")
-            parameter = f"stat_{name.group(1)}"
-            sigma = float(PROCESS_TERM.search(line).group(1))
-            include.process[parameter] = sigma
-            line = PROCESS_TERM.sub(f"{parameter}*{sigma!r}", line)
+def drawn_line(line: str, term: Term, where: str) -> str:
+    """A definition line of a drawn term with the term as a deck parameter in sigmas, added to its nominal, in
+    one brace: ngspice reads '{a} + b' only while b holds AGAUSS."""
+    text = process_terms.strip_comment(line).strip()
+    match = process_terms.ONE_LINE.match(text) or process_terms.CONTINUED.match(text)
+    if not match:
+        raise KitError(f"{where}: unexpected form of a process term: {text}")
+    prefix = text[:match.start("value")]
+    value = match["value"].strip()
+    draw = f"{term.parameter}*{term.sigma!r}"
+    if process_terms.RANDOM.search(value):
+        value = process_terms.RANDOM.sub(draw, value)
+    else:
+        value = f"{value} + process_mc_factor*{draw}"
+    if process_terms.RANDOM_FORM.search(value) or "MC_PR_SWITCH" in value.upper():
+        raise KitError(f"{where}: a random part is left in the drawn line of {term.name}: {text}")
+    return f"{prefix}{{{value.replace('{', '(').replace('}', ')')}}}"
 
-            # ngspice reads '{a} + b' only while b holds AGAUSS, so the sum goes inside one brace
-            split = SPLIT_EXPRESSION.match(line.strip())
-            if not split:
-                raise KitError(f"{source}: unexpected form of a process term: {line.strip()}")
-            line = f"{split.group(1)}{{{split.group(2)} + {split.group(3).strip()}}}"
-        elif re.search(r"\bA?GAUSS\(", line, re.I) and "MC_MM_SWITCH" not in line.upper():
-            name = PARAM_NAME.match(line.strip())
-            include.untouched.append(name.group(1) if name else line.strip())
+
+def _process_lines(lines: list[str], source: str, drawn: dict[int, Term], include: ModelInclude) -> list[str]:
+    result = []
+    for index, line in enumerate(lines):
+        if index in drawn:
+            line = drawn_line(line, drawn[index], f"{source}:{index + 1}")
+        elif not line.lstrip().startswith("*") and process_terms.RANDOM_FORM.search(line):
+            name = process_terms.ONE_LINE.match(line.strip()) or process_terms.CONTINUED.match(line.strip())
+            include.untouched.append(name["name"] if name else line.strip())
         result.append(line)
     return result
 
@@ -88,26 +102,62 @@ def _mismatch_lines(lines: list[str], include: ModelInclude) -> list[str]:
     return result
 
 
+def read_terms(sources: list[Path]) -> tuple[ModelText, dict[str, Term]]:
+    """The model text of the include's sources and every process term of the ngspice lines and the statistics
+    block of models_global.spice."""
+    text = ModelText()
+    block = None
+    try:
+        for path in sources:
+            lines = path.read_text().splitlines()
+            text.add_file(lines, path.name)
+            if path.name == BLOCK_FILE:
+                block = process_terms.read_block(lines, path.name)
+        if block is None:
+            raise TermsError(f"no {BLOCK_FILE} among the model files")
+        return text, process_terms.terms(text, block)
+    except TermsError as error:
+        raise KitError(str(error)) from None
+
+
 def generate(kit: Kit, corner: str, folder: Path, write: bool = True) -> ModelInclude:
-    """The kit's continuous models with every AGAUSS term turned into a deck parameter."""
+    """The kit's continuous models with every Gaussian process term, of the ngspice lines or the statistics
+    block, and every AGAUSS mismatch term turned into a deck parameter."""
     sources = source_files(kit, corner)
     # sources are named inside the kit, so that another PDK_ROOT with the same files gives the same include
     include = ModelInclude(path=Path(), sha256="", sources={str(path.relative_to(kit.root)): sha256_file(path)
                                                             for path in sources})
+    include.text, include.terms = read_terms(sources)
+    drawn: dict[str, dict[int, Term]] = {}
+    for term in include.terms.values():
+        if term.distribution != "gauss" or not term.defined:
+            continue
+        try:
+            definition = include.text.definition(term.name)
+        except TermsError as error:
+            raise KitError(str(error)) from None
+        source, _ = definition.where.rsplit(":", 1)
+        drawn.setdefault(source, {})[definition.line] = term
+        include.process[term.parameter] = term.sigma
+
     body = [f"* generated by apex-spread from the {kit.name} continuous models, corner {corner}",
-            "* AGAUSS process terms are deck parameters stat_<name> in sigmas; the mismatch term is the",
-            f"* subcircuit parameter {MISMATCH_PARAMETER}, in sigmas, default 0",
+            "* Gaussian process terms, of the ngspice lines and of the statistics block of models_global, are deck",
+            "* parameters stat_<name> in sigmas; the mismatch term is the subcircuit parameter",
+            f"* {MISMATCH_PARAMETER}, in sigmas, default 0",
             *[f"* sha256 {digest} {path}" for path, digest in include.sources.items()],
             SWITCHES]
     for path in sources:
         lines = path.read_text().splitlines()
         body.append(f"* FROM {path.name}")
         if path.name == "models_fet.spice":
+            if path.name in drawn:
+                raise KitError(f"{path.name} defines the process term {next(iter(drawn[path.name].values())).name}, "
+                               f"which apex-spread draws only in the parameter files and models_global")
             body.extend(_mismatch_lines(lines, include))
         else:
-            body.extend(_process_lines(lines, path.name, include))
+            body.extend(_process_lines(lines, path.name, drawn.get(path.name, {}), include))
     if not include.process or not include.mismatch:
-        raise KitError("no AGAUSS terms were found in the kit's continuous models")
+        raise KitError("no process or mismatch terms were found in the kit's continuous models")
 
     text = "\n".join(body) + "\n"
     include.sha256 = hashlib.sha256(text.encode()).hexdigest()

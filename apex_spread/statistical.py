@@ -5,7 +5,7 @@ the state that nominal chose at a point and stops at the time that nominal's far
 import json
 import math
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -119,6 +119,7 @@ class CellWork:
     nominal: dict
     nominal_sha256: str
     parameters: list[statistics.Parameter]
+    idle: list[dict] = field(default_factory=list)    # process terms that reach no device of the cell
 
 
 def prepare(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, build: Path):
@@ -126,7 +127,8 @@ def prepare(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict,
     work = []
     for setup, result in loaded:
         sealed = json.loads(results_path(build, corner, "nominal", setup.cell).read_text())["sha256"]
-        work.append(CellWork(setup, result, sealed, statistics.parameters(include, setup.subckt, setup.cell)))
+        work.append(CellWork(setup, result, sealed, statistics.parameters(include, setup.subckt, setup.cell),
+                             statistics.idle_described(include, setup.subckt, setup.cell)))
     return include, work
 
 
@@ -229,8 +231,8 @@ def _write(build: Path, sample: Sample | None, corner: str, kind: str, work: Cel
     path = results_path(output_root(build, sample), corner, kind, work.setup.cell)
     payload.update({
         "kind": kind, "cell": work.setup.cell, "corner": corner, "options": options,
-        "parameters": [{"name": parameter.name, "kind": parameter.kind, "sigma": parameter.sigma,
-                        "device": parameter.device} for parameter in work.parameters],
+        "parameters": statistics.described(work.parameters),
+        "idle_terms": work.idle,
         "zero_variance": statistics.zero_variance(work.parameters),
         "provenance": {"inputs": work.nominal["provenance"]["inputs"],
                        "nominal": {"sha256": work.nominal_sha256, "decks": work.nominal["provenance"]["decks"]},
@@ -353,7 +355,7 @@ def sens(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, bu
             for parameter in item.parameters if parameter.sigma for sign in (1, -1)]
     outcome = Runner(build, jobs).run([deck for decks in rendered.values() for _, _, deck in decks], "sens")
     out.write(outcome.summary() + "\n")
-    for item, plan, _ in plans:
+    for item, plan, expected in plans:
         decks = rendered[item.setup.cell]
         values = dict(zip(((parameter.name, sign) for parameter, sign, _ in decks),
                           measured_values(outcome, [deck for _, _, deck in decks], plan, item.setup.cell)))
@@ -365,7 +367,13 @@ def sens(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, bu
                 slopes = {parameter.name: ((values[(parameter.name, 1)][name] - values[(parameter.name, -1)][name])
                                            / (2 * step) if parameter.sigma else 0.0)
                           for parameter in item.parameters}
-                figures[point.name][quantity] = quadrature(slopes, item.parameters)
+                # Nominal's first pass ran at the same maximum step and the second pass matches it bit for bit,
+                # so the even residual of a pair is the deck's own and not a change of step.
+                nominal = expected[point.name][NOMINAL_KEY[quantity]]
+                curvatures = {parameter.name: ((values[(parameter.name, 1)][name] + values[(parameter.name, -1)][name]
+                                                - 2 * nominal) / (2 * step ** 2) if parameter.sigma else 0.0)
+                              for parameter in item.parameters}
+                figures[point.name][quantity] = quadrature(slopes, item.parameters, curvatures)
         groups = arrange(item, plan, figures)
         _write(build, sample, corner, "sens", item, {"groups": groups}, [deck for _, _, deck in decks], ngspice,
                {"step": step}, out)
@@ -373,12 +381,16 @@ def sens(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, bu
     return 0
 
 
-def quadrature(slopes: dict[str, float], found: list[statistics.Parameter]) -> dict:
-    """Sigma as the root sum of squares of the sensitivities, with its process and mismatch parts apart."""
+def quadrature(slopes: dict[str, float], found: list[statistics.Parameter], curvatures: dict[str, float]) -> dict:
+    """Sigma as the root sum of squares of the sensitivities, with its process and mismatch parts apart and the
+    part that the kit's own ngspice Monte Carlo draws. The curvatures are carried for the sigma gate and leave
+    the sigma linear."""
     parts = {kind: math.sqrt(sum(slopes[parameter.name] ** 2 for parameter in found if parameter.kind == kind))
              for kind in ("process", "mismatch")}
+    drawn = math.sqrt(sum(slopes[parameter.name] ** 2 for parameter in found if parameter.ngspice))
     return {"sigma": math.hypot(parts["process"], parts["mismatch"]), "process_sigma": parts["process"],
-            "mismatch_sigma": parts["mismatch"], "sensitivities": dict(slopes)}
+            "mismatch_sigma": parts["mismatch"], "ngspice_sigma": drawn, "sensitivities": dict(slopes),
+            "curvatures": dict(curvatures)}
 
 
 # REFERENCE

@@ -4,8 +4,10 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from .kit import KitError
 from .models import ModelInclude
 from .netlists import Subckt
+from .process_terms import Reach
 
 INTERVAL_Z = 3.8906     # two-sided 99.99 % of a standard normal
 CORRELATION_Z = 5.0     # bound on the correlation of two parameters' draws, in standard errors 1/sqrt(n)
@@ -24,15 +26,40 @@ class Parameter:
     sigma: float         # the kit's sigma of the term; a mismatch term is in sigmas already
     device: str = ""     # instance of a mismatch term
     model: str = ""
+    ngspice: bool = True          # drawn by the kit's own ngspice Monte Carlo as well
+    chain: tuple[str, ...] = ()   # of a process term: the names from it to a device model of the cell
 
     @property
     def ident(self) -> int:
         return zlib.crc32(self.name.encode())
 
 
+def _reach(include: ModelInclude, subckt: Subckt, cell: str) -> list[Reach]:
+    try:
+        return include.reach(sorted({device.model for device in subckt.devices}))
+    except KitError as error:
+        raise StatisticsError(f"{cell}: {error}") from None
+
+
 def parameters(include: ModelInclude, subckt: Subckt, cell: str) -> list[Parameter]:
-    """Every process term of the include, and one mismatch term per device of the cell."""
-    found = [Parameter(name, "process", sigma) for name, sigma in sorted(include.process.items())]
+    """Every process term of the kit that reaches a device of the cell through the model text, and one mismatch
+    term per device of the cell. A lognormal term that reaches a device stops the run, as apex-spread draws
+    only Gaussian terms."""
+    found = []
+    for item in _reach(include, subckt, cell):
+        term = item.term
+        if not item.chain:
+            continue
+        if term.distribution != "gauss":
+            raise StatisticsError(f"{cell}: the {term.distribution} process term {term.name} reaches "
+                                  f"{item.chain[-1]} ({' -> '.join(item.chain)}), and apex-spread draws Gaussian "
+                                  f"terms only")
+        if term.parameter not in include.process:
+            raise StatisticsError(f"{cell}: the process term {term.name} reaches {item.chain[-1]} but is no deck "
+                                  f"parameter of the include")
+        found.append(Parameter(term.parameter, "process", term.sigma, ngspice=term.drawn_by_ngspice,
+                               chain=item.chain))
+    found.sort(key=lambda parameter: parameter.name)
     for device in subckt.devices:
         if device.model not in include.mismatch:
             raise StatisticsError(f"{cell}: device {device.name} is a {device.model}, for which the kit's models "
@@ -46,6 +73,21 @@ def parameters(include: ModelInclude, subckt: Subckt, cell: str) -> list[Paramet
         if other != parameter.name:
             raise StatisticsError(f"{cell}: parameters {other} and {parameter.name} share the key {parameter.ident}")
     return found
+
+
+def idle(include: ModelInclude, subckt: Subckt, cell: str) -> list[Reach]:
+    """The process terms that reach no device of the cell, each with the subcircuits that do read it."""
+    return [item for item in _reach(include, subckt, cell) if not item.chain]
+
+
+def described(found: list[Parameter]) -> list[dict]:
+    """The parameters as a results file lists them."""
+    return [{"name": parameter.name, "kind": parameter.kind, "sigma": parameter.sigma, "device": parameter.device,
+             "ngspice": parameter.ngspice, "chain": list(parameter.chain)} for parameter in found]
+
+
+def idle_described(include: ModelInclude, subckt: Subckt, cell: str) -> list[dict]:
+    return [{"name": item.term.name, "readers": list(item.readers)} for item in idle(include, subckt, cell)]
 
 
 def zero_variance(found: list[Parameter]) -> list[str]:

@@ -38,6 +38,39 @@ def rows(sens: dict, mc: dict) -> list[str]:
     return lines
 
 
+def short(name: str) -> str:
+    """A process term as the tables name it, without the stat_sw_ prefix and the device family."""
+    return name.removeprefix("stat_sw_").replace("sky130_fd_pr__", "")
+
+
+def subset_rows(sens: dict) -> tuple[list[str], list[str]]:
+    """At each unseen point: the full sens sigma, the sigma of the terms that the kit's own ngspice Monte Carlo
+    draws, and the share of the variance of each process term and of the mismatch terms together."""
+    flags = {entry["name"]: entry for entry in sens["parameters"]}
+    process = [name for name, entry in flags.items() if entry["kind"] == "process"]
+    lines = []
+    for group in sens["groups"]:
+        arc = f"{group['related_pin']} to {group['output']}"
+        for point in group["unseen"]:
+            for table in TABLES:
+                slopes = point[table]["sensitivities"]
+                if set(slopes) != set(flags):
+                    raise SystemExit(f"{sens['cell']}: the sensitivities at {point['interval']} name other "
+                                     f"parameters than the results file lists")
+                variance = sum(value ** 2 for value in slopes.values())
+                subset = sum(value ** 2 for name, value in slopes.items() if flags[name]["ngspice"]) ** 0.5
+                shares = [slopes[name] ** 2 / variance * 100 for name in process]
+                shares.append(sum(value ** 2 for name, value in slopes.items()
+                                  if flags[name]["kind"] == "mismatch") / variance * 100)
+                interval = "({},{})".format(*point["interval"])
+                lines.append(f"| {arc} | {interval} | {table} | {variance ** 0.5 * PS:.3f} | {subset * PS:.3f} | "
+                             + " | ".join(f"{share:.1f}" for share in shares) + " |")
+    header = ["| Arc | Interval | Table | full sigma | ngspice subset | "
+              + " | ".join(short(name) for name in process) + " | mismatch |",
+              "| --- | --- | --- | ---: | ---: | " + " | ".join("---:" for _ in range(len(process) + 1)) + " |"]
+    return header, lines
+
+
 def main(argv: list[str]) -> int:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--build", type=Path, default=ROOT / "build")
@@ -65,6 +98,13 @@ def main(argv: list[str]) -> int:
                  "| mc skewness |",
                  "| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |",
                  *rows(sens, mc), ""]
+        header, lines = subset_rows(sens)
+        shared = [entry["name"] for entry in sens["parameters"] if entry["kind"] == "process" and entry["ngspice"]]
+        text += [f"### {cell}: ngspice subset against every term at the unseen points", "",
+                 f"The ngspice subset is the root sum of squares over the terms that the kit's own ngspice Monte Carlo "
+                 f"draws ({', '.join(short(name) for name in shared)} and the mismatch terms). The share columns "
+                 f"give each process term's S² as a percentage of the full variance, and the last column gives the "
+                 f"mismatch terms together.", "", *header, *lines, ""]
     arguments.out.write_text("\n".join(text))
     print(arguments.out)
     return 0

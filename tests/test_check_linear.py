@@ -45,21 +45,21 @@ def test_eps_of_one_value_equal_values_or_garbled_fails(inv_tree, capsys, eps):
 def test_a_dry_run_counts_eighteen_decks_a_parameter_and_the_floor_decks(inv_tree, capsys):
     assert linear(inv_tree, "--dry-run") == 0
     printed = capsys.readouterr().out
-    # inv_1: 8 process terms and two devices, every one with a variance
+    # inv_1: the 7 process terms that reach its devices and two devices, every one with a variance
     # per parameter 8 decks at the deck rules' step, 6 at the odd check's and 4 for its even floor; per floor
     # parameter 4 at each of the two varied odd steps, beside a zero deck at each varied 5 ps step and one at 1 ps
-    assert f"{INVERTER}: {1 + 18 * 10 + 2 * (1 + 4 * 3)} decks of " in printed
+    assert f"{INVERTER}: {1 + 18 * 9 + 2 * (1 + 4 * 3)} decks of " in printed
     assert linear(inv_tree, "--dry-run", "--floor-parameters", "all") == 0
-    assert f"{1 + 18 * 10 + 2 * (1 + 4 * 10)} decks" in capsys.readouterr().out
+    assert f"{1 + 18 * 9 + 2 * (1 + 4 * 9)} decks" in capsys.readouterr().out
 
 
 def test_a_floor_count_past_the_parameters_with_a_variance_fails_the_dry_run(inv_tree, capsys):
-    assert linear(inv_tree, "--dry-run", "--floor-parameters", "10") == 0
+    assert linear(inv_tree, "--dry-run", "--floor-parameters", "9") == 0
     capsys.readouterr()
-    assert linear(inv_tree, "--dry-run", "--floor-parameters", "11") == 2
+    assert linear(inv_tree, "--dry-run", "--floor-parameters", "10") == 2
     assert capsys.readouterr().err.splitlines() == [
-        f"apex-spread: {INVERTER}: --floor-parameters 11 is more than the 10 parameters that have a variance; "
-        f"give at most 10, or 'all' for every pair's own floors"]
+        f"apex-spread: {INVERTER}: --floor-parameters 10 is more than the 9 parameters that have a variance; "
+        f"give at most 9, or 'all' for every pair's own floors"]
 
 
 def test_a_floor_count_past_the_moving_parameters_fails_before_any_deck(sens_tree, tmp_path, capsys):

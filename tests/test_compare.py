@@ -80,14 +80,15 @@ def statistical_payloads(cell: str, nominal_sha256: str) -> dict[str, dict]:
         for table in TABLES:
             sigma = true_sigma(table, slew, load)
             sens_point[table] = {"sigma": sigma, "process_sigma": sigma * math.hypot(0.6, 0.48),
-                                 "mismatch_sigma": sigma * 0.64,
-                                 "sensitivities": {name: sigma * share for name, share in shares.items()}}
+                                 "mismatch_sigma": sigma * 0.64, "ngspice_sigma": sigma,
+                                 "sensitivities": {name: sigma * share for name, share in shares.items()},
+                                 "curvatures": dict.fromkeys(shares, 0.0)}
             values = 100 * PS + sigma * np.array(list(shares.values())) @ draws
             reference_point[table] = {"values": values.tolist(), "nominal": 100 * PS}
         sens["unseen"].append(sens_point)
         reference["unseen"].append(reference_point)
     parameters = [{"name": name, "kind": "mismatch" if "mismatch" in name else "process", "sigma": 1.0,
-                   "device": "M1" if "mismatch" in name else ""} for name in shares]
+                   "device": "M1" if "mismatch" in name else "", "ngspice": True, "chain": []} for name in shares]
     common = {"cell": cell, "corner": "tt", "parameters": parameters}
 
     def provenance():

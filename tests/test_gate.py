@@ -18,6 +18,7 @@ KEY = f"study:sigma:{CELL}/A1-Y/negative_unate/cell_rise"
 SLEWS = [10 * PS * 2 ** i for i in range(7)]
 LOADS = [FF * 2 ** i for i in range(7)]
 WEIGHTS = {"stat_tox": 0.6, "stat_vth": 0.48, f"{CELL}/M1/mismatch_z": 0.64}    # squares sum to one
+DRAWN = {"stat_tox": True, "stat_vth": False, f"{CELL}/M1/mismatch_z": True}     # by the kit's ngspice Monte Carlo
 
 
 # SYNTHETIC RESULTS
@@ -31,13 +32,18 @@ def sigma_grid(table: str, slews=SLEWS, loads=LOADS) -> list[list[float]]:
     return [[true_sigma(table, slew, load) for load in loads] for slew in slews]
 
 
-def quadrature_entry(sigma: float) -> dict:
+def quadrature_entry(sigma: float, bends: dict[str, float] | None = None) -> dict:
+    bends = bends or {}
     return {"sigma": sigma, "process_sigma": sigma * math.hypot(0.6, 0.48), "mismatch_sigma": sigma * 0.64,
-            "sensitivities": {name: sigma * weight for name, weight in WEIGHTS.items()}}
+            "ngspice_sigma": sigma * math.hypot(0.6, 0.64),
+            "sensitivities": {name: sigma * weight for name, weight in WEIGHTS.items()},
+            "curvatures": {name: sigma * bends.get(name, 0.0) for name in WEIGHTS}}
 
 
-def payloads(samples: int = 200, seed: int = 11) -> dict[str, dict]:
-    """sens, mc and reference results of one group of a cell whose delay is linear in its parameters."""
+def payloads(samples: int = 200, seed: int = 11, bends: dict[str, float] | None = None) -> dict[str, dict]:
+    """sens, mc and reference results of one group of a cell whose delay is linear in its parameters, or
+    quadratic with bends, the curvatures as shares of the sens sigma."""
+    bends = bends or {}
     common = {"cell": CELL, "corner": "tt"}
     head = {"output": "Y", "related_pin": "A1", "timing_sense": "negative_unate", "timing_type": "combinational"}
     points = unseen_points(SLEWS, LOADS)
@@ -47,22 +53,26 @@ def payloads(samples: int = 200, seed: int = 11) -> dict[str, dict]:
     reference = dict(head, index_1=[], index_2=[], unseen=[])
     for table in TABLES:
         grid = sigma_grid(table)
-        sens[table] = {"sigma": grid, "process_sigma": grid, "mismatch_sigma": grid,
+        sens[table] = {"sigma": grid, "process_sigma": grid, "mismatch_sigma": grid, "ngspice_sigma": grid,
                        "sensitivities": {name: [[value * weight for value in row] for row in grid]
-                                         for name, weight in WEIGHTS.items()}}
+                                         for name, weight in WEIGHTS.items()},
+                       "curvatures": {name: [[0.0 for _ in row] for row in grid] for name in WEIGHTS}}
         mc[table] = {"sigma": grid, "mean_shift": grid, "skewness": grid}
     for interval, slew, load in points:
         sens_point = {"interval": list(interval), "slew": slew, "load": load}
         reference_point = dict(sens_point)
         for table in TABLES:
             sigma = true_sigma(table, slew, load)
-            sens_point[table] = quadrature_entry(sigma)
+            sens_point[table] = quadrature_entry(sigma, bends)
             values = 100 * PS + sigma * np.array(list(WEIGHTS.values())) @ draws
+            for index, name in enumerate(WEIGHTS):
+                values += sigma * bends.get(name, 0.0) * (draws[index] ** 2 - 1)
             reference_point[table] = {"values": values.tolist(), "nominal": 100 * PS}
         sens["unseen"].append(sens_point)
         reference["unseen"].append(reference_point)
     parameters = [{"name": name, "kind": "mismatch" if "mismatch" in name else "process", "sigma": 1.0,
-                   "device": "M1" if "mismatch" in name else ""} for name in WEIGHTS]
+                   "device": "M1" if "mismatch" in name else "", "ngspice": DRAWN[name], "chain": []}
+                  for name in WEIGHTS]
     return {
         "sens": dict(common, kind="sens", options={"step": 0.5}, parameters=parameters, groups=[sens],
                      provenance=provenance()),
@@ -328,6 +338,26 @@ def test_synthetic_linear_cell_passes_and_writes_its_report(tmp_path):
     assert "Result: PASS" in report.read_text()
 
 
+def test_curved_cell_is_decided_only_with_its_curvatures(tmp_path):
+    """stat_tox bends by 0.12 of the sens sigma at every point. With the curvatures of the sens file D − L is
+    constant, and with zeros in their place the linear control variate leaves three rows undecided."""
+    files = payloads(bends={"stat_tox": 0.12})
+    status, text = gate_run(tmp_path, files)
+    assert status == 0, text
+    rows = gate.cell_rows(tmp_path / "build", "tt", CELL)
+    assert max(row.reference.sigma_error for row in rows) < 1e-3 * PS
+    # the gated sigma holds the curvature that the linear sens sigma leaves out
+    assert all(row.reference.sigma == pytest.approx(row.sens * math.sqrt(1 + 2 * 0.12 ** 2), rel=1e-9)
+               for row in rows)
+
+    for point in files["sens"]["groups"][0]["unseen"]:
+        for table in TABLES:
+            point[table]["curvatures"] = dict.fromkeys(WEIGHTS, 0.0)
+    status, text = gate_run(tmp_path, files)
+    assert status == 1
+    assert text.count("so the row is undecided") == 3
+
+
 def test_sens_table_past_the_limit_fails_the_run(tmp_path):
     files = payloads()
     offset_sens(files, "rise_transition", 1.5001 * PS)
@@ -362,6 +392,44 @@ def test_gated_figure_matches_a_hand_calculation():
         gate.control_variate([0.0, 0.0, 0.0, 0.0], {"a": z}, {"a": 0.1})
 
 
+def test_quadratic_control_variate_matches_a_hand_calculation():
+    # D = z² against S = 0 and Q = 0.5: s²(D) = 3 and s²(L) = 0.75 on z = ±2, ±1, so V = 3 - 0.75 + 2 · 0.25
+    z = [2.0, -2.0, 1.0, -1.0]
+    estimate = gate.control_variate([value ** 2 for value in z], {"a": z}, {"a": 0.0}, {"a": 0.5})
+    assert estimate.sigma == pytest.approx(math.sqrt(2.75))
+    # with Q = 1, D − L is constant and V = 2 Q² with no standard error
+    estimate = gate.control_variate([value ** 2 for value in z], {"a": z}, {"a": 0.0}, {"a": 1.0})
+    assert estimate.sigma == pytest.approx(math.sqrt(2)) and estimate.sigma_error == pytest.approx(0, abs=1e-12)
+    assert estimate.slope == pytest.approx(1)
+    # no curvatures is the linear control variate
+    linear = gate.control_variate([2 * value for value in z], {"a": z}, {"a": 1.0})
+    assert linear == gate.control_variate([2 * value for value in z], {"a": z}, {"a": 1.0}, {"a": 0.0})
+
+
+def test_pure_quadratic_response_gives_its_exact_variance():
+    rng = np.random.default_rng(31)
+    slopes = np.array([20.0, -8.0, 5.0, 3.0]) * PS
+    bends = np.array([3.0, -1.5, 0.5, 0.0]) * PS
+    draws = rng.standard_normal((len(slopes), 200))
+    values = 3 * PS + slopes @ draws + bends @ draws ** 2
+    estimate = gate.control_variate(values, dict(enumerate(draws)), dict(enumerate(slopes)), dict(enumerate(bends)))
+    exact = (slopes ** 2).sum() + 2 * (bends ** 2).sum()
+    assert estimate.sigma ** 2 == pytest.approx(exact, rel=1e-9)
+    assert estimate.sigma_error < 1e-9 * estimate.sigma
+    assert estimate.slope == pytest.approx(1, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_curvatures_that_name_other_parameters_are_refused_in_either_order(order):
+    z = [2.0, -2.0, 1.0, -1.0]
+    draws, slopes = {"a": z, "c": z}, {"a": 1.0, "c": 1.0}
+    # the first odd name in sorted order is given, whichever way round the keys come
+    for curvatures, odd in (({"a": 0.1, "b": 0.1, "c": 0.1}, "b"), ({"c": 0.1, "b": 0.1}, "a")):
+        curvatures = dict(list(curvatures.items())[::order])
+        with pytest.raises(GateError, match=f"the curvatures and the sensitivities differ in parameter {odd}"):
+            gate.control_variate([2 * value for value in z], draws, slopes, curvatures)
+
+
 def damage(kind: str, change):
     def apply(files):
         change(files[kind])
@@ -391,12 +459,64 @@ def damage(kind: str, change):
         mismatch_sigma=data["groups"][0]["unseen"][1]["cell_rise"]["process_sigma"])),
      "process_sigma .* where its process sensitivities give"),
     (damage("sens", lambda data: data["parameters"][0].update(kind="global")), "gives kind 'global'"),
+    (damage("sens", lambda data: data["groups"][0]["unseen"][2]["cell_fall"].pop("ngspice_sigma")),
+     r"lacks key A1-Y/negative_unate.unseen\[5, 5\].cell_fall.ngspice_sigma"),
+    # stat_vth is drawn by apex-spread alone, and calling it drawn by ngspice breaks the recorded part
+    (damage("sens", lambda data: data["parameters"][1].update(ngspice=True)),
+     "ngspice_sigma .* where its sensitivities of the parameters that ngspice draws give"),
 ])
 def test_inconsistent_results_are_errors(tmp_path, change, message):
     files = payloads()
     change(files)
     with pytest.raises(GateError, match=message):
         gate_run(tmp_path, files)
+
+
+def unseen_figures(data: dict, index: int = 1, table: str = "cell_rise") -> dict:
+    return data["groups"][0]["unseen"][index][table]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: unseen_figures(data).pop("curvatures"), r"lacks key A1-Y/negative_unate.unseen\[2, 2\]"
+                                                           r".cell_rise.curvatures"),
+    (lambda data: unseen_figures(data).update(curvatures=[0.0, 0.0, 0.0]), "holds list at .*curvatures, where a dict"),
+    (lambda data: unseen_figures(data)["curvatures"].update(stat_lint=0.0), "curvatures that differ from its "
+                                                                            "parameters in stat_lint"),
+    (lambda data: unseen_figures(data)["curvatures"].pop("stat_vth"), "curvatures that differ from its parameters "
+                                                                      "in stat_vth"),
+    (lambda data: unseen_figures(data)["curvatures"].update(stat_vth="0.1"), r"holds '0.1' at A1-Y/negative_unate"
+                                                                             r".unseen\[2, 2\].cell_rise"
+                                                                             r".curvatures.stat_vth, where a finite"),
+    (lambda data: unseen_figures(data)["curvatures"].update(stat_vth=None), "holds None at .*curvatures.stat_vth"),
+    (lambda data: data["parameters"][2].pop("ngspice"), r"lacks key parameters\[2\].ngspice"),
+    (lambda data: data["parameters"][0].update(ngspice="yes"), r"holds str at parameters\[0\].ngspice, where a bool"),
+    (lambda data: data["parameters"][0].update(ngspice=1), r"holds int at parameters\[0\].ngspice, where a bool"),
+])
+def test_garbled_curvatures_and_ngspice_flags_are_refused_with_their_file(tmp_path, change, message):
+    files = payloads()
+    change(files["sens"])
+    with pytest.raises(GateError, match=message) as caught:
+        gate_run(tmp_path, files)
+    path = results_path(tmp_path / "build", "tt", "sens", CELL)
+    assert str(caught.value).startswith(f"sens results file {path} ")
+    assert str(caught.value).endswith("; rerun apex-spread sens")
+
+
+@pytest.mark.parametrize("number", ["NaN", "Infinity", "-Infinity", "1e999"])
+def test_non_finite_curvature_is_refused_with_its_file(tmp_path, number):
+    # a sealed file cannot be written with a non-finite number, so the curvature is written into the text
+    build = tmp_path / "build"
+    write(build, payloads())
+    path = results_path(build, "tt", "sens", CELL)
+    marker = 123.456e-12
+    data = json.loads(path.read_text())
+    unseen_figures(data["payload"])["curvatures"]["stat_tox"] = marker
+    path.write_text(json.dumps(data).replace(repr(marker), number, 1))
+    assert number in path.read_text()
+    with pytest.raises(GateError, match=f"non-finite number {number}") as caught:
+        gate.run(build, "tt", [CELL], pending(tmp_path), io.StringIO())
+    assert str(caught.value).startswith(f"results file {path} is garbled")
+    assert "; rerun apex-spread sens" in str(caught.value)
 
 
 def test_reference_of_one_sample_is_an_error(tmp_path):
@@ -479,6 +599,35 @@ def test_exact_mc_passes_at_its_predicted_rate():
         wide += abs(checked.mc_error) > 2 * checked.mc_spread
     assert misses <= 3
     assert abs(wide / seeds - math.erfc(2 / math.sqrt(2))) < 0.015
+
+
+def test_quadratic_control_variate_is_unbiased_and_far_tighter_than_the_linear_one():
+    """D = 3 ps + Σ S z + Σ Q z² + 0.1 ps of noise, with the curvatures of the kit's slow-slew threshold terms
+    (3 ps on an S of 20 ps), over 2000 seeds of 200 samples. Both estimates are unbiased, so the mean of each V
+    must lie within 4 of its standard errors of the exact variance Σ S² + 2 Σ Q² + noise². The quadratic one
+    must also spread and print a standard error under a tenth of the linear one's, which is near 0.6 ps here
+    and so past the undecided limit."""
+    rng = np.random.default_rng(4242)
+    seeds, samples, noise = 2000, 200, 0.1 * PS
+    slopes = np.array([20.0, -8.0, 5.0, 3.0]) * PS
+    bends = np.array([3.0, -1.5, 0.5, 0.0]) * PS
+    exact = (slopes ** 2).sum() + 2 * (bends ** 2).sum() + noise ** 2
+    variances = {"quadratic": [], "linear": []}
+    errors = {"quadratic": [], "linear": []}
+    for _ in range(seeds):
+        draws = rng.standard_normal((len(slopes), samples))
+        values = 3 * PS + slopes @ draws + bends @ draws ** 2 + noise * rng.standard_normal(samples)
+        for name, used in (("quadratic", dict(enumerate(bends))), ("linear", None)):
+            estimate = gate.control_variate(values, dict(enumerate(draws)), dict(enumerate(slopes)), used)
+            variances[name].append(estimate.sigma ** 2)
+            errors[name].append(estimate.sigma_error)
+    for name in variances:
+        found = np.array(variances[name])
+        assert abs(found.mean() - exact) < 4 * found.std(ddof=1) / math.sqrt(seeds), name
+    assert np.std(variances["quadratic"]) < 0.1 * np.std(variances["linear"])
+    assert np.mean(errors["quadratic"]) < 0.1 * np.mean(errors["linear"])
+    assert max(errors["quadratic"]) < gate.UNDECIDED / 10
+    assert np.mean(errors["linear"]) > gate.UNDECIDED
 
 
 def test_gated_figure_never_misses_where_plain_misses_at_its_rate():

@@ -2,6 +2,7 @@ import importlib.util
 import json
 import math
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -11,6 +12,7 @@ import pytest
 
 from apex_spread import decks, models, statistics
 from apex_spread.nominal import EDGES
+from apex_spread.runner import Deck, Runner
 from apex_spread.store import write_sealed
 
 from conftest import A2111OI
@@ -38,6 +40,16 @@ THRESHOLD_DEVICES = [("XN0", NFET), ("XN1", NFET), ("XP0", PFET), ("XP1", PFET)]
 NFET_TERM = f"sw_mm_vth0_{NFET}*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)"
 NFET_DELVTO = "delvto = {swx_vth*(0.008*8/l+0.992)*(0.035*7/w+0.965)*(0.001*56/(w*l)+0.999)}"
 PFET_TERM = f"+sw_mm_vth0_{PFET}*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)}}"
+MISMATCH_PART = re.compile(r"\+\s*sw_mm_vth0_\w+\*mismatch_factor\*MC_MM_SWITCH\*AGAUSS\(0,1\.0,1\)/sqrt\(l\*w\*mult\)")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+# TERMS OF THE STATISTICS BLOCK
+# the process terms of a2111oi_1 that the kit's own ngspice Monte Carlo does not draw
+BLOCK_TERMS = ["stat_sw_nsd_pw_cj", "stat_sw_psd_nw_cj", "stat_sw_tox_lv_mc", f"stat_sw_vth0_{NFET}_mc",
+               f"stat_sw_vth0_{PFET}_mc"]
+THRESHOLD_TERMS = {NFET: f"sw_vth0_{NFET}_mc", PFET: f"sw_vth0_{PFET}_mc"}
+JUNCTION_TERMS = {NFET: "sw_nsd_pw_cj", PFET: "sw_psd_nw_cj"}
+CARD_PARAMETERS = ("lint", "wint", "cjs", "cgso", "cgdo", "toxe")
 
 
 def kit_text(kit, name: str) -> str:
@@ -74,6 +86,72 @@ def hand_shift(kit, device) -> float:
     return slope(kit, PFET) / math.sqrt(l * w)
 
 
+def geometry_factor(kit, device) -> float:
+    """The factor by which the delvto expression of models_fet scales the device's process threshold term."""
+    text = kit_subckt(kit, device.model)
+    expressions = re.findall(r"^\+\s*delvto\s*=\s*\{(.*)\}\s*$", text, re.M)
+    assert len(expressions) == 1, f"{device.model} has {len(expressions)} delvto lines"
+    expression = expressions[0]
+    for name, local in re.findall(r"^\+\s*(swx_vth)\s*=\s*\{(.*)\}\s*$", text, re.M):
+        expression = re.sub(rf"\b{name}\b", f"({local})", expression)
+    expression, count = MISMATCH_PART.subn("", expression)
+    assert count == 1 and THRESHOLD_TERMS[device.model] in expression
+
+    def delvto(term: float) -> float:
+        names = {"l": device.params["l"], "w": device.params["w"], "mult": 1.0, f"sw_vth0_{device.model}": 0.0,
+                 THRESHOLD_TERMS[device.model]: term}
+        return eval(expression, {"__builtins__": {}}, names)
+    return delvto(1.0) - delvto(0.0)
+
+
+def kit_definition(kit, name: str) -> tuple[Path, int, str, float]:
+    """The kit file, line index and text up to the value of a term's definition, and its value with the
+    switches of the kit's tt section."""
+    found = []
+    for path in models.source_files(kit, "tt"):
+        for index, line in enumerate(path.read_text().splitlines()):
+            match = re.match(rf"^(\.param\s+|\+\s*){name}\s*=\s*(.*?)\s*$", line)
+            if match:
+                found.append((path, index, match.group(1), match.group(2)))
+    assert len(found) == 1, f"{name} is defined {len(found)} times in the kit's tt files"
+    path, index, prefix, text = found[0]
+    corner = re.fullmatch(rf"\{{({NUMBER})\+corner_factor\*({NUMBER})\}}"
+                          rf"(?:\s*\+\s*process_mc_factor\*MC_PR_SWITCH\*A?GAUSS\([^()]*\))?", text)
+    nominal = float(corner.group(1)) + float(corner.group(2)) if corner else float(text)
+    return path, index, prefix, nominal
+
+
+def block_sigma(kit, name: str) -> float:
+    """One sigma of a Gaussian term of the statistics block, absolute."""
+    match = re.search(rf"^\*\s*vary\s+{name}\s+dist=gauss\s+std=({NUMBER})\*process_mc_factor(\s+percent=yes)?\s*$",
+                      kit_text(kit, "models_global.spice"), re.M)
+    assert match, f"the statistics block of models_global.spice does not vary {name}"
+    std = float(match.group(1))
+    return std / 100 * abs(kit_definition(kit, name)[3]) if match.group(2) else std
+
+
+def tt_switches(kit) -> list[str]:
+    section = re.search(r"^\.lib tt\n(.*?)^\.endl tt", kit_text(kit, "sky130.lib.spice"), re.M | re.S)
+    switches = re.findall(r"^\.param .*$", section.group(1), re.M)
+    assert ".param MC_PR_SWITCH=0" in switches and ".param MC_MM_SWITCH=0" in switches
+    return switches
+
+
+def kit_files(kit, folder: Path, name: str | None) -> list[Path]:
+    """Copies of the kit's tt model files, with the definition of one term at its nominal plus one sigma."""
+    folder.mkdir()
+    files = []
+    for source in models.source_files(kit, "tt"):
+        files.append(folder / source.name)
+        shutil.copy(source, files[-1])
+    if name:
+        path, index, prefix, nominal = kit_definition(kit, name)
+        lines = (folder / path.name).read_text().splitlines()
+        lines[index] = f"{prefix}{name} = {nominal + block_sigma(kit, name)!r}"
+        (folder / path.name).write_text("\n".join(lines) + "\n")
+    return files
+
+
 def read(deck: Path, names: list[str]) -> dict[str, float]:
     """Device and model values of a deck's circuit at its operating point, from a libngspice of its own."""
     process = subprocess.run([sys.executable, str(HELPER), deck.name, *names], cwd=deck.parent,
@@ -87,12 +165,13 @@ def instance(name: str, model: str) -> str:
 
 
 def names_of(devices: list[tuple[str, str]], cards: bool = False) -> list[str]:
-    """delvto, vth, leff and weff of each device, and lint and wint of its model card on request."""
+    """delvto, vth, leff and weff of each device, and lint, wint, cjs, cgso, cgdo and toxe of its model card on
+    request."""
     names = []
     for device, model in devices:
         names += [f"@{instance(device, model)}[{parameter}]" for parameter in ("delvto", "vth", "leff", "weff")]
         if cards:
-            names += [f"model:{instance(device, model)}[{parameter}]" for parameter in ("lint", "wint")]
+            names += [f"model:{instance(device, model)}[{parameter}]" for parameter in CARD_PARAMETERS]
     return names
 
 
@@ -121,7 +200,7 @@ def unshifted(include, pair):
 
 
 def value(values: dict, device: str, model: str, parameter: str) -> float:
-    key = f"model:{instance(device, model)}[{parameter}]" if parameter in ("lint", "wint") \
+    key = f"model:{instance(device, model)}[{parameter}]" if parameter in CARD_PARAMETERS \
         else f"@{instance(device, model)}[{parameter}]"
     return values[key]
 
@@ -161,7 +240,7 @@ def test_process_term_at_one_sigma_is_the_kits(kit, include, pair, unshifted):
 
 
 # TIE 3: ONE PROCESS VALUE PER SAMPLE
-def cell_text(setup, include, process: dict[str, float], mismatch: dict[str, float]) -> str:
+def cell_deck(setup, include, process: dict[str, float], mismatch: dict[str, float]) -> Deck:
     group = setup.groups[0]
     point = decks.Point(name="p0", pin="A1", input_edge="fall", levels=group.group.states[0], slew=282e-12,
                         load=7.9e-15, window=decks.window(282e-12, 7.9e-15, group.index_2[-1]), output="Y",
@@ -169,7 +248,11 @@ def cell_text(setup, include, process: dict[str, float], mismatch: dict[str, flo
     return decks.CellDeck(cell=CELL, purpose="kit tie", subckt=setup.subckt, netlist_name=f"{CELL}.sp",
                           netlist_sha256="0", include=include, ngspice="ngspice", inputs=setup.inputs,
                           outputs=setup.outputs, vdd=1.8, temperature=25.0, points=[point], process=process,
-                          mismatch=mismatch).render().text
+                          mismatch=mismatch).render()
+
+
+def cell_text(setup, include, process: dict[str, float], mismatch: dict[str, float]) -> str:
+    return cell_deck(setup, include, process, mismatch).text
 
 
 def cell_devices(setup) -> list[tuple[str, str]]:
@@ -183,7 +266,7 @@ def native_switches(kit, files: list[Path]) -> list[str]:
             *[f'.include "{path}"' for path in files], f".option seed={NATIVE_SEED}"]
 
 
-def test_devices_of_one_sample_share_its_process_value(kit, include, setup, pair, unshifted):
+def test_devices_of_one_sample_share_its_process_value(kit, include, setup, unshifted):
     found = statistics.parameters(include, setup.subckt, CELL)
     values = statistics.draw(SEED, SAMPLE, found)
     process, mismatch = statistics.deck_values(values, found)
@@ -191,6 +274,7 @@ def test_devices_of_one_sample_share_its_process_value(kit, include, setup, pair
     deck = include.path.parent / "sample.sp"
     deck.write_text(cell_text(setup, include, process, mismatch))
     devices = cell_devices(setup)
+    by_name = {device.name: device for device in setup.subckt.devices}
     sample = read(deck, names_of(devices))
 
     shifts = {"leff": 2 * process["stat_sw_polycd"] * process_sigma(kit, "sw_polycd"),
@@ -203,11 +287,16 @@ def test_devices_of_one_sample_share_its_process_value(kit, include, setup, pair
             assert len(seen) == 1
             assert seen.pop() - value(unshifted, reference, model, parameter) == pytest.approx(shift, rel=1e-6)
 
-        # each device keeps its own mismatch draw
-        hand = hand_shift(kit, pair[model])
+        # each device keeps its own mismatch draw, and the sample's threshold term of the device type adds
+        # its geometry factor times the draw to every device of that type
+        threshold = process[f"stat_{THRESHOLD_TERMS[model]}"] * block_sigma(kit, THRESHOLD_TERMS[model])
+        assert abs(threshold) > 5e-3
         offsets = [value(sample, name, model, "delvto") - value(unshifted, reference, model, "delvto")
                    for name in names]
-        assert offsets == pytest.approx([hand * mismatch[name.split(".")[1]] for name in names], rel=1e-6)
+        cell = [by_name[name.split(".")[1]] for name in names]
+        hand = [hand_shift(kit, device) * mismatch[device.name] + geometry_factor(kit, device) * threshold
+                for device in cell]
+        assert offsets == pytest.approx(hand, rel=1e-6)
         assert len(set(offsets)) == len(names)
 
 
@@ -318,3 +407,81 @@ def test_missing_or_damaged_fixture_fails(tmp_path):
     write_sealed(damaged, native_mismatch.FORMAT, payload)
     with pytest.raises(StudyError, match="samples do not give"):
         native_mismatch.read_fixture(damaged)
+
+
+# TIE 4: TERMS OF THE STATISTICS BLOCK
+def test_block_threshold_terms_at_one_sigma_are_the_kits(kit, include, pair, unshifted):
+    for model, factor, hand in ((NFET, 2.995, 17.97e-3), (PFET, 3.037, 27.34e-3)):
+        name = THRESHOLD_TERMS[model]
+        assert geometry_factor(kit, pair[model]) == pytest.approx(factor, abs=0.0005)
+        shift = block_sigma(kit, name) * geometry_factor(kit, pair[model])
+        assert shift == pytest.approx(hand, abs=0.01e-3)
+
+        shifted = read(threshold_deck(include, pair, {f"stat_{name}": 1.0}, f"{name}.sp"),
+                       names_of(THRESHOLD_DEVICES))
+        for device, kind in THRESHOLD_DEVICES:
+            change = value(shifted, device, kind, "delvto") - value(unshifted, device, kind, "delvto")
+            if kind != model:
+                assert change == 0
+                continue
+            assert change == pytest.approx(shift, rel=1e-6)
+            # the reported vth follows delvto to within the 1 % of the mismatch tie, and a pfet's by magnitude
+            moved = value(shifted, device, kind, "vth") - value(unshifted, device, kind, "vth")
+            assert moved == pytest.approx(shift if kind == NFET else -shift, rel=0.01)
+
+
+def test_block_junction_terms_at_one_sigma_are_the_kits(kit, include, pair, unshifted):
+    for model, name in JUNCTION_TERMS.items():
+        ratio = 1 + block_sigma(kit, name) / kit_definition(kit, name)[3]
+        assert ratio == pytest.approx(1.025, rel=1e-12)
+        shifted = read(threshold_deck(include, pair, {f"stat_{name}": 1.0}, f"{name}.sp"),
+                       names_of(THRESHOLD_DEVICES, cards=True))
+        for device, kind in THRESHOLD_DEVICES:
+            moved = value(shifted, device, kind, "cjs") / value(unshifted, device, kind, "cjs")
+            assert moved == (pytest.approx(ratio, rel=1e-9) if kind == model else 1.0)
+
+
+def test_block_oxide_term_at_one_sigma_is_the_kits(kit, include, pair, unshifted):
+    nominal = float(re.search(rf"^\+\s*sw_tox_lv_nom\s*=\s*({NUMBER})\s*$", kit_text(kit, "models_global.spice"),
+                              re.M).group(1))
+    corner = kit_definition(kit, "sw_tox_lv_corner")[3]
+    ratio = nominal / (corner + block_sigma(kit, "sw_tox_lv_mc"))
+    assert ratio == pytest.approx(4.148e-9 / (4.148e-9 + 3.75e-11), rel=1e-12)
+
+    # the overlap capacitances scale with the oxide ratio, while toxe and delvto stay, as every device line
+    # that names the oxide term directly is a comment
+    shifted = read(threshold_deck(include, pair, {"stat_sw_tox_lv_mc": 1.0}, "sw_tox_lv_mc.sp"),
+                   names_of(THRESHOLD_DEVICES, cards=True))
+    for device, kind in THRESHOLD_DEVICES:
+        for parameter in ("cgso", "cgdo"):
+            moved = value(shifted, device, kind, parameter) / value(unshifted, device, kind, parameter)
+            assert moved == pytest.approx(ratio, rel=1e-9)
+        for parameter in ("toxe", "delvto", "cjs"):
+            assert value(shifted, device, kind, parameter) == value(unshifted, device, kind, parameter)
+
+
+def test_block_terms_at_one_sigma_give_the_kits_delay(kit, include, setup, tmp_path):
+    found = statistics.parameters(include, setup.subckt, CELL)
+    names = [parameter.name for parameter in found if parameter.kind == "process" and not parameter.ngspice]
+    assert names == BLOCK_TERMS
+
+    # The tie runs at 282 ps and 7.9 fF, where the nfet's threshold term moves the delay by 0.13 ps. At the
+    # grid's slowest point (1.5 ns, 31.14 fF) it moves it by 0.08 ps only, as Y rises through the pfets.
+    own = {name: cell_deck(setup, include, {name: 1.0} if name else {}, {}) for name in [None, *names]}
+    kits = {}
+    for name in own:
+        term = name.removeprefix("stat_") if name else None
+        files = kit_files(kit, tmp_path / (term or "nominal"), term)
+        lines = [*tt_switches(kit), *[f'.include "{path}"' for path in files]]
+        vector = f"kit tt, {term} at nominal plus one sigma" if term else "kit tt"
+        kits[name] = Deck(native_mismatch.native_text(own[None].text, include, lines, vector), vector, 1)
+    outcome = Runner(tmp_path / "runs", jobs=1, progress_stream=None).run([*own.values(), *kits.values()])
+    assert not outcome.failures, outcome.report()
+    delay = {(source, name): outcome.results[deck.sha256]["values"]["p0_delay"]
+             for source, decks_of in (("own", own), ("kit", kits)) for name, deck in decks_of.items()}
+
+    for name in own:
+        assert delay["own", name] == pytest.approx(delay["kit", name], abs=0.01e-12), name
+    for model in (NFET, PFET):
+        name = f"stat_{THRESHOLD_TERMS[model]}"
+        assert abs(delay["kit", name] - delay["kit", None]) > 0.1e-12, name

@@ -31,11 +31,23 @@ def delay(tmp_path, deck: Deck) -> float:
 def test_include_names_the_statistics(include):
     assert include.process["stat_sw_polycd"] == 1.5e-9
     assert include.process["stat_sw_activecd"] == 5e-9
+    assert include.process["stat_sw_tox_lv_mc"] == 3.75e-11
+    assert include.process["stat_sw_nsd_pw_cj"] == pytest.approx(3.375e-5, rel=1e-12)
     assert {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"} <= set(include.mismatch)
+
+    # every Gaussian term is drawn, whether its ngspice line holds AGAUSS, GAUSS or nothing; the
+    # lognormal terms alone keep their switch
+    lognormal = sorted(term.name for term in include.terms.values() if term.distribution == "lognormal")
+    assert len(lognormal) == 9 and sorted(include.untouched) == lognormal
+    assert len(include.process) == 40
     text = include.path.read_text()
-    assert "AGAUSS" not in "\n".join(line for line in text.splitlines()
-                                     if not line.startswith("*") and "MC_PR_SWITCH*EXP" not in line
-                                     and "MC_MM_SWITCH" not in line)
+    left = [line for line in text.splitlines() if not line.startswith(("*", models.SWITCHES))
+            and "MC_PR_SWITCH" in line.upper()]
+    assert len(left) == len(lognormal)
+    assert all("MC_PR_SWITCH*EXP(AGAUSS(" in line for line in left)
+    assert not [line for line in text.splitlines() if not line.startswith("*") and re.search(r"\bGAUSS\(", line)]
+    for name in include.process:
+        assert len(re.findall(rf"\b{name}\*", text)) == 1, name
 
 
 def test_zero_parameters_reproduce_the_kit_tt_section(kit, include, setup, tmp_path):

@@ -1,5 +1,7 @@
+import io
 import json
 import math
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -82,11 +84,90 @@ def test_spread_by_hand():
     assert statistical.spread(np.array([2.0, 2.0]), 2.0) == {"sigma": 0.0, "mean_shift": 0.0, "skewness": 0.0}
 
 
-def test_quadrature_by_hand_with_its_two_parts():
-    found = [statistics.Parameter("p1", "process", 1.0), statistics.Parameter("p2", "process", 1.0),
+def test_quadrature_by_hand_with_its_parts():
+    found = [statistics.Parameter("p1", "process", 1.0), statistics.Parameter("p2", "process", 1.0, ngspice=False),
              statistics.Parameter("m1", "mismatch", 1.0, "X1")]
-    figures = statistical.quadrature({"p1": 3.0, "p2": -4.0, "m1": 12.0}, found)
+    curvatures = {"p1": 0.5, "p2": -0.25, "m1": 0.0}
+    figures = statistical.quadrature({"p1": 3.0, "p2": -4.0, "m1": 12.0}, found, curvatures)
     assert (figures["process_sigma"], figures["mismatch_sigma"], figures["sigma"]) == (5.0, 12.0, 13.0)
+    # p2 is drawn by apex-spread alone, and the curvatures leave every sigma linear
+    assert figures["ngspice_sigma"] == math.hypot(3.0, 12.0)
+    assert figures["curvatures"] == curvatures
+
+
+# SENS BY HAND
+def hand_sens(monkeypatch, step: float, response, expected: dict[str, float], found: list) -> dict:
+    """The figures of one point from statistical.sens, with every deck replaced by response(z) of the values
+    that sens asked for."""
+    work = SimpleNamespace(setup=SimpleNamespace(cell="x"), nominal={}, parameters=found)
+    plan = SimpleNamespace(points=[SimpleNamespace(name="p0")])
+    written = {}
+
+    class Outcome:
+        def summary(self):
+            return "run"
+
+    class Runner:
+        def __init__(self, build, jobs):
+            pass
+
+        def run(self, decks, title):
+            return Outcome()
+
+    def measured(outcome, decks, plan, cell):
+        return [{f"p0_{quantity}": response(quantity, values) for quantity in ("delay", "slew")} for values in decks]
+
+    def point_plan(*arguments, **options):
+        return plan, {"p0": expected}
+
+    stubs = {"prepare": lambda *arguments: (None, [work]), "point_plan": point_plan,
+             "ngspice_version": lambda: "ngspice-hand", "check_rules": lambda *arguments: None,
+             "parameter_deck": lambda item, plan, purpose, include, ngspice, corner, values, vector: dict(values),
+             "Runner": Runner, "measured_values": measured, "arrange": lambda item, plan, figures: figures,
+             "_write": lambda build, sample, corner, kind, item, payload, *rest: written.update(payload),
+             "_print_worst": lambda *arguments: None}
+    for name, stub in stubs.items():
+        monkeypatch.setattr(statistical, name, stub)
+    assert statistical.sens(["x"], "tt", "magic", None, {}, None, 1, False, step, out=io.StringIO()) == 0
+    return written["groups"]["p0"]
+
+
+@pytest.mark.parametrize("step", [0.5, 1.5])
+def test_sens_curvature_of_a_hand_made_quadratic_is_exact(monkeypatch, step):
+    # D(z) = a + b z + c z² per parameter, with dyadic numbers so that the difference is exact; delay and slew
+    # have their own nominal value, so that the nominal key of each quantity is the one subtracted
+    found = [statistics.Parameter("p1", "process", 1.0), statistics.Parameter("p2", "process", 1.0, ngspice=False),
+             statistics.Parameter("m1", "mismatch", 1.0, "X1"), statistics.Parameter("p3", "process", 0.0)]
+    nominal = {"delay": 3.0, "slew": 5.0}
+    slope = {"p1": 1.5, "p2": -0.75, "m1": 0.25, "p3": 8.0}
+    bend = {"p1": 0.375, "p2": -1.25, "m1": 0.0, "p3": 8.0}
+
+    def response(quantity, values):
+        return nominal[quantity] + sum(slope[name] * z + bend[name] * z ** 2 for name, z in values.items())
+
+    figures = hand_sens(monkeypatch, step, response, {"delay": 3.0, "transition": 5.0, "end": 9.0}, found)
+    for quantity in ("delay", "slew"):
+        # a parameter of zero sigma runs no deck and gets neither slope nor curvature
+        assert figures[quantity]["curvatures"] == {**bend, "p3": 0.0}
+        assert figures[quantity]["sensitivities"] == {**slope, "p3": 0.0}
+        assert figures[quantity]["ngspice_sigma"] == math.hypot(1.5, 0.25)
+        assert figures[quantity]["sigma"] == math.sqrt(1.5 ** 2 + 0.75 ** 2 + 0.25 ** 2)
+
+
+def test_sens_curvature_in_picoseconds_and_against_another_nominal(monkeypatch):
+    ps = 1e-12
+    found = [statistics.Parameter("p1", "process", 1.0)]
+
+    def response(quantity, values):
+        return 100 * ps + 20 * ps * values["p1"] + 3.1 * ps * values["p1"] ** 2
+
+    figures = hand_sens(monkeypatch, 0.5, response, {"delay": 100 * ps, "transition": 100 * ps, "end": 0.0}, found)
+    assert figures["delay"]["curvatures"]["p1"] == pytest.approx(3.1 * ps, rel=1e-9)
+    # a nominal 0.1 ps off the response's own moves the curvature by 0.1 ps / h²
+    figures = hand_sens(monkeypatch, 0.5, response, {"delay": 100.1 * ps, "transition": 100 * ps, "end": 0.0},
+                        found)
+    assert figures["delay"]["curvatures"]["p1"] == pytest.approx(3.1 * ps - 0.4 * ps, rel=1e-9)
+    assert figures["slew"]["curvatures"]["p1"] == pytest.approx(3.1 * ps, rel=1e-9)
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -145,4 +226,8 @@ def test_sensitivity_against_a_hand_difference_at_one_sigma(inv_tree, tmp_path, 
     figures = group["cell_fall"]
     assert figures["sigma"][0][0] == pytest.approx(math.hypot(figures["process_sigma"][0][0],
                                                               figures["mismatch_sigma"][0][0]))
+    # the curvatures are tabled beside the sensitivities, and the ngspice part is a part of the sigma
+    assert set(figures["curvatures"]) == set(figures["sensitivities"])
+    assert figures["ngspice_sigma"][0][0] <= figures["sigma"][0][0] * (1 + 1e-12)
+    assert set(group["unseen"][0]["cell_fall"]["curvatures"]) == set(figures["sensitivities"])
     assert group["unseen"][0]["interval"] == [0, 0]

@@ -6,7 +6,7 @@ from statistics import NormalDist
 import numpy as np
 import pytest
 
-from apex_spread import models, netlists, statistics
+from apex_spread import models, netlists, process_terms, statistics
 from apex_spread.statistics import Parameter, StatisticsError
 
 CELL = "sky130_fd_sc_hd__a2111oi_1"
@@ -42,12 +42,24 @@ def stream(mean: float, spread: float, count: int = SAMPLES) -> list[dict[str, f
 
 
 # PARAMETERS OF A CELL
+BLOCK_TERMS = ["stat_sw_nsd_pw_cj", "stat_sw_psd_nw_cj", "stat_sw_tox_lv_mc", "stat_sw_vth0_sky130_fd_pr__nfet_01v8_mc",
+               "stat_sw_vth0_sky130_fd_pr__pfet_01v8_hvt_mc"]
+
+
 def test_process_and_mismatch_terms_of_the_cell(include, cells, found):
     process = [parameter for parameter in found if parameter.kind == "process"]
     mismatch = [parameter for parameter in found if parameter.kind == "mismatch"]
-    assert len(process) == 8
-    assert {parameter.name: parameter.sigma for parameter in process} == include.process
+    assert [parameter.name for parameter in process] == sorted(["stat_sw_activecd", "stat_sw_polycd", *BLOCK_TERMS])
+    assert [parameter.name for parameter in process if not parameter.ngspice] == BLOCK_TERMS
+    assert all(parameter.sigma == include.process[parameter.name] for parameter in process)
     assert dict((parameter.name, parameter.sigma) for parameter in process)["stat_sw_polycd"] == 1.5e-9
+
+    # every defined Gaussian term is a deck parameter, and most of them reach neither device
+    gaussian = {term.parameter for term in include.terms.values() if term.distribution == "gauss" and term.defined}
+    assert len(include.process) == 40 and set(include.process) == gaussian
+    idle = statistics.idle(include, cells[CELL], CELL)
+    assert len(idle) == len(include.terms) - len(process)
+    assert not {item.term.parameter for item in idle} & {parameter.name for parameter in process}
 
     devices = cells[CELL].devices
     assert len(devices) == 10
@@ -55,34 +67,68 @@ def test_process_and_mismatch_terms_of_the_cell(include, cells, found):
     assert [parameter.model for parameter in mismatch] == [device.model for device in devices]
     assert all(parameter.name == f"{CELL}/{parameter.device}/mismatch_z" and parameter.sigma == 1.0
                for parameter in mismatch)
-    assert len({parameter.name for parameter in found}) == len(found) == 18
+    assert len({parameter.name for parameter in found}) == len(found) == 17
 
 
 def test_device_without_mismatch_statistics_fails(include, cells):
+    # the kit's g5v0d16v0 pfet wraps its _base subcircuit and holds no mismatch term of its own
     subckt = cells[CELL]
-    fake = dataclasses.replace(subckt.devices[3], model="sky130_fd_pr__nfet_fake")
+    model = "sky130_fd_pr__pfet_g5v0d16v0"
+    assert model not in include.mismatch
+    fake = dataclasses.replace(subckt.devices[3], model=model)
     broken = dataclasses.replace(subckt, devices=(*subckt.devices[:3], fake, *subckt.devices[4:]))
-    with pytest.raises(StatisticsError, match=f"{fake.name} is a sky130_fd_pr__nfet_fake.*no mismatch statistics"):
+    with pytest.raises(StatisticsError, match=f"{fake.name} is a {model}.*no mismatch statistics"):
         statistics.parameters(include, broken, CELL)
+
+    unknown = dataclasses.replace(fake, model="sky130_fd_pr__nfet_fake")
+    broken = dataclasses.replace(subckt, devices=(*subckt.devices[:3], unknown, *subckt.devices[4:]))
+    with pytest.raises(StatisticsError, match="the model files define no subcircuit sky130_fd_pr__nfet_fake"):
+        statistics.parameters(include, broken, CELL)
+
+
+# two Gaussian terms that neither form draws: a GAUSS of a zero nominal that the statistics block does not vary
+FLAT_PARAMETERS = """\
+.param sw_polycd = {0.0+corner_factor*0.0} + process_mc_factor*MC_PR_SWITCH*AGAUSS(0,1.5e-09,1)
+.param sw_flat = {0.0+corner_factor*0.0} + process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.025,1)
+.param sw_also_flat = {0.0+corner_factor*0.0} + process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.025,1)
+"""
+FLAT_BLOCK = ["*    statistics{", "*       process{",
+              "*          vary sw_polycd dist=gauss std=1.5e-9*process_mc_factor", "*       }", "*    }"]
+FLAT_DEVICES = """\
+.subckt sky130_fd_pr__nfet_01v8 d g s b
+Mn d g s b nmodel
+.model nmodel nmos lint = {1.1932E-8-sw_polycd} wint = {sw_flat}
+.ends
+.subckt sky130_fd_pr__pfet_01v8_hvt d g s b
+Mp d g s b pmodel
+.model pmodel pmos lint = {1.1932E-8-sw_polycd} wint = {sw_also_flat}
+.ends
+"""
 
 
 def test_zero_variance_terms_are_listed(include, cells, found):
     assert statistics.zero_variance(found) == []
+    text = process_terms.ModelText()
+    text.add_file(FLAT_PARAMETERS.splitlines(), "parameters_fet_tt.spice")
+    text.add_file(FLAT_DEVICES.splitlines(), "models_fet.spice")
+    terms = process_terms.terms(text, process_terms.read_block(FLAT_BLOCK, "models_global.spice"))
     flat = models.ModelInclude(path=Path(), sha256="", sources={},
-                               process={"stat_sw_polycd": 1.5e-9, "stat_flat": 0.0, "stat_also_flat": 0.0},
-                               mismatch=list(include.mismatch))
+                               process={term.parameter: term.sigma for term in terms.values()},
+                               mismatch=list(include.mismatch), terms=terms, text=text)
     listed = statistics.zero_variance(statistics.parameters(flat, cells[CELL], CELL))
-    assert listed == ["stat_also_flat", "stat_flat"]
+    assert listed == ["stat_sw_also_flat", "stat_sw_flat"]
 
 
 # KEYED DRAWS
 def test_process_draws_are_the_same_in_every_cell(include, cells, found):
     other = statistics.parameters(include, cells[OTHER_CELL], OTHER_CELL)
+    process = [parameter.name for parameter in found if parameter.kind == "process"]
+    assert [parameter.name for parameter in other if parameter.kind == "process"] == process
     for sample in (0, 5, 199):
         here, there = statistics.draw(SEED, sample, found), statistics.draw(SEED, sample, other)
-        for name in include.process:
+        for name in process:
             assert here[name] == there[name]
-        assert not (set(here) - set(include.process)) & set(there)
+        assert not (set(here) - set(process)) & set(there)
 
 
 def test_draw_depends_on_the_name_alone(found):
