@@ -17,7 +17,10 @@ the CI sample at maximum steps from 0.25 to 6 ps on a copy of the project. An ei
 reviewer with the same documents and the mended audit, compared the flags with exact per-parameter sigmas from
 Gauss-Hermite sweeps at 1 ps and residuals at 0.5 ps on a copy of the project. A review of the statistical
 commands ran ``.ci/run`` on a clean clone beside other jobs and followed the README on a fresh machine; its
-rows are marked "review of the commands". The table keeps each failing case with its fix and what covers it, and adds the faults
+rows are marked "review of the commands". After the statistical work landed, the plan was changed to draw the
+``statistics`` block of the kit's ``models_global``, and one fresh reviewer who had the specification, the
+changed plan and the work items that follow from it judged the change; its rows are marked "plan review". The
+table keeps each failing case with its fix and what covers it, and adds the faults
 found while the nominal flow and the runner repair were built. A part that is not built yet says so, and its
 case stands in ``signoff/pending`` until it is.
 
@@ -342,8 +345,10 @@ case stands in ``signoff/pending`` until it is.
    * - Six of the eight process terms have no effect on these cells (the zvt threshold, metal widths and
        capacitor terms), yet sens spends two decks on each, 12 of 36 decks of a2111oi_1.
      - minor
-     - None yet. Their sensitivities come out exactly zero, so the sigma is right and only cost is lost.
-     - reports/sigma_sample.md
+     - A process term is a parameter of a cell only when it reaches one of the cell's device models through
+       the ``.param`` chains of the model text, so the idle terms run no deck and are listed with the
+       subcircuits that do read them.
+     - ``tests/test_process_terms.py``, ``tests/test_statistics.py``
    * - The Monte Carlo decks carried the sample index in their text, so the planted fault of one seed for
        every sample ran 400 distinct decks instead of sharing one.
      - minor
@@ -355,10 +360,10 @@ case stands in ``signoff/pending`` until it is.
        the library's whole sigma of 25.95 ps, and nfet_01v8 adds 17.9 ps at cell_fall (sixth review). The gate
        cannot see it, because the reference draws the same terms.
      - serious
-     - Not mended. The block is a comment to ngspice, so the kit's own ngspice Monte Carlo does not draw it
-       either, and the issue scoped the model to the AGAUSS terms. The method note says which terms are drawn
-       and how large the rest is.
-     - pending: ``study:miss:kit-process-vth-not-drawn``
+     - The block's process terms are drawn once per sample beside the ngspice terms (see the plan review rows
+       below). The kit's own ngspice Monte Carlo still does not draw them, and ``sens`` gives the sigma of its
+       subset beside the full one.
+     - ``tests/test_kit_ties.py``, ``tests/test_process_terms.py``, ``make check-sigma`` in CI
    * - The mc rule is per point and as wide as 7.3 ps (four standard errors of the difference at the heaviest
        points), so every mc sigma scaled by 1.15 still passes (sixth review).
      - serious
@@ -522,3 +527,40 @@ case stands in ``signoff/pending`` until it is.
      - The loader is ``plan.py``, and every name that two modules share is public in the module that owns
        it. The CI sample's results have the same digests before and after.
      - ``tests/test_modules.py``, the CI sample's results digests
+   * - The plan drew only what ngspice evaluates. At a2111oi_1 A1 falling to Y rising, 1.5 ns and 31.14 fF,
+       the kit's own files with ``sw_vth0_sky130_fd_pr__pfet_01v8_hvt_mc`` at +9 and −9 mV gave 1,626.3 and
+       1,472.9 ps around 1,546.6 ps, about 77 ps a sigma, against a whole drawn sigma of 26 ps (plan review).
+     - serious
+     - The process section of the block is read, and its terms are drawn once per sample beside the ngspice
+       terms. ``sens`` gives the sigma of the ngspice subset beside the full one, and the Liberty carries the
+       full sigma. On the CI sample the full sigma at the unseen point of (5,5) of a2111oi_1 cell_rise is
+       61.0 ps against 25.9 ps for the subset (results note).
+     - ``tests/test_kit_ties.py`` (one tie per new term), ``tests/test_process_terms.py``, ``make check-sigma``
+       in CI
+   * - A sigma check on both forms stopped the run on the terms it was meant to draw. ``sw_nsd_pw_cj`` reads
+       GAUSS(0, 0.025, 1) of a zero nominal in ngspice (sigma 0) and 2.5 % of 1.35e-3 in the block (3.375e-5)
+       (plan review).
+     - serious
+     - Both forms are compared as absolute sigmas. A zero sigma means that form draws nothing, and only two
+       non-zero sigmas that differ stop the run.
+     - ``tests/test_process_terms.py``
+   * - A hand value of the bare 6 and 9 mV would not tie to ngspice, because the kit scales each threshold term
+       by the geometry factor of the device's ``delvto`` expression (plan review).
+     - moderate
+     - The hand value is the block's sigma times that factor, 2.995 for the nfet_01v8 of a2111oi_1 and 3.037 for
+       its pfet_01v8_hvt, so 17.97 and 27.34 mV, and both are read back from ngspice.
+     - ``tests/test_kit_ties.py``
+   * - ``sw_tox_lv_mc`` appears in the devices only on commented lines, so a search for the name finds no
+       device, yet it reaches the overlap capacitances through ``sw_tox_lv`` and ``sw_func_tox_lv_ratio``
+       (plan review).
+     - moderate
+     - Reach is found by following the ``.param`` chains from each device subcircuit. Every drawn term carries
+       its chain in the results files, and every idle term the subcircuits that read it.
+     - ``tests/test_process_terms.py``, the sw_tox_lv_mc tie in ``tests/test_kit_ties.py``
+   * - The threshold terms' curvature raised the gated standard error past the 0.375 ps of a decided row
+       (plan review, estimated at 0.5 to 0.7 ps at the (5,5) points).
+     - moderate
+     - Each parameter's quadratic coefficient, from the even residual of the ``sens`` decks, joins the control
+       variate through z² − 1. On the CI sample a linear control variate gives 0.40 and 0.45 ps at a2111oi_1
+       cell_rise and rise_transition (5,5), and the quadratic one 0.22 ps.
+     - ``tests/test_gate.py``, ``make check-sigma`` in CI

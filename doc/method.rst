@@ -21,11 +21,12 @@ Models
 
 Every deck includes a model file generated into ``build/models/`` from the kit's ``libs.tech/combined``
 continuous files (``parameters_fet_tt``, ``parameters_res_nom``, ``parameters_cap_nom``, ``models_global``
-and ``models_fet``). Each process term ``MC_PR_SWITCH*AGAUSS(0,σ,1)`` becomes ``stat_<name>*σ`` with the
-deck parameter ``stat_<name>`` in sigmas, and each mismatch term ``MC_MM_SWITCH*AGAUSS(0,1,1)`` becomes the
+and ``models_fet``). Each Gaussian process term, of the ngspice lines or of the ``statistics`` block (see
+Statistical parameters), gains ``process_mc_factor*stat_<name>*σ`` on its definition line, with the deck
+parameter ``stat_<name>`` in sigmas, and each mismatch term ``MC_MM_SWITCH*AGAUSS(0,1,1)`` becomes the
 subcircuit parameter ``mismatch_z``, which defaults to 0 and is set per device instance. The switches keep
-the kit's tt values, so terms that were left untouched (``EXP(AGAUSS(...))`` of the n-well resistor and the
-``GAUSS`` terms of zero nominal) stay at zero. With every parameter at zero the include gives the delay of
+the kit's tt values, so the lognormal terms, which are left untouched (``EXP(AGAUSS(...))`` of the resistors,
+contacts and local interconnect capacitance), stay at zero. With every parameter at zero the include gives the delay of
 the kit's ``.lib sky130.lib.spice tt`` section to 0.01 ps on a2111oi_1 A1 to Y, which a test holds.
 
 Stimulus and measurement
@@ -134,13 +135,49 @@ after a second and a third review, and each names the case that showed it.
 Statistical parameters
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The drawn statistics are the ``MC_PR_SWITCH*AGAUSS`` process terms of the kit's ``parameters_fet_tt`` file
-(eight terms, of which only the poly and active critical dimensions reach these cells) and the per-device
-``MC_MM_SWITCH*AGAUSS`` mismatch term of ``models_fet``. The kit's ``models_global`` file also lists process
-threshold and oxide terms (``sw_vth0_..._mc``, for example 9 mV for pfet_01v8_hvt) in a statistics block that
-is written for another simulator and is a comment to ngspice, so neither the kit's own ngspice Monte Carlo nor
-this project draws them. They are not small: the pfet_01v8_hvt term alone moves a2111oi_1 A1 to Y at interval
-(5,5) by 55 ps a sigma, against a whole sigma of 26 ps from the drawn terms, as measured in the sixth review.
+The kit states its process variation in two forms in ``libs.tech/combined/continuous``. The ngspice lines of
+the parameter files draw some terms themselves, as ``MC_PR_SWITCH`` times ``AGAUSS``, ``GAUSS`` or
+``EXP(AGAUSS)``. The process section of the ``statistics`` block in ``models_global``, written for another
+simulator and a comment to ngspice, varies more. It holds the threshold of each device family
+(``sw_vth0_..._mc``), the thin oxide (``sw_tox_lv_mc``), and the junction and LDD terms at 2.5 % of their
+nominal, whose ngspice lines read a ``GAUSS`` of a zero nominal and so never move. We draw the union, because
+the specification asks for every statistic that ships with sky130_fd_pr. The mismatch term is the per-device
+``MC_MM_SWITCH*AGAUSS`` of ``models_fet``.
+
+``apex_spread/process_terms.py`` reads every ``vary NAME dist=... std=...*process_mc_factor`` line of the
+block's process section, where ``percent=yes`` means a percentage of the parameter's nominal at the corner.
+A line of that section in any other form stops the run. A term found in both forms is drawn once. The two
+sigmas are compared as absolute values. A form whose sigma is zero draws nothing, so the other form's sigma is
+taken, and two non-zero sigmas that differ stop the run. The include turns every Gaussian term into a deck
+parameter ``stat_<name>`` in sigmas, added to the term's nominal on its own definition line.
+
+A term belongs to a cell when it reaches one of the cell's device models. Reach is found by following the
+``.param`` chains of the model text from the device's subcircuit, with comments left out. ``sw_tox_lv_mc``,
+for example, appears in the devices only on commented lines, yet it reaches the overlap capacitances through
+``sw_tox_lv`` and ``sw_func_tox_lv_ratio``. A lognormal term that reaches a device stops the run, because only
+Gaussian terms are drawn, and none reaches the two device models of the study cells. Every results file of
+``mc``, ``sens``, the reference and ``check-linear`` lists each drawn term with its chain and each idle term with
+the subcircuits that do read it. Seven terms reach nfet_01v8 and pfet_01v8_hvt:
+
+============================================  ====================  =======  =======================================
+Term                                          Sigma                 ngspice  Reaches
+============================================  ====================  =======  =======================================
+``sw_polycd``                                 1.5 nm                yes      ``lint`` of both model cards
+``sw_activecd``                               5 nm                  yes      ``wint`` of both model cards
+``sw_vth0_sky130_fd_pr__nfet_01v8_mc``        6 mV                  no       ``delvto`` of nfet_01v8, through
+                                                                             ``swx_vth``
+``sw_vth0_sky130_fd_pr__pfet_01v8_hvt_mc``    9 mV                  no       ``delvto`` of pfet_01v8_hvt
+``sw_tox_lv_mc``                              0.0375 nm             no       overlap capacitances, through
+                                                                             ``sw_func_tox_lv_ratio``
+``sw_nsd_pw_cj``                              2.5 % of 1.35e-3      no       junction capacitance of nfet_01v8
+``sw_psd_nw_cj``                              2.5 % of 7.408e-4     no       junction capacitance of pfet_01v8_hvt
+============================================  ====================  =======  =======================================
+
+The ngspice column says whether the kit's own ngspice Monte Carlo draws the term. A threshold term moves a
+device's threshold by its sigma times the geometry factor of that device's ``delvto`` expression, 2.995 for the
+nfet_01v8 of a2111oi_1 (w 0.65, l 0.15) and 3.037 for its pfet_01v8_hvt (w 1, l 0.15), so 17.97 and 27.34 mV at
+one sigma. The Liberty carries the full sigma. ``sens`` also gives the sigma of the subset that the kit's own
+ngspice Monte Carlo draws, so that the part it misses is measured.
 
 Each process term (``stat_<name>``) is drawn once per sample and shared by every device, because it stands for
 a die-to-die shift. Each mismatch term (``mismatch_z``) is drawn per device instance. The kit's native Monte
@@ -167,12 +204,14 @@ which belongs to the reference.
 Sensitivity
 ~~~~~~~~~~~
 
-``sens`` runs two decks for each statistical parameter of a cell (every process term and one mismatch term per
-device), at ±h·σ with h = 0.5. The sensitivity is S = (D(h) − D(−h))/(2h) in seconds per sigma, and the
-sensitivity sigma is the square root of the sum of S² over the parameters. The kit's parameters are
-independent, so the sum is exact for a linear response. The results give the process part and the mismatch
-part apart, each as its own root sum of squares, because a path adds the first linearly and the second in
-quadrature. A term of zero variance is listed and runs no deck.
+``sens`` runs two decks for each statistical parameter of a cell (every process term that reaches the cell and
+one mismatch term per device), at ±h·σ with h = 0.5. The sensitivity is S = (D(h) − D(−h))/(2h) in seconds
+per sigma, and the sensitivity sigma is the square root of the sum of S² over the parameters. The kit's
+parameters are independent, so the sum is exact for a linear response. The results give the process part and
+the mismatch part apart, each as its own root sum of squares, because a path adds the first linearly and the
+second in quadrature. They also give the sigma of the ngspice subset (the terms that the kit's own ngspice
+Monte Carlo draws) and, per parameter, the quadratic coefficient Q = (D(h) + D(−h) − 2·D0)/(2h²), with D0 the
+nominal value at the point, which the sigma gate uses. A term of zero variance is listed and runs no deck.
 
 Linearity classes
 ~~~~~~~~~~~~~~~~~
@@ -221,8 +260,8 @@ error of ``sens`` (at most 0.076 ps on the CI sample).
 
 A parameter whose ``sens`` decks gave every judged value bit for bit alike at ±h reaches none of the cell's
 devices and is listed with its reason. A response even in the parameter would give the same, so one deck at
-+e2 and 1 ps must equal the zero deck there at every value, or the run stops. On the CI sample six of the eight process terms are such
-terms. A pair is judged on these quantities, where the spread of a few values is the largest less the
++e2 and 1 ps must equal the zero deck there at every value, or the run stops. Since a cell takes only the
+process terms that reach its devices, none of the CI sample is such a term. A pair is judged on these quantities, where the spread of a few values is the largest less the
 smallest:
 
 * S = C(h), the sensitivity, and the odd part C(e2) − C(h) from the 1 ps decks, which gives
@@ -339,16 +378,20 @@ Reference Monte Carlo and sigma gate
 The reference is a 200-sample Monte Carlo with seed 1007, run directly at the unseen points in the state that
 nominal recorded there. A plain 200-sample sigma has a standard error of σ/sqrt(2·199), 1.3 ps at 26 ps, so an
 exact sensitivity sigma would miss 1.5 ps by chance at a quarter of the heaviest points. The reference
-therefore also evaluates the linear prediction L = Σ S·z on its own draws z (in sigmas) and estimates the
-variance as s²(D) − s²(L) + Σ S². This estimate is unbiased for any sensitivities, and it is the one that is
-gated. The plain sample sigma is reported beside it with its expected rate of false misses, and the two must
+therefore also evaluates the prediction L = Σ S·z + Σ Q·(z² − 1) of ``sens`` on its own draws z (in sigmas)
+and estimates the variance as s²(D) − s²(L) + Σ S² + 2 Σ Q². This estimate is unbiased for any sensitivities
+and curvatures, and it is the one that is gated. The plain sample sigma is reported beside it with its expected rate of false misses, and the two must
 agree within four standard errors of the plain estimate, which fails a collapsed sampler.
 
-The gated variance is V = s²(D) − s²(L) + Σ S², with s² the sample variance (ddof = 1), D the reference values
-and L the linear prediction on the reference's own draws. The sample variance is unbiased for any
-distribution, the draws are independent with unit variance and the S do not depend on them, so
-E[s²(L)] = Σ S² and E[V] = Var(D) for any sensitivities. The S change only the spread of V. When D is exactly
-linear with these S, D − L is constant and V carries no sampling error. With w = (D − D̄)² − (L − L̄)², the
+The gated variance is V = s²(D) − s²(L) + Σ S² + 2 Σ Q², with s² the sample variance (ddof = 1), D the
+reference values and L the prediction on the reference's own draws. The sample variance is unbiased for any
+distribution. The draws are independent standard normals, z² − 1 has mean 0, variance 2 and no covariance with
+z, and the S and Q do not depend on the draws, so E[s²(L)] = Σ S² + 2 Σ Q² and E[V] = Var(D) for any S and Q.
+They change only the spread of V. When D is exactly quadratic with these S and Q, D − L is constant and V
+carries no sampling error. The quadratic terms were added when the kit's threshold terms were drawn. Those
+terms bend the delay at slow slews (+79.7 and −73.6 ps at ±1 sigma of the pfet_01v8_hvt threshold at
+a2111oi_1 A1 to Y, 1.5 ns and 31.14 fF), and with a linear L that bend alone put the gated standard error near
+0.5 to 0.7 ps at the (5,5) points, past the 0.375 ps at which a row is undecided. With w = (D − D̄)² − (L − L̄)², the
 standard error of V is n/(n − 1) · s(w)/sqrt(n) to first order, and that of the gated sigma sqrt(V) is
 se(V)/(2 sqrt(V)). A negative or zero V is an error and is never taken as zero.
 

@@ -51,7 +51,7 @@ libngspice is found by the system's library search. `APEX_NGSPICE_LIB` names ano
 | `apex-spread nominal cells.txt --corner tt` | `build/results/tt/nominal/CELL.json` |
 | `apex-spread second-pass cells.txt` | `build/results/tt/second-pass/CELL.json`, every value against the first pass |
 | `apex-spread mc cells.txt --samples 200 --seed 7` | `build/results/tt/mc/CELL.json`, sigma, mean shift and skewness at every table point |
-| `apex-spread sens cells.txt --step 0.5` | `build/results/tt/sens/CELL.json`, sigma with its process and mismatch parts, and every sensitivity |
+| `apex-spread sens cells.txt --step 0.5` | `build/results/tt/sens/CELL.json`, sigma with its process and mismatch parts, the sigma of the terms that the kit's own ngspice Monte Carlo draws, and every sensitivity and curvature |
 | `apex-spread reference cells.txt` | `build/results/tt/reference/CELL.json`, 200 samples with seed 1007 at the unseen points |
 | `apex-spread check-sigma cells.txt` | the sigma gate at every unseen point; exit 1 when it fails |
 | `apex-spread check-linear cells.txt --eps 0.1,1` | `build/results/tt/check-linear/CELL.json`, the class of every (point, parameter) pair and the flag of every point |
