@@ -436,8 +436,8 @@ at the unseen points of intervals (0,0) and (5,5), which are 24 table points in 
 refuses a sample whose entry for it asks for points that it never measures. ``compare`` runs on everything
 that CI computed, and a point that ``check-linear`` did not judge is counted as not checked.
 
-The sample runs 92 sens decks, 400 reference decks and 400 mc decks (28,928 transients), and 218
-check-linear decks of 12 transients (1,752 at 5 ps and 864 at 1 ps). In ``.ci/run`` at commit aa073c4 on
+The sample runs 88 sens decks, 400 reference decks and 400 mc decks (28,692 transients), and 345
+check-linear decks of 12 transients, since every kit statistic is drawn (results note). In ``.ci/run`` at commit aa073c4 on
 2 cores, a transient at 5 ps cost 0.036 s of one core, one at 1 ps 0.119 s, and a deck about 0.42 s for the
 worker's start and circuit load. A test bounds the whole CI job from these costs, the nominal dry run and the
 sample file, and fails past 30 minutes on 2 cores. Another holds the dry-run transient count of the nominal

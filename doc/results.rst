@@ -28,78 +28,118 @@ a2111oi_1, so every group gained interval centres on both axes.
 Sigma on the CI sample
 ----------------------
 
-Run: ``make check-sigma SAMPLE=tests/cases/ci_sample.json`` on 2026-12-20 at commit aed35c4, with three
-workers on a machine shared with other runs (reports in ``reports/check_sigma.md`` and
-``reports/sigma_sample.md``). The sample holds a2111oi_1 A1 to Y and clkbuf_8 A to X, both edges, at the kit
-indices {0, 1, 5, 6} of both axes with the refined values inside intervals 0 and 5, and at the unseen points of
-intervals (0,0) and (5,5).
+Run: ``make check-sigma SAMPLE=tests/cases/ci_sample.json JOBS=6`` on 2026-12-21 with the tree of commit 22b5aab,
+which draws every process statistic that ships with the kit, and the reports written at commit b0b89b7
+(``reports/check_sigma.md`` and ``reports/sigma_sample.md``). The sample holds a2111oi_1 A1 to Y and clkbuf_8
+A to X, both edges, at the kit indices {0, 1, 5, 6} of both axes with the refined values inside intervals 0 and
+5, and at the unseen points of intervals (0,0) and (5,5). The whole command, nominal included, took 2 min 52 s
+with six workers.
 
-===========================  =======  ==========  ======================================
-Command                      Decks    Transients  Wall time
-===========================  =======  ==========  ======================================
-``sens --step 0.5``          92       5,328       1 min 34 s
-``reference`` (seed 1007)    400      1,600       8 min 29 s for both, run one after
-``mc`` (seed 7)              400      22,000      the other
-===========================  =======  ==========  ======================================
+===========================  =======  ==========
+Command                      Decks    Transients
+===========================  =======  ==========
+``sens --step 0.5``          88       5,092
+``reference`` (seed 1007)    400      1,600
+``mc`` (seed 7)              400      22,000
+===========================  =======  ==========
 
-The gate passed on all 16 rows (2 arcs, 2 unseen points, 4 tables). The sens sigma lay within 0.45 ps of the
-gated reference everywhere (worst clkbuf_8 A to X cell_fall at interval (5,5), 20.67 ps against 20.22 ps),
-against the specification's 1.5 ps. The mc sigma lay within four standard errors of the gated figure
-everywhere, the largest gap being 2.03 ps on a standard error of 1.20 ps (a2111oi_1 A1 to Y cell_rise at
-(5,5)). The plain reference sigma agreed with the gated one in every row. Held to the plain 200-sample sigma, as the
-specification words the comparison, the sens sigma misses 1.5 ps at 2 of the 16 rows (a2111oi_1 A1 to Y at
-(5,5), cell_rise by −1.75 ps and rise_transition by −1.76 ps), where the plain figure has a standard error of
-1.39 and 1.05 ps. The gate holds the gated figure, whose standard error there is 0.09 and 0.13 ps. Its false-miss rate at 1.5 ps reached
-0.43 at clkbuf_8 cell_rise (5,5), where the gated figure has a standard error of 0.32 ps.
+The sens sigma at the unseen points, as its table gives it by bilinear interpolation, lies within 0.44 ps of
+the gated reference at 15 of the 16 rows. clkbuf_8 A to X cell_rise at (5,5) misses the specification's 1.5 ps
+by +1.548 ps (47.898 ps against 46.349 ± 0.265 ps). The point's own sens sigma there is 46.497 ps, 0.15 ps from
+the reference, so the miss is the table's interpolation between its grid points, where the sigma has grown
+with the threshold terms. The arc stands in ``signoff/pending`` and is left out of the sigma tables of the
+sample libraries. The mc sigma lies within four standard errors of the gated figure everywhere, the largest gap
+being 2.65 ps on a standard error of 1.88 ps (a2111oi_1 cell_fall at (5,5)). No row is undecided. The largest
+gated standard error is 0.265 ps.
 
 ========================================  =========  =========  ==========  ==========
 Unseen point, table                       sens (ps)  mc (ps)    gated (ps)  plain (ps)
 ========================================  =========  =========  ==========  ==========
-a2111oi_1 A1 to Y (5,5), cell_rise        25.95      23.77      25.80       27.70
-a2111oi_1 A1 to Y (5,5), cell_fall        29.63      31.37      29.65       29.41
-clkbuf_8 A to X (5,5), cell_rise          36.27      35.84      36.19       37.69
-clkbuf_8 A to X (5,5), cell_fall          20.67      20.17      20.22       21.10
+a2111oi_1 A1 to Y (5,5), cell_rise        61.01      59.24      61.30       58.62
+a2111oi_1 A1 to Y (5,5), cell_fall        34.61      37.42      34.78       33.18
+clkbuf_8 A to X (5,5), cell_rise          47.90      46.81      46.35       48.98
+clkbuf_8 A to X (5,5), cell_fall          30.46      30.09      29.58       29.11
 ========================================  =========  =========  ==========  ==========
+
+Before the block's terms were drawn (commit aed35c4, same sample), the same four rows gave a gated sigma of
+25.80, 29.65, 36.19 and 20.22 ps. The quadratic terms of the control variate are what keep the rows decided.
+The same reference values with a linear control variate give a standard error of 0.40 and 0.45 ps at
+a2111oi_1 cell_rise and rise_transition (5,5), past the 0.375 ps of a decided row, and 0.22 ps with the
+quadratic terms.
+
+What the kit's ngspice Monte Carlo leaves out
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sens results give, at every point, the sigma of the terms that the kit's own ngspice Monte Carlo draws
+(the poly and active critical dimensions and the mismatch terms) beside the full sigma. The table gives both at
+the unseen points of the same run, with the share of the full variance of the four largest terms. The pfet
+column is ``sw_vth0_sky130_fd_pr__pfet_01v8_hvt_mc`` and the nfet column
+``sw_vth0_sky130_fd_pr__nfet_01v8_mc``. ``reports/sigma_sample.md`` gives every term.
+
+=============================  ========  ========  ======  ======  ======  ========
+Unseen point, table            Full      ngspice   pfet    nfet    poly    mismatch
+                               (ps)      (ps)      vth %   vth %   CD %    %
+=============================  ========  ========  ======  ======  ======  ========
+a2111oi_1 (0,0) cell_rise      10.82     4.63      78.6    0.0     9.4     5.6
+a2111oi_1 (0,0) cell_fall      2.36      1.90      5.0     29.2    1.3     56.7
+a2111oi_1 (0,0) rise_trans.    6.61      2.58      79.8    0.0     5.0     5.5
+a2111oi_1 (0,0) fall_trans.    2.32      1.80      8.4     29.5    0.4     50.5
+a2111oi_1 (5,5) cell_rise      61.01     25.92     81.8    0.0     9.6     6.9
+a2111oi_1 (5,5) cell_fall      34.66     29.67     0.1     26.5    0.4     71.2
+a2111oi_1 (5,5) rise_trans.    47.66     19.13     83.8    0.0     6.7     6.2
+a2111oi_1 (5,5) fall_trans.    4.22      3.71      3.1     18.9    0.9     35.9
+clkbuf_8 (0,0) cell_rise       4.02      3.49      3.8     20.8    7.4     57.8
+clkbuf_8 (0,0) cell_fall       3.61      1.96      53.7    16.2    2.5     20.1
+clkbuf_8 (0,0) rise_trans.     0.22      0.19      0.2     13.1    74.2    5.3
+clkbuf_8 (0,0) fall_trans.     0.37      0.15      78.8    1.6     0.3     7.1
+clkbuf_8 (5,5) cell_rise       46.50     36.18     17.9    21.6    1.0     56.4
+clkbuf_8 (5,5) cell_fall       29.63     20.29     37.5    15.6    20.0    18.2
+clkbuf_8 (5,5) rise_trans.     28.27     7.62      92.7    0.0     0.2     3.1
+clkbuf_8 (5,5) fall_trans.     20.66     14.83     0.0     48.5    3.2     30.0
+=============================  ========  ========  ======  ======  ======  ========
+
+The rising output of a2111oi_1 is pulled up through four levels of pfet_01v8_hvt and takes about 80 % of its
+variance from the pfet threshold term, so the ngspice subset gives only 39 to 43 % of its sigma. Its falling
+output takes most of its variance from mismatch and the nfet threshold, and the subset gives 78 to 88 % of the
+sigma there. At clkbuf_8 the subset gives 27 % of rise_transition at (5,5), where the pfet threshold takes
+93 %, and 40 to 90 % at the other rows. The active critical dimension takes 41 % at a2111oi_1
+fall_transition (5,5). The oxide and junction terms stay below 3 % except at clkbuf_8 rise_transition (0,0),
+a sigma of 0.22 ps, where the pfet junction term takes 5.9 %. The Liberty carries the full sigma.
 
 Linearity on the CI sample
 --------------------------
 
-Run: ``make compare SAMPLE=tests/cases/ci_sample.json`` (which runs ``check-linear`` first) at commit 6f9f1d7,
-with four workers on a machine shared with other runs (reports in ``reports/compare/`` and
-``reports/floor_study.md``; check-linear result sha256 d8aa8a60119d). ``check-linear`` judged a2111oi_1 A1 to Y,
-both edges, at the four corners of the kit grid and the unseen points of intervals (0,0) and (5,5), 24 table
-points in delay and transition. Six of the eight process terms move no judged point and ran no deck, so 12
-parameters were judged, 288 pairs in all.
+Run: ``make compare SAMPLE=tests/cases/ci_sample.json REPORT=reports/compare JOBS=6`` at commit b0b89b7, on the
+results of the run above (reports in ``reports/compare/``). ``check-linear`` judged a2111oi_1 A1 to Y, both
+edges, at the four corners of the kit grid and the unseen points of intervals (0,0) and (5,5), 24 table points
+in delay and transition. Its decks came from the cache of a first run on the same include. Every one of the
+17 parameters moves a judged point, so 408 pairs were judged. The figures of ``reports/floor_study.md`` below
+come from the run before the block's terms were drawn and have not been rerun.
 
 =====================================  ==============================================================
 Figure                                 Value
 =====================================  ==============================================================
-decks                                  255: 146 at 5 ps and 109 at 1 ps, of which 6 are the quadrature
-                                       nodes of the poly critical dimension and 6 hold the process terms
-                                       that move nothing at +1 sigma; 12 transients each
-processor time per transient           0.042 s at 5 ps, 0.158 s at 1 ps, and 0.45 s a deck to load
-pair classes                           176 quadratic, 89 negligible, 10 linear,
-                                       9 departs (odd part), 4 unresolved
-flagged points                         13 of 24, every one for the poly critical dimension
-largest odd floor G                    0.0072 ps, so 3G stays below the 0.04 ps tolerance everywhere
-largest even floor F                   0.024 ps
-largest step shift of sens             +0.105 ps (fall_transition at the unseen point of (0,0))
+decks                                  345 of 12 transients, of which 12 are the quadrature nodes of
+                                       the poly critical dimension and the pfet threshold term
+pair classes                           217 quadratic, 149 negligible, 22 linear,
+                                       15 departs (odd part), 5 unresolved
+flagged points                         15 of 24
+largest odd floor G                    0.0083 ps, so 3G stays below the 0.04 ps tolerance everywhere
+largest step shift of sens             +0.141 ps (fall_transition at the unseen point of (0,0))
 =====================================  ==============================================================
 
-The poly critical dimension (``stat_sw_polycd``) departs in its odd part at 9 points and stays unresolved at 4.
-Taken by quadrature, it moves the point's sigma by −0.221 ps at cell_rise, 10 ps and 31 fF, and by 0.19 ps
-either way at three rise_transition points, so the sens sigma there is off by more than a tenth of the 1.5 ps
-bound. At the cell_fall points where its polynomial shift reads +3.2 to +11.9 ps, the quadrature moves the
-sigma by 0.02 to 0.11 ps. No mismatch term departs once R(1) is taken at 1 ps. At 5 ps four even departures
-were found, all of them the step error of R(1) (design review, eighth review).
+The pfet threshold term departs in its odd part at every rising point of the heavy-load column, where it
+carries 82 to 84 % of the variance. Taken by quadrature with the poly critical dimension, it moves the sigma by
++0.34 to +0.47 ps there (cell_rise and rise_transition at 10 ps and at 1.5 ns, 31.14 fF) and by +0.25 and
++0.32 ps at the unseen point of (5,5). The sens sigma at these points is therefore off by a fifth to a third of
+the 1.5 ps bound through the curvature of one term.
 
-Against the gated reference at the 8 judged unseen points, no point lies past the larger of 0.15 ps and three
-standard errors, flagged (4) or not (4). At three of the four flagged points three standard errors are 0.22
-to 0.38 ps, so the reference cannot resolve a 0.15 ps change there either. The largest ``gated − sens``,
-+0.133 ps at fall_transition (0,0), is mostly the step error of sens (+0.105 ps). Against mc at the 16 judged
-table points nothing lies past three standard errors, which run from 0.27 to 7.5 ps. The 17 table points past
-three mc standard errors are all clkbuf_8 transitions at loads up to 1.75 fF, which ``check-linear`` did not
-judge (``signoff/pending``, ``study:miss:sens-light-load-transition``).
+Against the gated reference at the 8 judged unseen points, one point lies past the larger of 0.15 ps and
+three standard errors: fall_transition at (0,0), flagged, where gated − sens is +0.168 ps and the step shift of
+sens alone is +0.141 ps. At the two flagged rising points of (5,5), gated − sens is +0.289 and +0.328 ps,
+within three standard errors (0.65 ps) and close to the quadrature shifts of +0.247 and +0.322 ps. Against mc,
+the 11 table points past three mc standard errors are all clkbuf_8 transitions at loads up to 1.75 fF, which
+``check-linear`` did not judge (``signoff/pending``, ``study:miss:sens-light-load-transition``).
 
 Two sweeps of eleven values in [−1, 1] at cell_fall, 1.5 ns and 31.14 fF, at the 1 ps step of R(1), tie the
 measured residuals to a second simulation (``study/ratio_tie.py``, fixture ``tests/cases/ratio_tie.json``). A

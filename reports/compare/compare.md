@@ -18,8 +18,8 @@ Every mc table point of a cell comes from the same samples, so the comparisons a
 | Item | Value |
 | --- | --- |
 | Command | `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` |
-| Commit | 6f9f1d7 |
-| Date | 2026-12-20 22:53 UTC |
+| Commit | b0b89b7 |
+| Date | 2026-12-21 06:01 UTC |
 | Corner | tt |
 | Cells | sky130_fd_sc_hd__a2111oi_1, sky130_fd_sc_hd__clkbuf_8 |
 
@@ -27,21 +27,21 @@ The results files read, with the first 12 hex digits of their sha256:
 
 | File | sha256 |
 | --- | --- |
-| build/results/tt/nominal/sky130_fd_sc_hd__a2111oi_1.json | 0414d34d5828 |
-| build/sample/results/tt/sens/sky130_fd_sc_hd__a2111oi_1.json | b6592d26db45 |
-| build/sample/results/tt/mc/sky130_fd_sc_hd__a2111oi_1.json | eaf9d9d7e108 |
-| build/sample/results/tt/reference/sky130_fd_sc_hd__a2111oi_1.json | 0a55caf01fee |
-| build/sample/results/tt/check-linear/sky130_fd_sc_hd__a2111oi_1.json | d8aa8a60119d |
-| build/results/tt/nominal/sky130_fd_sc_hd__clkbuf_8.json | e82d3e03e650 |
-| build/sample/results/tt/sens/sky130_fd_sc_hd__clkbuf_8.json | ba8416c5ecf7 |
-| build/sample/results/tt/mc/sky130_fd_sc_hd__clkbuf_8.json | 1ee9a39cc5d2 |
-| build/sample/results/tt/reference/sky130_fd_sc_hd__clkbuf_8.json | 4928b1cad8ad |
+| build/results/tt/nominal/sky130_fd_sc_hd__a2111oi_1.json | 50a7079ad7df |
+| build/sample/results/tt/sens/sky130_fd_sc_hd__a2111oi_1.json | 683ce00ec75f |
+| build/sample/results/tt/mc/sky130_fd_sc_hd__a2111oi_1.json | c54da3fae48c |
+| build/sample/results/tt/reference/sky130_fd_sc_hd__a2111oi_1.json | 450eb7281f99 |
+| build/sample/results/tt/check-linear/sky130_fd_sc_hd__a2111oi_1.json | 78e21d07a9fa |
+| build/results/tt/nominal/sky130_fd_sc_hd__clkbuf_8.json | 05acd9d843f6 |
+| build/sample/results/tt/sens/sky130_fd_sc_hd__clkbuf_8.json | 712276c9b0f4 |
+| build/sample/results/tt/mc/sky130_fd_sc_hd__clkbuf_8.json | 466241a81bd9 |
+| build/sample/results/tt/reference/sky130_fd_sc_hd__clkbuf_8.json | 73f78e70dd6d |
 
 ## Check-linear coverage
 
 | Cell | Table points | Judged by check-linear | Flagged | Not checked | Unseen points | Unseen judged | Unseen flagged |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__a2111oi_1 | 120 | 16 | 9 | 104 | 8 | 8 | 4 |
+| sky130_fd_sc_hd__a2111oi_1 | 120 | 16 | 10 | 104 | 8 | 8 | 5 |
 | sky130_fd_sc_hd__clkbuf_8 | 100 | 0 | 0 | 100 | 8 | 0 | 0 |
 
 No check-linear verdict was read for sky130_fd_sc_hd__clkbuf_8, because the run's check-linear cells (those of the CI sample's check-linear list) do not include it. Every point of this cell is counted as not checked.
@@ -53,66 +53,66 @@ The quadrature shift is check-linear's measured change of the point's sigma when
 
 | Cell | Arc | Sense | Table | Interval | Flagged | Quadrature shift (ps) | Step shift (ps) | sens (ps) | Gated (ps) | Gated SE (ps) | Gated − sens (ps) | Limit (ps) | Above the limit |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__a2111oi_1 | A1 to Y | negative_unate | cell_rise | (0,0) | no | -0.052 | +0.010 | 4.632 | 4.622 | 0.028 | -0.010 | 0.150 | no |
-| sky130_fd_sc_hd__a2111oi_1 | A1 to Y | negative_unate | cell_fall | (0,0) | no | +0.005 | +0.010 | 1.897 | 1.911 | 0.017 | +0.014 | 0.150 | no |
-| sky130_fd_sc_hd__a2111oi_1 | A1 to Y | negative_unate | rise_transition | (0,0) | no | -0.016 | +0.024 | 2.577 | 2.617 | 0.016 | +0.040 | 0.150 | no |
-| sky130_fd_sc_hd__a2111oi_1 | A1 to Y | negative_unate | fall_transition | (0,0) | no | +0.002 | +0.105 | 1.800 | 1.932 | 0.022 | +0.133 | 0.150 | no |
-| sky130_fd_sc_hd__a2111oi_1 | A1 to Y | negative_unate | cell_rise | (5,5) | yes | -0.105 | +0.001 | 25.915 | 25.797 | 0.094 | -0.118 | 0.281 | no |
-| sky130_fd_sc_hd__a2111oi_1 | A1 to Y | negative_unate | cell_fall | (5,5) | yes | +0.073 | -0.001 | 29.669 | 29.649 | 0.072 | -0.020 | 0.217 | no |
-| sky130_fd_sc_hd__a2111oi_1 | A1 to Y | negative_unate | rise_transition | (5,5) | yes | -0.134 | -0.002 | 19.125 | 19.135 | 0.127 | +0.010 | 0.382 | no |
-| sky130_fd_sc_hd__a2111oi_1 | A1 to Y | negative_unate | fall_transition | (5,5) | yes | +0.009 | -0.002 | 3.712 | 3.754 | 0.034 | +0.042 | 0.150 | no |
+| sky130_fd_sc_hd__a2111oi_1 | A1 to Y | negative_unate | cell_rise | (0,0) | no | +0.045 | +0.010 | 10.821 | 10.875 | 0.045 | +0.055 | 0.150 | no |
+| sky130_fd_sc_hd__a2111oi_1 | A1 to Y | negative_unate | cell_fall | (0,0) | no | +0.004 | +0.013 | 2.355 | 2.394 | 0.020 | +0.039 | 0.150 | no |
+| sky130_fd_sc_hd__a2111oi_1 | A1 to Y | negative_unate | rise_transition | (0,0) | no | +0.041 | +0.019 | 6.612 | 6.654 | 0.026 | +0.042 | 0.150 | no |
+| sky130_fd_sc_hd__a2111oi_1 | A1 to Y | negative_unate | fall_transition | (0,0) | yes | +0.001 | +0.141 | 2.316 | 2.484 | 0.036 | +0.168 | 0.150 | yes |
+| sky130_fd_sc_hd__a2111oi_1 | A1 to Y | negative_unate | cell_rise | (5,5) | yes | +0.247 | +0.002 | 61.012 | 61.301 | 0.216 | +0.289 | 0.649 | no |
+| sky130_fd_sc_hd__a2111oi_1 | A1 to Y | negative_unate | cell_fall | (5,5) | yes | +0.063 | -0.003 | 34.655 | 34.779 | 0.067 | +0.124 | 0.201 | no |
+| sky130_fd_sc_hd__a2111oi_1 | A1 to Y | negative_unate | rise_transition | (5,5) | yes | +0.322 | -0.000 | 47.660 | 47.989 | 0.215 | +0.328 | 0.644 | no |
+| sky130_fd_sc_hd__a2111oi_1 | A1 to Y | negative_unate | fall_transition | (5,5) | yes | +0.007 | +0.001 | 4.216 | 4.198 | 0.062 | -0.019 | 0.185 | no |
 
 A point is above when |gated − sens| exceeds max(0.15 ps, 3 SE), with SE the standard error of its gated sigma. Unseen points without a verdict are counted as not checked.
 
 | check-linear | above max(0.15 ps, 3 SE) | within | Points |
 | --- | --- | --- | --- |
-| flagged | 0 | 4 | 4 |
-| unflagged | 0 | 4 | 4 |
-| not checked | 3 | 5 | 8 |
-| every point | 3 | 13 | 16 |
+| flagged | 1 | 4 | 5 |
+| unflagged | 0 | 3 | 3 |
+| not checked | 1 | 7 | 8 |
+| every point | 2 | 14 | 16 |
 
 ## Flag against sens − mc
 
 A table point is above when |sens − mc| exceeds 3 standard errors of its own mc sigma.
 
-This table is context only and does not judge a flag. At the 16 table points that check-linear judged, 3 standard errors of the mc sigma run from 0.273 ps to 7.5 ps, while a flag concerns a sigma change of 0.15 ps. The gated reference has a standard error of 0.0158 ps to 0.127 ps at the 8 judged unseen points, so the flag is judged there instead (Flag against the gated reference).
+This table is context only and does not judge a flag. At the 16 table points that check-linear judged, 3 standard errors of the mc sigma run from 0.358 ps to 12.9 ps, while a flag concerns a sigma change of 0.15 ps. The gated reference has a standard error of 0.0201 ps to 0.216 ps at the 8 judged unseen points, so the flag is judged there instead (Flag against the gated reference).
 
 | check-linear | \|sens − mc\| > 3 SE | ≤ 3 SE | Points |
 | --- | --- | --- | --- |
-| flagged | 0 | 9 | 9 |
-| unflagged | 0 | 7 | 7 |
-| not checked | 17 | 187 | 204 |
-| every point | 17 | 203 | 220 |
+| flagged | 0 | 10 | 10 |
+| unflagged | 0 | 6 | 6 |
+| not checked | 11 | 193 | 204 |
+| every point | 11 | 209 | 220 |
 
 ## sens − mc at the table points
 
 ![sens − mc sigma at every table point, by arc class](sens_mc_class.png)
 
-Figure 1. sens − mc sigma at every table point, by arc class. Run `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` at commit 6f9f1d7, 2026-12-20 22:53 UTC.
+Figure 1. sens − mc sigma at every table point, by arc class. Run `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` at commit b0b89b7, 2026-12-21 06:01 UTC.
 
 | Panel | Error | Points | Median (ps) | Largest \|error\| (ps) | At |
 | --- | --- | --- | --- | --- | --- |
-| every point | sens − mc | 220 | +0.007 | +3.269 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate cell_rise at 1500 ps, 31.14 fF |
-| delay rise, positive | sens − mc | 25 | +0.245 | +0.782 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate cell_rise at 1500 ps, 260.2 fF |
-| delay rise, negative | sens − mc | 30 | +1.492 | +3.269 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate cell_rise at 1500 ps, 31.14 fF |
-| delay fall, positive | sens − mc | 25 | +0.028 | +0.955 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate cell_fall at 1500 ps, 909.1 fF |
-| delay fall, negative | sens − mc | 30 | -1.189 | -2.762 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate cell_fall at 1500 ps, 31.14 fF |
-| transition rise, positive | sens − mc | 25 | -0.209 | -1.048 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate rise_transition at 650.7 ps, 909.1 fF |
-| transition rise, negative | sens − mc | 30 | +0.466 | +1.546 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate rise_transition at 10 ps, 31.14 fF |
-| transition fall, positive | sens − mc | 25 | -0.102 | -0.265 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate fall_transition at 1500 ps, 909.1 fF |
-| transition fall, negative | sens − mc | 30 | +0.067 | +0.427 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate fall_transition at 1075 ps, 31.14 fF |
+| every point | sens − mc | 220 | +0.084 | -4.460 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate cell_fall at 1500 ps, 31.14 fF |
+| delay rise, positive | sens − mc | 25 | +0.884 | +2.799 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate cell_rise at 1500 ps, 1.747 fF |
+| delay rise, negative | sens − mc | 30 | +1.326 | +2.707 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate cell_rise at 1500 ps, 31.14 fF |
+| delay fall, positive | sens − mc | 25 | +0.316 | +1.104 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate cell_fall at 1500 ps, 1.123 fF |
+| delay fall, negative | sens − mc | 30 | -1.966 | -4.460 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate cell_fall at 1500 ps, 31.14 fF |
+| transition rise, positive | sens − mc | 25 | +0.014 | +1.312 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate rise_transition at 1075 ps, 909.1 fF |
+| transition rise, negative | sens − mc | 30 | +0.509 | +1.996 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate rise_transition at 23.05 ps, 31.14 fF |
+| transition fall, positive | sens − mc | 25 | -0.138 | -0.540 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate fall_transition at 10 ps, 909.1 fF |
+| transition fall, negative | sens − mc | 30 | -0.049 | -0.469 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate fall_transition at 23.05 ps, 31.14 fF |
 
 ![sens − mc sigma at every table point, by table region](sens_mc_region.png)
 
-Figure 2. sens − mc sigma at every table point, by table region. Run `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` at commit 6f9f1d7, 2026-12-20 22:53 UTC.
+Figure 2. sens − mc sigma at every table point, by table region. Run `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` at commit b0b89b7, 2026-12-21 06:01 UTC.
 
 | Panel | Error | Points | Median (ps) | Largest \|error\| (ps) | At |
 | --- | --- | --- | --- | --- | --- |
-| every point | sens − mc | 220 | +0.007 | +3.269 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate cell_rise at 1500 ps, 31.14 fF |
-| fast slew, light load | sens − mc | 48 | +0.010 | -0.361 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate rise_transition at 23.05 ps, 0.5 fF |
-| fast slew, heavy load | sens − mc | 40 | +0.010 | +1.546 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate rise_transition at 10 ps, 31.14 fF |
-| slow slew, light load | sens − mc | 72 | -0.073 | -2.339 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate cell_fall at 1500 ps, 0.9955 fF |
-| slow slew, heavy load | sens − mc | 60 | +0.354 | +3.269 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate cell_rise at 1500 ps, 31.14 fF |
+| every point | sens − mc | 220 | +0.084 | -4.460 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate cell_fall at 1500 ps, 31.14 fF |
+| fast slew, light load | sens − mc | 48 | +0.032 | -0.392 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate rise_transition at 23.05 ps, 0.5 fF |
+| fast slew, heavy load | sens − mc | 40 | -0.019 | +1.996 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate rise_transition at 23.05 ps, 31.14 fF |
+| slow slew, light load | sens − mc | 72 | -0.016 | -4.053 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate cell_fall at 1500 ps, 0.9955 fF |
+| slow slew, heavy load | sens − mc | 60 | +0.411 | -4.460 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate cell_fall at 1500 ps, 31.14 fF |
 
 ## Against the reference at the unseen points
 
@@ -120,45 +120,45 @@ The dashed lines mark ±1.5 ps, the limit of check-sigma for sens. The mc figure
 
 ![sens and mc sigma against the gated reference at the unseen points, by arc class](reference_class.png)
 
-Figure 3. sens and mc sigma against the gated reference at the unseen points, by arc class. Run `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` at commit 6f9f1d7, 2026-12-20 22:53 UTC.
+Figure 3. sens and mc sigma against the gated reference at the unseen points, by arc class. Run `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` at commit b0b89b7, 2026-12-21 06:01 UTC.
 
 | Panel | Error | Points | Median (ps) | Largest \|error\| (ps) | At |
 | --- | --- | --- | --- | --- | --- |
-| every point | sens − reference | 16 | -0.022 | +0.451 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate cell_fall at interval (5,5) |
-| every point | mc − reference | 16 | -0.057 | -2.026 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate cell_rise at interval (5,5) |
-| delay rise, positive | sens − reference | 2 | -0.012 | -0.102 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate cell_rise at interval (0,0) |
-| delay rise, positive | mc − reference | 2 | -0.204 | -0.349 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate cell_rise at interval (5,5) |
-| delay rise, negative | sens − reference | 2 | +0.089 | +0.155 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate cell_rise at interval (5,5) |
-| delay rise, negative | mc − reference | 2 | -1.173 | -2.026 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate cell_rise at interval (5,5) |
-| delay fall, positive | sens − reference | 2 | +0.212 | +0.451 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate cell_fall at interval (5,5) |
-| delay fall, positive | mc − reference | 2 | -0.058 | -0.068 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate cell_fall at interval (0,0) |
-| delay fall, negative | sens − reference | 2 | -0.018 | -0.020 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate cell_fall at interval (0,0) |
-| delay fall, negative | mc − reference | 2 | +0.869 | +1.720 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate cell_fall at interval (5,5) |
-| transition rise, positive | sens − reference | 2 | -0.124 | -0.335 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate rise_transition at interval (5,5) |
-| transition rise, positive | mc − reference | 2 | +0.095 | +0.194 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate rise_transition at interval (5,5) |
-| transition rise, negative | sens − reference | 2 | -0.028 | -0.029 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate rise_transition at interval (0,0) |
-| transition rise, negative | mc − reference | 2 | -0.659 | -1.060 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate rise_transition at interval (5,5) |
-| transition fall, positive | sens − reference | 2 | -0.096 | -0.201 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate fall_transition at interval (5,5) |
-| transition fall, positive | mc − reference | 2 | -0.028 | -0.031 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate fall_transition at interval (0,0) |
-| transition fall, negative | sens − reference | 2 | -0.031 | -0.037 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate fall_transition at interval (0,0) |
-| transition fall, negative | mc − reference | 2 | -0.187 | -0.318 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate fall_transition at interval (5,5) |
+| every point | sens − reference | 16 | -0.042 | +1.548 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate cell_rise at interval (5,5) |
+| every point | mc − reference | 16 | -0.090 | +2.645 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate cell_fall at interval (5,5) |
+| delay rise, positive | sens − reference | 2 | +0.724 | +1.548 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate cell_rise at interval (5,5) |
+| delay rise, positive | mc − reference | 2 | +0.182 | +0.460 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate cell_rise at interval (5,5) |
+| delay rise, negative | sens − reference | 2 | -0.167 | -0.291 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate cell_rise at interval (5,5) |
+| delay rise, negative | mc − reference | 2 | -1.121 | -2.062 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate cell_rise at interval (5,5) |
+| delay fall, positive | sens − reference | 2 | +0.427 | +0.879 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate cell_fall at interval (5,5) |
+| delay fall, positive | mc − reference | 2 | +0.213 | +0.511 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate cell_fall at interval (5,5) |
+| delay fall, negative | sens − reference | 2 | -0.108 | -0.171 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate cell_fall at interval (5,5) |
+| delay fall, negative | mc − reference | 2 | +1.381 | +2.645 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate cell_fall at interval (5,5) |
+| transition rise, positive | sens − reference | 2 | -0.010 | -0.183 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate rise_transition at interval (5,5) |
+| transition rise, positive | mc − reference | 2 | -0.407 | -0.861 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate rise_transition at interval (5,5) |
+| transition rise, negative | sens − reference | 2 | -0.209 | -0.381 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate rise_transition at interval (5,5) |
+| transition rise, negative | mc − reference | 2 | -0.912 | -1.692 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate rise_transition at interval (5,5) |
+| transition fall, positive | sens − reference | 2 | -0.170 | -0.440 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate fall_transition at interval (5,5) |
+| transition fall, positive | mc − reference | 2 | -0.055 | -0.130 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate fall_transition at interval (5,5) |
+| transition fall, negative | sens − reference | 2 | +0.002 | +0.045 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate fall_transition at interval (5,5) |
+| transition fall, negative | mc − reference | 2 | -0.035 | -0.138 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate fall_transition at interval (5,5) |
 
 ![sens and mc sigma against the gated reference at the unseen points, by table region](reference_region.png)
 
-Figure 4. sens and mc sigma against the gated reference at the unseen points, by table region. Run `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` at commit 6f9f1d7, 2026-12-20 22:53 UTC.
+Figure 4. sens and mc sigma against the gated reference at the unseen points, by table region. Run `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` at commit b0b89b7, 2026-12-21 06:01 UTC.
 
 | Panel | Error | Points | Median (ps) | Largest \|error\| (ps) | At |
 | --- | --- | --- | --- | --- | --- |
-| every point | sens − reference | 16 | -0.022 | +0.451 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate cell_fall at interval (5,5) |
-| every point | mc − reference | 16 | -0.057 | -2.026 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate cell_rise at interval (5,5) |
-| fast slew, light load | sens − reference | 8 | -0.024 | -0.102 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate cell_rise at interval (0,0) |
-| fast slew, light load | mc − reference | 8 | -0.057 | -0.321 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate cell_rise at interval (0,0) |
+| every point | sens − reference | 16 | -0.042 | +1.548 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate cell_rise at interval (5,5) |
+| every point | mc − reference | 16 | -0.090 | +2.645 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate cell_fall at interval (5,5) |
+| fast slew, light load | sens − reference | 8 | -0.039 | +0.164 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate rise_transition at interval (0,0) |
+| fast slew, light load | mc − reference | 8 | -0.033 | -0.180 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate cell_rise at interval (0,0) |
 | fast slew, heavy load | sens − reference | 0 |  |  | no point |
 | fast slew, heavy load | mc − reference | 0 |  |  | no point |
 | slow slew, light load | sens − reference | 0 |  |  | no point |
 | slow slew, light load | mc − reference | 0 |  |  | no point |
-| slow slew, heavy load | sens − reference | 8 | -0.020 | +0.451 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate cell_fall at interval (5,5) |
-| slow slew, heavy load | mc − reference | 8 | -0.183 | -2.026 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate cell_rise at interval (5,5) |
+| slow slew, heavy load | sens − reference | 8 | -0.177 | +1.548 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate cell_rise at interval (5,5) |
+| slow slew, heavy load | mc − reference | 8 | -0.134 | +2.645 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate cell_fall at interval (5,5) |
 
 ## Points where linearisation fails
 
@@ -170,31 +170,41 @@ The polynomial estimate is the pair's own sigma shift from a polynomial of degre
 
 | Cell | Output | Related pin | Sense | Table | Point | Slew (ps) | Load (fF) | Parameter | Class | R(e2)/R(e1) | Polynomial estimate (ps) | Measured change of the point (ps) | Reason |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | cell_rise | table | 10 | 31.14 | stat_sw_polycd | departs (odd part) | 93.28 | -0.277 | -0.221 | it carries 51.5 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is -0.2774 ps |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | rise_transition | table | 10 | 31.14 | stat_sw_polycd | departs (odd part) | 135.4 | -0.272 | -0.195 | it carries 42.8 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is -0.2723 ps |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | rise_transition | table | 1500 | 31.14 | stat_sw_polycd | departs (odd part) | 134.7 | -0.278 | -0.193 | it carries 41.5 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is -0.2781 ps |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | rise_transition | unseen (5,5) | 933.8 | 20.81 | stat_sw_polycd | departs (odd part) | 156.1 | -0.191 | -0.134 | it carries 41.7 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is -0.1909 ps |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | cell_fall | table | 1500 | 0.5 | stat_sw_polycd | departs (odd part) | 932.4 | 3.25 | +0.024 | its sigma shift by the polynomial through the steps is +3.248 ps |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | cell_fall | table | 1500 | 31.14 | stat_sw_polycd | departs (odd part) | 696.3 | 11.9 | +0.109 | it carries 7.95 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +11.91 ps |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | fall_transition | table | 1500 | 31.14 | stat_sw_polycd | departs (odd part) | 378.7 | 0.51 | +0.019 | it carries 5 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.51 ps |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | cell_fall | unseen (5,5) | 933.8 | 20.81 | stat_sw_polycd | departs (odd part) | 697.1 | 7.11 | +0.073 | it carries 7.49 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +7.108 ps |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | fall_transition | unseen (5,5) | 933.8 | 20.81 | stat_sw_polycd | departs (odd part) | 405.4 | 0.339 | +0.009 | it carries 4.42 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.3387 ps |
+| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | cell_rise | table | 10 | 31.14 | stat_sw_polycd | departs (odd part) | 93.28 | -0.277 | +0.343 | it carries 9.2 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is -0.2774 ps |
+| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | cell_rise | table | 10 | 31.14 | stat_sw_vth0_sky130_fd_pr__pfet_01v8_hvt_mc | departs (odd part) | 104.9 | 0.479 | +0.343 | it carries 82 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.4788 ps |
+| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | rise_transition | table | 10 | 31.14 | stat_sw_polycd | departs (odd part) | 135.4 | -0.272 | +0.431 | it carries 6.9 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is -0.2723 ps |
+| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | rise_transition | table | 10 | 31.14 | stat_sw_vth0_sky130_fd_pr__pfet_01v8_hvt_mc | departs (odd part) | 101.7 | 0.55 | +0.431 | it carries 83.9 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.5502 ps |
+| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | cell_rise | table | 1500 | 31.14 | stat_sw_vth0_sky130_fd_pr__pfet_01v8_hvt_mc | departs (odd part) | 100.1 | 0.447 | +0.354 | it carries 82.2 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.4469 ps |
+| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | rise_transition | table | 1500 | 31.14 | stat_sw_polycd | departs (odd part) | 134.7 | -0.278 | +0.470 | it carries 6.7 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is -0.2781 ps |
+| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | rise_transition | table | 1500 | 31.14 | stat_sw_vth0_sky130_fd_pr__pfet_01v8_hvt_mc | departs (odd part) | 101.6 | 0.593 | +0.470 | it carries 83.8 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.5926 ps |
+| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | cell_rise | unseen (5,5) | 933.8 | 20.81 | stat_sw_vth0_sky130_fd_pr__pfet_01v8_hvt_mc | departs (odd part) | 101.7 | 0.319 | +0.247 | it carries 81.9 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.3186 ps |
+| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | rise_transition | unseen (5,5) | 933.8 | 20.81 | stat_sw_polycd | departs (odd part) | 156.1 | -0.191 | +0.322 | it carries 6.69 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is -0.1909 ps |
+| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | rise_transition | unseen (5,5) | 933.8 | 20.81 | stat_sw_vth0_sky130_fd_pr__pfet_01v8_hvt_mc | departs (odd part) | 107.2 | 0.405 | +0.322 | it carries 83.9 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.4049 ps |
+| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | cell_fall | table | 1500 | 0.5 | stat_sw_polycd | departs (odd part) | 932.4 | 3.25 | +0.020 | its sigma shift by the polynomial through the steps is +3.248 ps |
+| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | cell_fall | table | 1500 | 31.14 | stat_sw_polycd | departs (odd part) | 696.3 | 11.9 | +0.093 | it carries 5.97 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +11.91 ps |
+| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | fall_transition | table | 1500 | 31.14 | stat_sw_polycd | departs (odd part) | 378.7 | 0.51 | +0.017 | it carries 3.95 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.51 ps |
+| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | cell_fall | unseen (5,5) | 933.8 | 20.81 | stat_sw_polycd | departs (odd part) | 697.1 | 7.11 | +0.063 | it carries 5.6 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +7.108 ps |
+| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | fall_transition | unseen (5,5) | 933.8 | 20.81 | stat_sw_polycd | departs (odd part) | 405.4 | 0.339 | +0.007 | it carries 3.45 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.3387 ps |
 
 ### Unresolved pairs
 
 | Cell | Output | Related pin | Sense | Table | Point | Slew (ps) | Load (fF) | Parameter | Class | R(e2)/R(e1) | Polynomial estimate (ps) | Measured change of the point (ps) | Reason |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | rise_transition | table | 1500 | 0.5 | stat_sw_polycd | unresolved | -148.4 | 0.206 | +0.183 | it carries 67.3 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.2062 ps |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | cell_rise | table | 1500 | 31.14 | stat_sw_polycd | unresolved | 94.88 | -0.147 | -0.129 | it carries 51.4 % of the point's sum of S² and even variances |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | cell_rise | unseen (5,5) | 933.8 | 20.81 | stat_sw_polycd | unresolved | 70.37 | -0.121 | -0.105 | it carries 53 % of the point's sum of S² and even variances |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | fall_transition | table | 1500 | 0.5 | stat_sw_polycd | unresolved | 228.5 | 0.402 | +0.068 | it carries 29.8 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.4022 ps |
+| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | rise_transition | table | 1500 | 0.5 | stat_sw_polycd | unresolved | -148.4 | 0.206 | +0.213 | it carries 54.5 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.2062 ps |
+| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | rise_transition | table | 1500 | 0.5 | stat_sw_vth0_sky130_fd_pr__pfet_01v8_hvt_mc | unresolved | -114.3 | 0.224 | +0.213 | it carries 5.74 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.224 ps |
+| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | cell_rise | table | 1500 | 31.14 | stat_sw_polycd | unresolved | 94.88 | -0.147 | +0.354 | it carries 9.12 % of the point's sum of S² and even variances |
+| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | cell_rise | unseen (5,5) | 933.8 | 20.81 | stat_sw_polycd | unresolved | 70.37 | -0.121 | +0.247 | it carries 9.53 % of the point's sum of S² and even variances |
+| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | fall_transition | table | 1500 | 0.5 | stat_sw_polycd | unresolved | 228.5 | 0.402 | +0.057 | it carries 16 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.4022 ps |
 
 ### Passing pairs together
 
-None.
+| Cell | Output | Related pin | Sense | Table | Point | Slew (ps) | Load (fF) | Parameter | Class | R(e2)/R(e1) | Polynomial estimate (ps) | Measured change of the point (ps) | Reason |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | fall_transition | table | 10 | 0.5 | passing pairs | together | none | 0.172 | +0.001 | the pairs that flag nothing may together move the sigma by +0.1722 ps (their even and cubic parts) |
+| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | fall_transition | unseen (0,0) | 14.35 | 0.6652 | passing pairs | together | none | 0.269 | +0.001 | the pairs that flag nothing may together move the sigma by +0.2691 ps (their even and cubic parts) |
 
 ## Step error of sens
 
 The judged points whose step shift reaches 0.15 ps either way are listed here as a step error of sens and not as a linearity flag.
 
-None of the 24 judged points reaches 0.15 ps. The largest step shift is +0.105 ps, at sky130_fd_sc_hd__a2111oi_1 A1 to Y negative_unate fall_transition unseen (0,0) at 14.35 ps and 0.6652 fF.
+None of the 24 judged points reaches 0.15 ps. The largest step shift is +0.141 ps, at sky130_fd_sc_hd__a2111oi_1 A1 to Y negative_unate fall_transition unseen (0,0) at 14.35 ps and 0.6652 fF.
