@@ -486,11 +486,7 @@ def _sens_slopes(sens: _Reader, name: str, point: dict, table: str, parameters: 
     where = f"{name}.unseen{point['interval']}."
     entry = sens.shape.get(point, table, dict, where)
     where += f"{table}."
-    slopes = {parameter: sens.shape.check(value, float, f"{where}sensitivities.{parameter}")
-              for parameter, value in sens.shape.get(entry, "sensitivities", dict, where).items()}
-    if set(slopes) != parameters:
-        odd = sorted(set(slopes) ^ parameters)[0]
-        raise sens.refuse(f"gives sensitivities at {where}sensitivities that differ from its parameters in {odd}")
+    slopes = _per_parameter(sens, entry, "sensitivities", where, parameters)
     sigma = sens.shape.get(entry, "sigma", float, where)
     quadrature = math.sqrt(sum(slope ** 2 for slope in slopes.values()))
     if not math.isclose(sigma, quadrature, rel_tol=1e-6, abs_tol=1e-18):
@@ -499,14 +495,18 @@ def _sens_slopes(sens: _Reader, name: str, point: dict, table: str, parameters: 
     return slopes
 
 
+def _per_parameter(sens: _Reader, entry: dict, key: str, where: str, parameters: set[str]) -> dict[str, float]:
+    """One figure per parameter at a point, such as the sensitivities, naming exactly the file's parameters."""
+    figures = {parameter: sens.shape.check(value, float, f"{where}{key}.{parameter}")
+               for parameter, value in sens.shape.get(entry, key, dict, where).items()}
+    if set(figures) != parameters:
+        odd = sorted(set(figures) ^ parameters)[0]
+        raise sens.refuse(f"gives {key} at {where}{key} that differ from its parameters in {odd}")
+    return figures
+
+
 def _sens_curvatures(sens: _Reader, name: str, point: dict, table: str, parameters: set[str]) -> dict[str, float]:
-    where = f"{name}.unseen{point['interval']}.{table}."
-    curvatures = {parameter: sens.shape.check(value, float, f"{where}curvatures.{parameter}")
-                  for parameter, value in sens.shape.get(point[table], "curvatures", dict, where).items()}
-    if set(curvatures) != parameters:
-        odd = sorted(set(curvatures) ^ parameters)[0]
-        raise sens.refuse(f"gives curvatures at {where}curvatures that differ from its parameters in {odd}")
-    return curvatures
+    return _per_parameter(sens, point[table], "curvatures", f"{name}.unseen{point['interval']}.{table}.", parameters)
 
 
 def _sens_parts(sens: _Reader, name: str, point: dict, table: str, slopes: dict[str, float],
