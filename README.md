@@ -25,11 +25,11 @@ into it. Every target runs as many workers as `nproc` gives, and `JOBS=N` on the
 another count (`make JOBS=2`, `make test JOBS=2`). The command
 itself is `.venv/bin/apex-spread`, or `apex-spread` after `. .venv/bin/activate`. `make signoff` runs the
 sign-off on the library just built. On 2 cores, as in CI, and with an empty HOME, `.ci/run` on a fresh clone
-took 35 min 45 s at commit 8eb95b8 (2026-12-21): 49 s for the virtual environment, 85 s for `make`, 41 s for
-`make second-pass`, 18 min 28 s for `make check-sigma` on the CI sample, 254 s for `make check-linear`, 41 s
-for `make compare`, 205 s for the tests and about two minutes for each of the three signoff runs. On that
-machine `make check-sigma` took 1.56 times what the costs in `tests/test_budget.py` give (708 s), which were
-measured in the run at aa073c4 (21 min 43 s in all).
+took 15 min 35 s at commit 15e3ec8 (2026-12-21): 25 s for the virtual environment, 50 s for `make`, 21 s for
+`make second-pass`, 8 min 1 s for `make check-sigma` on the CI sample, 124 s for `make check-linear`, 16 s for
+`make compare`, 82 s for the tests and about 45 s for each of the three signoff runs. The same machine kind
+has been much slower on a busy host: at commit 8eb95b8 the job took 35 min 45 s, and its `make check-sigma`
+took 1.56 times what the costs in `tests/test_budget.py` give, which were measured in the run at aa073c4.
 
 The machine must provide:
 
