@@ -24,8 +24,8 @@ def test_pin_capacitance_by_hand(kit, tmp_path):
     measured = nominal.Measured(setup)
     measured.charges = {("A", edge): values[f"c{edge}_charge"] for edge in nominal.EDGES}
     rise, fall = measured.capacitance("A", 1.8)
-    assert rise == pytest.approx(3e-15, rel=0.01)
-    assert fall == pytest.approx(3e-15, rel=0.01)
+    assert rise == pytest.approx(3e-15, rel=0.01, abs=0)
+    assert fall == pytest.approx(3e-15, rel=0.01, abs=0)
 
 
 def test_charge_of_the_wrong_sign_fails(tmp_path):

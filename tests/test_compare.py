@@ -235,8 +235,8 @@ def test_hand_calculation_of_one_difference_and_its_standard_error(tmp_path):
     root = build(tmp_path, sens_values={CELL: {("cell_fall", 4, 1): 10 * PS}},
                  mc_values={CELL: {("cell_fall", 4, 1): 9.5 * PS}})
     point = find(collect(root), "cell_fall", 4, 1)
-    assert point.error == pytest.approx(0.5 * PS, rel=1e-12)
-    assert point.standard_error == pytest.approx(0.476192 * PS, rel=1e-6)
+    assert point.error == pytest.approx(0.5 * PS, rel=1e-12, abs=0)
+    assert point.standard_error == pytest.approx(0.476192 * PS, rel=1e-6, abs=0)
     assert not point.above
 
 
@@ -265,9 +265,9 @@ def test_hand_calculation_of_one_gated_minus_sens_figure(tmp_path):
                  reference_values={CELL: {("cell_fall", (0, 0)):
                                           lambda values: values.mean() + 1.1 * (values - values.mean())}})
     point = unseen(collect(root), "cell_fall", (0, 0))
-    assert point.sens == pytest.approx(2.93333 * PS, rel=1e-5)
-    assert point.gated == pytest.approx(3.22667 * PS, rel=1e-5)
-    assert point.error == pytest.approx(0.293333 * PS, rel=1e-5)
+    assert point.sens == pytest.approx(2.93333 * PS, rel=1e-5, abs=0)
+    assert point.gated == pytest.approx(3.22667 * PS, rel=1e-5, abs=0)
+    assert point.error == pytest.approx(0.293333 * PS, rel=1e-5, abs=0)
     assert point.limit == compare.FLAG and point.above and point.flagged is False
 
 
@@ -403,7 +403,7 @@ def test_largest_error_in_either_order(order):
     assert compare.largest(items, lambda item: item[1])[0] == "large"
     figures = compare.spread(items, lambda item: item[1], lambda item: item[0])
     assert (figures.count, figures.largest, figures.where) == (3, -2.0 * PS, "large")
-    assert figures.median == pytest.approx(1.0 * PS)
+    assert figures.median == pytest.approx(1.0 * PS, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -130,7 +130,7 @@ def test_interpolation_off_grid_in_the_last_interval():
     # 2/3 · (5 + 9)/2 + 1/3 · (7 + 13)/2 = 8 ps
     index_1, index_2 = [1 * PS, 2 * PS, 4 * PS], [10 * FF, 20 * FF, 50 * FF]
     values = [[1 * PS, 2 * PS, 3 * PS], [4 * PS, 5 * PS, 7 * PS], [6 * PS, 9 * PS, 13 * PS]]
-    assert gate.interpolate(index_1, index_2, values, 3 * PS, 30 * FF) == pytest.approx(8 * PS, rel=1e-12)
+    assert gate.interpolate(index_1, index_2, values, 3 * PS, 30 * FF) == pytest.approx(8 * PS, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("axis", ["index_1", "index_2"])
@@ -244,7 +244,7 @@ def test_sens_against_the_plain_sigma_is_counted_and_not_failed(tmp_path):
     rows = [row(plain=21.6 * PS), row(plain=20.5 * PS, table="cell_fall")]
     verdict = gate.judge(rows, {})
     assert verdict.passed
-    assert rows[0].plain_gap == pytest.approx(-1.6 * PS)
+    assert rows[0].plain_gap == pytest.approx(-1.6 * PS, rel=1e-6, abs=0)
     text = gate.markdown(verdict, "tt", [CELL], "make check-sigma")
     assert "At 1 of 2 rows the sens sigma lies more than 1.5 ps from the plain sigma itself" in text
     assert "(reported, the gated sigma stands in) | 1 of 2 |" in text
@@ -283,7 +283,7 @@ def test_one_listed_and_one_unlisted_arc(tmp_path):
     # the printed row for the list is read back by the list's own parser
     again = gate.read_pending(pending(tmp_path, *verdict.additions))
     assert list(again) == [KEY.replace("A1-Y", "A2-Y")]
-    assert again[KEY.replace("A1-Y", "A2-Y")].error == pytest.approx(1.8 * PS)
+    assert again[KEY.replace("A1-Y", "A2-Y")].error == pytest.approx(1.8 * PS, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("first", [True, False])
@@ -347,7 +347,7 @@ def test_curved_cell_is_decided_only_with_its_curvatures(tmp_path):
     rows = gate.cell_rows(tmp_path / "build", "tt", CELL)
     assert max(row.reference.sigma_error for row in rows) < 1e-3 * PS
     # the gated sigma holds the curvature that the linear sens sigma leaves out
-    assert all(row.reference.sigma == pytest.approx(row.sens * math.sqrt(1 + 2 * 0.12 ** 2), rel=1e-9)
+    assert all(row.reference.sigma == pytest.approx(row.sens * math.sqrt(1 + 2 * 0.12 ** 2), rel=1e-9, abs=0)
                for row in rows)
 
     for point in files["sens"]["groups"][0]["unseen"]:
@@ -414,7 +414,7 @@ def test_pure_quadratic_response_gives_its_exact_variance():
     values = 3 * PS + slopes @ draws + bends @ draws ** 2
     estimate = gate.control_variate(values, dict(enumerate(draws)), dict(enumerate(slopes)), dict(enumerate(bends)))
     exact = (slopes ** 2).sum() + 2 * (bends ** 2).sum()
-    assert estimate.sigma ** 2 == pytest.approx(exact, rel=1e-9)
+    assert estimate.sigma ** 2 == pytest.approx(exact, rel=1e-9, abs=0)
     assert estimate.sigma_error < 1e-9 * estimate.sigma
     assert estimate.slope == pytest.approx(1, rel=1e-9)
 

@@ -232,10 +232,10 @@ def test_process_term_at_one_sigma_is_the_kits(kit, include, pair, unshifted):
         # effective length and width move by twice those
         change = {parameter: value(shifted, device, model, parameter) - value(unshifted, device, model, parameter)
                   for parameter in ("lint", "wint", "leff", "weff", "delvto")}
-        assert change["lint"] == pytest.approx(-polycd, rel=1e-6)
-        assert change["wint"] == pytest.approx(activecd, rel=1e-6)
-        assert change["leff"] == pytest.approx(2 * polycd, rel=1e-6)
-        assert change["weff"] == pytest.approx(-2 * activecd, rel=1e-6)
+        assert change["lint"] == pytest.approx(-polycd, rel=1e-6, abs=0)
+        assert change["wint"] == pytest.approx(activecd, rel=1e-6, abs=0)
+        assert change["leff"] == pytest.approx(2 * polycd, rel=1e-6, abs=0)
+        assert change["weff"] == pytest.approx(-2 * activecd, rel=1e-6, abs=0)
         assert change["delvto"] == 0
 
 
@@ -285,7 +285,7 @@ def test_devices_of_one_sample_share_its_process_value(kit, include, setup, unsh
         for parameter, shift in shifts.items():
             seen = {value(sample, name, model, parameter) for name in names}
             assert len(seen) == 1
-            assert seen.pop() - value(unshifted, reference, model, parameter) == pytest.approx(shift, rel=1e-6)
+            assert seen.pop() - value(unshifted, reference, model, parameter) == pytest.approx(shift, rel=1e-6, abs=0)
 
         # each device keeps its own mismatch draw, and the sample's threshold term of the device type adds
         # its geometry factor times the draw to every device of that type

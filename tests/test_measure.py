@@ -45,7 +45,7 @@ def test_wrong_edge_is_not_taken():
 def test_charge_by_hand():
     # 1 pC on each ramp and 2 pC on the plateau, 4 pC in all
     waves = Waves(time=[0.0, 1e-9, 2e-9, 3e-9], i_v=[0.0, 2e-3, 2e-3, 0.0])
-    assert worker.measure(waves, ["q", "charge", "i(v)"]) == pytest.approx(4e-12)
+    assert worker.measure(waves, ["q", "charge", "i(v)"]) == pytest.approx(4e-12, rel=1e-6, abs=0)
 
 
 def test_input_that_never_switches_fails():

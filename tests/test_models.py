@@ -32,7 +32,7 @@ def test_include_names_the_statistics(include):
     assert include.process["stat_sw_polycd"] == 1.5e-9
     assert include.process["stat_sw_activecd"] == 5e-9
     assert include.process["stat_sw_tox_lv_mc"] == 3.75e-11
-    assert include.process["stat_sw_nsd_pw_cj"] == pytest.approx(3.375e-5, rel=1e-12)
+    assert include.process["stat_sw_nsd_pw_cj"] == pytest.approx(3.375e-5, rel=1e-12, abs=0)
     assert {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"} <= set(include.mismatch)
 
     # every Gaussian term is drawn, whether its ngspice line holds AGAUSS, GAUSS or nothing; the

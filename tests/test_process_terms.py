@@ -193,7 +193,7 @@ def test_zero_form_draws_the_other():
     _, found = synthetic()
     junction = found["sw_nsd_pw_cj"]
     assert junction.ngspice_sigma == 0 and not junction.drawn_by_ngspice
-    assert junction.sigma == junction.block_sigma == pytest.approx(3.375e-5, rel=1e-12)
+    assert junction.sigma == junction.block_sigma == pytest.approx(3.375e-5, rel=1e-12, abs=0)
 
     # and the other way round: a block std of zero leaves the ngspice line's sigma
     _, found = synthetic(block=GLOBAL.replace("std=1.5e-9*", "std=0*"))
@@ -208,7 +208,7 @@ def test_zero_form_draws_the_other():
 
 def test_percent_term_is_a_share_of_its_nominal():
     _, found = synthetic()
-    assert found["sw_nsd_pw_cj"].sigma == pytest.approx(0.025 * 0.00135, rel=1e-12)
+    assert found["sw_nsd_pw_cj"].sigma == pytest.approx(0.025 * 0.00135, rel=1e-12, abs=0)
     assert found["sw_nldd"].sigma == pytest.approx(0.025, rel=1e-12)
 
     # the nominal is taken at the corner, and by magnitude
@@ -216,7 +216,7 @@ def test_percent_term_is_a_share_of_its_nominal():
         .replace("{1.0+corner_factor*0.0} + process_mc_factor*MC_PR_SWITCH*GAUSS", "{-2.0+corner_factor*0.0} + "
                  "process_mc_factor*MC_PR_SWITCH*GAUSS")
     _, found = synthetic(corner)
-    assert found["sw_nsd_pw_cj"].sigma == pytest.approx(0.025 * 0.00113, rel=1e-12)
+    assert found["sw_nsd_pw_cj"].sigma == pytest.approx(0.025 * 0.00113, rel=1e-12, abs=0)
     assert found["sw_nldd"].sigma == pytest.approx(0.05, rel=1e-12)
 
 
@@ -430,7 +430,7 @@ def test_reached_term_without_a_deck_parameter_fails():
 def test_kit_percent_terms_at_hand_values(include):
     for name, nominal, hand in (("sw_nsd_pw_cj", 0.00135, 3.375e-5), ("sw_psd_nw_cj", 0.0007408, 1.852e-5)):
         term = include.terms[name]
-        assert term.sigma == pytest.approx(0.025 * nominal, rel=1e-12) == pytest.approx(hand, rel=1e-12)
+        assert term.sigma == pytest.approx(0.025 * nominal, rel=1e-12, abs=0) == pytest.approx(hand, rel=1e-12, abs=0)
         assert term.block_sigma == term.sigma and term.ngspice_sigma == 0
         assert include.process[term.parameter] == term.sigma
 

@@ -25,11 +25,11 @@ def test_slowest_state_takes_its_own_transition(order):
                                                for x in AXIS_1 for y in AXIS_2}
     tables = measured.tables_on(0, AXIS_1, AXIS_2)
     assert tables["state_rise"] == [[slow, slow], [slow, slow]]
-    assert tables["cell_fall"][1][0] == pytest.approx(30e-12 + 2e-11)
+    assert tables["cell_fall"][1][0] == pytest.approx(30e-12 + 2e-11, rel=1e-6, abs=0)
     # the transition is the slow state's, although the other state's is larger
-    assert tables["rise_transition"][0][1] == pytest.approx(5e-12)
+    assert tables["rise_transition"][0][1] == pytest.approx(5e-12, rel=1e-6, abs=0)
     # and so is the far crossing, from which decks rendered later take their stop time
-    assert tables["end_fall"][1][1] == pytest.approx(70e-12 + 2e-11)
+    assert tables["end_fall"][1][1] == pytest.approx(70e-12 + 2e-11, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("loads", [([1e-15, 2e-15], [1e-15, 9e-15]), ([1e-15, 9e-15], [1e-15, 2e-15])])

@@ -21,8 +21,8 @@ def test_rc_delay_and_slew_by_hand(tmp_path):
     outcome = Runner(tmp_path, jobs=1, progress_stream=None).run([rc_deck(6e-9)])
     values = outcome.results[rc_deck(6e-9).sha256]["values"]
     # 10 ps ramp: the output is a step response delayed by about half the ramp
-    assert values["p0_delay"] == pytest.approx(TAU * math.log(2), rel=0.01)
-    assert values["p0_slew"] == pytest.approx(TAU * math.log(4), rel=0.01)
+    assert values["p0_delay"] == pytest.approx(TAU * math.log(2), rel=0.01, abs=0)
+    assert values["p0_slew"] == pytest.approx(TAU * math.log(4), rel=0.01, abs=0)
 
 
 @pytest.mark.parametrize("window, doublings, passes", [(0.3e-9, 3, True), (0.15e-9, None, False)])

@@ -37,7 +37,7 @@ def test_limit_is_a_tenth_of_a_picosecond(quantity, error, adoptable):
     rows = [row(), row(**{quantity: error})]
     judged = study.verdict(rows)
     assert judged.adoptable is adoptable
-    assert judged.miss == pytest.approx(abs(error) - 0.1 * PS)
+    assert judged.miss == pytest.approx(abs(error) - 0.1 * PS, rel=1e-6, abs=0)
     assert judged.over == (0 if adoptable else 1)
 
 
@@ -46,9 +46,9 @@ def test_errors_are_taken_against_the_reference():
     reference = result({"p0": (20 * PS, 16 * PS), "p1": (270 * PS, 150 * PS)})
     variant = result({"p0": (20.2 * PS, 15.9 * PS), "p1": (270 * PS, 150.05 * PS)})
     rows = study.errors(corners, variant, reference)
-    assert rows[0].delay == pytest.approx(0.2 * PS)
-    assert rows[0].transition == pytest.approx(-0.1 * PS)
-    assert rows[1].transition == pytest.approx(0.05 * PS)
+    assert rows[0].delay == pytest.approx(0.2 * PS, rel=1e-6, abs=0)
+    assert rows[0].transition == pytest.approx(-0.1 * PS, rel=1e-6, abs=0)
+    assert rows[1].transition == pytest.approx(0.05 * PS, rel=1e-6, abs=0)
     assert not study.verdict(rows).adoptable
 
 
@@ -157,6 +157,6 @@ def test_edit_refuses_an_unexpected_deck(damage):
 def test_option_listing_is_read_back():
     listing = "Integration Method = GEAR\nreltol      (current) = 0.0001\ntrtol = 1.000000\ndelmin = 1e-23\n"
     assert study.parse_options(listing) == {"method": "gear", "trtol": 1.0, "reltol": 1e-4,
-                                            "max_step": pytest.approx(1e-12)}
+                                            "max_step": pytest.approx(1e-12, rel=1e-6, abs=0)}
     with pytest.raises(study.StudyError, match="trtol"):
         study.parse_options(listing.replace("trtol", "xtrtol"))

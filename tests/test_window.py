@@ -18,13 +18,13 @@ from test_runner import CASES, TAU
 
 # STOP TIME
 def test_stop_time_has_a_floor_and_doubles_the_time_to_the_far_crossing():
-    assert decks.window_from_nominal(30e-12, 10e-12) == decks.STOP_FLOOR == pytest.approx(100e-12)
+    assert decks.window_from_nominal(30e-12, 10e-12) == decks.STOP_FLOOR == pytest.approx(100e-12, rel=1e-6, abs=0)
     # just past the floor, and far past it
-    assert decks.window_from_nominal(50.5e-12, 10e-12) == pytest.approx(101e-12)
-    assert decks.window_from_nominal(1e-9, 10e-12) == pytest.approx(2e-9)
+    assert decks.window_from_nominal(50.5e-12, 10e-12) == pytest.approx(101e-12, rel=1e-6, abs=0)
+    assert decks.window_from_nominal(1e-9, 10e-12) == pytest.approx(2e-9, rel=1e-6, abs=0)
     # the input ramp of a 1.5 ns slew ends at 2.52 ns, after twice an early far crossing
-    assert decks.window_from_nominal(1.1e-9, 1.5e-9) == pytest.approx(2.52e-9)
-    assert decks.window_from_nominal(1.3e-9, 1.5e-9) == pytest.approx(2.6e-9)
+    assert decks.window_from_nominal(1.1e-9, 1.5e-9) == pytest.approx(2.52e-9, rel=1e-6, abs=0)
+    assert decks.window_from_nominal(1.3e-9, 1.5e-9) == pytest.approx(2.6e-9, rel=1e-6, abs=0)
     for end in (decks.START, 5e-12, float("nan")):
         with pytest.raises(ValueError, match="before the input starts"):
             decks.window_from_nominal(end, 10e-12)
@@ -62,7 +62,7 @@ def test_stop_condition_keeps_every_value_and_ends_only_its_own_point(tmp_path):
     early, late = outcome.results[ended.sha256], outcome.results[full.sha256]
     assert early["values"] == late["values"]
     # the ramp's midpoint is at 15 ps, and the 80 % point of an RC step response comes tau ln 5 later
-    assert early["values"]["p0_end"] == pytest.approx(15e-12 + TAU * math.log(5), rel=0.01)
+    assert early["values"]["p0_end"] == pytest.approx(15e-12 + TAU * math.log(5), rel=0.01, abs=0)
     assert early["time_points"]["p0"] < late["time_points"]["p0"] / 2
     # the condition was deleted with its point, so the next point runs to its stop time
     assert early["time_points"]["p1"] == late["time_points"]["p1"]
@@ -137,7 +137,7 @@ def test_sample_slower_than_its_stop_time_crosses_through_the_doubling(inverter,
     group["end_rise"][0][-1] = stop / 2
     plan, expected = plan_from_nominal(setup, result)
     point = next(candidate for candidate in plan.points if candidate.name == point.name)
-    assert point.window == pytest.approx(stop)
+    assert point.window == pytest.approx(stop, rel=1e-6, abs=0)
 
     deck = render(setup, [point], include)
     outcome = Runner(tmp_path, jobs=1, progress_stream=None).run([deck])

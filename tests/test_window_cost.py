@@ -23,7 +23,7 @@ def test_largest_difference_in_either_order():
     names = sorted(first)
     for one, other in ((first, second), (second, first)):
         largest, count = window_cost.difference(one, other, names)
-        assert largest == pytest.approx(5e-12)
+        assert largest == pytest.approx(5e-12, rel=1e-6, abs=0)
         assert count == 3
 
 
