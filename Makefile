@@ -49,8 +49,8 @@ check-sigma: sigma
 	$(PY) -m apex_spread check-sigma $(CELLS_FILE) $(OPTIONS) $(SAMPLE_OPTION)
 
 # LINEARITY
-# D0 is nominal's first pass, which the second pass must have matched bit for bit
-check-linear: second-pass sens
+# every residual takes D0 from a zero deck at its own maximum step
+check-linear: sens
 	$(PY) -m apex_spread check-linear $(CELLS_FILE) --eps $(EPS) $(OPTIONS) $(SAMPLE_OPTION) -j $(JOBS)
 
 # the report goes under the build folder unless REPORT names another, such as the committed reports/compare

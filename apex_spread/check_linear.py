@@ -50,28 +50,6 @@ def read_sens(build: Path, corner: str, item: CellWork) -> tuple[dict, str]:
     return data, json.loads(path.read_text())["sha256"]
 
 
-def read_second_pass(build: Path, corner: str, item: CellWork) -> tuple[dict, str]:
-    """D0 is nominal's first-pass value, so the second pass must have matched it bit for bit at every point
-    that the residuals use: a femtosecond there is the whole residual at the small step."""
-    path = results_path(build, corner, "second-pass", item.setup.cell)
-    data = read_results(path, "second-pass", item.nominal["provenance"]["inputs"])
-    if data["provenance"].get("nominal_decks") != item.nominal["provenance"]["decks"]:
-        raise ResultsError(f"results file {path} was made from another nominal result; rerun apex-spread "
-                           f"second-pass")
-    return data, json.loads(path.read_text())["sha256"]
-
-
-def check_second_pass(item: CellWork, plan, data: dict):
-    rows = {(row["kind"], row["group"], row["edge"], row["slew"], row["load"]): row for row in data["rows"]}
-    for point in plan.points:
-        key = plan.keys[point.name]
-        row = rows.get((key.kind, key.group, key.edge, point.slew, point.load))
-        if row is None or row["delay"] != 0.0 or row["transition"] != 0.0:
-            raise StatisticalError(f"{item.setup.cell}: the second pass did not give nominal's value bit for bit at "
-                                   f"{point.description}, so the residuals there would carry the difference; rerun "
-                                   f"apex-spread second-pass")
-
-
 def sens_slopes(sens: dict, entry: dict, key, slew: float, load: float, table: str) -> dict[str, float]:
     """The sensitivities of one point of sens's tables, or of one of its unseen points."""
     for group in sens["groups"]:
@@ -120,9 +98,9 @@ def check_floor_count(cell: str, count: int | None, available: int, which: str):
 def render_decks(item: CellWork, plan, include, ngspice: str, corner: str, steps: Steps, names: list[str],
                  floors: list[str], idle: list[str] = ()):
     """Keyed decks: (parameter, step, sign, maximum step). The residuals run at the deck rules' own maximum
-    step, whose differences against nominal and sens they are, and the odd check at ODD_MAX_STEP, both with
-    floor decks at ±10 % of the maximum step, for every parameter and for the floor parameters. The zero decks
-    at a varied maximum step carry the parameter None."""
+    step, whose differences against sens they are, and the odd check at ODD_MAX_STEP, both with floor decks at
+    ±10 % of the maximum step, for every parameter and for the floor parameters. Every maximum step has its own
+    zero deck, with the parameter None, so that a residual never mixes two steps."""
     zero = {parameter.name: 0.0 for parameter in item.parameters}
     rendered = {}
 
@@ -133,6 +111,7 @@ def render_decks(item: CellWork, plan, include, ngspice: str, corner: str, steps
                                                                 label, max_step)
 
     add(None, 0.0, 1, ODD_MAX_STEP)
+    add(None, 0.0, 1, MAX_STEP)
     for name in idle:
         add(name, steps.large, 1, ODD_MAX_STEP)
     for name in names:
@@ -154,7 +133,7 @@ def render_decks(item: CellWork, plan, include, ngspice: str, corner: str, steps
 
 def deck_count(names: int, floors: int, idle: int = 0) -> int:
     """Decks of the first round; the quadrature of the second adds 6 for each parameter that it takes."""
-    return 1 + idle + 18 * names + len(linearity.STEP_SPREAD) * (1 + 4 * floors)
+    return 2 + idle + 18 * names + len(linearity.STEP_SPREAD) * (1 + 4 * floors)
 
 
 def check_idle(values: dict, idle: list[str], steps: Steps, cell: str):
@@ -206,11 +185,11 @@ def node_variance(values: dict, name: str, measure: str) -> float:
 
 
 # REDUCTION
-def point_pairs(values: dict, measure: str, centre: float, slopes: dict[str, float], names: list[str],
-                floors: list[str], steps: Steps) -> tuple[list[Pair], dict]:
-    """The pairs of one table point from the deck values (keyed as the decks), the nominal value D0 and the
-    sens slopes. R(e1) is taken at the deck rules' step against nominal's D0, and R(e2) and the odd part at the
-    odd check's step. Every pair has its own even floor, which also holds the difference of R(e1) between the
+def point_pairs(values: dict, measure: str, slopes: dict[str, float], names: list[str], floors: list[str],
+                steps: Steps) -> tuple[list[Pair], dict]:
+    """The pairs of one table point from the deck values (keyed as the decks) and the sens slopes. R(e1) is
+    taken at the deck rules' step and R(e2) and the odd part at the odd check's step, each against the zero deck
+    of its own step. Every pair has its own even floor, which also holds the difference of R(e1) between the
     two steps. The odd floor needs 1 ps decks, so a floor parameter keeps its own and every other pair takes the
     largest of theirs."""
     def value(name, step, sign, max_step):
@@ -230,14 +209,14 @@ def point_pairs(values: dict, measure: str, centre: float, slopes: dict[str, flo
         measured[name] = linearity.spread(odd)
     floor = {"G": max(measured.values()), "parameters": floors}
 
+    centre = value(None, 0.0, 1, MAX_STEP)
     pairs, extra = [], {}
     for name in names:
         residuals = [even(name, step, MAX_STEP, centre) for step in steps.small_steps()]
         pattern = steps.small ** 2 * linearity.spread(r / step ** 2 for r, step in zip(residuals,
                                                                                        steps.small_steps()))
         stepped = linearity.spread(
-            even(name, steps.small, max_step, centre if max_step == MAX_STEP else value(None, 0.0, 1, max_step))
-            for max_step in coarse)
+            even(name, steps.small, max_step, value(None, 0.0, 1, max_step)) for max_step in coarse)
         fine_centre = value(None, 0.0, 1, ODD_MAX_STEP)
         moved = abs(residuals[1] - even(name, steps.small, ODD_MAX_STEP, fine_centre))
         odd_slope = central(name, steps.sens, ODD_MAX_STEP)
@@ -289,8 +268,7 @@ def reduce_cell(item: CellWork, plan, expected: dict, slopes: dict, values: dict
         for quantity, nominal_key in QUANTITIES.items():
             table = TABLES[(key.edge, quantity)]
             measure = f"{point.name}_{quantity}"
-            pairs, figures = point_pairs(values, measure, expected[point.name][nominal_key], slopes[measure], names,
-                                         floors, steps)
+            pairs, figures = point_pairs(values, measure, slopes[measure], names, floors, steps)
             verdict = linearity.judge(pairs, steps)
             points.append({
                 "group": key.group, "output": entry["output"], "related_pin": entry["related_pin"],
@@ -341,8 +319,6 @@ def run(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, bui
     for item, plan, expected in plans:
         check_rules(item.setup.cell, item.nominal, ngspice)
         sens, sens_sha256 = read_sens(root, corner, item)
-        second, second_sha256 = read_second_pass(build, corner, item)
-        check_second_pass(item, plan, second)
         steps = Steps(eps[0], eps[1], sens["options"]["step"])
         slopes = slopes_at(item, plan, sens)
         names, idle = effective(item.parameters, slopes)
@@ -352,15 +328,15 @@ def run(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, bui
         check_floor_count(item.setup.cell, floor_count, len(names), "move a judged point")
         floors = floor_parameters(names, slopes, floor_count)
         rendered = render_decks(item, plan, include, ngspice, corner, steps, names, floors, idle)
-        jobs_by_cell.append((item, plan, expected, sens, sens_sha256, second_sha256, steps, slopes, names, idle,
-                             floors, rendered))
+        jobs_by_cell.append((item, plan, expected, sens, sens_sha256, steps, slopes, names, idle, floors,
+                             rendered))
     runner = Runner(build, jobs)
     outcome = runner.run([deck for job in jobs_by_cell for deck in job[-1].values()], KIND)
     out.write(outcome.summary() + "\n")
 
     # the parameters that depart or stay unresolved anywhere take their sigma by quadrature in a second round
     second_round = []
-    for item, plan, expected, _, _, _, steps, slopes, names, idle, floors, rendered in jobs_by_cell:
+    for item, plan, expected, _, _, steps, slopes, names, idle, floors, rendered in jobs_by_cell:
         values = dict(zip(rendered, measured_values(outcome, list(rendered.values()), plan, item.setup.cell)))
         check_idle(values, idle, steps, item.setup.cell)
         quadrature = needs_quadrature(reduce_cell(item, plan, expected, slopes, values, steps, names, floors), names)
@@ -369,7 +345,7 @@ def run(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, bui
     out.write(nodes.summary() + "\n")
 
     for job, (values, quadrature, node_decks) in zip(jobs_by_cell, second_round):
-        item, plan, expected, sens, sens_sha256, second_sha256, steps, slopes, names, idle, floors, rendered = job
+        item, plan, expected, sens, sens_sha256, steps, slopes, names, idle, floors, rendered = job
         values.update(zip(node_decks, measured_values(nodes, list(node_decks.values()), plan, item.setup.cell)))
         points = reduce_cell(item, plan, expected, slopes, values, steps, names, floors, quadrature)
         path = results_path(root, corner, KIND, item.setup.cell)
@@ -388,7 +364,6 @@ def run(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, bui
             "provenance": {"inputs": item.nominal["provenance"]["inputs"],
                            "nominal": {"sha256": item.nominal_sha256, "decks": item.nominal["provenance"]["decks"]},
                            "sens": {"sha256": sens_sha256, "decks": sens["provenance"]["decks"]},
-                           "second_pass": {"sha256": second_sha256},
                            "decks": [deck.sha256 for deck in [*rendered.values(), *node_decks.values()]],
                            "ngspice": ngspice,
                            "sample": [list(arc) for arc in sample.arcs] if sample else None}})

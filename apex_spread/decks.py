@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
@@ -11,6 +12,8 @@ TEMPLATES = Path(__file__).resolve().parent.parent / "decks"
 START = 20e-12        # input holds its first level this long
 STEP = 1e-12
 MAX_STEP = 5e-12      # within 0.63 ps in delay and 0.53 ps in slew of a 0.05 ps step
+# statistical decks step at most this share of the point's nominal output transition
+STEP_SHARE = 0.04
 SETTLE = 0.5e-9
 SETTLE_PER_LOAD = 3e-9  # at the grid's largest load, per unit of load over that load
 # ngspice's first time step is min(stop / 100, step) / 10, so a stop time of at least 100 steps keeps it
@@ -30,6 +33,7 @@ class Point:
     window: float                 # transient stop, s
     output: str | None = None     # None for a pin capacitance point
     output_edge: str | None = None
+    step_scale: float = 1.0       # share of the deck's maximum step that this point takes
 
     @property
     def ramp(self) -> float:
@@ -67,6 +71,17 @@ class Point:
         above = {"rise": ">", "fall": "<"}
         return (f"stop when v({self.output.lower()}) {above[self.output_edge]} {self.far(vdd):.6g} "
                 f"when v({self.pin.lower()}) {above[self.input_edge]} {0.5 * vdd:.6g}")
+
+
+def statistical_step(transition: float) -> float:
+    """Maximum step of a statistical deck at a point whose nominal output transition is this.
+
+    A ±0.5 sigma pair differences two crossing times, and at 5 ps a 17 ps edge spans three to four steps, so
+    the interpolation error of the crossings is as large as the difference itself (clkbuf_8 at light loads).
+    The share keeps every point of the step study within 0.05 ps of its 0.25 ps sigma."""
+    if not (math.isfinite(transition) and transition > 0):
+        raise ValueError(f"a nominal transition of {transition!r} s gives no maximum step")
+    return min(MAX_STEP, STEP_SHARE * transition)
 
 
 def window(slew: float, load: float, largest_load: float) -> float:
@@ -156,7 +171,7 @@ class CellDeck:
             blocks.append(point_template.substitute(
                 name=point.name, description=point.description, alters="\n".join(alters),
                 stop_when=point.stop_when(self.vdd), saved=" ".join(saved), step=f"{STEP:.3e}",
-                stop=f"{point.window:.6e}", max_step=f"{self.max_step:.3e}",
+                stop=f"{point.window:.6e}", max_step=f"{self.max_step * point.step_scale:.3e}",
                 measures="\n".join(point.measures(self.vdd))).strip())
 
         text = _template("cell.sp").substitute(

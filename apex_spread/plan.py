@@ -44,10 +44,13 @@ def everything(index: int, entry: dict) -> Selection:
                      tuple(tuple(point["interval"]) for point in entry["unseen"]))
 
 
-def plan_from_nominal(setup: CellSetup, result: dict, select=everything) -> tuple[Plan, dict[str, dict[str, float]]]:
+def plan_from_nominal(setup: CellSetup, result: dict, select=everything,
+                      statistical: bool = False) -> tuple[Plan, dict[str, dict[str, float]]]:
     """The table and unseen points of a nominal result that select chooses per group (every one by default,
     none for a group where it gives None), each in its chosen state with its stop time from nominal's far
-    crossing there (decks.window_from_nominal), and the nominal values of each point by quantity."""
+    crossing there (decks.window_from_nominal), and the nominal values of each point by quantity. A
+    statistical plan also scales each point's maximum step by the rule of decks.statistical_step, while the
+    second pass keeps nominal's own step."""
     if len(result["groups"]) != len(setup.groups):
         raise NominalError(f"{setup.cell}: the nominal result holds {len(result['groups'])} timing groups "
                            f"where the cell has {len(setup.groups)}; rerun apex-spread nominal")
@@ -61,9 +64,16 @@ def plan_from_nominal(setup: CellSetup, result: dict, select=everything) -> tupl
         except ValueError as error:
             raise NominalError(f"{setup.cell}: group {key.group} {key.edge} at slew {slew:.4g} s, load "
                                f"{load:.4g} F: {error}; rerun apex-spread nominal") from None
+        scale = 1.0
+        if statistical:
+            try:
+                scale = decks.statistical_step(values["transition"]) / decks.MAX_STEP
+            except ValueError as error:
+                raise NominalError(f"{setup.cell}: group {key.group} {key.edge} at slew {slew:.4g} s, load "
+                                   f"{load:.4g} F: {error}; rerun apex-spread nominal") from None
         plan.add(key, pin=group.group.related_pin, input_edge=group.input_edge(key.edge),
                  levels=group.group.states[key.state], slew=slew, load=load, window=stop,
-                 output=group.group.output, output_edge=key.edge)
+                 output=group.group.output, output_edge=key.edge, step_scale=scale)
         expected[plan.points[-1].name] = values
 
     for index, entry in enumerate(result["groups"]):

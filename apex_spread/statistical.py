@@ -142,6 +142,19 @@ def parameter_deck(work: CellWork, plan, purpose: str, include, ngspice: str, co
     return cell_deck(work.setup, plan, purpose, include, ngspice, corner, process, mismatch, vector, max_step)
 
 
+def zero_deck(work: CellWork, plan, purpose: str, include, ngspice: str, corner: str):
+    """Every parameter at zero, at the decks' own maximum steps. A value differenced with the statistical decks
+    (sens's D0, mc's mean shift) comes from here and not from nominal, whose decks step at 5 ps everywhere."""
+    return parameter_deck(work, plan, purpose, include, ngspice, corner,
+                          {parameter.name: 0.0 for parameter in work.parameters}, f"{purpose} zero")
+
+
+def centres(row: dict[str, float], plan) -> dict[str, dict[str, float]]:
+    """The zero deck's values by point, keyed as the nominal values (delay and transition)."""
+    return {point.name: {NOMINAL_KEY[quantity]: row[f"{point.name}_{quantity}"] for quantity in ("delay", "slew")}
+            for point in plan.points}
+
+
 def point_plan(work: CellWork, sample: Sample | None, tables: bool, unseen: bool):
     select = sample.select(work.setup.cell) if sample else everything
 
@@ -152,7 +165,7 @@ def point_plan(work: CellWork, sample: Sample | None, tables: bool, unseen: bool
         return Selection(chosen.rows if tables else (), chosen.columns if tables else (),
                          chosen.intervals if unseen else ())
 
-    plan, expected = plan_from_nominal(work.setup, work.nominal, choose)
+    plan, expected = plan_from_nominal(work.setup, work.nominal, choose, statistical=True)
     if not plan.points:
         raise StatisticalError(f"{work.setup.cell}: the selection holds no point")
     return plan, expected
@@ -275,9 +288,9 @@ def print_counts(out, title: str, counts: list[tuple[str, int, int]]):
 def _sampled(kind: str, cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, build: Path,
              jobs: int | None, dry_run: bool, samples: int, seed: int, sample: Sample | None, tables: bool,
              unseen: bool, out):
-    """Draws and checks every sample before any deck runs, then runs one deck a sample and cell. Gives, per cell,
-    the work, plan, nominal values, draws, measured values and decks, and the ngspice version; None on a dry
-    run."""
+    """Draws and checks every sample before any deck runs, then runs one deck a sample and cell beside the cell's
+    zero deck. Gives, per cell, the work, plan, zero-deck values, draws, measured values and decks, and the ngspice
+    version; None on a dry run."""
     include, work = prepare(cells, corner, flavour, kit, subset, build)
     jobs_by_cell = []
     for item in work:
@@ -286,7 +299,8 @@ def _sampled(kind: str, cells: list[str], corner: str, flavour: str, kit: Kit, s
         statistics.check_draws(table, item.parameters)
         jobs_by_cell.append((item, plan, expected, table))
     if dry_run:
-        print_counts(out, kind, [(item.setup.cell, samples, len(plan.points)) for item, plan, _, _ in jobs_by_cell])
+        print_counts(out, kind, [(item.setup.cell, samples + 1, len(plan.points))
+                                 for item, plan, _, _ in jobs_by_cell])
         return None
 
     ngspice = ngspice_version()
@@ -297,11 +311,16 @@ def _sampled(kind: str, cells: list[str], corner: str, flavour: str, kit: Kit, s
                                                  f"{kind} seed {seed}")
                                   for values in table]
                 for item, plan, _, table in jobs_by_cell}
-    outcome = Runner(build, jobs).run([deck for decks in rendered.values() for deck in decks], kind)
+    zeros = {item.setup.cell: zero_deck(item, plan, kind, include, ngspice, corner) for item, plan, _, _ in jobs_by_cell}
+    outcome = Runner(build, jobs).run([deck for decks in rendered.values() for deck in decks] + list(zeros.values()),
+                                      kind)
     out.write(outcome.summary() + "\n")
-    runs = [(item, plan, expected, table,
-             measured_values(outcome, rendered[item.setup.cell], plan, item.setup.cell), rendered[item.setup.cell])
-            for item, plan, expected, table in jobs_by_cell]
+    runs = []
+    for item, plan, _, table in jobs_by_cell:
+        cell = item.setup.cell
+        centre = centres(measured_values(outcome, [zeros[cell]], plan, cell)[0], plan)
+        runs.append((item, plan, centre, table, measured_values(outcome, rendered[cell], plan, cell),
+                     [*rendered[cell], zeros[cell]]))
     return runs, ngspice
 
 
@@ -316,11 +335,11 @@ def mc(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, buil
     if done is None:
         return 0
     runs, ngspice = done
-    for item, plan, expected, _, rows, decks in runs:
+    for item, plan, centre, _, rows, decks in runs:
         figures = {}
         for point in plan.points:
             figures[point.name] = {quantity: spread(np.array([row[f"{point.name}_{quantity}"] for row in rows]),
-                                                    expected[point.name][NOMINAL_KEY[quantity]])
+                                                    centre[point.name][NOMINAL_KEY[quantity]])
                                    for quantity in ("delay", "slew")}
         groups = arrange(item, plan, figures)
         _write(build, sample, corner, "mc", item, {"groups": groups}, decks, ngspice,
@@ -338,7 +357,8 @@ def sens(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, bu
     include, work = prepare(cells, corner, flavour, kit, subset, build)
     plans = [(item, *point_plan(item, sample, tables=True, unseen=True)) for item in work]
     if dry_run:
-        print_counts(out, "sens", [(item.setup.cell, 2 * sum(1 for parameter in item.parameters if parameter.sigma),
+        print_counts(out, "sens", [(item.setup.cell,
+                                    1 + 2 * sum(1 for parameter in item.parameters if parameter.sigma),
                                     len(plan.points)) for item, plan, _ in plans])
         return 0
 
@@ -353,12 +373,15 @@ def sens(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, bu
                                              {**zero, parameter.name: sign * step},
                                              f"sens {parameter.name} {sign * step:+g}"))
             for parameter in item.parameters if parameter.sigma for sign in (1, -1)]
-    outcome = Runner(build, jobs).run([deck for decks in rendered.values() for _, _, deck in decks], "sens")
+    zeros = {item.setup.cell: zero_deck(item, plan, "sens", include, ngspice, corner) for item, plan, _ in plans}
+    outcome = Runner(build, jobs).run([deck for decks in rendered.values() for _, _, deck in decks]
+                                      + list(zeros.values()), "sens")
     out.write(outcome.summary() + "\n")
-    for item, plan, expected in plans:
+    for item, plan, _ in plans:
         decks = rendered[item.setup.cell]
         values = dict(zip(((parameter.name, sign) for parameter, sign, _ in decks),
                           measured_values(outcome, [deck for _, _, deck in decks], plan, item.setup.cell)))
+        centre = measured_values(outcome, [zeros[item.setup.cell]], plan, item.setup.cell)[0]
         figures = {}
         for point in plan.points:
             figures[point.name] = {}
@@ -367,16 +390,13 @@ def sens(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, bu
                 slopes = {parameter.name: ((values[(parameter.name, 1)][name] - values[(parameter.name, -1)][name])
                                            / (2 * step) if parameter.sigma else 0.0)
                           for parameter in item.parameters}
-                # Nominal's first pass ran at the same maximum step and the second pass matches it bit for bit,
-                # so the even residual of a pair is the deck's own and not a change of step.
-                nominal = expected[point.name][NOMINAL_KEY[quantity]]
                 curvatures = {parameter.name: ((values[(parameter.name, 1)][name] + values[(parameter.name, -1)][name]
-                                                - 2 * nominal) / (2 * step ** 2) if parameter.sigma else 0.0)
+                                                - 2 * centre[name]) / (2 * step ** 2) if parameter.sigma else 0.0)
                               for parameter in item.parameters}
                 figures[point.name][quantity] = quadrature(slopes, item.parameters, curvatures)
         groups = arrange(item, plan, figures)
-        _write(build, sample, corner, "sens", item, {"groups": groups}, [deck for _, _, deck in decks], ngspice,
-               {"step": step}, out)
+        _write(build, sample, corner, "sens", item, {"groups": groups},
+               [*(deck for _, _, deck in decks), zeros[item.setup.cell]], ngspice, {"step": step}, out)
         _print_worst(out, item.setup.cell, "sens", groups)
     return 0
 
@@ -403,9 +423,9 @@ def reference(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dic
     if done is None:
         return 0
     runs, ngspice = done
-    for item, plan, expected, table, rows, decks in runs:
+    for item, plan, centre, table, rows, decks in runs:
         figures = {point.name: {quantity: {"values": [row[f"{point.name}_{quantity}"] for row in rows],
-                                           "nominal": expected[point.name][NOMINAL_KEY[quantity]]}
+                                           "nominal": centre[point.name][NOMINAL_KEY[quantity]]}
                                 for quantity in ("delay", "slew")}
                    for point in plan.points}
         draws = {parameter.name: [row[parameter.name] for row in table] for parameter in item.parameters}

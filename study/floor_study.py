@@ -186,11 +186,12 @@ class Cost:
 def default_cost(points: int, parameters: int, floor_count: int | None = check_linear.FLOOR_PARAMETERS,
                  quadrature: int = 0) -> Cost:
     """One cell whose decks hold the given number of transients each. A parameter takes 12 decks at 4.5 to 5.5 ps
-    and 6 at 1 ps. The odd check adds a zero deck at 1 ps, and each varied step a zero deck at 4.5 or 5.5 ps and,
-    for each floor parameter, 4 decks at 0.9 or 1.1 ps. A parameter of the second round adds its node decks."""
+    and 6 at 1 ps. The residuals add a zero deck at 5 ps and the odd check one at 1 ps, and each varied step a
+    zero deck at 4.5 or 5.5 ps and, for each floor parameter, 4 decks at 0.9 or 1.1 ps. A parameter of the second
+    round adds its node decks."""
     floors = parameters if floor_count is None else min(floor_count, parameters)
     varied = len(linearity.STEP_SPREAD)
-    decks = {COARSE: 8 * parameters + varied * (2 * parameters + 1),
+    decks = {COARSE: 8 * parameters + 1 + varied * (2 * parameters + 1),
              FINE: 6 * parameters + 1 + varied * 4 * floors + NODE_DECKS * quadrature}
     return Cost(decks, {name: count * points for name, count in decks.items()})
 
@@ -656,8 +657,6 @@ def main(argv: list[str]) -> int:
         check_rules(cell, item.nominal, ngspice)
         plan, expected = statistical.point_plan(item, sample, tables=True, unseen=True)
         sens, _ = check_linear.read_sens(sample_root, CORNER, item)
-        second, _ = check_linear.read_second_pass(BUILD, CORNER, item)
-        check_linear.check_second_pass(item, plan, second)
         stored = check_linear.read_check_linear(sample_root, CORNER, cell, item.nominal["provenance"]["inputs"])
         steps = Steps(*stored["options"]["eps"], sens["options"]["step"])
         slopes = check_linear.slopes_at(item, plan, sens)

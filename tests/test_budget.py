@@ -1,3 +1,4 @@
+import importlib.util
 import re
 
 from apex_spread import check_linear, cli, decks, models, nominal, statistical, statistics
@@ -5,6 +6,10 @@ from apex_spread.results import read_cells
 from apex_spread.runner import Runner
 
 from conftest import ROOT
+
+SPEC = importlib.util.spec_from_file_location("sample_cost", ROOT / "study" / "sample_cost.py")
+sample_cost = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(sample_cost)
 
 CI_NOMINAL_BUDGET = 7800   # transients of the nominal stage in CI's budget
 REPEATS = 20
@@ -53,12 +58,15 @@ def test_memory_flat_over_repeats_of_the_largest_deck(kit, subset, tmp_path):
     assert growth < 16, resident[::per_repeat]
 
 
-def statistical_bound(kit, subset, tmp_path) -> tuple[int, int, int]:
+def statistical_bound(kit, subset, tmp_path) -> tuple[int, float, float]:
     """Decks, 5 ps transients and 1 ps transients of sens, the reference, mc and check-linear on the CI sample,
     at most: every kit interval between two sample indices may gain its centre on each axis, and every
-    parameter with a variance may move a judged point."""
+    parameter with a variance may move a judged point. The step rule makes a transient cost the ratio of
+    tests/cases/ci_sample_cost.json for its command and cell, measured on the sens decks of the sample at the
+    rule's steps and at 5 ps, and every command runs a zero deck a cell beside its own."""
     include = models.generate(kit, "tt", tmp_path / "models")
-    decks_total = transients = fine = 0
+    cost = sample_cost.read_fixture()
+    decks_total, transients, fine = 0, 0.0, 0.0
     for command in statistical.COMMANDS:
         sample = statistical.read_sample(ROOT / "tests" / "cases" / "ci_sample.json", command)
         indices = sample.kit_indices
@@ -68,6 +76,8 @@ def statistical_bound(kit, subset, tmp_path) -> tuple[int, int, int]:
             varied = sum(1 for parameter in statistics.parameters(include, setup.subckt, cell) if parameter.sigma)
             arcs = sum(1 for arc in sample.arcs if arc[0] == cell)
             points = 2 * arcs * (axis * axis + len(sample.intervals))
+            assert cost[command][cell]["points"] <= points, (command, cell)
+            points *= cost[command][cell]["ratio"]
             if command == "check-linear":
                 floors = min(check_linear.FLOOR_PARAMETERS, varied)
                 # at 1 ps: the zero deck, ±e1, ±e2 and ±h, their floor decks at 0.9 and 1.1 ps, and the six nodes
@@ -79,7 +89,7 @@ def statistical_bound(kit, subset, tmp_path) -> tuple[int, int, int]:
                 transients += (total - odd) * points
                 fine += odd * points
                 continue
-            decks = {"sens": 2 * varied, "reference": 200, "mc": 200}[command]
+            decks = {"sens": 2 * varied, "reference": 200, "mc": 200}[command] + 1
             decks_total += decks
             transients += decks * points
     return decks_total, transients, fine

@@ -13,10 +13,9 @@ SAMPLE = ROOT / "tests" / "cases" / "inverter_sample.json"
 
 @pytest.fixture(scope="module")
 def sens_tree(inv_tree, tmp_path_factory):
-    """inv_1 with its second pass and the sens result of the inverter sample."""
+    """inv_1 with the sens result of the inverter sample."""
     top = copy_tree(inv_tree, tmp_path_factory.mktemp("linear") / "top")
     build = str(top / "build")
-    assert cli.main(["second-pass", str(top / "cells.txt"), "--build", build, "-j", "2"]) == 0
     assert cli.main(["sens", str(top / "cells.txt"), "--build", build, "--sample", str(SAMPLE), "-j", "2"]) == 0
     return top
 
@@ -48,9 +47,9 @@ def test_a_dry_run_counts_eighteen_decks_a_parameter_and_the_floor_decks(inv_tre
     # inv_1: the 7 process terms that reach its devices and two devices, every one with a variance
     # per parameter 8 decks at the deck rules' step, 6 at the odd check's and 4 for its even floor; per floor
     # parameter 4 at each of the two varied odd steps, beside a zero deck at each varied 5 ps step and one at 1 ps
-    assert f"{INVERTER}: {1 + 18 * 9 + 2 * (1 + 4 * 3)} decks of " in printed
+    assert f"{INVERTER}: {2 + 18 * 9 + 2 * (1 + 4 * 3)} decks of " in printed
     assert linear(inv_tree, "--dry-run", "--floor-parameters", "all") == 0
-    assert f"{1 + 18 * 9 + 2 * (1 + 4 * 9)} decks" in capsys.readouterr().out
+    assert f"{2 + 18 * 9 + 2 * (1 + 4 * 9)} decks" in capsys.readouterr().out
 
 
 def test_a_floor_count_past_the_parameters_with_a_variance_fails_the_dry_run(inv_tree, capsys):
@@ -115,21 +114,6 @@ def test_sens_results_without_a_point_of_the_sample_are_refused(sens_tree, tmp_p
     assert "holds no" in capsys.readouterr().err
 
 
-def test_a_second_pass_that_missed_nominal_by_any_amount_is_refused(sens_tree, tmp_path, capsys):
-    top = copy_tree(sens_tree, tmp_path / "top")
-    path = results_path(top / "build", "tt", "second-pass", INVERTER)
-    reseal(path, lambda data: [row.update(delay=1e-18) for row in data["rows"]])
-    assert linear(top) == 2
-    assert "bit for bit" in capsys.readouterr().err
-
-
-def test_missing_second_pass_fails(sens_tree, tmp_path, capsys):
-    top = copy_tree(sens_tree, tmp_path / "top")
-    results_path(top / "build", "tt", "second-pass", INVERTER).unlink()
-    assert linear(top) == 2
-    assert "second-pass" in capsys.readouterr().err
-
-
 # PARAMETERS
 class Parameter:
     def __init__(self, name, sigma=1.0):
@@ -164,6 +148,7 @@ def test_point_pairs_from_deck_values_by_hand():
     wobble = {STEP_SPREAD[0]: 0.002, STEP_SPREAD[1]: -0.001}   # ps on the +step decks of a, a step pattern
 
     values = {(None, 0.0, 1, fine): {"m": 100.0005 * ps}}     # the 1 ps step moves D0 by 0.5 fs
+    values[(None, 0.0, 1, MAX_STEP)] = {"m": 100 * ps}
     for factor in STEP_SPREAD:
         values[(None, 0.0, 1, factor * MAX_STEP)] = {"m": 100 * ps}
     for name, shape in shapes.items():
@@ -181,27 +166,27 @@ def test_point_pairs_from_deck_values_by_hand():
                 for step in (steps.large, steps.sens):
                     values[(name, step, sign, factor * fine)] = {"m": (100.0005 + shape(sign * step) + extra) * ps}
     slopes = {"a": (shapes["a"](0.5) - shapes["a"](-0.5)) * ps, "b": (shapes["b"](0.5) - shapes["b"](-0.5)) * ps}
-    pairs, figures = check_linear.point_pairs(values, "m", 100 * ps, slopes, ["a", "b"], ["a"], steps)
+    pairs, figures = check_linear.point_pairs(values, "m", slopes, ["a", "b"], ["a"], steps)
     a, b = pairs
 
     # S from sens, C(1) and C(h) from the odd check's decks, R(0.1) at the deck rules' step and R(1) at the odd
     # check's, each against its own zero deck
-    assert a.S == pytest.approx(4 * ps) and b.S == pytest.approx(-1.75 * ps)
-    assert a.C == pytest.approx(4 * ps) and b.C == pytest.approx(-1 * ps)
-    assert b.S_odd == pytest.approx(-1.74 * ps)
-    assert figures["extra"]["b"]["S_step_error"] == pytest.approx(0.01 * ps)
-    assert b.odd_part() == pytest.approx(0.74 * ps)
-    assert a.R1 == pytest.approx(0.003 * ps) and a.R2 == pytest.approx(0.3 * ps)
+    assert a.S == pytest.approx(4 * ps, rel=1e-6, abs=0) and b.S == pytest.approx(-1.75 * ps, rel=1e-6, abs=0)
+    assert a.C == pytest.approx(4 * ps, rel=1e-6, abs=0) and b.C == pytest.approx(-1 * ps, rel=1e-6, abs=0)
+    assert b.S_odd == pytest.approx(-1.74 * ps, rel=1e-6, abs=0)
+    assert figures["extra"]["b"]["S_step_error"] == pytest.approx(0.01 * ps, rel=1e-6, abs=0)
+    assert b.odd_part() == pytest.approx(0.74 * ps, rel=1e-6, abs=0)
+    assert a.R1 == pytest.approx(0.003 * ps, rel=1e-6, abs=0) and a.R2 == pytest.approx(0.3 * ps, rel=1e-6, abs=0)
     assert b.R1 == pytest.approx(0.0, abs=1e-25) and b.R2 == pytest.approx(0.0, abs=1e-25)
 
     # at a varied step R(0.1) of a moves by half the pattern, and C(1) − C(h) by half of it less all of it
-    assert a.F == pytest.approx((0.001 - (-0.0005)) * ps)
-    assert figures["extra"]["a"]["own_G"] == pytest.approx((0.0005 - (-0.001)) * ps)
+    assert a.F == pytest.approx((0.001 - (-0.0005)) * ps, rel=1e-6, abs=0)
+    assert figures["extra"]["a"]["own_G"] == pytest.approx((0.0005 - (-0.001)) * ps, rel=1e-6, abs=0)
 
     # every pair has its own even floor; b is no floor parameter, so it takes the odd floor of those that are
     assert b.F == pytest.approx(0.0, abs=1e-24)
-    assert figures["floor"] == {"G": pytest.approx(0.0015 * ps), "parameters": ["a"]}
-    assert b.G == pytest.approx(0.0015 * ps)
+    assert figures["floor"] == {"G": pytest.approx(0.0015 * ps, rel=1e-6, abs=0), "parameters": ["a"]}
+    assert b.G == pytest.approx(0.0015 * ps, rel=1e-6, abs=0)
 
 
 # QUADRATURE

@@ -63,7 +63,7 @@ def test_the_quartic_pair_departs_on_the_coarse_r1_and_is_quadratic_on_the_fine_
     found = floor_study.quartic_pair(CELL, [quartic_point([0, 0])], STEPS)
     assert found["coarse_class"] == floor_study.linearity.DEPARTS
     assert found["class"] == floor_study.linearity.QUADRATIC
-    assert found["coarse_departure"] == pytest.approx(2e-15)
+    assert found["coarse_departure"] == pytest.approx(2e-15, rel=1e-6, abs=0)
     assert found["departure"] == pytest.approx(0.0, abs=1e-30)
 
 
@@ -90,8 +90,8 @@ def test_finer_figures_take_the_residuals_against_the_finer_zero_deck():
               (X5, 0.1, -1, step): {"m": 1e-9 - 1e-13 + 2e-15}, (X5, 1.0, 1, step): {"m": 1e-9 + 1e-12 + 2e-13},
               (X5, 1.0, -1, step): {"m": 1e-9 - 1e-12 + 2e-13}}
     found = floor_study.finer_figures(pair, values, "m", STEPS)
-    assert found["R1"] == pytest.approx(2e-15, rel=1e-3)
-    assert found["R2"] == pytest.approx(2e-13, rel=1e-6)
+    assert found["R1"] == pytest.approx(2e-15, rel=1e-3, abs=0)
+    assert found["R2"] == pytest.approx(2e-13, rel=1e-6, abs=0)
     assert found["class"] == floor_study.linearity.QUADRATIC
 
 
@@ -107,19 +107,19 @@ def test_points_compare_without_the_wording_of_their_reasons_but_with_every_figu
 # COST
 def test_cost_rules_on_the_ci_sample():
     default = floor_study.default_cost(12, 12, quadrature=1)
-    assert default.decks == {"5 ps": 146, "1 ps": 103}
-    assert default.transients == {"5 ps": 1752, "1 ps": 1236}
+    assert default.decks == {"5 ps": 147, "1 ps": 103}
+    assert default.transients == {"5 ps": 1764, "1 ps": 1236}
     every = floor_study.per_pair_cost(12, 12, quadrature=1)
-    assert every.decks == {"5 ps": 146, "1 ps": 175}
-    assert sum(default.decks.values()) == floor_study.check_linear.deck_count(12, 3) + 6 == 249
-    assert sum(every.decks.values()) == floor_study.check_linear.deck_count(12, 12) + 6 == 321
+    assert every.decks == {"5 ps": 147, "1 ps": 175}
+    assert sum(default.decks.values()) == floor_study.check_linear.deck_count(12, 3) + 6 == 250
+    assert sum(every.decks.values()) == floor_study.check_linear.deck_count(12, 12) + 6 == 322
 
 
 def test_cost_of_a_pair_of_a_point_and_of_the_second_round_beyond_sens():
     # 12 transients at 5 ps and 6 at 1 ps a pair; 2 at 5 ps and 1 + 24 at 1 ps a point; 6 at 1 ps a node set
     one, two = floor_study.default_cost(1, 5), floor_study.default_cost(1, 6)
     assert {name: two.decks[name] - one.decks[name] for name in floor_study.RESOLUTIONS} == {"5 ps": 12, "1 ps": 6}
-    assert floor_study.default_cost(1, 5).decks == {"5 ps": 12 * 5 + 2, "1 ps": 6 * 5 + 1 + 24}
+    assert floor_study.default_cost(1, 5).decks == {"5 ps": 12 * 5 + 3, "1 ps": 6 * 5 + 1 + 24}
     second = floor_study.default_cost(1, 5, quadrature=2)
     assert {name: second.decks[name] - one.decks[name] for name in floor_study.RESOLUTIONS} == {"5 ps": 0,
                                                                                                 "1 ps": 12}
@@ -133,8 +133,8 @@ def test_a_cell_with_fewer_parameters_than_floor_parameters_varies_the_step_for_
 def test_core_hours_apply_each_resolution_its_own_rates():
     rates = {"5 ps": floor_study.Measured(10, 100, 4.0, 5.0, 0), "1 ps": floor_study.Measured(4, 40, 8.0, 2.0, 0)}
     cost = floor_study.default_cost(3, 1) + floor_study.default_cost(2, 1)
-    assert cost.decks == {"5 ps": 2 * (12 + 2), "1 ps": 2 * (6 + 1 + 2 * 4)}
-    expected = (14 * 5 * 0.04 + 28 * 0.5 + 15 * 5 * 0.2 + 30 * 0.5) / 3600
+    assert cost.decks == {"5 ps": 2 * (12 + 3), "1 ps": 2 * (6 + 1 + 2 * 4)}
+    expected = (15 * 5 * 0.04 + 30 * 0.5 + 15 * 5 * 0.2 + 30 * 0.5) / 3600
     assert cost.core_hours(rates) == pytest.approx(expected)
 
 
