@@ -220,13 +220,13 @@ def _table(grid: dict, edge: str, quantity: str, name: str, axis_1: list[float],
     return cells
 
 
-def spread(values: np.ndarray, nominal: float) -> dict[str, float]:
-    """Sigma with ddof = 1, the mean shift from nominal and the sample skewness."""
+def spread(values: np.ndarray, centre: float) -> dict[str, float]:
+    """Sigma with ddof = 1, the mean shift from the centre (the zero deck) and the sample skewness."""
     sigma = float(values.std(ddof=1))
     centred = values - values.mean()
     second = float((centred ** 2).mean())
     skewness = float((centred ** 3).mean() / second ** 1.5) if second > 0 else 0.0
-    return {"sigma": sigma, "mean_shift": float(values.mean() - nominal), "skewness": skewness}
+    return {"sigma": sigma, "mean_shift": float(values.mean() - centre), "skewness": skewness}
 
 
 def measured_values(outcome, rendered: list, plan, cell: str) -> list[dict[str, float]]:

@@ -564,3 +564,37 @@ case stands in ``signoff/pending`` until it is.
        variate through z² − 1. On the CI sample a linear control variate gives 0.40 and 0.45 ps at a2111oi_1
        cell_rise and rise_transition (5,5), and the quadratic one 0.22 ps.
      - ``tests/test_gate.py``, ``make check-sigma`` in CI
+   * - A finer step for the statistical decks broke check-linear's zero deck. check-linear took D0 from
+       nominal's 5 ps decks, and at fa_1 A to SUM fall, 10 ps and 0.5 fF, the step error is −0.628 ps at 5 ps
+       and −0.068 ps at 1 ps, so R(0.1) would carry about 0.56 ps at a point moved to 1 ps (plan review).
+     - serious
+     - Every value that is differenced with another comes from the same step. sens, mc and the reference run a
+       zero deck a cell at their own steps, and check-linear takes each residual against the zero deck of its
+       own maximum step. Only the second pass still compares with nominal at 5 ps. At inv_1's unseen point of
+       (0,0), stepped at 0.77 ps (rise) and 0.32 ps (fall) by the rule, R(0.1) stays within 5 fs, and taken
+       against nominal's value it reads 0.19 to 0.71 ps.
+     - ``tests/test_step_rule.py``, ``tests/test_check_linear.py::test_point_pairs_from_deck_values_by_hand``
+   * - sens of clkbuf_8's transitions at light loads was not smooth and sat far from mc: rise_transition at
+       10 ps gave 0.428, 0.979 and 0.363 ps at 0.5, 1.12 and 1.75 fF against mc 0.649 to 0.687 ps, and 11 table
+       points lay past three mc standard errors. The 5 ps step left three to four steps on a 17 ps edge.
+     - serious
+     - The statistical decks step at min(5 ps, 0.04 of the point's nominal transition), chosen from a step study
+       at 5, 3, 2, 1 and 0.25 ps on those points (results note).
+     - ``tests/test_step_rule.py``, the CI sample's compare report
+   * - ``pytest.approx`` on values in seconds, farads or coulombs without ``abs=`` kept its default absolute
+       tolerance of 1e-12, so 67 assertions accepted anything within a picosecond or passed whatever the value
+       (a capacitance of 3e-15 F held to ±1e-12 F).
+     - moderate
+     - Every such assertion now gives ``abs=0`` beside its relative tolerance. One test then failed on the
+       product: the sens slope of stat_sw_polycd at inv_1 cell_fall (0,0) lies 5.7 % from a ±1 sigma hand
+       difference, past the test's 5 %. It stays in as a strict xfail and stands in ``signoff/pending``.
+     - ``tests/test_check_linear.py``, ``tests/test_window.py``, ``tests/test_capacitance.py`` and 13 other
+       test files (commits fe130d2 and 7705622)
+   * - With the step rule the budget test bounded the CI job at 2,202 s at the costs measured in .ci/run at
+       aa073c4, past its 1,800 s, while .ci/run at 7705622 on 2 cores ran ``make check-sigma`` in 604 s, 0.586 of
+       what those costs give.
+     - moderate
+     - The rule's cost enters the bound as the measured ratio per command and cell, and the costs are scaled by
+       the speed of the host of 7705622. At the slower host's speed the bound passes the budget, which stands
+       in ``signoff/pending``.
+     - ``tests/test_budget.py``, ``study/sample_cost.py``

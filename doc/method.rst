@@ -19,15 +19,15 @@ geometry, for the comparison in the results note.
 Models
 ------
 
-Every deck includes a model file generated into ``build/models/`` from the kit's ``libs.tech/combined``
-continuous files (``parameters_fet_tt``, ``parameters_res_nom``, ``parameters_cap_nom``, ``models_global``
-and ``models_fet``). Each Gaussian process term, of the ngspice lines or of the ``statistics`` block (see
-Statistical parameters), gains ``process_mc_factor*stat_<name>*σ`` on its definition line, with the deck
-parameter ``stat_<name>`` in sigmas, and each mismatch term ``MC_MM_SWITCH*AGAUSS(0,1,1)`` becomes the
-subcircuit parameter ``mismatch_z``, which defaults to 0 and is set per device instance. The switches keep
-the kit's tt values, so the lognormal terms, which are left untouched (``EXP(AGAUSS(...))`` of the resistors,
-contacts and local interconnect capacitance), stay at zero. With every parameter at zero the include gives the delay of
-the kit's ``.lib sky130.lib.spice tt`` section to 0.01 ps on a2111oi_1 A1 to Y, which a test holds.
+Every deck includes a model file generated into ``build/models/`` from the kit's ``libs.tech/combined`` continuous
+files (``parameters_fet_tt``, ``parameters_res_nom``, ``parameters_cap_nom``, ``models_global`` and
+``models_fet``). Each Gaussian process term, of the ngspice lines or of the ``statistics`` block (see Statistical
+parameters), gains ``process_mc_factor*stat_<name>*σ`` on its definition line, with the deck parameter
+``stat_<name>`` in sigmas, and each mismatch term ``MC_MM_SWITCH*AGAUSS(0,1,1)`` becomes the subcircuit parameter
+``mismatch_z``, which defaults to 0 and is set per device instance. The switches keep the kit's tt values, so the
+lognormal terms, which are left untouched (``EXP(AGAUSS(...))`` of the resistors, contacts and local interconnect
+capacitance), stay at zero. With every parameter at zero the include gives the delay of the kit's ``.lib
+sky130.lib.spice tt`` section to 0.01 ps on a2111oi_1 A1 to Y, which a test holds.
 
 Stimulus and measurement
 ------------------------
@@ -109,13 +109,33 @@ crossing t_far, the time at which the output passes its far threshold, and the p
 
     T = max(100 ps, 20 ps + slew / 0.6, t_far + (t_far − 20 ps) + 20 ps)
 
-from the nominal result alone. Decks that are differenced against each other (±h, ±ε and nominal) therefore
+from the nominal result alone. Decks that are differenced against each other (±h, ±ε and the zero deck) therefore
 share every stop time and the maximum step, so their time grids differ only where the circuit does. The margin
-doubles the time from the input's start to the far crossing, which no sample within a few sigma reaches, and
-the stop condition ends each sample at its own crossing, so the margin costs nothing. A slower sample falls
-back on the doubling of the window. The input ramp always ends inside T, because a missing input midpoint
-is a broken stimulus and fails the deck at once, whereas a missing output crossing doubles the window. ngspice's first time step is min(T / 100, 1 ps) / 10, so the floor of
-100 ps keeps it at 0.1 ps, as in nominal's first pass.
+doubles the time from the input's start to the far crossing, which no sample within a few sigma reaches, and the
+stop condition ends each sample at its own crossing, so the margin costs nothing. A slower sample falls back on
+the doubling of the window. The input ramp always ends inside T, because a missing input midpoint is a broken
+stimulus and fails the deck at once, whereas a missing output crossing doubles the window. ngspice's first time
+step is min(T / 100, 1 ps) / 10, so the floor of 100 ps keeps it at 0.1 ps, as in nominal's first pass.
+
+The statistical decks (``sens``, ``mc``, the reference and ``check-linear``) step at most
+min(5 ps, 0.04 · t_tr), with t_tr the point's nominal output transition, so the cap holds from a 125 ps
+transition on. A ±0.5 sigma pair differences two crossing times, and at 5 ps a light-load edge of 16 to 18 ps
+spans three to four steps. The interpolation error of its crossings then changed from one parameter vector
+to the next by 0.025 to 0.080 ps, which was 0.34 to 1.21 times the difference being measured, so clkbuf_8's
+light-load transition sigma came out too low at one load and too high at the next. In the step study (results
+note) every point's sens sigma settled within 0.05 ps of its 0.25 ps value once the step was at most 0.049 of
+its transition, and a share of 0.073 was too coarse at one point. One rule serves every statistical command,
+because the gate compares them. Every value that is differenced with another comes from the same step. ``sens``,
+``mc`` and the reference each run a zero deck a cell at their own steps, which gives the D0 of the curvatures and
+mc's mean shift, and ``check-linear`` takes each residual against the zero deck of its own maximum step. A deck
+whose maximum step is varied (the floors at 0.9 and 1.1, the 1 ps odd check) scales every point's rule step by
+the same factor. The second pass keeps nominal's 5 ps.
+
+The rule costs most where edges are fast. On the nominal results of the six study cells it takes 2,758 of
+5,574 points below 5 ps, the least step being 0.53 ps (nor4b_4 at a 13.3 ps transition, below the 16 ps of the
+fastest point studied), and at the study's measured rates it raises the mean processor time of a transient to
+1.68 times that at 5 ps (``reports/step_rule_cost.md``). On the CI sample, measured on the sens decks, the
+ratio is 1.16 for a2111oi_1 and 2.13 for clkbuf_8 (``tests/cases/ci_sample_cost.json``).
 
 The second pass runs these points at the nominal parameters and compares each delay, transition and far
 crossing with the first pass, which ran to the window of the table above. It fails when any value differs by
@@ -188,18 +208,17 @@ point, only the state that nominal recorded there.
 Monte Carlo
 ~~~~~~~~~~~
 
-``mc`` runs 200 samples with seed 7 unless told otherwise. Sample k draws each parameter from numpy's PCG64
-seeded with ``SeedSequence(seed, spawn_key=(k, id))``, where id is the CRC32 of the parameter's full name
-(with cell and device for a mismatch term). A sample's process values are therefore the same in every cell,
-and no value depends on which other cells are listed. One deck holds one cell at one sample, with every
-arc and point of that cell inside it. One deck for all cells of a sample would evaluate the devices of every
-idle cell at every time step of every point, about six times the device count of the average cell over the
-six study cells (132 devices against 22), while the keyed streams already give every cell of a die the same
-process draw. This estimate rests on the device counts, not on a run. The sigma at a
-point is the sample standard deviation with ddof = 1, reported with the mean shift from nominal and the
-skewness. Before any deck runs, the sample mean and standard deviation of every drawn parameter must lie
-inside their 99.99 % sampling intervals, which stops a collapsed or repeated stream. ``mc`` refuses seed 1007,
-which belongs to the reference.
+``mc`` runs 200 samples with seed 7 unless told otherwise. Sample k draws each parameter from numpy's PCG64 seeded
+with ``SeedSequence(seed, spawn_key=(k, id))``, where id is the CRC32 of the parameter's full name (with cell and
+device for a mismatch term). A sample's process values are therefore the same in every cell, and no value depends
+on which other cells are listed. One deck holds one cell at one sample, with every arc and point of that cell
+inside it. One deck for all cells of a sample would evaluate the devices of every idle cell at every time step of
+every point, about six times the device count of the average cell over the six study cells (132 devices against
+22), while the keyed streams already give every cell of a die the same process draw. This estimate rests on the
+device counts, not on a run. The sigma at a point is the sample standard deviation with ddof = 1, reported with
+the mean shift from the zero deck at the same steps and the skewness. Before any deck runs, the sample mean and
+standard deviation of every drawn parameter must lie inside their 99.99 % sampling intervals, which stops a
+collapsed or repeated stream. ``mc`` refuses seed 1007, which belongs to the reference.
 
 Sensitivity
 ~~~~~~~~~~~
@@ -211,7 +230,7 @@ parameters are independent, so the sum is exact for a linear response. The resul
 the mismatch part apart, each as its own root sum of squares, because a path adds the first linearly and the
 second in quadrature. They also give the sigma of the ngspice subset (the terms that the kit's own ngspice
 Monte Carlo draws) and, per parameter, the quadratic coefficient Q = (D(h) + D(−h) − 2·D0)/(2h²), with D0 the
-nominal value at the point, which the sigma gate uses. A term of zero variance is listed and runs no deck.
+value of the zero deck at the point, which the sigma gate uses. A term of zero variance is listed and runs no deck.
 
 Linearity classes
 ~~~~~~~~~~~~~~~~~
@@ -232,8 +251,8 @@ We judge each (point, parameter) pair with these decks, every one holding every 
 =================  ====================  ==============  =========================================
 Decks              Steps (sigmas)        Maximum step    Use
 =================  ====================  ==============  =========================================
-residual           ±0.8·e1, ±e1,         5 ps            R(e1) against nominal's D0, and the
-                   ±1.2·e1                               small-step spread of F
+residual           ±0.8·e1, ±e1,         5 ps            R(e1) against the zero deck, and the
+                   ±1.2·e1, and 0                        small-step spread of F
 fine residual      ±e1, ±e2, and 0       1 ps            R(e2), and the step term of F
 odd check          ±e2, ±h               1 ps            C(e2) − C(h)
 residual floor     ±e1, and 0            4.5 and 5.5 ps  F, for every parameter
@@ -242,14 +261,15 @@ quadrature         7 Gauss-Hermite       1 ps            the sigma of each param
                    nodes                                 or stays unresolved anywhere
 =================  ====================  ==============  =========================================
 
-D0 is nominal's value and S = C(h) is taken from the ``sens`` result, and neither is rerun. A residual at e1 is
-a few femtoseconds, so D0 must be the value that a deck rendered from the nominal result gives bit for bit.
-R(e2) is taken at 1 ps against the zero deck at 1 ps. At 5 ps its step error is shared by the decks of 4.5, 5
-and 5.5 ps, so no floor over the maximum step sees it, and it made four even departures on the CI sample that
-a 0.5 ps step does not show (X9 at fall_transition, 10 ps and 31 fF, with R(1) of 0.384 ps against a
-departure of 4.2 fs).
-``check-linear`` therefore refuses a point where the second pass differs from nominal by any amount, and a
-``sens`` result made from another nominal result.
+Every maximum step is scaled per point by the statistical step rule (Decks rendered from a nominal result). D0 is
+the zero deck of the residual's own maximum step, and S = C(h) is taken from the ``sens`` result and not rerun. A
+residual at e1 is a few femtoseconds, so a D0 from nominal's 5 ps decks would carry the step's whole error
+wherever the rule moves a point: at fa_1 A to SUM fall, 10 ps and 0.5 fF, the step error is −0.628 ps at 5 ps and
+−0.068 ps at 1 ps (plan review). R(e2) is taken at 1 ps against the zero deck at 1 ps. At 5 ps its step error is
+shared by the decks of 4.5, 5 and 5.5 ps, so no floor over the maximum step sees it, and it made four even
+departures on the CI sample that a 0.5 ps step does not show (X9 at fall_transition, 10 ps and 31 fF, with R(1) of
+0.384 ps against a departure of 4.2 fs). ``check-linear`` refuses a ``sens`` result made from another nominal
+result.
 
 The odd check runs at a 1 ps maximum step because C(e2) − C(h) is a few tens of femtoseconds, and at fast
 edges the 5 ps step moves it by about 0.05 ps rms (a2111oi_1 A1 to Y fall_transition at 10 ps and 0.5 fF,
@@ -259,10 +279,10 @@ the odd part come from the 1 ps decks, and the difference between S and C(h) at 
 error of ``sens`` (at most 0.076 ps on the CI sample).
 
 A parameter whose ``sens`` decks gave every judged value bit for bit alike at ±h reaches none of the cell's
-devices and is listed with its reason. A response even in the parameter would give the same, so one deck at
-+e2 and 1 ps must equal the zero deck there at every value, or the run stops. Since a cell takes only the
-process terms that reach its devices, none of the CI sample is such a term. A pair is judged on these quantities, where the spread of a few values is the largest less the
-smallest:
+devices and is listed with its reason. A response even in the parameter would give the same, so one deck at +e2
+and 1 ps must equal the zero deck there at every value, or the run stops. Since a cell takes only the process
+terms that reach its devices, none of the CI sample is such a term. A pair is judged on these quantities, where
+the spread of a few values is the largest less the smallest:
 
 * S = C(h), the sensitivity, and the odd part C(e2) − C(h) from the 1 ps decks, which gives
   D3 = (C(e2) − C(h))/(e2² − h²) and D1 = S − h²·D3.
@@ -286,7 +306,7 @@ departure, because the odd rule below leaves the pair unresolved wherever the fl
 The even floor stays per pair, because it costs 4 decks at 5 ps a parameter and an estimate above the pair's
 own can hide a departure. ``--floor-parameters all`` gives every pair its own G, and the floor study
 (``study/floor_study.py``, ``reports/floor_study.md``) compares the two on the CI sample. A pair costs 12
-transients at 5 ps and 6 at 1 ps beyond ``sens``, and a point 2 more at 5 ps and 25 at 1 ps. The quadrature
+transients at 5 ps and 6 at 1 ps beyond ``sens``, and a point 3 more at 5 ps and 25 at 1 ps. The quadrature
 round adds 6 at 1 ps for each parameter that it takes.
 
 Every parameter that departs or stays unresolved at some judged point is run in a second round at the 7 nodes
@@ -359,41 +379,41 @@ Compare
 
 ``compare`` reads the nominal, ``sens``, ``mc``, reference and ``check-linear`` results and writes its report
 under the build folder (``build/sample/reports/compare/`` for the CI sample), or where ``--report`` names. The
-committed ``reports/compare/`` is written by naming it. It compares sens with mc at every table point, against the mc sigma's standard error
-s/sqrt(2(m − 1)), and each method's interpolated sigma with the gated reference at the unseen points (the
-rows of ``check-sigma``). Errors are split by arc class (delay or transition, rise or fall, and the timing
-sense) and by table region, the quadrant of the kit's own 7 × 7 grid in which a point lies (intervals 0 to 2
-are fast slew or light load). Below the histograms it prints the named list of flagged points, departing
+committed ``reports/compare/`` is written by naming it. It compares sens with mc at every table point, against the
+mc sigma's standard error s/sqrt(2(m − 1)), and each method's interpolated sigma with the gated reference at the
+unseen points (the rows of ``check-sigma``). Errors are split by arc class (delay or transition, rise or fall, and
+the timing sense) and by table region, the quadrant of the kit's own 7 × 7 grid in which a point lies (intervals 0
+to 2 are fast slew or light load). Below the histograms it prints the named list of flagged points, departing
 pairs apart from unresolved ones, with each point's quadrature shift. A flag concerns 0.15 ps of sigma, which
-three standard errors of a 200-sample mc sigma (0.27 to 7.5 ps at the judged table points of the CI sample)
-cannot resolve. The flags are therefore counted against the gated reference at the judged unseen points, where
-the gated sigma's standard error is 0.016 to 0.127 ps: a point is above when ``|gated − sens|`` exceeds the
-larger of 0.15 ps and three standard errors, with sens's own sigma at the unseen point. The count against
-``|sens − mc|`` at the table points is kept as context. A point that ``check-linear`` did not judge is counted
-as not checked and never as unflagged.
+three standard errors of a 200-sample mc sigma (0.27 to 7.5 ps at the judged table points of the CI sample) cannot
+resolve. The flags are therefore counted against the gated reference at the judged unseen points, where the gated
+sigma's standard error is 0.016 to 0.127 ps: a point is above when ``|gated − sens|`` exceeds the larger of 0.15
+ps and three standard errors, with sens's own sigma at the unseen point. The count against ``|sens − mc|`` at the
+table points is kept as context. A point that ``check-linear`` did not judge is counted as not checked and never
+as unflagged.
 
 Reference Monte Carlo and sigma gate
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The reference is a 200-sample Monte Carlo with seed 1007, run directly at the unseen points in the state that
 nominal recorded there. A plain 200-sample sigma has a standard error of σ/sqrt(2·199), 1.3 ps at 26 ps, so an
-exact sensitivity sigma would miss 1.5 ps by chance at a quarter of the heaviest points. The reference
-therefore also evaluates the prediction L = Σ S·z + Σ Q·(z² − 1) of ``sens`` on its own draws z (in sigmas)
-and estimates the variance as s²(D) − s²(L) + Σ S² + 2 Σ Q². This estimate is unbiased for any sensitivities
-and curvatures, and it is the one that is gated. The plain sample sigma is reported beside it with its expected rate of false misses, and the two must
-agree within four standard errors of the plain estimate, which fails a collapsed sampler.
+exact sensitivity sigma would miss 1.5 ps by chance at a quarter of the heaviest points. The reference therefore
+also evaluates the prediction L = Σ S·z + Σ Q·(z² − 1) of ``sens`` on its own draws z (in sigmas) and estimates
+the variance as s²(D) − s²(L) + Σ S² + 2 Σ Q². This estimate is unbiased for any sensitivities and curvatures, and
+it is the one that is gated. The plain sample sigma is reported beside it with its expected rate of false misses,
+and the two must agree within four standard errors of the plain estimate, which fails a collapsed sampler.
 
-The gated variance is V = s²(D) − s²(L) + Σ S² + 2 Σ Q², with s² the sample variance (ddof = 1), D the
-reference values and L the prediction on the reference's own draws. The sample variance is unbiased for any
-distribution. The draws are independent standard normals, z² − 1 has mean 0, variance 2 and no covariance with
-z, and the S and Q do not depend on the draws, so E[s²(L)] = Σ S² + 2 Σ Q² and E[V] = Var(D) for any S and Q.
-They change only the spread of V. When D is exactly quadratic with these S and Q, D − L is constant and V
-carries no sampling error. The quadratic terms were added when the kit's threshold terms were drawn. Those
-terms bend the delay at slow slews (+79.7 and −73.6 ps at ±1 sigma of the pfet_01v8_hvt threshold at
-a2111oi_1 A1 to Y, 1.5 ns and 31.14 fF), and with a linear L that bend alone put the gated standard error near
-0.5 to 0.7 ps at the (5,5) points, past the 0.375 ps at which a row is undecided. With w = (D − D̄)² − (L − L̄)², the
-standard error of V is n/(n − 1) · s(w)/sqrt(n) to first order, and that of the gated sigma sqrt(V) is
-se(V)/(2 sqrt(V)). A negative or zero V is an error and is never taken as zero.
+The gated variance is V = s²(D) − s²(L) + Σ S² + 2 Σ Q², with s² the sample variance (ddof = 1), D the reference
+values and L the prediction on the reference's own draws. The sample variance is unbiased for any distribution.
+The draws are independent standard normals, z² − 1 has mean 0, variance 2 and no covariance with z, and the S and
+Q do not depend on the draws, so E[s²(L)] = Σ S² + 2 Σ Q² and E[V] = Var(D) for any S and Q. They change only the
+spread of V. When D is exactly quadratic with these S and Q, D − L is constant and V carries no sampling error.
+The quadratic terms were added when the kit's threshold terms were drawn. Those terms bend the delay at slow slews
+(+79.7 and −73.6 ps at ±1 sigma of the pfet_01v8_hvt threshold at a2111oi_1 A1 to Y, 1.5 ns and 31.14 fF), and
+with a linear L that bend alone put the gated standard error near 0.5 to 0.7 ps at the (5,5) points, past the
+0.375 ps at which a row is undecided. With w = (D − D̄)² − (L − L̄)², the standard error of V is n/(n − 1) ·
+s(w)/sqrt(n) to first order, and that of the gated sigma sqrt(V) is se(V)/(2 sqrt(V)). A negative or zero V is an
+error and is never taken as zero.
 
 The false-miss rate of a figure with standard error e at a limit a is erfc(a/(e·sqrt(2))), the chance that an
 exact figure lands more than a away by sampling alone. At 26 ps and 200 samples the plain sigma has
@@ -410,14 +430,14 @@ and mismatch parts of the sens sigma are recomputed from the sensitivities. The 
 sens sigma with a plain 200-sample sigma, and the gated sigma stands in for it. The gate prints sens − plain on
 every row and counts the rows that miss 1.5 ps on that comparison, and the count does not fail the gate.
 
-The sigma that a table gives at an unseen point is its bilinear interpolation, the rule that OpenSTA applies.
-It must lie within 1.5 ps of the reference at every unseen point, for delay and transition sigma alike. A table whose grid
-holds the coordinate of an unseen point is refused. An arc whose sigma misses is left out of the sigma tables
-of the written library and is listed by name in ``signoff/pending`` with its error and the run that judged
-it. The list is an input to the gate and is never filled from the run being judged, because a fault in the
-writer would otherwise only empty the library. The gate fails when an unlisted arc misses, when a listed arc no
-longer misses, and when the error of a listed arc grows by more than two standard errors. In CI it judges the
-arcs of the sample and prints every other row as not rerun, with the run that judged it.
+The sigma that a table gives at an unseen point is its bilinear interpolation, the rule that OpenSTA applies. It
+must lie within 1.5 ps of the reference at every unseen point, for delay and transition sigma alike. A table whose
+grid holds the coordinate of an unseen point is refused. An arc whose sigma misses is left out of the sigma tables
+of the written library and is listed by name in ``signoff/pending`` with its error and the run that judged it. The
+list is an input to the gate and is never filled from the run being judged, because a fault in the writer would
+otherwise only empty the library. The gate fails when an unlisted arc misses, when a listed arc no longer misses,
+and when the error of a listed arc grows by more than two standard errors. In CI it judges the arcs of the sample
+and prints every other row as not rerun, with the run that judged it.
 
 CI sample
 ~~~~~~~~~
@@ -436,9 +456,13 @@ at the unseen points of intervals (0,0) and (5,5), which are 24 table points in 
 refuses a sample whose entry for it asks for points that it never measures. ``compare`` runs on everything
 that CI computed, and a point that ``check-linear`` did not judge is counted as not checked.
 
-The sample runs 88 sens decks, 400 reference decks and 400 mc decks (28,692 transients), and 345
-check-linear decks of 12 transients, since every kit statistic is drawn (results note). In ``.ci/run`` at commit aa073c4 on
-2 cores, a transient at 5 ps cost 0.036 s of one core, one at 1 ps 0.119 s, and a deck about 0.42 s for the
-worker's start and circuit load. A test bounds the whole CI job from these costs, the nominal dry run and the
-sample file, and fails past 30 minutes on 2 cores. Another holds the dry-run transient count of the nominal
-stage within its budget of 7,800.
+The sample runs 90 sens decks, 402 reference decks and 402 mc decks (28,928 transients), and 346 check-linear
+decks of 12 transients, with every kit statistic drawn and the step rule in place (results note). In ``.ci/run``
+at commit aa073c4 on 2 cores, a transient at 5 ps cost 0.036 s of one core, one at 1 ps 0.119 s, and a deck
+about 0.42 s for the worker's start and circuit load. The step rule makes a transient cost more where its point
+steps below 5 ps, by the ratio that ``study/sample_cost.py`` measures per command and cell on the sens decks of
+the sample (``tests/cases/ci_sample_cost.json``). A test bounds the whole CI job from these costs, the nominal dry
+run and the sample file, scaled by the speed of the host of commit 7705622, which ran ``make check-sigma`` at
+0.586 of them, and fails past 30 minutes on 2 cores. At the speed of the host of aa073c4 the bound is 2,202 s,
+and ``signoff/pending`` lists it. Another test holds the dry-run transient count of the nominal stage within its
+budget of 7,800.

@@ -28,19 +28,20 @@ a2111oi_1, so every group gained interval centres on both axes.
 Sigma on the CI sample
 ----------------------
 
-Run: ``make check-sigma SAMPLE=tests/cases/ci_sample.json JOBS=6`` on 2026-12-21 with the tree of commit 22b5aab,
-which draws every process statistic that ships with the kit, and the reports written at commit b0b89b7
-(``reports/check_sigma.md`` and ``reports/sigma_sample.md``). The sample holds a2111oi_1 A1 to Y and clkbuf_8
-A to X, both edges, at the kit indices {0, 1, 5, 6} of both axes with the refined values inside intervals 0 and
-5, and at the unseen points of intervals (0,0) and (5,5). The whole command, nominal included, took 2 min 52 s
-with six workers.
+Run: ``make check-sigma SAMPLE=tests/cases/ci_sample.json JOBS=5`` on 2026-12-21 with the tree of commit
+7705622, which draws every process statistic that ships with the kit and steps each point by the statistical
+step rule, on six cores shared with other runs (reports in ``reports/check_sigma.md`` and
+``reports/sigma_sample.md``, written at the same commit). The sample holds a2111oi_1 A1 to Y and clkbuf_8 A to
+X, both edges, at the kit indices {0, 1, 5, 6} of both axes with the refined values inside intervals 0 and 5,
+and at the unseen points of intervals (0,0) and (5,5). The whole command, nominal from the cache, took
+4 min 56 s with five workers.
 
 ===========================  =======  ==========
 Command                      Decks    Transients
 ===========================  =======  ==========
-``sens --step 0.5``          88       5,092
-``reference`` (seed 1007)    400      1,600
-``mc`` (seed 7)              400      22,000
+``sens --step 0.5``          90       5,210
+``reference`` (seed 1007)    402      1,608
+``mc`` (seed 7)              402      22,110
 ===========================  =======  ==========
 
 The sens sigma at the unseen points, as its table gives it by bilinear interpolation, lies within 0.44 ps of
@@ -50,7 +51,9 @@ the reference, so the miss is the table's interpolation between its grid points,
 with the threshold terms. The arc stands in ``signoff/pending`` and is left out of the sigma tables of the
 sample libraries. The mc sigma lies within four standard errors of the gated figure everywhere, the largest gap
 being 2.65 ps on a standard error of 1.88 ps (a2111oi_1 cell_fall at (5,5)). No row is undecided. The largest
-gated standard error is 0.265 ps.
+gated standard error is 0.265 ps. The step rule moved only the rows of interval (0,0): clkbuf_8 rise_transition
+there now reads 0.666 ps from sens against the gated 0.666 ± 0.011 ps, where the 5 ps decks gave 0.781 against
+0.617 ± 0.087 ps.
 
 ========================================  =========  =========  ==========  ==========
 Unseen point, table                       sens (ps)  mc (ps)    gated (ps)  plain (ps)
@@ -81,17 +84,17 @@ Unseen point, table            Full      ngspice   pfet    nfet    poly    misma
                                (ps)      (ps)      vth %   vth %   CD %    %
 =============================  ========  ========  ======  ======  ======  ========
 a2111oi_1 (0,0) cell_rise      10.82     4.63      78.6    0.0     9.4     5.6
-a2111oi_1 (0,0) cell_fall      2.36      1.90      5.0     29.2    1.3     56.7
+a2111oi_1 (0,0) cell_fall      2.37      1.91      5.1     29.2    1.3     56.7
 a2111oi_1 (0,0) rise_trans.    6.61      2.58      79.8    0.0     5.0     5.5
-a2111oi_1 (0,0) fall_trans.    2.32      1.80      8.4     29.5    0.4     50.5
-a2111oi_1 (5,5) cell_rise      61.01     25.92     81.8    0.0     9.6     6.9
+a2111oi_1 (0,0) fall_trans.    2.46      1.90      9.7     28.2    0.5     49.0
+a2111oi_1 (5,5) cell_rise      61.01     25.91     81.8    0.0     9.6     6.9
 a2111oi_1 (5,5) cell_fall      34.66     29.67     0.1     26.5    0.4     71.2
-a2111oi_1 (5,5) rise_trans.    47.66     19.13     83.8    0.0     6.7     6.2
+a2111oi_1 (5,5) rise_trans.    47.66     19.12     83.8    0.0     6.7     6.2
 a2111oi_1 (5,5) fall_trans.    4.22      3.71      3.1     18.9    0.9     35.9
-clkbuf_8 (0,0) cell_rise       4.02      3.49      3.8     20.8    7.4     57.8
-clkbuf_8 (0,0) cell_fall       3.61      1.96      53.7    16.2    2.5     20.1
-clkbuf_8 (0,0) rise_trans.     0.22      0.19      0.2     13.1    74.2    5.3
-clkbuf_8 (0,0) fall_trans.     0.37      0.15      78.8    1.6     0.3     7.1
+clkbuf_8 (0,0) cell_rise       4.00      3.47      3.7     20.8    7.4     57.8
+clkbuf_8 (0,0) cell_fall       3.69      2.02      53.2    16.3    2.6     20.4
+clkbuf_8 (0,0) rise_trans.     0.67      0.58      7.1     14.7    0.0     60.1
+clkbuf_8 (0,0) fall_trans.     0.51      0.29      61.0    2.0     0.1     17.1
 clkbuf_8 (5,5) cell_rise       46.50     36.18     17.9    21.6    1.0     56.4
 clkbuf_8 (5,5) cell_fall       29.63     20.29     37.5    15.6    20.0    18.2
 clkbuf_8 (5,5) rise_trans.     28.27     7.62      92.7    0.0     0.2     3.1
@@ -100,32 +103,32 @@ clkbuf_8 (5,5) fall_trans.     20.66     14.83     0.0     48.5    3.2     30.0
 
 The rising output of a2111oi_1 is pulled up through four levels of pfet_01v8_hvt and takes about 80 % of its
 variance from the pfet threshold term, so the ngspice subset gives only 39 to 43 % of its sigma. Its falling
-output takes most of its variance from mismatch and the nfet threshold, and the subset gives 78 to 88 % of the
+output takes most of its variance from mismatch and the nfet threshold, and the subset gives 77 to 88 % of the
 sigma there. At clkbuf_8 the subset gives 27 % of rise_transition at (5,5), where the pfet threshold takes
-93 %, and 40 to 90 % at the other rows. The active critical dimension takes 41 % at a2111oi_1
-fall_transition (5,5). The oxide and junction terms stay below 3 % except at clkbuf_8 rise_transition (0,0),
-a sigma of 0.22 ps, where the pfet junction term takes 5.9 %. The Liberty carries the full sigma.
+93 %, and 55 to 87 % at the other rows. The active critical dimension takes 41 % at a2111oi_1
+fall_transition (5,5). The oxide and junction terms stay below 3 % everywhere. The Liberty carries the full
+sigma.
 
 Linearity on the CI sample
 --------------------------
 
-Run: ``make compare SAMPLE=tests/cases/ci_sample.json REPORT=reports/compare JOBS=6`` at commit b0b89b7, on the
+Run: ``make compare SAMPLE=tests/cases/ci_sample.json REPORT=reports/compare JOBS=5`` at commit 7705622, on the
 results of the run above (reports in ``reports/compare/``). ``check-linear`` judged a2111oi_1 A1 to Y, both
 edges, at the four corners of the kit grid and the unseen points of intervals (0,0) and (5,5), 24 table points
-in delay and transition. Its decks came from the cache of a first run on the same include. Every one of the
-17 parameters moves a judged point, so 408 pairs were judged. The figures of ``reports/floor_study.md`` below
-come from the run before the block's terms were drawn and have not been rerun.
+in delay and transition. Every one of the 17 parameters moves a judged point, so 408 pairs were judged. The
+figures of ``reports/floor_study.md`` below come from a run before the block's terms were drawn and before the
+step rule, and have not been rerun.
 
 =====================================  ==============================================================
 Figure                                 Value
 =====================================  ==============================================================
-decks                                  345 of 12 transients, of which 12 are the quadrature nodes of
+decks                                  346 of 12 transients, of which 12 are the quadrature nodes of
                                        the poly critical dimension and the pfet threshold term
-pair classes                           217 quadratic, 149 negligible, 22 linear,
+pair classes                           228 quadratic, 139 negligible, 21 linear,
                                        15 departs (odd part), 5 unresolved
-flagged points                         15 of 24
-largest odd floor G                    0.0083 ps, so 3G stays below the 0.04 ps tolerance everywhere
-largest step shift of sens             +0.141 ps (fall_transition at the unseen point of (0,0))
+flagged points                         13 of 24
+largest odd floor G                    0.0053 ps, so 3G stays below the 0.04 ps tolerance everywhere
+largest step shift of sens             +0.034 ps (rise_transition at a table point)
 =====================================  ==============================================================
 
 The pfet threshold term departs in its odd part at every rising point of the heavy-load column, where it
@@ -134,12 +137,50 @@ carries 82 to 84 % of the variance. Taken by quadrature with the poly critical d
 +0.32 ps at the unseen point of (5,5). The sens sigma at these points is therefore off by a fifth to a third of
 the 1.5 ps bound through the curvature of one term.
 
-Against the gated reference at the 8 judged unseen points, one point lies past the larger of 0.15 ps and
-three standard errors: fall_transition at (0,0), flagged, where gated − sens is +0.168 ps and the step shift of
-sens alone is +0.141 ps. At the two flagged rising points of (5,5), gated − sens is +0.289 and +0.328 ps,
-within three standard errors (0.65 ps) and close to the quadrature shifts of +0.247 and +0.322 ps. Against mc,
-the 11 table points past three mc standard errors are all clkbuf_8 transitions at loads up to 1.75 fF, which
-``check-linear`` did not judge (``signoff/pending``, ``study:miss:sens-light-load-transition``).
+Against the gated reference at the 8 judged unseen points, no point lies past the larger of 0.15 ps and
+three standard errors. At the two flagged rising points of (5,5), gated − sens is +0.289 and +0.328 ps, within
+three standard errors (0.65 ps) and close to the quadrature shifts of +0.247 and +0.322 ps. Before the step
+rule, fall_transition at (0,0) lay +0.168 ps past sens, of which +0.141 ps was the step shift of sens alone.
+Against mc, no table point of either cell lies past three mc standard errors. With the 5 ps step, 11 clkbuf_8
+transitions at loads up to 1.75 fF did.
+
+Step rule study
+---------------
+
+Run: ``.venv/bin/python study/step_rule_study.py``, its decks simulated at commit 9afa0a6 before the rule, with
+the decks of the product and only the maximum step changed, and the report rewritten from the deck cache at
+7705622 (``reports/step_rule_study.md``, 5.6 min of wall time with five or six workers). It holds the CI sample's clkbuf_8 points at loads up to 1.75 fF at
+every sampled slew and the unseen points of interval (0,0) of both cells. At each step it ran the zero deck
+and the ±0.5 sigma pair of every parameter, and mc (200 samples, seed 7) at 5 and 1 ps. Transition sigma in
+ps at the points where 5 ps failed:
+
+=================================  =====  =====  =====  =====  ======  =============  =============
+Point, transition                  5 ps   3 ps   2 ps   1 ps   0.25    mc 5 ps        mc 1 ps
+=================================  =====  =====  =====  =====  ======  =============  =============
+clkbuf_8 rise, 10 ps, 0.5 fF       0.428  0.539  0.710  0.646  0.658   0.649 ± 0.033  0.662 ± 0.033
+clkbuf_8 rise, 10 ps, 1.12 fF      0.979  0.601  0.643  0.677  0.672   0.673 ± 0.034  0.679 ± 0.034
+clkbuf_8 rise, 10 ps, 1.75 fF      0.363  0.785  0.667  0.692  0.690   0.687 ± 0.034  0.699 ± 0.035
+clkbuf_8 rise, 23.05 ps, 0.5 fF    0.260  0.521  0.676  0.650  0.659   0.652 ± 0.033  0.661 ± 0.033
+clkbuf_8 rise, 23.05 ps, 1.12 fF   0.999  0.723  0.664  0.693  0.672   0.664 ± 0.033  0.680 ± 0.034
+clkbuf_8 rise, unseen (0,0)        0.215  0.466  0.675  0.650  0.669   0.652 ± 0.033  0.674 ± 0.034
+clkbuf_8 fall, 10 ps, 1.12 fF      0.675  0.700  0.505  0.523  0.512   0.516 ± 0.026  0.519 ± 0.026
+clkbuf_8 fall, 10 ps, 1.75 fF      0.281  0.416  0.504  0.514  0.521   0.515 ± 0.026  0.530 ± 0.027
+clkbuf_8 fall, 23.05 ps, 1.75 fF   0.291  0.444  0.561  0.512  0.521   0.517 ± 0.026  0.529 ± 0.027
+clkbuf_8 fall, 650.7 ps, 1.12 fF   0.572  0.426  0.414  0.413  0.412   0.471 ± 0.024  0.473 ± 0.024
+clkbuf_8 fall, unseen (0,0)        0.373  0.477  0.493  0.518  0.509   0.505 ± 0.025  0.516 ± 0.026
+=================================  =====  =====  =====  =====  ======  =============  =============
+
+The cause is the step. At these points the output edge spans 3.2 to 7.9 maximum steps of 5 ps, and the error
+of ngspice's interpolated crossings changes from one parameter vector to the next by 0.025 to 0.080 ps, 0.34 to
+1.21 times the difference D+ − D− being measured. mc takes the same spread in quadrature beside a much larger
+sigma and moved by at most 0.7 of its standard errors between 5 and 1 ps. Delay sigma stayed within three mc
+standard errors at every point and step. A point settles when its sigma at that step and every finer one lies
+within 0.05 ps of the 0.25 ps figure. Every point settled at a step of at most 0.049 of its nominal transition,
+and a share of 0.073 was too coarse at a2111oi_1 fall (0,0), so the rule takes 0.04. A transient cost 1.6, 2.2,
+4.3 and 14.8 times its 5 ps processor time at 3, 2, 1 and 0.25 ps. At 0.25 ps sens sits below mc at 33 of the 34
+transition points, by more than two mc standard errors at 7 slow-slew points (up to 2.7 at clkbuf_8 fall,
+1075 ps and 1.75 fF). The mc figures share their samples across points, so these are not independent checks,
+and the cause is not known.
 
 Two sweeps of eleven values in [−1, 1] at cell_fall, 1.5 ns and 31.14 fF, at the 1 ps step of R(1), tie the
 measured residuals to a second simulation (``study/ratio_tie.py``, fixture ``tests/cases/ratio_tie.json``). A

@@ -544,8 +544,9 @@ def report(rows: list[Row], cells: list[Cell], batches: list[Batch], results: di
                    "confirms: " + ", ".join(f"{row.label} {QUANTITY_NAMES[row.quantity]}" for row in unconfirmed)
                    + "." if unconfirmed else
                    f"Every point quantity settles at {step_name(middle)} or above, so no point needs the 0.25 ps "
-                   f"step. No step between {step_name(middle)} and {step_name(coarsest)} was run, and the bracket "
-                   f"on k stays as wide as that gap."), ""]
+                   f"step." + ("" if any(middle < step < coarsest for step in SENS_STEPS) else
+                               f" No step between {step_name(middle)} and {step_name(coarsest)} was run, and the "
+                               f"bracket on k stays as wide as that gap.")), ""]
     sufficient, _ = rule_fraction([(f"{row.label} {QUANTITY_NAMES[row.quantity]}", row.transition, row.settled)
                                    for row in rows], SENS_STEPS)
     if sufficient and not unconfirmed:

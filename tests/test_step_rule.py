@@ -96,7 +96,7 @@ def run(decks_by_key: dict, folder) -> dict:
 
 
 def test_even_residual_at_a_tenth_of_a_sigma_stays_at_the_femtosecond_level(work, tmp_path):
-    # the unseen point of interval (0,0) has a rise edge of about 20 ps, so the rule takes it to 0.8 ps
+    # the unseen point of interval (0,0) has edges of 19 and 8 ps, which the rule steps at 0.77 and 0.32 ps
     include, item = work
     plan, expected = unseen_plan(item)
     zero = {parameter.name: 0.0 for parameter in item.parameters}

@@ -18,8 +18,8 @@ Every mc table point of a cell comes from the same samples, so the comparisons a
 | Item | Value |
 | --- | --- |
 | Command | `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` |
-| Commit | b0b89b7 |
-| Date | 2026-12-21 06:01 UTC |
+| Commit | 7705622 |
+| Date | 2026-12-21 06:42 UTC |
 | Corner | tt |
 | Cells | sky130_fd_sc_hd__a2111oi_1, sky130_fd_sc_hd__clkbuf_8 |
 
@@ -28,20 +28,20 @@ The results files read, with the first 12 hex digits of their sha256:
 | File | sha256 |
 | --- | --- |
 | build/results/tt/nominal/sky130_fd_sc_hd__a2111oi_1.json | 50a7079ad7df |
-| build/sample/results/tt/sens/sky130_fd_sc_hd__a2111oi_1.json | 683ce00ec75f |
-| build/sample/results/tt/mc/sky130_fd_sc_hd__a2111oi_1.json | c54da3fae48c |
-| build/sample/results/tt/reference/sky130_fd_sc_hd__a2111oi_1.json | 450eb7281f99 |
-| build/sample/results/tt/check-linear/sky130_fd_sc_hd__a2111oi_1.json | 78e21d07a9fa |
+| build/sample/results/tt/sens/sky130_fd_sc_hd__a2111oi_1.json | cc9c2355c9bf |
+| build/sample/results/tt/mc/sky130_fd_sc_hd__a2111oi_1.json | 8e8670f17760 |
+| build/sample/results/tt/reference/sky130_fd_sc_hd__a2111oi_1.json | 0c37ec27601a |
+| build/sample/results/tt/check-linear/sky130_fd_sc_hd__a2111oi_1.json | 684c81ca99f2 |
 | build/results/tt/nominal/sky130_fd_sc_hd__clkbuf_8.json | 05acd9d843f6 |
-| build/sample/results/tt/sens/sky130_fd_sc_hd__clkbuf_8.json | 712276c9b0f4 |
-| build/sample/results/tt/mc/sky130_fd_sc_hd__clkbuf_8.json | 466241a81bd9 |
-| build/sample/results/tt/reference/sky130_fd_sc_hd__clkbuf_8.json | 73f78e70dd6d |
+| build/sample/results/tt/sens/sky130_fd_sc_hd__clkbuf_8.json | c2c55fa00e1b |
+| build/sample/results/tt/mc/sky130_fd_sc_hd__clkbuf_8.json | eb6d474cbd1c |
+| build/sample/results/tt/reference/sky130_fd_sc_hd__clkbuf_8.json | 91075db81df8 |
 
 ## Check-linear coverage
 
 | Cell | Table points | Judged by check-linear | Flagged | Not checked | Unseen points | Unseen judged | Unseen flagged |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__a2111oi_1 | 120 | 16 | 10 | 104 | 8 | 8 | 5 |
+| sky130_fd_sc_hd__a2111oi_1 | 120 | 16 | 9 | 104 | 8 | 8 | 4 |
 | sky130_fd_sc_hd__clkbuf_8 | 100 | 0 | 0 | 100 | 8 | 0 | 0 |
 
 No check-linear verdict was read for sky130_fd_sc_hd__clkbuf_8, because the run's check-linear cells (those of the CI sample's check-linear list) do not include it. Every point of this cell is counted as not checked.
@@ -54,9 +54,9 @@ The quadrature shift is check-linear's measured change of the point's sigma when
 | Cell | Arc | Sense | Table | Interval | Flagged | Quadrature shift (ps) | Step shift (ps) | sens (ps) | Gated (ps) | Gated SE (ps) | Gated − sens (ps) | Limit (ps) | Above the limit |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | sky130_fd_sc_hd__a2111oi_1 | A1 to Y | negative_unate | cell_rise | (0,0) | no | +0.045 | +0.010 | 10.821 | 10.875 | 0.045 | +0.055 | 0.150 | no |
-| sky130_fd_sc_hd__a2111oi_1 | A1 to Y | negative_unate | cell_fall | (0,0) | no | +0.004 | +0.013 | 2.355 | 2.394 | 0.020 | +0.039 | 0.150 | no |
+| sky130_fd_sc_hd__a2111oi_1 | A1 to Y | negative_unate | cell_fall | (0,0) | no | +0.004 | +0.001 | 2.368 | 2.402 | 0.019 | +0.034 | 0.150 | no |
 | sky130_fd_sc_hd__a2111oi_1 | A1 to Y | negative_unate | rise_transition | (0,0) | no | +0.041 | +0.019 | 6.612 | 6.654 | 0.026 | +0.042 | 0.150 | no |
-| sky130_fd_sc_hd__a2111oi_1 | A1 to Y | negative_unate | fall_transition | (0,0) | yes | +0.001 | +0.141 | 2.316 | 2.484 | 0.036 | +0.168 | 0.150 | yes |
+| sky130_fd_sc_hd__a2111oi_1 | A1 to Y | negative_unate | fall_transition | (0,0) | no | +0.001 | -0.001 | 2.456 | 2.499 | 0.022 | +0.043 | 0.150 | no |
 | sky130_fd_sc_hd__a2111oi_1 | A1 to Y | negative_unate | cell_rise | (5,5) | yes | +0.247 | +0.002 | 61.012 | 61.301 | 0.216 | +0.289 | 0.649 | no |
 | sky130_fd_sc_hd__a2111oi_1 | A1 to Y | negative_unate | cell_fall | (5,5) | yes | +0.063 | -0.003 | 34.655 | 34.779 | 0.067 | +0.124 | 0.201 | no |
 | sky130_fd_sc_hd__a2111oi_1 | A1 to Y | negative_unate | rise_transition | (5,5) | yes | +0.322 | -0.000 | 47.660 | 47.989 | 0.215 | +0.328 | 0.644 | no |
@@ -66,52 +66,52 @@ A point is above when |gated − sens| exceeds max(0.15 ps, 3 SE), with SE the s
 
 | check-linear | above max(0.15 ps, 3 SE) | within | Points |
 | --- | --- | --- | --- |
-| flagged | 1 | 4 | 5 |
-| unflagged | 0 | 3 | 3 |
-| not checked | 1 | 7 | 8 |
-| every point | 2 | 14 | 16 |
+| flagged | 0 | 4 | 4 |
+| unflagged | 0 | 4 | 4 |
+| not checked | 0 | 8 | 8 |
+| every point | 0 | 16 | 16 |
 
 ## Flag against sens − mc
 
 A table point is above when |sens − mc| exceeds 3 standard errors of its own mc sigma.
 
-This table is context only and does not judge a flag. At the 16 table points that check-linear judged, 3 standard errors of the mc sigma run from 0.358 ps to 12.9 ps, while a flag concerns a sigma change of 0.15 ps. The gated reference has a standard error of 0.0201 ps to 0.216 ps at the 8 judged unseen points, so the flag is judged there instead (Flag against the gated reference).
+This table is context only and does not judge a flag. At the 16 table points that check-linear judged, 3 standard errors of the mc sigma run from 0.362 ps to 12.9 ps, while a flag concerns a sigma change of 0.15 ps. The gated reference has a standard error of 0.0194 ps to 0.216 ps at the 8 judged unseen points, so the flag is judged there instead (Flag against the gated reference).
 
 | check-linear | \|sens − mc\| > 3 SE | ≤ 3 SE | Points |
 | --- | --- | --- | --- |
-| flagged | 0 | 10 | 10 |
-| unflagged | 0 | 6 | 6 |
-| not checked | 11 | 193 | 204 |
-| every point | 11 | 209 | 220 |
+| flagged | 0 | 9 | 9 |
+| unflagged | 0 | 7 | 7 |
+| not checked | 0 | 204 | 204 |
+| every point | 0 | 220 | 220 |
 
 ## sens − mc at the table points
 
 ![sens − mc sigma at every table point, by arc class](sens_mc_class.png)
 
-Figure 1. sens − mc sigma at every table point, by arc class. Run `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` at commit b0b89b7, 2026-12-21 06:01 UTC.
+Figure 1. sens − mc sigma at every table point, by arc class. Run `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` at commit 7705622, 2026-12-21 06:42 UTC.
 
 | Panel | Error | Points | Median (ps) | Largest \|error\| (ps) | At |
 | --- | --- | --- | --- | --- | --- |
-| every point | sens − mc | 220 | +0.084 | -4.460 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate cell_fall at 1500 ps, 31.14 fF |
-| delay rise, positive | sens − mc | 25 | +0.884 | +2.799 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate cell_rise at 1500 ps, 1.747 fF |
+| every point | sens − mc | 220 | +0.062 | -4.460 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate cell_fall at 1500 ps, 31.14 fF |
+| delay rise, positive | sens − mc | 25 | +0.884 | +2.787 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate cell_rise at 1500 ps, 1.747 fF |
 | delay rise, negative | sens − mc | 30 | +1.326 | +2.707 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate cell_rise at 1500 ps, 31.14 fF |
-| delay fall, positive | sens − mc | 25 | +0.316 | +1.104 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate cell_fall at 1500 ps, 1.123 fF |
+| delay fall, positive | sens − mc | 25 | +0.316 | +1.095 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate cell_fall at 1500 ps, 0.5 fF |
 | delay fall, negative | sens − mc | 30 | -1.966 | -4.460 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate cell_fall at 1500 ps, 31.14 fF |
-| transition rise, positive | sens − mc | 25 | +0.014 | +1.312 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate rise_transition at 1075 ps, 909.1 fF |
+| transition rise, positive | sens − mc | 25 | -0.009 | +1.312 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate rise_transition at 1075 ps, 909.1 fF |
 | transition rise, negative | sens − mc | 30 | +0.509 | +1.996 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate rise_transition at 23.05 ps, 31.14 fF |
-| transition fall, positive | sens − mc | 25 | -0.138 | -0.540 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate fall_transition at 10 ps, 909.1 fF |
-| transition fall, negative | sens − mc | 30 | -0.049 | -0.469 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate fall_transition at 23.05 ps, 31.14 fF |
+| transition fall, positive | sens − mc | 25 | -0.097 | -0.540 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate fall_transition at 10 ps, 909.1 fF |
+| transition fall, negative | sens − mc | 30 | -0.067 | -0.469 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate fall_transition at 23.05 ps, 31.14 fF |
 
 ![sens − mc sigma at every table point, by table region](sens_mc_region.png)
 
-Figure 2. sens − mc sigma at every table point, by table region. Run `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` at commit b0b89b7, 2026-12-21 06:01 UTC.
+Figure 2. sens − mc sigma at every table point, by table region. Run `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` at commit 7705622, 2026-12-21 06:42 UTC.
 
 | Panel | Error | Points | Median (ps) | Largest \|error\| (ps) | At |
 | --- | --- | --- | --- | --- | --- |
-| every point | sens − mc | 220 | +0.084 | -4.460 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate cell_fall at 1500 ps, 31.14 fF |
-| fast slew, light load | sens − mc | 48 | +0.032 | -0.392 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate rise_transition at 23.05 ps, 0.5 fF |
+| every point | sens − mc | 220 | +0.062 | -4.460 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate cell_fall at 1500 ps, 31.14 fF |
+| fast slew, light load | sens − mc | 48 | +0.008 | -0.181 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate cell_fall at 23.05 ps, 0.9955 fF |
 | fast slew, heavy load | sens − mc | 40 | -0.019 | +1.996 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate rise_transition at 23.05 ps, 31.14 fF |
-| slow slew, light load | sens − mc | 72 | -0.016 | -4.053 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate cell_fall at 1500 ps, 0.9955 fF |
+| slow slew, light load | sens − mc | 72 | -0.047 | -4.053 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate cell_fall at 1500 ps, 0.9955 fF |
 | slow slew, heavy load | sens − mc | 60 | +0.411 | -4.460 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate cell_fall at 1500 ps, 31.14 fF |
 
 ## Against the reference at the unseen points
@@ -120,39 +120,39 @@ The dashed lines mark ±1.5 ps, the limit of check-sigma for sens. The mc figure
 
 ![sens and mc sigma against the gated reference at the unseen points, by arc class](reference_class.png)
 
-Figure 3. sens and mc sigma against the gated reference at the unseen points, by arc class. Run `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` at commit b0b89b7, 2026-12-21 06:01 UTC.
+Figure 3. sens and mc sigma against the gated reference at the unseen points, by arc class. Run `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` at commit 7705622, 2026-12-21 06:42 UTC.
 
 | Panel | Error | Points | Median (ps) | Largest \|error\| (ps) | At |
 | --- | --- | --- | --- | --- | --- |
-| every point | sens − reference | 16 | -0.042 | +1.548 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate cell_rise at interval (5,5) |
-| every point | mc − reference | 16 | -0.090 | +2.645 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate cell_fall at interval (5,5) |
-| delay rise, positive | sens − reference | 2 | +0.724 | +1.548 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate cell_rise at interval (5,5) |
-| delay rise, positive | mc − reference | 2 | +0.182 | +0.460 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate cell_rise at interval (5,5) |
+| every point | sens − reference | 16 | -0.037 | +1.548 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate cell_rise at interval (5,5) |
+| every point | mc − reference | 16 | -0.071 | +2.645 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate cell_fall at interval (5,5) |
+| delay rise, positive | sens − reference | 2 | +0.754 | +1.548 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate cell_rise at interval (5,5) |
+| delay rise, positive | mc − reference | 2 | +0.197 | +0.460 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate cell_rise at interval (5,5) |
 | delay rise, negative | sens − reference | 2 | -0.167 | -0.291 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate cell_rise at interval (5,5) |
 | delay rise, negative | mc − reference | 2 | -1.121 | -2.062 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate cell_rise at interval (5,5) |
-| delay fall, positive | sens − reference | 2 | +0.427 | +0.879 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate cell_fall at interval (5,5) |
-| delay fall, positive | mc − reference | 2 | +0.213 | +0.511 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate cell_fall at interval (5,5) |
-| delay fall, negative | sens − reference | 2 | -0.108 | -0.171 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate cell_fall at interval (5,5) |
-| delay fall, negative | mc − reference | 2 | +1.381 | +2.645 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate cell_fall at interval (5,5) |
-| transition rise, positive | sens − reference | 2 | -0.010 | -0.183 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate rise_transition at interval (5,5) |
-| transition rise, positive | mc − reference | 2 | -0.407 | -0.861 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate rise_transition at interval (5,5) |
+| delay fall, positive | sens − reference | 2 | +0.437 | +0.879 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate cell_fall at interval (5,5) |
+| delay fall, positive | mc − reference | 2 | +0.217 | +0.511 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate cell_fall at interval (5,5) |
+| delay fall, negative | sens − reference | 2 | -0.103 | -0.171 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate cell_fall at interval (5,5) |
+| delay fall, negative | mc − reference | 2 | +1.386 | +2.645 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate cell_fall at interval (5,5) |
+| transition rise, positive | sens − reference | 2 | -0.092 | -0.183 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate rise_transition at interval (5,5) |
+| transition rise, positive | mc − reference | 2 | -0.426 | -0.861 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate rise_transition at interval (5,5) |
 | transition rise, negative | sens − reference | 2 | -0.209 | -0.381 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate rise_transition at interval (5,5) |
 | transition rise, negative | mc − reference | 2 | -0.912 | -1.692 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate rise_transition at interval (5,5) |
-| transition fall, positive | sens − reference | 2 | -0.170 | -0.440 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate fall_transition at interval (5,5) |
-| transition fall, positive | mc − reference | 2 | -0.055 | -0.130 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate fall_transition at interval (5,5) |
-| transition fall, negative | sens − reference | 2 | +0.002 | +0.045 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate fall_transition at interval (5,5) |
-| transition fall, negative | mc − reference | 2 | -0.035 | -0.138 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate fall_transition at interval (5,5) |
+| transition fall, positive | sens − reference | 2 | -0.228 | -0.440 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate fall_transition at interval (5,5) |
+| transition fall, positive | mc − reference | 2 | -0.068 | -0.130 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate fall_transition at interval (5,5) |
+| transition fall, negative | sens − reference | 2 | +0.004 | +0.045 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate fall_transition at interval (5,5) |
+| transition fall, negative | mc − reference | 2 | -0.039 | -0.138 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate fall_transition at interval (5,5) |
 
 ![sens and mc sigma against the gated reference at the unseen points, by table region](reference_region.png)
 
-Figure 4. sens and mc sigma against the gated reference at the unseen points, by table region. Run `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` at commit b0b89b7, 2026-12-21 06:01 UTC.
+Figure 4. sens and mc sigma against the gated reference at the unseen points, by table region. Run `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` at commit 7705622, 2026-12-21 06:42 UTC.
 
 | Panel | Error | Points | Median (ps) | Largest \|error\| (ps) | At |
 | --- | --- | --- | --- | --- | --- |
-| every point | sens − reference | 16 | -0.042 | +1.548 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate cell_rise at interval (5,5) |
-| every point | mc − reference | 16 | -0.090 | +2.645 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate cell_fall at interval (5,5) |
-| fast slew, light load | sens − reference | 8 | -0.039 | +0.164 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate rise_transition at interval (0,0) |
-| fast slew, light load | mc − reference | 8 | -0.033 | -0.180 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate cell_rise at interval (0,0) |
+| every point | sens − reference | 16 | -0.037 | +1.548 | sky130_fd_sc_hd__clkbuf_8 A-X/positive_unate cell_rise at interval (5,5) |
+| every point | mc − reference | 16 | -0.071 | +2.645 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate cell_fall at interval (5,5) |
+| fast slew, light load | sens − reference | 8 | -0.036 | -0.042 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate cell_rise at interval (0,0) |
+| fast slew, light load | mc − reference | 8 | -0.036 | -0.180 | sky130_fd_sc_hd__a2111oi_1 A1-Y/negative_unate cell_rise at interval (0,0) |
 | fast slew, heavy load | sens − reference | 0 |  |  | no point |
 | fast slew, heavy load | mc − reference | 0 |  |  | no point |
 | slow slew, light load | sens − reference | 0 |  |  | no point |
@@ -198,13 +198,10 @@ The polynomial estimate is the pair's own sigma shift from a polynomial of degre
 
 ### Passing pairs together
 
-| Cell | Output | Related pin | Sense | Table | Point | Slew (ps) | Load (fF) | Parameter | Class | R(e2)/R(e1) | Polynomial estimate (ps) | Measured change of the point (ps) | Reason |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | fall_transition | table | 10 | 0.5 | passing pairs | together | none | 0.172 | +0.001 | the pairs that flag nothing may together move the sigma by +0.1722 ps (their even and cubic parts) |
-| sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | fall_transition | unseen (0,0) | 14.35 | 0.6652 | passing pairs | together | none | 0.269 | +0.001 | the pairs that flag nothing may together move the sigma by +0.2691 ps (their even and cubic parts) |
+None.
 
 ## Step error of sens
 
 The judged points whose step shift reaches 0.15 ps either way are listed here as a step error of sens and not as a linearity flag.
 
-None of the 24 judged points reaches 0.15 ps. The largest step shift is +0.141 ps, at sky130_fd_sc_hd__a2111oi_1 A1 to Y negative_unate fall_transition unseen (0,0) at 14.35 ps and 0.6652 fF.
+None of the 24 judged points reaches 0.15 ps. The largest step shift is +0.034 ps, at sky130_fd_sc_hd__a2111oi_1 A1 to Y negative_unate rise_transition table at 10 ps and 0.5 fF.
