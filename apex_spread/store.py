@@ -63,6 +63,15 @@ def write_text(path: Path, text: str):
     write_bytes(path, text.encode())
 
 
+def source_digest() -> str:
+    """One digest over the package and the deck templates that the workers use, for a study that must not mix
+    runs of two sources."""
+    digest = hashlib.sha256()
+    for path in sorted([*(ROOT / "apex_spread").glob("*.py"), *(ROOT / "decks").glob("*.sp")]):
+        digest.update(path.relative_to(ROOT).as_posix().encode() + b"\0" + path.read_bytes())
+    return digest.hexdigest()
+
+
 def source_commit(paths: tuple[str, ...] = ("apex_spread", "decks")) -> str:
     """The short commit of the project, with the product files that differ from it in the working tree, or
     unknown outside a git clone."""

@@ -10,7 +10,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import apex_spread
-from apex_spread import kit as kitmodule, statistical, statistics
+from apex_spread import store, kit as kitmodule, statistical, statistics
 from apex_spread.nominal import ngspice_version
 from apex_spread.plan import Selection, check_rules, plan_from_nominal
 from apex_spread.results import ResultsError, read_results, results_path
@@ -359,22 +359,8 @@ def sample_figures(rows: list[Row], cells: list[Cell], build: Path) -> list[str]
 
 
 # SOURCE
-def source_digest() -> str:
-    package = Path(apex_spread.__file__).resolve().parent
-    if package.parent != ROOT:
-        raise StudyError(f"apex_spread is imported from {package}, not from {ROOT}; set PYTHONPATH={ROOT}")
-    digest = hashlib.sha256()
-    for path in sorted([*package.glob("*.py"), *(ROOT / "decks").glob("*.sp")]):
-        digest.update(path.relative_to(ROOT).as_posix().encode() + b"\0" + path.read_bytes())
-    return digest.hexdigest()
-
-
 def commit() -> str:
-    def git(*arguments: str) -> str:
-        return subprocess.run(["git", "-C", str(ROOT), *arguments], capture_output=True, text=True,
-                              check=True).stdout.strip()
-    changed = git("status", "--porcelain", "--", "apex_spread", "decks")
-    return git("rev-parse", "--short", "HEAD") + (" and uncommitted changes" if changed else "")
+    return store.source_commit()
 
 
 # REPORT
@@ -645,15 +631,18 @@ def main(argv: list[str] | None = None) -> int:
     if arguments.jobs < 1:
         parser.error("at least one worker")
 
+    package = Path(apex_spread.__file__).resolve().parent
+    if package.parent != ROOT:
+        raise StudyError(f"apex_spread is imported from {package}, not from {ROOT}; set PYTHONPATH={ROOT}")
     command = " ".join([".venv/bin/python study/step_rule_study.py", *(argv if argv is not None else sys.argv[1:])])
     start = time.monotonic()
-    digest, source = source_digest(), commit()
+    digest, source = store.source_digest(), commit()
     include, cells = load(arguments.build, arguments.sample)
     ngspice = ngspice_version()
     render(include, cells, ngspice)
     results, batches = run(cells, arguments.build / "study" / "step_rule", arguments.jobs)
     wall = time.monotonic() - start
-    if source_digest() != digest:
+    if store.source_digest() != digest:
         raise StudyError("apex_spread or the deck templates changed during the run; run the study again")
 
     rows = figures(cells, results)

@@ -10,7 +10,7 @@ import time
 from pathlib import Path
 
 import apex_spread
-from apex_spread import decks, kit as kitmodule, models
+from apex_spread import store, decks, kit as kitmodule, models
 from apex_spread.nominal import cell_deck, first_round, input_digests, ngspice_version, setup_cell
 from apex_spread.results import read_cells, read_results, results_path
 from apex_spread.runner import Deck, Runner
@@ -182,14 +182,10 @@ def cell_variants(build: Path, folder: Path, cells_file: Path) -> tuple[dict, di
 
 # SOURCE
 def source_digest() -> str:
-    """One digest over the package and the deck templates that the workers use."""
     package = Path(apex_spread.__file__).resolve().parent
     if package.parent != ROOT:
         raise StudyError(f"apex_spread is imported from {package}, not from {ROOT}; set PYTHONPATH={ROOT}")
-    digest = hashlib.sha256()
-    for path in sorted([*package.glob("*.py"), *(ROOT / "decks").glob("*.sp")]):
-        digest.update(path.relative_to(ROOT).as_posix().encode() + b"\0" + path.read_bytes())
-    return digest.hexdigest()
+    return store.source_digest()
 
 
 def commit() -> str:
