@@ -102,9 +102,10 @@ def main(argv: list[str]) -> int:
     parser.add_argument("--out", type=Path, default=FIXTURE)
     parser.add_argument("-j", "--jobs", type=int, default=2)
     arguments = parser.parse_args(argv)
+    build = arguments.build.resolve()
+    shown = build.relative_to(ROOT) if build.is_relative_to(ROOT) else build
     payload = {"commands": ratios(arguments.build, arguments.jobs),
-               "generated_by": f"study/sample_cost.py on the nominal results of {arguments.build} at commit "
-                               f"{source_commit()}"}
+               "generated_by": f"study/sample_cost.py on the nominal results of {shown} at commit {source_commit()}"}
     write_sealed(arguments.out, FORMAT, payload)
     for command, cells in payload["commands"].items():
         for cell, entry in cells.items():
