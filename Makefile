@@ -19,8 +19,8 @@ MERGED := $(OUT)/lib/$(CORNER)/apex_spread_$(CORNER)_$(METHOD).lib
 OPTIONS := --corner $(CORNER) --build $(BUILD) --netlist $(NETLIST)
 SAMPLE_OPTION := $(if $(SAMPLE),--sample $(SAMPLE))
 
-.PHONY: all nominal second-pass sens sigma check-sigma check-linear compare liberty samples test signoff kit-median \
-	clean
+.PHONY: all nominal second-pass sens sigma check-sigma check-linear compare liberty samples map test signoff \
+	kit-median clean
 
 all: liberty
 
@@ -67,6 +67,13 @@ liberty: nominal
 samples: liberty
 	mkdir -p liberty/$(CORNER)/$(METHOD)
 	cp $(foreach cell,$(CELLS),$(LIB)/samples/$(cell).lib) liberty/$(CORNER)/$(METHOD)/
+
+# MAPPING
+# Yosys maps tests/cases/map_design.v onto each library with ABC and proves the netlist equal to the RTL
+MAP_LIBS ?= $(MERGED)
+
+map: $(VENV)/installed
+	$(PY) map/run_map.py $(MAP_LIBS) --report $(BUILD)/map/report.md
 
 test: $(VENV)/installed
 	$(PY) -m pytest -q -n $(JOBS)

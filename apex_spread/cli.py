@@ -278,8 +278,10 @@ def dispatch(arguments) -> int:
                                arguments.jobs, dry_run)
     root = build_root(arguments)
     out_root = root / statistical.SAMPLE_ROOT if arguments.sample else root
+    sample = statistical.read_sample(arguments.sample, "mc" if arguments.method == "mc" else "sens") \
+        if arguments.sample and arguments.method != "nominal" else None
     return liberty.run(cells, arguments.corner, arguments.method, arguments.netlist, kit, subset, root,
-                       results_root=out_root, lib_root=out_root)
+                       results_root=out_root, lib_root=out_root, sample=sample)
 
 
 if __name__ == "__main__":

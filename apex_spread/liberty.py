@@ -8,7 +8,7 @@ from pathlib import Path
 from . import check_linear, gate, models, nominal, statistical
 from .kit import Kit
 from .results import ResultsError, read_results, results_path
-from .store import Shape, digest, refusal, write_text
+from .store import Shape, digest, read_text_file, refusal, write_text
 
 TIME = 1e9          # s to ns
 CAPACITANCE = 1e12  # F to pF
@@ -204,6 +204,66 @@ def pending_sigma(path: Path, known: set[str]) -> dict[tuple[str, tuple[str, str
         group = (match["output"], match["related_pin"], match["timing_sense"])
         held.setdefault((match["cell"], group), []).append(key)
     return held
+
+
+ARC_ROW = "study:arc:"
+ARC_KEY = re.compile(r"(?P<cell>\w+)/(?P<related_pin>[A-Za-z_]\w*)-(?P<output>[A-Za-z_]\w*)/"
+                     r"(?P<timing_sense>positive_unate|negative_unate|non_unate)", re.ASCII)
+
+
+def pending_arcs(path: Path, known: set[str]) -> dict[tuple[str, tuple[str, str, str]], str]:
+    """Arcs held out of every written library, by cell and group, with the row of the pending list that names
+    them. The study:arc:* row is the class's own description."""
+    text = read_text_file(path, "pending list", ResultsError)
+    held = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split(None, 1)
+        if not fields or not fields[0].startswith(ARC_ROW) or fields[0] == f"{ARC_ROW}*":
+            continue
+        key = fields[0]
+        where = f"{path}:{number}: arc row {key}"
+        match = ARC_KEY.fullmatch(key[len(ARC_ROW):])
+        if match is None or len(fields) < 2 or "run:" not in fields[1]:
+            raise ResultsError(f"{where} is garbled; a row must read {ARC_ROW}CELL/RELATED-OUTPUT/SENSE   "
+                               f"ERROR, run: RUN")
+        if match["cell"] not in known:
+            raise ResultsError(f"{where} names {match['cell']}, which is not a cell of the kit's library")
+        group = (match["output"], match["related_pin"], match["timing_sense"])
+        if (match["cell"], group) in held:
+            raise ResultsError(f"{where} is listed twice")
+        held[(match["cell"], group)] = key
+    return held
+
+
+def states_switch(group: dict) -> bool:
+    """The slowest side state changes somewhere inside the group's grid, so its transition table, which takes
+    the transition of the slowest-delay state, may jump between two grid points."""
+    return any(len({state for row in group[f"state_{edge}"] for state in row}) > 1 for edge in ("rise", "fall"))
+
+
+def written_groups(data: dict, held: dict, pending: Path) -> tuple[dict, list[str]]:
+    """The nominal result without the groups held out, and the rows that held them. A group whose slowest state
+    switches inside its grid must be held out until a rule keeps its tables continuous."""
+    cell = data["cell"]
+    keys = {group_key(group) for group in data["groups"]}
+    for held_cell, key in held:
+        if held_cell == cell and key not in keys:
+            raise ResultsError(f"pending list {pending}: {held[(held_cell, key)]} names no timing group of the "
+                               f"nominal results of {cell}")
+    kept, rows = [], []
+    for group in data["groups"]:
+        key = group_key(group)
+        if (cell, key) in held:
+            rows.append(held[(cell, key)])
+            continue
+        if states_switch(group):
+            raise ResultsError(f"{cell} {arc_name(key)}: its slowest side state changes inside the grid, so its "
+                               f"transition table jumps there; list it as {ARC_ROW}{cell}/{arc_name(key)} in "
+                               f"{pending} with its measured error, which leaves it out of the library")
+        kept.append(group)
+    if not kept:
+        raise ResultsError(f"{cell}: every timing group is held out by {pending}")
+    return {**data, "groups": kept}, rows
 
 
 # METHOD RESULTS
@@ -478,9 +538,11 @@ def comment(lines: list[str], indent: str) -> list[str]:
 
 # COMMAND
 def run(cells: list[str], corner: str, method: str, flavour: str, kit: Kit, subset: dict, build: Path,
-        out=None, results_root: Path | None = None, lib_root: Path | None = None, pending: Path = PENDING) -> int:
+        out=None, results_root: Path | None = None, lib_root: Path | None = None, pending: Path = PENDING,
+        sample: statistical.Sample | None = None) -> int:
     """results_root holds the method's results and lib_root receives the library; both default to build,
-    which holds the netlists and the nominal results."""
+    which holds the netlists and the nominal results. With the CI sample, a cell that the sample does not run
+    is written with its nominal tables and no sigma."""
     out = out or sys.stdout
     if method not in METHODS:
         raise ResultsError(f"method {method!r} is not known (known: {', '.join(METHODS)})")
@@ -496,6 +558,9 @@ def run(cells: list[str], corner: str, method: str, flavour: str, kit: Kit, subs
         root = results_root or build
         held = pending_sigma(pending, set(subset["cells"]))
         for index, data in enumerate(results):
+            if sample is not None and data["cell"] not in sample.cells():
+                summaries[index] = ", no sigma: not in the CI sample"
+                continue
             path = results_path(root, corner, method, data["cell"])
             sampled = results_path(root / statistical.SAMPLE_ROOT, corner, method, data["cell"])
             if not path.exists() and root == build and sampled.exists():
@@ -505,6 +570,17 @@ def run(cells: list[str], corner: str, method: str, flavour: str, kit: Kit, subs
             sigmas[index] = sigma_entries(data, method, found, held, pending)
             if method == "sens":
                 notes[index], summaries[index] = linearity_notes(root, corner, data, found, sealed)
+
+    arcs = pending_arcs(pending, set(subset["cells"]))
+    written = []
+    for index, data in enumerate(results):
+        kept, rows = written_groups(data, arcs, pending)
+        if rows:
+            summaries[index] += f", held out: {', '.join(rows)}"
+        if sigmas[index] is not None:
+            sigmas[index] = {group_key(group): sigmas[index][group_key(group)] for group in kept["groups"]}
+        written.append(kept)
+    results = written
 
     library = f"apex_spread_{corner}_{method}"
     write_text(folder / "header.lib", header(subset, library, method, corner, templates_of(results, sigmas)))
@@ -516,7 +592,7 @@ def run(cells: list[str], corner: str, method: str, flavour: str, kit: Kit, subs
         write_text(folder / "samples" / f"{data['cell']}.lib",
                    header(subset, library, method, corner, templates_of([data], [sigma])) + text + "}\n")
         if sigma is None:
-            out.write(f"{data['cell']}: {path}\n")
+            out.write(f"{data['cell']}: {path}{summary}\n")
         else:
             count = sum(not isinstance(entry, str) for entry in sigma.values())
             out.write(f"{data['cell']}: {path} ({method} sigma in {count} of {len(sigma)} timing groups{summary})\n")

@@ -37,25 +37,34 @@ MEASURES = {"sens": (True, True), "reference": (False, True), "mc": (True, False
 
 @dataclass(frozen=True)
 class Sample:
-    """The points of one command in the CI sample file, which gives a point list per command."""
+    """The points of one command in the CI sample file, which gives a point list per command. An arc may carry
+    its own kit indices and unseen intervals in place of the command's."""
     path: Path
     command: str
     arcs: tuple[tuple[str, str, str], ...]      # cell, related pin, output
     kit_indices: tuple[int, ...]
     intervals: tuple[tuple[int, int], ...]
+    own: tuple[tuple[tuple[int, ...], tuple[tuple[int, int], ...]] | None, ...] = ()   # per arc, or None
 
     def cells(self) -> list[str]:
         return list(dict.fromkeys(cell for cell, _, _ in self.arcs))
+
+    def points_of(self, arc: tuple[str, str, str]) -> tuple[tuple[int, ...], tuple[tuple[int, int], ...]]:
+        """The kit indices and unseen intervals of one arc of the sample."""
+        own = self.own[self.arcs.index(arc)] if self.own else None
+        return own or (self.kit_indices, self.intervals)
 
     def select(self, cell: str):
         """Per group: the kit indices, every refined value inside the kit intervals that they bound, and the
         unseen points of the sample's intervals."""
         def choose(index: int, entry: dict) -> Selection | None:
-            if (cell, entry["related_pin"], entry["output"]) not in self.arcs:
+            arc = (cell, entry["related_pin"], entry["output"])
+            if arc not in self.arcs:
                 return None
-            rows = _sample_axis(entry["index_1"], entry["kit_index_1"], self.kit_indices)
-            columns = _sample_axis(entry["index_2"], entry["kit_index_2"], self.kit_indices)
-            return Selection(rows, columns, self.intervals)
+            indices, intervals = self.points_of(arc)
+            rows = _sample_axis(entry["index_1"], entry["kit_index_1"], indices)
+            columns = _sample_axis(entry["index_2"], entry["kit_index_2"], indices)
+            return Selection(rows, columns, intervals)
         return choose
 
 
@@ -87,26 +96,36 @@ def read_sample(path: Path, command: str) -> Sample:
     unknown = sorted(set(entries) - set(COMMANDS))
     if unknown:
         raise refuse(f"names command {unknown[0]!r}, which runs on no sample (known: {', '.join(COMMANDS)})")
-    samples = {}
-    for name, entry in entries.items():
-        where = f"commands.{name}."
-        arcs = []
-        for index, arc in enumerate(shape.get(entry, "arcs", list, where)):
-            arcs.append(tuple(shape.get(arc, key, str, f"{where}arcs[{index}].")
-                              for key in ("cell", "related_pin", "output")))
+    def points(entry: dict, where: str, name: str):
         indices = tuple(int(shape.check(value, float, f"{where}kit_indices"))
                         for value in shape.get(entry, "kit_indices", list, where))
         intervals = tuple(tuple(int(shape.check(value, float, f"{where}unseen_intervals")) for value in pair)
                           for pair in shape.get(entry, "unseen_intervals", list, where))
-        if not arcs or len(indices) == 1 or any(len(pair) != 2 for pair in intervals) \
-                or not (indices or intervals):
-            raise refuse(f"needs arcs, no kit index or two or more, and unseen intervals of two indices at "
+        if len(indices) == 1 or any(len(pair) != 2 for pair in intervals) or not (indices or intervals):
+            raise refuse(f"needs no kit index or two or more, and unseen intervals of two indices at "
                          f"{where.rstrip('.')}")
         tables, unseen = MEASURES[name]
         if (indices and not tables) or (intervals and not unseen):
             raise refuse(f"gives {name} {'table' if indices and not tables else 'unseen'} points, which it never "
                          f"measures")
-        samples[name] = Sample(path, name, tuple(arcs), indices, intervals)
+        return indices, intervals
+
+    samples = {}
+    for name, entry in entries.items():
+        where = f"commands.{name}."
+        arcs, own = [], []
+        for index, arc in enumerate(shape.get(entry, "arcs", list, where)):
+            place = f"{where}arcs[{index}]."
+            arcs.append(tuple(shape.get(arc, key, str, place) for key in ("cell", "related_pin", "output")))
+            extra = sorted(set(arc) - {"cell", "related_pin", "output"})
+            if extra and extra != ["kit_indices", "unseen_intervals"]:
+                raise refuse(f"gives {', '.join(extra)} at {place.rstrip('.')}, where an arc may give only both "
+                             f"kit_indices and unseen_intervals")
+            own.append(points(arc, place, name) if extra else None)
+        if not arcs or len(set(arcs)) != len(arcs):
+            raise refuse(f"needs arcs, each named once, at {where.rstrip('.')}")
+        indices, intervals = points(entry, where, name)
+        samples[name] = Sample(path, name, tuple(arcs), indices, intervals, tuple(own))
     if command not in samples:
         raise refuse(f"gives no points for {command}")
     return samples[command]

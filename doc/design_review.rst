@@ -598,3 +598,24 @@ case stands in ``signoff/pending`` until it is.
        the speed of the host of 7705622. At the slower host's speed the bound passes the budget, which stands
        in ``signoff/pending``.
      - ``tests/test_budget.py``, ``study/sample_cost.py``
+   * - Yosys could map no design onto the seven study cells. ABC maps every two-input node of its graph on its own
+       and never ties pins of a larger cell, so it needs a two-input AND, NAND, OR or NOR cell, and none of the
+       seven is one (ABC stopped with an assertion in ``Nf_ManCutMatch``).
+     - serious
+     - sky130_fd_sc_hd__nand2_1 joins the library beside inv_1 as a mapping cell. ABC never maps onto a cell of
+       two outputs either, so full adders are extracted and placed on fa_1 before ABC runs. The design then maps
+       onto every cell of the library and is proved equal to the RTL by SAT.
+     - ``tests/test_map.py``, ``make map`` in CI
+   * - In fa_1 CIN to COUT the slowest side state changes inside the grid, and the bilinear rise_transition at
+       1.29 ns and 4.76 fF is 4.6 ps (5.7 %) above ngspice. B to COUT and B to SUM switch state too.
+     - serious
+     - The Liberty writer refuses a group whose slowest state changes inside its grid unless ``signoff/pending``
+       holds it out under ``study:arc:`` with its measured error. The three fa_1 groups are held out. A rule that
+       keeps such tables continuous is not built.
+     - ``tests/test_held_arcs.py``, ``study/state_switch.py``
+   * - xor3_1 A to X positive_unate cell_rise misses the gate at (5,5) by +1.634 ps. The CI sample runs this arc on
+       kit indices 5 and 6 alone, and the bilinear sens sigma between them (51.080 ps) lies past the gated
+       49.446 ps, while the point's own sens sigma is 49.303 ps.
+     - moderate
+     - The arc is left out of the sigma tables of the sample libraries and listed under ``study:sigma:``.
+     - ``make check-sigma`` in CI

@@ -74,6 +74,22 @@ state that sensitises the input. A non-unate input gives a positive_unate and a 
 state is simulated at every point, and each table point takes the slowest state of its edge, with the
 transition of that same state. A tie goes to the first state.
 
+The seven cells bring every arc kind of the study. xor3_1 (A, B and C), fa_1 (A, B and CIN to SUM) and
+mux2i_2 (S) have non-unate inputs, fa_1 has two outputs (COUT and SUM), nor4b_4 has an inverted input (D_N), and
+the side states of mux2i_2 and a2111oi_1 differ in speed. None of these cells has a three-state or bidirectional
+pin. A deck holds one cell, so a deck of one sample holds every arc of both outputs of fa_1, with the load on the
+measured output only, and every statistical point is measured in the side state that nominal chose there.
+
+Where the slowest state changes inside a group's grid, the transition table takes one state's transition on one
+side of the change and the other's on the other side, so it jumps. In fa_1 CIN to COUT rise the two states'
+delays nearly tie at 1.29 ns and 4.76 fF while their transitions differ by 11 %, and the bilinear transition
+there is 4.6 ps (5.7 %) above ngspice (``study/state_switch.py``, ``reports/state_switch.md``). Refinement adds
+centres and cannot mend a jump. The Liberty writer therefore refuses a group whose state table holds more than
+one state unless ``signoff/pending`` holds it out under ``study:arc:`` with its measured error, and a held group
+is left out of every written library. fa_1 B to COUT, CIN to COUT and B to SUM are held out this way. A rule
+that keeps such tables continuous, such as one timing group per sensitising state with its ``when``, is not
+built.
+
 Grids and unseen points
 -----------------------
 
@@ -144,6 +160,19 @@ more than 0.01 ps.
 Cache entries, results files and the kit subset are JSON files that hold their payload beside the sha256 of
 its canonical form. No number that is not finite can be written, and the reader refuses a file whose digest,
 format, keys or values do not hold. A deck that failed twice is reported and never given a value.
+
+Mapping check
+-------------
+
+Yosys maps a small combinational design (``tests/cases/map_design.v``, a 4-bit ripple-carry adder with a parity
+bit and an operand select) onto every merged library that CI writes, nominal, mc and sens, with ``abc
+-liberty``. ABC never maps onto a cell of two outputs, so full adders are first extracted (``extract_fa``) and
+placed on the library's full adder, and an output fed straight from an input gets the smallest buffer. The
+netlist is read back with the library cells as blackboxes, so that any other cell fails, and is proved equal to
+the RTL by SAT on a miter of every output, with each cell's logic taken from its Liberty function. A mapping
+failure, a cell outside the library, a Yosys warning or an undecided proof fails the check. ABC needs a
+two-input gate, so inv_1 and nand2_1 are in the library beside the six study cells. The report
+(``build/map/report.md``) lists the cells that the mapper used.
 
 Statistical commands
 --------------------
@@ -442,7 +471,14 @@ and prints every other row as not rerun, with the run that judged it.
 CI sample
 ~~~~~~~~~
 
-The sampled arcs run at all 16 points of the kit indices {0, 1, 5, 6} × {0, 1, 5, 6}, at every refined
+The sample holds a2111oi_1 A1 to Y and clkbuf_8 A to X at the points below, and two arc kinds that carry the
+most risk at interval (5,5) alone: xor3_1 A to X in both senses (non-unate) and fa_1 CIN to COUT, a second
+output beside SUM. These two run at the kit indices {5, 6} with the refined values between them and at the
+unseen point of (5,5), through ``sens``, ``mc``, the reference and ``check-linear``, so that the gate can
+interpolate there. mux2i_2 S and nor4b_4 D_N are covered by the full study only. A cell outside the sample is
+written into the sample libraries with its nominal tables and no sigma.
+
+The first two arcs run at all 16 points of the kit indices {0, 1, 5, 6} × {0, 1, 5, 6}, at every refined
 axis value that nominal added inside intervals 0 and 5 of either axis, and at the unseen points of intervals
 (0,0) and (5,5). CI then writes a sigma table whose values over those intervals are those of the shipped
 table, and gives that merged library to signoff. Eight points around two intervals fill no Liberty table, and

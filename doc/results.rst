@@ -8,22 +8,43 @@ and sky130A as installed in ``/opt/pdk``.
 Library at tt
 -------------
 
-The library holds sky130_fd_sc_hd__clkbuf_8 and sky130_fd_sc_hd__a2111oi_1, characterised on their Magic
-netlists. Run: ``make`` and ``signoff run signoff/apex_spread.toml`` on 2026-12-20, on the tree of the commit
-that adds this note.
+The library holds the six study cells (a2111oi_1, mux2i_2, fa_1, xor3_1, nor4b_4 and clkbuf_8) and inv_1 and
+nand2_1, the mapping cells, characterised on their Magic netlists. fa_1 lacks three timing groups (B to COUT,
+CIN to COUT and B to SUM), whose slowest side state changes inside the grid and which ``signoff/pending`` holds
+out. Run: ``make`` and ``signoff run signoff/apex_spread.toml --only liberty,logic,arcs,reference`` on
+2026-12-21, on the tree of the commit that adds this note.
 
 =====================================  ==========================================================
 Figure                                 Value
 =====================================  ==========================================================
-signoff verdict                        SIGNOFF OPEN, open items only those of ``signoff/pending``
-kit median, both cells (signoff)       4.8 %
-arcs on and between grid points        54 of 54 items within 5 % or 2 ps of signoff's ngspice
-logic, Liberty reading, rebuilt        pass
-nominal run, both cells (``make``)     1 min 36 s wall, 3,600 transients in two decks run side by side
+liberty, logic, reference              pass (28, 9 and 1 items)
+arcs on and between grid points        254 of 254 items within 5 % or 2 ps of signoff's ngspice
+kit median, eight cells (signoff)      10.5 % over 11,516 values, against the specification's 25 %
 =====================================  ==========================================================
 
-Refinement grew the grids to 9 × 11 for clkbuf_8 and to between 8 × 13 and 10 × 13 for the five groups of
-a2111oi_1, so every group gained interval centres on both axes.
+Signoff notes the arcs that the library leaves out: fa_1 B fall to SUM rise, B rise to COUT rise, and four more
+of the same three groups.
+
+==========  ================  =================
+Cell        Values compared   Median error (%)
+==========  ================  =================
+a2111oi_1   2,444             4.1
+clkbuf_8    396               15.3
+fa_1        1,544             11.3
+inv_1       676               8.7
+mux2i_2     1,704             14.7
+nand2_1     1,152             5.4
+nor4b_4     2,108             13.3
+xor3_1      1,492             16.9
+all         11,516            10.5
+==========  ================  =================
+
+The medians are of ``|own − kit| / kit`` over signoff's reference table (``python -m apex_spread.kit_median``
+on its ``reference.tt.csv``). fa_1 reads 11.3 % without its three held groups, against 12.7 % with them in the
+six-cell run below.
+
+The mapping check (``make map`` on this library) maps ``tests/cases/map_design.v`` onto every cell and proves it:
+a2111oi_1 1, clkbuf_8 1, fa_1 4, inv_1 4, mux2i_2 4, nand2_1 6, nor4b_4 1 and xor3_1 3 instances.
 
 Sigma on the CI sample
 ----------------------

@@ -11,11 +11,11 @@ SPEC = importlib.util.spec_from_file_location("sample_cost", ROOT / "study" / "s
 sample_cost = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(sample_cost)
 
-CI_NOMINAL_BUDGET = 7800   # transients of the nominal stage in CI's budget
+CI_NOMINAL_BUDGET = 19200  # transients of the nominal stage in CI's budget, the eight cells of cells.txt
 REPEATS = 20
 
 # CI JOB
-CI_LIMIT = 30 * 60         # s on 2 cores
+CI_LIMIT = 45 * 60         # s on 2 cores
 CORES = 2
 TRANSIENT_COST = 0.036     # s of one core at the 5 ps step: sens, the reference and mc in .ci/run at aa073c4, 2 cores
 FINE_COST = 3.3            # a 1 ps transient of check-linear against that, the same run (0.119 s)
@@ -64,24 +64,30 @@ def test_memory_flat_over_repeats_of_the_largest_deck(kit, subset, tmp_path):
 
 def statistical_bound(kit, subset, tmp_path) -> tuple[int, float, float]:
     """Decks, 5 ps transients and 1 ps transients of sens, the reference, mc and check-linear on the CI sample,
-    at most: every kit interval between two sample indices may gain its centre on each axis, and every
-    parameter with a variance may move a judged point. The step rule makes a transient cost the ratio of
-    tests/cases/ci_sample_cost.json for its command and cell, measured on the sens decks of the sample at the
-    rule's steps and at 5 ps, and every command runs a zero deck a cell beside its own."""
+    at most: every parameter with a variance may move a judged point. The points of each command and cell are
+    those that tests/cases/ci_sample_cost.json counted on the nominal results, which may not pass the bound of
+    every kit interval between two sample indices gaining its centre on each axis. The step rule makes a
+    transient cost the ratio of that file for its command and cell, measured on the sens decks of the sample at
+    the rule's steps and at 5 ps, and every command runs a zero deck a cell beside its own."""
     include = models.generate(kit, "tt", tmp_path / "models")
     cost = sample_cost.read_fixture()
     decks_total, transients, fine = 0, 0.0, 0.0
     for command in statistical.COMMANDS:
         sample = statistical.read_sample(ROOT / "tests" / "cases" / "ci_sample.json", command)
-        indices = sample.kit_indices
-        axis = len(indices) + sum(1 for index in indices if index + 1 in indices)
         for cell in sample.cells():
             setup = nominal.setup_cell(cell, subset, kit, "magic", tmp_path)
             varied = sum(1 for parameter in statistics.parameters(include, setup.subckt, cell) if parameter.sigma)
-            arcs = sum(1 for arc in sample.arcs if arc[0] == cell)
-            points = 2 * arcs * (axis * axis + len(sample.intervals))
+            # both edges of every timing group of each arc, a non-unate arc holding two
+            points = 0
+            for arc in (arc for arc in sample.arcs if arc[0] == cell):
+                indices, intervals = sample.points_of(arc)
+                axis = len(indices) + sum(1 for index in indices if index + 1 in indices)
+                groups = sum(1 for group in setup.groups
+                             if (group.group.related_pin, group.group.output) == arc[1:])
+                assert groups, arc
+                points += 2 * groups * (axis * axis + len(intervals))
             assert cost[command][cell]["points"] <= points, (command, cell)
-            points *= cost[command][cell]["ratio"]
+            points = cost[command][cell]["points"] * cost[command][cell]["ratio"]
             if command == "check-linear":
                 floors = min(check_linear.FLOOR_PARAMETERS, varied)
                 # at 1 ps: the zero deck, ±e1, ±e2 and ±h, their floor decks at 0.9 and 1.1 ps, and the six nodes

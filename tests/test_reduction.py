@@ -32,6 +32,32 @@ def test_slowest_state_takes_its_own_transition(order):
     assert tables["end_fall"][1][1] == pytest.approx(70e-12 + 2e-11, rel=1e-6, abs=0)
 
 
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_slowest_state_of_each_sense_of_a_non_unate_input(order):
+    # Y = A ^ B ^ C: A has a positive_unate and a negative_unate group, each with two side states
+    groups = arcs.timing_groups(["A", "B", "C"], {"Y": "A^B^C"})
+    senses = [group for group in groups if group.related_pin == "A"]
+    assert [group.timing_sense for group in senses] == ["positive_unate", "negative_unate"]
+    assert [len(group.states) for group in senses] == [2, 2]
+    setup = nominal.CellSetup("cell", ["A", "B", "C"], ["Y"], {"Y": "A^B^C"},
+                              [nominal.GroupSetup(group, AXIS_1, AXIS_2) for group in senses],
+                              Subckt("cell", (), (), ""), None, 0.0)
+    measured = nominal.Measured(setup)
+    slow, fast = order
+    for index in range(2):
+        # the positive group is slowest in one state, the negative group in the other
+        first, second = (slow, fast) if index == 0 else (fast, slow)
+        for edge in nominal.EDGES:
+            for state, delay, transition in ((first, 40e-12, 6e-12), (second, 25e-12, 8e-12)):
+                measured.arcs[(index, state, edge)] = {(x, y): (delay + x, transition, 90e-12 + x)
+                                                       for x in AXIS_1 for y in AXIS_2}
+    positive, negative = (measured.tables_on(index, AXIS_1, AXIS_2) for index in range(2))
+    assert positive["state_rise"] == [[slow, slow], [slow, slow]]
+    assert negative["state_fall"] == [[fast, fast], [fast, fast]]
+    assert positive["rise_transition"][1][1] == negative["fall_transition"][0][0] \
+        == pytest.approx(6e-12, rel=1e-6, abs=0)
+
+
 @pytest.mark.parametrize("loads", [([1e-15, 2e-15], [1e-15, 9e-15]), ([1e-15, 9e-15], [1e-15, 2e-15])])
 def test_max_capacitance_is_the_largest_load_of_either_group(loads):
     groups = []

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from apex_spread import cli, statistical, statistics
+from apex_spread.plan import Selection
 from apex_spread.results import read_results, results_path
 from apex_spread.runner import Runner
 
@@ -57,12 +58,52 @@ def test_each_command_reads_its_own_point_list(tmp_path):
         statistical.read_sample(path, "nokit")
 
 
+def test_an_arc_with_its_own_points_keeps_them_and_the_others_take_the_commands(tmp_path):
+    path = tmp_path / "sample.json"
+    arcs = [{"cell": "x", "related_pin": "A", "output": "Y"},
+            {"cell": "z", "related_pin": "CIN", "output": "COUT", "kit_indices": [5, 6], "unseen_intervals": [[5, 5]]}]
+    path.write_text(json.dumps({"commands": {"sens": {"arcs": arcs, "kit_indices": [0, 1, 5, 6],
+                                                      "unseen_intervals": [[0, 0], [5, 5]]}}}))
+    sample = statistical.read_sample(path, "sens")
+    assert sample.points_of(("x", "A", "Y")) == ((0, 1, 5, 6), ((0, 0), (5, 5)))
+    assert sample.points_of(("z", "CIN", "COUT")) == ((5, 6), ((5, 5),))
+    assert sample.cells() == ["x", "z"]
+
+    entry = {"index_1": [0.0, 1.0, 1.5, 2.0], "kit_index_1": [0.0, 1.0, 2.0], "index_2": [0.0, 1.0, 2.0],
+             "kit_index_2": [0.0, 1.0, 2.0], "related_pin": "CIN", "output": "COUT"}
+    sample = statistical.Sample(path, "sens", (("z", "CIN", "COUT"),), (0, 1), (), (((1, 2), ((1, 1),)),))
+    assert sample.select("z")(0, entry) == Selection((1, 2, 3), (1, 2), ((1, 1),))
+    assert sample.select("x")(0, entry) is None
+
+
+@pytest.mark.parametrize("arc, problem", [
+    ({"kit_indices": [5, 6]}, "may give only both kit_indices and unseen_intervals"),
+    ({"kit_indices": [5, 6], "unseen_intervals": [], "slew": 1}, "may give only both"),
+    ({"kit_indices": [5], "unseen_intervals": [[5, 5]]}, r"needs no kit index or two or more.* at commands\.sens\.arcs\[0\]"),
+    ({"kit_indices": [5, 6], "unseen_intervals": [[5]]}, r"needs no kit index or two or more.* at commands\.sens\.arcs\[0\]"),
+])
+def test_a_garbled_arc_of_its_own_points_fails(tmp_path, arc, problem):
+    path = tmp_path / "sample.json"
+    arcs = [{"cell": "x", "related_pin": "A", "output": "Y", **arc}]
+    path.write_text(json.dumps({"commands": {"sens": {"arcs": arcs, "kit_indices": [0, 1], "unseen_intervals": []}}}))
+    with pytest.raises(statistical.StatisticalError, match=problem):
+        statistical.read_sample(path, "sens")
+
+
+def test_an_arc_named_twice_fails(tmp_path):
+    path = tmp_path / "sample.json"
+    arcs = [{"cell": "x", "related_pin": "A", "output": "Y"}] * 2
+    path.write_text(json.dumps({"commands": {"sens": {"arcs": arcs, "kit_indices": [0, 1], "unseen_intervals": []}}}))
+    with pytest.raises(statistical.StatisticalError, match="each named once"):
+        statistical.read_sample(path, "sens")
+
+
 @pytest.mark.parametrize("entries, problem", [
     ({"mc": {"kit_indices": [0, 1], "unseen_intervals": [[0, 0]]}}, "gives mc unseen points"),
     ({"reference": {"kit_indices": [0, 1], "unseen_intervals": [[0, 0]]}}, "gives reference table points"),
-    ({"sens": {"kit_indices": [0], "unseen_intervals": []}}, "needs arcs"),
-    ({"sens": {"kit_indices": [], "unseen_intervals": []}}, "needs arcs"),
-    ({"sens": {"kit_indices": [0, 1], "unseen_intervals": [[0]]}}, "needs arcs"),
+    ({"sens": {"kit_indices": [0], "unseen_intervals": []}}, "needs no kit index or two or more"),
+    ({"sens": {"kit_indices": [], "unseen_intervals": []}}, "needs no kit index or two or more"),
+    ({"sens": {"kit_indices": [0, 1], "unseen_intervals": [[0]]}}, "needs no kit index or two or more"),
     ({"sens": {"kit_indices": [0, 1], "unseen_intervals": []}, "nominal": {"kit_indices": [0, 1],
                                                                         "unseen_intervals": []}}, "names command"),
 ])

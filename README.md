@@ -3,13 +3,15 @@
 apex-spread characterises sky130_fd_sc_hd cells at the tt corner in ngspice and writes Liberty from its own
 runs. The study compares two ways of computing LVF sigma, a Monte Carlo over the kit's process and mismatch
 statistics and central-difference sensitivities in quadrature, and names the table points where the
-linear assumption fails. The nominal NLDM tables for sky130_fd_sc_hd__clkbuf_8 and
-sky130_fd_sc_hd__a2111oi_1 are built and signed off at tt. `mc`, `sens`, the reference Monte Carlo and the
-sigma gate run in CI on a fixed sample of two arcs, and write LVF libraries for both methods. `check-linear`
-classes each (point, parameter) pair by its residuals at two steps and flags the points where the sensitivity
-sigma cannot be trusted, and `compare` writes the error histograms, the named list of flagged points and the
-flag against the Monte Carlo comparison. CI runs both on a fixed sample of one arc. The committed report of that
-sample is in `reports/compare/`.
+linear assumption fails. The nominal NLDM tables of the six study cells (a2111oi_1, mux2i_2, fa_1, xor3_1,
+nor4b_4 and clkbuf_8) and of inv_1 and nand2_1, which the mapping check needs, are built and signed off at tt.
+Three arcs of fa_1 are held out of the library (`signoff/pending`, `study:arc:`). `mc`, `sens`, the reference
+Monte Carlo and the sigma gate run in CI on a fixed sample of four arcs, and write LVF libraries for both
+methods. `check-linear` classes each (point, parameter) pair by its residuals at two steps and flags the points
+where the sensitivity sigma cannot be trusted, and `compare` writes the error histograms, the named list of
+flagged points and the flag against the Monte Carlo comparison. CI runs both on a fixed sample of three arcs.
+The committed report of that sample is in `reports/compare/`. Yosys maps a small design onto every library that
+CI writes and proves the netlist equal to the RTL.
 
 ## Set-up and use
 
@@ -39,6 +41,7 @@ The machine must provide:
 | Magic | extracting the cell netlists from the kit layout |
 | sky130A in `$PDK_ROOT` (default `/opt/pdk`) | Liberty header, grids, functions, LEF, layouts and models |
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
+| Yosys with its built-in ABC | the mapping check (`make map`) |
 | `setpriv` (util-linux) | tests of read-only folders, which drop root's right to write through them |
 
 libngspice is found by the system's library search. `APEX_NGSPICE_LIB` names another copy of the library
@@ -66,6 +69,7 @@ libngspice is found by the system's library search. `APEX_NGSPICE_LIB` names ano
 | `make liberty METHOD=mc SAMPLE=tests/cases/ci_sample.json` | the mc library of the CI sample (`sens` likewise) |
 | `make samples` | the committed samples in `liberty/tt/nominal/` |
 | `make kit-median` | the six-cell kit median of both netlists, `reports/kit_median.md` |
+| `make map MAP_LIBS="LIB ..."` | Yosys maps `tests/cases/map_design.v` onto each library and proves it, `build/map/report.md` |
 
 Every command takes these options (`apex-spread COMMAND --help` gives each default):
 
@@ -95,7 +99,8 @@ is what OpenSTA and `signoff` read.
 its figures. The PNG files also open in any image viewer.
 
 `cells.txt` lists one cell a line. A study cell that is not in the library yet stays in it as a comment with
-its reason.
+its reason. A timing group whose slowest side state changes inside its grid is refused by `liberty` unless
+`signoff/pending` holds it out under `study:arc:`, and a held group is left out of every written library.
 
 ## Runs, the cache and interruption
 
