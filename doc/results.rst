@@ -91,6 +91,16 @@ The same reference values with a linear control variate give a standard error of
 a2111oi_1 cell_rise and rise_transition (5,5), past the 0.375 ps of a decided row, and 0.22 ps with the
 quadratic terms.
 
+The two arc kinds that joined the sample later, xor3_1 A to X in both senses and fa_1 CIN to COUT, run at kit
+indices 5 and 6 and the unseen point of (5,5) (``make check-sigma SAMPLE=tests/cases/ci_sample.json`` at commit
+02164cd, 28 rows in all; ``reports/check_sigma.md``). Eleven of their twelve rows lie within 1.5 ps of the gated
+reference. xor3_1 positive_unate cell_rise misses by +1.634 ps (51.080 ps against 49.446 ± 0.235 ps), where its
+table holds only kit indices 5 and 6, and the point's own sens sigma is 49.303 ps, so the miss is the bilinear
+value between two far grid points. That arc stands in ``signoff/pending``. fa_1 CIN to COUT cell_rise comes
+closest of the rest at +1.443 ps. check-linear flags 40 of the 40 points of xor3_1 and 27 of the 28 of fa_1, all
+at slow slews and heavy loads, and against the gated reference one point lies past its limit (fa_1 CIN to COUT
+fall_transition at (5,5), +0.428 ps against a limit of 0.422 ps, flagged; ``reports/compare/compare.md``).
+
 What the kit's ngspice Monte Carlo leaves out
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
