@@ -63,6 +63,13 @@ def write_text(path: Path, text: str):
     write_bytes(path, text.encode())
 
 
+def check_imported_from(root: Path):
+    """Stops a study whose apex_spread is not that of its own tree, so that its report names the code it ran."""
+    if ROOT != root.resolve():
+        raise StoreError(f"apex_spread is imported from {ROOT / 'apex_spread'}, not from {root}; set "
+                         f"PYTHONPATH={root}")
+
+
 def source_digest() -> str:
     """One digest over the package and the deck templates that the workers use, for a study that must not mix
     runs of two sources."""

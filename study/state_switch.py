@@ -6,7 +6,6 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import apex_spread
 from apex_spread import decks, kit as kitmodule, models, store, tables
 from apex_spread.kit import KitError, sha256_file
 from apex_spread.netlists import NetlistError
@@ -379,9 +378,7 @@ def main(argv: list[str] | None = None) -> int:
     if arguments.jobs < 1:
         parser.error("at least one worker")
 
-    package = Path(apex_spread.__file__).resolve().parent
-    if package.parent != ROOT:
-        raise StudyError(f"apex_spread is imported from {package}, not from {ROOT}; set PYTHONPATH={ROOT}")
+    store.check_imported_from(ROOT)
     command = " ".join([".venv/bin/python study/state_switch.py", *(argv if argv is not None else sys.argv[1:])])
     start = time.monotonic()
     digest, source = store.source_digest(), store.source_commit()

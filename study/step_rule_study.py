@@ -9,7 +9,6 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import apex_spread
 from apex_spread import store, kit as kitmodule, statistical, statistics
 from apex_spread.nominal import ngspice_version
 from apex_spread.plan import Selection, check_rules, plan_from_nominal
@@ -631,9 +630,7 @@ def main(argv: list[str] | None = None) -> int:
     if arguments.jobs < 1:
         parser.error("at least one worker")
 
-    package = Path(apex_spread.__file__).resolve().parent
-    if package.parent != ROOT:
-        raise StudyError(f"apex_spread is imported from {package}, not from {ROOT}; set PYTHONPATH={ROOT}")
+    store.check_imported_from(ROOT)
     command = " ".join([".venv/bin/python study/step_rule_study.py", *(argv if argv is not None else sys.argv[1:])])
     start = time.monotonic()
     digest, source = store.source_digest(), commit()

@@ -9,7 +9,6 @@ import sys
 import time
 from pathlib import Path
 
-import apex_spread
 from apex_spread import store, decks, kit as kitmodule, models
 from apex_spread.nominal import cell_deck, first_round, input_digests, ngspice_version, setup_cell
 from apex_spread.results import read_cells, read_results, results_path
@@ -182,9 +181,7 @@ def cell_variants(build: Path, folder: Path, cells_file: Path) -> tuple[dict, di
 
 # SOURCE
 def source_digest() -> str:
-    package = Path(apex_spread.__file__).resolve().parent
-    if package.parent != ROOT:
-        raise StudyError(f"apex_spread is imported from {package}, not from {ROOT}; set PYTHONPATH={ROOT}")
+    store.check_imported_from(ROOT)
     return store.source_digest()
 
 
