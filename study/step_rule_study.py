@@ -21,6 +21,7 @@ SAMPLE = ROOT / "tests" / "cases" / "ci_sample.json"
 CORNER = "tt"
 FLAVOUR = "magic"
 CLKBUF = "sky130_fd_sc_hd__clkbuf_8"
+STUDIED = (CLKBUF, "sky130_fd_sc_hd__a2111oi_1")
 LIGHT_LOAD = 1.75e-15     # the CI sample's light-load columns end here
 INTERVAL = (0, 0)
 SENS_STEPS = (5e-12, 3e-12, 2e-12, 1e-12, 0.25e-12)
@@ -167,7 +168,9 @@ def load(build: Path, sample_path: Path) -> tuple[object, list[Cell]]:
     kit = kitmodule.open_kit()
     subset = kitmodule.liberty_subset(kit, CORNER, build / "kit", write=False)
     sample = statistical.read_sample(sample_path, "sens")
-    include, works = statistical.prepare(sample.cells(), CORNER, FLAVOUR, kit, subset, build)
+    # the two cells whose light-load points the study was made for; later sample cells run at (5,5) only
+    studied = [cell for cell in sample.cells() if cell in STUDIED]
+    include, works = statistical.prepare(studied, CORNER, FLAVOUR, kit, subset, build)
     cells = []
     for work in works:
         plan, expected = plan_from_nominal(work.setup, work.nominal, light_load_select(sample, work.setup.cell))
