@@ -474,8 +474,10 @@ CI sample
 The sample holds a2111oi_1 A1 to Y and clkbuf_8 A to X at the points below, and two arc kinds that carry the
 most risk at interval (5,5) alone: xor3_1 A to X in both senses (non-unate) and fa_1 CIN to COUT, a second
 output beside SUM. These two run at the kit indices {5, 6} with the refined values between them and at the
-unseen point of (5,5), through ``sens``, ``mc``, the reference and ``check-linear``, so that the gate can
-interpolate there. mux2i_2 S and nor4b_4 D_N are covered by the full study only. A cell outside the sample is
+unseen point of (5,5) through ``sens``, ``mc`` and the reference, so that the gate can interpolate there, and
+through ``check-linear`` at the unseen point alone. With the four table points as well, check-linear spent
+3,460 s of processor time on the two cells, about half of CI's 45 minutes on 2 cores, against 772 s at the
+unseen point. mux2i_2 S and nor4b_4 D_N are covered by the full study only. A cell outside the sample is
 written into the sample libraries with its nominal tables and no sigma.
 
 The first two arcs run at all 16 points of the kit indices {0, 1, 5, 6} × {0, 1, 5, 6}, at every refined

@@ -97,9 +97,11 @@ indices 5 and 6 and the unseen point of (5,5) (``make check-sigma SAMPLE=tests/c
 reference. xor3_1 positive_unate cell_rise misses by +1.634 ps (51.080 ps against 49.446 ± 0.235 ps), where its
 table holds only kit indices 5 and 6, and the point's own sens sigma is 49.303 ps, so the miss is the bilinear
 value between two far grid points. That arc stands in ``signoff/pending``. fa_1 CIN to COUT cell_rise comes
-closest of the rest at +1.443 ps. check-linear flags 40 of the 40 points of xor3_1 and 27 of the 28 of fa_1, all
-at slow slews and heavy loads, and against the gated reference one point lies past its limit (fa_1 CIN to COUT
+closest of the rest at +1.443 ps. Run at the unseen point of (5,5) alone, check-linear flags all 8 points of
+xor3_1 and 3 of the 4 of fa_1, and against the gated reference one point lies past its limit (fa_1 CIN to COUT
 fall_transition at (5,5), +0.428 ps against a limit of 0.422 ps, flagged; ``reports/compare/compare.md``).
+An earlier run that also took the four table points flagged 40 of 40 and 27 of 28 and spent 3,460 s of
+processor time.
 
 What the kit's ngspice Monte Carlo leaves out
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -17,12 +17,10 @@ REPEATS = 20
 # CI JOB
 CI_LIMIT = 45 * 60         # s on 2 cores
 CORES = 2
-TRANSIENT_COST = 0.036     # s of one core at the 5 ps step: sens, the reference and mc in .ci/run at aa073c4, 2 cores
-FINE_COST = 3.3            # a 1 ps transient of check-linear against that, the same run (0.119 s)
+TRANSIENT_COST = 0.036     # s of one core at the 5 ps step: the nominal stage's rate in .ci/run at aa073c4, 2 cores
 DECK_COST = 0.42           # s of one core to start a worker and load its circuit, the same run
-# The host of .ci/run at 7705622 (2 cores) ran make check-sigma in 604 s, 0.586 of the 1,031 s that these costs
-# give for its 894 decks and their transients at the step rule's cost, and check-linear at 0.49. The host of
-# aa073c4 is listed in signoff/pending, because at its speed the bound is 2,202 s.
+# The host of .ci/run at 7705622 (2 cores) ran make check-sigma at 0.586 of what these costs gave. The statistical
+# commands are counted by their own processor time, measured on the CI sample (tests/cases/ci_sample_cost.json).
 HOST = 0.586
 # s of the stages that time no deck themselves: environment 21, tests 88, compare 15, the cached reruns of
 # nominal and sens before check-linear 20 and the sample libraries 6 in .ci/run at 7705622, and the three signoff
@@ -62,18 +60,17 @@ def test_memory_flat_over_repeats_of_the_largest_deck(kit, subset, tmp_path):
     assert growth < 16, resident[::per_repeat]
 
 
-def statistical_bound(kit, subset, tmp_path) -> tuple[int, float, float]:
-    """Decks, 5 ps transients and 1 ps transients of sens, the reference, mc and check-linear on the CI sample,
-    at most: every parameter with a variance may move a judged point. The points of each command and cell are
-    those that tests/cases/ci_sample_cost.json counted on the nominal results, which may not pass the bound of
-    every kit interval between two sample indices gaining its centre on each axis. The step rule makes a
-    transient cost the ratio of that file for its command and cell, measured on the sens decks of the sample at
-    the rule's steps and at 5 ps, and every command runs a zero deck a cell beside its own."""
+def statistical_seconds(kit, subset, tmp_path) -> tuple[float, int]:
+    """Processor seconds and decks of sens, the reference, mc and check-linear on the CI sample, as measured in
+    the run that tests/cases/ci_sample_cost.json records. The file must still match the sample: each command and
+    cell runs no more points than the bound of every kit interval between two sample indices gaining its centre
+    on each axis, and no more decks than every parameter with a variance moving a judged point gives."""
     include = models.generate(kit, "tt", tmp_path / "models")
     cost = sample_cost.read_fixture()
-    decks_total, transients, fine = 0, 0.0, 0.0
+    seconds, decks_total = 0.0, 0
     for command in statistical.COMMANDS:
         sample = statistical.read_sample(ROOT / "tests" / "cases" / "ci_sample.json", command)
+        assert sorted(cost[command]) == sorted(sample.cells()), command
         for cell in sample.cells():
             setup = nominal.setup_cell(cell, subset, kit, "magic", tmp_path)
             varied = sum(1 for parameter in statistics.parameters(include, setup.subckt, cell) if parameter.sigma)
@@ -86,23 +83,17 @@ def statistical_bound(kit, subset, tmp_path) -> tuple[int, float, float]:
                              if (group.group.related_pin, group.group.output) == arc[1:])
                 assert groups, arc
                 points += 2 * groups * (axis * axis + len(intervals))
-            assert cost[command][cell]["points"] <= points, (command, cell)
-            points = cost[command][cell]["points"] * cost[command][cell]["ratio"]
             if command == "check-linear":
                 floors = min(check_linear.FLOOR_PARAMETERS, varied)
-                # at 1 ps: the zero deck, ±e1, ±e2 and ±h, their floor decks at 0.9 and 1.1 ps, and the six nodes
-                # of the quadrature round for every parameter at most
-                quadrature = (check_linear.QUADRATURE_NODES - 1) * varied
-                total = check_linear.deck_count(varied, floors) + quadrature     # an idle parameter runs fewer
-                odd = 1 + 6 * varied + 8 * floors + quadrature
-                decks_total += total
-                transients += (total - odd) * points
-                fine += odd * points
-                continue
-            decks = {"sens": 2 * varied, "reference": 200, "mc": 200}[command] + 1
-            decks_total += decks
-            transients += decks * points
-    return decks_total, transients, fine
+                # the quadrature round takes six nodes for every parameter at most
+                decks = check_linear.deck_count(varied, floors) + (check_linear.QUADRATURE_NODES - 1) * varied
+            else:
+                decks = {"sens": 2 * varied, "reference": 200, "mc": 200}[command] + 1
+            entry = cost[command][cell]
+            assert entry["points"] <= points and entry["decks"] <= decks, (command, cell, entry, points, decks)
+            seconds += entry["seconds"]
+            decks_total += entry["decks"]
+    return seconds, decks_total
 
 
 def test_whole_ci_job_stays_in_its_budget(seeded_build, kit, subset, tmp_path, capsys):
@@ -110,7 +101,7 @@ def test_whole_ci_job_stays_in_its_budget(seeded_build, kit, subset, tmp_path, c
     printed = capsys.readouterr().out
     nominal_transients = int(re.search(r"at most (\d+) transients in all", printed).group(1))
     nominal_decks = 2 * int(re.search(r"nominal: (\d+) decks", printed).group(1))
-    sigma_decks, sigma_transients, fine = statistical_bound(kit, subset, tmp_path)
+    sigma_seconds, sigma_decks = statistical_seconds(kit, subset, tmp_path)
 
     # the second pass runs each table point and unseen point once, on axes of at most 2n - 1 values
     second_pass = 0
@@ -118,9 +109,8 @@ def test_whole_ci_job_stays_in_its_budget(seeded_build, kit, subset, tmp_path, c
         setup = nominal.setup_cell(cell, subset, kit, "magic", tmp_path)
         second_pass += sum(2 * ((2 * len(group.index_1) - 1) * (2 * len(group.index_2) - 1) + 5)
                            for group in setup.groups)
-    transients = nominal_transients + second_pass + sigma_transients
-    total = FIXED + HOST * ((transients + FINE_COST * fine) * TRANSIENT_COST
-                            + (2 * nominal_decks + sigma_decks) * DECK_COST) / CORES
-    assert sigma_transients > 0 and fine > 0 and total <= CI_LIMIT, (total, transients, fine, sigma_decks)
-    print(f"CI job at most {total:.0f} s on {CORES} cores: {transients:.0f} transients at 5 ps, {fine:.0f} at 1 ps, "
-          f"{sigma_decks} statistical decks")
+    transients = nominal_transients + second_pass
+    total = FIXED + (HOST * (transients * TRANSIENT_COST + 2 * nominal_decks * DECK_COST) + sigma_seconds) / CORES
+    assert sigma_seconds > 0 and total <= CI_LIMIT, (total, transients, sigma_seconds, sigma_decks)
+    print(f"CI job at most {total:.0f} s on {CORES} cores: {transients:.0f} nominal transients at 5 ps and "
+          f"{sigma_seconds:.0f} s of processor time in {sigma_decks} statistical decks")
