@@ -18,8 +18,8 @@ Every mc table point of a cell comes from the same samples, so the comparisons a
 | Item | Value |
 | --- | --- |
 | Command | `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` |
-| Commit | 02164cd |
-| Date | 2026-12-21 07:39 UTC |
+| Commit | 621bd9d |
+| Date | 2026-12-21 08:06 UTC |
 | Corner | tt |
 | Cells | sky130_fd_sc_hd__a2111oi_1, sky130_fd_sc_hd__clkbuf_8, sky130_fd_sc_hd__xor3_1, sky130_fd_sc_hd__fa_1 |
 
@@ -40,12 +40,12 @@ The results files read, with the first 12 hex digits of their sha256:
 | build/sample/results/tt/sens/sky130_fd_sc_hd__xor3_1.json | 46a3bd12d105 |
 | build/sample/results/tt/mc/sky130_fd_sc_hd__xor3_1.json | 428aff1c9025 |
 | build/sample/results/tt/reference/sky130_fd_sc_hd__xor3_1.json | acdd098076ab |
-| build/sample/results/tt/check-linear/sky130_fd_sc_hd__xor3_1.json | 887f459d0ea0 |
+| build/sample/results/tt/check-linear/sky130_fd_sc_hd__xor3_1.json | 4e41af5ea552 |
 | build/results/tt/nominal/sky130_fd_sc_hd__fa_1.json | b8d98777f435 |
 | build/sample/results/tt/sens/sky130_fd_sc_hd__fa_1.json | 1571972f4e94 |
 | build/sample/results/tt/mc/sky130_fd_sc_hd__fa_1.json | 55806a596313 |
 | build/sample/results/tt/reference/sky130_fd_sc_hd__fa_1.json | 5289eaffa670 |
-| build/sample/results/tt/check-linear/sky130_fd_sc_hd__fa_1.json | ac74cf9ba243 |
+| build/sample/results/tt/check-linear/sky130_fd_sc_hd__fa_1.json | 09a7eb623d7e |
 
 ## Check-linear coverage
 
@@ -53,8 +53,8 @@ The results files read, with the first 12 hex digits of their sha256:
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | sky130_fd_sc_hd__a2111oi_1 | 120 | 16 | 9 | 104 | 8 | 8 | 4 |
 | sky130_fd_sc_hd__clkbuf_8 | 100 | 0 | 0 | 100 | 8 | 0 | 0 |
-| sky130_fd_sc_hd__xor3_1 | 32 | 32 | 32 | 0 | 8 | 8 | 8 |
-| sky130_fd_sc_hd__fa_1 | 24 | 24 | 24 | 0 | 4 | 4 | 3 |
+| sky130_fd_sc_hd__xor3_1 | 32 | 0 | 0 | 32 | 8 | 8 | 8 |
+| sky130_fd_sc_hd__fa_1 | 24 | 0 | 0 | 24 | 4 | 4 | 3 |
 
 No check-linear verdict was read for sky130_fd_sc_hd__clkbuf_8, because the run's check-linear cells (those of the CI sample's check-linear list) do not include it. Every point of this cell is counted as not checked.
 Points that check-linear did not judge are counted as not checked.
@@ -74,17 +74,17 @@ The quadrature shift is check-linear's measured change of the point's sigma when
 | sky130_fd_sc_hd__a2111oi_1 | A1 to Y | negative_unate | rise_transition | (5,5) | yes | +0.322 | -0.000 | 47.660 | 47.989 | 0.215 | +0.328 | 0.644 | no |
 | sky130_fd_sc_hd__a2111oi_1 | A1 to Y | negative_unate | fall_transition | (5,5) | yes | +0.007 | +0.001 | 4.216 | 4.198 | 0.062 | -0.019 | 0.185 | no |
 | sky130_fd_sc_hd__xor3_1 | A to X | positive_unate | cell_rise | (5,5) | yes | +0.110 | +0.002 | 49.303 | 49.446 | 0.235 | +0.143 | 0.704 | no |
-| sky130_fd_sc_hd__xor3_1 | A to X | positive_unate | cell_fall | (5,5) | yes | +0.165 | -0.001 | 36.791 | 37.098 | 0.190 | +0.308 | 0.571 | no |
+| sky130_fd_sc_hd__xor3_1 | A to X | positive_unate | cell_fall | (5,5) | yes | +0.135 | -0.001 | 36.791 | 37.098 | 0.190 | +0.308 | 0.571 | no |
 | sky130_fd_sc_hd__xor3_1 | A to X | positive_unate | rise_transition | (5,5) | yes | +0.342 | -0.002 | 46.835 | 47.253 | 0.225 | +0.418 | 0.675 | no |
-| sky130_fd_sc_hd__xor3_1 | A to X | positive_unate | fall_transition | (5,5) | yes | +0.102 | +0.001 | 18.998 | 18.964 | 0.149 | -0.034 | 0.447 | no |
+| sky130_fd_sc_hd__xor3_1 | A to X | positive_unate | fall_transition | (5,5) | yes | +0.018 | +0.001 | 18.998 | 18.964 | 0.149 | -0.034 | 0.447 | no |
 | sky130_fd_sc_hd__xor3_1 | A to X | negative_unate | cell_rise | (5,5) | yes | +0.004 | +0.000 | 56.140 | 56.370 | 0.263 | +0.231 | 0.789 | no |
-| sky130_fd_sc_hd__xor3_1 | A to X | negative_unate | cell_fall | (5,5) | yes | +0.123 | -0.004 | 45.954 | 46.258 | 0.272 | +0.304 | 0.816 | no |
+| sky130_fd_sc_hd__xor3_1 | A to X | negative_unate | cell_fall | (5,5) | yes | +0.098 | -0.004 | 45.954 | 46.258 | 0.272 | +0.304 | 0.816 | no |
 | sky130_fd_sc_hd__xor3_1 | A to X | negative_unate | rise_transition | (5,5) | yes | +0.343 | +0.000 | 46.857 | 47.280 | 0.226 | +0.424 | 0.677 | no |
-| sky130_fd_sc_hd__xor3_1 | A to X | negative_unate | fall_transition | (5,5) | yes | +0.106 | +0.004 | 19.497 | 19.473 | 0.145 | -0.024 | 0.434 | no |
-| sky130_fd_sc_hd__fa_1 | CIN to COUT | positive_unate | cell_rise | (5,5) | no | +0.055 | -0.004 | 65.117 | 65.369 | 0.231 | +0.252 | 0.693 | no |
-| sky130_fd_sc_hd__fa_1 | CIN to COUT | positive_unate | cell_fall | (5,5) | yes | +0.186 | +0.000 | 44.280 | 44.820 | 0.242 | +0.540 | 0.726 | no |
+| sky130_fd_sc_hd__xor3_1 | A to X | negative_unate | fall_transition | (5,5) | yes | +0.022 | +0.004 | 19.497 | 19.473 | 0.145 | -0.024 | 0.434 | no |
+| sky130_fd_sc_hd__fa_1 | CIN to COUT | positive_unate | cell_rise | (5,5) | no | +0.094 | -0.004 | 65.117 | 65.369 | 0.231 | +0.252 | 0.693 | no |
+| sky130_fd_sc_hd__fa_1 | CIN to COUT | positive_unate | cell_fall | (5,5) | yes | +0.134 | +0.000 | 44.280 | 44.820 | 0.242 | +0.540 | 0.726 | no |
 | sky130_fd_sc_hd__fa_1 | CIN to COUT | positive_unate | rise_transition | (5,5) | yes | +0.351 | -0.001 | 48.413 | 49.004 | 0.247 | +0.591 | 0.741 | no |
-| sky130_fd_sc_hd__fa_1 | CIN to COUT | positive_unate | fall_transition | (5,5) | yes | +0.113 | -0.003 | 19.917 | 20.346 | 0.141 | +0.428 | 0.422 | yes |
+| sky130_fd_sc_hd__fa_1 | CIN to COUT | positive_unate | fall_transition | (5,5) | yes | +0.022 | -0.003 | 19.917 | 20.346 | 0.141 | +0.428 | 0.422 | yes |
 
 A point is above when |gated − sens| exceeds max(0.15 ps, 3 SE), with SE the standard error of its gated sigma. Unseen points without a verdict are counted as not checked.
 
@@ -99,20 +99,20 @@ A point is above when |gated − sens| exceeds max(0.15 ps, 3 SE), with SE the s
 
 A table point is above when |sens − mc| exceeds 3 standard errors of its own mc sigma.
 
-This table is context only and does not judge a flag. At the 72 table points that check-linear judged, 3 standard errors of the mc sigma run from 0.362 ps to 15 ps, while a flag concerns a sigma change of 0.15 ps. The gated reference has a standard error of 0.0194 ps to 0.272 ps at the 20 judged unseen points, so the flag is judged there instead (Flag against the gated reference).
+This table is context only and does not judge a flag. At the 16 table points that check-linear judged, 3 standard errors of the mc sigma run from 0.362 ps to 12.9 ps, while a flag concerns a sigma change of 0.15 ps. The gated reference has a standard error of 0.0194 ps to 0.272 ps at the 20 judged unseen points, so the flag is judged there instead (Flag against the gated reference).
 
 | check-linear | \|sens − mc\| > 3 SE | ≤ 3 SE | Points |
 | --- | --- | --- | --- |
-| flagged | 0 | 65 | 65 |
+| flagged | 0 | 9 | 9 |
 | unflagged | 0 | 7 | 7 |
-| not checked | 0 | 204 | 204 |
+| not checked | 0 | 260 | 260 |
 | every point | 0 | 276 | 276 |
 
 ## sens − mc at the table points
 
 ![sens − mc sigma at every table point, by arc class](sens_mc_class.png)
 
-Figure 1. sens − mc sigma at every table point, by arc class. Run `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` at commit 02164cd, 2026-12-21 07:39 UTC.
+Figure 1. sens − mc sigma at every table point, by arc class. Run `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` at commit 621bd9d, 2026-12-21 08:06 UTC.
 
 | Panel | Error | Points | Median (ps) | Largest \|error\| (ps) | At |
 | --- | --- | --- | --- | --- | --- |
@@ -128,7 +128,7 @@ Figure 1. sens − mc sigma at every table point, by arc class. Run `apex-spread
 
 ![sens − mc sigma at every table point, by table region](sens_mc_region.png)
 
-Figure 2. sens − mc sigma at every table point, by table region. Run `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` at commit 02164cd, 2026-12-21 07:39 UTC.
+Figure 2. sens − mc sigma at every table point, by table region. Run `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` at commit 621bd9d, 2026-12-21 08:06 UTC.
 
 | Panel | Error | Points | Median (ps) | Largest \|error\| (ps) | At |
 | --- | --- | --- | --- | --- | --- |
@@ -144,7 +144,7 @@ The dashed lines mark ±1.5 ps, the limit of check-sigma for sens. The mc figure
 
 ![sens and mc sigma against the gated reference at the unseen points, by arc class](reference_class.png)
 
-Figure 3. sens and mc sigma against the gated reference at the unseen points, by arc class. Run `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` at commit 02164cd, 2026-12-21 07:39 UTC.
+Figure 3. sens and mc sigma against the gated reference at the unseen points, by arc class. Run `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` at commit 621bd9d, 2026-12-21 08:06 UTC.
 
 | Panel | Error | Points | Median (ps) | Largest \|error\| (ps) | At |
 | --- | --- | --- | --- | --- | --- |
@@ -169,7 +169,7 @@ Figure 3. sens and mc sigma against the gated reference at the unseen points, by
 
 ![sens and mc sigma against the gated reference at the unseen points, by table region](reference_region.png)
 
-Figure 4. sens and mc sigma against the gated reference at the unseen points, by table region. Run `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` at commit 02164cd, 2026-12-21 07:39 UTC.
+Figure 4. sens and mc sigma against the gated reference at the unseen points, by table region. Run `apex-spread compare cells.txt --sample tests/cases/ci_sample.json --report reports/compare --corner tt --netlist magic --kit sky130A --build build` at commit 621bd9d, 2026-12-21 08:06 UTC.
 
 | Panel | Error | Points | Median (ps) | Largest \|error\| (ps) | At |
 | --- | --- | --- | --- | --- | --- |
@@ -209,96 +209,20 @@ The polynomial estimate is the pair's own sigma shift from a polynomial of degre
 | sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | fall_transition | table | 1500 | 31.14 | stat_sw_polycd | departs (odd part) | 378.7 | 0.51 | +0.017 | it carries 3.95 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.51 ps |
 | sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | cell_fall | unseen (5,5) | 933.8 | 20.81 | stat_sw_polycd | departs (odd part) | 697.1 | 7.11 | +0.063 | it carries 5.6 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +7.108 ps |
 | sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | fall_transition | unseen (5,5) | 933.8 | 20.81 | stat_sw_polycd | departs (odd part) | 405.4 | 0.339 | +0.007 | it carries 3.45 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.3387 ps |
-| sky130_fd_sc_hd__xor3_1 | X | A | positive_unate | cell_rise | table | 650.7 | 58.32 | stat_sw_polycd | departs (odd part) | -68.15 | -0.193 | +0.059 | it carries 1.3 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is -0.1934 ps |
-| sky130_fd_sc_hd__xor3_1 | X | A | positive_unate | rise_transition | table | 650.7 | 58.32 | stat_sw_polycd | departs (odd part) | 88.85 | 0.796 | +0.224 | its sigma shift by the polynomial through the steps is +0.7956 ps |
-| sky130_fd_sc_hd__xor3_1 | X | A | positive_unate | cell_rise | table | 650.7 | 151.1 | stat_sw_polycd | departs (odd part) | 159.1 | -0.35 | +0.291 | it carries 1.18 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is -0.3498 ps |
-| sky130_fd_sc_hd__xor3_1 | X | A | positive_unate | cell_rise | table | 650.7 | 151.1 | stat_sw_vth0_sky130_fd_pr__pfet_01v8_hvt_mc | departs (odd part) | 100 | 0.343 | +0.291 | it carries 63.1 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.3434 ps |
-| sky130_fd_sc_hd__xor3_1 | X | A | positive_unate | rise_transition | table | 650.7 | 151.1 | stat_sw_polycd | departs (odd part) | 103.8 | 2.98 | +0.579 | its sigma shift by the polynomial through the steps is +2.982 ps |
-| sky130_fd_sc_hd__xor3_1 | X | A | positive_unate | rise_transition | table | 650.7 | 151.1 | stat_sw_vth0_sky130_fd_pr__pfet_01v8_hvt_mc | departs (odd part) | 100.9 | 0.473 | +0.579 | it carries 75.8 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.4726 ps |
-| sky130_fd_sc_hd__xor3_1 | X | A | positive_unate | rise_transition | table | 1500 | 58.32 | stat_sw_polycd | departs (odd part) | 104.5 | 1.16 | +0.225 | its sigma shift by the polynomial through the steps is +1.163 ps |
-| sky130_fd_sc_hd__xor3_1 | X | A | positive_unate | cell_rise | table | 1500 | 151.1 | stat_sw_polycd | departs (odd part) | -67.85 | -0.521 | +0.223 | its sigma shift by the polynomial through the steps is -0.5213 ps |
-| sky130_fd_sc_hd__xor3_1 | X | A | positive_unate | cell_rise | table | 1500 | 151.1 | stat_sw_vth0_sky130_fd_pr__pfet_01v8_hvt_mc | departs (odd part) | 100.1 | 0.353 | +0.223 | it carries 40.3 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.3527 ps |
-| sky130_fd_sc_hd__xor3_1 | X | A | positive_unate | rise_transition | table | 1500 | 151.1 | stat_sw_polycd | departs (odd part) | 103.8 | 2.95 | +0.578 | its sigma shift by the polynomial through the steps is +2.953 ps |
-| sky130_fd_sc_hd__xor3_1 | X | A | positive_unate | rise_transition | table | 1500 | 151.1 | stat_sw_vth0_sky130_fd_pr__pfet_01v8_hvt_mc | departs (odd part) | 102.5 | 0.472 | +0.578 | it carries 75.8 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.4723 ps |
 | sky130_fd_sc_hd__xor3_1 | X | A | positive_unate | cell_rise | unseen (5,5) | 933.8 | 89.24 | stat_sw_polycd | departs (odd part) | -69.17 | -0.318 | +0.110 | its sigma shift by the polynomial through the steps is -0.318 ps |
 | sky130_fd_sc_hd__xor3_1 | X | A | positive_unate | rise_transition | unseen (5,5) | 933.8 | 89.24 | stat_sw_polycd | departs (odd part) | 95.5 | 1.25 | +0.342 | its sigma shift by the polynomial through the steps is +1.251 ps |
 | sky130_fd_sc_hd__xor3_1 | X | A | positive_unate | rise_transition | unseen (5,5) | 933.8 | 89.24 | stat_sw_vth0_sky130_fd_pr__pfet_01v8_hvt_mc | departs (odd part) | 96.24 | 0.281 | +0.342 | it carries 75.9 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.2806 ps |
-| sky130_fd_sc_hd__xor3_1 | X | A | positive_unate | cell_fall | table | 650.7 | 58.32 | stat_sw_polycd | departs (odd part) | 138.8 | 0.484 | +0.105 | it carries 12.2 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.4837 ps |
-| sky130_fd_sc_hd__xor3_1 | X | A | positive_unate | fall_transition | table | 650.7 | 58.32 | stat_sw_polycd | departs (odd part) | -16.3 | 0.238 | +0.066 | it carries 1.55 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.2383 ps |
-| sky130_fd_sc_hd__xor3_1 | X | A | positive_unate | cell_fall | table | 650.7 | 151.1 | stat_sw_polycd | departs (odd part) | 198.3 | 1.09 | +0.221 | it carries 9.62 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +1.09 ps |
-| sky130_fd_sc_hd__xor3_1 | X | A | positive_unate | fall_transition | table | 650.7 | 151.1 | stat_sw_polycd | departs (odd part) | 502.7 | 0.803 | +0.177 | it carries 1.43 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.8034 ps |
-| sky130_fd_sc_hd__xor3_1 | X | A | positive_unate | cell_fall | table | 1500 | 58.32 | stat_sw_polycd | departs (odd part) | 115.4 | 0.667 | +0.169 | it carries 15.9 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.667 ps |
-| sky130_fd_sc_hd__xor3_1 | X | A | positive_unate | fall_transition | table | 1500 | 58.32 | stat_sw_polycd | departs (odd part) | -29.01 | 0.182 | +0.060 | its sigma shift by the polynomial through the steps is +0.182 ps |
-| sky130_fd_sc_hd__xor3_1 | X | A | positive_unate | cell_fall | table | 1500 | 151.1 | stat_sw_polycd | departs (odd part) | 146.5 | 1.25 | +0.291 | it carries 14.4 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +1.253 ps |
-| sky130_fd_sc_hd__xor3_1 | X | A | positive_unate | fall_transition | table | 1500 | 151.1 | stat_sw_polycd | departs (odd part) | 112.9 | 0.77 | +0.174 | it carries 1.3 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.7702 ps |
-| sky130_fd_sc_hd__xor3_1 | X | A | positive_unate | cell_fall | unseen (5,5) | 933.8 | 89.24 | stat_sw_polycd | departs (odd part) | 138.2 | 0.736 | +0.165 | it carries 13.4 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.7362 ps |
-| sky130_fd_sc_hd__xor3_1 | X | A | positive_unate | fall_transition | unseen (5,5) | 933.8 | 89.24 | stat_sw_polycd | departs (odd part) | -60.29 | 0.415 | +0.102 | it carries 1.33 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.4145 ps |
-| sky130_fd_sc_hd__xor3_1 | X | A | negative_unate | cell_rise | table | 650.7 | 58.32 | stat_sw_polycd | departs (odd part) | 97.58 | -0.412 | -0.009 | it carries 7.32 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is -0.4124 ps |
-| sky130_fd_sc_hd__xor3_1 | X | A | negative_unate | rise_transition | table | 650.7 | 58.32 | stat_sw_polycd | departs (odd part) | 115.1 | 0.79 | +0.224 | its sigma shift by the polynomial through the steps is +0.7898 ps |
-| sky130_fd_sc_hd__xor3_1 | X | A | negative_unate | cell_rise | table | 650.7 | 151.1 | stat_sw_polycd | departs (odd part) | 106.1 | -0.884 | +0.165 | it carries 3.38 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is -0.884 ps |
-| sky130_fd_sc_hd__xor3_1 | X | A | negative_unate | cell_rise | table | 650.7 | 151.1 | stat_sw_vth0_sky130_fd_pr__pfet_01v8_hvt_mc | departs (odd part) | 101.4 | 0.341 | +0.165 | it carries 77.3 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.3414 ps |
-| sky130_fd_sc_hd__xor3_1 | X | A | negative_unate | rise_transition | table | 650.7 | 151.1 | stat_sw_polycd | departs (odd part) | 106.7 | 2.16 | +0.579 | its sigma shift by the polynomial through the steps is +2.159 ps |
-| sky130_fd_sc_hd__xor3_1 | X | A | negative_unate | rise_transition | table | 650.7 | 151.1 | stat_sw_vth0_sky130_fd_pr__pfet_01v8_hvt_mc | departs (odd part) | 100.7 | 0.473 | +0.579 | it carries 75.9 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.4729 ps |
-| sky130_fd_sc_hd__xor3_1 | X | A | negative_unate | cell_rise | table | 1500 | 58.32 | stat_sw_polycd | departs (odd part) | 289.8 | -0.304 | -0.021 | it carries 11.4 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is -0.3042 ps |
-| sky130_fd_sc_hd__xor3_1 | X | A | negative_unate | rise_transition | table | 1500 | 58.32 | stat_sw_polycd | departs (odd part) | 127.8 | 0.791 | +0.224 | its sigma shift by the polynomial through the steps is +0.7909 ps |
-| sky130_fd_sc_hd__xor3_1 | X | A | negative_unate | cell_rise | table | 1500 | 151.1 | stat_sw_polycd | departs (odd part) | 111.1 | -1.07 | +0.038 | it carries 5.94 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is -1.069 ps |
-| sky130_fd_sc_hd__xor3_1 | X | A | negative_unate | cell_rise | table | 1500 | 151.1 | stat_sw_vth0_sky130_fd_pr__pfet_01v8_hvt_mc | departs (odd part) | 101.9 | 0.349 | +0.038 | it carries 77.8 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.3487 ps |
-| sky130_fd_sc_hd__xor3_1 | X | A | negative_unate | rise_transition | table | 1500 | 151.1 | stat_sw_polycd | departs (odd part) | 113.5 | 2.16 | +0.578 | its sigma shift by the polynomial through the steps is +2.159 ps |
-| sky130_fd_sc_hd__xor3_1 | X | A | negative_unate | rise_transition | table | 1500 | 151.1 | stat_sw_vth0_sky130_fd_pr__pfet_01v8_hvt_mc | departs (odd part) | 104.2 | 0.473 | +0.578 | it carries 75.9 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.4728 ps |
+| sky130_fd_sc_hd__xor3_1 | X | A | positive_unate | cell_fall | unseen (5,5) | 933.8 | 89.24 | stat_sw_polycd | departs (odd part) | 138.2 | 0.736 | +0.135 | it carries 13.4 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.7362 ps |
+| sky130_fd_sc_hd__xor3_1 | X | A | positive_unate | fall_transition | unseen (5,5) | 933.8 | 89.24 | stat_sw_polycd | departs (odd part) | -60.29 | 0.415 | +0.018 | it carries 1.33 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.4145 ps |
 | sky130_fd_sc_hd__xor3_1 | X | A | negative_unate | cell_rise | unseen (5,5) | 933.8 | 89.24 | stat_sw_polycd | departs (odd part) | 113.3 | -0.63 | +0.004 | it carries 6.63 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is -0.6296 ps |
 | sky130_fd_sc_hd__xor3_1 | X | A | negative_unate | rise_transition | unseen (5,5) | 933.8 | 89.24 | stat_sw_polycd | departs (odd part) | 95.99 | 1.25 | +0.343 | its sigma shift by the polynomial through the steps is +1.248 ps |
 | sky130_fd_sc_hd__xor3_1 | X | A | negative_unate | rise_transition | unseen (5,5) | 933.8 | 89.24 | stat_sw_vth0_sky130_fd_pr__pfet_01v8_hvt_mc | departs (odd part) | 89.62 | 0.281 | +0.343 | it carries 75.9 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.2813 ps |
-| sky130_fd_sc_hd__xor3_1 | X | A | negative_unate | cell_fall | table | 650.7 | 58.32 | stat_sw_polycd | departs (odd part) | 68.77 | 0.993 | +0.097 | it carries 3.53 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.9935 ps |
-| sky130_fd_sc_hd__xor3_1 | X | A | negative_unate | fall_transition | table | 650.7 | 58.32 | stat_sw_polycd | departs (odd part) | 707.2 | 0.251 | +0.068 | it carries 1.83 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.2514 ps |
-| sky130_fd_sc_hd__xor3_1 | X | A | negative_unate | cell_fall | table | 650.7 | 151.1 | stat_sw_polycd | departs (odd part) | 96.15 | 1.62 | +0.194 | it carries 3.91 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +1.624 ps |
-| sky130_fd_sc_hd__xor3_1 | X | A | negative_unate | fall_transition | table | 650.7 | 151.1 | stat_sw_polycd | departs (odd part) | -321.2 | 5.07 | +0.179 | it carries 6.32 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +5.07 ps |
-| sky130_fd_sc_hd__xor3_1 | X | A | negative_unate | cell_fall | table | 1500 | 58.32 | stat_sw_polycd | departs (odd part) | 43.32 | 1.76 | +0.089 | it carries 1.38 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +1.759 ps |
-| sky130_fd_sc_hd__xor3_1 | X | A | negative_unate | fall_transition | table | 1500 | 58.32 | stat_sw_polycd | departs (odd part) | 9031 | 0.253 | +0.068 | it carries 1.84 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.2527 ps |
-| sky130_fd_sc_hd__xor3_1 | X | A | negative_unate | cell_fall | table | 1500 | 151.1 | stat_sw_polycd | departs (odd part) | 53.22 | 2.36 | +0.171 | it carries 1.98 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +2.357 ps |
-| sky130_fd_sc_hd__xor3_1 | X | A | negative_unate | fall_transition | table | 1500 | 151.1 | stat_sw_polycd | departs (odd part) | -135.6 | 0.804 | +0.178 | it carries 1.46 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.8037 ps |
-| sky130_fd_sc_hd__xor3_1 | X | A | negative_unate | cell_fall | unseen (5,5) | 933.8 | 89.24 | stat_sw_polycd | departs (odd part) | 60.27 | 1.44 | +0.123 | it carries 2.8 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +1.441 ps |
-| sky130_fd_sc_hd__xor3_1 | X | A | negative_unate | fall_transition | unseen (5,5) | 933.8 | 89.24 | stat_sw_polycd | departs (odd part) | -297.6 | 0.434 | +0.106 | it carries 1.64 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.4336 ps |
-| sky130_fd_sc_hd__fa_1 | COUT | CIN | positive_unate | cell_rise | table | 650.7 | 60.08 | stat_sw_polycd | departs (odd part) | 102.4 | -0.259 | +0.020 | it carries 1.16 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is -0.2589 ps |
-| sky130_fd_sc_hd__fa_1 | COUT | CIN | positive_unate | rise_transition | table | 650.7 | 60.08 | stat_sw_polycd | departs (odd part) | 92.8 | 0.732 | +0.228 | its sigma shift by the polynomial through the steps is +0.7315 ps |
-| sky130_fd_sc_hd__fa_1 | COUT | CIN | positive_unate | cell_rise | table | 650.7 | 156.6 | stat_sw_polycd | departs (odd part) | 103.1 | 0.268 | +0.270 | it carries 1.42 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.2681 ps |
-| sky130_fd_sc_hd__fa_1 | COUT | CIN | positive_unate | cell_rise | table | 650.7 | 156.6 | stat_sw_vth0_sky130_fd_pr__pfet_01v8_hvt_mc | departs (odd part) | 100.2 | 0.354 | +0.270 | it carries 53.1 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.3537 ps |
-| sky130_fd_sc_hd__fa_1 | COUT | CIN | positive_unate | rise_transition | table | 650.7 | 156.6 | stat_sw_polycd | departs (odd part) | 102.8 | 2.24 | +0.600 | its sigma shift by the polynomial through the steps is +2.239 ps |
-| sky130_fd_sc_hd__fa_1 | COUT | CIN | positive_unate | rise_transition | table | 650.7 | 156.6 | stat_sw_vth0_sky130_fd_pr__pfet_01v8_hvt_mc | departs (odd part) | 100.2 | 0.49 | +0.600 | it carries 76 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.4899 ps |
-| sky130_fd_sc_hd__fa_1 | COUT | CIN | positive_unate | cell_rise | table | 1075 | 60.08 | stat_sw_polycd | departs (odd part) | 103.5 | -0.151 | -0.018 | its sigma shift by the polynomial through the steps is -0.1506 ps |
-| sky130_fd_sc_hd__fa_1 | COUT | CIN | positive_unate | rise_transition | table | 1075 | 60.08 | stat_sw_polycd | departs (odd part) | 106 | 0.704 | +0.226 | its sigma shift by the polynomial through the steps is +0.7036 ps |
-| sky130_fd_sc_hd__fa_1 | COUT | CIN | positive_unate | cell_rise | table | 1075 | 156.6 | stat_sw_polycd | departs (odd part) | 103.1 | 0.233 | +0.202 | it carries 1.08 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.2332 ps |
-| sky130_fd_sc_hd__fa_1 | COUT | CIN | positive_unate | cell_rise | table | 1075 | 156.6 | stat_sw_vth0_sky130_fd_pr__pfet_01v8_hvt_mc | departs (odd part) | 100.1 | 0.363 | +0.202 | it carries 36.3 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.3632 ps |
-| sky130_fd_sc_hd__fa_1 | COUT | CIN | positive_unate | rise_transition | table | 1075 | 156.6 | stat_sw_polycd | departs (odd part) | 104.9 | 3.28 | +0.598 | its sigma shift by the polynomial through the steps is +3.285 ps |
-| sky130_fd_sc_hd__fa_1 | COUT | CIN | positive_unate | rise_transition | table | 1075 | 156.6 | stat_sw_vth0_sky130_fd_pr__pfet_01v8_hvt_mc | departs (odd part) | 102.6 | 0.489 | +0.598 | it carries 75.8 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.489 ps |
-| sky130_fd_sc_hd__fa_1 | COUT | CIN | positive_unate | cell_rise | table | 1500 | 60.08 | stat_sw_polycd | departs (odd part) | 103.2 | -0.237 | -0.021 | its sigma shift by the polynomial through the steps is -0.2366 ps |
-| sky130_fd_sc_hd__fa_1 | COUT | CIN | positive_unate | rise_transition | table | 1500 | 60.08 | stat_sw_polycd | departs (odd part) | 105.3 | 0.699 | +0.227 | its sigma shift by the polynomial through the steps is +0.6994 ps |
-| sky130_fd_sc_hd__fa_1 | COUT | CIN | positive_unate | cell_rise | table | 1500 | 156.6 | stat_sw_polycd | departs (odd part) | 102.8 | 0.218 | +0.171 | its sigma shift by the polynomial through the steps is +0.2184 ps |
-| sky130_fd_sc_hd__fa_1 | COUT | CIN | positive_unate | cell_rise | table | 1500 | 156.6 | stat_sw_vth0_sky130_fd_pr__pfet_01v8_hvt_mc | departs (odd part) | 102.4 | 0.387 | +0.171 | it carries 24.4 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.387 ps |
-| sky130_fd_sc_hd__fa_1 | COUT | CIN | positive_unate | rise_transition | table | 1500 | 156.6 | stat_sw_polycd | departs (odd part) | 104.8 | 2.19 | +0.597 | its sigma shift by the polynomial through the steps is +2.192 ps |
-| sky130_fd_sc_hd__fa_1 | COUT | CIN | positive_unate | rise_transition | table | 1500 | 156.6 | stat_sw_vth0_sky130_fd_pr__pfet_01v8_hvt_mc | departs (odd part) | 102.8 | 0.489 | +0.597 | it carries 76 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.4892 ps |
+| sky130_fd_sc_hd__xor3_1 | X | A | negative_unate | cell_fall | unseen (5,5) | 933.8 | 89.24 | stat_sw_polycd | departs (odd part) | 60.27 | 1.44 | +0.098 | it carries 2.8 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +1.441 ps |
+| sky130_fd_sc_hd__xor3_1 | X | A | negative_unate | fall_transition | unseen (5,5) | 933.8 | 89.24 | stat_sw_polycd | departs (odd part) | -297.6 | 0.434 | +0.022 | it carries 1.64 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.4336 ps |
 | sky130_fd_sc_hd__fa_1 | COUT | CIN | positive_unate | rise_transition | unseen (5,5) | 933.8 | 92.24 | stat_sw_polycd | departs (odd part) | 105.3 | 1.22 | +0.351 | its sigma shift by the polynomial through the steps is +1.221 ps |
 | sky130_fd_sc_hd__fa_1 | COUT | CIN | positive_unate | rise_transition | unseen (5,5) | 933.8 | 92.24 | stat_sw_vth0_sky130_fd_pr__pfet_01v8_hvt_mc | departs (odd part) | 100.3 | 0.29 | +0.351 | it carries 76.1 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.2903 ps |
-| sky130_fd_sc_hd__fa_1 | COUT | CIN | positive_unate | cell_fall | table | 650.7 | 60.08 | stat_sw_polycd | departs (odd part) | 243.8 | 0.488 | +0.217 | it carries 2.75 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.488 ps |
-| sky130_fd_sc_hd__fa_1 | COUT | CIN | positive_unate | cell_fall | table | 650.7 | 60.08 | stat_sw_vth0_sky130_fd_pr__pfet_01v8_hvt_mc | departs (odd part) | 99.55 | 0.194 | +0.217 | it carries 57.6 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.1945 ps |
-| sky130_fd_sc_hd__fa_1 | COUT | CIN | positive_unate | fall_transition | table | 650.7 | 60.08 | stat_sw_polycd | departs (odd part) | 5143 | 0.243 | +0.076 | it carries 1.33 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.2429 ps |
-| sky130_fd_sc_hd__fa_1 | COUT | CIN | positive_unate | cell_fall | table | 650.7 | 156.6 | stat_sw_polycd | departs (odd part) | 396.5 | 4.55 | +0.294 | it carries 7 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +4.554 ps |
-| sky130_fd_sc_hd__fa_1 | COUT | CIN | positive_unate | cell_fall | table | 650.7 | 156.6 | stat_sw_vth0_sky130_fd_pr__pfet_01v8_hvt_mc | departs (odd part) | 102.5 | 0.207 | +0.294 | it carries 33.2 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.2071 ps |
-| sky130_fd_sc_hd__fa_1 | COUT | CIN | positive_unate | fall_transition | table | 650.7 | 156.6 | stat_sw_polycd | departs (odd part) | -5168 | 0.844 | +0.184 | it carries 1.37 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.8436 ps |
-| sky130_fd_sc_hd__fa_1 | COUT | CIN | positive_unate | cell_fall | table | 1075 | 60.08 | stat_sw_polycd | departs (odd part) | 185.5 | 0.509 | +0.152 | it carries 2.67 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.5095 ps |
-| sky130_fd_sc_hd__fa_1 | COUT | CIN | positive_unate | cell_fall | table | 1075 | 60.08 | sky130_fd_sc_hd__fa_1/X21/mismatch_z | departs (odd part) | 101 | 0.325 | +0.152 | it carries 1.12 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.3248 ps |
-| sky130_fd_sc_hd__fa_1 | COUT | CIN | positive_unate | fall_transition | table | 1075 | 60.08 | stat_sw_polycd | departs (odd part) | 165.8 | 0.22 | +0.074 | it carries 1.01 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.2202 ps |
-| sky130_fd_sc_hd__fa_1 | COUT | CIN | positive_unate | cell_fall | table | 1075 | 156.6 | stat_sw_polycd | departs (odd part) | 302.8 | 1.15 | +0.247 | it carries 3.49 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +1.148 ps |
-| sky130_fd_sc_hd__fa_1 | COUT | CIN | positive_unate | cell_fall | table | 1075 | 156.6 | sky130_fd_sc_hd__fa_1/X21/mismatch_z | departs (odd part) | 100 | 0.324 | +0.247 | its sigma shift by the polynomial through the steps is +0.3242 ps |
-| sky130_fd_sc_hd__fa_1 | COUT | CIN | positive_unate | fall_transition | table | 1075 | 156.6 | stat_sw_polycd | departs (odd part) | -167 | 0.832 | +0.183 | it carries 1.32 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.832 ps |
-| sky130_fd_sc_hd__fa_1 | COUT | CIN | positive_unate | cell_fall | table | 1500 | 60.08 | stat_sw_polycd | departs (odd part) | 165.5 | 0.527 | +0.199 | it carries 2.58 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.5268 ps |
-| sky130_fd_sc_hd__fa_1 | COUT | CIN | positive_unate | cell_fall | table | 1500 | 60.08 | sky130_fd_sc_hd__fa_1/X21/mismatch_z | departs (odd part) | 99.49 | 0.494 | +0.199 | it carries 2.4 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.4945 ps |
-| sky130_fd_sc_hd__fa_1 | COUT | CIN | positive_unate | fall_transition | table | 1500 | 60.08 | stat_sw_polycd | departs (odd part) | -41.27 | 0.194 | +0.073 | its sigma shift by the polynomial through the steps is +0.1943 ps |
-| sky130_fd_sc_hd__fa_1 | COUT | CIN | positive_unate | fall_transition | table | 1500 | 60.08 | sky130_fd_sc_hd__fa_1/X0/mismatch_z | departs | -393.3 | 0.214 | +0.073 | its sigma shift by the polynomial through the steps is +0.2138 ps |
-| sky130_fd_sc_hd__fa_1 | COUT | CIN | positive_unate | cell_fall | table | 1500 | 156.6 | stat_sw_polycd | departs (odd part) | 262.8 | 1.16 | +0.283 | it carries 3.37 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +1.156 ps |
-| sky130_fd_sc_hd__fa_1 | COUT | CIN | positive_unate | cell_fall | table | 1500 | 156.6 | sky130_fd_sc_hd__fa_1/X21/mismatch_z | departs (odd part) | 99.66 | 0.489 | +0.283 | it carries 1.88 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.489 ps |
-| sky130_fd_sc_hd__fa_1 | COUT | CIN | positive_unate | fall_transition | table | 1500 | 156.6 | stat_sw_polycd | departs (odd part) | -137.3 | 0.823 | +0.181 | it carries 1.29 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.823 ps |
-| sky130_fd_sc_hd__fa_1 | COUT | CIN | positive_unate | cell_fall | unseen (5,5) | 933.8 | 92.24 | stat_sw_polycd | departs (odd part) | 284.7 | 0.705 | +0.186 | it carries 3.05 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.705 ps |
-| sky130_fd_sc_hd__fa_1 | COUT | CIN | positive_unate | fall_transition | unseen (5,5) | 933.8 | 92.24 | stat_sw_polycd | departs (odd part) | -42.26 | 0.434 | +0.113 | it carries 1.26 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.4342 ps |
+| sky130_fd_sc_hd__fa_1 | COUT | CIN | positive_unate | cell_fall | unseen (5,5) | 933.8 | 92.24 | stat_sw_polycd | departs (odd part) | 284.7 | 0.705 | +0.134 | it carries 3.05 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.705 ps |
+| sky130_fd_sc_hd__fa_1 | COUT | CIN | positive_unate | fall_transition | unseen (5,5) | 933.8 | 92.24 | stat_sw_polycd | departs (odd part) | -42.26 | 0.434 | +0.022 | it carries 1.26 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.4342 ps |
 
 ### Unresolved pairs
 
@@ -309,34 +233,16 @@ The polynomial estimate is the pair's own sigma shift from a polynomial of degre
 | sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | cell_rise | table | 1500 | 31.14 | stat_sw_polycd | unresolved | 94.88 | -0.147 | +0.354 | it carries 9.12 % of the point's sum of S² and even variances |
 | sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | cell_rise | unseen (5,5) | 933.8 | 20.81 | stat_sw_polycd | unresolved | 70.37 | -0.121 | +0.247 | it carries 9.53 % of the point's sum of S² and even variances |
 | sky130_fd_sc_hd__a2111oi_1 | Y | A1 | negative_unate | fall_transition | table | 1500 | 0.5 | stat_sw_polycd | unresolved | 228.5 | 0.402 | +0.057 | it carries 16 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.4022 ps |
-| sky130_fd_sc_hd__xor3_1 | X | A | positive_unate | rise_transition | table | 650.7 | 58.32 | stat_sw_vth0_sky130_fd_pr__pfet_01v8_hvt_mc | unresolved | 68.29 | 0.184 | +0.224 | it carries 75.9 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.1841 ps |
-| sky130_fd_sc_hd__xor3_1 | X | A | positive_unate | cell_rise | table | 1500 | 58.32 | stat_sw_polycd | unresolved | 18.31 | 0.223 | +0.039 | its sigma shift by the polynomial through the steps is +0.2229 ps |
-| sky130_fd_sc_hd__xor3_1 | X | A | positive_unate | rise_transition | table | 1500 | 58.32 | stat_sw_vth0_sky130_fd_pr__pfet_01v8_hvt_mc | unresolved | 76.27 | 0.185 | +0.225 | it carries 75.8 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.1851 ps |
-| sky130_fd_sc_hd__xor3_1 | X | A | positive_unate | fall_transition | table | 650.7 | 151.1 | sky130_fd_sc_hd__xor3_1/X16/mismatch_z | unresolved | 107.1 | 0.17 | +0.177 | it carries 67.5 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.1698 ps |
-| sky130_fd_sc_hd__xor3_1 | X | A | positive_unate | fall_transition | table | 1500 | 151.1 | sky130_fd_sc_hd__xor3_1/X16/mismatch_z | unresolved | 113.9 | 0.17 | +0.174 | it carries 67.5 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.1704 ps |
 | sky130_fd_sc_hd__xor3_1 | X | A | negative_unate | cell_rise | unseen (5,5) | 933.8 | 89.24 | stat_sw_vth0_sky130_fd_pr__pfet_01v8_hvt_mc | unresolved | 98.97 | 0.207 | +0.004 | it carries 75.8 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.2073 ps |
-| sky130_fd_sc_hd__xor3_1 | X | A | negative_unate | fall_transition | table | 650.7 | 151.1 | sky130_fd_sc_hd__xor3_1/X16/mismatch_z | unresolved | 91.64 | 0.172 | +0.179 | it carries 64 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.1715 ps |
-| sky130_fd_sc_hd__xor3_1 | X | A | negative_unate | fall_transition | table | 1500 | 151.1 | sky130_fd_sc_hd__xor3_1/X16/mismatch_z | unresolved | 74.69 | 0.171 | +0.178 | it carries 67.3 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.1707 ps |
-| sky130_fd_sc_hd__fa_1 | COUT | CIN | positive_unate | rise_transition | table | 650.7 | 60.08 | stat_sw_vth0_sky130_fd_pr__pfet_01v8_hvt_mc | unresolved | 73.4 | 0.19 | +0.228 | it carries 75.9 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.1901 ps |
-| sky130_fd_sc_hd__fa_1 | COUT | CIN | positive_unate | rise_transition | table | 1075 | 60.08 | stat_sw_vth0_sky130_fd_pr__pfet_01v8_hvt_mc | unresolved | 125.8 | 0.189 | +0.226 | it carries 75.9 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.1886 ps |
-| sky130_fd_sc_hd__fa_1 | COUT | CIN | positive_unate | rise_transition | table | 1500 | 60.08 | stat_sw_vth0_sky130_fd_pr__pfet_01v8_hvt_mc | unresolved | 81.05 | 0.191 | +0.227 | it carries 75.9 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.1911 ps |
-| sky130_fd_sc_hd__fa_1 | COUT | CIN | positive_unate | fall_transition | table | 650.7 | 156.6 | sky130_fd_sc_hd__fa_1/X27/mismatch_z | unresolved | 99.21 | 0.178 | +0.184 | it carries 67.1 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.1777 ps |
-| sky130_fd_sc_hd__fa_1 | COUT | CIN | positive_unate | fall_transition | table | 1075 | 156.6 | sky130_fd_sc_hd__fa_1/X27/mismatch_z | unresolved | 89.75 | 0.177 | +0.183 | it carries 67.1 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.1774 ps |
-| sky130_fd_sc_hd__fa_1 | COUT | CIN | positive_unate | fall_transition | table | 1500 | 156.6 | sky130_fd_sc_hd__fa_1/X27/mismatch_z | unresolved | 88.61 | 0.176 | +0.181 | it carries 67 % of the point's sum of S² and even variances; its sigma shift by the polynomial through the steps is +0.1764 ps |
 
 ### Passing pairs together
 
 | Cell | Output | Related pin | Sense | Table | Point | Slew (ps) | Load (fF) | Parameter | Class | R(e2)/R(e1) | Polynomial estimate (ps) | Measured change of the point (ps) | Reason |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__xor3_1 | X | A | negative_unate | rise_transition | table | 650.7 | 58.32 | passing pairs | together | none | 0.174 | +0.224 | the pairs that flag nothing may together move the sigma by +0.1742 ps (their even and cubic parts) |
-| sky130_fd_sc_hd__xor3_1 | X | A | negative_unate | cell_rise | table | 1500 | 58.32 | passing pairs | together | none | 0.154 | -0.021 | the pairs that flag nothing may together move the sigma by +0.154 ps (their even and cubic parts) |
-| sky130_fd_sc_hd__xor3_1 | X | A | negative_unate | rise_transition | table | 1500 | 58.32 | passing pairs | together | none | 0.174 | +0.224 | the pairs that flag nothing may together move the sigma by +0.1736 ps (their even and cubic parts) |
-| sky130_fd_sc_hd__fa_1 | COUT | CIN | positive_unate | cell_fall | table | 1075 | 156.6 | passing pairs | together | none | 0.168 | +0.247 | the pairs that flag nothing may together move the sigma by +0.1683 ps (their even and cubic parts) |
-| sky130_fd_sc_hd__fa_1 | COUT | CIN | positive_unate | cell_fall | table | 1500 | 156.6 | passing pairs | together | none | 0.165 | +0.283 | the pairs that flag nothing may together move the sigma by +0.1649 ps (their even and cubic parts) |
-| sky130_fd_sc_hd__fa_1 | COUT | CIN | positive_unate | cell_fall | unseen (5,5) | 933.8 | 92.24 | passing pairs | together | none | 0.152 | +0.186 | the pairs that flag nothing may together move the sigma by +0.1521 ps (their even and cubic parts) |
+| sky130_fd_sc_hd__fa_1 | COUT | CIN | positive_unate | cell_fall | unseen (5,5) | 933.8 | 92.24 | passing pairs | together | none | 0.152 | +0.134 | the pairs that flag nothing may together move the sigma by +0.1521 ps (their even and cubic parts) |
 
 ## Step error of sens
 
 The judged points whose step shift reaches 0.15 ps either way are listed here as a step error of sens and not as a linearity flag.
 
-None of the 92 judged points reaches 0.15 ps. The largest step shift is +0.034 ps, at sky130_fd_sc_hd__a2111oi_1 A1 to Y negative_unate rise_transition table at 10 ps and 0.5 fF.
+None of the 36 judged points reaches 0.15 ps. The largest step shift is +0.034 ps, at sky130_fd_sc_hd__a2111oi_1 A1 to Y negative_unate rise_transition table at 10 ps and 0.5 fF.
