@@ -594,9 +594,11 @@ case stands in ``signoff/pending`` until it is.
        aa073c4, past its 1,800 s, while .ci/run at 7705622 on 2 cores ran ``make check-sigma`` in 604 s, 0.586 of
        what those costs give.
      - moderate
-     - The rule's cost enters the bound as the measured ratio per command and cell, and the costs are scaled by
-       the speed of the host of 7705622. At the slower host's speed the bound passes the budget, which stands
-       in ``signoff/pending``.
+     - The statistical commands enter the bound by their processor time measured on the CI sample, and the
+       nominal costs are scaled by the speed of the host of 7705622. At the slower host's speed the bound passes
+       the budget, which stands in ``signoff/pending``. With the seven cells the budget became the 45 minutes
+       of the library work item, and check-linear takes the new arcs at their unseen point alone, because with
+       the four table points too it spent 3,460 s of processor time on them.
      - ``tests/test_budget.py``, ``study/sample_cost.py``
    * - Yosys could map no design onto the seven study cells. ABC maps every two-input node of its graph on its own
        and never ties pins of a larger cell, so it needs a two-input AND, NAND, OR or NOR cell, and none of the

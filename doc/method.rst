@@ -494,13 +494,11 @@ at the unseen points of intervals (0,0) and (5,5), which are 24 table points in 
 refuses a sample whose entry for it asks for points that it never measures. ``compare`` runs on everything
 that CI computed, and a point that ``check-linear`` did not judge is counted as not checked.
 
-The sample runs 90 sens decks, 402 reference decks and 402 mc decks (28,928 transients), and 346 check-linear
-decks of 12 transients, with every kit statistic drawn and the step rule in place (results note). In ``.ci/run``
-at commit aa073c4 on 2 cores, a transient at 5 ps cost 0.036 s of one core, one at 1 ps 0.119 s, and a deck
-about 0.42 s for the worker's start and circuit load. The step rule makes a transient cost more where its point
-steps below 5 ps, by the ratio that ``study/sample_cost.py`` measures per command and cell on the sens decks of
-the sample (``tests/cases/ci_sample_cost.json``). A test bounds the whole CI job from these costs, the nominal dry
-run and the sample file, scaled by the speed of the host of commit 7705622, which ran ``make check-sigma`` at
-0.586 of them, and fails past 30 minutes on 2 cores. At the speed of the host of aa073c4 the bound is 2,202 s,
-and ``signoff/pending`` lists it. Another test holds the dry-run transient count of the nominal stage within its
-budget of 7,800.
+The statistical commands on the sample ran 220 sens decks, 804 reference decks, 804 mc decks and 1,578
+check-linear decks, 3,195 s of processor time in all, as measured on the sample's results
+(``study/sample_cost.py``, ``tests/cases/ci_sample_cost.json``). A test bounds the whole CI job from that time,
+the nominal dry run at the costs of ``.ci/run`` at commit aa073c4 scaled by the speed of the host of 7705622
+(0.586), and the measured time of the stages that run no deck, and fails past 45 minutes on 2 cores. It also
+fails when the sample asks for more points or decks than the measured run held. On a host as slow as that of
+aa073c4 the job would take about 4,000 s, and ``signoff/pending`` lists it. Another test holds the dry-run
+transient count of the nominal stage within its budget of 19,200 for the eight cells.

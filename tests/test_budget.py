@@ -22,10 +22,10 @@ DECK_COST = 0.42           # s of one core to start a worker and load its circui
 # The host of .ci/run at 7705622 (2 cores) ran make check-sigma at 0.586 of what these costs gave. The statistical
 # commands are counted by their own processor time, measured on the CI sample (tests/cases/ci_sample_cost.json).
 HOST = 0.586
-# s of the stages that time no deck themselves: environment 21, tests 88, compare 15, the cached reruns of
-# nominal and sens before check-linear 20 and the sample libraries 6 in .ci/run at 7705622, and the three signoff
-# runs 78, 53 and 63 in .ci/run at 9afa0a6
-FIXED = 21 + 88 + 15 + 20 + 6 + 78 + 53 + 63
+# s of the stages that time no deck themselves, in .ci/run at 12a21cc: environment 21, tests 110, compare 26, the
+# cached reruns of nominal and sens before check-linear 20, the sample libraries 12, the mapping check 2, and the
+# three signoff runs 83, 80 and 83
+FIXED = 21 + 110 + 26 + 20 + 12 + 2 + 83 + 80 + 83
 
 
 def test_dry_run_of_ci_stays_in_budget(seeded_build, capsys):

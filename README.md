@@ -27,11 +27,11 @@ into it. Every target runs as many workers as `nproc` gives, and `JOBS=N` on the
 another count (`make JOBS=2`, `make test JOBS=2`). The command
 itself is `.venv/bin/apex-spread`, or `apex-spread` after `. .venv/bin/activate`. `make signoff` runs the
 sign-off on the library just built. On 2 cores, as in CI, and with an empty HOME, `.ci/run` on a fresh clone
-took 15 min 35 s at commit 15e3ec8 (2026-12-21): 25 s for the virtual environment, 50 s for `make`, 21 s for
-`make second-pass`, 8 min 1 s for `make check-sigma` on the CI sample, 124 s for `make check-linear`, 16 s for
-`make compare`, 82 s for the tests and about 45 s for each of the three signoff runs. The same machine kind
-has been much slower on a busy host: at commit 8eb95b8 the job took 35 min 45 s, and its `make check-sigma`
-took 1.56 times what the costs in `tests/test_budget.py` give, which were measured in the run at aa073c4.
+took 36 min 43 s at commit 12a21cc (2026-12-21): 21 s for the virtual environment, 176 s for `make` (eight
+cells), 80 s for `make second-pass`, 16 min 43 s for `make check-sigma` on the CI sample, 527 s for
+`make check-linear`, 26 s for `make compare`, 2 s for the mapping check, 110 s for the tests and about 80 s for
+each of the three signoff runs. The same machine kind has been much slower on a busy host: at commit 8eb95b8 the
+two-cell job took 35 min 45 s against 15 min 35 s at 15e3ec8.
 
 The machine must provide:
 
