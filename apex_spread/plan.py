@@ -61,16 +61,10 @@ def plan_from_nominal(setup: CellSetup, result: dict, select=everything,
         group = setup.groups[key.group]
         try:
             stop = decks.window_from_nominal(values["end"], slew)
+            scale = decks.statistical_step(values["transition"]) / decks.MAX_STEP if statistical else 1.0
         except ValueError as error:
             raise NominalError(f"{setup.cell}: group {key.group} {key.edge} at slew {slew:.4g} s, load "
                                f"{load:.4g} F: {error}; rerun apex-spread nominal") from None
-        scale = 1.0
-        if statistical:
-            try:
-                scale = decks.statistical_step(values["transition"]) / decks.MAX_STEP
-            except ValueError as error:
-                raise NominalError(f"{setup.cell}: group {key.group} {key.edge} at slew {slew:.4g} s, load "
-                                   f"{load:.4g} F: {error}; rerun apex-spread nominal") from None
         plan.add(key, pin=group.group.related_pin, input_edge=group.input_edge(key.edge),
                  levels=group.group.states[key.state], slew=slew, load=load, window=stop,
                  output=group.group.output, output_edge=key.edge, step_scale=scale)
