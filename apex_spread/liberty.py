@@ -116,16 +116,25 @@ def _table(name: str, axis_1: list[float], axis_2: list[float], values: list[lis
     return lines
 
 
-def _sigma_tables(entry, indent: str) -> list[str]:
-    """The four LVF tables of a timing group, or a comment that says why it has none."""
+SWITCH_SIGMA = ("no ocv_sigma transition tables: the transition here is the largest of the states', and mc and "
+                "sens measure only the slowest-delay state at each point")
+
+
+def _sigma_tables(entry, indent: str, switching: bool = False) -> list[str]:
+    """The four LVF tables of a timing group, or a comment that says why it has none. A group whose slowest
+    state switches carries the delay sigma of its slowest state only."""
     if isinstance(entry, str):
         return [f"{indent}/* {entry} */"]
     # a CI sample runs a few kit indices, and the intervals between them hold no simulated sigma
     note = [f"{indent}/* sigma of the CI sample: only these index values were simulated */"] if entry.get("sample") \
         else []
-    return note + [line for table in TABLES
-            for line in _table(f"ocv_sigma_{table}", entry["index_1"], entry["index_2"], entry[table]["sigma"],
-                               indent, ('sigma_type : "early_and_late";',))]
+    written = TABLES[:2] if switching else TABLES
+    lines = note + [line for table in written
+                    for line in _table(f"ocv_sigma_{table}", entry["index_1"], entry["index_2"],
+                                       entry[table]["sigma"], indent, ('sigma_type : "early_and_late";',))]
+    if switching:
+        lines += comment([SWITCH_SIGMA], indent)
+    return lines
 
 
 def cell(data: dict, waveform: str | None, sigma: dict | None = None, notes: dict | None = None) -> str:
@@ -166,16 +175,62 @@ def cell(data: dict, waveform: str | None, sigma: dict | None = None, notes: dic
                       f"        related_pin : {_quoted(group['related_pin'])};",
                       f"        timing_sense : {_quoted(group['timing_sense'])};",
                       f"        timing_type : {_quoted(group['timing_type'])};"]
+            default = default_tables(group)
+            if "state_tables" in group:
+                lines += comment([SWITCH_NOTE], "        ")
             for table in TABLES:
-                lines += _table(table, group["index_1"], group["index_2"], group[table], "        ")
+                lines += _table(table, group["index_1"], group["index_2"], default[table], "        ")
             if notes is not None:
                 lines += comment(notes[group_key(group)], "        ")
             if sigma is not None:
-                lines += _sigma_tables(sigma[group_key(group)], "        ")
+                lines += _sigma_tables(sigma[group_key(group)], "        ", "state_tables" in group)
             lines.append("      }")
+            for state, (levels, tables_of) in enumerate(zip(group.get("states", ()), group.get("state_tables", ()))):
+                lines += ["      timing () {",
+                          f"        related_pin : {_quoted(group['related_pin'])};",
+                          f"        timing_sense : {_quoted(group['timing_sense'])};",
+                          f"        timing_type : {_quoted(group['timing_type'])};",
+                          f"        when : {_quoted(when(levels))};",
+                          f"        sdf_cond : {_quoted(sdf_cond(levels))};"]
+                for table in TABLES:
+                    lines += _table(table, group["index_1"], group["index_2"], tables_of[table], "        ")
+                if sigma is not None:
+                    lines.append("        /* no sigma tables: mc and sens measure only the state that nominal chose "
+                                 "at each point */")
+                lines.append("      }")
         lines.append("    }")
     lines.append("  }")
     return "\n".join(lines) + "\n"
+
+
+# SWITCHING GROUPS
+SWITCH_NOTE = ("The slowest side state changes inside this grid. The delay tables hold the slowest state's delay "
+               "and the transition tables the largest transition of any sensitising state at each point, so that "
+               "both stay continuous; the groups with a when condition that follow hold each state's own tables.")
+
+
+def when(levels: dict[str, int]) -> str:
+    """Liberty's Boolean condition of one side state, pins in the state's order."""
+    if not levels:
+        raise ResultsError("a side state with no pins has no when condition")
+    return "&".join(pin if level else f"!{pin}" for pin, level in levels.items())
+
+
+def sdf_cond(levels: dict[str, int]) -> str:
+    if not levels:
+        raise ResultsError("a side state with no pins has no sdf_cond")
+    return " && ".join(f"{pin} == 1'b{level}" for pin, level in levels.items())
+
+
+def default_tables(group: dict) -> dict:
+    """The tables of a group's default timing group. A group with its states' own tables takes the largest
+    transition of any state at each point; its delay is already the slowest state's."""
+    if "state_tables" not in group:
+        return {table: group[table] for table in TABLES}
+    per_state = group["state_tables"]
+    return {**{f"cell_{edge}": group[f"cell_{edge}"] for edge in ("rise", "fall")},
+            **{f"{edge}_transition": nominal.envelope([entry[f"{edge}_transition"] for entry in per_state])
+               for edge in ("rise", "fall")}}
 
 
 # PENDING SIGMA ROWS
@@ -236,14 +291,15 @@ def pending_arcs(path: Path, known: set[str]) -> dict[tuple[str, tuple[str, str,
 
 
 def states_switch(group: dict) -> bool:
-    """The slowest side state changes somewhere inside the group's grid, so its transition table, which takes
-    the transition of the slowest-delay state, may jump between two grid points."""
+    """The slowest side state changes somewhere inside the group's grid, so a transition table that took the
+    transition of the slowest-delay state could jump between two grid points."""
     return any(len({state for row in group[f"state_{edge}"] for state in row}) > 1 for edge in ("rise", "fall"))
 
 
 def written_groups(data: dict, held: dict, pending: Path) -> tuple[dict, list[str]]:
     """The nominal result without the groups held out, and the rows that held them. A group whose slowest state
-    switches inside its grid must be held out until a rule keeps its tables continuous."""
+    switches inside its grid is written with its states' own tables; one that lacks them (nominal judged the
+    switch on its first-round points only) must be held out."""
     cell = data["cell"]
     keys = {group_key(group) for group in data["groups"]}
     for held_cell, key in held:
@@ -256,10 +312,11 @@ def written_groups(data: dict, held: dict, pending: Path) -> tuple[dict, list[st
         if (cell, key) in held:
             rows.append(held[(cell, key)])
             continue
-        if states_switch(group):
-            raise ResultsError(f"{cell} {arc_name(key)}: its slowest side state changes inside the grid, so its "
-                               f"transition table jumps there; list it as {ARC_ROW}{cell}/{arc_name(key)} in "
-                               f"{pending} with its measured error, which leaves it out of the library")
+        if states_switch(group) and "state_tables" not in group:
+            raise ResultsError(f"{cell} {arc_name(key)}: its slowest side state changes inside the grid and the "
+                               f"nominal results hold no tables of its states, so its transition table would "
+                               f"jump there; list it as {ARC_ROW}{cell}/{arc_name(key)} in {pending} with its "
+                               f"measured error, which leaves it out of the library")
         kept.append(group)
     if not kept:
         raise ResultsError(f"{cell}: every timing group is held out by {pending}")

@@ -155,6 +155,15 @@ def second_round_bound(setup: CellSetup) -> int:
 
 
 # REDUCTION
+def envelope(tables_of: list[list[list[float]]]) -> list[list[float]]:
+    """The largest value of several tables of one shape, point by point."""
+    if not tables_of or any(len(table) != len(tables_of[0]) or
+                            any(len(row) != len(first) for row, first in zip(table, tables_of[0]))
+                            for table in tables_of):
+        raise NominalError("an envelope needs one or more tables of one shape")
+    return [[max(values) for values in zip(*rows)] for rows in zip(*tables_of)]
+
+
 class Measured:
     """Delay, slew and far crossing per (group, state, edge) at every coordinate simulated so far."""
 
@@ -201,7 +210,35 @@ class Measured:
             result[f"end_{edge}"] = [[entry[3] for entry in row] for row in chosen]
         return result
 
+    def switches(self, group: int) -> bool:
+        """The slowest state differs among the kit grid points and interval centres of the first round, on
+        either edge. Only these points decide, so that the refinement chosen after the first round is the one
+        judged again when the results are written."""
+        setup = self.setup.groups[group]
+        for edge in EDGES:
+            chosen = {self.slowest(group, edge, self.arcs, (x, y))[0] for x in setup.index_1 for y in setup.index_2}
+            chosen |= {self.slowest(group, edge, self.centres, coordinate)[0]
+                       for coordinate in self.centres[(group, 0, edge)]}
+            if len(chosen) > 1:
+                return True
+        return False
+
+    def state_tables(self, group: int, axis_1: list[float], axis_2: list[float]) -> list[dict]:
+        """Each sensitising state's own delay and transition tables, in the order of the group's states."""
+        tables_of = []
+        for state in range(len(self.setup.groups[group].group.states)):
+            entry = {}
+            for edge in EDGES:
+                measured = self.arcs[(group, state, edge)]
+                entry[f"cell_{edge}"] = [[measured[(x, y)][0] for y in axis_2] for x in axis_1]
+                entry[f"{edge}_transition"] = [[measured[(x, y)][1] for y in axis_2] for x in axis_1]
+            tables_of.append(entry)
+        return tables_of
+
     def misses(self, group: int) -> list[tuple[int, int]]:
+        """Intervals whose bilinear centre misses. A group whose slowest state switches is written with one
+        conditional group per state and a default group whose transition is the largest of the states', so
+        each state's tables and that envelope are judged too."""
         setup = self.setup.groups[group]
         grid = self.tables_on(group, setup.index_1, setup.index_2)
         found = set()
@@ -211,6 +248,20 @@ class Measured:
             for table, column in ((f"cell_{edge}", 1), (f"{edge}_transition", 2)):
                 simulated = {coordinate: entry[column] for coordinate, entry in centre_values.items()}
                 found.update(tables.centre_misses(setup.index_1, setup.index_2, grid[table], simulated))
+        if self.switches(group):
+            states = range(len(setup.group.states))
+            per_state = self.state_tables(group, setup.index_1, setup.index_2)
+            for edge in EDGES:
+                centres = [self.centres[(group, state, edge)] for state in states]
+                for table, column in ((f"cell_{edge}", 0), (f"{edge}_transition", 1)):
+                    for state in states:
+                        simulated = {coordinate: pair[column] for coordinate, pair in centres[state].items()}
+                        found.update(tables.centre_misses(setup.index_1, setup.index_2, per_state[state][table],
+                                                          simulated))
+                largest = envelope([entry[f"{edge}_transition"] for entry in per_state])
+                simulated = {coordinate: max(centres[state][coordinate][1] for state in states)
+                             for coordinate in centres[0]}
+                found.update(tables.centre_misses(setup.index_1, setup.index_2, largest, simulated))
         return sorted(found)
 
     def capacitance(self, pin: str, vdd: float) -> tuple[float, float]:
@@ -363,6 +414,8 @@ def summarise(setup: CellSetup, data: Measured, corner: str, flavour: str, input
                  "index_1": axis_1, "index_2": axis_2, "kit_index_1": group.index_1,
                  "kit_index_2": group.index_2, "refined_intervals": [list(miss) for miss in misses]}
         entry.update(data.tables_on(index, axis_1, axis_2))
+        if data.switches(index):
+            entry["state_tables"] = data.state_tables(index, axis_1, axis_2)
         unseen = []
         for interval, x, y in tables.unseen_points(group.index_1, group.index_2):
             point = {"interval": list(interval), "slew": x, "load": y}

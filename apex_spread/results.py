@@ -113,6 +113,32 @@ def check_nominal(data: dict, shape: Shape):
                           entry["delay"], f"{where}unseen[{index_point}].{edge}.end")
         if any(not isinstance(state, int) or isinstance(state, bool) or not 0 <= state < count for state in chosen):
             raise shape.refuse(f"names a side state at {where} that is not one of its {count} states")
+        if "state_tables" in group:
+            check_state_tables(shape, group, count, len(axis_1), len(axis_2), where)
+
+
+def check_state_tables(shape: Shape, group: dict, count: int, rows: int, columns: int, where: str):
+    """Each state's own tables fit the axes, and the default tables hold the chosen state's delay."""
+    per_state = shape.get(group, "state_tables", list, where)
+    if len(per_state) != count:
+        raise shape.refuse(f"holds {len(per_state)} entries at {where}state_tables, where {count} states belong")
+    for state, entry in enumerate(per_state):
+        place = f"{where}state_tables[{state}]."
+        shape.check(entry, dict, place.rstrip("."))
+        for table in TABLES:
+            values = shape.get(entry, table, list, place)
+            if len(values) != rows:
+                raise shape.refuse(f"holds {len(values)} rows at {place}{table}, where {rows} belong")
+            for row_index, row in enumerate(values):
+                if any(value <= 0 for value in shape.row(row, f"{place}{table}[{row_index}]", columns)):
+                    raise shape.refuse(f"holds a value at {place}{table}[{row_index}] that is not positive")
+    for edge in ("rise", "fall"):
+        for i in range(rows):
+            for j in range(columns):
+                state = group[f"state_{edge}"][i][j]
+                if per_state[state][f"cell_{edge}"][i][j] != group[f"cell_{edge}"][i][j]:
+                    raise shape.refuse(f"holds cell_{edge}[{i}][{j}], which is not the delay of state {state} "
+                                       f"in {where}state_tables")
 
 
 def check_end(shape: Shape, end: float, slew: float, delay: float, where: str):

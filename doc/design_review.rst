@@ -611,10 +611,15 @@ case stands in ``signoff/pending`` until it is.
    * - In fa_1 CIN to COUT the slowest side state changes inside the grid, and the bilinear rise_transition at
        1.29 ns and 4.76 fF is 4.6 ps (5.7 %) above ngspice. B to COUT and B to SUM switch state too.
      - serious
-     - The Liberty writer refuses a group whose slowest state changes inside its grid unless ``signoff/pending``
-       holds it out under ``study:arc:`` with its measured error. The three fa_1 groups are held out. A rule that
-       keeps such tables continuous is not built.
-     - ``tests/test_held_arcs.py``, ``study/state_switch.py``
+     - Such a group is written as a default group (the slowest state's delay and the largest transition of any
+       state, both continuous) and one group per state with its ``when`` and ``sdf_cond``. Nominal keeps every
+       state's tables of a group that switches in its first round and refines on them too. At 162 points in the
+       grid cells where the state changes, with points on both sides of each change, every table lies within
+       5 % or 2 ps of ngspice (``reports/state_switch.md``), so the three groups are in the library again. A
+       group that switches only at a refined point has no state tables and is refused unless held out under
+       ``study:arc:``. The default group carries delay sigma only (``study:miss:switching-group-sigma``).
+     - ``tests/test_switching_groups.py``, ``tests/test_held_arcs.py``, ``tests/test_state_switch.py`` (the study
+       on CI's own nominal results)
    * - xor3_1 A to X positive_unate cell_rise misses the gate at (5,5) by +1.634 ps. The CI sample runs this arc on
        kit indices 5 and 6 alone, and the bilinear sens sigma between them (51.080 ps) lies past the gated
        49.446 ps, while the point's own sens sigma is 49.303 ps.

@@ -80,15 +80,37 @@ the side states of mux2i_2 and a2111oi_1 differ in speed. None of these cells ha
 pin. A deck holds one cell, so a deck of one sample holds every arc of both outputs of fa_1, with the load on the
 measured output only, and every statistical point is measured in the side state that nominal chose there.
 
-Where the slowest state changes inside a group's grid, the transition table takes one state's transition on one
-side of the change and the other's on the other side, so it jumps. In fa_1 CIN to COUT rise the two states'
-delays nearly tie at 1.29 ns and 4.76 fF while their transitions differ by 11 %, and the bilinear transition
-there is 4.6 ps (5.7 %) above ngspice (``study/state_switch.py``, ``reports/state_switch.md``). Refinement adds
-centres and cannot mend a jump. The Liberty writer therefore refuses a group whose state table holds more than
-one state unless ``signoff/pending`` holds it out under ``study:arc:`` with its measured error, and a held group
-is left out of every written library. fa_1 B to COUT, CIN to COUT and B to SUM are held out this way. A rule
-that keeps such tables continuous, such as one timing group per sensitising state with its ``when``, is not
-built.
+Where the slowest state changes inside a group's grid, a transition table that takes the slowest state's
+transition switches from one state's surface to the other's, so it jumps. In fa_1 CIN to COUT rise the two
+states' delays nearly tie at 1.29 ns and 4.76 fF while their transitions differ by 11 %, and such a table is
+4.6 ps (5.7 %) above ngspice there. Refinement adds centres and cannot mend a jump. Such a group is therefore
+written in two parts:
+
+- a default timing group, whose delay is the slowest state's and whose transition is the largest transition
+  of any sensitising state at each point, so that both tables are continuous and bound every state;
+- one timing group per sensitising state, with its ``when`` and ``sdf_cond``, holding that state's own delay
+  and transition.
+
+OpenSTA, with no case analysis, takes the largest delay and the largest slew over the default and the ``when``
+groups, which is the default group's value. Under case analysis it takes the ``when`` group that the constants
+select. A group switches when its slowest state differs among the kit grid points and interval centres of the
+first round, and nominal then keeps every state's tables on the refined axes, and judges each state's tables and
+the largest transition at the centres as it judges the slowest state's. A group whose final tables switch
+without such tables (a switch seen only at a refined point) is refused by the Liberty writer unless
+``signoff/pending`` holds it out under ``study:arc:``. On the eight cells only fa_1 B to COUT rise, CIN to COUT
+rise and B to SUM fall switch.
+
+The statistical methods measure only the state that nominal chose at each point. The default group of a
+switching group therefore carries ``ocv_sigma_cell_rise`` and ``ocv_sigma_cell_fall`` of the slowest state and
+no transition sigma, because its transition may be another state's, and the ``when`` groups carry no sigma.
+``study:miss:switching-group-sigma`` lists this.
+
+``study/state_switch.py`` checks the rule. In every grid cell whose corners carry different states it simulates
+every state at the centre, at the thirds and at 0.1 and 0.9 of both axes, and compares the default delay with
+the slowest state's, the default transition with the largest of the states' and each ``when`` group with its own
+state, within 5 % or 2 ps. On the nominal results of the eight cells all 162 points pass, with points on both
+sides of the change in each of the three groups (``reports/state_switch.md``), and CI runs the same check on the
+results it has just built (``tests/test_state_switch.py``).
 
 Grids and unseen points
 -----------------------

@@ -9,39 +9,50 @@ Library at tt
 -------------
 
 The library holds the six study cells (a2111oi_1, mux2i_2, fa_1, xor3_1, nor4b_4 and clkbuf_8) and inv_1 and
-nand2_1, the mapping cells, characterised on their Magic netlists. fa_1 lacks three timing groups (B to COUT,
-CIN to COUT and B to SUM), whose slowest side state changes inside the grid and which ``signoff/pending`` holds
-out. Run: ``make`` and ``signoff run signoff/apex_spread.toml --only liberty,logic,arcs,reference`` on
-2026-12-21, on the tree of the commit that adds this note.
+nand2_1, the mapping cells, characterised on their Magic netlists. fa_1 B to COUT, CIN to COUT and B to SUM,
+whose slowest side state changes inside the grid, are written as a default group and one ``when`` group per
+state. Run: ``make``, ``signoff run signoff/apex_spread.toml`` and ``signoff run signoff/apex_spread.toml -D
+method=sens -D build=build/sample`` on 2026-12-21, on the tree of the commit that adds this note.
 
 =====================================  ==========================================================
 Figure                                 Value
 =====================================  ==========================================================
 liberty, logic, reference              pass (28, 9 and 1 items)
-arcs on and between grid points        254 of 254 items within 5 % or 2 ps of signoff's ngspice
-kit median, eight cells (signoff)      10.5 % over 11,516 values, against the specification's 25 %
+arcs on and between grid points        326 of 326 items within 5 % or 2 ps of signoff's ngspice,
+                                       48 of them on the ``when`` groups
+kit median, eight cells (signoff)      11.3 % over 14,156 values, against the specification's 25 %
 =====================================  ==========================================================
-
-Signoff notes the arcs that the library leaves out: fa_1 B fall to SUM rise, B rise to COUT rise, and four more
-of the same three groups.
 
 ==========  ================  =================
 Cell        Values compared   Median error (%)
 ==========  ================  =================
 a2111oi_1   2,444             4.1
 clkbuf_8    396               15.3
-fa_1        1,544             11.3
+fa_1        4,184             13.5
 inv_1       676               8.7
 mux2i_2     1,704             14.7
 nand2_1     1,152             5.4
 nor4b_4     2,108             13.3
 xor3_1      1,492             16.9
-all         11,516            10.5
+all         14,156            11.3
 ==========  ================  =================
 
 The medians are of ``|own − kit| / kit`` over signoff's reference table (``python -m apex_spread.kit_median``
-on its ``reference.tt.csv``). fa_1 reads 11.3 % without its three held groups, against 12.7 % with them in the
-six-cell run below.
+on its ``reference.tt.csv``). signoff compares the ``when`` groups of fa_1 with the kit's tables too, so fa_1
+counts 4,184 values against 1,544 when its three switching groups were held out (11.3 % then).
+
+The tables of the three switching groups were compared with ngspice inside every grid cell where the slowest
+state changes (``.venv/bin/python study/state_switch.py --build build``, ``reports/state_switch.md``). All 162
+points lie within 5 % or 2 ps, and the largest errors are below.
+
+=========================  =====  =================  ======================  ==========================
+Group                      Edge   Points (state 0,   Worst default           Worst without the rule
+                                  state 1 slowest)   transition error        (slowest state's transition)
+=========================  =====  =================  ======================  ==========================
+fa_1 B to COUT             rise   29, 25             0.836 ps (0.5 %)        −0.868 ps (−1.8 %)
+fa_1 CIN to COUT           rise   47, 43             0.244 ps (0.6 %)        4.639 ps (5.7 %)
+fa_1 B to SUM              fall   16, 2              2.769 ps (0.7 %)        5.853 ps (2.3 %)
+=========================  =====  =================  ======================  ==========================
 
 The mapping check (``make map`` on this library) maps ``tests/cases/map_design.v`` onto every cell and proves it:
 a2111oi_1 1, clkbuf_8 1, fa_1 4, inv_1 4, mux2i_2 4, nand2_1 6, nor4b_4 1 and xor3_1 3 instances.

@@ -6,7 +6,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from apex_spread import decks, kit as kitmodule, models, store, tables
+from apex_spread import decks, kit as kitmodule, liberty, models, store, tables
 from apex_spread.kit import KitError, sha256_file
 from apex_spread.netlists import NetlistError
 from apex_spread.nominal import (EDGES, NominalError, Plan, PointKey, cell_deck, input_digests, ngspice_version,
@@ -18,10 +18,12 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNER = "tt"
 FLAVOUR = "magic"
 PURPOSE = "state switch"
-FRACTIONS = ((0.5, 0.5), (1 / 3, 1 / 3), (1 / 3, 2 / 3), (2 / 3, 1 / 3), (2 / 3, 2 / 3))   # of each axis
+# of each axis: the centre, the thirds, and a point near each corner, so that a cell with one corner of
+# another state has points on that corner's side of the change too
+FRACTIONS = ((0.5, 0.5), (1 / 3, 1 / 3), (1 / 3, 2 / 3), (2 / 3, 1 / 3), (2 / 3, 2 / 3),
+             (0.1, 0.1), (0.1, 0.9), (0.9, 0.1), (0.9, 0.9))
 SHARE = 0.05              # of the ngspice value
 FLOOR = 2e-12             # s
-QUANTITIES = ("transition", "delay")
 
 
 class StudyError(Exception):
@@ -43,7 +45,7 @@ def corner_states(states: list[list[int]], cell: tuple[int, int]) -> tuple[int, 
 
 
 def cell_points(index_1: list[float], index_2: list[float], cell: tuple[int, int]) -> list[tuple[float, float]]:
-    """Slew and load of the centre and of the points at 1/3 and 2/3 of both axes of one grid cell."""
+    """Slew and load of the points of FRACTIONS in one grid cell."""
     i, j = cell
     if not (0 <= i < len(index_1) - 1 and 0 <= j < len(index_2) - 1):
         raise StudyError(f"grid cell ({i}, {j}) lies outside axes of {len(index_1)} x {len(index_2)}")
@@ -99,16 +101,45 @@ def worst(errors: list[Error]) -> Error:
     return chosen
 
 
+@dataclass
+class Verdict:
+    """One point of a switching arc against the tables that the Liberty writer makes of it."""
+    state: int                        # the slowest state at the point
+    delay: Error                      # the default group's delay against the slowest state's
+    transition: Error                 # the default group's transition against the largest of the states'
+    single: Error                     # the slowest-delay state's transition table, as written before the rule
+    state_delays: list[Error]         # each state's when group against that state
+    state_transitions: list[Error]
+
+    def errors(self) -> list[Error]:
+        """Every error that the rule is judged by; single only shows what the rule replaced."""
+        return [self.delay, self.transition, *self.state_delays, *self.state_transitions]
+
+
 def compare(group: dict, edge: str, slew: float, load: float, delays: list[float],
-            transitions: list[float]) -> tuple[int, Error, Error]:
-    """The state ngspice chose at one point, and its delay and transition against the result's tables."""
+            transitions: list[float]) -> Verdict:
+    """Every table that the Liberty writer makes of a switching group, at one point, against ngspice."""
     if len(delays) != len(transitions) or len(delays) != len(group["states"]):
         raise StudyError(f"{len(delays)} delays and {len(transitions)} transitions for "
                          f"{len(group['states'])} states")
+    if "state_tables" not in group:
+        raise StudyError(f"{group['related_pin']}-{group['output']}/{group['timing_sense']}: the nominal result "
+                         f"holds no tables of its states; rerun apex-spread nominal")
     state = tables.slowest(delays)
-    delay = tables.bilinear(group["index_1"], group["index_2"], group[f"cell_{edge}"], slew, load)
-    transition = tables.bilinear(group["index_1"], group["index_2"], group[f"{edge}_transition"], slew, load)
-    return state, Error(slew, load, delay, delays[state]), Error(slew, load, transition, transitions[state])
+    default = liberty.default_tables(group)
+
+    def value(table: list[list[float]]) -> float:
+        return tables.bilinear(group["index_1"], group["index_2"], table, slew, load)
+
+    return Verdict(
+        state=state,
+        delay=Error(slew, load, value(default[f"cell_{edge}"]), delays[state]),
+        transition=Error(slew, load, value(default[f"{edge}_transition"]), max(transitions)),
+        single=Error(slew, load, value(group[f"{edge}_transition"]), transitions[state]),
+        state_delays=[Error(slew, load, value(entry[f"cell_{edge}"]), delays[index])
+                      for index, entry in enumerate(group["state_tables"])],
+        state_transitions=[Error(slew, load, value(entry[f"{edge}_transition"]), transitions[index])
+                           for index, entry in enumerate(group["state_tables"])])
 
 
 # RESULTS
@@ -137,9 +168,7 @@ class Sample:
     deck: Deck | None = None
     delays: list[float] = field(default_factory=list)
     transitions: list[float] = field(default_factory=list)
-    state: int = -1
-    delay: Error | None = None
-    transition: Error | None = None
+    verdict: Verdict | None = None
 
 
 @dataclass
@@ -155,8 +184,22 @@ class Arc:
     def name(self) -> str:
         return f"{self.group['related_pin']}-{self.group['output']}/{self.group['timing_sense']}"
 
-    def errors(self, quantity: str) -> list[Error]:
-        return [getattr(sample, quantity) for sample in self.samples]
+    def errors(self, kind: str) -> list[Error]:
+        """delay, transition or single: one error a point; state delay or state transition: one a state a point."""
+        if kind in ("delay", "transition", "single"):
+            return [getattr(sample.verdict, kind) for sample in self.samples]
+        name = {"state delay": "state_delays", "state transition": "state_transitions"}[kind]
+        return [error for sample in self.samples for error in getattr(sample.verdict, name)]
+
+    def slowest_counts(self) -> dict[int, int]:
+        """How many points each state was the slowest at: two or more states are both sides of the change."""
+        counts: dict[int, int] = {}
+        for sample in self.samples:
+            counts[sample.verdict.state] = counts.get(sample.verdict.state, 0) + 1
+        return dict(sorted(counts.items()))
+
+    def misses(self) -> list[tuple[Sample, Error]]:
+        return [(sample, error) for sample in self.samples for error in sample.verdict.errors() if error.missed]
 
 
 def check_group(cell: str, index: int, setup_group, entry: dict):
@@ -243,8 +286,8 @@ def run(arcs: list[Arc], deck_list: list[Deck], folder: Path, jobs: int) -> Cost
             values = outcome.results[sample.deck.sha256]["values"]
             sample.delays = [values[f"{name}_delay"] for name in sample.names]
             sample.transitions = [values[f"{name}_slew"] for name in sample.names]
-            sample.state, sample.delay, sample.transition = compare(arc.group, arc.edge, sample.slew, sample.load,
-                                                                    sample.delays, sample.transitions)
+            sample.verdict = compare(arc.group, arc.edge, sample.slew, sample.load, sample.delays,
+                                     sample.transitions)
     unique = {deck.sha256: deck for deck in deck_list}
     processor = 0.0
     for sha256 in unique:
@@ -271,13 +314,24 @@ def figure(error: Error) -> str:
     return f"{error.error * 1e12:.3f} ps ({error.percent:.1f} %)"
 
 
-def sample_of(arc: Arc, error: Error, quantity: str) -> Sample:
-    return next(sample for sample in arc.samples if getattr(sample, quantity) is error)
+KINDS = (("delay", "Default delay"), ("transition", "Default transition"), ("state delay", "When-group delay"),
+         ("state transition", "When-group transition"))
+
+
+def sample_of(arc: Arc, error: Error) -> Sample:
+    return next(sample for sample in arc.samples
+                if error is sample.verdict.single or any(error is item for item in sample.verdict.errors()))
 
 
 def summary_line(arc: Arc) -> str:
     error = worst(arc.errors("transition"))
-    return f"{arc.cell} {arc.name} {arc.edge}: worst transition error {figure(error)} at {where(error)}"
+    sides = ", ".join(f"state {state} at {count}" for state, count in arc.slowest_counts().items())
+    return (f"{arc.cell} {arc.name} {arc.edge}: slowest {sides}; worst default transition error {figure(error)} "
+            f"at {where(error)}; {len(arc.misses())} errors past the bound")
+
+
+def both_sides(arc: Arc) -> bool:
+    return len(arc.slowest_counts()) > 1
 
 
 def report(arcs: list[Arc], steady: list[str], cost: Cost, command: str, source: str, ngspice: str, build: Path,
@@ -285,19 +339,25 @@ def report(arcs: list[Arc], steady: list[str], cost: Cost, command: str, source:
     points = sum(len(arc.samples) for arc in arcs)
     processors = len(os.sched_getaffinity(0))
     lines = ["Generated by study/state_switch.py; rerun it rather than editing this file.", "",
-             "# Bilinear tables where the slowest state changes", "",
-             f"Nominal keeps, at every grid point and edge, the side state with the slowest delay, and its "
-             f"transition goes into the transition table with it. Where neighbouring grid points took different "
-             f"states, the transition table can jump from one state's surface to the other's, and the bilinear "
-             f"value between them follows neither. We took every timing group and edge of the nominal results in "
-             f"{build} whose state table holds more than one state, and found the cells of its refined grid whose "
-             f"four corners do not all carry the same state. In each such cell every sensitising state was "
-             f"simulated at the centre and at the four points at 1/3 and 2/3 of both axes, with the product's own "
-             f"decks (`nominal.cell_deck`, the window of a first-round point) on the Magic netlists the results "
-             f"were made from. At each point the slowest state stands for ngspice, as in nominal, and its delay "
-             f"and transition are compared with the bilinear value of the result's `cell_<edge>` and "
-             f"`<edge>_transition` tables. An error is the table value less ngspice, and its bound is the larger "
-             f"of {SHARE * 100:g} % of the ngspice value and {FLOOR * 1e12:g} ps.", "",
+             "# Tables of the timing groups whose slowest state changes", "",
+             f"Nominal keeps, at every grid point and edge, the side state with the slowest delay. Where "
+             f"neighbouring grid points took different states, a transition table that took the slowest-delay "
+             f"state's transition would jump from one state's surface to the other's. Such a group is written "
+             f"as a default timing group, whose delay is the slowest state's and whose transition is the largest "
+             f"of every sensitising state's at each point (both continuous), and one timing group per state "
+             f"with its `when` and `sdf_cond`, holding that state's own tables. We took every timing group and "
+             f"edge of the nominal results in {build} whose state table holds more than one state, and found the "
+             f"cells of its refined grid whose four corners do not all carry the same state. In each such cell "
+             f"every sensitising state was simulated at the centre, at the four points at 1/3 and 2/3 of both "
+             f"axes and at the four points at 0.1 and 0.9 of both axes, with the product's own decks "
+             f"(`nominal.cell_deck`, the window of a first-round point) on "
+             f"the Magic netlists the results were made from. At each point the bilinear value of each table is "
+             f"compared with ngspice: the default delay with the slowest state's delay, the default transition "
+             f"with the largest transition of the states, and each when group with its own state. An error is "
+             f"the table value less ngspice, and its bound is the larger of {SHARE * 100:g} % of the ngspice "
+             f"value and {FLOOR * 1e12:g} ps. The last column gives, for the record, the error of the "
+             f"slowest-delay state's transition table that the writer would have written without the rule, "
+             f"against that state's own transition.", "",
              f"* Command: `{command}`",
              f"* Source: commit {source}",
              f"* Date: {datetime.date.today().isoformat()}",
@@ -313,56 +373,65 @@ def report(arcs: list[Arc], steady: list[str], cost: Cost, command: str, source:
         return "\n".join(lines)
 
     # SUMMARY
-    missed = {quantity: sum(error.missed for arc in arcs for error in arc.errors(quantity))
-              for quantity in QUANTITIES}
     lines += ["## Errors", "",
-              "The worst point of an arc is the one whose error takes the largest share of its own bound. A miss "
-              "is a point past its bound.", "",
-              "| Cell | Arc | Edge | Mixed cells | Points | Worst transition error | At | Transition misses | "
-              "Worst delay error | At | Delay misses |",
-              "| --- | --- | --- | ---: | ---: | ---: | --- | ---: | ---: | --- | ---: |"]
+              "The worst point of a column is the one whose error takes the largest share of its own bound. A "
+              "point lies on one side of the change or the other by the state that was slowest there in ngspice; "
+              "the Slowest column counts the points of each state.", "",
+              "| Cell | Arc | Edge | Mixed cells | Points | Slowest | " + " | ".join(name for _, name in KINDS)
+              + " | Misses | Without the rule |",
+              "| --- | --- | --- | ---: | ---: | --- | " + " | ".join("---:" for _ in KINDS) + " | ---: | ---: |"]
     for arc in arcs:
-        row = [short(arc.cell), arc.name, arc.edge, str(len(arc.cells)), str(len(arc.samples))]
-        for quantity in QUANTITIES:
-            error = worst(arc.errors(quantity))
-            row += [figure(error), where(error), str(sum(item.missed for item in arc.errors(quantity)))]
+        sides = ", ".join(f"{state}: {count}" for state, count in arc.slowest_counts().items())
+        row = [short(arc.cell), arc.name, arc.edge, str(len(arc.cells)), str(len(arc.samples)), sides]
+        for kind, _ in KINDS:
+            error = worst(arc.errors(kind))
+            row.append(f"{figure(error)} at {where(error)}")
+        single = worst(arc.errors("single"))
+        row += [str(len(arc.misses())), f"{figure(single)} at {where(single)}"]
         lines.append("| " + " | ".join(row) + " |")
-    verb = "lies" if missed["transition"] == 1 else "lie"
-    lines += ["", f"{missed['transition']} of the {points} points {verb} past the bound in transition, and "
-              f"{missed['delay']} in delay.", ""]
+    missed = sum(len(arc.misses()) for arc in arcs)
+    one_sided = [arc for arc in arcs if not both_sides(arc)]
+    before = sum(error.missed for arc in arcs for error in arc.errors("single"))
+    lines += ["", f"{missed} errors of the {points} points lie past the bound. "
+              f"{len(arcs) - len(one_sided)} of the {len(arcs)} arcs had points on both sides of the change"
+              + (f"; {', '.join(f'{short(arc.cell)} {arc.name} {arc.edge}' for arc in one_sided)} had the same "
+                 f"slowest state at every point" if one_sided else "")
+              + f". Without the rule, {before} of the points would lie past the bound in transition.", ""]
 
     # WORST POINTS
-    lines += ["## States at the worst transition point", "",
+    lines += ["## States at the worst default transition", "",
               "Corner states are those of the grid cell's corners in the order (slew i, load j), (i+1, j), "
-              "(i, j+1), (i+1, j+1), where i and j count from 0 on the refined axes. The table value is the "
-              "bilinear value at the point.", "",
-              "| Cell | Arc | Edge | Point | Grid cell | Corner states | State | Side inputs | Delay (ps) | "
-              "Transition (ps) | Chosen |",
-              "| --- | --- | --- | --- | --- | --- | ---: | --- | ---: | ---: | --- |"]
+              "(i, j+1), (i+1, j+1), where i and j count from 0 on the refined axes. Table values are bilinear "
+              "values at the point.", "",
+              "| Cell | Arc | Edge | Point | Grid cell | Corner states | Group | Side inputs | Delay (ps) | "
+              "Transition (ps) | ngspice delay (ps) | ngspice transition (ps) |",
+              "| --- | --- | --- | --- | --- | --- | --- | --- | ---: | ---: | ---: | ---: |"]
     for arc in arcs:
         error = worst(arc.errors("transition"))
-        sample = sample_of(arc, error, "transition")
+        sample = sample_of(arc, error)
+        verdict = sample.verdict
         corners = ", ".join(map(str, corner_states(arc.group[f"state_{arc.edge}"], sample.cell)))
+        head = f"| {short(arc.cell)} | {arc.name} | {arc.edge} | {where(error)} | {sample.cell} | {corners}"
+        lines.append(f"{head} | default | | {verdict.delay.table * 1e12:.3f} | {verdict.transition.table * 1e12:.3f} "
+                     f"| {verdict.delay.simulated * 1e12:.3f} | {verdict.transition.simulated * 1e12:.3f} |")
         for state, side in enumerate(arc.group["states"]):
-            lines.append(f"| {short(arc.cell)} | {arc.name} | {arc.edge} | {where(error)} | {sample.cell} | "
-                         f"{corners} | {state} | {levels(side)} | {sample.delays[state] * 1e12:.3f} | "
-                         f"{sample.transitions[state] * 1e12:.3f} | {'ngspice' if state == sample.state else ''} |")
-        lines.append(f"| {short(arc.cell)} | {arc.name} | {arc.edge} | {where(error)} | {sample.cell} | "
-                     f"{corners} | table | | {sample.delay.table * 1e12:.3f} | {error.table * 1e12:.3f} | |")
+            mark = " (slowest)" if state == verdict.state else ""
+            lines.append(f"{head} | when{mark} | {levels(side)} | {verdict.state_delays[state].table * 1e12:.3f} | "
+                         f"{verdict.state_transitions[state].table * 1e12:.3f} | {sample.delays[state] * 1e12:.3f} | "
+                         f"{sample.transitions[state] * 1e12:.3f} |")
     lines.append("")
 
     # MISSES
-    rows = [(arc, sample) for arc in arcs for sample in arc.samples
-            if sample.transition.missed or sample.delay.missed]
+    rows = [(arc, sample, error) for arc in arcs for sample, error in arc.misses()]
     lines += ["## Points past the bound", ""]
     if not rows:
-        lines += ["No point misses the bound.", ""]
+        lines += ["No table of the rule misses the bound at any point.", ""]
         return "\n".join(lines)
-    lines += ["| Cell | Arc | Edge | Point | Grid cell | Chosen state | Transition error | Delay error |",
-              "| --- | --- | --- | --- | --- | ---: | ---: | ---: |"]
-    for arc, sample in rows:
-        lines.append(f"| {short(arc.cell)} | {arc.name} | {arc.edge} | {where(sample.transition)} | {sample.cell} | "
-                     f"{sample.state} | {figure(sample.transition)} | {figure(sample.delay)} |")
+    lines += ["| Cell | Arc | Edge | Point | Grid cell | Slowest state | Error |",
+              "| --- | --- | --- | --- | --- | ---: | ---: |"]
+    for arc, sample, error in rows:
+        lines.append(f"| {short(arc.cell)} | {arc.name} | {arc.edge} | {where(error)} | {sample.cell} | "
+                     f"{sample.verdict.state} | {figure(error)} |")
     lines.append("")
     return "\n".join(lines)
 

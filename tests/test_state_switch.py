@@ -1,4 +1,5 @@
 import importlib.util
+import os
 import json
 from pathlib import Path
 
@@ -40,10 +41,11 @@ def test_switching_arcs_name_each_table_of_more_than_one_state():
 
 
 # POINTS
-def test_cell_points_are_the_centre_and_the_thirds_of_both_axes():
+def test_cell_points_are_the_centre_the_thirds_and_a_point_near_each_corner():
     points = study.cell_points([0.0, 3.0, 9.0], [10.0, 16.0, 22.0], (1, 0))
-    expected = [(6.0, 13.0), (5.0, 12.0), (5.0, 14.0), (7.0, 12.0), (7.0, 14.0)]
-    assert len(points) == 5
+    expected = [(6.0, 13.0), (5.0, 12.0), (5.0, 14.0), (7.0, 12.0), (7.0, 14.0),
+                (3.6, 10.6), (3.6, 15.4), (8.4, 10.6), (8.4, 15.4)]
+    assert len(points) == 9
     for (x, y), (ex, ey) in zip(points, expected):
         assert x == pytest.approx(ex, rel=1e-15) and y == pytest.approx(ey, rel=1e-15)
 
@@ -91,20 +93,79 @@ def test_worst_of_no_points_fails():
 
 
 # COMPARISON
-def test_compare_takes_the_slowest_state_against_the_bilinear_tables():
-    group = {"states": [{"A": 0}, {"A": 1}], "index_1": [0.0, 2 * PS], "index_2": [0.0, 2 * FF],
-             "cell_rise": [[10 * PS, 20 * PS], [30 * PS, 40 * PS]],
-             "rise_transition": [[50 * PS, 60 * PS], [70 * PS, 80 * PS]]}
-    state, delay, transition = study.compare(group, "rise", 1 * PS, 1 * FF, [24 * PS, 26 * PS], [60 * PS, 66 * PS])
-    assert state == 1
-    assert delay.table == pytest.approx(25 * PS, rel=1e-12) and delay.simulated == 26 * PS
-    assert transition.table == pytest.approx(65 * PS, rel=1e-12) and transition.simulated == 66 * PS
+def switching_group() -> dict:
+    """Two states on a 2 x 2 grid whose corners all differ; state 1 has the larger transition everywhere."""
+    return {"states": [{"A": 0}, {"A": 1}], "related_pin": "B", "output": "Y", "timing_sense": "positive_unate",
+            "index_1": [0.0, 2 * PS], "index_2": [0.0, 2 * FF],
+            "cell_rise": [[10 * PS, 20 * PS], [30 * PS, 40 * PS]],
+            "rise_transition": [[50 * PS, 60 * PS], [70 * PS, 80 * PS]],
+            "state_tables": [{"cell_rise": [[10 * PS, 20 * PS], [30 * PS, 40 * PS]],
+                              "rise_transition": [[50 * PS, 60 * PS], [70 * PS, 80 * PS]],
+                              "cell_fall": [[1 * PS, 1 * PS], [1 * PS, 1 * PS]],
+                              "fall_transition": [[1 * PS, 1 * PS], [1 * PS, 1 * PS]]},
+                             {"cell_rise": [[8 * PS, 18 * PS], [28 * PS, 38 * PS]],
+                              "rise_transition": [[54 * PS, 66 * PS], [74 * PS, 82 * PS]],
+                              "cell_fall": [[1 * PS, 1 * PS], [1 * PS, 1 * PS]],
+                              "fall_transition": [[1 * PS, 1 * PS], [1 * PS, 1 * PS]]}],
+            "cell_fall": [[1 * PS, 1 * PS], [1 * PS, 1 * PS]], "fall_transition": [[1 * PS, 1 * PS], [1 * PS, 1 * PS]]}
+
+
+@pytest.mark.parametrize("slow", [0, 1])
+def test_compare_judges_each_table_of_the_rule_against_its_own_ngspice_value(slow):
+    group = switching_group()
+    delays = [26 * PS, 24 * PS] if slow == 0 else [24 * PS, 26 * PS]
+    transitions = [60 * PS, 70 * PS]
+    verdict = study.compare(group, "rise", 1 * PS, 1 * FF, delays, transitions)
+    assert verdict.state == slow
+    # the default delay (25 ps at the centre) against the slowest state's, whichever state that is
+    assert verdict.delay.table == pytest.approx(25 * PS, rel=1e-12) and verdict.delay.simulated == 26 * PS
+    # the default transition is the envelope (state 1's 69 ps at the centre) against the larger ngspice value
+    assert verdict.transition.table == pytest.approx(69 * PS, rel=1e-12)
+    assert verdict.transition.simulated == 70 * PS
+    # the table written without the rule, against the slowest state's own transition
+    assert verdict.single.table == pytest.approx(65 * PS, rel=1e-12)
+    assert verdict.single.simulated == transitions[slow]
+    # each when group against its own state
+    assert [error.table for error in verdict.state_delays] == pytest.approx([25 * PS, 23 * PS], rel=1e-12)
+    assert [error.simulated for error in verdict.state_delays] == delays
+    assert [error.table for error in verdict.state_transitions] == pytest.approx([65 * PS, 69 * PS], rel=1e-12)
+    assert [error.simulated for error in verdict.state_transitions] == transitions
 
 
 def test_compare_refuses_values_for_another_count_of_states():
-    group = {"states": [{"A": 0}, {"A": 1}]}
+    group = switching_group()
     with pytest.raises(study.StudyError, match="2 states"):
         study.compare(group, "rise", 0.0, 0.0, [1 * PS], [1 * PS])
+
+
+def test_compare_refuses_a_group_without_its_states_tables():
+    group = switching_group()
+    group.pop("state_tables")
+    with pytest.raises(study.StudyError, match="no tables of its states"):
+        study.compare(group, "rise", 1 * PS, 1 * FF, [1 * PS, 2 * PS], [1 * PS, 2 * PS])
+
+
+def arc_of(states: list[int], errors: list[float]) -> study.Arc:
+    arc = study.Arc("cell", 0, "rise", switching_group(), [(0, 0)])
+    for state, error in zip(states, errors):
+        exact = study.Error(0.0, 0.0, 100 * PS, 100 * PS)
+        verdict = study.Verdict(state, exact, study.Error(0.0, 0.0, 100 * PS + error, 100 * PS), exact,
+                                [exact, exact], [exact, exact])
+        arc.samples.append(study.Sample((0, 0), 0.0, 0.0, [], verdict=verdict))
+    return arc
+
+
+def test_both_sides_needs_two_slowest_states_among_the_points():
+    assert study.both_sides(arc_of([0, 1, 0], [0.0] * 3))
+    assert not study.both_sides(arc_of([1, 1], [0.0] * 2))
+    assert arc_of([1, 0, 1], [0.0] * 3).slowest_counts() == {0: 1, 1: 2}
+
+
+def test_misses_are_the_errors_just_past_the_bound():
+    arc = arc_of([0, 1], [5.001 * PS, 4.999 * PS])
+    assert [sample.verdict.state for sample, _ in arc.misses()] == [0]
+    arc = arc_of([0, 1], [-4.999 * PS, -5.001 * PS])
+    assert [sample.verdict.state for sample, _ in arc.misses()] == [1]
 
 
 # RESULTS FILE
@@ -128,3 +189,23 @@ def test_an_edited_results_file_fails(tmp_path):
     path.write_text(json.dumps(data))
     with pytest.raises(ResultsError, match="does not match its own sha256"):
         study.read_nominal_file(path, {})
+
+
+# REAL RESULTS
+@pytest.mark.slow
+def test_every_switching_group_of_the_nominal_results_holds_on_both_sides_of_its_change(tmp_path):
+    """The study's own points, run on the nominal results that CI has just built: every table that the Liberty
+    writer makes of a switching group lies within 5 % or 2 ps of ngspice at points where each of two states is
+    the slowest."""
+    build = Path(__file__).resolve().parent.parent / "build"
+    path = build / "results" / "tt" / "nominal" / "sky130_fd_sc_hd__fa_1.json"
+    if not path.exists():
+        if os.environ.get("APEX_REAL_RESULTS") == "1":
+            pytest.fail(f"APEX_REAL_RESULTS=1, but the nominal results lack {path}")
+        pytest.skip(f"no nominal results in build/ (missing {path}); set APEX_REAL_RESULTS=1 to require them")
+    arcs, _, deck_list, _ = study.plan_arcs(build, tmp_path)
+    assert arcs, "fa_1 switches state inside its grid, so the study must find a switching group"
+    study.run(arcs, deck_list, tmp_path, jobs=2)
+    for arc in arcs:
+        assert study.both_sides(arc), study.summary_line(arc)
+        assert not arc.misses(), study.summary_line(arc)

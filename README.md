@@ -2,16 +2,17 @@
 
 apex-spread characterises sky130_fd_sc_hd cells at the tt corner in ngspice and writes Liberty from its own
 runs. The study compares two ways of computing LVF sigma, a Monte Carlo over the kit's process and mismatch
-statistics and central-difference sensitivities in quadrature, and names the table points where the
-linear assumption fails. The nominal NLDM tables of the six study cells (a2111oi_1, mux2i_2, fa_1, xor3_1,
-nor4b_4 and clkbuf_8) and of inv_1 and nand2_1, which the mapping check needs, are built and signed off at tt.
-Three arcs of fa_1 are held out of the library (`signoff/pending`, `study:arc:`). `mc`, `sens`, the reference
-Monte Carlo and the sigma gate run in CI on a fixed sample of four arcs, and write LVF libraries for both
-methods. `check-linear` classes each (point, parameter) pair by its residuals at two steps and flags the points
-where the sensitivity sigma cannot be trusted, and `compare` writes the error histograms, the named list of
-flagged points and the flag against the Monte Carlo comparison. CI runs both on a fixed sample of three arcs.
-The committed report of that sample is in `reports/compare/`. Yosys maps a small design onto every library that
-CI writes and proves the netlist equal to the RTL.
+statistics and central-difference sensitivities in quadrature, and names the table points where the linear
+assumption fails. The nominal NLDM tables of the six study cells (a2111oi_1, mux2i_2, fa_1, xor3_1, nor4b_4
+and clkbuf_8) and of inv_1 and nand2_1, which the mapping check needs, are built and signed off at tt. Three
+groups of fa_1, whose slowest side state changes inside the grid, are written with one `when` group per state
+beside a default group that bounds them. `mc`, `sens`, the reference Monte Carlo and the sigma gate run in CI
+on a fixed sample of four arcs, and write LVF libraries for both methods. `check-linear` classes each (point,
+parameter) pair by its residuals at two steps and flags the points where the sensitivity sigma cannot be
+trusted, and `compare` writes the error histograms, the named list of flagged points and the flag against the
+Monte Carlo comparison. CI runs both on a fixed sample of three arcs. The committed report of that sample is
+in `reports/compare/`. Yosys maps a small design onto every library that CI writes and proves the netlist
+equal to the RTL.
 
 ## Set-up and use
 
@@ -99,8 +100,9 @@ is what OpenSTA and `signoff` read.
 its figures. The PNG files also open in any image viewer.
 
 `cells.txt` lists one cell a line. A study cell that is not in the library yet stays in it as a comment with
-its reason. A timing group whose slowest side state changes inside its grid is refused by `liberty` unless
-`signoff/pending` holds it out under `study:arc:`, and a held group is left out of every written library.
+its reason. A timing group whose slowest side state changes inside its grid is written as a default group (the
+slowest state's delay and the largest transition of any state) and one group per state with its `when` and
+`sdf_cond`. A group held out under `study:arc:` in `signoff/pending` is left out of every written library.
 
 ## Runs, the cache and interruption
 
