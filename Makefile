@@ -19,7 +19,7 @@ MERGED := $(OUT)/lib/$(CORNER)/apex_spread_$(CORNER)_$(METHOD).lib
 OPTIONS := --corner $(CORNER) --build $(BUILD) --netlist $(NETLIST)
 SAMPLE_OPTION := $(if $(SAMPLE),--sample $(SAMPLE))
 
-.PHONY: all nominal second-pass sens sigma check-sigma check-linear compare liberty samples map test signoff \
+.PHONY: all nominal second-pass sens sigma check-sigma check-linear compare liberty samples map paths test signoff \
 	kit-median clean
 
 all: liberty
@@ -74,6 +74,12 @@ MAP_LIBS ?= $(MERGED)
 
 map: $(VENV)/installed
 	$(PY) map/run_map.py $(MAP_LIBS) --report $(BUILD)/map/report.md
+
+# TIMED PATHS
+# OpenSTA's worst paths of the design mapped onto the nominal library, against ngspice on the same netlist;
+# PATHS_ALSO names libraries that the same script must read with no warning
+paths: $(VENV)/installed
+	$(PY) -m apex_spread paths $(CELLS_FILE) $(OPTIONS) -j $(JOBS) $(if $(PATHS_ALSO),--also $(PATHS_ALSO))
 
 test: $(VENV)/installed
 	$(PY) -m pytest -q -n $(JOBS)

@@ -4,7 +4,7 @@ import signal
 import sys
 from pathlib import Path
 
-from . import check_linear, compare, gate, kit as kitmodule, liberty, linearity, nominal, second_pass, statistical, statistics
+from . import check_linear, compare, gate, kit as kitmodule, liberty, linearity, nominal, paths, second_pass, statistical, statistics
 from .arcs import ArcError
 from .kit import KitError
 from .netlists import NetlistError
@@ -15,7 +15,7 @@ from .tables import TableError
 
 ERRORS = (KitError, NetlistError, ResultsError, CacheError, ArcError, TableError, StoreError,
           nominal.NominalError, statistical.StatisticalError, statistics.StatisticsError, gate.GateError,
-          linearity.LinearityError, compare.CompareError)
+          linearity.LinearityError, compare.CompareError, paths.PathError)
 
 
 class Help(argparse.HelpFormatter):
@@ -170,6 +170,23 @@ def parser() -> Parser:
                                 help="which results give the tables")
     sampled(liberty_parser)
     common(liberty_parser)
+
+    timed = commands.add_parser("paths", formatter_class=formatter,
+                                help="OpenSTA's worst paths of the mapped design against ngspice on the same netlist")
+    timed.add_argument("cells", type=Path, nargs="?", default=Path("cells.txt"),
+                       help="cell list, one full cell name a line")
+    timed.add_argument("--liberty", type=Path, default=Path("build/lib/tt/apex_spread_tt_nominal.lib"),
+                       help="the library that OpenSTA times")
+    timed.add_argument("--mapped", type=Path, default=Path("build/map/apex_spread_tt_nominal/mapped.v"),
+                       help="the netlist that Yosys mapped onto that library")
+    timed.add_argument("--also", type=Path, nargs="*", default=[],
+                       help="other libraries that the script must read with no warning")
+    timed.add_argument("--report", type=Path, default=None,
+                       help="the report (default: BUILD/paths/report.md)")
+    timed.add_argument("-j", "--jobs", type=jobs, default=os.cpu_count() or 1,
+                       help="worker processes, one ngspice deck each (default: the number of cores, here "
+                            "%(default)s)")
+    common(timed)
     return top
 
 
@@ -273,6 +290,14 @@ def dispatch(arguments) -> int:
                   "--build", arguments.build]
         return compare.run(results, root, arguments.corner, cells, report, sys.stdout, linear_cells=linear,
                            command=" ".join(called))
+    if arguments.command == "paths":
+        root = build_root(arguments)
+        report = arguments.report or root / "paths" / "report.md"
+        called = ["apex-spread", "paths", str(arguments.cells), "--liberty", str(arguments.liberty), "--mapped",
+                  str(arguments.mapped), *(["--also", *map(str, arguments.also)] if arguments.also else []),
+                  "--report", str(report)]
+        return paths.run(arguments.liberty, arguments.also, arguments.mapped, kit, subset, root, arguments.corner,
+                         arguments.jobs, report, " ".join(called))
     if arguments.command == "second-pass":
         return second_pass.run(cells, arguments.corner, arguments.netlist, kit, subset, build_root(arguments),
                                arguments.jobs, dry_run)

@@ -105,7 +105,7 @@ def _template(name: str) -> Template:
     return Template((TEMPLATES / name).read_text())
 
 
-def _pwl(start_level: float, end_level: float, start: float, ramp: float) -> str:
+def pwl(start_level: float, end_level: float, start: float, ramp: float) -> str:
     return f"[ 0 {start_level:.6g} {start:.6e} {start_level:.6g} {start + ramp:.6e} {end_level:.6g} ]"
 
 
@@ -161,10 +161,10 @@ class CellDeck:
                 if pin == point.pin:
                     first = 0.0 if point.input_edge == "rise" else self.vdd
                     alters.append(f"alter @v_{pin.lower()}[pwl] = "
-                                  + _pwl(first, self.vdd - first, START, point.ramp))
+                                  + pwl(first, self.vdd - first, START, point.ramp))
                 else:
                     level = self.vdd * dict(point.levels)[pin]
-                    alters.append(f"alter @v_{pin.lower()}[pwl] = " + _pwl(level, level, START, 1e-9))
+                    alters.append(f"alter @v_{pin.lower()}[pwl] = " + pwl(level, level, START, 1e-9))
             for output in self.outputs:
                 load = point.load if output == point.output or point.output is None else 0.0
                 alters.append(f"alter @c_{output.lower()}[capacitance] = {load:.6e}")

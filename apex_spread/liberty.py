@@ -120,6 +120,11 @@ SWITCH_SIGMA = ("no ocv_sigma transition tables: the transition here is the larg
                 "sens measure only the slowest-delay state at each point")
 
 
+SWITCH_LVF = ("The when groups of the arc above are in the nominal library only. mc and sens measure the "
+              "slowest state alone, so they would carry no sigma, and case analysis that selects one would time "
+              "the arc with none.")
+
+
 def _sigma_tables(entry, indent: str, switching: bool = False) -> list[str]:
     """The four LVF tables of a timing group, or a comment that says why it has none. A group whose slowest
     state switches carries the delay sigma of its slowest state only."""
@@ -185,6 +190,9 @@ def cell(data: dict, waveform: str | None, sigma: dict | None = None, notes: dic
             if sigma is not None:
                 lines += _sigma_tables(sigma[group_key(group)], "        ", "state_tables" in group)
             lines.append("      }")
+            if sigma is not None and "state_tables" in group:
+                lines += comment([SWITCH_LVF], "      ")
+                continue
             for state, (levels, tables_of) in enumerate(zip(group.get("states", ()), group.get("state_tables", ()))):
                 lines += ["      timing () {",
                           f"        related_pin : {_quoted(group['related_pin'])};",
@@ -194,9 +202,6 @@ def cell(data: dict, waveform: str | None, sigma: dict | None = None, notes: dic
                           f"        sdf_cond : {_quoted(sdf_cond(levels))};"]
                 for table in TABLES:
                     lines += _table(table, group["index_1"], group["index_2"], tables_of[table], "        ")
-                if sigma is not None:
-                    lines.append("        /* no sigma tables: mc and sens measure only the state that nominal chose "
-                                 "at each point */")
                 lines.append("      }")
         lines.append("    }")
     lines.append("  }")
@@ -204,7 +209,8 @@ def cell(data: dict, waveform: str | None, sigma: dict | None = None, notes: dic
 
 
 # SWITCHING GROUPS
-SWITCH_NOTE = ("The slowest side state changes inside this grid. The delay tables hold the slowest state's delay "
+SWITCH_NOTE = ("The slowest side state changes inside this grid, or at an interval centre that nominal "
+               "simulated. The delay tables hold the slowest state's delay "
                "and the transition tables the largest transition of any sensitising state at each point, so that "
                "both stay continuous; the groups with a when condition that follow hold each state's own tables.")
 

@@ -235,7 +235,25 @@ class Measured:
             tables_of.append(entry)
         return tables_of
 
-    def misses(self, group: int) -> list[tuple[int, int]]:
+    def written_states(self, group: int, misses: list[tuple[int, int]], axis_1: list[float], axis_2: list[float],
+                       chosen: dict) -> list[dict] | None:
+        """The states' own tables of a group that switched in its first round or whose written tables switch,
+        on the written axes, or None. Where the state changes only at a refined point, the states' tables were
+        not judged before the refinement was chosen, so a miss that it did not add stops the run."""
+        final = any(len({state for row in chosen[f"state_{edge}"] for state in row}) > 1 for edge in EDGES)
+        if not final and not self.switches(group):
+            return None
+        if not self.switches(group):
+            extra = sorted(set(self.misses(group, switching=True)) - set(misses))
+            if extra:
+                timing = self.setup.groups[group].group
+                raise NominalError(f"{self.setup.cell} {timing.related_pin}-{timing.output}/{timing.timing_sense}: "
+                                   f"the slowest state changes only at a refined point, and its states' own "
+                                   f"tables miss at the centres of intervals {', '.join(map(str, extra))}, which "
+                                   f"the refinement did not add")
+        return self.state_tables(group, axis_1, axis_2)
+
+    def misses(self, group: int, switching: bool | None = None) -> list[tuple[int, int]]:
         """Intervals whose bilinear centre misses. A group whose slowest state switches is written with one
         conditional group per state and a default group whose transition is the largest of the states', so
         each state's tables and that envelope are judged too."""
@@ -248,7 +266,7 @@ class Measured:
             for table, column in ((f"cell_{edge}", 1), (f"{edge}_transition", 2)):
                 simulated = {coordinate: entry[column] for coordinate, entry in centre_values.items()}
                 found.update(tables.centre_misses(setup.index_1, setup.index_2, grid[table], simulated))
-        if self.switches(group):
+        if self.switches(group) if switching is None else switching:
             states = range(len(setup.group.states))
             per_state = self.state_tables(group, setup.index_1, setup.index_2)
             for edge in EDGES:
@@ -414,8 +432,9 @@ def summarise(setup: CellSetup, data: Measured, corner: str, flavour: str, input
                  "index_1": axis_1, "index_2": axis_2, "kit_index_1": group.index_1,
                  "kit_index_2": group.index_2, "refined_intervals": [list(miss) for miss in misses]}
         entry.update(data.tables_on(index, axis_1, axis_2))
-        if data.switches(index):
-            entry["state_tables"] = data.state_tables(index, axis_1, axis_2)
+        per_state = data.written_states(index, misses, axis_1, axis_2, entry)
+        if per_state is not None:
+            entry["state_tables"] = per_state
         unseen = []
         for interval, x, y in tables.unseen_points(group.index_1, group.index_2):
             point = {"interval": list(interval), "slew": x, "load": y}

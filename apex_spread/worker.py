@@ -81,6 +81,14 @@ def crossing(time: np.ndarray, wave: np.ndarray, level: float, edge: str) -> flo
     return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
 
 
+def crossing_count(wave: np.ndarray, level: float, edge: str) -> int:
+    """How many times the wave crosses level in the direction of edge."""
+    above = wave >= level
+    if edge == "rise":
+        return int(np.count_nonzero(~above[:-1] & above[1:]))
+    return int(np.count_nonzero(above[:-1] & ~above[1:]))
+
+
 def measure(spice: Ngspice, directive: list[str]) -> float | None:
     name, kind = directive[0], directive[1]
     time = spice.array("time")
@@ -96,6 +104,10 @@ def measure(spice: Ngspice, directive: list[str]) -> float | None:
         # the time of the first crossing, from which decks rendered from this result take their stop time
         target, edge, level = directive[2], directive[3], float(directive[4])
         return crossing(time, spice.array(target), level, edge)
+    if kind == "count":
+        # a glitch on a timed net shows as a second crossing, or as one against its edge
+        target, edge, level = directive[2], directive[3], float(directive[4])
+        return float(crossing_count(spice.array(target), level, edge))
     if kind == "slew":
         target, edge, low, high = directive[2], directive[3], float(directive[4]), float(directive[5])
         wave = spice.array(target)

@@ -19,7 +19,10 @@ Gauss-Hermite sweeps at 1 ps and residuals at 0.5 ps on a copy of the project. A
 commands ran ``.ci/run`` on a clean clone beside other jobs and followed the README on a fresh machine; its
 rows are marked "review of the commands". After the statistical work landed, the plan was changed to draw the
 ``statistics`` block of the kit's ``models_global``, and one fresh reviewer who had the specification, the
-changed plan and the work items that follow from it judged the change; its rows are marked "plan review". The
+changed plan and the work items that follow from it judged the change; its rows are marked "plan review". Two
+later changes were each judged by one fresh reviewer with the specification, the plan and the change, partly
+with its own OpenSTA and ngspice runs in a scratch folder: the timing groups of switching arcs (rows marked
+"review of the when groups") and the timed paths (rows marked "review of the timed paths"). The
 table keeps each failing case with its fix and what covers it, and adds the faults
 found while the nominal flow and the runner repair were built. A part that is not built yet says so, and its
 case stands in ``signoff/pending`` until it is.
@@ -615,9 +618,8 @@ case stands in ``signoff/pending`` until it is.
        state, both continuous) and one group per state with its ``when`` and ``sdf_cond``. Nominal keeps every
        state's tables of a group that switches in its first round and refines on them too. At 162 points in the
        grid cells where the state changes, with points on both sides of each change, every table lies within
-       5 % or 2 ps of ngspice (``reports/state_switch.md``), so the three groups are in the library again. A
-       group that switches only at a refined point has no state tables and is refused unless held out under
-       ``study:arc:``. The default group carries delay sigma only (``study:miss:switching-group-sigma``).
+       5 % or 2 ps of ngspice (``reports/state_switch.md``), so the three groups are in the library again. The
+       default group carries delay sigma only (``study:miss:switching-group-sigma``).
      - ``tests/test_switching_groups.py``, ``tests/test_held_arcs.py``, ``tests/test_state_switch.py`` (the study
        on CI's own nominal results)
    * - xor3_1 A to X positive_unate cell_rise misses the gate at (5,5) by +1.634 ps. The CI sample runs this arc on
@@ -626,3 +628,99 @@ case stands in ``signoff/pending`` until it is.
      - moderate
      - The arc is left out of the sigma tables of the sample libraries and listed under ``study:sigma:``.
      - ``make check-sigma`` in CI
+   * - Review of the when groups. With case analysis that fixes A and B of fa_1, OpenSTA takes the ``when`` group,
+       which carried no sigma, so on the CI-sample mc library CIN rise to COUT rise at 1.0 ns and 100 fF timed
+       0.9873 ns against 1.1964 ns with no case (the 3 sigma margin of 209 ps was lost without a warning).
+     - serious
+     - The ``when`` groups are written into the nominal library only. In the mc and sens libraries the arc is
+       its default group, so case analysis falls back to it and keeps its delay sigma.
+     - ``tests/test_switching_groups.py``
+   * - Review of the when groups. OpenSTA ranks arcs by mean plus three sigma, and the two states of fa_1 CIN to
+       COUT rise lie 0.15 to 9 ps apart beside a delay sigma of 44 to 100 ps, so the sigma of the slowest state
+       is not the sigma of the arc, and the default sigma table changes state where the slowest state does. The
+       states' own sigmas were not measured.
+     - moderate
+     - Not built: mc and sens measure the chosen state only. ``study:miss:switching-group-sigma`` holds it, with
+       a strict xfail.
+     - ``tests/test_switching_groups.py`` (strict xfail)
+   * - Review of the when groups. A group whose slowest state changes only at a refined point had no state tables,
+       so the writer refused it, and the study stopped on it even when it was held out.
+     - moderate
+     - Nominal keeps the states' tables of every group whose written tables switch, once the first round's
+       centres show that they need no interval that the refinement left out, and stops otherwise. The study
+       skips held arcs. No group of the eight cells is affected (the refined points agree with the first round
+       in all 20 groups of several states).
+     - ``tests/test_switching_groups.py``, ``tests/test_state_switch.py``
+   * - Review of the when groups. Four planted changes passed every test: the ``when`` groups written with the
+       default tables, the envelope judgement at the centres removed, state tables written for every group of
+       several states, and the results check made on the rise edge alone.
+     - moderate
+     - Tests with states whose transitions cross, a case that only the envelope judgement finds, a group that
+       never switches, a damaged fall table and a group that switches on its fall edge alone.
+     - ``tests/test_switching_groups.py``
+   * - Review of the when groups. Under case analysis OpenSTA takes the selected ``when`` group's delay but still
+       the largest slew of every arc (CIN to COUT rise at 1.5 ns and 0.5 fF with A=1 B=0: 58.6 ps against that
+       state's 48.6 ps). The method note said otherwise.
+     - minor
+     - The method note gives what OpenSTA does. The slew is pessimistic, not wrong in sign.
+     - none (OpenSTA's behaviour, run by the review)
+   * - Review of the when groups. A group whose state changes only at an interval centre outside the final grid
+       keeps its states' tables, while its written state tables show one state, so the study checks no point
+       of it, and points on both sides of a change are counted per arc, not per grid cell (fa_1 B to SUM fall
+       grid cell (5,4) had all 9 points in state 0).
+     - minor
+     - The Liberty comment names both cases. A 7 × 7 probe of every mixed grid cell by the review (882 points)
+       gave the same worst shares of the bound as the 9 points (0.35, 0.14 and 0.36 against 0.34, 0.12 and
+       0.36), so the points were kept.
+     - ``reports/state_switch.md``
+   * - Review of the timed paths. OpenSTA's worst path to ``eight`` (a[0] fall through the carry chain into
+       nor4b_4 D_N, 1361.5 ps) is false, and the check took one path per endpoint, so ``eight`` was never timed.
+       Its worst true path (b[0] rise through _32_ CIN to SUM into nor4b_4 A, 821.6 ps) is 6.4 % slow in
+       OpenSTA.
+     - serious
+     - The script reports up to 50 paths to each endpoint for each pair of launch and capture edges (one edge
+       pair at a time, because ``-unique_paths_to_endpoint`` keeps one path through a set of pins whatever its
+       edges), and the worst true path of each endpoint is taken. The report lists the false paths passed over
+       and any endpoint left without a true path.
+     - ``tests/test_paths.py``, ``make paths`` in CI
+   * - Review of the timed paths. Where a side input switches with the launch input, the output switches when
+       the later of the two arrives, so a side input that arrives last was timed as the path (a[0] rise through
+       _34_ A to SUM into nor4b_4 B: 551.3 ps in OpenSTA against 772.1 ps, −28.6 % with a correct library).
+     - serious
+     - Each switching side input's crossing is measured, and a vector in which it comes after its stage's path
+       input times nothing. A path with no vector left is false and says why.
+     - ``tests/test_paths.py``
+   * - Review of the timed paths. A glitch on a net of the path would have been taken as its edge, because the
+       first 50 % crossing in the path's direction is the one measured.
+     - moderate
+     - The worker counts the crossings of each net of the path in both directions, and a vector with any other
+       count than one in the path's direction and none against it times nothing.
+     - ``tests/test_paths.py``
+   * - Review of the timed paths. Five planted changes passed the tests: no control check in the relaxed rule,
+       slews at 10 to 90 %, the table lookup on the rise table only, the lookup at the stage's own output slew,
+       and inverted side-input levels in the deck. The stage figures had no hand calculation.
+     - moderate
+     - Tests for each. Every run also recomputes each stage's delay from the nominal table at OpenSTA's slew and
+       load and stops when it differs from OpenSTA's by more than 0.5 ps or 0.2 %.
+     - ``tests/test_paths.py``, ``make paths`` in CI
+   * - Review of the timed paths. The count limit of 64 vectors a path did not bound the 45 minutes of CI.
+     - moderate
+     - 32 vectors a path, and the budget test counts every path at that bound (2,554 s). A design with more than
+       16 inputs, whose every vector the sensitisation simulates, stops the check.
+     - ``tests/test_budget.py``, ``tests/test_paths.py``
+   * - Review of the timed paths. The stimulus of a path is a ramp at the launch input only. Each later stage sees
+       the real waveform of the stage before it, where OpenSTA's table assumes a ramp of the propagated slew.
+     - moderate
+     - The report splits each stage's error, and runs the cell alone where the side state is not the table's or
+       switches. On the seven timed paths of the first full run, the propagated slew moves the table's delay by
+       at most 7.7 ps, and the table at ngspice's own input slew lies within 3 ps of the stage in the path on
+       18 of the 26 stages. Where the side state differs from the table's, the cell alone with a ramp at the
+       measured slew gives the stage in the path within 0.8 ps (a2111oi_1 C1 to Y: 220.3 ps alone and 219.5 ps
+       in the path, against 266.3 ps alone in the table's state), so the 47 ps of that stage is OpenSTA's
+       slowest-state pessimism, not the ramp. Where side inputs switch during the path (nor4b_4 A to Y on the
+       path to ``eight``, whose B and C fall first), the cell alone with them held gives 214.1 ps against
+       168.1 ps in the path, a history effect of the stack that no table holds. On stages whose side inputs
+       hold in the table's state, the largest residuals are 10.1 ps (2.6 %, fa_1 CIN to SUM) and −5.6 ps
+       (4.7 %, fa_1 CIN to COUT rise), which the real waveform and the load give together and which this check
+       does not part. Every path stays within 6.4 %.
+     - ``make paths`` in CI (``reports/timed_paths.md``)

@@ -91,19 +91,24 @@ written in two parts:
 - one timing group per sensitising state, with its ``when`` and ``sdf_cond``, holding that state's own delay
   and transition.
 
-OpenSTA, with no case analysis, takes the largest delay and the largest slew over the default and the ``when``
-groups, which is the default group's value. Under case analysis it takes the ``when`` group that the constants
-select. A group switches when its slowest state differs among the kit grid points and interval centres of the
-first round, and nominal then keeps every state's tables on the refined axes, and judges each state's tables and
-the largest transition at the centres as it judges the slowest state's. A group whose final tables switch
-without such tables (a switch seen only at a refined point) is refused by the Liberty writer unless
-``signoff/pending`` holds it out under ``study:arc:``. On the eight cells only fa_1 B to COUT rise, CIN to COUT
-rise and B to SUM fall switch.
+The default group's transition at a point can therefore belong to another state than its delay. OpenSTA, with
+no case analysis, takes the largest delay and the largest slew over the default and the ``when`` groups, which
+is the default group's value. Under case analysis it takes the delay of the ``when`` group that the constants
+select, but still the largest slew of every arc (fa_1 CIN to COUT rise at 1.5 ns and 0.5 fF with A=1 B=0: that
+state's delay, and a slew 20.6 % above that state's own).
+
+A group switches when its slowest state differs among the kit grid points and interval centres of the first
+round, and nominal then keeps every state's tables on the refined axes, and judges each state's tables and the
+largest transition at the centres as it judges the slowest state's. A group whose state changes only at a
+refined point also keeps its states' tables, once the first round's centres show that they need no interval
+that the refinement left out, and nominal stops otherwise. On the eight cells only fa_1 B to COUT rise, CIN to
+COUT rise and B to SUM fall switch.
 
 The statistical methods measure only the state that nominal chose at each point. The default group of a
 switching group therefore carries ``ocv_sigma_cell_rise`` and ``ocv_sigma_cell_fall`` of the slowest state and
-no transition sigma, because its transition may be another state's, and the ``when`` groups carry no sigma.
-``study:miss:switching-group-sigma`` lists this.
+no transition sigma, because its transition may be another state's. The ``when`` groups are written into the
+nominal library only, because in an mc or sens library they would carry no sigma and a case analysis that
+selects one would time the arc with none. ``study:miss:switching-group-sigma`` lists this.
 
 ``study/state_switch.py`` checks the rule. In every grid cell whose corners carry different states it simulates
 every state at the centre, at the thirds and at 0.1 and 0.9 of both axes, and compares the default delay with
@@ -195,6 +200,42 @@ the RTL by SAT on a miter of every output, with each cell's logic taken from its
 failure, a cell outside the library, a Yosys warning or an undecided proof fails the check. ABC needs a
 two-input gate, so inv_1 and nand2_1 are in the library beside the six study cells. The report
 (``build/map/report.md``) lists the cells that the mapper used.
+
+Timed paths
+-----------
+
+OpenSTA times the design mapped onto the nominal library (``sta/timed_paths.tcl``) with ideal wires and a
+virtual clock. Every input gets the slew at index 2 of the kit's slews (53.13 ps), and every output the load at
+index 2 of the kit's loads of the cell that drives it. The script reports up to 50 paths to each endpoint, worst
+first, and up to 50 paths through fa_1 COUT, through xor3_1 X and through clkbuf_8 X, each pair of launch and
+capture edges apart, with each stage's delay, slew and load. It reads the mc and sens libraries too, and any
+OpenSTA warning or error fails the check. The timed paths are the worst true path to each of the five worst
+endpoints and the worst true path of each of the three other sections. A false path is passed over for the
+next path to the same endpoint, and the report lists both.
+
+ngspice runs the same netlist on the cells' Magic netlists, with the same ramp on the path's launch input
+(rail to rail over slew / 0.6, as in characterisation) and each output's load as a capacitor. The other
+inputs take every vector under which each net of the path switches with OpenSTA's edge, found by simulating the
+netlist's logic from the cells' Liberty functions over every vector of the primary inputs (at most 16):
+
+- vectors that hold every side input of every stage are taken first;
+- where there are none, vectors are taken under which each stage's output follows its path input once the side
+  inputs have their final levels (on the carry path into a2111oi_1 C1 the launch input a[0] also drives A1), and
+  such a vector times the path only if ngspice sees each switching side input cross before its stage's path
+  input;
+- a vector under which a net of the path crosses 50 % more than once, or against its edge, times nothing;
+- a path that no vector sensitises is reported as false and is not timed.
+
+One vector is simulated for each combination of side states along the path, at most 32 a path, and the
+slowest stands for the path, because OpenSTA takes the slowest state of each arc. Each net's crossing is its
+50 % crossing in the path's direction. A path whose delay differs from OpenSTA's arrival by more than 10 % of
+the ngspice delay fails CI, and each report section must time at least one path. Each stage's delay is also
+taken from the nominal result's table at OpenSTA's slew and load, and a difference of more than 0.5 ps or
+0.2 % from OpenSTA's own stage delay stops the check. The report gives each stage's delay and slew from both
+tools, the table's delay at the slew that ngspice measured, and the side state of both. A stage whose side
+state is not the table's, or whose side inputs switch, is run again as the cell alone in the path's state and
+in the table's, so that the error of a path can be traced to the propagated slew, the side state and what
+remains (the real input waveform, the load and any switching side input).
 
 Statistical commands
 --------------------

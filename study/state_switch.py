@@ -55,10 +55,13 @@ def cell_points(index_1: list[float], index_2: list[float], cell: tuple[int, int
     return [(low_1 + u * (high_1 - low_1), low_2 + v * (high_2 - low_2)) for u, v in FRACTIONS]
 
 
-def switching_arcs(payload: dict) -> list[tuple[int, str]]:
-    """Group index and edge of every table that holds more than one state."""
+def switching_arcs(payload: dict, held: dict | None = None) -> list[tuple[int, str]]:
+    """Group index and edge of every table that holds more than one state, in the groups that are written with
+    their states' own tables and not held out of the library."""
+    held = held or {}
     return [(index, edge) for index, group in enumerate(payload["groups"]) for edge in EDGES
-            if len({state for row in group[f"state_{edge}"] for state in row}) > 1]
+            if (payload.get("cell"), liberty.group_key(group)) not in held
+            and len({state for row in group[f"state_{edge}"] for state in row}) > 1]
 
 
 # ERRORS
@@ -221,6 +224,7 @@ def plan_arcs(build: Path, folder: Path) -> tuple[list[Arc], list[str], list[Dec
         raise StudyError(f"model include {include.path} is missing or stale; run apex-spread nominal first")
     ngspice = ngspice_version()
 
+    held = liberty.pending_arcs(liberty.PENDING, set(subset["cells"]))
     arcs, steady, deck_list = [], [], []
     for path in result_paths(build):
         cell = path.stem
@@ -231,7 +235,7 @@ def plan_arcs(build: Path, folder: Path) -> tuple[list[Arc], list[str], list[Dec
         if data["provenance"]["ngspice"] != ngspice:
             raise StudyError(f"{cell}: the result was made with {data['provenance']['ngspice']}, "
                              f"the workers run {ngspice}")
-        switching = switching_arcs(data)
+        switching = switching_arcs(data, held)
         if not switching:
             steady.append(cell)
             continue
@@ -439,7 +443,7 @@ def report(arcs: list[Arc], steady: list[str], cost: Cost, command: str, source:
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(description="Nominal tables against ngspice inside the grid cells where the "
                                                  "slowest side state changes")
-    parser.add_argument("--build", type=Path, default=Path("build/six"))
+    parser.add_argument("--build", type=Path, default=Path("build"))
     parser.add_argument("--folder", type=Path, default=Path("build/study/state_switch"))
     parser.add_argument("--jobs", type=int, default=5)
     parser.add_argument("--report", type=Path, default=ROOT / "reports" / "state_switch.md")

@@ -1,7 +1,7 @@
 import importlib.util
 import re
 
-from apex_spread import check_linear, cli, decks, models, nominal, statistical, statistics
+from apex_spread import check_linear, cli, decks, models, nominal, paths, statistical, statistics
 from apex_spread.results import read_cells
 from apex_spread.runner import Runner
 
@@ -26,6 +26,11 @@ HOST = 0.586
 # cached reruns of nominal and sens before check-linear 20, the sample libraries 12, the mapping check 2, and the
 # three signoff runs 83, 80 and 83
 FIXED = 21 + 110 + 26 + 20 + 12 + 2 + 83 + 80 + 83
+# s of one core a transient of a timed-path deck of the mapped design: make paths on this machine gave 88.6 s
+# of worker processor time for 7 decks of 61 transients (build/paths/report.md); the stage is counted at its
+# bound of MAX_STATES vectors on every path, with 10 s for OpenSTA and the tests that came with it
+PATH_TRANSIENT_COST = 88.6 / 61
+PATHS_FIXED = 10
 
 
 def test_dry_run_of_ci_stays_in_budget(seeded_build, capsys):
@@ -110,7 +115,9 @@ def test_whole_ci_job_stays_in_its_budget(seeded_build, kit, subset, tmp_path, c
         second_pass += sum(2 * ((2 * len(group.index_1) - 1) * (2 * len(group.index_2) - 1) + 5)
                            for group in setup.groups)
     transients = nominal_transients + second_pass
-    total = FIXED + (HOST * (transients * TRANSIENT_COST + 2 * nominal_decks * DECK_COST) + sigma_seconds) / CORES
+    path_seconds = (paths.WORST_ENDPOINTS + len(paths.SECTIONS) - 1) * paths.MAX_STATES * PATH_TRANSIENT_COST
+    total = FIXED + PATHS_FIXED + (HOST * (transients * TRANSIENT_COST + 2 * nominal_decks * DECK_COST)
+                                   + sigma_seconds + path_seconds) / CORES
     assert sigma_seconds > 0 and total <= CI_LIMIT, (total, transients, sigma_seconds, sigma_decks)
     print(f"CI job at most {total:.0f} s on {CORES} cores: {transients:.0f} nominal transients at 5 ps and "
           f"{sigma_seconds:.0f} s of processor time in {sigma_decks} statistical decks")

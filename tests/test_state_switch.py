@@ -34,10 +34,15 @@ def test_mixed_cells_refuse_a_ragged_table():
         study.mixed_cells([[0, 1], [0]])
 
 
-def test_switching_arcs_name_each_table_of_more_than_one_state():
-    payload = {"groups": [{"state_rise": [[0, 0], [0, 0]], "state_fall": [[0, 1], [0, 0]]},
-                          {"state_rise": [[1, 1], [0, 1]], "state_fall": [[1, 1], [1, 1]]}]}
+def test_switching_arcs_name_each_table_of_more_than_one_state_unless_held():
+    arc = {"output": "COUT", "timing_sense": "positive_unate"}
+    payload = {"cell": "fa", "groups": [{**arc, "related_pin": "B", "state_rise": [[0, 0], [0, 0]],
+                                         "state_fall": [[0, 1], [0, 0]]},
+                                        {**arc, "related_pin": "CIN", "state_rise": [[1, 1], [0, 1]],
+                                         "state_fall": [[1, 1], [1, 1]]}]}
     assert study.switching_arcs(payload) == [(0, "fall"), (1, "rise")]
+    held = {("fa", ("COUT", "CIN", "positive_unate")): "study:arc:fa/CIN-COUT/positive_unate"}
+    assert study.switching_arcs(payload, held) == [(0, "fall")]
 
 
 # POINTS

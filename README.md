@@ -12,7 +12,8 @@ parameter) pair by its residuals at two steps and flags the points where the sen
 trusted, and `compare` writes the error histograms, the named list of flagged points and the flag against the
 Monte Carlo comparison. CI runs both on a fixed sample of three arcs. The committed report of that sample is
 in `reports/compare/`. Yosys maps a small design onto every library that CI writes and proves the netlist
-equal to the RTL.
+equal to the RTL, and OpenSTA's worst paths of that design are held to 10 % of ngspice runs of the same
+netlist.
 
 ## Set-up and use
 
@@ -43,6 +44,7 @@ The machine must provide:
 | sky130A in `$PDK_ROOT` (default `/opt/pdk`) | Liberty header, grids, functions, LEF, layouts and models |
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
 | Yosys with its built-in ABC | the mapping check (`make map`) |
+| OpenSTA (`sta`) | the timed paths (`make paths`) |
 | `setpriv` (util-linux) | tests of read-only folders, which drop root's right to write through them |
 
 libngspice is found by the system's library search. `APEX_NGSPICE_LIB` names another copy of the library
@@ -71,6 +73,7 @@ libngspice is found by the system's library search. `APEX_NGSPICE_LIB` names ano
 | `make samples` | the committed samples in `liberty/tt/nominal/` |
 | `make kit-median` | the six-cell kit median of both netlists, `reports/kit_median.md` |
 | `make map MAP_LIBS="LIB ..."` | Yosys maps `tests/cases/map_design.v` onto each library and proves it, `build/map/report.md` |
+| `make paths` | OpenSTA's worst paths of the mapped design against ngspice on the same netlist, `build/paths/report.md`; exit 1 when a path misses 10 % (`PATHS_ALSO="LIB ..."` names libraries the script must read with no warning) |
 
 Every command takes these options (`apex-spread COMMAND --help` gives each default):
 
