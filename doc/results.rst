@@ -57,6 +57,36 @@ fa_1 B to SUM              fall   16, 2              2.769 ps (0.7 %)        5.8
 The mapping check (``make map`` on this library) maps ``tests/cases/map_design.v`` onto every cell and proves it:
 a2111oi_1 1, clkbuf_8 1, fa_1 4, inv_1 4, mux2i_2 4, nand2_1 6, nor4b_4 1 and xor3_1 3 instances.
 
+Timed paths
+-----------
+
+Run: ``apex-spread paths cells.txt --also build/sample/lib/tt/apex_spread_tt_mc.lib
+build/sample/lib/tt/apex_spread_tt_sens.lib --report reports/timed_paths.md`` on 2026-12-21, at commit
+32a8110, on the library and mapped design of this note (report in ``reports/timed_paths.md``; ``make paths``
+writes the same into ``build/paths/`` in CI). OpenSTA read the nominal, mc and sens libraries with no warning.
+The inputs take a 53.13 ps slew and each output the load at index 2 of its driver's kit grid. The check took
+10 decks of 67 transients and 89.2 s of worker processor time.
+
+==================================================================  ============  ============  =======
+Path (launch, endpoint, cells)                                      OpenSTA (ps)  ngspice (ps)  Error
+==================================================================  ============  ============  =======
+a[0] fall to quiet: four fa_1 carries, a2111oi_1 C1                 1378.2        1319.5        +4.4 %
+a[0] fall to sum[3]: three fa_1 carries, fa_1 CIN to SUM            1215.1        1204.7        +0.9 %
+a[0] fall to carry_out: four fa_1 carries                           1109.4        1105.9        +0.3 %
+a[0] fall to sum[2]: two fa_1 carries, fa_1 CIN to SUM              996.3         988.3         +0.8 %
+b[0] rise to eight: two fa_1 carries, fa_1 CIN to SUM, nor4b_4 A    821.6         772.3         +6.4 %
+b[1] fall to parity: inv_1, two nand2_1, two xor3_1                 566.5         555.0         +2.1 %
+select fall to select_out: clkbuf_8                                 116.2         116.2         0.0 %
+==================================================================  ============  ============  =======
+
+Every path lies within the specification's 10 %, and five of the seven within the compass goal of 3 %. The
+paths to ``quiet`` and ``eight`` miss the goal, and both are pessimistic. On the first, OpenSTA times
+a2111oi_1 C1 to Y in its slowest side state (A1=1 A2=0), which the path never reaches, and the cell alone in
+the path's state gives the stage in the path within 0.8 ps. On the second, nor4b_4's side inputs B and C fall
+before A, and the stage is 46 ps faster than the cell alone with them held. OpenSTA's worst path to ``eight``
+(1361.5 ps, through the whole carry chain) and 24 more to it are false and were passed over. The path to
+``select_out`` ends on a point of the kit grid, so its table value is a simulated value.
+
 Sigma on the CI sample
 ----------------------
 
