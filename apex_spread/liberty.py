@@ -304,8 +304,8 @@ def states_switch(group: dict) -> bool:
 
 def written_groups(data: dict, held: dict, pending: Path) -> tuple[dict, list[str]]:
     """The nominal result without the groups held out, and the rows that held them. A group whose slowest state
-    switches inside its grid is written with its states' own tables; one that lacks them (nominal judged the
-    switch on its first-round points only) must be held out."""
+    switches inside its grid is written with its states' own tables; one that lacks them (a result written
+    before nominal kept them) must be held out."""
     cell = data["cell"]
     keys = {group_key(group) for group in data["groups"]}
     for held_cell, key in held:

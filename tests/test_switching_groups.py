@@ -184,15 +184,20 @@ def test_a_group_that_never_switches_writes_no_state_tables():
 
 
 # RESULTS
-def group_with_states() -> dict:
+def group_of(transition) -> dict:
+    """The nominal group of setup_of with crossing delays and the given transition(state, x, y)."""
     measured = nominal.Measured(setup_of())
-    fill(measured, crossing_delay, lambda state, x, y: (20 + 10 * state) * PS + 0.5 * x + 2 * y / FF * PS)
+    fill(measured, crossing_delay, transition)
     group = {"states": [{"A": 0, "B": 1}, {"A": 1, "B": 0}], "index_1": AXIS_1, "index_2": AXIS_2,
              "output": "COUT", "related_pin": "CIN", "timing_sense": "positive_unate",
              "timing_type": "combinational"}
     group.update(measured.tables_on(0, AXIS_1, AXIS_2))
     group["state_tables"] = measured.state_tables(0, AXIS_1, AXIS_2)
     return group
+
+
+def group_with_states() -> dict:
+    return group_of(lambda state, x, y: (20 + 10 * state) * PS + 0.5 * x + 2 * y / FF * PS)
 
 
 def refuse(message):
@@ -267,16 +272,8 @@ def timing_blocks(text: str) -> list[str]:
 
 def crossing_group() -> dict:
     """Two states whose transitions cross: state 0's is larger at light loads, state 1's at heavy ones."""
-    measured = nominal.Measured(setup_of())
-    fill(measured, crossing_delay,
-         lambda state, x, y: (30 * PS + 0.5 * x + (4 * PS if (state == 0) == (y < 4 * FF) else 0.0)
-                              + (1 + state) * PS * y / FF))
-    group = {"states": [{"A": 0, "B": 1}, {"A": 1, "B": 0}], "index_1": AXIS_1, "index_2": AXIS_2,
-             "output": "COUT", "related_pin": "CIN", "timing_sense": "positive_unate",
-             "timing_type": "combinational"}
-    group.update(measured.tables_on(0, AXIS_1, AXIS_2))
-    group["state_tables"] = measured.state_tables(0, AXIS_1, AXIS_2)
-    return group
+    return group_of(lambda state, x, y: (30 * PS + 0.5 * x + (4 * PS if (state == 0) == (y < 4 * FF) else 0.0)
+                                         + (1 + state) * PS * y / FF))
 
 
 def table_values(block: str, table: str) -> list[list[float]]:
