@@ -19,7 +19,7 @@ MERGED := $(OUT)/lib/$(CORNER)/apex_spread_$(CORNER)_$(METHOD).lib
 OPTIONS := --corner $(CORNER) --build $(BUILD) --netlist $(NETLIST)
 SAMPLE_OPTION := $(if $(SAMPLE),--sample $(SAMPLE))
 
-.PHONY: all nominal second-pass sens sigma check-sigma check-linear compare liberty samples map paths test signoff \
+.PHONY: all nominal second-pass sens sigma check-sigma check-linear compare liberty samples map paths study study-check test signoff \
 	kit-median clean
 
 all: liberty
@@ -74,6 +74,41 @@ MAP_LIBS ?= $(MERGED)
 
 map: $(VENV)/installed
 	$(PY) map/run_map.py $(MAP_LIBS) --report $(BUILD)/map/report.md
+
+# STUDY
+# every table and unseen point of STUDY_CELLS through every command, in build/study, whose deck cache lets a
+# stopped run resume; DRY_RUN=1 stops after the count, which needs nominal's results
+STUDY := build/study
+STUDY_CELLS ?= $(shell sed -e 's/\#.*//' study/cells_six.txt)
+STUDY_OPTIONS := --corner $(CORNER) --build $(STUDY) --netlist magic
+STUDY_COMMAND = make study STUDY_CELLS="$(strip $(STUDY_CELLS))"
+
+study: $(VENV)/installed
+	mkdir -p $(STUDY) reports/study
+	printf '%s\n' $(STUDY_CELLS) > $(STUDY)/cells.txt
+	$(PY) -m apex_spread nominal $(STUDY)/cells.txt $(STUDY_OPTIONS) -j $(JOBS)
+	$(PY) -m apex_spread study $(STUDY)/cells.txt $(STUDY_OPTIONS) --dry-run | tee $(STUDY)/dry_run.md
+ifeq ($(DRY_RUN),)
+	$(PY) -m apex_spread study $(STUDY)/cells.txt $(STUDY_OPTIONS) --progress sens
+	$(PY) -m apex_spread sens $(STUDY)/cells.txt $(STUDY_OPTIONS) -j $(JOBS)
+	$(PY) -m apex_spread study $(STUDY)/cells.txt $(STUDY_OPTIONS) --progress reference
+	$(PY) -m apex_spread reference $(STUDY)/cells.txt $(STUDY_OPTIONS) -j $(JOBS)
+	$(PY) -m apex_spread study $(STUDY)/cells.txt $(STUDY_OPTIONS) --progress mc
+	$(PY) -m apex_spread mc $(STUDY)/cells.txt $(STUDY_OPTIONS) -j $(JOBS)
+	$(PY) -m apex_spread study $(STUDY)/cells.txt $(STUDY_OPTIONS) --progress check-linear
+	$(PY) -m apex_spread check-linear $(STUDY)/cells.txt --eps $(EPS) $(STUDY_OPTIONS) -j $(JOBS)
+	# a gate miss is a finding of the study, so the run goes on and the report keeps it
+	-$(PY) -m apex_spread check-sigma $(STUDY)/cells.txt $(STUDY_OPTIONS) --report reports/study/check_sigma.md
+	$(PY) -m apex_spread compare $(STUDY)/cells.txt $(STUDY_OPTIONS) --report reports/study/compare
+	$(PY) -m apex_spread liberty $(STUDY)/cells.txt --method mc $(STUDY_OPTIONS)
+	$(PY) -m apex_spread liberty $(STUDY)/cells.txt --method sens $(STUDY_OPTIONS)
+	cp $(STUDY)/dry_run.md reports/study/dry_run.md
+	$(PY) -m apex_spread study $(STUDY)/cells.txt $(STUDY_OPTIONS) --record '$(STUDY_COMMAND)'
+endif
+
+# the committed study libraries against the sources that made them and the CI sample's values
+study-check: $(VENV)/installed
+	$(PY) -m apex_spread study $(CELLS_FILE) $(OPTIONS) --check
 
 # TIMED PATHS
 # OpenSTA's worst paths of the design mapped onto the nominal library, against ngspice on the same netlist;

@@ -136,6 +136,13 @@ def deck_count(names: int, floors: int, idle: int = 0) -> int:
     return 2 + idle + 18 * names + len(linearity.STEP_SPREAD) * (1 + 4 * floors)
 
 
+def planned_decks(item: CellWork, floor_count: int | None = FLOOR_PARAMETERS) -> int:
+    """Decks of the first round at most: a parameter that moves no judged point of sens runs none."""
+    varied = sum(1 for parameter in item.parameters if parameter.sigma)
+    check_floor_count(item.setup.cell, floor_count, varied, "have a variance")
+    return deck_count(varied, varied if floor_count is None else floor_count)
+
+
 def check_idle(values: dict, idle: list[str], steps: Steps, cell: str):
     """A parameter is dropped because its ±h decks of sens were alike, which a response even in it would also
     give. Its deck at +e2 must then equal the zero deck at every value, or the run stops."""
@@ -304,14 +311,8 @@ def run(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, bui
     root = output_root(build, sample)
     plans = [(item, *point_plan(item, sample, tables=True, unseen=True)) for item in work]
     if dry_run:
-        counts = []
-        for item, plan, _ in plans:
-            # at most: a parameter that moves no judged point of sens runs no deck
-            varied = sum(1 for parameter in item.parameters if parameter.sigma)
-            check_floor_count(item.setup.cell, floor_count, varied, "have a variance")
-            floors = varied if floor_count is None else floor_count
-            counts.append((item.setup.cell, deck_count(varied, floors), len(plan.points)))
-        print_counts(out, KIND, counts)
+        print_counts(out, KIND, [(item.setup.cell, planned_decks(item, floor_count), len(plan.points))
+                                 for item, plan, _ in plans])
         return 0
 
     ngspice = ngspice_version()

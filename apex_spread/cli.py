@@ -4,7 +4,8 @@ import signal
 import sys
 from pathlib import Path
 
-from . import check_linear, compare, gate, kit as kitmodule, liberty, linearity, nominal, paths, second_pass, statistical, statistics
+from . import (check_linear, compare, gate, kit as kitmodule, liberty, linearity, nominal, paths, second_pass,
+               statistical, statistics, study)
 from .arcs import ArcError
 from .kit import KitError
 from .netlists import NetlistError
@@ -15,7 +16,7 @@ from .tables import TableError
 
 ERRORS = (KitError, NetlistError, ResultsError, CacheError, ArcError, TableError, StoreError,
           nominal.NominalError, statistical.StatisticalError, statistics.StatisticsError, gate.GateError,
-          linearity.LinearityError, compare.CompareError, paths.PathError)
+          linearity.LinearityError, compare.CompareError, paths.PathError, study.StudyError)
 
 
 class Help(argparse.HelpFormatter):
@@ -187,6 +188,23 @@ def parser() -> Parser:
                        help="worker processes, one ngspice deck each (default: the number of cores, here "
                             "%(default)s)")
     common(timed)
+
+    planned = commands.add_parser("study", formatter_class=formatter,
+                                  help="the full study of the named cells, which make study runs: its count, its "
+                                       "progress and its record in the tree")
+    planned.add_argument("cells", type=Path, help="cell list, one full cell name a line")
+    action = planned.add_mutually_exclusive_group(required=True)
+    action.add_argument("--dry-run", action="store_true",
+                        help="print the decks, transients and core-hours of every command and write nothing")
+    action.add_argument("--progress", choices=study.COMMANDS,
+                        help="print the transients done and left before this command")
+    action.add_argument("--check", action="store_true",
+                        help="hold the committed study libraries to the sources that made them and to the CI "
+                             "sample libraries under BUILD/sample")
+    action.add_argument("--record", metavar="COMMAND",
+                        help="copy the mc and sens libraries of the run into liberty/tt/study/ with the date, commit "
+                             "and this command, and write reports/study/manifest.json")
+    common(planned)
     return top
 
 
@@ -290,6 +308,18 @@ def dispatch(arguments) -> int:
                   "--build", arguments.build]
         return compare.run(results, root, arguments.corner, cells, report, sys.stdout, linear_cells=linear,
                            command=" ".join(called))
+    if arguments.command == "study":
+        root = build_root(arguments)
+        if arguments.dry_run:
+            return study.dry_run(cells, arguments.corner, arguments.netlist, kit, subset, root)
+        if arguments.progress:
+            counts = study.nominal_counts(cells, kit, subset, arguments.netlist)
+            counts += study.statistical_counts(cells, arguments.corner, arguments.netlist, kit, subset, root)
+            print(study.progress(counts, arguments.progress))
+            return 0
+        if arguments.check:
+            return study.check(arguments.corner, kit, root)
+        return study.record(cells, arguments.corner, kit, root, arguments.record)
     if arguments.command == "paths":
         root = build_root(arguments)
         report = arguments.report or root / "paths" / "report.md"

@@ -296,6 +296,16 @@ def _print_worst(out, cell: str, kind: str, groups: list[dict]):
         out.write(f"{cell} {group['related_pin']} to {group['output']}: largest {kind} sigma {text}\n")
 
 
+def deck_count(command: str, item: CellWork, samples: int) -> int:
+    """Decks of sens (a pair a varied parameter and the zero deck), or of mc and the reference (one a sample and
+    the zero deck)."""
+    if command == "sens":
+        return 1 + 2 * sum(1 for parameter in item.parameters if parameter.sigma)
+    if command in ("mc", "reference"):
+        return samples + 1
+    raise StatisticalError(f"no deck count for command {command!r}")
+
+
 def print_counts(out, title: str, counts: list[tuple[str, int, int]]):
     for cell, decks, transients in counts:
         out.write(f"{cell}: {decks} decks of {transients} transients\n")
@@ -318,7 +328,7 @@ def _sampled(kind: str, cells: list[str], corner: str, flavour: str, kit: Kit, s
         statistics.check_draws(table, item.parameters)
         jobs_by_cell.append((item, plan, expected, table))
     if dry_run:
-        print_counts(out, kind, [(item.setup.cell, samples + 1, len(plan.points))
+        print_counts(out, kind, [(item.setup.cell, deck_count(kind, item, samples), len(plan.points))
                                  for item, plan, _, _ in jobs_by_cell])
         return None
 
@@ -376,9 +386,8 @@ def sens(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, bu
     include, work = prepare(cells, corner, flavour, kit, subset, build)
     plans = [(item, *point_plan(item, sample, tables=True, unseen=True)) for item in work]
     if dry_run:
-        print_counts(out, "sens", [(item.setup.cell,
-                                    1 + 2 * sum(1 for parameter in item.parameters if parameter.sigma),
-                                    len(plan.points)) for item, plan, _ in plans])
+        print_counts(out, "sens", [(item.setup.cell, deck_count("sens", item, 0), len(plan.points))
+                                   for item, plan, _ in plans])
         return 0
 
     ngspice = ngspice_version()

@@ -87,6 +87,34 @@ before A, and the stage is 46 ps faster than the cell alone with them held. Open
 (1361.5 ps, through the whole carry chain) and 24 more to it are false and were passed over. The path to
 ``select_out`` ends on a point of the kit grid, so its table value is a simulated value.
 
+Cost of the full study
+----------------------
+
+Run: ``apex-spread study study/cells_six.txt --dry-run`` on 2026-12-21 at commit 97664a9, on the nominal
+results of the six cells in ``build/`` (the same count as ``make study DRY_RUN=1``). Core-hours are at the
+processor costs of the method note (Full study).
+
+=========  ==========  ======  ==========  ======  ============  =====
+Cell       nominal     sens    reference   mc      check-linear  all
+=========  ==========  ======  ==========  ======  ============  =====
+a2111oi_1  0.02        0.63    0.13        3.18    11.25         15.2
+mux2i_2    0.01        0.64    0.11        2.22    11.30         14.3
+fa_1       0.04        1.30    0.23        3.15    22.69         27.4
+xor3_1     0.03        0.67    0.15        1.94    11.75         14.5
+nor4b_4    0.01        1.28    0.11        2.74    22.20         26.3
+clkbuf_8   0.00        0.16    0.03        0.52    2.86          3.6
+all        0.12        4.67    0.76        13.76   82.06         101.4
+=========  ==========  ======  ==========  ======  ============  =====
+
+The study counts 4,566,914 transients in 6,078 decks, 50.7 hours on 2 cores, against the 16 core-hours that it
+must reach. No lever of the study work item is built yet. On the CI sample's check-linear results
+(``.venv/bin/python study/pair_skip.py`` at commit 97664a9, ``reports/pair_skip.md``), a pair whose
+sensitivity carries under 1 % of its point's sum of S² and whose even residual at ±0.5 sigma from the sens
+decks lies within 0.05 ps is 74 % of the 780 pairs, and none of them departs, stays unresolved or flags its
+point. Dropping every (point, parameter) transient whose two pairs both qualify, floor parameters kept, leaves
+35 % of check-linear's transients there. With a bound of 0.1 ps, xor3_1's stat_sw_polycd pair at cell_rise
+(5,5), which departs in its odd part, would be dropped too.
+
 Sigma on the CI sample
 ----------------------
 

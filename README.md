@@ -73,6 +73,9 @@ libngspice is found by the system's library search. `APEX_NGSPICE_LIB` names ano
 | `make samples` | the committed samples in `liberty/tt/nominal/` |
 | `make kit-median` | the six-cell kit median of both netlists, `reports/kit_median.md` |
 | `make map MAP_LIBS="LIB ..."` | Yosys maps `tests/cases/map_design.v` onto each library and proves it, `build/map/report.md` |
+| `make study STUDY_CELLS="CELL ..."` | every point of the named cells (default: the six study cells) through nominal, sens, the reference, mc, check-linear, the gate and compare in `build/study/`, then the mc and sens libraries into `liberty/tt/study/` and the reports into `reports/study/`, each with its date, commit and command |
+| `make study DRY_RUN=1 STUDY_CELLS="CELL ..."` | nominal for the named cells, then the decks, transients and core-hours of every command |
+| `make study-check` | the committed study libraries against the sources that made them and the CI sample's values |
 | `make paths` | OpenSTA's worst paths of the mapped design against ngspice on the same netlist, `build/paths/report.md`; exit 1 when a path misses 10 % (`PATHS_ALSO="LIB ..."` names libraries the script must read with no warning) |
 
 Every command takes these options (`apex-spread COMMAND --help` gives each default):
@@ -106,6 +109,25 @@ its figures. The PNG files also open in any image viewer.
 its reason. A timing group whose slowest side state changes inside its grid is written as a default group (the
 slowest state's delay and the largest transition of any state) and one group per state with its `when` and
 `sdf_cond`. A group held out under `study:arc:` in `signoff/pending` is left out of every written library.
+
+## The full study
+
+The study runs every table and unseen point of the six cells through every command. It does not fit in CI,
+so it runs apart, in chunks that resume from `build/study/cache` after a stop. The dry run counts it from
+nominal's results at the processor costs measured on this project's machine. For one cell
+(`make study DRY_RUN=1 STUDY_CELLS=sky130_fd_sc_hd__clkbuf_8` on 2026-12-21 at commit 97664a9):
+
+| Command | Decks | Transients | Core-hours |
+| --- | ---: | ---: | ---: |
+| nominal | 2 | 350 | 0.00 |
+| sens | 55 | 11,440 | 0.16 |
+| reference | 201 | 2,010 | 0.03 |
+| mc | 201 | 39,798 | 0.52 |
+| check-linear | 514 | 106,912 | 2.86 |
+| all | 973 | 160,510 | 3.58 |
+
+The six cells count 101.4 core-hours, 82.1 of them in check-linear, against the 16 that the study must reach
+(`study:miss:check-linear-full-cost`). The study has not run, and no study library is committed.
 
 ## Runs, the cache and interruption
 
