@@ -90,7 +90,7 @@ before A, and the stage is 46 ps faster than the cell alone with them held. Open
 Cost of the full study
 ----------------------
 
-Run: ``apex-spread study study/cells_six.txt --dry-run`` on 2026-12-21 at commit 97664a9, on the nominal
+Run: ``apex-spread study study/cells_six.txt --dry-run`` on 2026-12-21 at commit d0130d1, on the nominal
 results of the six cells in ``build/`` (the same count as ``make study DRY_RUN=1``). Core-hours are at the
 processor costs of the method note (Full study).
 
@@ -108,7 +108,7 @@ all        0.12        4.67    0.76        13.76   82.06         101.4
 
 The study counts 4,566,914 transients in 6,078 decks, 50.7 hours on 2 cores, against the 16 core-hours that it
 must reach. No lever of the study work item is built yet. On the CI sample's check-linear results
-(``.venv/bin/python study/pair_skip.py`` at commit 97664a9, ``reports/pair_skip.md``), a pair whose
+(``.venv/bin/python study/pair_skip.py`` at commit d0130d1, ``reports/pair_skip.md``), a pair whose
 sensitivity carries under 1 % of its point's sum of S² and whose even residual at ±0.5 sigma from the sens
 decks lies within 0.05 ps is 74 % of the 780 pairs, and none of them departs, stays unresolved or flags its
 point. Dropping every (point, parameter) transient whose two pairs both qualify, floor parameters kept, leaves

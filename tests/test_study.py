@@ -9,7 +9,7 @@ from conftest import ROOT
 
 BUILD = ROOT / "build"
 SIX = ROOT / "study" / "cells_six.txt"
-# core-hours of the full study at the measured costs, as the dry run counts it at 97664a9; the levers of the
+# core-hours of the full study at the measured costs, as the dry run counts it at d0130d1; the levers of the
 # study work item must bring it to 16
 STUDY_CORE_HOURS = 101.4
 

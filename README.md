@@ -115,7 +115,7 @@ slowest state's delay and the largest transition of any state) and one group per
 The study runs every table and unseen point of the six cells through every command. It does not fit in CI,
 so it runs apart, in chunks that resume from `build/study/cache` after a stop. The dry run counts it from
 nominal's results at the processor costs measured on this project's machine. For one cell
-(`make study DRY_RUN=1 STUDY_CELLS=sky130_fd_sc_hd__clkbuf_8` on 2026-12-21 at commit 97664a9):
+(`make study DRY_RUN=1 STUDY_CELLS=sky130_fd_sc_hd__clkbuf_8` on 2026-12-21 at commit d0130d1):
 
 | Command | Decks | Transients | Core-hours |
 | --- | ---: | ---: | ---: |
