@@ -6,6 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import check_linear, models, nominal, statistical
+from .nominal import ngspice_version
 from .kit import Kit
 from .store import Shape, read_sealed, read_text_file, refusal, source_commit, write_sealed, write_text
 
@@ -50,7 +51,7 @@ def nominal_counts(cells: list[str], kit: Kit, subset: dict, flavour: str) -> li
 def statistical_counts(cells: list[str], corner: str, flavour: str, kit: Kit, subset: dict, build: Path,
                        samples: int = SAMPLES) -> list[Count]:
     """Every table and unseen point of the nominal results of each cell, as each statistical command plans
-    them; check-linear's first round, with the three floor parameters."""
+    them; check-linear's first round, with the three floor parameters. Its quadrature round is not counted."""
     _, work = statistical.prepare(cells, corner, flavour, kit, subset, build)
     counts = []
     for item in work:
@@ -119,15 +120,19 @@ MANIFEST = REPORTS / "manifest.json"
 MANIFEST_FORMAT = "apex-spread study manifest 1"
 # what a study value depends on besides the kit's own files, by name
 MADE_FROM = {
-    "renderer": ("apex_spread/decks.py", "apex_spread/plan.py", "apex_spread/nominal.py", "apex_spread/worker.py"),
+    "renderer": ("apex_spread/decks.py", "apex_spread/plan.py", "apex_spread/nominal.py", "apex_spread/worker.py",
+                 "apex_spread/netlists.py", "apex_spread/arcs.py", "apex_spread/tables.py"),
     "deck templates": ("decks/cell.sp", "decks/point.sp"),
     "step rule": ("apex_spread/decks.py",),
-    "statistics": ("apex_spread/statistics.py", "apex_spread/process_terms.py", "apex_spread/models.py"),
+    "statistics": ("apex_spread/statistics.py", "apex_spread/process_terms.py", "apex_spread/models.py",
+                   "apex_spread/statistical.py"),
+    "linearity": ("apex_spread/check_linear.py", "apex_spread/linearity.py"),
+    "writer": ("apex_spread/liberty.py",),
 }
 
 
-def made_from(include) -> dict[str, str]:
-    """The digest of each part that made a study's values, and the model include's."""
+def made_from(include, ngspice: str) -> dict[str, str]:
+    """The digest of each part that made a study's values, the model include's and the ngspice version."""
     found = {}
     for name, files in MADE_FROM.items():
         digest = hashlib.sha256()
@@ -135,6 +140,7 @@ def made_from(include) -> dict[str, str]:
             digest.update(file.encode() + b"\0" + (ROOT / file).read_bytes())
         found[name] = digest.hexdigest()
     found["model include"] = include.sha256
+    found["ngspice"] = ngspice
     return found
 
 
@@ -145,8 +151,12 @@ def read_manifest(path: Path = MANIFEST) -> dict:
     for name in ("date", "commit", "command"):
         shape.get(payload, name, str, "")
     digests = shape.get(payload, "made_from", dict, "")
-    if sorted(digests) != sorted([*MADE_FROM, "model include"]):
-        raise refuse(f"records {', '.join(sorted(digests))}, not {', '.join(sorted([*MADE_FROM, 'model include']))}")
+    parts = sorted([*MADE_FROM, "model include", "ngspice"])
+    if sorted(digests) != parts:
+        raise refuse(f"records {', '.join(sorted(digests))}, not {', '.join(parts)}")
+    cells = shape.get(payload, "cells", list, "")
+    if not cells or not all(isinstance(cell, str) for cell in cells):
+        raise refuse("names no cell")
     return payload
 
 
@@ -154,21 +164,28 @@ def stale_parts(manifest: dict, current: dict[str, str]) -> list[str]:
     return [name for name in sorted(current) if manifest["made_from"].get(name) != current[name]]
 
 
-def committed_state(include, libraries: Path = LIBRARIES, manifest: Path = MANIFEST) -> str:
-    """What the tree holds of the study: none, current, or stale with the parts that changed since its run."""
+def committed_state(include, ngspice: str, libraries: Path = LIBRARIES, manifest: Path = MANIFEST) -> str:
+    """What the tree holds of the study: none, current, or stale with the parts that changed since its run. A
+    library of a cell or method that the manifest does not name, or a method without every named cell, fails."""
     found = sorted(libraries.glob("*/*.lib")) if libraries.is_dir() else []
     if not found:
         return "no study library is committed"
-    stale = stale_parts(read_manifest(manifest), made_from(include))
+    recorded = read_manifest(manifest)
+    expected = {(method, f"{cell}.lib") for method in ("mc", "sens") for cell in recorded["cells"]}
+    present = {(path.parent.name, path.name) for path in found}
+    if present != expected:
+        odd = sorted(present ^ expected)[0]
+        raise StudyError(f"{libraries} holds {'/'.join(odd)} against the manifest's cells, or lacks it")
+    stale = stale_parts(recorded, made_from(include, ngspice))
     if stale:
         return f"the committed study libraries are stale: {', '.join(stale)} changed since the study ran"
     return f"{len(found)} study libraries are committed and current"
 
 
-def write_manifest(cells: list[str], command: str, include, path: Path = MANIFEST):
+def write_manifest(cells: list[str], command: str, include, ngspice: str, path: Path = MANIFEST):
     write_sealed(path, MANIFEST_FORMAT, {
         "date": datetime.date.today().isoformat(), "commit": source_commit(), "command": command,
-        "cells": cells, "made_from": made_from(include)})
+        "cells": cells, "made_from": made_from(include, ngspice)})
 
 
 def stamp_libraries(source: Path, method: str, cells: list[str], command: str, destination: Path = LIBRARIES):
@@ -212,6 +229,11 @@ def sigma_tables(text: str) -> dict[tuple, dict[tuple[float, float], float]]:
     return found
 
 
+def shared_points(study_text: str, sample_text: str) -> int:
+    study, sample = sigma_tables(study_text), sigma_tables(sample_text)
+    return sum(1 for key, values in sample.items() for point in values if point in study.get(key, {}))
+
+
 def shared_differences(study_text: str, sample_text: str) -> list[str]:
     """Points that a study library and a CI sample library share where their sigma differs as printed. Each
     value depends only on its deck, so the two must agree wherever both hold one."""
@@ -229,6 +251,7 @@ def record(cells: list[str], corner: str, kit: Kit, build: Path, command: str, o
     """The study's libraries and manifest in the tree, once its run has written them under build."""
     out = out or sys.stdout
     include = models.generate(kit, corner, build.resolve() / "models", write=False)
+    ngspice = ngspice_version()
     for method in ("mc", "sens"):
         source = build / "lib" / corner / method / "samples"
         missing = [cell for cell in cells if not (source / f"{cell}.lib").is_file()]
@@ -236,7 +259,7 @@ def record(cells: list[str], corner: str, kit: Kit, build: Path, command: str, o
             raise StudyError(f"the {method} library of {', '.join(missing)} is missing under {source}; run make "
                              f"study first")
         stamp_libraries(source, method, cells, command)
-    write_manifest(cells, command, include)
+    write_manifest(cells, command, include, ngspice)
     out.write(f"study: {2 * len(cells)} libraries in {LIBRARIES}, manifest {MANIFEST}\n")
     return 0
 
@@ -250,19 +273,32 @@ def check(corner: str, kit: Kit, build: Path, libraries: Path = LIBRARIES, manif
     and is current or stands on the pending list as stale until the study reruns; 1 otherwise."""
     out = out or sys.stdout
     include = models.generate(kit, corner, build.resolve() / "models", write=False)
-    state = committed_state(include, libraries, manifest)
+    state = committed_state(include, ngspice_version(), libraries, manifest)
     out.write(f"study: {state}\n")
     if state == "no study library is committed":
         return 0
     listed = any(line.split(None, 1)[0] == STALE_ROW
                  for line in read_text_file(pending, "pending list", StudyError).splitlines() if line.strip())
-    failed = state.startswith("the committed study libraries are stale") and not listed
+    stale = state.startswith("the committed study libraries are stale")
+    failed = stale != listed
+    if listed and not stale:
+        out.write(f"study: {STALE_ROW} stands on the pending list, but the study is current; remove the row\n")
+    compared = 0
     for path in sorted(libraries.glob("*/*.lib")):
         sample = build / statistical.SAMPLE_ROOT / "lib" / corner / path.parent.name / "samples" / path.name
         if not sample.is_file():
+            raise StudyError(f"the CI sample library {sample} is missing; run the CI sample's libraries first")
+        sample_text = sample.read_text()
+        if not sigma_tables(sample_text):
             continue
-        differences = shared_differences(path.read_text(), sample.read_text())
+        shared = shared_points(path.read_text(), sample_text)
+        if not shared:
+            raise StudyError(f"{path} shares no sigma point with the CI sample library {sample}")
+        compared += shared
+        differences = shared_differences(path.read_text(), sample_text)
         for difference in differences:
             out.write(f"study: {path.parent.name} {difference}\n")
         failed = failed or bool(differences)
+    out.write(f"study: {compared} sigma values compared with the CI sample; a cell whose sample library holds no "
+              f"sigma is held by the digests alone\n")
     return 1 if failed else 0

@@ -2,30 +2,30 @@ Design review
 =============
 
 The plan was reviewed before design by reviewers who had only the specification and the plan, and a second
-review of the plan added four cases. A third review, by one reviewer who had the specification, the plan and
-the method note, judged the changes that the nominal flow and the second review's rules made, partly with
-its own ngspice runs on the kit netlists. A fourth review, by one fresh reviewer who had the specification, the
-plan and the change, judged the repair of the runner (sealed files, stop signals, path-free decks) with its own
-runs in a scratch folder. A sixth review, by one fresh reviewer who had the specification, the method note
-and the statistical chain (mc, sens, the reference, the gate and the LVF writer), worked cases through it with
-its own runs on a copy of the project. A fifth review, by one fresh reviewer who had the specification, the method note and
-the change, judged the early end of each transient and the stop time taken from nominal, with its own
+review of the plan added four cases. A third review, by one reviewer who had the specification, the plan and the
+method note, judged the changes that the nominal flow and the second review's rules made, partly with its own
+ngspice runs on the kit netlists. A fourth review, by one fresh reviewer who had the specification, the plan and
+the change, judged the repair of the runner (sealed files, stop signals, path-free decks) with its own runs in a
+scratch folder. A sixth review, by one fresh reviewer who had the specification, the method note and the
+statistical chain (mc, sens, the reference, the gate and the LVF writer), worked cases through it with its own
+runs on a copy of the project. A fifth review, by one fresh reviewer who had the specification, the method note
+and the change, judged the early end of each transient and the stop time taken from nominal, with its own
 ngspice runs on the study cells in a scratch folder. A seventh review, by one fresh reviewer who had the
-specification, the plan, the method note and the linearity audit (``check-linear``, its classes and the
-comments of the sens library), worked synthetic responses through the classifier and ran its own decks of
-the CI sample at maximum steps from 0.25 to 6 ps on a copy of the project. An eighth review, by one fresh
-reviewer with the same documents and the mended audit, compared the flags with exact per-parameter sigmas from
-Gauss-Hermite sweeps at 1 ps and residuals at 0.5 ps on a copy of the project. A review of the statistical
-commands ran ``.ci/run`` on a clean clone beside other jobs and followed the README on a fresh machine; its
-rows are marked "review of the commands". After the statistical work landed, the plan was changed to draw the
-``statistics`` block of the kit's ``models_global``, and one fresh reviewer who had the specification, the
-changed plan and the work items that follow from it judged the change; its rows are marked "plan review". Two
-later changes were each judged by one fresh reviewer with the specification, the plan and the change, partly
-with its own OpenSTA and ngspice runs in a scratch folder: the timing groups of switching arcs (rows marked
-"review of the when groups") and the timed paths (rows marked "review of the timed paths"). The
-table keeps each failing case with its fix and what covers it, and adds the faults
-found while the nominal flow and the runner repair were built. A part that is not built yet says so, and its
-case stands in ``signoff/pending`` until it is.
+specification, the plan, the method note and the linearity audit (``check-linear``, its classes and the comments
+of the sens library), worked synthetic responses through the classifier and ran its own decks of the CI sample
+at maximum steps from 0.25 to 6 ps on a copy of the project. An eighth review, by one fresh reviewer with the
+same documents and the mended audit, compared the flags with exact per-parameter sigmas from Gauss-Hermite
+sweeps at 1 ps and residuals at 0.5 ps on a copy of the project. A review of the statistical commands ran
+``.ci/run`` on a clean clone beside other jobs and followed the README on a fresh machine; its rows are marked
+"review of the commands". After the statistical work landed, the plan was changed to draw the ``statistics``
+block of the kit's ``models_global``, and one fresh reviewer who had the specification, the changed plan and the
+work items that follow from it judged the change; its rows are marked "plan review". Three later changes were
+each judged by one fresh reviewer with the specification, the plan and the change, partly with its own OpenSTA
+and ngspice runs in a scratch folder: the timing groups of switching arcs (rows marked "review of the when
+groups"), the timed paths (rows marked "review of the timed paths") and the full study's count, check and first
+lever (rows marked "review of the study levers"). The table keeps each failing case with its fix and what covers
+it, and adds the faults found while the nominal flow and the runner repair were built. A part that is not built
+yet says so, and its case stands in ``signoff/pending`` until it is.
 
 .. list-table::
    :header-rows: 1
@@ -724,3 +724,69 @@ case stands in ``signoff/pending`` until it is.
        (4.7 %, fa_1 CIN to COUT rise), which the real waveform and the load give together and which this check
        does not part. Every path stays within 6.4 %.
      - ``make paths`` in CI (``reports/timed_paths.md``)
+   * - Plan review. The study budget could not hold after the new terms and the step rule: check-linear alone
+       needed 62.8 core-hours before the terms, and the plan's 16 core-hours had no count behind them.
+     - serious
+     - The dry run of the study (``make study DRY_RUN=1``) counts every command's decks and transients from
+       nominal's results, with the new terms and the step rule, at processor costs measured on the CI sample:
+       101.4 core-hours for the six cells, 82.1 of them in check-linear. No lever is built (next rows), and
+       ``study:miss:check-linear-full-cost`` carries 101.4 against 16. The budget test is a snapshot that fails
+       past 101.4, so the study cannot grow unnoticed.
+     - ``tests/test_study.py``
+   * - Plan review. check-linear's cost grows with the number of pairs, and most pairs carry a sliver of their
+       point's variance.
+     - serious
+     - Not built. A lever that dropped every pair under 1 % of its point's S² whose sens residual R(0.5) lay
+       within 0.05 ps, carrying 2·(R(0.5)/0.25)² as an allowance, was built and run on the CI sample: 508 of 780
+       pairs dropped, no class or flag changed, processor time 1,043 s against 414 s. Its review (next three
+       rows) found that it let real departures through, so it was withdrawn before it landed. A lever that keeps
+       an odd measurement for every dropped pair (its ±e2 decks at 5 ps, which would resolve both the cubic and
+       the quartic) is the next candidate, and its cost is not measured.
+     - ``study/pair_skip.py`` (``reports/pair_skip.md``)
+   * - Review of the study levers. The sens residual at one step sees no odd part, so a small-share cubic
+       departure passes: D = 0.5·x − x³ ps beside a 10 ps parameter has S = 0.25 ps and R(0.5) = 0, is
+       dropped, and nothing flags, against a true shift of +0.59 ps that every deck classes as departing.
+     - serious
+     - The lever was withdrawn. A dropped pair must keep an odd measurement.
+     - none (the lever is not in the product)
+   * - Review of the study levers. A quartic within the bound passes (D4 = 0.674 ps beside 10 ps gives
+       R(0.5) = 0.042 ps and a true shift of +1.98 ps), the zero-slope departure scaled to R(0.5) = 0.0498 ps
+       is dropped at a2111oi_1's 2.26 ps point where every deck flags it, and at ``sens --step 0.25`` the bound
+       on R(h) admits far larger curvatures.
+     - serious
+     - The lever was withdrawn. A bound must hold the even variance itself, which needs a second even step,
+       and must not depend on the sens step.
+     - none (the lever is not in the product)
+   * - Review of the study levers. The 0.05 ps bound was chosen on the data that validated it: of the nine
+       small-share pairs that do not pass with every deck, all odd departures of stat_sw_polycd, the closest
+       (xor3_1 cell_rise (5,5), R(0.5) = 0.080 ps) stood 1.6 times above the bound. Four planted changes to the
+       residual's wiring passed the tests.
+     - serious
+     - The lever was withdrawn, with its tests.
+     - none (the lever is not in the product)
+   * - Plan review. A study library checked only at the CI sample's points can go stale unnoticed.
+     - moderate
+     - ``make study`` records the cells and the digests of the renderer, the deck templates, the step rule, the
+       statistics, the linearity audit, the Liberty writer, the model include and the ngspice version in
+       ``reports/study/manifest.json``. ``make study-check`` runs in CI. It holds each committed study library
+       to the CI sample's values at every point both hold and to the current digests, and a stale study fails
+       unless the pending list holds it. No study library is committed yet, and the check says so.
+     - ``tests/test_study.py``, ``make study-check`` in CI
+   * - Review of the study levers. The study check passed a library whose sample library was missing, a library
+       of a cell that the manifest does not name, a library that shares no point with its sample, and three of
+       the six cells (clkbuf_8, mux2i_2, nor4b_4) have no sigma in the sample libraries at all. Its digests left
+       out the mc and sens code, the Liberty writer, the netlist reader and the ngspice version, and a stale row
+       on the pending list never expired.
+     - serious (latent until a study library is committed)
+     - A missing sample library, a library that shares no sigma point, and libraries other than the manifest's
+       cells fail. The digests cover those files and the ngspice version. A stale row beside a current study
+       fails. A cell whose sample holds no sigma is held by the digests alone, and the check prints how many
+       values it compared.
+     - ``tests/test_study.py``
+   * - Plan review. Refinement chosen at the gate's own points would make an unseen point one that the fit saw.
+     - moderate
+     - Not reached: no sigma refinement is built, and sigma stays on nominal's refined grid, which no gate row
+       chooses. The 7 × 7 sigma grid with refinement judged at interval centres is a lever still to build, and
+       until it is, ``study:miss:sigma-interpolation-between-unseen-points`` says that the 31 intervals without
+       an unseen point are never examined.
+     - none yet

@@ -245,21 +245,24 @@ check-linear, the gate and compare in ``build/study``. Its deck cache lets a sto
 so the study runs in chunks. Before each command it prints the transients done and left. A gate miss is a finding
 of the study and is kept in its report, so the run goes on. The mc and sens libraries are copied into
 ``liberty/tt/study`` with the date, commit and command of the run on their first line, and
-``reports/study/manifest.json`` records the digests of what made them: the renderer (``decks.py``, ``plan.py``,
-``nominal.py``, ``worker.py``), the deck templates, the step rule, the statistics (``statistics.py``,
-``process_terms.py``, ``models.py``) and the generated model include.
+``reports/study/manifest.json`` records the cells and the digests of what made them: the renderer
+(``decks.py``, ``plan.py``, ``nominal.py``, ``worker.py``, ``netlists.py``, ``arcs.py``, ``tables.py``), the
+deck templates, the step rule, the statistics (``statistics.py``, ``process_terms.py``, ``models.py``,
+``statistical.py``), the linearity audit, the Liberty writer, the generated model include and the ngspice
+version.
 
 The dry run counts each command's decks and transients from nominal's results as the commands plan them,
 check-linear's first round with three floor parameters, and prices them at the processor time of a transient
 and of a deck's start measured on this project's machine (nominal 0.0228 s a transient from its eight-cell
 decks, sens 0.0504, the reference 0.0426, mc 0.0464 and check-linear 0.0952 from the CI sample's decks, and
 0.20 s a deck). The CI sample mixes light and heavy loads, so the statistical step rule's share of the cost is
-an estimate.
+an estimate. check-linear is counted at its first round, and its quadrature round is not counted.
 
-``make study-check`` runs in CI. With no study library committed it says so. Otherwise each committed library
-must hold the CI sample library's sigma at every point that both hold, as printed, and its manifest's digests
-must equal the current ones. A stale study fails CI unless ``signoff/pending`` holds it as
-``study:miss:stale-study-libraries`` until the study reruns.
+``make study-check`` runs in CI. With no study library committed it says so. Otherwise the libraries must be
+those of the manifest's cells, each must share at least one sigma point with its CI sample library and hold the
+same value there, as printed, and the manifest's digests must equal the current ones. A cell whose sample library
+holds no sigma is held by the digests alone. A stale study fails CI unless ``signoff/pending`` holds it as
+``study:miss:stale-study-libraries`` until the study reruns, and that row fails CI once the study is current.
 
 Statistical commands
 --------------------

@@ -92,28 +92,30 @@ Cost of the full study
 
 Run: ``apex-spread study study/cells_six.txt --dry-run`` on 2026-12-21 at commit d0130d1, on the nominal
 results of the six cells in ``build/`` (the same count as ``make study DRY_RUN=1``). Core-hours are at the
-processor costs of the method note (Full study).
+processor costs of the method note (Full study), and check-linear is its first round.
 
-=========  ==========  ======  ==========  ======  ============  =====
-Cell       nominal     sens    reference   mc      check-linear  all
-=========  ==========  ======  ==========  ======  ============  =====
-a2111oi_1  0.02        0.63    0.13        3.18    11.25         15.2
-mux2i_2    0.01        0.64    0.11        2.22    11.30         14.3
-fa_1       0.04        1.30    0.23        3.15    22.69         27.4
-xor3_1     0.03        0.67    0.15        1.94    11.75         14.5
-nor4b_4    0.01        1.28    0.11        2.74    22.20         26.3
-clkbuf_8   0.00        0.16    0.03        0.52    2.86          3.6
-all        0.12        4.67    0.76        13.76   82.06         101.4
-=========  ==========  ======  ==========  ======  ============  =====
+=========  =======  =====  =========  =====  ============  =====
+Cell       nominal  sens   reference  mc     check-linear  all
+=========  =======  =====  =========  =====  ============  =====
+a2111oi_1  0.02     0.63   0.13       3.18   11.25         15.2
+mux2i_2    0.01     0.64   0.11       2.22   11.30         14.3
+fa_1       0.04     1.30   0.23       3.15   22.69         27.4
+xor3_1     0.03     0.67   0.15       1.94   11.75         14.5
+nor4b_4    0.01     1.28   0.11       2.74   22.20         26.3
+clkbuf_8   0.00     0.16   0.03       0.52   2.86          3.6
+all        0.12     4.67   0.76       13.76  82.06         101.4
+=========  =======  =====  =========  =====  ============  =====
 
 The study counts 4,566,914 transients in 6,078 decks, 50.7 hours on 2 cores, against the 16 core-hours that it
-must reach. No lever of the study work item is built yet. On the CI sample's check-linear results
-(``.venv/bin/python study/pair_skip.py`` at commit d0130d1, ``reports/pair_skip.md``), a pair whose
-sensitivity carries under 1 % of its point's sum of S² and whose even residual at ±0.5 sigma from the sens
-decks lies within 0.05 ps is 74 % of the 780 pairs, and none of them departs, stays unresolved or flags its
-point. Dropping every (point, parameter) transient whose two pairs both qualify, floor parameters kept, leaves
-35 % of check-linear's transients there. With a bound of 0.1 ps, xor3_1's stat_sw_polycd pair at cell_rise
-(5,5), which departs in its odd part, would be dropped too.
+must reach. No lever of the study work item is built. A lever that drops every pair whose S² carries under 1 %
+of its point's sum and whose even residual at ±0.5 sigma from the sens decks lies within 0.05 ps was built and
+run on the CI sample. It dropped 508 of the 780 pairs, all of them linear, quadratic or negligible with every
+deck, changed no flag, and cut check-linear's processor time there from 1,043 s to 414 s. The review of the
+lever showed that a residual at one step sees no odd part and cannot tell a quartic from a quadratic, so a
+small-share cubic departure (D = 0.5·x − x³ ps beside a 10 ps parameter, a true shift of +0.59 ps) or a quartic
+within the bound (+1.98 ps) would have passed unflagged, and the CI sample's safety rested on one pair with a
+1.6-fold margin. The lever was withdrawn (design review). The share of pairs that such a rule would drop on the
+CI sample is in ``reports/pair_skip.md`` (``.venv/bin/python study/pair_skip.py`` at commit d0130d1).
 
 Sigma on the CI sample
 ----------------------

@@ -9,8 +9,8 @@ from conftest import ROOT
 
 BUILD = ROOT / "build"
 SIX = ROOT / "study" / "cells_six.txt"
-# core-hours of the full study at the measured costs, as the dry run counts it at d0130d1; the levers of the
-# study work item must bring it to 16
+# core-hours of the full study at the measured costs, as the dry run counts it at d0130d1: a snapshot that
+# fails when the study grows, while the levers of the study work item must bring it to 16
 STUDY_CORE_HOURS = 101.4
 
 
@@ -87,27 +87,53 @@ class Include:
     sha256 = "a" * 64
 
 
+NGSPICE = "ngspice-45"
+
+
 def test_no_committed_study_library_is_reported_as_such(tmp_path):
-    assert study.committed_state(Include(), tmp_path / "none", tmp_path / "manifest.json") == \
+    assert study.committed_state(Include(), NGSPICE, tmp_path / "none", tmp_path / "manifest.json") == \
         "no study library is committed"
 
 
-def test_a_study_is_current_until_a_part_that_made_it_changes(tmp_path, monkeypatch):
+def stamped(tmp_path, cells=("cell",), methods=("mc", "sens")):
     libraries, manifest = tmp_path / "liberty", tmp_path / "manifest.json"
     source = tmp_path / "samples"
-    source.mkdir()
-    (source / "cell.lib").write_text("library (x) {\n}\n")
-    study.stamp_libraries(source, "mc", ["cell"], "make study STUDY_CELLS=cell", libraries)
+    source.mkdir(exist_ok=True)
+    for cell in cells:
+        (source / f"{cell}.lib").write_text("library (x) {\n}\n")
+    for method in methods:
+        study.stamp_libraries(source, method, list(cells), "make study STUDY_CELLS=cell", libraries)
+    study.write_manifest(["cell"], "make study STUDY_CELLS=cell", Include(), NGSPICE, manifest)
+    return libraries, manifest
+
+
+def test_a_study_is_current_until_a_part_that_made_it_changes(tmp_path, monkeypatch):
+    libraries, manifest = stamped(tmp_path)
     assert (libraries / "mc" / "cell.lib").read_text().startswith("/* Study run of ")
-    study.write_manifest(["cell"], "make study STUDY_CELLS=cell", Include(), manifest)
-    assert study.committed_state(Include(), libraries, manifest) == "1 study libraries are committed and current"
+    assert study.committed_state(Include(), NGSPICE, libraries, manifest) == \
+        "2 study libraries are committed and current"
 
     class Other:
         sha256 = "b" * 64
-    assert "stale: model include changed" in study.committed_state(Other(), libraries, manifest)
+    assert "stale: model include changed" in study.committed_state(Other(), NGSPICE, libraries, manifest)
+    assert "stale: ngspice changed" in study.committed_state(Include(), "ngspice-46", libraries, manifest)
     changed = dict(study.MADE_FROM, **{"deck templates": ("decks/cell.sp",)})
     monkeypatch.setattr(study, "MADE_FROM", changed)
-    assert "stale: deck templates changed" in study.committed_state(Include(), libraries, manifest)
+    assert "stale: deck templates changed" in study.committed_state(Include(), NGSPICE, libraries, manifest)
+
+
+def test_the_writer_and_the_statistics_make_a_study_stale_too():
+    files = {file for files in study.MADE_FROM.values() for file in files}
+    for file in ("apex_spread/liberty.py", "apex_spread/statistical.py", "apex_spread/check_linear.py",
+                 "apex_spread/netlists.py", "apex_spread/decks.py", "decks/point.sp"):
+        assert file in files
+
+
+@pytest.mark.parametrize("cells, methods", [(("cell", "other"), ("mc", "sens")), (("cell",), ("mc",))])
+def test_libraries_that_the_manifest_does_not_name_or_lacks_fail(tmp_path, cells, methods):
+    libraries, manifest = stamped(tmp_path, cells, methods)
+    with pytest.raises(study.StudyError, match="against the manifest's cells"):
+        study.committed_state(Include(), NGSPICE, libraries, manifest)
 
 
 @pytest.mark.parametrize("damage, message", [
@@ -116,7 +142,7 @@ def test_a_study_is_current_until_a_part_that_made_it_changes(tmp_path, monkeypa
 ])
 def test_a_damaged_manifest_fails(tmp_path, damage, message):
     path = tmp_path / "manifest.json"
-    study.write_manifest(["cell"], "make study", Include(), path)
+    study.write_manifest(["cell"], "make study", Include(), NGSPICE, path)
     path.write_text(damage(path.read_text()))
     with pytest.raises(study.StudyError, match=message):
         study.read_manifest(path)
@@ -161,15 +187,17 @@ def test_a_garbled_library_fails():
 
 
 # CHECK
-def recorded_study(tmp_path, text: str = LIBRARY, include=Include()):
+def recorded_study(tmp_path, text: str = LIBRARY, include=Include(), sample_text: str | None = LIBRARY):
     libraries, manifest = tmp_path / "liberty", tmp_path / "manifest.json"
-    (libraries / "sens").mkdir(parents=True)
-    (libraries / "sens" / "c.lib").write_text(text)
-    study.write_manifest(["c"], "make study", include, manifest)
     build = tmp_path / "build"
-    sample = build / "sample" / "lib" / "tt" / "sens" / "samples"
-    sample.mkdir(parents=True)
-    (sample / "c.lib").write_text(LIBRARY)
+    for method in ("mc", "sens"):
+        (libraries / method).mkdir(parents=True)
+        (libraries / method / "c.lib").write_text(text)
+        sample = build / "sample" / "lib" / "tt" / method / "samples"
+        sample.mkdir(parents=True)
+        if sample_text is not None:
+            (sample / "c.lib").write_text(sample_text)
+    study.write_manifest(["c"], "make study", include, NGSPICE, manifest)
     return libraries, manifest, build
 
 
@@ -177,6 +205,7 @@ def check(kit, tmp_path, monkeypatch, libraries, manifest, build, rows=()):
     pending = tmp_path / "pending"
     pending.write_text("".join(f"{row}   reason\n" for row in ("study:miss:*", *rows)))
     monkeypatch.setattr(study.models, "generate", lambda *arguments, **options: Include())
+    monkeypatch.setattr(study, "ngspice_version", lambda: NGSPICE)
     return study.check("tt", kit, build, libraries, manifest, pending, out=open(os.devnull, "w"))
 
 
@@ -199,3 +228,20 @@ def test_a_stale_study_fails_unless_the_pending_list_holds_it(kit, tmp_path, mon
     found = recorded_study(tmp_path, include=Old())
     assert check(kit, tmp_path, monkeypatch, *found) == 1
     assert check(kit, tmp_path, monkeypatch, *found, rows=(study.STALE_ROW,)) == 0
+
+
+def test_a_stale_row_beside_a_current_study_fails(kit, tmp_path, monkeypatch):
+    assert check(kit, tmp_path, monkeypatch, *recorded_study(tmp_path), rows=(study.STALE_ROW,)) == 1
+
+
+def test_a_missing_sample_library_or_no_shared_point_fails(kit, tmp_path, monkeypatch):
+    with pytest.raises(study.StudyError, match="CI sample library .* is missing"):
+        check(kit, tmp_path / "a", monkeypatch, *recorded_study(tmp_path / "a", sample_text=None))
+    elsewhere = LIBRARY.replace('index_1 ("0.01, 0.02");', 'index_1 ("0.05, 0.06");')
+    with pytest.raises(study.StudyError, match="shares no sigma point"):
+        check(kit, tmp_path / "b", monkeypatch, *recorded_study(tmp_path / "b", sample_text=elsewhere))
+
+
+def test_a_sample_library_without_sigma_compares_nothing(kit, tmp_path, monkeypatch):
+    plain = "library (x) {\n  cell (\"c\") {\n  }\n}\n"
+    assert check(kit, tmp_path, monkeypatch, *recorded_study(tmp_path, sample_text=plain)) == 0
