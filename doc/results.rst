@@ -117,6 +117,12 @@ within the bound (+1.98 ps) would have passed unflagged, and the CI sample's saf
 1.6-fold margin. The lever was withdrawn (design review). The share of pairs that such a rule would drop on the
 CI sample is in ``reports/pair_skip.md`` (``.venv/bin/python study/pair_skip.py`` at commit d0130d1).
 
+The costs are pooled over the CI sample's cells. ``make study STUDY_CELLS=sky130_fd_sc_hd__inv_1`` at commit
+e7df340, run whole on four cores of a clone, spent 1,003 s of worker processor time in 637 decks of 151,382
+transients, where the dry run counted 2.8 core-hours, so a cell of two devices costs about a tenth of the pooled
+rate a transient. The run went through every command and wrote both libraries and the manifest. Its gate failed
+at three of inv_1's 20 unseen rows (``study:miss:inv1-study-probe``).
+
 Sigma on the CI sample
 ----------------------
 
