@@ -188,13 +188,28 @@ def write_manifest(cells: list[str], command: str, include, ngspice: str, path: 
         "cells": cells, "made_from": made_from(include, ngspice)})
 
 
+def run_line(command: str) -> str:
+    return f"Study run of {datetime.date.today().isoformat()} at commit {source_commit()}: {command}."
+
+
 def stamp_libraries(source: Path, method: str, cells: list[str], command: str, destination: Path = LIBRARIES):
     """The one-cell samples of a study library, copied into the tree with the run on their first line."""
-    line = (f"/* Study run of {datetime.date.today().isoformat()} at commit {source_commit()}: {command}. "
-            f"reports/study/manifest.json records what made it. */\n")
+    line = f"/* {run_line(command)} reports/study/manifest.json records what made it. */\n"
     for cell in cells:
         text = (source / f"{cell}.lib").read_text()
         write_text(destination / method / f"{cell}.lib", line + text)
+
+
+STAMPED_REPORTS = ("dry_run.md", "check_sigma.md")
+
+
+def stamp_reports(command: str, folder: Path = REPORTS):
+    """The study's own short reports, with the run on their first line; compare's report names its run itself."""
+    for name in STAMPED_REPORTS:
+        path = folder / name
+        if not path.is_file():
+            raise StudyError(f"the study report {path} is missing; run make study first")
+        write_text(path, f"{run_line(command)}\n\n{path.read_text()}")
 
 
 # VALUES
@@ -259,6 +274,7 @@ def record(cells: list[str], corner: str, kit: Kit, build: Path, command: str, o
             raise StudyError(f"the {method} library of {', '.join(missing)} is missing under {source}; run make "
                              f"study first")
         stamp_libraries(source, method, cells, command)
+    stamp_reports(command)
     write_manifest(cells, command, include, ngspice)
     out.write(f"study: {2 * len(cells)} libraries in {LIBRARIES}, manifest {MANIFEST}\n")
     return 0

@@ -244,7 +244,8 @@ Full study
 check-linear, the gate and compare in ``build/study``. Its deck cache lets a stopped run resume where it stopped,
 so the study runs in chunks. Before each command it prints the transients done and left. A gate miss is a finding
 of the study and is kept in its report, so the run goes on. The mc and sens libraries are copied into
-``liberty/tt/study`` with the date, commit and command of the run on their first line, and
+``liberty/tt/study`` with the date, commit and command of the run on their first line, as are the dry run and
+the gate's report in ``reports/study`` (compare's report names its run itself), and
 ``reports/study/manifest.json`` records the cells and the digests of what made them: the renderer
 (``decks.py``, ``plan.py``, ``nominal.py``, ``worker.py``, ``netlists.py``, ``arcs.py``, ``tables.py``), the
 deck templates, the step rule, the statistics (``statistics.py``, ``process_terms.py``, ``models.py``,

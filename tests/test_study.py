@@ -245,3 +245,16 @@ def test_a_missing_sample_library_or_no_shared_point_fails(kit, tmp_path, monkey
 def test_a_sample_library_without_sigma_compares_nothing(kit, tmp_path, monkeypatch):
     plain = "library (x) {\n  cell (\"c\") {\n  }\n}\n"
     assert check(kit, tmp_path, monkeypatch, *recorded_study(tmp_path, sample_text=plain)) == 0
+
+
+def test_the_short_reports_get_the_run_on_their_first_line_and_a_missing_one_fails(tmp_path):
+    for name in study.STAMPED_REPORTS:
+        (tmp_path / name).write_text("| Cell | Command |\n")
+    study.stamp_reports("make study STUDY_CELLS=cell", tmp_path)
+    for name in study.STAMPED_REPORTS:
+        first, _, rest = (tmp_path / name).read_text().partition("\n\n")
+        assert first.startswith("Study run of ") and first.endswith(": make study STUDY_CELLS=cell.")
+        assert rest == "| Cell | Command |\n"
+    (tmp_path / "dry_run.md").unlink()
+    with pytest.raises(study.StudyError, match="dry_run.md is missing"):
+        study.stamp_reports("make study", tmp_path)
