@@ -67,13 +67,17 @@ def resident_kb() -> int:
     return pages * os.sysconf("SC_PAGE_SIZE") // 1024
 
 
-def crossing(time: np.ndarray, wave: np.ndarray, level: float, edge: str) -> float | None:
-    """Time of the first crossing of level in the direction of edge."""
+def crossings(wave: np.ndarray, level: float, edge: str) -> np.ndarray:
+    """Indices of the samples after which the wave crosses level in the direction of edge."""
     above = wave >= level
     if edge == "rise":
-        hits = np.flatnonzero(~above[:-1] & above[1:])
-    else:
-        hits = np.flatnonzero(above[:-1] & ~above[1:])
+        return np.flatnonzero(~above[:-1] & above[1:])
+    return np.flatnonzero(above[:-1] & ~above[1:])
+
+
+def crossing(time: np.ndarray, wave: np.ndarray, level: float, edge: str) -> float | None:
+    """Time of the first crossing of level in the direction of edge."""
+    hits = crossings(wave, level, edge)
     if hits.size == 0:
         return None
     index = hits[0]
@@ -83,10 +87,7 @@ def crossing(time: np.ndarray, wave: np.ndarray, level: float, edge: str) -> flo
 
 def crossing_count(wave: np.ndarray, level: float, edge: str) -> int:
     """How many times the wave crosses level in the direction of edge."""
-    above = wave >= level
-    if edge == "rise":
-        return int(np.count_nonzero(~above[:-1] & above[1:]))
-    return int(np.count_nonzero(above[:-1] & ~above[1:]))
+    return int(crossings(wave, level, edge).size)
 
 
 def measure(spice: Ngspice, directive: list[str]) -> float | None:
