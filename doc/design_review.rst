@@ -790,3 +790,8 @@ yet says so, and its case stands in ``signoff/pending`` until it is.
        until it is, ``study:miss:sigma-interpolation-between-unseen-points`` says that the 31 intervals without
        an unseen point are never examined.
      - none yet
+   * - The sample libraries hold sigma only at their index values; extrapolated, fa_1 CIN to COUT
+       cell_rise and xor3_1 A to X fall_transition go negative.
+     - serious
+     - Said in the README and the results note; listed until study libraries replace them.
+     - ``study:miss:sample-sigma-extrapolation``

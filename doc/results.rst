@@ -178,7 +178,11 @@ closest of the rest at +1.443 ps. Run at the unseen point of (5,5) alone, check-
 xor3_1 and 3 of the 4 of fa_1, and against the gated reference one point lies past its limit (fa_1 CIN to COUT
 fall_transition at (5,5), +0.428 ps against a limit of 0.422 ps, flagged; ``reports/compare/compare.md``).
 An earlier run that also took the four table points flagged 40 of 40 and 27 of 28 and spent 3,460 s of
-processor time.
+processor time. The gate's verdicts hold at the sample's index values only, and outside kit indices 5 and 6 the
+committed tables of those two arcs extrapolate to a negative sigma: OpenSTA's ``report_dcalc`` on the sens
+library as committed at d73308c reads fa_1 CIN to COUT ``ocv_sigma_cell_rise`` as −7.22 ps (the mc library
+−9.16 ps) at the unseen point of interval (0,0), 14.35 ps and 0.77 fF (``signoff/pending``,
+``study:miss:sample-sigma-extrapolation``).
 
 What the kit's ngspice Monte Carlo leaves out
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -7,13 +7,15 @@ assumption fails. The nominal NLDM tables of the six study cells (a2111oi_1, mux
 and clkbuf_8) and of inv_1 and nand2_1, which the mapping check needs, are built and signed off at tt. Three
 groups of fa_1, whose slowest side state changes inside the grid, are written with one `when` group per state
 beside a default group that bounds them. `mc`, `sens`, the reference Monte Carlo and the sigma gate run in CI
-on a fixed sample of four arcs, and write LVF libraries for both methods. `check-linear` classes each (point,
-parameter) pair by its residuals at two steps and flags the points where the sensitivity sigma cannot be
-trusted, and `compare` writes the error histograms, the named list of flagged points and the flag against the
-Monte Carlo comparison. CI runs both on a fixed sample of three arcs. The committed report of that sample is
-in `reports/compare/`. Yosys maps a small design onto every library that CI writes and proves the netlist
-equal to the RTL, and OpenSTA's worst paths of that design are held to 10 % of ngspice runs of the same
-netlist.
+on a fixed sample of four arcs, and write LVF libraries for both methods. The committed mc and sens libraries
+are the CI sample's. Their sigma tables hold only the index values that the sample simulated, and a timing tool
+extrapolates them elsewhere, where fa_1 CIN to COUT cell_rise and xor3_1 A to X fall_transition reach a
+negative sigma. They are not sign-off views. `check-linear` classes each (point, parameter) pair by its
+residuals at two steps and flags the points where the sensitivity sigma cannot be trusted, and `compare` writes
+the error histograms, the named list of flagged points and the flag against the Monte Carlo comparison. CI runs
+both on a fixed sample of three arcs. The committed report of that sample is in `reports/compare/`. Yosys maps
+a small design onto every library that CI writes and proves the netlist equal to the RTL, and OpenSTA's worst
+paths of that design are held to 10 % of ngspice runs of the same netlist.
 
 ## Set-up and use
 
